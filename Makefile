@@ -1,0 +1,35 @@
+# wolquad build, main loop run and tests
+
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIG := signoff/wolquad.toml
+LOOP_RUN := build/signoff/wolquad.sim.loop/spec/loop/tt
+
+.PHONY: all build model loop plots test pytest signoff lock clean
+
+all: build loop plots
+
+build: model
+
+model:
+	$(MAKE) -C model
+
+# closed loop on transistors at the typical corner
+loop: build
+	$(SIGNOFF) sim $(CONFIG) loop --corner tt
+
+plots: loop
+	$(PYTHON) scripts/plot_lock.py $(LOOP_RUN) doc/img/lock_tt.png
+	$(PYTHON) -m model.loop --plot doc/img/loop_gain.png
+
+test: build pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q
+
+signoff:
+	$(SIGNOFF) lock
+	$(SIGNOFF) run $(CONFIG)
+
+clean:
+	rm -rf build

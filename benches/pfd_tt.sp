@@ -1,0 +1,86 @@
+* wolquad phase-frequency detector: pulse widths, dead zone and reset, tt
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.param vdd=1.8
+.include ../spice/pfd.spice
+.include ../spice/cp.spice
+
+vdd vdd 0 {vdd}
+
+* clocks through 50 Ohm with 30 ps edges, ref edges at 2 ns + k * 12.8 ns
+.param toff=0 tdiv={2n+toff} rsth=0 rstw=1n
+vref refs 0 pulse(0 {vdd} 2n 30p 30p 6.37n 12.8n)
+vdiv divs 0 pulse(0 {vdd} {tdiv} 30p 30p 6.37n 12.8n)
+rref refs ref 50
+rdiv divs fdiv 50
+vrst rst 0 pulse(0 {vdd*rsth} 0 30p 30p {rstw} 1)
+xpfd ref fdiv rst up upb dn dnb vdd 0 pfd
+
+* load: the pump, running at 400 uA into a held vcp
+iipump vdd ipump 20u
+xipump ipump ipump 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=1
+inb vdd nb 20u
+xnb nb nb 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=1
+vmid vmid 0 0.85
+vend vend 0 0.4
+vicode0 icode0 0 {vdd}
+vicode1 icode1 0 {vdd}
+vicode2 icode2 0 0
+ven en 0 {vdd}
+vpre vpre 0 0
+vpsel vpsel 0 0
+xcp up upb dn dnb en icode0 icode1 icode2 vpre vpsel vmid vend vcp nb ipump vdd 0 cp
+vcp vcp 0 0.85
+
+.option num_threads=1
+.control
+set num_threads=1
+
+* pulse widths against phase offset (fdiv later than ref is positive)
+echo "offset  up_ps  dn_ps  up-dn_ps"
+foreach t -100p -20p 0 20p 100p
+  alterparam toff=$t
+  reset
+  tran 5p 30n 14n 10p
+  meas tran wup trig v(up) val=0.9 rise=1 targ v(up) val=0.9 fall=1
+  meas tran wdn trig v(dn) val=0.9 rise=1 targ v(dn) val=0.9 fall=1
+  let wupps = wup*1e12
+  let wdnps = wdn*1e12
+  let diffps = wupps-wdnps
+  echo "$t  $&wupps  $&wdnps  $&diffps"
+end
+
+* reset path and output pairs at zero offset
+alterparam toff=0
+reset
+tran 5p 30n 14n 10p
+meas tran tdelay trig v(xpfd.both) val=0.9 fall=1 targ v(xpfd.clr) val=0.9 rise=1
+meas tran tupr when v(up)=0.9 rise=1
+meas tran tupbf when v(upb)=0.9 fall=1
+meas tran tdnr when v(dn)=0.9 rise=1
+meas tran tdnbf when v(dnb)=0.9 fall=1
+let delayps = tdelay*1e12
+let skewup = (tupbf-tupr)*1e12
+let skewdn = (tdnbf-tdnr)*1e12
+let skewud = (tupr-tdnr)*1e12
+echo "reset delay, nand(up,dn) to clear: $&delayps ps"
+echo "pair skew at vdd/2 (ps): upb after up $&skewup, dnb after dn $&skewdn, up after dn $&skewud"
+
+* rst held through ref edges with fdiv idle, released, then fdiv 0.2 ns ahead of the ref edge at 53.2 ns
+* first with the release while ref is low (48 ns), then while ref is high (42 ns)
+foreach w 48n 42n
+  alterparam toff=0
+  alterparam tdiv=53n
+  alterparam rsth=1
+  alterparam rstw=$w
+  reset
+  tran 5p 62n 0 10p
+  meas tran upheld max v(up) from=1n to=$w
+  meas tran wup trig v(up) val=0.9 rise=1 from=$w targ v(up) val=0.9 fall=1 from=$w
+  meas tran wdn trig v(dn) val=0.9 rise=1 from=$w targ v(dn) val=0.9 fall=1 from=$w
+  meas tran upend find v(up) at=61n
+  let wupps = wup*1e12
+  let wdnps = wdn*1e12
+  echo "rst released at $w: up max while held $&upheld V, then up $&wupps ps, dn $&wdnps ps, up at 61 ns $&upend V"
+end
+.endc
+.end

@@ -1,0 +1,50 @@
+* wolquad CML-to-CMOS output buffer
+
+.subckt cml2cmos inp inn en nb out vdd vss
+
+* tank coupling, about 7 fF seen from each input
+xcin_p inp gp sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 $ 12.5 fF, small so the pair is not overdriven
+xcin_n inn gn sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 $ 12.5 fF
+xrb_p gp vg vss sky130_fd_pr__res_xhigh_po_0p35 l=7 $ 50 kOhm
+xrb_n gn vg vss sky130_fd_pr__res_xhigh_po_0p35 l=7 $ 50 kOhm
+
+* pair gate bias, vdd minus one lvt vgs, at 0 V when en is low
+xmg vdd en vg vss sky130_fd_pr__nfet_01v8_lvt L=0.35 W=6 nf=1 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W' $ lvt for headroom under the tail
+xrg vg vss vss sky130_fd_pr__res_xhigh_po_0p35 l=28 $ 200 kOhm, about 5 uA
+
+* pair, 20-unit tail (400 uA)
+xm1 dn gp cs vss sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=4 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W' $ pair
+xm2 dp gn cs vss sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=4 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W' $ pair
+xmt cs nb vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=80 nf=20 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W' $ 20 units
+xrl_n vdd dn vss sky130_fd_pr__res_high_po w=1 l=4 $ about 1.7 kOhm
+xrl_p vdd dp vss sky130_fd_pr__res_high_po w=1 l=4 $ about 1.7 kOhm
+cw_dn dn vss 2f $ wire estimate
+cw_dp dp vss 2f $ wire estimate
+
+* duty loop: x sits at the average of w, three inversions down the chain, which
+* pulls the crossing to mid-rail. The resistor is large so that the loop settles
+* in tens of ns and does not relax at low swing.
+xcc dp x sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 100 fF
+xrf x w vss sky130_fd_pr__res_xhigh_po_0p35 l=70 $ about 500 kOhm
+
+* first two stages are lvt: at ss, -40 C and 1.71 V standard devices have too
+* little overdrive at mid-rail to amplify a 2.5 GHz signal
+xmp1 y x vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4.8 nf=1 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W' $ p/n 1.6 puts the trip point at mid-rail
+xmn1 y x s1 vss sky130_fd_pr__nfet_01v8_lvt L=0.35 W=3 nf=1 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W' $ inverter 1
+xmf1 s1 en vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W' $ footer
+xmp2 z y vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=6.4 nf=1 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W' $ inverter 2
+xmn2 z y s2 vss sky130_fd_pr__nfet_01v8_lvt L=0.35 W=4 nf=1 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W' $ inverter 2
+xmf2 s2 en vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W' $ footer
+
+* NAND with en, holds out low when disabled
+xmp3 w z vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=24 nf=2 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W' $ NAND
+xmp3e w en vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W' $ hold
+xmn3 w z s3 vss sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=1 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W' $ NAND
+xmf3 s3 en vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=16 nf=2 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W' $ footer
+
+* output driver, 100 fF lane load
+cw_w w vss 3f $ wire estimate
+xmp4 out w vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=36 nf=4 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W' $ driver
+xmn4 out w vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=12 nf=2 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W' $ driver
+
+.ends cml2cmos

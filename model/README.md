@@ -1,0 +1,77 @@
+# Behavioural model
+
+The model replaces each leaf block of the loop with a stand-in of the same subcircuit name and
+port order, so a loop deck can take any block as transistors from `spice/` and the rest from
+`model/standin/`. The stand-ins are built from a few Verilog-A primitives compiled with OpenVAF.
+Every primitive is continuous in time (OpenVAF gives wrong results for `cross`, `timer`,
+`transition` and `absdelay`), so the dividers and the detector are made of latches that switch
+on smooth functions of their inputs, with RC outputs that give them real delays. We chose this
+over XSPICE gates because `adc_bridge` moves every edge to a time point.
+
+| primitive | what it does |
+|---|---|
+| `wq_qvco` | phase integrator at `fband(code) + kvco·(vtune − vcenter)`, four tank voltages around vdd, Q lagging I by 90° plus the trim term |
+| `wq_latch` | D latch with asynchronous reset, clocked single-ended or differentially, regenerating while closed |
+| `wq_gate` | buffer, inverter, AND, OR, XOR, XNOR or differential comparator, with enable |
+| `wq_pump` | Icp = 100 µA·(icode + 1) with compliance roll-off, preset to vmid or vend through 400 Ω |
+| `wq_switch` | resistive switch for the filter's R1 short |
+| `wq_bias` | bias outputs as voltages behind 200 Ω |
+
+## Stand-ins
+
+| block | behaviour |
+|---|---|
+| bias | nb and ipump 0.65 V, pb vdd − 0.75 V, vcas, vb0 to vb2, vmid and vend scaled from their 1.8 V values with the supply, all off with en low |
+| pfd | two rising-edge flops of two latches each, reset about 150 ps after both outputs are high, rst holds both low |
+| cp | the pump primitive; nb and ipump are not used |
+| lpf | R1 = 14 kΩ with C1 = 36 pF, C2 = 1.2 pF, R3 = 2 kΩ, C3 = 0.1 pF, R1 shorted while vpre is high |
+| qvco | the oscillator primitive and the varactors' 0.7 pF on vtune |
+| div2_cml | master-slave toggle on the I tank (the Q inputs are not loaded) |
+| div16_tspc | four ripple toggle stages, win = XNOR of the ÷8 stage and the output |
+| cml2cmos | comparator and an output stage of 200 Ω for 100 fF |
+| iqsense | XOR of each pair averaged over 30 ns, compared with half supply and sampled on clk, cleared with en low; cmp is high when I leads Q by more than 90° |
+
+Both dividers reset to the state just after their output rises, so the first `fdiv` edge comes
+32 oscillator cycles after div_rst falls. The oscillator's band table runs from 2.72 GHz at code
+0 down to 2.28 GHz at code 15 in 29.3 MHz steps, because each bank bit switches capacitance in.
+The trim moves the I-to-Q lead by −0.7° a code around code 15.5. These are the planned tt values,
+and the model card of each stand-in is where fitted values go.
+
+## Running
+
+```
+make -C model
+mkdir -p /tmp/run
+python3 model/loop_deck.py --out /tmp/run/loop.sp --data loop.txt
+(cd /tmp/run && ngspice -b loop.sp)
+python3 model/lock_report.py /tmp/run/loop.txt
+```
+
+The deck presets vtune to the lock point of band 7 (0.557 V), so the run is a pure phase
+step. It releases div_rst and pfd_rst at 1.9 ns, which puts the first divider edge about 600 ps
+after a reference edge, and it writes ref, fdiv, vtune and clk_ip with `wrdata`. The template
+`loop_behavioural.sp` also runs as it is from `model/` and then writes into `build/model/`.
+`loop_deck.py` makes every path absolute, so its decks run from any folder, and it takes chosen
+blocks as transistors:
+
+```
+python3 model/loop_deck.py --transistors cp,lpf --out loop.sp
+python3 model/loop_deck.py --transistors qvco --header "$SIGNOFF_HEADER" --param t_release=2.3n --out loop.sp
+```
+
+Taking qvco as transistors brings in `qvco_core`, `qvco_array` and `coil` as well. Without
+`--header` the deck loads the PDK library at `--corner` (tt by default).
+
+## Results
+
+The behavioural loop at tt and 1.8 V, from a +602 ps first edge error:
+
+| figure | value |
+|---|---|
+| edge error within 10 ps of its final value | from 1.345 µs |
+| mean error of the last ten cycles | −1.5 ps |
+| spread of the last ten cycles | 0.22 ps peak to peak |
+| time points, run time | 875 k, 218 s on one thread |
+
+These come from a noiseless model, so the spread is numerical and says nothing about jitter.
+Only the behavioural loop was run. No deck with transistor blocks has been simulated yet.
