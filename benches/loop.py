@@ -23,6 +23,7 @@ MAX_STEP = 10e-12
 TRIM_CODE = 16
 ICODE = 3
 TUNE_POINTS = (0.6, 1.1)
+TRANSISTOR_CORNERS = ("tt",)
 
 
 def env(name):
@@ -201,6 +202,10 @@ def figures(data, vdd):
 
 
 def main():
+    corner = env("SIGNOFF_CORNER")
+    if corner not in TRANSISTOR_CORNERS:
+        raise SystemExit(f"loop: no settling run at {corner} yet; the whole transistor loop runs "
+                         f"at {', '.join(TRANSISTOR_CORNERS)} only, because it takes about 40 minutes")
     header = env("SIGNOFF_HEADER")
     netlist = env("SIGNOFF_NETLIST")
     workdir = Path(env("SIGNOFF_DIR"))

@@ -1,10 +1,10 @@
 QVCO sign-off: 16 bands at vtune 0.4, 0.85 and 1.3 V, starts with I ahead and with Q ahead
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8
-.include ../spice/coil.spice
-.include ../spice/qvco_core.spice
-.include ../spice/qvco_array.spice
-.include ../spice/qvco.spice
+.include spice/coil.spice
+.include spice/qvco_core.spice
+.include spice/qvco_array.spice
+.include spice/qvco.spice
 .option num_threads=1
 .csparam vddv={vdd}
 

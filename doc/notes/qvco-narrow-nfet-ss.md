@@ -13,5 +13,6 @@ happened at tt for 0.42 um fingers built as W = 6.72, nf = 16.
 
 ## Fix
 
-The trim switches and the trim inverters use 2 um fingers. Every QVCO device was checked at ss
-and ff for this failure.
+The trim switches and the trim inverters use 2 um fingers, and the sign-off deck now runs at ss
+(both temperatures) and at ff, -40 C without the error.
+
