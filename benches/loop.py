@@ -178,7 +178,7 @@ def settle(workdir, header, netlist, vdd, band, vtune):
     deck.write_text("\n".join(lines) + "\n")
     run_ngspice(deck, workdir / "loop.log")
     (workdir / "vdd.txt").write_text(f"{vdd}\n")
-    return read_run(workdir / "loop_wave.txt", ["ref", "fdiv", "vtune", "clk_ip", "vdd"], STOP_TIME)
+    return read_run(workdir / "loop_wave.txt", ["ref", "fdiv", "vtune", "clk_ip", "i(vdd)"], STOP_TIME)
 
 
 def figures(data, vdd):
@@ -196,7 +196,7 @@ def figures(data, vdd):
         "lock_pp_ps": measure.settled_spread(errors, last=10) * 1e12,
         "final_error_ps": errors[-1] * 1e12,
         "ratio": measure.cycle_ratio(out_edges, ref_edges, cycles=10),
-        "power_mw": measure.mean_power(t, data["vdd"], vdd, *window) * 1e3,
+        "power_mw": measure.mean_power(t, data["i(vdd)"], vdd, *window) * 1e3,
         "cycles": len(errors),
     }
 

@@ -23,8 +23,10 @@ case stands in ``signoff/pending``.
      - High
      - The filter was recut with C1/C2 near 30, the zero near fc/4.5 and the delay counted.
        It was recut again for R2-2 (see below).
-     - ``tests/test_loop.py`` (hand values of zero, pole and crossover, and this case).
-       Rows ``bandwidth`` and ``phase_margin`` are pending until the model bench exists.
+     - ``tests/test_loop.py`` (hand values of zero, pole and crossover, and this case). Our
+       model reproduces 1.17 MHz and 58.9 deg before the third pole, but gives 50 deg, not
+       42 deg, with the third pole and delay. Either way the case fails the 55 deg row. Rows
+       ``bandwidth`` and ``phase_margin`` are pending until the model bench exists.
    * - DR-2
      - A pump mirrored from the beta multiplier moves Icp*R1 by x1.74 at ss_hot and x0.65 at
        ff_cold, taking the bandwidth out of 1.5 to 3 MHz.

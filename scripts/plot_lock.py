@@ -14,7 +14,7 @@ from wolquad import measure  # noqa: E402
 
 def main(run_dir, png):
     run_dir = Path(run_dir)
-    data = measure.read_wrdata(run_dir / "loop_wave.txt", ["ref", "fdiv", "vtune"])
+    data = measure.read_wrdata(run_dir / "loop_wave.txt", ["ref", "fdiv", "vtune", "clk_ip", "i(vdd)"])
     t = data["time"]
     vdd = float((run_dir / "vdd.txt").read_text())
     ref_edges = measure.crossings(t, data["ref"], vdd / 2)
