@@ -4,8 +4,9 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/wolquad.toml
 LOOP_RUN := build/signoff/wolquad.sim.loop/spec/loop/tt
+VCO_RUN := build/signoff/wolquad.sim.vco/spec/vco/tt_temp_125
 
-.PHONY: all build model loop plots test pytest signoff lock clean
+.PHONY: all build model loop plots tuning test pytest signoff clean
 
 all: build loop plots
 
@@ -21,6 +22,11 @@ loop: build
 plots: loop
 	$(PYTHON) scripts/plot_lock.py $(LOOP_RUN) doc/img/lock_tt.png
 	$(PYTHON) -m model.loop --plot doc/img/loop_gain.png
+
+# QVCO bands at tt, the committed tuning plot
+tuning: build
+	$(SIGNOFF) sim $(CONFIG) vco --corner tt
+	$(PYTHON) scripts/plot_tuning.py $(VCO_RUN)/run.log doc/img/tuning_tt.png "QVCO tuning, tt at 125 C (schematic, bench vco)"
 
 test: build pytest signoff
 

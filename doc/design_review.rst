@@ -106,8 +106,10 @@ case stands in ``signoff/pending``.
      - The filter is scaled to about a quarter of its impedance with four times the pump
        current (Icp 400 uA, R1 14 kOhm, C1 36 pF, C2 1.2 pF, R3 2 kOhm, C3 0.1 pF), and the
        varactor load counts as C3 in the model.
-     - ``tests/test_loop.py`` (the plan's first cut with the varactor load), ``benches/vco_tt.sp``
-       (load on vtune). Rows ``phase_margin`` and ``bandwidth`` are pending.
+     - ``tests/test_loop.py`` (the plan's first cut with the varactor load). ``benches/vco_tt.sp``
+       measures 0.96 pF on vtune, and the linear model with that load keeps 55 deg or more for
+       Kvco up to 77 MHz/V at icode 3. The bandwidth then reaches 3.4 MHz, so the pump code must
+       follow the band. Rows ``phase_margin`` and ``bandwidth`` are pending.
    * - R2-3
      - Standby has no time limit, but C1 only holds vtune for about 100 us. After 5 ms vtune is
        0.5 V off and relock takes at least 2.3 us.
