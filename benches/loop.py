@@ -17,8 +17,8 @@ TARGET_HZ = 32 / TREF
 
 # run plan
 RELEASE_CYCLE = 4              # reference cycles for bias and oscillator start
-RELEASE_OFFSET = 0.6e-9        # div_rst falls this long after a reference edge
-STOP_TIME = 2.2e-6
+RELEASE_OFFSET = 0.15e-9       # div_rst falls this long after a reference edge
+STOP_TIME = 1.6e-6
 MAX_STEP = 10e-12
 TRIM_CODE = 16
 ICODE = 3
@@ -150,6 +150,10 @@ def lock_point(workdir, header, netlist, vdd):
     if kvco <= 0:
         raise SystemExit(f"loop: oscillator gain {kvco:.3e} Hz/V is not positive")
     vtune = TUNE_POINTS[0] + (TARGET_HZ - low) / kvco
+
+    # one secant step, because the tuning curve bends between the two points
+    first = tuning(workdir, header, netlist, vdd, [(band, round(vtune, 4))], "refine")
+    vtune = round(vtune, 4) + (TARGET_HZ - first[(band, round(vtune, 4))]) / kvco
     if not 0.4 <= vtune <= 1.3:
         raise SystemExit(f"loop: 2.5 GHz needs vtune {vtune:.3f} V in band {band}, outside 0.4 to 1.3 V")
     return band, vtune, kvco
@@ -205,7 +209,7 @@ def main():
     corner = env("SIGNOFF_CORNER")
     if corner not in TRANSISTOR_CORNERS:
         raise SystemExit(f"loop: no settling run at {corner} yet; the whole transistor loop runs "
-                         f"at {', '.join(TRANSISTOR_CORNERS)} only, because it takes about 40 minutes")
+                         f"at {', '.join(TRANSISTOR_CORNERS)} only, because it takes about an hour")
     header = env("SIGNOFF_HEADER")
     netlist = env("SIGNOFF_NETLIST")
     workdir = Path(env("SIGNOFF_DIR"))

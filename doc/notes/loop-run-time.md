@@ -14,3 +14,8 @@ Not fixed yet. The loop bench runs the whole transistor loop at tt only, with a 
 limit, and the other corners wait for the two-run form (a behavioural settling run and ten
 reference cycles on transistors). Fewer devices in the pump and the sensor, and a smaller
 starting step with a shorter run, are the next things to try.
+
+The first CI run simulated 2.2 us and was stopped by the bench's 90 minute limit, with the band
+search taking 8.5 minutes before it. The run now stops at 1.6 us (the development run had settled
+to 3.2 ps of spread there), starts from a smaller step and a preset vtune refined by one secant
+step, and the limit is 115 minutes.
