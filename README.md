@@ -28,8 +28,11 @@ the last QVCO change (the poly resistors in the coupling-pair gates, which fixed
 ff_cold), with the divider released 0.6 ns after a reference edge and 1.6 us simulated. The CI
 run of the committed netlist with 2.2 us simulated did not finish inside the bench's 90 minute
 limit, so the bench now simulates 1.6 us, releases the divider 0.15 ns after the reference edge
-(a smaller step, still above 500 ps) and refines the preset vtune by one secant step. Its first
-full run is the next CI run; `signoff run` prints its figures.
+(a smaller step, still above 500 ps) and refines the preset vtune by one secant step. A 0.6 us
+development run of the committed netlist in that form started from 818 ps, removed 78 % of it in
+ten cycles, overshot to −99 ps and was settling at 1.6 ps a cycle when it stopped, after
+15 minutes. The first full run in that form is the next CI run, and `signoff run` prints its
+figures.
 
 | figure (tt, schematic, development run) | value | limit | row |
 |---|---|---|---|
