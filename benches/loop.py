@@ -25,6 +25,9 @@ ICODE = 3
 TUNE_POINTS = (0.6, 1.1)
 TRANSISTOR_CORNERS = ("tt",)
 
+# saved and written by the settling run; read back as ref, fdiv, vtune, clk_ip, i(vdd)
+WAVES = ("v(ref)", "v(fdiv)", "v(vtune)", "v(clk_ip)", "i(vdd)")
+
 
 def env(name):
     value = os.environ.get(name)
@@ -152,8 +155,9 @@ def lock_point(workdir, header, netlist, vdd):
     vtune = TUNE_POINTS[0] + (TARGET_HZ - low) / kvco
 
     # one secant step, because the tuning curve bends between the two points
-    first = tuning(workdir, header, netlist, vdd, [(band, round(vtune, 4))], "refine")
-    vtune = round(vtune, 4) + (TARGET_HZ - first[(band, round(vtune, 4))]) / kvco
+    guess = round(vtune, 4)
+    first = tuning(workdir, header, netlist, vdd, [(band, guess)], "refine")
+    vtune = guess + (TARGET_HZ - first[(band, guess)]) / kvco
     if not 0.4 <= vtune <= 1.3:
         raise SystemExit(f"loop: 2.5 GHz needs vtune {vtune:.3f} V in band {band}, outside 0.4 to 1.3 V")
     return band, vtune, kvco
@@ -171,11 +175,10 @@ def settle(workdir, header, netlist, vdd, band, vtune):
 
         # preset vtune at the lock point measured above
         f".ic v(xpll.vcp)={vtune:.4f} v(xpll.xlpf.nz)={vtune:.4f} v(vtune)={vtune:.4f}",
-        ".save v(ref) v(fdiv) v(vtune) v(clk_ip) i(vdd)",
+        f".save {' '.join(WAVES)}",
         ".control", "set num_threads=1", "set wr_vecnames", "set wr_singlescale",
         f"tran 5p {STOP_TIME:.4e} 0 {MAX_STEP}",
-        f"wrdata {workdir / 'loop_wave.txt'} v(ref) v(fdiv) v(vtune) v(clk_ip) i(vdd)",
-        
+        f"wrdata {workdir / 'loop_wave.txt'} {' '.join(WAVES)}",
         ".endc", ".end",
     ]
     deck = workdir / "loop.sp"
