@@ -6,14 +6,17 @@ CONFIG := signoff/wolquad.toml
 LOOP_RUN := build/signoff/wolquad.sim.loop/spec/loop/tt
 VCO_RUN := build/signoff/wolquad.sim.vco/spec/vco/tt_temp_125
 
-.PHONY: all build model loop plots tuning test pytest signoff clean
+.PHONY: all build model rtl loop plots tuning test pytest signoff clean
 
 all: build loop plots
 
-build: model
+build: model rtl
 
 model:
 	$(MAKE) -C model
+
+rtl:
+	$(MAKE) -C rtl
 
 # closed loop on transistors at the typical corner
 loop: build
