@@ -65,7 +65,8 @@ module wolquad_ctrl (
         S_TRACK      = 4'd4,
         S_HALT       = 4'd5,
         S_STANDBY    = 4'd6,
-        S_WAKE       = 4'd7
+        S_WAKE       = 4'd7,
+        S_PARK       = 4'd8
     } state_t;
 
     state_t state;
@@ -325,19 +326,13 @@ module wolquad_ctrl (
         end
     endtask
 
+    // The pump stops on the falling edge first, and the divider is reset one edge later, so its
+    // output forced high never reaches the detector as an early edge that would move C1.
     task automatic power_down;
         timer         <= 13'd0;
-        vco_en        <= 1'b0;
-        vpre          <= 1'b0;
-        vpsel         <= 1'b0;
-        div_rst       <= 1'b1;
-        count_clear   <= 1'b1;
-        ref_done      <= 1'b1;
         sense_en      <= 1'b0;
         close_request <= 1'b0;
-        refreshing    <= 1'b0;
-        in_standby    <= 1'b1;
-        state         <= S_STANDBY;
+        state         <= S_PARK;
     endtask
 
     always_ff @(posedge clk or negedge rst_n) begin
@@ -364,7 +359,7 @@ module wolquad_ctrl (
             vco_en         <= 1'b1;
             sense_en       <= 1'b0;
             close_request  <= 1'b0;
-        end else if (standby_now && !refreshing && state != S_STANDBY) begin
+        end else if (standby_now && !refreshing && state != S_STANDBY && state != S_PARK) begin
             power_down();
         end else begin
             timer <= timer + 13'd1;
@@ -491,6 +486,19 @@ module wolquad_ctrl (
                 // codes held after a calibration error
                 S_HALT: begin
                     timer <= timer;
+                end
+
+                S_PARK: begin
+                    vco_en      <= 1'b0;
+                    vpre        <= 1'b0;
+                    vpsel       <= 1'b0;
+                    div_rst     <= 1'b1;
+                    count_clear <= 1'b1;
+                    ref_done    <= 1'b1;
+                    refreshing  <= 1'b0;
+                    in_standby  <= 1'b1;
+                    timer       <= 13'd0;
+                    state       <= S_STANDBY;
                 end
 
                 // powered down, with a timed wake for a refresh relock

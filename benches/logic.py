@@ -1,0 +1,474 @@
+#!/usr/bin/env python3
+"""Self-checking bench of the logic: Icarus reset test, then its loops closed around the model."""
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+import time as clock
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from model import logic_loop  # noqa: E402
+from model.logic_loop import Run, TYPICAL  # noqa: E402
+from wolquad.measure import MeasureError, crossings, read_wrdata  # noqa: E402
+
+VDD = TYPICAL["vdd_v"]
+TREF = 1 / TYPICAL["fref_hz"]
+TARGET = TYPICAL["n_div"] * TYPICAL["fref_hz"]
+LIBRARY = ROOT / "build" / "rtl" / "wolquad_ctrl_cosim.so"
+OSDI = ROOT / "build" / "model"
+RESET_START = 20e-9
+LOCK_HELD_CYCLES = 1000
+REFRESH_UNIT = 32 * TREF
+
+
+class SimulationError(RuntimeError):
+    """A simulation that crashed or wrote no data."""
+
+
+# table and parameter helpers
+
+def shifted(params, shift_hz=0.0, scale=1.0):
+    table = [[f * scale + shift_hz for f in row] for row in params["band_table_hz"]]
+    return dict(params, band_table_hz=table)
+
+
+def lockable(params, band):
+    low, _, high = params["band_table_hz"][band]
+    return low <= TARGET <= high
+
+
+def expected_band(params):
+    """The band that the search should end on: last above 2.5 GHz at vmid, then the vend race."""
+    table = params["band_table_hz"]
+    band = next((c for c in range(16) if table[c][1] > TARGET), 15)
+    if table[band][0] > TARGET and band > 0:
+        band -= 1
+    return band
+
+
+# waveform helpers
+
+def edges(waves, name, edge="rise"):
+    try:
+        return crossings(waves["time"], waves[name], VDD / 2, edge, hysteresis=0.1 * VDD)
+    except MeasureError:
+        return np.array([])
+
+
+def high(waves, name, at):
+    return np.interp(at, waves["time"], waves[name]) > VDD / 2
+
+
+def code(waves, name, at=None):
+    value = waves[name][-1] if at is None else np.interp(at, waves["time"], waves[name])
+    return int(round(value))
+
+
+def final(waves, name):
+    return waves[name][-1]
+
+
+def settled_vtune(waves, cycles=20):
+    """Mean vtune over the last few reference cycles, where the ripple has settled."""
+    window = waves["time"] > waves["time"][-1] - cycles * TREF
+    return float(np.mean(waves["vtune"][window]))
+
+
+# checks, each returning a list of failure messages
+
+def expect(failures, condition, message):
+    if not condition:
+        failures.append(message)
+
+
+def check_locked(waves, failures, params):
+    expect(failures, final(waves, "lock") > VDD / 2, "lock flag low at the end")
+    expect(failures, final(waves, "cal_err") < VDD / 2, "cal_err set")
+    band = code(waves, "band")
+    expect(failures, lockable(params, band), f"band {band} does not reach 2.5 GHz within 0.4 to 1.3 V")
+    vtune = settled_vtune(waves)
+    expect(failures, 0.4 <= vtune <= 1.3, f"vtune {vtune:.3f} V outside 0.4 to 1.3 V")
+    return band, vtune
+
+
+def check_calibration_error(waves, failures):
+    """cal_err set, lock low, and the sequencer stopped with the codes held."""
+    rises = edges(waves, "cal_err")
+    expect(failures, len(rises) > 0 and final(waves, "cal_err") > VDD / 2, "cal_err never set")
+    expect(failures, final(waves, "lock") < VDD / 2, "lock flag high with cal_err")
+    if len(rises):
+        after = waves["time"] > rises[-1] + TREF
+        for name in ("band", "trim", "div_rst", "cp_en", "vpre"):
+            values = np.round(waves[name][after], 2)
+            expect(failures, values.size == 0 or np.all(values == values[0]),
+                   f"{name} still moving after cal_err")
+    return rises[-1] if len(rises) else None
+
+
+def lock_time(waves, failures, start, limit, label):
+    try:
+        parts = logic_loop.lock_time(waves, start, VDD)
+    except MeasureError as error:
+        failures.append(f"{label}: {error}")
+        return None
+    expect(failures, parts["lock_s"] <= limit,
+           f"{label} took {parts['lock_s'] * 1e6:.2f} us against {limit * 1e6:.1f} us")
+    return parts
+
+
+# cases
+
+class Case:
+    def __init__(self, name, params, run, judge):
+        self.name = name
+        self.params = params
+        self.run = run
+        self.judge = judge
+
+
+def force_trim_writes(at=40e-9):
+    return [(at, "force", 0b010)]
+
+
+def cold_start():
+    params = dict(TYPICAL, trim_crossing=15.3)
+
+    def judge(waves, failures, notes):
+        band, vtune = check_locked(waves, failures, params)
+        expect(failures, band == expected_band(params), f"band {band}, expected {expected_band(params)}")
+        expect(failures, code(waves, "trim") == 15, f"trim {code(waves, 'trim')}, expected 15")
+        expect(failures, code(waves, "icode") == 2, f"icode {code(waves, 'icode')}, expected 2")
+        parts = lock_time(waves, failures, RESET_START, 15e-6, "cold lock")
+        if parts:
+            notes.append(f"cold lock {parts['lock_s'] * 1e6:.2f} us (flag {parts['flag_s'] * 1e6:.2f} us, "
+                         f"edge error settled {parts['settled_s'] * 1e6:.2f} us), band {band}, "
+                         f"vtune {vtune:.3f} V")
+
+    return Case("cold_start", params, Run(13e-6), judge)
+
+
+def band_end(name, band):
+    params = shifted(TYPICAL, 2.505e9 - TYPICAL["band_table_hz"][band][1])
+
+    def judge(waves, failures, notes):
+        found, vtune = check_locked(waves, failures, params)
+        expect(failures, found == band, f"band {found}, expected {band}")
+        notes.append(f"band {found}, vtune {vtune:.3f} V")
+
+    return Case(name, params, Run(13e-6), judge)
+
+
+def slide(shift_mhz):
+    params = shifted(TYPICAL, shift_mhz * 1e6)
+
+    def judge(waves, failures, notes):
+        band, vtune = check_locked(waves, failures, params)
+        low = params["band_table_hz"][band][0]
+        notes.append(f"band {band}, vtune {vtune:.3f} V, band at 0.4 V {low / 1e9:.4f} GHz")
+
+    return Case(f"slide_{shift_mhz:+d}MHz", params, Run(8.5e-6, writes=force_trim_writes()), judge)
+
+
+def lock_held(skew_ps, seed):
+    # band 9 and trim forced, so the loop closes at once and the flag has 1000 cycles to hold
+    writes = [(40e-9, "force_band", 9), (60e-9, "force", 0b011)]
+    stop = 2.2e-6 + (LOCK_HELD_CYCLES + 20) * TREF
+    run = Run(stop, writes=writes, skew_s=skew_ps * 1e-12, jitter_s=5e-12, seed=seed)
+
+    def judge(waves, failures, notes):
+        rises, falls = edges(waves, "lock"), edges(waves, "lock", "fall")
+        expect(failures, len(rises) == 1, f"lock flag rose {len(rises)} times")
+        expect(failures, len(falls) == 0, f"lock flag fell {len(falls)} times")
+        if len(rises):
+            held = (waves["time"][-1] - rises[0]) / TREF
+            expect(failures, held >= LOCK_HELD_CYCLES, f"lock flag held {held:.0f} cycles only")
+            presets = edges(waves, "vpre")
+            expect(failures, not np.any(presets > rises[0]), "calibration rerun while locked")
+            notes.append(f"flag high from {rises[0] * 1e6:.2f} us for {held:.0f} cycles")
+
+    return Case(f"lock_held_{skew_ps:+d}ps", TYPICAL, run, judge)
+
+
+def trim_nearest(crossing, nearest):
+    params = dict(TYPICAL, trim_crossing=crossing)
+    writes = [(40e-9, "force_band", 9), (60e-9, "force", 0b001)]
+
+    def judge(waves, failures, notes):
+        done = edges(waves, "sense_en", "fall")
+        expect(failures, len(done) == 1, "trim did not finish once")
+        found = code(waves, "trim")
+        expect(failures, found == nearest, f"trim {found}, expected the nearer code {nearest}")
+        notes.append(f"trim {found}")
+
+    return Case(f"trim_{crossing:g}", params, Run(2.8e-6, writes=writes), judge)
+
+
+def check_standby_outputs(waves, failures, at, band):
+    for name in ("vco_en", "cp_en", "sense_en", "lock", "vpre"):
+        expect(failures, not high(waves, name, at), f"{name} high in standby")
+    expect(failures, high(waves, "div_rst", at), "div_rst low in standby")
+    expect(failures, code(waves, "band", at) == band, "band changed in standby")
+
+
+def check_release(waves, failures, after):
+    """Phase-aligned release: div_rst falls just after a reference edge, the pump half a period later."""
+    releases = edges(waves, "div_rst", "fall")
+    releases = releases[releases > after]
+    pumps = edges(waves, "cp_en")
+    pumps = pumps[pumps > after]
+    if len(releases) == 0 or len(pumps) == 0:
+        failures.append("no release after standby")
+        return
+    ref_edges = edges(waves, "ref")
+    behind = releases[0] - ref_edges[ref_edges < releases[0]][-1]
+    expect(failures, 0 <= behind <= 0.3e-9, f"div_rst released {behind * 1e12:.0f} ps after a reference edge")
+    delay = pumps[0] - releases[0]
+    expect(failures, abs(delay - TREF / 2) <= 0.3e-9,
+           f"cp_en {delay * 1e9:.2f} ns after the release, not half a period")
+
+
+def standby_relock(name, enter, leave, stop, refresh=None, writes=()):
+    writes = list(writes)
+    if refresh is not None:
+        writes.append((40e-9 + len(writes) * TREF, "refresh", refresh))
+    run = Run(stop, standby=[(enter, 1), (leave, 0)], writes=writes)
+
+    def judge(waves, failures, notes):
+        band = code(waves, "band", enter)
+        expect(failures, high(waves, "lock", enter), "not locked before standby")
+        check_standby_outputs(waves, failures, enter + 0.5 * (leave - enter) if refresh is None
+                              else enter + 20 * TREF, band)
+        wakes = edges(waves, "vco_en")
+        wakes = wakes[(wakes > enter) & (wakes < leave)]
+        if refresh:
+            interval = refresh * REFRESH_UNIT
+            expected = int((leave - enter) // (interval + 2e-6))
+            expect(failures, len(wakes) >= max(expected, 1), f"{len(wakes)} refresh wakes in standby")
+            sleeps = edges(waves, "vco_en", "fall")
+            for wake in wakes:
+                back = sleeps[sleeps > wake]
+                span = back[0] - wake if len(back) else np.inf
+                expect(failures, span <= 2e-6, f"refresh relock at {wake * 1e6:.1f} us took {span * 1e6:.2f} us")
+            rises = edges(waves, "lock")
+            expect(failures, not np.any((rises > enter) & (rises < leave)), "lock flag high during a refresh")
+            if len(wakes):
+                notes.append(f"{len(wakes)} refresh wakes, first {(wakes[0] - enter) * 1e6:.1f} us into standby")
+        else:
+            expect(failures, len(wakes) == 0, "woke during a standby shorter than the refresh interval")
+
+        expect(failures, len(edges(waves, "vpre")[edges(waves, "vpre") > enter]) == 0,
+               "preset or recalibration after standby")
+        check_release(waves, failures, leave)
+        expect(failures, code(waves, "band") == band, "band changed through standby")
+        parts = lock_time(waves, failures, leave, 2e-6, "relock")
+        drift = np.interp(leave, waves["time"], waves["vtune"]) - np.interp(enter, waves["time"], waves["vtune"])
+        if parts:
+            notes.append(f"relock {parts['lock_s'] * 1e6:.2f} us after {(leave - enter) * 1e6:.1f} us "
+                         f"of standby, vtune moved {drift * 1e3:+.1f} mV")
+
+    return Case(name, TYPICAL, run, judge)
+
+
+def standby_in_search():
+    enter, leave = 3e-6, 4e-6
+    run = Run(14.5e-6, standby=[(enter, 1), (leave, 0)])
+
+    def judge(waves, failures, notes):
+        check_standby_outputs(waves, failures, 3.5e-6, code(waves, "band", 3.5e-6))
+        presets = edges(waves, "vpre")
+        expect(failures, np.any(presets > leave), "no preset after standby: calibration not rerun")
+        races = edges(waves, "div_rst", "fall")
+        expect(failures, np.sum(races > leave) >= 6, "fewer than five races after standby")
+        band, _ = check_locked(waves, failures, TYPICAL)
+        expect(failures, band == expected_band(TYPICAL), f"band {band}, expected {expected_band(TYPICAL)}")
+        parts = lock_time(waves, failures, leave, 15e-6, "calibration after standby")
+        if parts:
+            notes.append(f"lock {parts['lock_s'] * 1e6:.2f} us after leaving standby")
+
+    return Case("standby_in_search", TYPICAL, run, judge)
+
+
+def loss_of_lock():
+    stall = (9e-6, 9.3e-6)
+    run = Run(19.5e-6, writes=force_trim_writes(), stalls=[stall])
+
+    def judge(waves, failures, notes):
+        expect(failures, high(waves, "lock", stall[0]), "not locked before the stall")
+        band = code(waves, "band", stall[0])
+        falls = edges(waves, "lock", "fall")
+        expect(failures, np.any(falls > stall[0]), "lock flag stayed high through the stall")
+        presets = edges(waves, "vpre")
+        expect(failures, np.any(presets > stall[0]), "search not rerun after the loss of lock")
+        found, _ = check_locked(waves, failures, TYPICAL)
+        expect(failures, found == band, f"band {found} after the rerun, {band} before")
+        if np.any(falls > stall[0]):
+            notes.append(f"lock lost {(falls[falls > stall[0]][0] - stall[0]) * 1e9:.0f} ns into the stall")
+
+    return Case("loss_of_lock", TYPICAL, run, judge)
+
+
+def registers():
+    values = {"force_band": 9, "force_trim": 5, "force_icode": 4, "refresh": 200, "force": 0b111}
+    writes = [(40e-9 + k * TREF, name, value) for k, (name, value) in enumerate(values.items())]
+    expected = {"status": None, "band": 9, "trim": 5, "icode": 4, **values}
+    reads = [(4.5e-6 + k * 2 * TREF, name) for k, name in enumerate(expected)]
+    run = Run(5e-6, writes=writes, reads=reads)
+
+    def judge(waves, failures, notes):
+        after = waves["time"] > 40e-9 + 6 * TREF
+        for name, value in (("band", 9), ("trim", 5), ("icode", 4)):
+            found = np.unique(np.round(waves[name][after]))
+            expect(failures, list(found) == [value], f"{name} took {found.tolist()}, forced {value}")
+        races = edges(waves, "div_rst", "fall")
+        expect(failures, len(races) == 1, f"{len(races)} releases: a search ran with forced codes")
+        expect(failures, final(waves, "lock") > VDD / 2, "lock flag low at the end")
+        readback = []
+        for (time, name) in reads:
+            edge = np.ceil(time / TREF) * TREF + TREF / 2
+            value = code(waves, "rdata", edge + TREF / 4)
+            readback.append(f"{name} {value}")
+            if name == "status":
+                expect(failures, value & 0b11 == 0b01, f"status {value:#04x}: lock bit not set or cal_err set")
+            else:
+                expect(failures, value == expected[name], f"{name} read {value}, expected {expected[name]}")
+        notes.append(", ".join(readback))
+
+    return Case("registers", TYPICAL, run, judge)
+
+
+def cannot_calibrate(name, params, stop, earliest):
+    def judge(waves, failures, notes):
+        when = check_calibration_error(waves, failures)
+        if when is not None:
+            expect(failures, when >= earliest, f"cal_err at {when * 1e6:.2f} us, before the calibration ran")
+            notes.append(f"cal_err at {when * 1e6:.2f} us, band {code(waves, 'band')}")
+
+    return Case(name, params, Run(stop), judge)
+
+
+def cases(short):
+    slow = shifted(TYPICAL, scale=0.9)
+    fast = shifted(TYPICAL, 0.25e9)
+    dead = dict(TYPICAL, dead=1)
+    slides = [0, 10, 19] if short else list(range(0, 31))
+    offsets = [(0, 11)] if short else [(-30, 11), (0, 12), (30, 13), (-50, 14), (50, 15)]
+    crossings_ = [(8.2, 8), (8.8, 9)] if short else [(8.2, 8), (24.2, 24), (8.8, 9), (24.8, 25)]
+
+    chosen = [cold_start()]
+    if not short:
+        chosen += [band_end("band_bottom", 0), band_end("band_top", 15)]
+    chosen += [slide(shift) for shift in slides]
+    chosen += [lock_held(skew, seed) for skew, seed in offsets]
+    chosen += [trim_nearest(crossing, nearest) for crossing, nearest in crossings_]
+    chosen.append(standby_relock("standby_short", 9.5e-6, 11.5e-6, 14e-6))
+    if not short:
+        longest = 255 * REFRESH_UNIT
+        chosen.append(standby_relock("standby_longest_interval", 9.5e-6, 9.5e-6 + longest - 0.5e-6,
+                                     9.5e-6 + longest + 2.5e-6, refresh=255))
+        chosen.append(standby_relock("standby_refresh", 9.5e-6, 24e-6, 27e-6, refresh=8))
+        chosen += [standby_in_search(), loss_of_lock()]
+    chosen.append(registers())
+    chosen.append(cannot_calibrate("dead_oscillator", dead, 28e-6, 10e-6))
+    if not short:
+        chosen.append(cannot_calibrate("slow_oscillator", slow, 28e-6, 10e-6))
+        chosen.append(cannot_calibrate("fast_oscillator", fast, 7e-6, 4e-6))
+    return chosen
+
+
+# runs
+
+def build():
+    for folder in ("model", "rtl"):
+        result = subprocess.run(["make", "-C", str(ROOT / folder)], capture_output=True, text=True)
+        if result.returncode != 0:
+            sys.exit(f"logic: make -C {folder} failed\n{result.stdout}{result.stderr}")
+
+
+def reset_test(workdir):
+    vvp = workdir / "reset.vvp"
+    log = workdir / "reset.log"
+    compile_ = subprocess.run(["iverilog", "-g2012", "-o", str(vvp), str(ROOT / "rtl" / "wolquad_ctrl.sv"),
+                               str(ROOT / "benches" / "logic_reset_tb.sv")], capture_output=True, text=True)
+    if compile_.returncode != 0:
+        raise SimulationError(f"iverilog failed: {compile_.stderr.strip()}")
+    result = subprocess.run(["vvp", "-n", str(vvp)], capture_output=True, text=True)
+    log.write_text(result.stdout + result.stderr)
+    found = re.findall(r"^reset_unknowns = (\d+)$", result.stdout, re.M)
+    if result.returncode != 0 or len(found) != 1:
+        raise SimulationError(f"the reset test printed no count (see {log})")
+    return int(found[0])
+
+
+def simulate(case, workdir, keep=False):
+    folder = workdir / case.name
+    folder.mkdir(parents=True, exist_ok=True)
+    data = folder / "waves.txt"
+    deck = folder / "logic.sp"
+    if data.exists():
+        data.unlink()
+    deck.write_text(logic_loop.deck(case.params, case.run, LIBRARY, OSDI, data))
+    with open(folder / "logic.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", str(deck)], stdout=log, stderr=subprocess.STDOUT,
+                                cwd=folder)
+    text = (folder / "logic.log").read_text(errors="replace")
+    fatal = re.search(r"Timestep too small.*|simulation\(s\) aborted.*|Error.*|could not.*", text)
+    if result.returncode != 0 or fatal or not data.exists():
+        raise SimulationError(f"ngspice failed in {folder}: {fatal.group(0) if fatal else result.returncode}")
+    waves = read_wrdata(data, logic_loop.WAVES)
+    if waves["time"][-1] < case.run.stop * 0.999:
+        raise SimulationError(f"ngspice stopped at {waves['time'][-1]:.3e} s in {folder}")
+    if not keep:
+        data.unlink()
+    return waves
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--short", action="store_true", help="a few cases, for development")
+    parser.add_argument("--only", help="run the cases whose names contain this text")
+    parser.add_argument("--keep", action="store_true", help="keep each case's waveforms")
+    args = parser.parse_args()
+
+    workdir = Path(os.environ.get("SIGNOFF_DIR") or "/tmp/run-logic/bench").resolve()
+    workdir.mkdir(parents=True, exist_ok=True)
+    build()
+
+    failures = 0
+    crashed = False
+    try:
+        unknowns = reset_test(workdir)
+    except SimulationError as error:
+        print(f"reset test: {error}")
+        unknowns = None
+        crashed = True
+    chosen = [case for case in cases(args.short) if not args.only or args.only in case.name]
+    for case in chosen:
+        started = clock.time()
+        messages, notes = [], []
+        try:
+            waves = simulate(case, workdir, args.keep)
+            case.judge(waves, messages, notes)
+        except (SimulationError, MeasureError) as error:
+            messages.append(str(error))
+            crashed = crashed or isinstance(error, SimulationError)
+        verdict = "pass" if not messages else "FAIL: " + "; ".join(messages)
+        detail = f" ({'; '.join(notes)})" if notes else ""
+        print(f"case {case.name}: {verdict}{detail} [{clock.time() - started:.0f} s]", flush=True)
+        failures += len(messages)
+
+    print(f"failures = {failures}")
+    print(f"cases = {len(chosen)}")
+    if unknowns is not None:
+        print(f"reset_unknowns = {unknowns}")
+    sys.exit(1 if crashed else 0)
+
+
+if __name__ == "__main__":
+    main()
