@@ -248,9 +248,16 @@ def standby_relock(name, enter, leave, stop, refresh=None, writes=()):
         wakes = edges(waves, "vco_en")
         wakes = wakes[(wakes > enter) & (wakes < leave)]
         if refresh:
+            # each refresh relock restarts the interval, and takes at most 2 us
             interval = refresh * REFRESH_UNIT
-            expected = int((leave - enter) // (interval + 2e-6))
-            expect(failures, len(wakes) >= max(expected, 1), f"{len(wakes)} refresh wakes in standby")
+            least = int((leave - enter) // (interval + 2e-6))
+            most = int((leave - enter) // interval)
+            expect(failures, least <= len(wakes) <= most,
+                   f"{len(wakes)} refresh wakes in standby, expected {least} to {most}")
+            if len(wakes):
+                late = wakes[0] - enter - interval
+                expect(failures, 0 <= late <= 5 * TREF,
+                       f"first refresh wake {late * 1e9:+.0f} ns after the interval")
             sleeps = edges(waves, "vco_en", "fall")
             for wake in wakes:
                 back = sleeps[sleeps > wake]
@@ -434,9 +441,10 @@ def main():
     parser.add_argument("--short", action="store_true", help="a few cases, for development")
     parser.add_argument("--only", help="run the cases whose names contain this text")
     parser.add_argument("--keep", action="store_true", help="keep each case's waveforms")
+    parser.add_argument("--strict", action="store_true", help="exit non-zero on any failed check")
     args = parser.parse_args()
 
-    workdir = Path(os.environ.get("SIGNOFF_DIR") or "/tmp/run-logic/bench").resolve()
+    workdir = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic").resolve()
     workdir.mkdir(parents=True, exist_ok=True)
     build()
 
@@ -467,7 +475,7 @@ def main():
     print(f"cases = {len(chosen)}")
     if unknowns is not None:
         print(f"reset_unknowns = {unknowns}")
-    sys.exit(1 if crashed else 0)
+    sys.exit(1 if crashed or (args.strict and (failures or unknowns)) else 0)
 
 
 if __name__ == "__main__":

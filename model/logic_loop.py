@@ -317,13 +317,14 @@ def deck(params, run, library, osdi_dir, data):
     return "\n".join(lines) + "\n"
 
 
-def lock_time(waves, start, vdd, band=10e-12):
+def lock_time(waves, start, vdd, band=10e-12, held=10):
     """Time from `start` to lock, as the specification's cold_lock row defines it.
 
     Lock is the later of the lock flag rising for good and the reference-to-divider edge
-    error staying within `band` of its final value. The errors are taken from the last
-    release of div_rst before the flag rose, skipping any early edges that slip a cycle.
-    Returns the lock time and its parts, all in seconds.
+    error staying within `band` of its final value, which must then hold for `held` cycles
+    before the run ends. The errors are taken from the last release of div_rst before the flag
+    rose, skipping any early edges that slip a cycle. Returns the lock time and its parts, all
+    in seconds.
     """
     time = waves["time"]
     if waves["lock"][-1] < vdd / 2:
@@ -352,5 +353,7 @@ def lock_time(waves, start, vdd, band=10e-12):
         raise MeasureError("divider and reference edges never pair cycle by cycle")
     paired = div_edges[skip:] - errors
     settled = settling_time(paired, errors, band)
+    if np.count_nonzero(paired >= settled) < held:
+        raise MeasureError(f"the edge error is not settled for {held} cycles before the end")
     return {"lock_s": max(flag, settled) - start, "flag_s": flag - start,
             "settled_s": settled - start, "final_error_s": float(errors[-1])}

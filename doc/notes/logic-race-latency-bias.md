@@ -1,0 +1,24 @@
+# The band race stays biased by the divider's latency
+
+Each race releases div_rst on a reference edge and asks whether the 64th divider edge after the
+first one comes before the 64th reference edge after the one that the first divider edge
+follows. The divider's first edge comes 32 oscillator cycles plus its latency after the release,
+so the comparison is between 64 divider periods plus the latency and 64 reference periods. The
+threshold is therefore 2.5 GHz × (1 + 0.67 ns / 819.2 ns), which is 2.502 GHz, as it was when
+the race counted from the release. Counting from the first divider edge does not remove the
+latency, because the logic can only start its reference count on an edge of its own clock.
+
+The fifth race then keeps a band that gives 2.500 to 2.502 GHz at vend, and the loop locks
+just below 0.4 V. In the logic bench (full run, behavioural loop at its typical values, band
+table from bench `vco` at tt and 125 °C) the band table slid by 0 to 30 MHz in 1 MHz steps.
+Shifts of +17 and +18 MHz kept band 9 at 2.501 and 2.502 GHz at 0.4 V, and the loop locked
+at vtune 0.382 and 0.365 V. The other 29 points locked between 0.40 and 0.89 V. A digital
+check in Icarus with an ideal divider had already shown the same two points keeping band 9.
+
+No logic alone can remove the bias, since any start and end it can choose lie on edges of the
+reference, half periods apart. Two fixes remain open, and both change more than the logic:
+- The race counts reference edges from the replica-delayed reference that the detector uses
+  (a second reference input to the logic), while div_rst is still released on the plain one.
+- vend sits about 50 mV above the pump's lowest vtune, so a band kept by a biased race still
+  locks inside the window. At 40 MHz/V this covers 2 MHz, and the next band still reaches
+  2.5 GHz as long as the band overlap stays above about 3 MHz.
