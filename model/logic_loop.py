@@ -1,34 +1,4 @@
-"""Behavioural loop around the SystemVerilog logic, run by ngspice with the logic in d_cosim.
-
-The oscillator and both dividers are one divided-phase integrator (`wq_phase_vco`), so the time
-step follows the reference and not the 2.5 GHz carrier. The detector is built from the model's
-latches, the pump is `wq_pump` and the filter is the plan's third-order network with its R1 short.
-The sensor (`wq_iq_sensor`) gives iq_cmp from the trim code through a 30 ns RC.
-
-`deck(params, run)` writes nothing itself. It returns the text of one deck. `params` holds the
-loop's parameters in SI units under these keys:
-
-| key | meaning |
-|---|---|
-| fref_hz | reference frequency |
-| n_div | feedback division ratio |
-| band_table_hz | 16 lists of output frequency at vtune 0.4, 0.85 and 1.3 V, band code 0 lowest |
-| icp_a | pump current at icode 2 (three units) |
-| r1_ohm, c1_f, c2_f, r3_ohm, c3_f | filter, with the varactors' load counted in c3_f |
-| vmid_v, vend_v | preset voltages selected by vpre and vpsel |
-| div_latency_s | first divider edge after release, beyond n_div oscillator cycles |
-| pfd_reset_s | detector reset path from both outputs high |
-| ref_replica_s | delay of the detector's reference input, the replica of the divider's release path (0 for none) |
-| preset_tau_s | time constant of the preset on C1 and C2 with R1 shorted |
-| droop_v_per_s | C1 droop from leakage, applied at every moment |
-| trim_step_deg | change of the I-to-Q lead for one trim code |
-| trim_crossing | trim code at which the lead passes 90 deg, before the sensor's offset |
-| sensor_offset_deg | sensor offset, added to the sensed lead |
-| vdd_v | supply |
-| dead | 1 for an oscillator that never starts |
-
-`run` describes one case: stop time, the digital stimuli and the divider skew that the logic sees.
-"""
+"""Deck of the behavioural loop around the SystemVerilog logic, and its lock time."""
 
 import math
 import sys
@@ -40,11 +10,15 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from model.lock_report import settling_time  # noqa: E402
 from wolquad.measure import MeasureError, crossings, edge_errors  # noqa: E402
 
+# The oscillator and both dividers are one divided-phase integrator (wq_phase_vco), so the time
+# step follows the reference and not the carrier. A caller may pass fitted values at a corner
+# under the same keys, all in SI units.
 TYPICAL = {
     "fref_hz": 78.125e6,
     "n_div": 32,
 
-    # QVCO at tt and 125 C from bench vco (GHz at 0.4, 0.85, 1.3 V), band 0 first
+    # output frequency at vtune 0.4, 0.85 and 1.3 V for each band, code 0 lowest; these are
+    # bench vco at tt and 125 C
     "band_table_hz": [[g * 1e9 for g in row] for row in (
         (2.254, 2.273, 2.293), (2.276, 2.296, 2.316), (2.300, 2.319, 2.341),
         (2.323, 2.343, 2.365), (2.348, 2.369, 2.391), (2.373, 2.395, 2.417),
@@ -53,28 +27,40 @@ TYPICAL = {
         (2.579, 2.605, 2.632), (2.612, 2.640, 2.667), (2.648, 2.676, 2.704),
         (2.684, 2.713, 2.742))],
 
+    # pump current at icode 2, which is three units
     "icp_a": 300e-6,
+
+    # filter, the varactors' 0.96 pF counted in c3_f
     "r1_ohm": 14e3,
     "c1_f": 36e-12,
     "c2_f": 1.2e-12,
     "r3_ohm": 2e3,
     "c3_f": 0.1e-12 + 0.96e-12,
+
+    # presets selected by vpre and vpsel, and their time constant on C1 and C2 with R1 shorted
     "vmid_v": 0.85,
     "vend_v": 0.40,
-    "div_latency_s": 0.67e-9,
-    "pfd_reset_s": 150e-12,
-
-    # the plan cancels the divider's latency with a replica in the detector's reference input
-    "ref_replica_s": 0.67e-9,
     "preset_tau_s": 20e-9,
 
-    # 10 mV in 100 us at 125 C
+    # first divider edge after release, beyond n_div oscillator cycles
+    "div_latency_s": 0.67e-9,
+
+    # detector reset path, and the delay of its reference input (0 for none); the plan cancels
+    # the divider's latency with a replica of the release path there
+    "pfd_reset_s": 150e-12,
+    "ref_replica_s": 0.67e-9,
+
+    # C1 droop from leakage, 10 mV in 100 us at 125 C, applied at every moment
     "droop_v_per_s": 100.0,
 
+    # I-to-Q lead change per trim code, the code where the lead passes 90 deg, sensor offset
     "trim_step_deg": 0.7,
     "trim_crossing": 15.5,
     "sensor_offset_deg": 0.0,
+
     "vdd_v": 1.8,
+
+    # 1 for an oscillator that never starts
     "dead": 0,
 }
 
@@ -167,17 +153,17 @@ def bus_events(run, fref):
 
 
 def skew_source(run, fref):
-    """Divider skew seen by the logic, in volts of nanoseconds, held for each reference cycle."""
+    """Divider skew seen by the logic, one volt a nanosecond, held for each reference cycle."""
     if run.jitter_s == 0:
         return f"v_skew skew 0 dc {run.skew_s * 1e9:.6g}"
     period = 1 / fref
     cycles = int(run.stop * fref) + 2
     values = run.skew_s + run.jitter_s * np.random.default_rng(run.seed).standard_normal(cycles)
 
-    # steps half way between reference edges, where no divider edge is near in lock
+    # steps on the reference's falling edges, where no divider edge is near in lock
     text = [f"0 {values[0] * 1e9:.6g}"]
     for k in range(1, cycles):
-        change = (k - 0.5) * period + period / 2
+        change = k * period
         text.append(f"{change:.6e} {values[k - 1] * 1e9:.6g}")
         text.append(f"{change + 20e-12:.6e} {values[k] * 1e9:.6g}")
     return "v_skew skew 0 pwl(" + " ".join(text) + ")"
