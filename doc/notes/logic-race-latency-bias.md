@@ -22,3 +22,8 @@ reference, half periods apart. Two fixes remain open, and both change more than 
 - vend sits about 50 mV above the pump's lowest vtune, so a band kept by a biased race still
   locks inside the window. At 40 MHz/V this covers 2 MHz, and the next band still reaches
   2.5 GHz as long as the band overlap stays above about 3 MHz.
+
+We tried the second fix in the model only, with vend at 0.45 V and the same logic, on five
+points of the slide. At +16 to +19 MHz the fifth race now gave way to band 8, which locked at
+0.95 to 0.89 V, and at +14 MHz band 9 was kept and locked at 0.435 V. The whole slide was not
+rerun that way, and the bias itself stays.
