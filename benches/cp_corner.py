@@ -1,0 +1,132 @@
+#!/usr/bin/env python3
+"""Run a stand-alone pump testbench at one corner: cp_corner.py DECK CORNER [WORKDIR]."""
+
+import math
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+KIT = Path("/opt/pdk/sky130A/libs.tech/combined")
+
+# process, supply, temperature, resistor and capacitor corner
+CORNERS = {
+    "tt": ("tt", 1.8, 27, "typical", "typical"),
+    "ss_hot": ("ss", 1.71, 125, "high", "high"),
+    "ss_cold": ("ss", 1.71, -40, "high", "high"),
+    "ff_cold": ("ff", 1.89, -40, "low", "low"),
+    "ff_hot": ("ff", 1.89, 125, "low", "low"),
+}
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S*)\s*$")
+FATAL = re.compile(r"Timestep too small|simulation\(s\) aborted|no convergence|singular matrix"
+                   r"|error|failed|could not find", re.IGNORECASE)
+
+
+class BenchError(RuntimeError):
+    """A deck that can't be set up or a run that can't be judged."""
+
+
+def corner_library(corner):
+    """The kit's own .lib section for the corner, with its resistor and capacitor files."""
+    if corner not in CORNERS:
+        raise BenchError(f"unknown corner {corner!r}")
+    process, _, _, res, cap = CORNERS[corner]
+    parameter = {"typical": "nom"}
+    lines = [
+        ".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1",
+        f".include {KIT}/continuous/parameters_fet_{process}.spice",
+        f".include {KIT}/continuous/parameters_res_{parameter.get(res, res)}.spice",
+        f".include {KIT}/continuous/parameters_cap_{parameter.get(cap, cap)}.spice",
+    ]
+    lines += [f".include {KIT}/continuous/models_{name}.spice"
+              for name in ("global", "fet", "bjt", "diodes", "resistors", "capacitors")]
+    lines += [
+        f".include {KIT}/corners/{process}.spice",
+        f".include {KIT}/corners/{process}/specialized_cells.spice",
+        f".include {KIT}/rescap/res_{res}__cap_{cap}.spice",
+        f".include {KIT}/rescap/res_{res}__cap_{cap}__lin.spice",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def corner_deck(text, corner, library, bench_dir):
+    """Swap the deck's tt .lib line for the corner's library, set vdd and temperature."""
+    _, vdd, temp, _, _ = CORNERS[corner]
+    lines = text.splitlines()
+    lib = [k for k, line in enumerate(lines) if re.match(r"\s*\.lib\s+\S+\s+tt\s*$", line, re.I)]
+    supply = [k for k, line in enumerate(lines) if re.match(r"\s*\.param\s+vdd\s*=", line, re.I)]
+    if len(lib) != 1 or len(supply) != 1:
+        raise BenchError("the deck needs exactly one '.lib ... tt' line and one '.param vdd=' line")
+    if any(re.match(r"\s*\.temp\b", line, re.I) for line in lines):
+        raise BenchError("the deck sets its own temperature")
+
+    lines[lib[0]] = f".include {library}\n.temp {temp}"
+    lines[supply[0]] = f".param vdd={vdd}"
+    for k, line in enumerate(lines):
+        match = re.match(r"(\s*\.include\s+)(\.\./\S+)\s*$", line, re.I)
+        if match:
+            lines[k] = match.group(1) + str((bench_dir / match.group(2)).resolve())
+    return "\n".join(lines) + "\n"
+
+
+def figures(log, temp):
+    """Figures printed as 'name = number'; any fatal line or a run at the wrong temperature fails."""
+    fatal = [line for line in log.splitlines()
+             if FATAL.search(line) and not line.lstrip().startswith("Warning:")]
+    if fatal:
+        raise BenchError(f"simulation failed: {fatal[0].strip()}")
+    temperatures = {float(value) for value in re.findall(r"Doing analysis at TEMP = (\S+)", log)}
+    if temperatures != {float(temp)}:
+        raise BenchError(f"ran at {sorted(temperatures)} C, expected {temp} C")
+    found = {}
+    for line in log.splitlines():
+        if line.startswith("|") and re.search(r"\|\s*\|", line):
+            raise BenchError(f"empty cell in a result row: {line.strip()}")
+        match = FIGURE.match(line)
+        if not match:
+            continue
+        try:
+            value = float(match.group(2))
+        except ValueError:
+            raise BenchError(f"unreadable figure: {line.strip()}") from None
+        if not math.isfinite(value):
+            raise BenchError(f"figure is not a number: {line.strip()}")
+        found[match.group(1)] = value
+    if not found:
+        raise BenchError("no figures printed")
+    return found
+
+
+def main(argv):
+    if len(argv) not in (3, 4):
+        raise SystemExit(__doc__.strip())
+    deck = Path(argv[1]).resolve()
+    corner = argv[2]
+    workdir = Path(argv[3] if len(argv) == 4 else f"/tmp/run-pump/{deck.stem}_{corner}")
+    workdir.mkdir(parents=True, exist_ok=True)
+
+    try:
+        library = workdir / "corner.lib"
+        library.write_text(corner_library(corner))
+        run = workdir / deck.name
+        run.write_text(corner_deck(deck.read_text(), corner, library, deck.parent))
+        result = subprocess.run(["ngspice", "-b", run.name], cwd=workdir, capture_output=True, text=True)
+        log = result.stdout + result.stderr
+        (workdir / "run.log").write_text(log)
+        if result.returncode != 0:
+            raise BenchError(f"ngspice exited with {result.returncode}")
+        found = figures(log, CORNERS[corner][2])
+    except BenchError as error:
+        raise SystemExit(f"{deck.name} at {corner}: {error} (log in {workdir})")
+
+    print(f"corner = {corner}")
+    for line in log.splitlines():
+        if line.startswith("|"):
+            print(line)
+    for name, value in found.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main(sys.argv)
