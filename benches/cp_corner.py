@@ -72,8 +72,12 @@ def corner_deck(text, corner, library, bench_dir):
 
 def figures(log, temp):
     """Figures printed as 'name = number'; any fatal line or a run at the wrong temperature fails."""
+    # The kit's poly resistor model overflows cosh at some Newton trial points of the first
+    # operating point at the cold corners, and ngspice recovers by gmin stepping. Only that
+    # message is let through, and the decks print their settled values so a false state shows.
     fatal = [line for line in log.splitlines()
-             if FATAL.search(line) and not line.lstrip().startswith("Warning:")]
+             if FATAL.search(line) and not line.lstrip().startswith("Warning:")
+             and not re.fullmatch(r"Error: \S+ out of range for cosh", line.strip())]
     if fatal:
         raise BenchError(f"simulation failed: {fatal[0].strip()}")
     temperatures = {float(value) for value in re.findall(r"Doing analysis at TEMP = (\S+)", log)}

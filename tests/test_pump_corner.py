@@ -127,3 +127,13 @@ def test_empty_figure_among_others_fails():
 def test_empty_table_cell_fails():
     with pytest.raises(BenchError):
         figures(log_at(27, "| 0.4 | vmid | 46.3 |  |\nkept = 2\n"), 27)
+
+
+def test_resistor_model_cosh_overflow_is_let_through():
+    found = figures(log_at(-40, "kept = 2\nError: 1080.48 out of range for cosh\n"), -40)
+    assert found == {"kept": 2.0}
+
+
+def test_other_range_errors_fail():
+    with pytest.raises(BenchError):
+        figures(log_at(-40, "kept = 2\nError: 2.6e+265, 2 out of range for ^\n"), -40)
