@@ -48,18 +48,19 @@ set num_threads=1
 set worst = 0
 set qworst = 0
 
-* charge into vcp over the cycle of the second pulse pair (13.2 to 26 ns); fdiv late is positive
+* charge into vcp over the cycle of the third pulse pair (26 to 38.8 ns), fdiv late positive
+* the detector's state from the operating point can swallow the first fdiv edge (seen at ff_cold), so the second cycle is not used
 * up and down currents come from the charge at +500 ps and -500 ps against 0 ps
 echo "| vcp (V) | q0 (fC) | up (uA) | dn (uA) | mismatch (%) | vdum-vcp (mV) | supply (mW) |"
 foreach v 0.4 0.6 0.85 1.1 1.3
   alterparam vc=$v
   alterparam toff=0
   reset
-  tran 5p 26.2n 0 10p
-  meas tran q integ i(vcp) from=13.2n to=26n
-  meas tran isup avg i(vdd) from=13.2n to=26n
-  meas tran vsup avg v(vdd) from=13.2n to=26n
-  meas tran voff avg v(xcp.vdum) from=13.2n to=26n
+  tran 5p 39n 0 10p
+  meas tran q integ i(vcp) from=26n to=38.8n
+  meas tran isup avg i(vdd) from=26n to=38.8n
+  meas tran vsup avg v(vdd) from=26n to=38.8n
+  meas tran voff avg v(xcp.vdum) from=26n to=38.8n
   let offset = (voff-$v)*1e3
   let pmw = -isup*vsup*1e3
   set q0 = "$&q"
@@ -67,13 +68,13 @@ foreach v 0.4 0.6 0.85 1.1 1.3
   set pmw = "$&pmw"
   alterparam toff=500p
   reset
-  tran 5p 26.2n 0 10p
-  meas tran q integ i(vcp) from=13.2n to=26n
+  tran 5p 39n 0 10p
+  meas tran q integ i(vcp) from=26n to=38.8n
   set qlate = "$&q"
   alterparam toff=-500p
   reset
-  tran 5p 26.2n 0 10p
-  meas tran q integ i(vcp) from=13.2n to=26n
+  tran 5p 39n 0 10p
+  meas tran q integ i(vcp) from=26n to=38.8n
   let iup = (($qlate) - ($q0))/500p*1e6
   let idn = (($q0) - q)/500p*1e6
   let mism = 200*(iup-idn)/(iup+idn)
@@ -99,13 +100,13 @@ echo "pump_pfd_power_mw = $ptyp"
 alterparam vc=0.85
 alterparam toff=20p
 reset
-tran 5p 26.2n 0 10p
-meas tran q integ i(vcp) from=13.2n to=26n
+tran 5p 39n 0 10p
+meas tran q integ i(vcp) from=26n to=38.8n
 set qlate = "$&q"
 alterparam toff=-20p
 reset
-tran 5p 26.2n 0 10p
-meas tran q integ i(vcp) from=13.2n to=26n
+tran 5p 39n 0 10p
+meas tran q integ i(vcp) from=26n to=38.8n
 let gain = (($qlate) - q)/40p*1e6
 echo "charge_gain_ua = $&gain"
 
