@@ -30,7 +30,7 @@ The testbench now runs the pump at icode 2 from the bias block, over vcp = 0.4, 
 
 ## Attempts
 
-| change | run (ss_cold, icode 2) | worst mismatch over 0.4 to 1.3 V |
+| change | run (ss_cold, icode 2, second cycle) | worst mismatch over 0.4 to 1.3 V |
 |---|---|---|
 | none (2 pF on vdum) | `cp_tt.sp`, vcp 0.4 V only | 9.0 % (vdum 17 mV low) |
 | replica amplifier compares vdum with vcp, lvt NMOS and PMOS pairs, no replica | operating point at 0.4 V | trim railed; see below |
@@ -48,11 +48,14 @@ loop closed in every state, so we kept it.
 
 `python3 benches/cp_corner.py benches/cp_tt.sp CORNER` with the committed pump (schematic,
 icode 2, the bias block's own ipump and nb, detector-driven, vcp held at 0.4, 0.6, 0.85, 1.1
-and 1.3 V):
+and 1.3 V, third cycle):
 
-| corner | worst mismatch (%) | at vcp (V) | static mismatch (%) | PFD and pump power at 0.85 V (mW) | run time (s) |
-|---|---|---|---|---|---|
-| tt | 1.3 | 0.4 | -0.7 to 0.5 | 0.91 | 180 |
-| ss_hot | 1.3 | 0.85 | -1.3 to -0.2 | 0.72 | 174 |
-| ss_cold | 3.0 | 0.4 | -2.8 to -0.9 | 0.73 | 199 |
-| ff_cold | FFCOLD | | | | |
+| corner | worst mismatch (%) | at vcp (V) | static mismatch (%) | charge gain at +-20 ps (uA) | PFD and pump power at 0.85 V (mW) | run time (s) |
+|---|---|---|---|---|---|---|
+| tt | 1.1 | 0.4 | -0.7 to 0.5 | 320 | 0.91 | 318 |
+| ss_hot | 1.2 | 0.85 | -1.3 to -0.2 | 253 | 0.72 | 309 |
+| ss_cold | 2.4 | 0.4 | -2.8 to -0.9 | 293 | 0.73 | 302 |
+| ff_cold | 41.7 | 0.4 | -0.1 to 1.4 | 361 | 1.18 | 283 |
+
+Both slow corners hold 5 %. At ff_cold the down side reads far too high with fdiv leading,
+which the first-cut pump shows as well (see the note on ff_cold).
