@@ -14,8 +14,10 @@ its own dummy node sits near ground there.
 We could not trace the state to one device. It looks like the false state of the short poly
 resistors described in the bias block's note, since the same overflow messages come from the
 kit's resistor model. A 1 TOhm shunt on every node (`.option rshunt=1e12`) removed it in every
-run since, and it adds about 1 pA at 1 V, which the pump testbench cannot see. The droop
-testbench does not use it, because there the leakage is the figure.
+run of the committed pump since, and it adds about 1 pA at 1 V, which the pump testbench cannot see. The droop
+testbench does not use it, because there the leakage is the figure. The first-cut pump still
+falls into it in the static sweep at ss_cold with the shunt (an up current of -476 uA), so a
+static figure far off its neighbours should be read as this state first.
 
 Note that the closed loop does not use the shunt. It starts with vcp, C1 and vtune set by
 `.ic`, and no false state has been seen there, but a loop run that fails at its first time

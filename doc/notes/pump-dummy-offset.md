@@ -37,6 +37,9 @@ The testbench now runs the pump at icode 2 from the bias block, over vcp = 0.4, 
 | replica amplifier with a folded lvt PMOS pair, so it trims down to 0.4 V | `cp_tt.sp` vcp sweep | 7.2 % at 0.4 V (vdum 7 mV low) |
 | 10 pF on vdum, replica amplifier as before | `cp_tt.sp` vcp sweep | 3.0 % |
 
+The testbench later moved to the third cycle (see the note on the swallowed fdiv edge). With
+it, the first-cut pump gives 7.5 % at ss_cold and 0.4 V and the committed one 2.4 %.
+
 Comparing vdum with vcp was the fix we first meant to make, and it fails for two reasons. A pump
 held in one state (the static half of the testbench, or a long one-sided pulse in acquisition)
 leaves the trim loop open, so the amplifier drives vbp to a rail and the operating point
