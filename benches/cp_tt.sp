@@ -80,6 +80,9 @@ foreach v 0.4 0.6 0.85 1.1 1.3
   let mism = 200*(iup-idn)/(iup+idn)
   let q0fc = ($q0)*1e15
   echo "| $v | $&q0fc | $&iup | $&idn | $&mism | $offset | $pmw |"
+  if iup <= 0 | idn <= 0
+    echo "Error: a pump current is not positive, the run started from a false state"
+  end
   let absm = abs(mism)
   let absq = abs(q0fc)
   if absm > $worst
@@ -128,6 +131,9 @@ meas dc mmax max mismdc
 meas dc mmin min mismdc
 meas dc iupmin min iupdc
 meas dc idnmin min idndc
+if iupmin <= 0 | idnmin <= 0
+  echo "Error: a static current is not positive, the sweep started from a false state"
+end
 echo "static_mismatch_min_pct = $&mmin"
 echo "static_mismatch_max_pct = $&mmax"
 echo "static_up_min_ua = $&iupmin"
