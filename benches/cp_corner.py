@@ -107,7 +107,8 @@ def main(argv):
         raise SystemExit(__doc__.strip())
     deck = Path(argv[1]).resolve()
     corner = argv[2]
-    workdir = Path(argv[3] if len(argv) == 4 else f"/tmp/run-pump/{deck.stem}_{corner}")
+    root = Path(__file__).resolve().parent.parent
+    workdir = Path(argv[3]) if len(argv) == 4 else root / "build" / "benches" / f"{deck.stem}_{corner}"
     workdir.mkdir(parents=True, exist_ok=True)
 
     try:
