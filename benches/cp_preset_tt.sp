@@ -72,7 +72,6 @@ foreach case 1 2 3
   let tsv = (tvcp-5.05n)*1e9
   let tsc = (tc1-5.05n)*1e9
   let offset = errend*1e3
-  wrdata preset_$case v(vcp) v(xlpf.nz) v(vmid) v(vend) v(xcp.pm) v(xcp.prf) v(xcp.qp) v(xcp.q1) i(vdd)
   echo "| $start | $target | $&tsv | $&tsc | $&offset |"
   if tsv > $worst
     set worst = "$&tsv"
