@@ -1,0 +1,130 @@
+#!/usr/bin/env python3
+"""Block measurements at the corner, the fitted linear loop and the reference spur."""
+
+import argparse
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from model import fit  # noqa: E402
+from wolquad import measure  # noqa: E402
+
+PUMP_CODES = range(8)
+
+
+def figure(name, value, digits=4):
+    print(f"{name} = {value:.{digits}f}", flush=True)
+
+
+def measure_blocks(corner, timer, full_table):
+    with timer.part("lock"):
+        band, vtune, kvco_wide, search = fit.lock(corner)
+    for code, frequency in sorted(search.items()):
+        figure(f"search_band_{code}_ghz", frequency / 1e9)
+    print(f"lock_band = {band}")
+    figure("lock_vtune_v", vtune)
+    figure("kvco_wide_mhz_per_v", kvco_wide / 1e6, 2)
+
+    with timer.part("oscillator"):
+        oscillator = fit.oscillator_at_lock(corner, band, vtune)
+    figure("kvco_mhz_per_v", oscillator["kvco"] / 1e6, 2)
+    figure("div_latency_ps", oscillator["div_latency"] * 1e12, 1)
+    figure("c_varactor_ff", oscillator["c_varactor"] * 1e15, 1)
+
+    # the bands the search visited are known at vmid only
+    bands = range(fit.BANDS) if full_table else [b for b in (band - 1, band, band + 1)
+                                                 if 0 <= b < fit.BANDS]
+    with timer.part("table"):
+        table = fit.band_table(corner, bands, "table")
+    middle = fit.TABLE_VTUNE.index(0.85)
+    for code, frequency in search.items():
+        if table[code][middle] is None:
+            table[code][middle] = frequency
+    print(f"band table measured at 0.4, 0.85 and 1.3 V for bands {list(bands)}, "
+          f"and at 0.85 V for the searched bands {sorted(search)}")
+
+    with timer.part("pump"):
+        up, down = fit.pump_current(corner, vtune)
+    icp = (up + down) / 2
+    figure("icp_up_ua", up * 1e6, 2)
+    figure("icp_dn_ua", down * 1e6, 2)
+    figure("icp_ua", icp * 1e6, 2)
+    figure("icp_mismatch_pct", 100 * (up - down) / icp, 2)
+
+    with timer.part("filter"):
+        values, worst = fit.filter_values(corner)
+    figure("r1_kohm", values["r1"] / 1e3, 3)
+    figure("c1_pf", values["c1"] * 1e12, 3)
+    figure("c2_pf", values["c2"] * 1e12, 4)
+    figure("r3_kohm", values["r3"] / 1e3, 3)
+    figure("c3_mim_pf", values["c3"] * 1e12, 4)
+    figure("filter_fit_error_pct", 100 * worst, 3)
+
+    c_varactor = oscillator["c_varactor"]
+    with timer.part("spur"):
+        spur = fit.reference_spur(corner, vtune, c_varactor, icp, oscillator["kvco"])
+    figure("static_error_ps", spur["static_error"] * 1e12, 2)
+    figure("ripple_uv", spur["ripple"] * 1e6, 3)
+    figure("pfd_reset_ps", spur["pfd_reset"] * 1e12, 1)
+
+    with timer.part("preset"):
+        preset = fit.preset(corner, c_varactor)
+    figure("vmid_v", preset["vmid"])
+    figure("vend_v", preset["vend"])
+    figure("preset_tau_ns", preset["tau"] * 1e9, 1)
+
+    c_total = values["c1"] + values["c2"] + values["c3"] + c_varactor
+    with timer.part("droop"):
+        droop, leak = fit.droop(corner, band, vtune, c_total)
+    figure("leak_pa", leak * 1e12, 3)
+    figure("droop_mv_per_ms", droop, 5)
+
+    params = {
+        "fref_hz": fit.FREF, "n_div": fit.N_DIV, "band_table_hz": table,
+        "kvco_hz_per_v": oscillator["kvco"], "lock_band": band, "lock_vtune_v": vtune,
+        "icp_a": icp, "r1_ohm": values["r1"], "c1_f": values["c1"], "c2_f": values["c2"],
+        "r3_ohm": values["r3"], "c3_f": values["c3"] + c_varactor,
+        "vmid_v": preset["vmid"], "vend_v": preset["vend"],
+        "div_latency_s": oscillator["div_latency"], "pfd_reset_s": spur["pfd_reset"],
+        "preset_tau_s": preset["tau"], "droop_v_per_s": droop,
+        "trim_step_deg": None, "sensor_offset_deg": None, "vdd_v": corner.vdd,
+    }
+    return params, spur
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--full-table", action="store_true",
+                        help="measure all 16 bands at 0.4, 0.85 and 1.3 V (about 25 min more)")
+    args = parser.parse_args(argv)
+
+    corner = fit.Corner()
+    timer = fit.Timer()
+    try:
+        params, spur = measure_blocks(corner, timer, args.full_table)
+        path = fit.write_params(params, corner.workdir / "model_params.json")
+        fit.load_params(path)
+        print(f"parameters written to {path}")
+
+        figures = fit.loop_figures(params)
+        figure("crossover_mhz", figures["crossover_mhz"], 3)
+        figure("bw_mhz", figures["bw_mhz"], 3)
+        figure("pm_deg", figures["pm_deg"], 2)
+        figure("spur_dbc", spur["spur"], 2)
+
+        print("pump code against the linear model, Icp scaled from the measured icode 2 current:")
+        for code in PUMP_CODES:
+            scaled = fit.loop_figures(params, icp=params["icp_a"] * (code + 1) / (fit.ICODE + 1))
+            print(f"  icode {code}: bandwidth {scaled['bw_mhz']:.3f} MHz, "
+                  f"margin {scaled['pm_deg']:.2f} deg")
+    except (fit.FitError, measure.MeasureError, ValueError) as error:
+        print(f"model: {error}", flush=True)
+        return 1
+    print("total_time_s = " + f"{sum(timer.times.values()):.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,653 @@
+"""Block measurements on transistors at one corner, and the loop parameters fitted from them."""
+
+import contextlib
+import io
+import json
+import math
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import least_squares
+
+from model import loop
+from wolquad import loopsim, measure
+
+FREF = 78.125e6
+TREF = 1 / FREF
+N_DIV = 32
+ICODE = 2
+KVCO_STEP = 0.05
+TABLE_VTUNE = (0.4, 0.85, 1.3)
+BANDS = 16
+
+PARAM_KEYS = (
+    "fref_hz", "n_div", "band_table_hz", "kvco_hz_per_v", "lock_band", "lock_vtune_v", "icp_a",
+    "r1_ohm", "c1_f", "c2_f", "r3_ohm", "c3_f", "vmid_v", "vend_v", "div_latency_s",
+    "pfd_reset_s", "preset_tau_s", "droop_v_per_s", "trim_step_deg", "sensor_offset_deg",
+    "vdd_v",
+)
+
+# keys this bench leaves as null, with the reason written beside them in the JSON
+NOT_MEASURED = {
+    "trim_step_deg": "the trim's phase step needs two more QVCO runs; not measured by this bench yet",
+    "sensor_offset_deg": "the sensor's threshold needs its own comparator run; not measured by this bench yet",
+}
+
+
+class FitError(RuntimeError):
+    """A measurement that could not be made or read."""
+
+
+# signal arithmetic
+
+def kvco_slope(f_low, f_high, v_low, v_high):
+    """Local oscillator gain in Hz/V from two tuning points."""
+    values = [f_low, f_high, v_low, v_high]
+    if not all(isinstance(x, (int, float)) and math.isfinite(x) for x in values):
+        raise FitError(f"tuning points must be finite numbers: {values}")
+    if v_high <= v_low:
+        raise FitError(f"vtune points out of order: {v_low} V then {v_high} V")
+    slope = (f_high - f_low) / (v_high - v_low)
+    if slope <= 0:
+        raise FitError(f"oscillator gain {slope:.4g} Hz/V is not positive")
+    return slope
+
+
+def spur_dbc(kvco_hz_per_v, ripple_v, fref=FREF):
+    """Sideband of narrowband FM: vtune ripple of amplitude A at fref through Kvco."""
+    if not (kvco_hz_per_v > 0 and ripple_v > 0 and fref > 0):
+        raise FitError(f"spur needs positive Kvco, ripple and fref, not "
+                       f"{kvco_hz_per_v}, {ripple_v}, {fref}")
+    return 20 * math.log10(kvco_hz_per_v * ripple_v / (2 * fref))
+
+
+def fourier_amplitude(t, v, frequency, t_start, cycles, points_per_cycle=400):
+    """Amplitude of the component at frequency over whole cycles from t_start.
+
+    The straight line through the window's end points is taken off first, because a
+    loop that is not exactly balanced leaves a slow ramp on vtune, and a ramp has a
+    large component at the window's own frequency.
+    """
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape or len(t) < 2:
+        raise FitError("waveform must be two equal one-dimensional arrays")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))) or np.any(np.diff(t) <= 0):
+        raise FitError("waveform has a non-finite sample or time that does not increase")
+    if frequency <= 0 or cycles < 1:
+        raise FitError("need a positive frequency and at least one cycle")
+    t_stop = t_start + cycles / frequency
+    if t_start < t[0] or t_stop > t[-1] * (1 + 1e-9):
+        raise FitError(f"window {t_start:.4g} to {t_stop:.4g} s is outside the run "
+                       f"({t[0]:.4g} to {t[-1]:.4g} s)")
+
+    grid = np.linspace(t_start, min(t_stop, t[-1]), cycles * points_per_cycle + 1)
+    samples = np.interp(grid, t, v)
+    samples -= np.linspace(samples[0], samples[-1], len(samples))
+
+    phase = 2 * np.pi * frequency * (grid - t_start)
+    span = grid[-1] - grid[0]
+    real = np.trapezoid(samples * np.cos(phase), grid) * 2 / span
+    imaginary = np.trapezoid(samples * np.sin(phase), grid) * 2 / span
+    return float(math.hypot(real, imaginary))
+
+
+def overlap_widths(t, a, b, level):
+    """Length of each interval in which a and b are both above level."""
+    t = np.asarray(t, dtype=float)
+    intervals = []
+    for signal in (a, b):
+        try:
+            rises = measure.crossings(t, signal, level, "rise")
+            falls = measure.crossings(t, signal, level, "fall")
+        except measure.MeasureError as error:
+            raise FitError(f"no whole pulse: {error}") from error
+        index = np.searchsorted(falls, rises)
+        whole = index < len(falls)
+        intervals.append(np.column_stack([rises[whole], falls[index[whole]]]))
+    widths = [min(end_a, end_b) - max(start_a, start_b)
+              for start_a, end_a in intervals[0] for start_b, end_b in intervals[1]
+              if min(end_a, end_b) > max(start_a, start_b)]
+    if not widths:
+        raise FitError("the two signals are never high together")
+    return np.array(widths)
+
+
+def first_edge_after(t, v, level, start):
+    edges = measure.crossings(t, v, level, "rise")
+    later = edges[edges > start]
+    if len(later) == 0:
+        raise FitError(f"no rising edge after {start:.4g} s")
+    return float(later[0])
+
+
+def divider_latency(release, first_edge, osc_period, ratio=N_DIV):
+    """First divider edge after release, less the ideal ratio of oscillator periods."""
+    if not (first_edge > release and osc_period > 0):
+        raise FitError(f"edge {first_edge} before release {release}, or period {osc_period}")
+    return first_edge - release - ratio * osc_period
+
+
+def settling_tau(t, v, start, v_start, v_final):
+    """Time from start until v has covered 1 - 1/e of the way from v_start to v_final."""
+    t, v = np.asarray(t, dtype=float), np.asarray(v, dtype=float)
+    if v_final == v_start:
+        raise FitError("start and final values are equal")
+    target = v_final - (v_final - v_start) / math.e
+    edge = "rise" if v_final > v_start else "fall"
+    after = t >= start
+    try:
+        reached = measure.crossings(t[after], v[after], target, edge, hysteresis=0)
+    except measure.MeasureError as error:
+        raise FitError(f"never reached {target:.4f} V: {error}") from error
+    return float(reached[0] - start)
+
+
+def charge(t, i, t0, t1):
+    """Integral of a current over [t0, t1]."""
+    t, i = np.asarray(t, dtype=float), np.asarray(i, dtype=float)
+    if not t[0] <= t0 < t1 <= t[-1] * (1 + 1e-9):
+        raise FitError(f"window {t0:.4g} to {t1:.4g} s outside the run")
+    t1 = min(t1, t[-1])
+    inside = (t > t0) & (t < t1)
+    times = np.concatenate(([t0], t[inside], [t1]))
+    values = np.concatenate(([np.interp(t0, t, i)], i[inside], [np.interp(t1, t, i)]))
+    return float(np.trapezoid(values, times))
+
+
+def filter_admittance(f, r1, c1, c2, r3, c3):
+    """Admittance at vcp of the filter alone, vtune open."""
+    s = 2j * np.pi * np.asarray(f, dtype=float)
+    return s * c2 + s * c1 / (1 + s * r1 * c1) + s * c3 / (1 + s * r3 * c3)
+
+
+def fit_filter(f, admittance, guess):
+    """R1, C1, C2, R3, C3 from the admittance at vcp, by least squares on log values."""
+    f = np.asarray(f, dtype=float)
+    admittance = np.asarray(admittance, dtype=complex)
+    if len(f) < 10 or len(f) != len(admittance) or not np.all(np.isfinite(admittance)):
+        raise FitError("admittance sweep is short or not finite")
+
+    def residual(x):
+        model = filter_admittance(f, *np.exp(x))
+        error = (model - admittance) / np.abs(admittance)
+        return np.concatenate([error.real, error.imag])
+
+    result = least_squares(residual, np.log(guess), x_scale=1.0, xtol=1e-12, ftol=1e-12)
+    worst = float(np.abs(residual(result.x)).max())
+    if worst > 0.02:
+        raise FitError(f"filter fit leaves a {100 * worst:.1f} % error")
+    return tuple(float(x) for x in np.exp(result.x)), worst
+
+
+# corner and runs
+
+class Corner:
+    def __init__(self):
+        self.name = loopsim.env("SIGNOFF_CORNER")
+        self.header = loopsim.env("SIGNOFF_HEADER")
+        self.netlist = loopsim.env("SIGNOFF_NETLIST")
+        self.workdir = Path(loopsim.env("SIGNOFF_DIR"))
+        self.vdd = float(loopsim.env("SIGNOFF_VDD"))
+        self.temp = float(loopsim.env("SIGNOFF_TEMP"))
+
+
+class Timer:
+    """Wall time of each part of the bench, printed as it ends."""
+
+    def __init__(self):
+        self.times = {}
+
+    @contextlib.contextmanager
+    def part(self, name):
+        start = time.monotonic()
+        yield
+        self.times[name] = time.monotonic() - start
+        print(f"time_{name}_s = {self.times[name]:.1f}", flush=True)
+
+
+def block_head(title, corner):
+    return [title, f".include {corner.header}", f".include {corner.netlist}",
+            ".option method=trap", f"vdd vdd 0 {corner.vdd}"]
+
+
+FATAL = re.compile(r"Timestep too small.*|simulation\(s\) aborted.*|no convergence.*"
+                   r"|Error: no such vector.*|could not find.*|Error on line.*|unknown subckt.*",
+                   re.IGNORECASE)
+
+
+def run_ngspice(deck_path, log_path):
+    """ngspice in batch mode; a fatal message or a non-zero exit raises.
+
+    A singular matrix reported while gmin stepping searches for the operating point is
+    not fatal here (ff_cold shows one on the varactor wells and then converges). A run
+    that really stops leaves a short wrdata file or a missing echo, and the readers
+    catch that.
+    """
+    with open(log_path, "w") as log:
+        result = subprocess.run(["ngspice", "-b", str(deck_path)], stdout=log,
+                                stderr=subprocess.STDOUT, cwd=deck_path.parent)
+    text = Path(log_path).read_text(errors="replace")
+    failure = FATAL.search(text)
+    if result.returncode != 0 or failure:
+        sys.stdout.write(text[-4000:])
+        raise FitError(f"ngspice failed on {deck_path.name}: "
+                       f"{failure.group(0).strip() if failure else result.returncode}")
+    return text
+
+
+@contextlib.contextmanager
+def own_check():
+    """Runs loopsim's tuning decks through run_ngspice above."""
+    original = loopsim.run_ngspice
+    loopsim.run_ngspice = run_ngspice
+    try:
+        yield
+    finally:
+        loopsim.run_ngspice = original
+
+
+def run(corner, name, lines):
+    deck = corner.workdir / f"{name}.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    return run_ngspice(deck, corner.workdir / f"{name}.log")
+
+
+def echoed(text, names):
+    """Values printed by 'echo NAME = value' lines, every one required."""
+    values = {}
+    for name in names:
+        found = re.findall(rf"^{re.escape(name)} = (\S+)\s*$", text, re.MULTILINE)
+        if len(found) != 1:
+            raise FitError(f"{name} printed {len(found)} times")
+        try:
+            values[name] = float(found[0])
+        except ValueError as error:
+            raise FitError(f"{name} = {found[0]} is not a number") from error
+        if not math.isfinite(values[name]):
+            raise FitError(f"{name} = {found[0]} is not finite")
+    return values
+
+
+def bias_and_pump(corner, up, dn, cp_en=1, vpre=0, vpsel=0, pump_out="vcp"):
+    """The bias block feeding the pump, with its codes at icode 2."""
+    vdd = corner.vdd
+    lines = ["xbias en nb pb ipump vcas vb0 vb1 vb2 vmid vend vdd 0 bias",
+             f"xcp {up} {dn} cp_en icode0 icode1 icode2 vpre vpsel vmid vend {pump_out} "
+             f"nb ipump vdd 0 cp",
+             f"v_en en 0 {vdd}", f"v_cp_en cp_en 0 {vdd * cp_en}",
+             f"v_vpsel vpsel 0 {vdd * vpsel}"]
+    if vpre is not None:
+        lines.append(f"v_vpre vpre 0 {vdd * vpre}")
+    lines += [f"v_icode{k} icode{k} 0 {vdd * bit:.4f}"
+              for k, bit in enumerate(loopsim.bits(ICODE, 3))]
+    return lines
+
+
+def static_switches(vdd, up_on, dn_on):
+    """Pump switch gates held at CMOS levels for a DC reading."""
+    return [f"v_up up 0 {vdd * up_on}", f"v_upb upb 0 {vdd * (1 - up_on)}",
+            f"v_dn dn 0 {vdd * dn_on}", f"v_dnb dnb 0 {vdd * (1 - dn_on)}"]
+
+
+# lock point, oscillator gain and band table
+
+def lock(corner):
+    """The calibration's band and vtune at 2.5 GHz, and the search's readings."""
+    printed = io.StringIO()
+    with contextlib.redirect_stdout(printed), own_check():
+        band, vtune, kvco_wide = loopsim.lock_point(corner.workdir, corner.header,
+                                                    corner.netlist, corner.vdd)
+    search = {int(b): float(f) * 1e9
+              for b, f in re.findall(r"^band_(\d+)_ghz = (\S+)$", printed.getvalue(), re.MULTILINE)}
+    if band not in search:
+        raise FitError(f"the band search did not report band {band}")
+    return band, vtune, kvco_wide, search
+
+
+def open_loop_run(corner, band, vtune, name, stop, div_release=None, tune_step=None):
+    """One open-loop run of the whole loop with vtune forced, optionally stepped."""
+    vdd = corner.vdd
+    lines = loopsim.deck_head(f"* wolquad open loop at the lock point ({name})",
+                              corner.header, corner.netlist, vdd)
+    lines += loopsim.code_sources(vdd, band)
+    if div_release is None:
+        lines.append(f"v_div_rst div_rst 0 {vdd}")
+    else:
+        lines.append(f"v_div_rst div_rst 0 pwl(0 {vdd} {div_release:.5e} {vdd} "
+                     f"{div_release + 50e-12:.5e} 0)")
+    lines.append(f"v_pfd_rst pfd_rst 0 {vdd}")
+    if tune_step is None:
+        lines.append(f"v_tune vtune 0 {vtune:.5f}")
+    else:
+        at, height = tune_step
+        lines.append(f"v_tune vtune 0 pwl(0 {vtune:.5f} {at:.5e} {vtune:.5f} "
+                     f"{at + 0.5e-9:.5e} {vtune + height:.5f})")
+    waves = ["v(xpll.ip)", "v(xpll.in)", "v(fdiv)", "i(v_tune)"]
+    lines += [f".save {' '.join(waves)}",
+              ".control", "set num_threads=1", "set wr_vecnames", "set wr_singlescale",
+              f"tran 5p {stop:.5e} 0 {loopsim.MAX_STEP}",
+              f"wrdata {corner.workdir / (name + '.txt')} {' '.join(waves)}",
+              ".endc", ".end"]
+    run(corner, name, lines)
+    data = loopsim.read_run(corner.workdir / f"{name}.txt",
+                            ["xpll.ip", "xpll.in", "fdiv", "i(v_tune)"], stop)
+    data["diff"] = data["xpll.ip"] - data["xpll.in"]
+    return data
+
+
+def lpf_step_charge(corner, vtune, at, height, t0, t1):
+    """Charge that the filter alone takes from vtune for the same step, vcp left floating."""
+    lines = block_head("* wolquad filter alone under the vtune step", corner)
+    lines += ["xlpf vcp vtune vpre vdd 0 lpf", "v_vpre vpre 0 0",
+              f"v_tune vtune 0 pwl(0 {vtune:.5f} {at:.5e} {vtune:.5f} "
+              f"{at + 0.5e-9:.5e} {vtune + height:.5f})",
+              ".control", "set num_threads=1", "set wr_vecnames", "set wr_singlescale",
+              f"tran 5p {t1 + 1e-9:.5e} 0 {loopsim.MAX_STEP}",
+              f"wrdata {corner.workdir / 'lpf_step.txt'} i(v_tune)", ".endc", ".end"]
+    run(corner, "lpf_step", lines)
+    data = loopsim.read_run(corner.workdir / "lpf_step.txt", ["i(v_tune)"], t1 + 1e-9)
+    return -charge(data["time"], data["i(v_tune)"], t0, t1)
+
+
+# settle, window and step times of the two runs around the lock point (s)
+SETTLE = 14e-9
+WINDOW = 10e-9
+RELEASE = 14e-9
+STEP_AT = 28.6e-9
+STEP_HEIGHT = 0.02
+STEP_STOP = 33e-9
+
+
+def oscillator_at_lock(corner, band, vtune):
+    """Kvco from +-50 mV about the lock vtune, the divider's latency and the varactor load.
+
+    Both runs release the dividers at the same time and are read over the same window,
+    so any drift of the start-up cancels in the slope. The lower run then steps vtune up
+    by 20 mV, and the charge that the varactors take, over whole oscillator periods, gives
+    their capacitance on vtune.
+    """
+    low = open_loop_run(corner, band, vtune - KVCO_STEP, "kvco_low", STEP_STOP,
+                        div_release=RELEASE, tune_step=(STEP_AT, STEP_HEIGHT))
+    high = open_loop_run(corner, band, vtune + KVCO_STEP, "kvco_high", STEP_AT,
+                         div_release=RELEASE)
+
+    frequencies, latencies = [], []
+    for data in (low, high):
+        keep = (data["time"] > SETTLE) & (data["time"] < SETTLE + WINDOW)
+        f = measure.frequency(data["time"][keep], data["diff"][keep], 0.0)
+        frequencies.append(f)
+        edge = first_edge_after(data["time"], data["fdiv"], corner.vdd / 2, RELEASE)
+        latencies.append(divider_latency(RELEASE + 25e-12, edge, 1 / f))
+    kvco = kvco_slope(frequencies[0], frequencies[1], vtune - KVCO_STEP, vtune + KVCO_STEP)
+
+    # whole oscillator periods on either side of the step
+    rises = measure.crossings(low["time"], low["diff"], 0.0, "rise")
+    t0 = rises[rises < STEP_AT - 0.2e-9][-1]
+    t1 = rises[rises < STEP_STOP - 0.1e-9][-1]
+    before = rises[(rises > SETTLE) & (rises < t0)]
+    total = -charge(low["time"], low["i(v_tune)"], t0, t1)
+    leak = -charge(low["time"], low["i(v_tune)"], before[0], before[-1]) / (before[-1] - before[0])
+    filter_share = lpf_step_charge(corner, vtune - KVCO_STEP, STEP_AT, STEP_HEIGHT, t0, t1)
+    c_varactor = (total - leak * (t1 - t0) - filter_share) / STEP_HEIGHT
+    if not 0 < c_varactor < 20e-12:
+        raise FitError(f"varactor load {c_varactor:.3e} F is not plausible")
+    return {"kvco": kvco, "f_low": frequencies[0], "f_high": frequencies[1],
+            "div_latency": float(np.mean(latencies)), "c_varactor": c_varactor}
+
+
+def band_table(corner, bands, name):
+    """Frequencies at vtune 0.4, 0.85 and 1.3 V for the given bands, None elsewhere."""
+    points = [(b, v) for b in bands for v in TABLE_VTUNE]
+    with own_check():
+        measured = loopsim.tuning(corner.workdir, corner.header, corner.netlist, corner.vdd,
+                              points, name)
+    return [[measured.get((b, v)) for v in TABLE_VTUNE] for b in range(BANDS)]
+
+
+# pump current
+
+def pump_current(corner, vcp):
+    """Up and down currents at icode 2 over vcp, DC, switch gates held."""
+    lines = block_head("* wolquad pump current against vcp at icode 2", corner)
+    lines += bias_and_pump(corner, "up upb", "dn dnb")
+    lines += static_switches(corner.vdd, 1, 0)
+    lines += ["v_cp vcp 0 0.85", ".control", "set num_threads=1", "set wr_vecnames",
+              "set wr_singlescale"]
+    sweeps = {"up": (1, 0), "down": (0, 1)}
+    for name, (up_on, dn_on) in sweeps.items():
+        lines += [f"alter v_up dc = {corner.vdd * up_on}", f"alter v_upb dc = {corner.vdd * (1 - up_on)}",
+                  f"alter v_dn dc = {corner.vdd * dn_on}", f"alter v_dnb dc = {corner.vdd * (1 - dn_on)}",
+                  "dc v_cp 0.3 1.4 0.01",
+                  f"wrdata {corner.workdir / ('pump_' + name + '.txt')} i(v_cp)"]
+    lines += [".endc", ".end"]
+    run(corner, "pump", lines)
+
+    currents = {}
+    for name in sweeps:
+        data = measure.read_wrdata(corner.workdir / f"pump_{name}.txt", ["i(v_cp)"])
+        sweep, current = data["time"], data["i(v_cp)"]
+        if not (sweep[0] <= vcp <= sweep[-1]) or len(sweep) < 100:
+            raise FitError(f"pump sweep {name} does not cover vcp = {vcp:.3f} V")
+        # current into the source's + terminal: up pushes into it, down pulls out
+        currents[name] = float(np.interp(vcp, sweep, current)) * (1 if name == "up" else -1)
+    if not all(value > 0 for value in currents.values()):
+        raise FitError(f"pump currents have the wrong sign: {currents}")
+    return currents["up"], currents["down"]
+
+
+# filter
+
+def filter_values(corner):
+    """R1, C1, C2, R3 and C3 fitted to an AC sweep of the transistor filter."""
+    lines = block_head("* wolquad filter admittance at vcp", corner)
+    lines += ["xlpf vcp vtune vpre vdd 0 lpf", "v_vpre vpre 0 0",
+              "v_cp vcp 0 dc 0.85 ac 1",
+              ".control", "set num_threads=1", "set wr_vecnames", "set wr_singlescale",
+              "ac dec 20 1k 10g",
+              "let yr = real(-i(v_cp))", "let yi = imag(-i(v_cp))",
+              f"wrdata {corner.workdir / 'lpf_ac.txt'} yr yi",
+              ".endc", ".end"]
+    run(corner, "lpf_ac", lines)
+    data = measure.read_wrdata(corner.workdir / "lpf_ac.txt", ["yr", "yi"])
+    guess = (14e3, 36e-12, 1.2e-12, 2e3, 0.1e-12)
+    values, worst = fit_filter(data["time"], data["yr"] + 1j * data["yi"], guess)
+    return dict(zip(("r1", "c1", "c2", "r3", "c3"), values)), worst
+
+
+# detector, pump and filter in lock
+
+SPUR_CYCLES = 12
+SPUR_READ = 4
+SPUR_SOURCE_OHM = 50
+SPUR_EDGE = 50e-12
+SPUR_FIRST = 2e-9
+
+
+def lock_run(corner, name, offset, vtune, c_varactor, waves=False):
+    """PFD, pump, filter and bias in lock: fdiv offset from ref by a static phase error."""
+    vdd = corner.vdd
+    high = TREF / 2 - SPUR_EDGE
+    stop = SPUR_FIRST + SPUR_CYCLES * TREF
+    lines = block_head("* wolquad detector, pump and filter in lock", corner)
+    lines += [
+        f"v_ref_source ref_source 0 pulse(0 {vdd} {SPUR_FIRST:.5e} {SPUR_EDGE} {SPUR_EDGE} "
+        f"{high:.5e} {TREF:.5e})",
+        f"r_ref_source ref_source ref {SPUR_SOURCE_OHM}",
+        f"v_div_source div_source 0 pulse(0 {vdd} {SPUR_FIRST + offset:.5e} {SPUR_EDGE} "
+        f"{SPUR_EDGE} {high:.5e} {TREF:.5e})",
+        f"r_div_source div_source fdiv {SPUR_SOURCE_OHM}",
+        "v_pfd_rst pfd_rst 0 0",
+        "xpfd ref fdiv pfd_rst up upb dn dnb vdd 0 pfd",
+    ]
+    lines += bias_and_pump(corner, "up upb", "dn dnb", pump_out="vcp_pump")
+    lines += [
+        # zero-volt probe for the pump's output current
+        "v_probe vcp_pump vcp 0",
+        "xlpf vcp vtune vpre vdd 0 lpf",
+        # the varactors' load on vtune as measured on the oscillator at the lock point
+        f"c_varactor vtune 0 {c_varactor:.5e}",
+        f".ic v(vcp)={vtune:.5f} v(xlpf.nz)={vtune:.5f} v(vtune)={vtune:.5f} v(vcp_pump)={vtune:.5f}",
+    ]
+    saved = ["v(vtune)", "i(v_probe)"] + (["v(up)", "v(dn)"] if waves else [])
+    lines += [f".save {' '.join(saved)}",
+              ".control", "set num_threads=1", "set wr_vecnames", "set wr_singlescale",
+              f"tran 5p {stop:.5e} 0 10p",
+              f"wrdata {corner.workdir / (name + '.txt')} {' '.join(saved)}",
+              ".endc", ".end"]
+    run(corner, name, lines)
+    names = ["vtune", "i(v_probe)"] + (["up", "dn"] if waves else [])
+    data = loopsim.read_run(corner.workdir / f"{name}.txt", names, stop)
+    read_start = SPUR_FIRST + (SPUR_CYCLES - SPUR_READ) * TREF
+    data["read_start"] = read_start
+    data["mean_current"] = charge(data["time"], data["i(v_probe)"], read_start,
+                                  read_start + SPUR_READ * TREF) / (SPUR_READ * TREF)
+    return data
+
+
+def reference_spur(corner, vtune, c_varactor, icp, kvco, tolerance=2e-9, tries=5):
+    """Static phase error for zero mean pump current by secant steps, then the spur."""
+    offsets, currents = [0.0], []
+    data = None
+    for index in range(tries):
+        data = lock_run(corner, f"spur_{index}", offsets[-1], vtune, c_varactor, waves=True)
+        currents.append(data["mean_current"])
+        print(f"spur search: offset {offsets[-1] * 1e12:8.2f} ps, "
+              f"mean pump current {currents[-1] * 1e9:9.2f} nA", flush=True)
+        if abs(currents[-1]) < tolerance:
+            break
+        if len(offsets) == 1:
+            slope = icp / TREF
+        else:
+            slope = (currents[-1] - currents[-2]) / (offsets[-1] - offsets[-2])
+            if slope <= 0:
+                raise FitError("mean pump current does not rise with the divider's lag")
+        offsets.append(offsets[-1] - currents[-1] / slope)
+    else:
+        raise FitError(f"mean pump current still {currents[-1] * 1e9:.1f} nA after {tries} runs")
+
+    ripple = fourier_amplitude(data["time"], data["vtune"], FREF, data["read_start"], SPUR_READ)
+    keep = data["time"] > data["read_start"] - TREF / 2
+    widths = overlap_widths(data["time"][keep], data["up"][keep], data["dn"][keep], corner.vdd / 2)
+    return {"static_error": offsets[len(currents) - 1], "mean_current": currents[-1],
+            "ripple": ripple, "spur": spur_dbc(kvco, ripple), "pfd_reset": float(np.mean(widths)),
+            "runs": len(currents)}
+
+
+# preset, droop
+
+PRESET_AT = 10e-9
+PRESET_STOP = 3e-6
+PRESET_FROM = 0.4
+
+
+def preset(corner, c_varactor):
+    """vpre raised with vcp at 0.4 V: time to cover 1 - 1/e of the way to vmid."""
+    vdd = corner.vdd
+    lines = block_head("* wolquad preset from 0.4 V to vmid", corner)
+    lines += bias_and_pump(corner, "up upb", "dn dnb", vpre=None)
+    lines += static_switches(vdd, 0, 0)
+    lines += [f"v_vpre vpre 0 pwl(0 0 {PRESET_AT:.4e} 0 {PRESET_AT + 50e-12:.4e} {vdd})",
+              "xlpf vcp vtune vpre vdd 0 lpf",
+              f"c_varactor vtune 0 {c_varactor:.5e}",
+              f".ic v(vcp)={PRESET_FROM} v(xlpf.nz)={PRESET_FROM} v(vtune)={PRESET_FROM}",
+              ".save v(vcp) v(vmid) v(vend)",
+              ".control", "set num_threads=1", "set wr_vecnames", "set wr_singlescale",
+              f"tran 1n {PRESET_STOP:.4e} 0 2n",
+              f"wrdata {corner.workdir / 'preset.txt'} v(vcp) v(vmid) v(vend)",
+              ".endc", ".end"]
+    run(corner, "preset", lines)
+    data = loopsim.read_run(corner.workdir / "preset.txt", ["vcp", "vmid", "vend"], PRESET_STOP)
+    before = data["time"] < PRESET_AT
+    vmid = float(data["vmid"][before][-1])
+    vend = float(data["vend"][before][-1])
+    tau = settling_tau(data["time"], data["vcp"], PRESET_AT, PRESET_FROM, vmid)
+    return {"vmid": vmid, "vend": vend, "tau": tau,
+            "final": float(data["vcp"][-1])}
+
+
+def droop(corner, band, vtune, c_total):
+    """Standby leakage on the filter: pump and oscillator off, bias on, vtune held."""
+    vdd = corner.vdd
+    lines = loopsim.deck_head("* wolquad standby leakage on the filter", corner.header,
+                              corner.netlist, vdd)
+    levels = {"en": 1, "vco_en": 0, "cp_en": 0, "sense_en": 0, "vpre": 0, "vpsel": 0}
+    lines += [line for line in loopsim.code_sources(vdd, band)
+              if line.split()[1] not in levels]
+    lines += [f"v_{name} {name} 0 {vdd * level}" for name, level in levels.items()]
+    lines += [f"v_div_rst div_rst 0 {vdd}", f"v_pfd_rst pfd_rst 0 {vdd}",
+              f"v_tune vtune 0 {vtune:.5f}",
+              ".control", "set num_threads=1", "op",
+              "let leak = i(v_tune)", 'echo "leak = $&leak"', ".endc", ".end"]
+    text = run(corner, "droop", lines)
+    leak = echoed(text, ["leak"])["leak"]
+    # the held source supplies what the nodes would lose, so the free node moves by i / C
+    return leak / c_total, leak
+
+
+# parameters
+
+def validate_params(params):
+    """The fitted dict as the logic's model deck reads it; raises on a missing or bad value."""
+    if not isinstance(params, dict):
+        raise FitError("parameters must be a dict")
+    missing = [key for key in PARAM_KEYS if key not in params]
+    if missing:
+        raise FitError(f"missing parameters: {', '.join(missing)}")
+    for key in PARAM_KEYS:
+        value = params[key]
+        if key == "band_table_hz":
+            if (not isinstance(value, list) or len(value) != BANDS
+                    or any(not isinstance(row, list) or len(row) != len(TABLE_VTUNE) for row in value)):
+                raise FitError("band_table_hz must hold 16 rows of 3 values")
+            for row in value:
+                for f in row:
+                    if f is not None and not (isinstance(f, (int, float)) and 1e9 < f < 5e9):
+                        raise FitError(f"band table entry {f!r} is not a frequency in Hz")
+            continue
+        if value is None and key in NOT_MEASURED:
+            continue
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise FitError(f"{key} = {value!r} is not a finite number")
+        if key not in ("droop_v_per_s", "div_latency_s", "sensor_offset_deg") and value <= 0:
+            raise FitError(f"{key} = {value!r} must be positive")
+    return params
+
+
+def write_params(params, path):
+    validate_params(params)
+    document = dict(params)
+    document["not_measured"] = {key: reason for key, reason in NOT_MEASURED.items()
+                                if params[key] is None}
+    Path(path).write_text(json.dumps(document, indent=1) + "\n")
+    return Path(path)
+
+
+def load_params(path):
+    """Read the fitted parameters back, as model/logic_loop.py takes them."""
+    try:
+        document = json.loads(Path(path).read_text())
+    except (OSError, json.JSONDecodeError) as error:
+        raise FitError(f"{path}: {error}") from error
+    if not isinstance(document, dict):
+        raise FitError(f"{path}: not a parameter dict")
+    document.pop("not_measured", None)
+    return validate_params(document)
+
+
+def loop_params(params, icp=None):
+    """The linear loop at the fitted values; the varactors count into C3."""
+    return loop.LoopParams(
+        icp=params["icp_a"] if icp is None else icp, r1=params["r1_ohm"], c1=params["c1_f"],
+        c2=params["c2_f"], r3=params["r3_ohm"], c3=params["c3_f"], c_varactor=0.0,
+        kvco=params["kvco_hz_per_v"], n=params["n_div"], tref=1 / params["fref_hz"])
+
+
+def loop_figures(params, icp=None):
+    p = loop_params(params, icp)
+    return {"bw_mhz": loop.closed_loop_bw_hz(p) / 1e6, "pm_deg": loop.phase_margin_deg(p),
+            "crossover_mhz": loop.crossover_hz(p) / 1e6}

@@ -1,0 +1,245 @@
+import json
+import math
+
+import numpy as np
+import pytest
+
+from model import fit, loop
+
+FREF = 78.125e6
+
+
+# oscillator gain
+
+def test_kvco_slope_of_known_points():
+    assert fit.kvco_slope(2.494e9, 2.500e9, 0.95, 1.05) == pytest.approx(60e6, rel=1e-9)
+
+
+def test_kvco_slope_refuses_swapped_or_falling_points():
+    with pytest.raises(fit.FitError):
+        fit.kvco_slope(2.494e9, 2.500e9, 1.05, 0.95)
+    with pytest.raises(fit.FitError):
+        fit.kvco_slope(2.500e9, 2.494e9, 0.95, 1.05)
+
+
+@pytest.mark.parametrize("bad", [math.nan, math.inf, "2.5e9", None])
+def test_kvco_slope_refuses_a_garbled_point(bad):
+    with pytest.raises(fit.FitError):
+        fit.kvco_slope(bad, 2.5e9, 0.95, 1.05)
+
+
+# spur arithmetic
+
+def test_spur_of_round_values():
+    # 62.5 MHz/V times 25 uV over 2 fref is 1e-5
+    assert fit.spur_dbc(62.5e6, 25e-6, FREF) == pytest.approx(-100.0, abs=1e-9)
+
+
+def test_spur_doubles_with_the_ripple():
+    assert fit.spur_dbc(62.5e6, 50e-6) - fit.spur_dbc(62.5e6, 25e-6) == pytest.approx(
+        20 * math.log10(2), abs=1e-9)
+
+
+@pytest.mark.parametrize("kvco, ripple", [(0.0, 1e-5), (60e6, 0.0), (-60e6, 1e-5), (60e6, math.nan)])
+def test_spur_refuses_empty_inputs(kvco, ripple):
+    with pytest.raises(fit.FitError):
+        fit.spur_dbc(kvco, ripple)
+
+
+# Fourier read
+
+def ripple_wave(amplitude, ramp=0.0, harmonic=0.0, points=7919):
+    t = np.sort(np.random.default_rng(3).uniform(0, 12 / FREF, points))
+    t = np.concatenate(([0.0], t, [12 / FREF]))
+    v = (0.85 + amplitude * np.sin(2 * np.pi * FREF * t + 0.3)
+         + harmonic * np.sin(4 * np.pi * FREF * t) + ramp * t)
+    return t, v
+
+
+def test_fourier_reads_the_fundamental_through_a_ramp_and_a_harmonic():
+    t, v = ripple_wave(30e-6, ramp=2e3, harmonic=80e-6)
+    start = 8 / FREF
+    assert fit.fourier_amplitude(t, v, FREF, start, 4) == pytest.approx(30e-6, rel=0.01)
+
+
+def test_fourier_sees_no_fundamental_in_a_pure_harmonic():
+    t, v = ripple_wave(0.0, harmonic=80e-6)
+    assert fit.fourier_amplitude(t, v, FREF, 8 / FREF, 4) < 0.5e-6
+
+
+def test_fourier_refuses_a_window_past_the_run_and_a_bad_sample():
+    t, v = ripple_wave(30e-6)
+    with pytest.raises(fit.FitError):
+        fit.fourier_amplitude(t, v, FREF, 10 / FREF, 4)
+    v[100] = math.nan
+    with pytest.raises(fit.FitError):
+        fit.fourier_amplitude(t, v, FREF, 0.0, 4)
+
+
+# pulses and edges
+
+def pulse_train(t, starts, width, edge=20e-12, vdd=1.8):
+    v = np.zeros_like(t)
+    for start in starts:
+        rise = np.clip((t - start) / edge, 0, 1)
+        fall = np.clip((t - start - width) / edge, 0, 1)
+        v += vdd * (rise - fall)
+    return v
+
+
+def test_reset_pulse_is_the_overlap_in_either_order():
+    t = np.arange(0, 40e-9, 1.7e-12)
+    starts = np.array([2e-9, 14.8e-9, 27.6e-9])
+    up = pulse_train(t, starts, 400e-12)
+    dn = pulse_train(t, starts + 250e-12, 150e-12 + 80e-12)
+    for a, b in ((up, dn), (dn, up)):
+        widths = fit.overlap_widths(t, a, b, 0.9)
+        assert len(widths) == 3
+        assert widths == pytest.approx(150e-12, abs=1e-12)
+
+
+def test_reset_pulse_needs_both_high():
+    t = np.arange(0, 20e-9, 2e-12)
+    up = pulse_train(t, [2e-9], 300e-12)
+    dn = pulse_train(t, [5e-9], 300e-12)
+    with pytest.raises(fit.FitError):
+        fit.overlap_widths(t, up, dn, 0.9)
+
+
+def test_divider_latency_from_a_known_first_edge():
+    period = 400e-12
+    release = 10e-9
+    latency = 670e-12
+    t = np.arange(0, 40e-9, 2e-12)
+    # the 20 ps edge crosses half supply 10 ps after it starts
+    fdiv = pulse_train(t, [release + 32 * period + latency - 10e-12], 6.4e-9)
+    edge = fit.first_edge_after(t, fdiv, 0.9, release)
+    assert fit.divider_latency(release, edge, period) == pytest.approx(latency, abs=2e-12)
+
+
+def test_divider_latency_refuses_an_edge_before_release():
+    with pytest.raises(fit.FitError):
+        fit.divider_latency(10e-9, 9e-9, 400e-12)
+    t = np.arange(0, 20e-9, 2e-12)
+    with pytest.raises(fit.FitError):
+        fit.first_edge_after(t, pulse_train(t, [2e-9], 1e-9), 0.9, 10e-9)
+
+
+def test_settling_tau_of_exponentials_both_ways():
+    t = np.linspace(0, 5e-6, 20001)
+    start = 10e-9
+    rising = np.where(t < start, 0.4, 0.85 - 0.45 * np.exp(-(t - start) / 1.1e-6))
+    falling = np.where(t < start, 1.3, 0.85 + 0.45 * np.exp(-(t - start) / 0.3e-6))
+    assert fit.settling_tau(t, rising, start, 0.4, 0.85) == pytest.approx(1.1e-6, rel=1e-3)
+    assert fit.settling_tau(t, falling, start, 1.3, 0.85) == pytest.approx(0.3e-6, rel=1e-3)
+
+
+def test_settling_tau_refuses_a_run_that_never_gets_there():
+    t = np.linspace(0, 1e-6, 1001)
+    v = 0.4 + 0.1 * t / 1e-6
+    with pytest.raises(fit.FitError):
+        fit.settling_tau(t, v, 0.0, 0.4, 0.85)
+
+
+def test_charge_of_a_constant_current():
+    t = np.linspace(0, 10e-9, 101)
+    assert fit.charge(t, np.full_like(t, 1e-3), 2e-9, 3e-9) == pytest.approx(1e-12, rel=1e-9)
+    with pytest.raises(fit.FitError):
+        fit.charge(t, np.full_like(t, 1e-3), 2e-9, 11e-9)
+
+
+# filter fit
+
+FILTER = (18e3, 40e-12, 1.5e-12, 2.5e3, 0.13e-12)
+
+
+def test_filter_fit_recovers_known_values_from_the_design_guess():
+    f = np.geomspace(1e3, 1e10, 141)
+    values, worst = fit.fit_filter(f, fit.filter_admittance(f, *FILTER),
+                                   (14e3, 36e-12, 1.2e-12, 2e3, 0.1e-12))
+    assert values == pytest.approx(FILTER, rel=1e-4)
+    assert worst < 1e-6
+
+
+def test_filter_fit_refuses_a_garbled_sweep():
+    f = np.geomspace(1e3, 1e10, 141)
+    admittance = fit.filter_admittance(f, *FILTER)
+    admittance[7] = np.nan
+    with pytest.raises(fit.FitError):
+        fit.fit_filter(f, admittance, FILTER)
+    with pytest.raises(fit.FitError):
+        fit.fit_filter(f[:5], fit.filter_admittance(f[:5], *FILTER), FILTER)
+
+
+# parameters
+
+def params():
+    table = [[2.4e9 + 30e6 * b + 20e6 * k for k in range(3)] for b in range(16)]
+    table[3][0] = None
+    return {
+        "fref_hz": FREF, "n_div": 32, "band_table_hz": table, "kvco_hz_per_v": 60e6,
+        "lock_band": 8, "lock_vtune_v": 1.0, "icp_a": 300e-6, "r1_ohm": 14e3,
+        "c1_f": 36e-12, "c2_f": 1.2e-12, "r3_ohm": 2e3, "c3_f": 0.8e-12, "vmid_v": 0.85,
+        "vend_v": 0.4, "div_latency_s": 0.67e-9, "pfd_reset_s": 0.37e-9,
+        "preset_tau_s": 1.1e-6, "droop_v_per_s": -0.02, "trim_step_deg": None,
+        "sensor_offset_deg": None, "vdd_v": 1.8,
+    }
+
+
+def test_parameters_read_back_as_written(tmp_path):
+    path = fit.write_params(params(), tmp_path / "model_params.json")
+    assert fit.load_params(path) == params()
+    assert "trim_step_deg" in json.loads(path.read_text())["not_measured"]
+
+
+@pytest.mark.parametrize("key, value", [("kvco_hz_per_v", None), ("icp_a", "3e-4"),
+                                        ("c1_f", -36e-12), ("r1_ohm", math.nan)])
+def test_parameters_refuse_a_bad_value(key, value):
+    bad = params()
+    bad[key] = value
+    with pytest.raises(fit.FitError):
+        fit.validate_params(bad)
+
+
+def test_parameters_refuse_a_missing_key_or_table_row(tmp_path):
+    bad = params()
+    del bad["c2_f"]
+    with pytest.raises(fit.FitError):
+        fit.validate_params(bad)
+    bad = params()
+    bad["band_table_hz"] = bad["band_table_hz"][:15]
+    with pytest.raises(fit.FitError):
+        fit.validate_params(bad)
+    (tmp_path / "garbled.json").write_text('{"fref_hz": 7.8e7,')
+    with pytest.raises(fit.FitError):
+        fit.load_params(tmp_path / "garbled.json")
+
+
+def test_loop_figures_match_the_linear_model():
+    p = params()
+    expected = loop.LoopParams(icp=300e-6, r1=14e3, c1=36e-12, c2=1.2e-12, r3=2e3, c3=0.8e-12,
+                               c_varactor=0.0, kvco=60e6, n=32, tref=1 / FREF)
+    figures = fit.loop_figures(p)
+    assert figures["bw_mhz"] == pytest.approx(loop.closed_loop_bw_hz(expected) / 1e6, rel=1e-9)
+    assert figures["pm_deg"] == pytest.approx(loop.phase_margin_deg(expected), rel=1e-9)
+    doubled = fit.loop_figures(p, icp=600e-6)
+    assert doubled["bw_mhz"] > 1.5 * figures["bw_mhz"]
+
+
+# ngspice log and echoes
+
+def test_fatal_messages_but_not_the_operating_point_search():
+    assert fit.FATAL.search("doAnalyses: TRAN:  Timestep too small; time = 1e-9")
+    assert fit.FATAL.search("run simulation(s) aborted")
+    assert not fit.FATAL.search("Warning: singular matrix:  check node xpll.x1.p2\n"
+                                "Warning: Dynamic gmin stepping failed")
+
+
+def test_echoed_values_must_each_appear_once_as_numbers():
+    assert fit.echoed("leak = -8.2e-13\n", ["leak"]) == {"leak": pytest.approx(-8.2e-13)}
+    with pytest.raises(fit.FitError):
+        fit.echoed("other = 1\n", ["leak"])
+    with pytest.raises(fit.FitError):
+        fit.echoed("leak = nan\n", ["leak"])
+    with pytest.raises(fit.FitError):
+        fit.echoed("leak = 1e-12\nleak = 2e-12\n", ["leak"])
