@@ -153,11 +153,12 @@ def test_charge_of_a_constant_current():
 FILTER = (18e3, 40e-12, 1.5e-12, 2.5e3, 0.13e-12)
 
 
-def test_filter_fit_recovers_known_values_from_the_design_guess():
+@pytest.mark.parametrize("values", [FILTER, (7e3, 36e-12, 1.2e-12, 2e3, 0.1e-12)])
+def test_filter_fit_recovers_known_values_from_the_design_guess(values):
     f = np.geomspace(1e3, 1e10, 141)
-    values, worst = fit.fit_filter(f, fit.filter_admittance(f, *FILTER),
+    fitted, worst = fit.fit_filter(f, fit.filter_admittance(f, *values),
                                    (14e3, 36e-12, 1.2e-12, 2e3, 0.1e-12))
-    assert values == pytest.approx(FILTER, rel=1e-4)
+    assert fitted == pytest.approx(values, rel=1e-4)
     assert worst < 1e-6
 
 
