@@ -33,17 +33,15 @@ def measure_blocks(corner, timer, full_table):
     figure("div_latency_ps", oscillator["div_latency"] * 1e12, 1)
     figure("c_varactor_ff", oscillator["c_varactor"] * 1e15, 1)
 
-    # the bands the search visited are known at vmid only
-    bands = range(fit.BANDS) if full_table else [b for b in (band - 1, band, band + 1)
-                                                 if 0 <= b < fit.BANDS]
+    points = fit.table_points(band, full_table)
     with timer.part("table"):
-        table = fit.band_table(corner, bands, "table")
-    middle = fit.TABLE_VTUNE.index(0.85)
-    for code, frequency in search.items():
-        if table[code][middle] is None:
-            table[code][middle] = frequency
-    print(f"band table measured at 0.4, 0.85 and 1.3 V for bands {list(bands)}, "
-          f"and at 0.85 V for the searched bands {sorted(search)}")
+        table = fit.band_table(corner, points, "table", known=search)
+    print(f"band table: bands {sorted({b for b, _ in points})} at 0.4, 0.85 and 1.3 V, "
+          f"searched bands {sorted(search)} at 0.85 V, the rest not measured")
+
+    # the slope that the calibration could read from its races at vend and vmid
+    low, middle = table[band][0], table[band][1]
+    figure("kvco_cal_mhz_per_v", (middle - low) / (0.85 - 0.4) / 1e6, 2)
 
     with timer.part("pump"):
         up, down = fit.pump_current(corner, vtune)

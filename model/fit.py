@@ -400,13 +400,26 @@ def oscillator_at_lock(corner, band, vtune):
             "div_latency": float(np.mean(latencies)), "c_varactor": c_varactor}
 
 
-def band_table(corner, bands, name):
-    """Frequencies at vtune 0.4, 0.85 and 1.3 V for the given bands, None elsewhere."""
-    points = [(b, v) for b in bands for v in TABLE_VTUNE]
+def band_table(corner, points, name, known=None):
+    """Frequencies at (band, vtune) points on the 0.4, 0.85 and 1.3 V grid, None elsewhere.
+
+    Points already in known (band to frequency at 0.85 V, as the search reads them) are
+    not run again.
+    """
+    known = known or {}
+    middle = TABLE_VTUNE.index(0.85)
+    points = [(b, v) for b, v in points if not (v == TABLE_VTUNE[middle] and b in known)]
     with own_check():
         measured = loopsim.tuning(corner.workdir, corner.header, corner.netlist, corner.vdd,
                               points, name)
+    measured.update({(b, TABLE_VTUNE[middle]): f for b, f in known.items()})
     return [[measured.get((b, v)) for v in TABLE_VTUNE] for b in range(BANDS)]
+
+
+def table_points(band, full=False):
+    """Every point, or the lock band and the one above it (the fifth race's) at the three voltages."""
+    bands = range(BANDS) if full else [b for b in (band, band + 1) if b < BANDS]
+    return [(b, v) for b in bands for v in TABLE_VTUNE]
 
 
 # pump current
@@ -422,7 +435,7 @@ def pump_current(corner, vcp):
     for name, (up_on, dn_on) in sweeps.items():
         lines += [f"alter v_up dc = {corner.vdd * up_on}", f"alter v_upb dc = {corner.vdd * (1 - up_on)}",
                   f"alter v_dn dc = {corner.vdd * dn_on}", f"alter v_dnb dc = {corner.vdd * (1 - dn_on)}",
-                  "dc v_cp 0.3 1.4 0.01",
+                  "dc v_cp 0.3 1.4 0.05",
                   f"wrdata {corner.workdir / ('pump_' + name + '.txt')} i(v_cp)"]
     lines += [".endc", ".end"]
     run(corner, "pump", lines)
@@ -431,7 +444,7 @@ def pump_current(corner, vcp):
     for name in sweeps:
         data = measure.read_wrdata(corner.workdir / f"pump_{name}.txt", ["i(v_cp)"])
         sweep, current = data["time"], data["i(v_cp)"]
-        if not (sweep[0] <= vcp <= sweep[-1]) or len(sweep) < 100:
+        if not (sweep[0] <= vcp <= sweep[-1]) or len(sweep) < 20:
             raise FitError(f"pump sweep {name} does not cover vcp = {vcp:.3f} V")
         # current into the source's + terminal: up pushes into it, down pulls out
         currents[name] = float(np.interp(vcp, sweep, current)) * (1 if name == "up" else -1)

@@ -11,7 +11,7 @@ in that same call. Nothing is carried over from another corner or typed in.
 |---|---|---|
 | lock | whole loop, open, vtune forced (`lock_point` in `wolquad/loopsim.py`) | the band that the calibration's search picks at vmid, and vtune for 2.5 GHz in it |
 | oscillator | whole loop, open, two runs at the lock vtune -50 mV and +50 mV | Kvco at lock, the divider's latency from release, the varactors' capacitance on vtune |
-| table | whole loop, open | frequencies at vtune 0.4, 0.85 and 1.3 V for the lock band and its neighbours |
+| table | whole loop, open | frequencies at vtune 0.4, 0.85 and 1.3 V for the lock band and the band above it |
 | pump | `bias` and `cp`, DC sweep of vcp, switch gates held | up and down currents at icode 2, read at the lock vtune |
 | filter | `lpf` alone, AC | R1, C1, C2, R3 and C3 fitted to the admittance at vcp |
 | spur | `bias`, `pfd`, `cp`, `lpf` and the measured varactor load, 12 reference cycles | static phase error, vtune ripple at 78.125 MHz, PFD reset pulse |
