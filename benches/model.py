@@ -30,7 +30,12 @@ def measure_blocks(corner, timer, full_table):
     with timer.part("oscillator"):
         oscillator = fit.oscillator_at_lock(corner, band, vtune)
     figure("kvco_mhz_per_v", oscillator["kvco"] / 1e6, 2)
-    figure("div_latency_ps", oscillator["div_latency"] * 1e12, 1)
+    not_measured = dict(fit.NOT_MEASURED)
+    if oscillator["div_latency"] is None:
+        not_measured["div_latency_s"] = oscillator["div_latency_missing"]
+        print(f"divider latency not measured: {oscillator['div_latency_missing']}")
+    else:
+        figure("div_latency_ps", oscillator["div_latency"] * 1e12, 1)
     figure("c_varactor_ff", oscillator["c_varactor"] * 1e15, 1)
 
     points = fit.table_points(band, full_table)
@@ -88,6 +93,7 @@ def measure_blocks(corner, timer, full_table):
         "div_latency_s": oscillator["div_latency"], "pfd_reset_s": spur["pfd_reset"],
         "preset_tau_s": preset["tau"], "droop_v_per_s": droop,
         "trim_step_deg": None, "sensor_offset_deg": None, "vdd_v": corner.vdd,
+        "not_measured": not_measured,
     }
     return params, spur
 

@@ -31,7 +31,7 @@ PARAM_KEYS = (
     "vdd_v",
 )
 
-# keys this bench leaves as null, with the reason written beside them in the JSON
+# keys this bench leaves as null at every corner, and why
 NOT_MEASURED = {
     "trim_step_deg": "the trim's phase step needs two more QVCO runs; not measured by this bench yet",
     "sensor_offset_deg": "the sensor's threshold needs its own comparator run; not measured by this bench yet",
@@ -381,8 +381,16 @@ def oscillator_at_lock(corner, band, vtune):
         keep = (data["time"] > SETTLE) & (data["time"] < SETTLE + WINDOW)
         f = measure.frequency(data["time"][keep], data["diff"][keep], 0.0)
         frequencies.append(f)
-        edge = first_edge_after(data["time"], data["fdiv"], corner.vdd / 2, RELEASE)
-        latencies.append(divider_latency(RELEASE + 25e-12, edge, 1 / f))
+        try:
+            edge = first_edge_after(data["time"], data["fdiv"], corner.vdd / 2, RELEASE)
+            latencies.append(divider_latency(RELEASE + 25e-12, edge, 1 / f))
+        except (FitError, measure.MeasureError):
+            latencies.append(None)
+    latency_missing = None
+    if None in latencies:
+        swing = np.ptp(high["diff"][high["time"] > STEP_AT - 2e-9])
+        latency_missing = (f"no divider edge within {(STEP_AT - RELEASE) * 1e9:.1f} ns of release; "
+                           f"the tank swings only {swing:.3f} V differential there")
     kvco = kvco_slope(frequencies[0], frequencies[1], vtune - KVCO_STEP, vtune + KVCO_STEP)
 
     # whole oscillator periods on either side of the step
@@ -397,7 +405,8 @@ def oscillator_at_lock(corner, band, vtune):
     if not 0 < c_varactor < 20e-12:
         raise FitError(f"varactor load {c_varactor:.3e} F is not plausible")
     return {"kvco": kvco, "f_low": frequencies[0], "f_high": frequencies[1],
-            "div_latency": float(np.mean(latencies)), "c_varactor": c_varactor}
+            "div_latency": None if latency_missing else float(np.mean(latencies)),
+            "div_latency_missing": latency_missing, "c_varactor": c_varactor}
 
 
 def band_table(corner, points, name, known=None):
@@ -605,9 +614,15 @@ def droop(corner, band, vtune, c_total):
 # parameters
 
 def validate_params(params):
-    """The fitted dict as the logic's model deck reads it; raises on a missing or bad value."""
+    """The fitted dict as the logic's model deck reads it; raises on a missing or bad value.
+
+    A value may be None only where params["not_measured"] gives the reason.
+    """
     if not isinstance(params, dict):
         raise FitError("parameters must be a dict")
+    reasons = params.get("not_measured", {})
+    if not isinstance(reasons, dict) or not all(isinstance(r, str) and r for r in reasons.values()):
+        raise FitError("not_measured must map keys to reasons")
     missing = [key for key in PARAM_KEYS if key not in params]
     if missing:
         raise FitError(f"missing parameters: {', '.join(missing)}")
@@ -622,7 +637,7 @@ def validate_params(params):
                     if f is not None and not (isinstance(f, (int, float)) and 1e9 < f < 5e9):
                         raise FitError(f"band table entry {f!r} is not a frequency in Hz")
             continue
-        if value is None and key in NOT_MEASURED:
+        if value is None and key in reasons:
             continue
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
             raise FitError(f"{key} = {value!r} is not a finite number")
@@ -633,10 +648,7 @@ def validate_params(params):
 
 def write_params(params, path):
     validate_params(params)
-    document = dict(params)
-    document["not_measured"] = {key: reason for key, reason in NOT_MEASURED.items()
-                                if params[key] is None}
-    Path(path).write_text(json.dumps(document, indent=1) + "\n")
+    Path(path).write_text(json.dumps(params, indent=1) + "\n")
     return Path(path)
 
 
@@ -648,7 +660,6 @@ def load_params(path):
         raise FitError(f"{path}: {error}") from error
     if not isinstance(document, dict):
         raise FitError(f"{path}: not a parameter dict")
-    document.pop("not_measured", None)
     return validate_params(document)
 
 

@@ -184,6 +184,7 @@ def params():
         "vend_v": 0.4, "div_latency_s": 0.67e-9, "pfd_reset_s": 0.37e-9,
         "preset_tau_s": 1.1e-6, "droop_v_per_s": -0.02, "trim_step_deg": None,
         "sensor_offset_deg": None, "vdd_v": 1.8,
+        "not_measured": dict(fit.NOT_MEASURED),
     }
 
 
@@ -191,6 +192,18 @@ def test_parameters_read_back_as_written(tmp_path):
     path = fit.write_params(params(), tmp_path / "model_params.json")
     assert fit.load_params(path) == params()
     assert "trim_step_deg" in json.loads(path.read_text())["not_measured"]
+
+
+def test_a_null_value_needs_its_reason():
+    bad = params()
+    bad["div_latency_s"] = None
+    with pytest.raises(fit.FitError):
+        fit.validate_params(bad)
+    bad["not_measured"]["div_latency_s"] = "no divider edge within the run"
+    assert fit.validate_params(bad) is bad
+    del bad["not_measured"]["trim_step_deg"]
+    with pytest.raises(fit.FitError):
+        fit.validate_params(bad)
 
 
 @pytest.mark.parametrize("key, value", [("kvco_hz_per_v", None), ("icp_a", "3e-4"),
