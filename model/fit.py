@@ -358,9 +358,9 @@ def lpf_step_charge(corner, vtune, at, height, t0, t1):
 SETTLE = 14e-9
 WINDOW = 10e-9
 RELEASE = 14e-9
-STEP_AT = 28.6e-9
+STEP_AT = 30.6e-9
 STEP_HEIGHT = 0.02
-STEP_STOP = 33e-9
+STEP_STOP = 35e-9
 
 
 def oscillator_at_lock(corner, band, vtune):
@@ -389,8 +389,8 @@ def oscillator_at_lock(corner, band, vtune):
     latency_missing = None
     if None in latencies:
         swing = np.ptp(high["diff"][high["time"] > STEP_AT - 2e-9])
-        latency_missing = (f"no divider edge within {(STEP_AT - RELEASE) * 1e9:.1f} ns of release; "
-                           f"the tank swings only {swing:.3f} V differential there")
+        latency_missing = (f"no divider edge within {(STEP_AT - RELEASE) * 1e9:.1f} ns of release "
+                           f"(tank swing {swing:.3f} V peak to peak at the end of the run)")
     kvco = kvco_slope(frequencies[0], frequencies[1], vtune - KVCO_STEP, vtune + KVCO_STEP)
 
     # whole oscillator periods on either side of the step
