@@ -342,15 +342,16 @@ def open_loop_run(corner, band, vtune, name, stop, div_release=None, tune_step=N
 
 def lpf_step_charge(corner, vtune, at, height, t0, t1):
     """Charge that the filter alone takes from vtune for the same step, vcp left floating."""
+    stop = float(f"{t1 + 1e-9:.5e}")
     lines = block_head("* wolquad filter alone under the vtune step", corner)
     lines += ["xlpf vcp vtune vpre vdd 0 lpf", "v_vpre vpre 0 0",
               f"v_tune vtune 0 pwl(0 {vtune:.5f} {at:.5e} {vtune:.5f} "
               f"{at + 0.5e-9:.5e} {vtune + height:.5f})",
               ".control", "set num_threads=1", "set wr_vecnames", "set wr_singlescale",
-              f"tran 5p {t1 + 1e-9:.5e} 0 {loopsim.MAX_STEP}",
+              f"tran 5p {stop:.5e} 0 {loopsim.MAX_STEP}",
               f"wrdata {corner.workdir / 'lpf_step.txt'} i(v_tune)", ".endc", ".end"]
     run(corner, "lpf_step", lines)
-    data = loopsim.read_run(corner.workdir / "lpf_step.txt", ["i(v_tune)"], t1 + 1e-9)
+    data = loopsim.read_run(corner.workdir / "lpf_step.txt", ["i(v_tune)"], stop)
     return -charge(data["time"], data["i(v_tune)"], t0, t1)
 
 
