@@ -273,10 +273,33 @@ def echoed(text, names):
     return values
 
 
+# ladder taps at 1.8 V, for the operating point's starting guess
+LADDER = {"vcas": 1.5, "vb2": 1.25, "vb1": 0.85, "xbias.lmid": 0.85, "vmid": 0.85, "vb0": 0.45,
+          "vend": 0.4}
+
+
+def bias_nodeset(vdd, prefix=""):
+    """Start the operating point from the ladder's own taps.
+
+    Without it the operating point of the bias block at ff_cold lands on a false state
+    (vmid -1.16 V, vend 2.53 V) and the transient keeps it.
+    """
+    taps = " ".join(f"v({prefix}{node})={volts * vdd / 1.8:.4f}" for node, volts in LADDER.items())
+    return f".nodeset {taps}"
+
+
+def check_ladder(vmid, vend, vdd):
+    for name, value, nominal in (("vmid", vmid, 0.85), ("vend", vend, 0.4)):
+        expected = nominal * vdd / 1.8
+        if not 0.8 * expected < value < 1.2 * expected:
+            raise FitError(f"{name} = {value:.3f} V is far from {expected:.3f} V: "
+                           f"the bias block is in a false state")
+
+
 def bias_and_pump(corner, up, dn, cp_en=1, vpre=0, vpsel=0, pump_out="vcp"):
     """The bias block feeding the pump, with its codes at icode 2."""
     vdd = corner.vdd
-    lines = ["xbias en nb pb ipump vcas vb0 vb1 vb2 vmid vend vdd 0 bias",
+    lines = ["xbias en nb pb ipump vcas vb0 vb1 vb2 vmid vend vdd 0 bias", bias_nodeset(vdd),
              f"xcp {up} {dn} cp_en icode0 icode1 icode2 vpre vpsel vmid vend {pump_out} "
              f"nb ipump vdd 0 cp",
              f"v_en en 0 {vdd}", f"v_cp_en cp_en 0 {vdd * cp_en}",
@@ -588,6 +611,7 @@ def preset(corner, c_varactor):
     before = data["time"] < PRESET_AT
     vmid = float(data["vmid"][before][-1])
     vend = float(data["vend"][before][-1])
+    check_ladder(vmid, vend, vdd)
     tau = settling_tau(data["time"], data["vcp"], PRESET_AT, PRESET_FROM, vmid)
     return {"vmid": vmid, "vend": vend, "tau": tau,
             "final": float(data["vcp"][-1])}
@@ -603,7 +627,7 @@ def droop(corner, band, vtune, c_total):
               if line.split()[1] not in levels]
     lines += [f"v_{name} {name} 0 {vdd * level}" for name, level in levels.items()]
     lines += [f"v_div_rst div_rst 0 {vdd}", f"v_pfd_rst pfd_rst 0 {vdd}",
-              f"v_tune vtune 0 {vtune:.5f}",
+              f"v_tune vtune 0 {vtune:.5f}", bias_nodeset(vdd, "xpll."),
               ".control", "set num_threads=1", "op",
               "let leak = i(v_tune)", 'echo "leak = $&leak"', ".endc", ".end"]
     text = run(corner, "droop", lines)

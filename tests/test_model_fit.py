@@ -263,3 +263,17 @@ def test_table_points_cover_the_lock_band_and_the_next():
     assert fit.table_points(8) == [(8, 0.4), (8, 0.85), (8, 1.3), (9, 0.4), (9, 0.85), (9, 1.3)]
     assert fit.table_points(15) == [(15, 0.4), (15, 0.85), (15, 1.3)]
     assert len(fit.table_points(3, full=True)) == 48
+
+
+def test_ladder_check_catches_the_false_state():
+    fit.check_ladder(0.8925, 0.42, 1.89)
+    with pytest.raises(fit.FitError):
+        fit.check_ladder(-1.16, 2.53, 1.89)
+    with pytest.raises(fit.FitError):
+        fit.check_ladder(0.85, 0.85, 1.8)
+
+
+def test_nodeset_scales_the_taps_with_the_supply():
+    line = fit.bias_nodeset(1.71, "xpll.")
+    assert line.startswith(".nodeset ")
+    assert "v(xpll.vmid)=0.8075" in line and "v(xpll.vend)=0.3800" in line
