@@ -123,6 +123,13 @@ def main(argv=None):
             scaled = fit.loop_figures(params, icp=params["icp_a"] * (code + 1) / (fit.ICODE + 1))
             print(f"  icode {code}: bandwidth {scaled['bw_mhz']:.3f} MHz, "
                   f"margin {scaled['pm_deg']:.2f} deg")
+
+        # a code chosen from Kvco near the lock vtune, which the logic does not do yet
+        code = fit.pump_code(params["kvco_hz_per_v"])
+        chosen = fit.loop_figures(params, icp=params["icp_a"] * (code + 1) / (fit.ICODE + 1))
+        print(f"rule_icode = {code}")
+        figure("rule_bw_mhz", chosen["bw_mhz"], 3)
+        figure("rule_pm_deg", chosen["pm_deg"], 2)
     except (fit.FitError, measure.MeasureError, ValueError) as error:
         print(f"model: {error}", flush=True)
         return 1

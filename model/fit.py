@@ -696,6 +696,17 @@ def loop_params(params, icp=None):
         kvco=params["kvco_hz_per_v"], n=params["n_div"], tref=1 / params["fref_hz"])
 
 
+# Icp times Kvco that the pump code aims at, in uA MHz/V at 100 uA a code step
+PUMP_TARGET = 20000
+
+
+def pump_code(kvco_hz_per_v):
+    """The pump code that brings 100 uA (icode + 1) Kvco nearest PUMP_TARGET."""
+    if not kvco_hz_per_v > 0:
+        raise FitError(f"oscillator gain {kvco_hz_per_v} is not positive")
+    return min(7, max(0, round(PUMP_TARGET / (100 * kvco_hz_per_v / 1e6)) - 1))
+
+
 def loop_figures(params, icp=None):
     p = loop_params(params, icp)
     return {"bw_mhz": loop.closed_loop_bw_hz(p) / 1e6, "pm_deg": loop.phase_margin_deg(p),

@@ -277,3 +277,14 @@ def test_nodeset_scales_the_taps_with_the_supply():
     line = fit.bias_nodeset(1.71, "xpll.")
     assert line.startswith(".nodeset ")
     assert "v(xpll.vmid)=0.8075" in line and "v(xpll.vend)=0.3800" in line
+
+
+@pytest.mark.parametrize("kvco, code", [(86.06e6, 1), (35.83e6, 5), (47.75e6, 3), (97.44e6, 1),
+                                        (10e6, 7), (400e6, 0)])
+def test_pump_code_from_kvco_at_lock(kvco, code):
+    assert fit.pump_code(kvco) == code
+
+
+def test_pump_code_refuses_a_missing_gain():
+    with pytest.raises(fit.FitError):
+        fit.pump_code(0.0)

@@ -33,8 +33,10 @@ slope that the calibration can read from its races at vend and vmid does not fol
 (57 against 86 MHz/V at tt, 51 against 36 MHz/V at ss_hot, 73 against 48 MHz/V at ss_cold), so
 a code picked from it makes ss_hot worse. A rule that works on these runs is
 icode = min(7, max(0, round(20000 / (100 Kvco)) - 1)) with Kvco in MHz/V measured within
-about 50 mV of the lock vtune, which picks 1 at tt, 5 at ss_hot and 3 at ss_cold. The logic would
-then need a third preset voltage near 1.0 V, or a slope read after lock.
+about 50 mV of the lock vtune, which picks 1 at tt, 5 at ss_hot and 3 at ss_cold. The bench prints the code that this rule
+picks and the loop figures with it (`rule_icode`, `rule_bw_mhz`, `rule_pm_deg`), but the rows
+are judged at icode 2, which is what the logic sets. The logic would need a third preset voltage
+near 1.0 V, or a slope read after lock, to apply the rule.
 
 The other fix is in the QVCO: centring the varactor groups' steps in the 0.4 to 1.3 V window so
 Kvco at lock stays within +-20 %, which also removes the dependence on where vtune lands.
