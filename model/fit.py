@@ -450,8 +450,8 @@ def band_table(corner, points, name, known=None):
 
 
 def table_points(band, full=False):
-    """Every point, or the lock band and the one above it (the fifth race's) at the three voltages."""
-    bands = range(BANDS) if full else [b for b in (band, band + 1) if b < BANDS]
+    """Every point, or the lock band alone at the three voltages."""
+    bands = range(BANDS) if full else [band]
     return [(b, v) for b in bands for v in TABLE_VTUNE]
 
 

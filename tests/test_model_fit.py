@@ -259,9 +259,8 @@ def test_echoed_values_must_each_appear_once_as_numbers():
         fit.echoed("leak = 1e-12\nleak = 2e-12\n", ["leak"])
 
 
-def test_table_points_cover_the_lock_band_and_the_next():
-    assert fit.table_points(8) == [(8, 0.4), (8, 0.85), (8, 1.3), (9, 0.4), (9, 0.85), (9, 1.3)]
-    assert fit.table_points(15) == [(15, 0.4), (15, 0.85), (15, 1.3)]
+def test_table_points_cover_the_lock_band():
+    assert fit.table_points(8) == [(8, 0.4), (8, 0.85), (8, 1.3)]
     assert len(fit.table_points(3, full=True)) == 48
 
 

@@ -11,7 +11,7 @@ in that same call. Nothing is carried over from another corner or typed in.
 |---|---|---|
 | lock | whole loop, open, vtune forced (`lock_point` in `wolquad/loopsim.py`) | the band that the calibration's search picks at vmid, and vtune for 2.5 GHz in it |
 | oscillator | whole loop, open, two runs at the lock vtune -50 mV and +50 mV | Kvco at lock, the divider's latency from release, the varactors' capacitance on vtune |
-| table | whole loop, open | frequencies at vtune 0.4, 0.85 and 1.3 V for the lock band and the band above it |
+| table | whole loop, open | frequencies at vtune 0.4 and 1.3 V in the lock band (0.85 V comes from the search) |
 | pump | `bias` and `cp`, DC sweep of vcp, switch gates held | up and down currents at icode 2, read at the lock vtune |
 | filter | `lpf` alone, AC | R1, C1, C2, R3 and C3 fitted to the admittance at vcp |
 | spur | `bias`, `pfd`, `cp`, `lpf` and the measured varactor load, 12 reference cycles | static phase error, vtune ripple at 78.125 MHz, PFD reset pulse |
@@ -32,7 +32,8 @@ taken off, so a slow drift does not read as ripple. The spur is the narrowband F
 
 The bands that the search visits are known at 0.85 V only. The rest of the band table is left as
 null unless the bench runs with `--full-table`, which measures all 16 bands at the three voltages
-(about 48 more points, roughly 25 minutes at tt).
+(about 46 more points, roughly 25 minutes at tt). The default keeps one corner's run near
+13 minutes at tt and under 20 at ff_cold, where each open-loop point is slowest.
 
 The trim's phase step and the sensor's threshold are not measured yet and are written as null,
 with the reason in the file. `model/logic_loop.py` reads the file through `fit.load_params`,
