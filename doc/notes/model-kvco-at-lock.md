@@ -3,20 +3,20 @@
 ## What failed
 
 Bench `model` (`signoff sim signoff/wolquad.toml model --corner NAME`, schematic blocks at the
-corner, linear model fed by them) misses the `bandwidth` row at both slow corners with the
-default pump code (icode 2). Phase margin holds everywhere.
+corner, linear model fed by them) misses the `bandwidth` row at ss_hot, ss_cold and ff_cold with
+the default pump code (icode 2). Phase margin holds everywhere, with the least at ff_cold.
 
 | corner | lock band | lock vtune (V) | Kvco at lock (MHz/V) | Icp at icode 2 (uA) | R1 (kOhm) | bandwidth (MHz) | margin (deg) |
 |---|---|---|---|---|---|---|---|
 | tt | 8 | 0.990 | 86.1 | 295.3 | 14.00 | 2.764 | 59.1 |
 | ss_hot | 12 | 1.019 | 35.8 | 248.2 | 16.07 | 1.061 | 61.5 |
 | ss_cold | 12 | 1.021 | 47.8 | 243.6 | 16.09 | 1.377 | 63.0 |
-| ff_cold | FF_BAND | FF_VTUNE | FF_KVCO | FF_ICP | FF_R1 | FF_BW | FF_PM |
+| ff_cold | 3 | 1.038 | 97.4 | 361.6 | 11.90 | 3.318 | 56.2 |
 
 ## Cause
 
 Icp times R1 follows the supply, as planned (4.13 V at tt, 3.99 V at ss_hot). The spread is in
-Kvco at lock, 2.4 to 1 between tt and ss_hot against the row's 2 to 1. The lock vtune sits near
+Kvco at lock, 2.7 to 1 between ff_cold and ss_hot against the row's 2 to 1. The lock vtune sits near
 1.0 V at every corner, which is on the step of the top varactor group at tt (its step is near
 0.96 V) and above it at 125 C, where the C-V curve has moved along vtune. So the local slope at
 lock is high at tt and low at ss_hot, while the average over the band changes much less.
@@ -25,15 +25,16 @@ lock is high at tt and low at ss_hot, while the average over the band changes mu
 
 | attempt | run | figure |
 |---|---|---|
-| icode 2, the logic's default | bench `model` at each corner, table above | 1.061 MHz at ss_hot, 1.377 MHz at ss_cold |
-| pump code per corner, Icp scaled from the measured icode 2 current in the linear model | the same runs (the bench prints all eight codes) | tt icode 1 or 2 (1.80, 2.76 MHz), ss_hot icode 4 to 7 (1.77 to 2.96 MHz), ss_cold icode 3 to 5 (1.86 to 2.90 MHz), every one with at least 55 deg |
+| icode 2, the logic's default | bench `model` at each corner, table above | 1.061 MHz at ss_hot, 1.377 MHz at ss_cold, 3.318 MHz at ff_cold |
+| pump code per corner, Icp scaled from the measured icode 2 current in the linear model | the same runs (the bench prints all eight codes) | tt icode 1 or 2 (1.80, 2.76 MHz), ss_hot icode 4 to 7 (1.77 to 2.96 MHz), ss_cold icode 3 to 5 (1.86 to 2.90 MHz), ff_cold icode 1 (2.18 MHz), every one with at least 55 deg |
 
 A pump code chosen per corner would hold the row, but only from Kvco near the lock point. The
 slope that the calibration can read from its races at vend and vmid does not follow Kvco at lock
-(57 against 86 MHz/V at tt, 51 against 36 MHz/V at ss_hot, 73 against 48 MHz/V at ss_cold), so
-a code picked from it makes ss_hot worse. A rule that works on these runs is
+(57 against 86 MHz/V at tt, 51 against 36 MHz/V at ss_hot, 73 against 48 MHz/V at ss_cold,
+52 against 97 MHz/V at ff_cold), so a code picked from it makes ss_hot worse. A rule that works on these runs is
 icode = min(7, max(0, round(20000 / (100 Kvco)) - 1)) with Kvco in MHz/V measured within
-about 50 mV of the lock vtune, which picks 1 at tt, 5 at ss_hot and 3 at ss_cold. The bench prints the code that this rule
+about 50 mV of the lock vtune, which picks 1 at tt, 5 at ss_hot, 3 at ss_cold and 1 at ff_cold (1.80, 2.16, 1.86 and
+2.18 MHz, with 60.5, 62.1, 62.9 and 57.5 deg). The bench prints the code that this rule
 picks and the loop figures with it (`rule_icode`, `rule_bw_mhz`, `rule_pm_deg`), but the rows
 are judged at icode 2, which is what the logic sets. The logic would need a third preset voltage
 near 1.0 V, or a slope read after lock, to apply the rule.
