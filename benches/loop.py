@@ -1,57 +1,104 @@
 #!/usr/bin/env python3
-"""Closed loop on transistors: preset, phase step, settling, and the lock figures."""
+"""Closed loop: lock point, settling run, transistor cycles and the comparison with the model."""
 
 import sys
+import time
 from pathlib import Path
+
+import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from model.loop_deck import phase_loop  # noqa: E402
 from wolquad import measure  # noqa: E402
-from wolquad.loopsim import (TREF, MAX_STEP, code_sources, deck_head, env,  # noqa: E402
-                             lock_point, read_run, run_ngspice)
+from wolquad.loopsim import (ICODE, MAX_STEP, TARGET_HZ, TREF, code_sources, deck_head,  # noqa: E402
+                             env, fit_tuning, lock_curve, read_run, run_ngspice)
 
 
 # run plan
 RELEASE_CYCLE = 4              # reference cycles for bias and oscillator start
 RELEASE_OFFSET = 0.15e-9       # div_rst falls this long after a reference edge
 STOP_TIME = 1.6e-6
-TRANSISTOR_CORNERS = ("tt",)
+WHOLE_LOOP_CORNERS = ("tt",)
 
-# saved and written by the settling run; read back as ref, fdiv, vtune, clk_ip, i(vdd)
+# two-run form at the other corners
+SETTLE_TIME = 3.0e-6           # phase-domain settling run
+SETTLE_STEP = 800e-12          # its first edge error, as a whole transistor run starts
+CYCLES = 10                    # transistor run, started in lock
+STEP = 30e-12                  # added to the static error; 40 ps of movement already fails lock_ratio
+VTUNE_WINDOW = 5e-3
+RETUNE_LIMIT = 0.5e-3          # free-running error, in volts of vtune, that earns a second release run
+
+# the reference crosses half supply about this long after its pulse starts (50 ps edge, 50 Ohm)
+REF_LAG = 25e-12
+# fdiv of the phase-domain divider lags its phase crossing by about this much (two gate stages)
+DIVIDER_LAG = 20e-12
+
+# saved and written by the transistor runs; read back as ref, fdiv, vtune, clk_ip, i(vdd)
 WAVES = ("v(ref)", "v(fdiv)", "v(vtune)", "v(clk_ip)", "i(vdd)")
+NAMES = ["ref", "fdiv", "vtune", "clk_ip", "i(vdd)"]
+
+
+def release_time():
+    return RELEASE_CYCLE * TREF + TREF / 2 + RELEASE_OFFSET
+
+
+def transistor_deck(workdir, name, header, netlist, vdd, band, vtune, stop, ref_delay=TREF / 2,
+                    pfd_release=None):
+    """The whole loop on transistors. With pfd_release None the detector stays in reset."""
+    release = release_time()
+    edge = 50e-12
+    stop = float(f"{stop:.6e}")
+    lines = deck_head("* wolquad closed loop on transistors", header, netlist, vdd)
+    if ref_delay != TREF / 2:
+        standard = f"pulse(0 {vdd} {TREF / 2:.5e} "
+        if sum(standard in line for line in lines) != 1:
+            raise SystemExit("loop: no reference source to move in the deck head")
+        lines = [line.replace(standard, f"pulse(0 {vdd} {ref_delay:.6e} ") for line in lines]
+    lines += code_sources(vdd, band)
+    pfd = (f"pwl(0 {vdd} {pfd_release:.6e} {vdd} {pfd_release + edge:.6e} 0)"
+           if pfd_release is not None else f"{vdd}")
+    lines += [
+        f"v_div_rst div_rst 0 pwl(0 {vdd} {release:.5e} {vdd} {release + edge:.5e} 0)",
+        f"v_pfd_rst pfd_rst 0 {pfd}",
+
+        # preset vtune
+        f".ic v(xpll.vcp)={vtune:.5f} v(xpll.xlpf.nz)={vtune:.5f} v(vtune)={vtune:.5f}",
+        f".save {' '.join(WAVES)}",
+        ".control", "set num_threads=1", "set wr_vecnames", "set wr_singlescale", "set numdgt=12",
+        f"tran 5p {stop:.6e} 0 {MAX_STEP}",
+        f"wrdata {workdir / f'{name}_wave.txt'} {' '.join(WAVES)}",
+        ".endc", ".end",
+    ]
+    deck = workdir / f"{name}.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    run_ngspice(deck, workdir / f"{name}.log")
+    return read_run(workdir / f"{name}_wave.txt", NAMES, stop)
 
 
 def settle(workdir, header, netlist, vdd, band, vtune):
-    release = RELEASE_CYCLE * TREF + TREF / 2 + RELEASE_OFFSET
-    pfd_release = release + TREF / 2
-    edge = 50e-12
-    lines = deck_head("* wolquad closed loop on transistors", header, netlist, vdd)
-    lines += code_sources(vdd, band)
-    lines += [
-        f"v_div_rst div_rst 0 pwl(0 {vdd} {release:.5e} {vdd} {release + edge:.5e} 0)",
-        f"v_pfd_rst pfd_rst 0 pwl(0 {vdd} {pfd_release:.5e} {vdd} {pfd_release + edge:.5e} 0)",
-
-        # preset vtune at the lock point measured above
-        f".ic v(xpll.vcp)={vtune:.4f} v(xpll.xlpf.nz)={vtune:.4f} v(vtune)={vtune:.4f}",
-        f".save {' '.join(WAVES)}",
-        ".control", "set num_threads=1", "set wr_vecnames", "set wr_singlescale",
-        f"tran 5p {STOP_TIME:.4e} 0 {MAX_STEP}",
-        f"wrdata {workdir / 'loop_wave.txt'} {' '.join(WAVES)}",
-        ".endc", ".end",
-    ]
-    deck = workdir / "loop.sp"
-    deck.write_text("\n".join(lines) + "\n")
-    run_ngspice(deck, workdir / "loop.log")
+    release = release_time()
+    data = transistor_deck(workdir, "loop", header, netlist, vdd, band, vtune, STOP_TIME,
+                           pfd_release=release + TREF / 2)
     (workdir / "vdd.txt").write_text(f"{vdd}\n")
-    return read_run(workdir / "loop_wave.txt", ["ref", "fdiv", "vtune", "clk_ip", "i(vdd)"], STOP_TIME)
+    return data
+
+
+# figures
+
+def loop_errors(data, vdd, start=0.0):
+    """Reference and divider edges and the divider's error, for divider edges after start."""
+    t = data["time"]
+    ref_edges = measure.crossings(t, data["ref"], vdd / 2)
+    div_edges = measure.crossings(t, data["fdiv"], vdd / 2)
+    div_edges = div_edges[div_edges > start]
+    return ref_edges, div_edges, measure.edge_errors(ref_edges, div_edges)
 
 
 def figures(data, vdd):
     t = data["time"]
-    ref_edges = measure.crossings(t, data["ref"], vdd / 2)
-    div_edges = measure.crossings(t, data["fdiv"], vdd / 2)
-    errors = measure.edge_errors(ref_edges, div_edges)
+    ref_edges, div_edges, errors = loop_errors(data, vdd)
     out_edges = measure.crossings(t, data["clk_ip"], vdd / 2)
 
     last = div_edges[len(errors) - 1]
@@ -67,24 +114,223 @@ def figures(data, vdd):
     }
 
 
+def settled_state(errors, last=10):
+    """Static error and spread of the last cycles."""
+    spread = measure.settled_spread(errors, last)
+    return {"static": float(np.mean(errors[-last:])), "spread": spread}
+
+
+def agreement_pct(transistor, transistor_static, model, model_static):
+    """Largest difference of two step responses over the transistor run, as a share of the step.
+
+    Each edge-error sequence is taken about its own static error and scaled by its own first
+    value, so both start from a unit step. The model needs at least as many edges.
+    """
+    transistor = np.asarray(transistor, dtype=float) - transistor_static
+    model = np.asarray(model, dtype=float) - model_static
+    if transistor.size < 2 or model.size < transistor.size:
+        raise measure.MeasureError(f"{model.size} model edges for {transistor.size} transistor edges")
+    if not (np.all(np.isfinite(transistor)) and np.all(np.isfinite(model))):
+        raise measure.MeasureError("non-finite edge error")
+    if transistor[0] == 0 or model[0] == 0:
+        raise measure.MeasureError("a response starts from no step")
+    if np.sign(transistor[0]) != np.sign(model[0]):
+        raise measure.MeasureError("the two runs start from steps of opposite sign")
+    model = model[:transistor.size]
+    return float(100 * np.max(np.abs(transistor / transistor[0] - model / model[0])))
+
+
+def step_sign(static):
+    """Add the step on the side of the static error, so the start is never near zero."""
+    return -1.0 if static < 0 else 1.0
+
+
+# phase-domain runs
+
+def oscillator_card(curve, vtune_center, frequency, slope, curvature, first_edge, start_vtune):
+    """wq_qvco parameters of the fitted oscillator, with the phase that puts the first divider
+    edge at first_edge while it free-runs at start_vtune."""
+    offset = start_vtune - vtune_center
+    free = frequency + slope * offset + curvature * offset ** 2
+    phase0 = (-free * (first_edge - DIVIDER_LAG)) % 32
+    card = {f"f{curve.band}": frequency, "kvco": slope, "kvco2": curvature,
+            "vcenter": vtune_center, "phase0": phase0}
+    return card, free
+
+
+def phase_run(workdir, name, transistors, supply, curve, fit, start_vtune, first_error, stop,
+              header=None, netlist=None):
+    """Loop with the fitted phase-domain oscillator, closed at the standard release time."""
+    vtune_center, frequency, slope, curvature = fit
+    pfd_release = release_time() + TREF / 2
+    first_ref = TREF / 2 + (RELEASE_CYCLE + 1) * TREF + REF_LAG
+    card, _ = oscillator_card(curve, vtune_center, frequency, slope, curvature,
+                              first_ref + first_error, start_vtune)
+    deck = phase_loop(transistors, supply=supply, band=curve.band, icode=ICODE, oscillator=card,
+                      vtune=start_vtune, ref_delay=TREF / 2, pfd_release=pfd_release, stop=stop,
+                      output=workdir / f"{name}_wave.txt", netlist=netlist, header=header)
+    path = workdir / f"{name}.sp"
+    path.write_text(deck)
+    run_ngspice(path, workdir / f"{name}.log")
+    data = read_run(workdir / f"{name}_wave.txt", ["ref", "fdiv", "vtune"], stop)
+    _, _, errors = loop_errors(data, supply, pfd_release)
+    return data, errors
+
+
+# the ten transistor cycles
+
+def free_run(data, vdd, start):
+    """Output frequency of the free-running oscillator after start."""
+    t = data["time"]
+    keep = t > start
+    return measure.frequency(t[keep], data["clk_ip"][keep], vdd / 2)
+
+
+def release_run(workdir, name, header, netlist, vdd, band, vtune):
+    """Dividers released with the detector in reset: first divider edge and free-running output."""
+    release = release_time()
+    stop = release + TREF + 3e-9
+    data = transistor_deck(workdir, name, header, netlist, vdd, band, vtune, stop)
+    t = data["time"]
+    ref_edges = measure.crossings(t, data["ref"], vdd / 2)
+    div_edges = measure.crossings(t, data["fdiv"], vdd / 2)
+    div_edges = div_edges[div_edges > release]
+    if len(div_edges) == 0:
+        raise measure.MeasureError("no divider edge after release")
+    return {"first_edge": float(div_edges[0]), "latency": float(div_edges[0] - release - TREF),
+            "ref_lag": float(ref_edges[0] - TREF / 2),
+            "frequency": free_run(data, vdd, release), "vtune": vtune}
+
+
+def cycles_run(workdir, header, netlist, vdd, band, release, first_error):
+    """CYCLES reference cycles from the release run's state, reference moved for first_error."""
+    first_ref = release["first_edge"] - first_error
+    ref_delay = (first_ref - release["ref_lag"]) % TREF
+    pfd_release = first_ref - TREF / 2
+    stop = first_ref + CYCLES * TREF + 1.5e-9
+    data = transistor_deck(workdir, "cycles", header, netlist, vdd, band, release["vtune"], stop,
+                           ref_delay=ref_delay, pfd_release=pfd_release)
+    ref_edges, div_edges, errors = loop_errors(data, vdd, pfd_release)
+    out_edges = measure.crossings(data["time"], data["clk_ip"], vdd / 2)
+    start_vtune = float(np.interp(first_ref, data["time"], data["vtune"]))
+    return {
+        "errors": errors,
+        "ratio": measure.cycle_ratio(out_edges, ref_edges, cycles=CYCLES),
+        "correction_pct": measure.correction_pct(errors, cycles=CYCLES),
+        "start_vtune": start_vtune,
+    }
+
+
+# bench
+
+def timed(log, label, function, *args, **kwargs):
+    start = time.time()
+    result = function(*args, **kwargs)
+    log[label] = time.time() - start
+    print(f"time_{label}_s = {log[label]:.0f}", flush=True)
+    return result
+
+
+def print_figures(values):
+    for name, value in values.items():
+        print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
+
+
+def whole_loop(workdir, header, netlist, vdd, curve, fit, log):
+    data = timed(log, "settle", settle, workdir, header, netlist, vdd, curve.band, curve.vtune)
+    values = figures(data, vdd)
+    print("run: every figure below comes from the whole loop on transistors (schematic)")
+    print_figures(values)
+
+    # the model from the same preset and first error, over the same time
+    _, _, errors = loop_errors(data, vdd)
+    state = settled_state(errors)
+    _, model = timed(log, "model", phase_run, workdir, "model", [], vdd, curve, fit, curve.vtune,
+                     errors[0], STOP_TIME)
+    model_state = settled_state(model)
+    print("run: agree_pct compares the model (every block behavioural, fitted here) with the "
+          "whole transistor run above, from the same preset vtune and first error")
+    print_figures({"model_step_ps": model[0] * 1e12,
+                   "agree_pct": agreement_pct(errors, state["static"], model, model_state["static"])})
+
+
+def two_runs(workdir, header, netlist, vdd, curve, fit, log):
+    corner = env("SIGNOFF_CORNER")
+    vtune_center = fit[0]
+
+    # settling run: transistor bias, detector, pump and filter
+    data, errors = timed(log, "settle", phase_run, workdir, "settle", ["bias", "pfd", "cp", "lpf"],
+                         vdd, curve, fit, vtune_center, SETTLE_STEP, SETTLE_TIME,
+                         header=header, netlist=netlist)
+    state = settled_state(errors)
+    state["vtune"] = float(data["vtune"][-1])
+    print(f"run: lock_pp_ps and step_ps come from the settling run at {corner}, with the oscillator "
+          "and dividers behavioural (fitted to the open-loop runs above) and bias, pfd, cp and lpf "
+          "on transistors")
+    print_figures({"step_ps": abs(errors[0]) * 1e12, "lock_pp_ps": state["spread"] * 1e12,
+                   "static_error_ps": state["static"] * 1e12, "settled_vtune_v": state["vtune"],
+                   "settle_cycles": len(errors)})
+
+    # release run at the settled vtune, once more if the oscillator runs off 2.5 GHz there
+    release = timed(log, "release", release_run, workdir, "release", header, netlist, vdd,
+                    curve.band, state["vtune"])
+    retune = (TARGET_HZ - release["frequency"]) / fit[2]
+    if abs(retune) > RETUNE_LIMIT:
+        vtune = state["vtune"] + float(np.clip(retune, -VTUNE_WINDOW, VTUNE_WINDOW))
+        release = timed(log, "retune", release_run, workdir, "retune", header, netlist, vdd,
+                        curve.band, vtune)
+    print_figures({"div_latency_ps": release["latency"] * 1e12,
+                   "free_run_offset_ppm": (release["frequency"] / TARGET_HZ - 1) * 1e6,
+                   "start_vtune_offset_mv": (release["vtune"] - state["vtune"]) * 1e3})
+
+    # ten cycles on transistors from the settled state plus the step
+    first_error = state["static"] + step_sign(state["static"]) * STEP
+    cycles = timed(log, "cycles", cycles_run, workdir, header, netlist, vdd, curve.band, release,
+                   first_error)
+    if abs(cycles["start_vtune"] - state["vtune"]) > VTUNE_WINDOW:
+        raise SystemExit(f"loop: the transistor cycles start at vtune {cycles['start_vtune']:.4f} V, "
+                         f"more than 5 mV from the settled {state['vtune']:.4f} V")
+    transistor = cycles["errors"]
+    print(f"run: ratio and correction_pct come from {CYCLES} reference cycles of the whole loop on "
+          f"transistors at {corner}, started from the settled state plus a step")
+    print_figures({"cycles_first_error_ps": transistor[0] * 1e12, "ratio": cycles["ratio"],
+                   "correction_pct": cycles["correction_pct"]})
+
+    # the model from the same step and free-running offset
+    step = transistor[0] - state["static"]
+    model_vtune = vtune_center + (release["frequency"] - TARGET_HZ) / fit[2]
+    _, model = timed(log, "model", phase_run, workdir, "model", [], vdd, curve, fit, model_vtune,
+                     step, STOP_TIME)
+    model_state = settled_state(model)
+    print(f"run: agree_pct compares the model (every block behavioural, fitted at {corner}) with "
+          f"the {CYCLES} transistor cycles, from the same step and free-running offset")
+    print_figures({"model_step_ps": model[0] * 1e12,
+                   "agree_pct": agreement_pct(transistor[:CYCLES + 1], state["static"],
+                                              model, model_state["static"])})
+
+
 def main():
     corner = env("SIGNOFF_CORNER")
-    if corner not in TRANSISTOR_CORNERS:
-        raise SystemExit(f"loop: no settling run at {corner} yet; the whole transistor loop runs "
-                         f"at {', '.join(TRANSISTOR_CORNERS)} only, because it takes about an hour")
     header = env("SIGNOFF_HEADER")
     netlist = env("SIGNOFF_NETLIST")
     workdir = Path(env("SIGNOFF_DIR"))
     vdd = float(env("SIGNOFF_VDD"))
+    log = {}
 
-    band, vtune, kvco = lock_point(workdir, header, netlist, vdd)
-    print(f"preset_band = {band}")
-    print(f"preset_vtune_v = {vtune:.4f}")
-    print(f"kvco_mhz_per_v = {kvco / 1e6:.2f}")
+    curve = timed(log, "lock_point", lock_curve, workdir, header, netlist, vdd)
+    fit = fit_tuning(curve.points)
+    print_figures({"preset_band": curve.band, "preset_vtune_v": curve.vtune,
+                   "kvco_mhz_per_v": curve.kvco / 1e6, "pump_code": ICODE,
+                   "fit_vtune_v": fit[0], "fit_kvco_mhz_per_v": fit[2] / 1e6})
 
-    data = settle(workdir, header, netlist, vdd, band, vtune)
-    for name, value in figures(data, vdd).items():
-        print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
+    try:
+        if corner in WHOLE_LOOP_CORNERS:
+            whole_loop(workdir, header, netlist, vdd, curve, fit, log)
+        else:
+            two_runs(workdir, header, netlist, vdd, curve, fit, log)
+    except measure.MeasureError as error:
+        raise SystemExit(f"loop: {error}")
+    print(f"time_total_s = {sum(log.values()):.0f}")
 
 
 if __name__ == "__main__":

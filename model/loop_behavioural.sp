@@ -20,7 +20,7 @@ wolquad loop
 
 .param supply=1.8
 
-* The preset is where band 7 of the stand-in's table gives 2.5 GHz, so the run starts as a
+* The preset is where band 8 of the stand-in's table gives 2.5 GHz, so the run starts as a
 * pure phase step. The release puts the first divider edge about 600 ps after a reference edge.
 .param vtune_preset=0.557
 .param t_release=1.9n
@@ -33,11 +33,11 @@ vss vss 0 0
 vref ref_source 0 pulse(0 {supply} 1n 100p 100p 6.3n 12.8n)
 rref ref_source ref 50
 
-* codes: band 7, trim 16, pump code 3
-vb0 b0 0 {supply}
-vb1 b1 0 {supply}
-vb2 b2 0 {supply}
-vb3 b3 0 0
+* codes: band 8, trim 16, pump code 3
+vb0 b0 0 0
+vb1 b1 0 0
+vb2 b2 0 0
+vb3 b3 0 {supply}
 vt0 t0 0 0
 vt1 t1 0 0
 vt2 t2 0 0

@@ -23,6 +23,14 @@ PATH_LINE = re.compile(r"^(\.include|pre_osdi)\s+(\S+)\s*$")
 PARAM = re.compile(r"^\.param\s+(\w+)\s*=")
 TRAN = re.compile(r"^\.tran\s")
 
+OSDI = ("wq_bias", "wq_gate", "wq_latch", "wq_pump", "wq_qvco", "wq_switch")
+
+# blocks that the phase-domain loop takes from either side; the oscillator and dividers are one
+# phase integrator at the divider's rate
+PHASE_BLOCKS = ("bias", "pfd", "cp", "lpf")
+C1_NODE = {True: "xlpf.nz", False: "xlpf.c1top"}
+TREF = 12.8e-9
+
 
 def transistor_includes(block, spice_dir):
     lines = []
@@ -80,6 +88,90 @@ def build(transistors, header=None, corner="tt", params=None, tran=None, output=
 
     if params:
         raise ValueError(f"no .param line for: {', '.join(sorted(params))}")
+    return "\n".join(lines) + "\n"
+
+
+def bits(value, width):
+    return [(value >> k) & 1 for k in range(width)]
+
+
+def phase_loop(transistors, *, supply, band, icode, oscillator, vtune, ref_delay, pfd_release,
+               stop, output, netlist=None, header=None, corner="tt", max_step=20e-12,
+               c_varactor=0.7e-12, spice_dir=REPO / "spice", osdi_dir=REPO / "build" / "model"):
+    """Loop deck with the oscillator and both dividers as one phase integrator.
+
+    The oscillator runs at f / 32, so fdiv comes from a comparator on its output and the time
+    step follows the reference instead of the carrier. oscillator holds the wq_qvco parameters
+    (the fitted band frequency, kvco, kvco2, vcenter and phase0, the cycle count at t = 0).
+    """
+    transistors = set(transistors)
+    unknown = transistors - set(PHASE_BLOCKS)
+    if unknown:
+        raise ValueError(f"blocks not in the phase-domain loop: {', '.join(sorted(unknown))}")
+    if netlist and transistors != set(PHASE_BLOCKS):
+        raise ValueError("a whole netlist defines every block, so all of "
+                         f"{', '.join(PHASE_BLOCKS)} must then be transistors")
+    if not 0 <= band < 16 or not 0 <= icode < 8:
+        raise ValueError(f"band {band} or pump code {icode} out of range")
+
+    kind = ", ".join(sorted(transistors)) if transistors else "none"
+    lines = [f"* wolquad loop, phase-domain oscillator and dividers, transistor blocks: {kind}",
+             ".option method=trap reltol=1e-4"]
+    if transistors:
+        lines.append(f".include {Path(header).resolve()}" if header else f".lib {PDK_LIBRARY} {corner}")
+    if netlist:
+        lines.append(f".include {Path(netlist).resolve()}")
+    for block in PHASE_BLOCKS:
+        if block in transistors and not netlist:
+            lines.extend(transistor_includes(block, spice_dir))
+        elif block not in transistors:
+            lines.append(f".include {MODEL / 'standin' / f'{block}.spice'}")
+
+    # supply, reference through 50 Ohm, codes
+    edge = 50e-12
+    lines += [
+        f"vdd vdd 0 {supply}",
+        "vss vss 0 0",
+        f"v_ref_source ref_source 0 pulse(0 {supply} {ref_delay:.6e} {edge} {edge} "
+        f"{TREF / 2 - edge:.6e} {TREF:.6e})",
+        "r_ref_source ref_source ref 50",
+        f"v_pfd_rst pfd_rst 0 pwl(0 {supply} {pfd_release:.6e} {supply} {pfd_release + edge:.6e} 0)",
+    ]
+    levels = {"en": 1, "vco_en": 1, "cp_en": 1, "vpre": 0, "vpsel": 0}
+    levels.update({f"b{k}": bit for k, bit in enumerate(bits(band, 4))})
+    levels.update({f"icode{k}": bit for k, bit in enumerate(bits(icode, 3))})
+    lines += [f"v_{name} {name} 0 {supply * level}" for name, level in levels.items()]
+
+    # blocks
+    lines += [
+        "xbias en nb pb ipump vcas vb0 vb1 vb2 vmid vend vdd vss bias",
+        "xpfd ref fdiv pfd_rst up upb dn dnb vdd vss pfd",
+        "xcp up upb dn dnb cp_en icode0 icode1 icode2 vpre vpsel vmid vend vcp nb ipump vdd vss cp",
+        "xlpf vcp vtune vpre vdd vss lpf",
+        "nosc ip in qp qn vtune b0 b1 b2 b3 vss vss vss vss vss vco_en vdd vss oscillator",
+        f"c_varactor vtune vss {c_varactor:.4g}",
+        "ncompare ip in vco_en fdiv_raw vdd vss gate_compare",
+        "ndrive fdiv_raw vss vdd fdiv vdd vss gate_drive",
+        ".model oscillator wq_qvco divide=32 sharpness=4 "
+        + " ".join(f"{name}={value:.10g}" for name, value in oscillator.items()),
+        ".model gate_compare wq_gate op=6 vwindow=0.05 rout=1k cout=10f",
+        ".model gate_drive wq_gate op=0 rout=1k cout=10f",
+
+        # preset to the lock point
+        f".ic v(vcp)={vtune:.5f} v(vtune)={vtune:.5f} v({C1_NODE['lpf' in transistors]})={vtune:.5f}",
+
+        ".control",
+        *[f"pre_osdi {osdi_dir / f'{name}.osdi'}" for name in OSDI],
+        "set num_threads=1",
+        f"tran 2p {stop:.6e} 0 {max_step:.4e}",
+        "rusage time",
+        "set numdgt=14",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"wrdata {output} ref fdiv vtune",
+        ".endc",
+        ".end",
+    ]
     return "\n".join(lines) + "\n"
 
 

@@ -7,23 +7,23 @@ module wq_qvco(ip, in, qp, qn, vtune, b0, b1, b2, b3, t0, t1, t2, t3, t4, en, vd
     electrical ip, in, qp, qn, vtune, b0, b1, b2, b3, t0, t1, t2, t3, t4, en, vdd, vss;
     electrical excess;
 
-    // band table at vcenter, code 0 first (every bit switches capacitance in)
-    parameter real f0 = 2.72000e9;
-    parameter real f1 = 2.69067e9;
-    parameter real f2 = 2.66133e9;
-    parameter real f3 = 2.63200e9;
-    parameter real f4 = 2.60267e9;
-    parameter real f5 = 2.57333e9;
-    parameter real f6 = 2.54400e9;
-    parameter real f7 = 2.51467e9;
-    parameter real f8 = 2.48533e9;
-    parameter real f9 = 2.45600e9;
-    parameter real f10 = 2.42667e9;
-    parameter real f11 = 2.39733e9;
-    parameter real f12 = 2.36800e9;
-    parameter real f13 = 2.33867e9;
-    parameter real f14 = 2.30933e9;
-    parameter real f15 = 2.28000e9;
+    // band table at vcenter, code 0 lowest as in the transistor bank
+    parameter real f0 = 2.28000e9;
+    parameter real f1 = 2.30933e9;
+    parameter real f2 = 2.33867e9;
+    parameter real f3 = 2.36800e9;
+    parameter real f4 = 2.39733e9;
+    parameter real f5 = 2.42667e9;
+    parameter real f6 = 2.45600e9;
+    parameter real f7 = 2.48533e9;
+    parameter real f8 = 2.51467e9;
+    parameter real f9 = 2.54400e9;
+    parameter real f10 = 2.57333e9;
+    parameter real f11 = 2.60267e9;
+    parameter real f12 = 2.63200e9;
+    parameter real f13 = 2.66133e9;
+    parameter real f14 = 2.69067e9;
+    parameter real f15 = 2.72000e9;
 
     // tuning
     parameter real kvco = 50e6;
@@ -42,6 +42,11 @@ module wq_qvco(ip, in, qp, qn, vtune, b0, b1, b2, b3, t0, t1, t2, t3, t4, en, vd
 
     // the phase node holds only the cycles gained over fnominal * t, to keep its value small
     parameter real fnominal = 2.5e9 from (0:inf);
+
+    // Long loop runs set divide = 32, so the outputs run at the divider's rate and the time step
+    // follows the reference instead of the carrier. phase0 is the cycle count at t = 0.
+    parameter real divide = 1 from [1:inf);
+    parameter real phase0 = 0;
 
     real supply, w0, w1, w2, w3, fband, fk, product, dv, freq;
     real trim, lead, cycles, on, si, sq;
@@ -98,7 +103,7 @@ module wq_qvco(ip, in, qp, qn, vtune, b0, b1, b2, b3, t0, t1, t2, t3, t4, en, vd
 
         // phase
         V(excess) <+ idt(freq - fnominal, 0);
-        cycles = fnominal * $abstime + V(excess);
+        cycles = (phase0 + fnominal * $abstime + V(excess)) / divide;
 
         // tank voltages
         on = weight(V(en, vss), 0.5 * supply);

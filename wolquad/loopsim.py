@@ -1,9 +1,13 @@
 """Open-loop QVCO runs on the whole loop netlist: tuning points and the calibration's lock point."""
 
+import dataclasses
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
+
+import numpy as np
 
 from wolquad import measure
 
@@ -13,7 +17,7 @@ TARGET_HZ = 32 / TREF
 
 MAX_STEP = 10e-12
 TRIM_CODE = 16
-ICODE = 3
+ICODE = 2
 TUNE_POINTS = (0.6, 1.1)
 
 
@@ -74,10 +78,12 @@ def run_ngspice(deck_path, log_path):
         result = subprocess.run(["ngspice", "-b", str(deck_path)], stdout=log,
                                 stderr=subprocess.STDOUT, cwd=deck_path.parent)
     text = Path(log_path).read_text(errors="replace")
-    # ngspice reports passing troubles during the operating point search as errors too, so
-    # only the fatal ones count here; every wrdata file is also checked for its full length
+    # ngspice reports passing troubles during the operating point search as errors too (at
+    # ff_cold a varactor's cosh overflows and source stepping warns of a singular matrix, then
+    # completes), so only the fatal ones count here; every wrdata file is also checked for its
+    # full length
     failure = re.search(r"Timestep too small.*|simulation\(s\) aborted.*|no convergence.*"
-                        r"|singular matrix.*|Error: no such vector.*|could not find.*",
+                        r"|(?<!Warning: )singular matrix.*|Error: no such vector.*|could not find.*",
                         text, re.IGNORECASE)
     if result.returncode != 0 or failure:
         sys.stdout.write(text[-4000:])
@@ -97,7 +103,9 @@ def tuning(workdir, header, netlist, vdd, points, name):
     """Open loop: frequency at (band, vtune) points, every load in place, vtune forced."""
     lines = deck_head(f"* wolquad open-loop tuning ({name})", header, netlist, vdd)
     lines += code_sources(vdd, points[0][0])
-    lines += [f"v_div_rst div_rst 0 {vdd}", f"v_pfd_rst pfd_rst 0 {vdd}",
+    # The dividers run, as in the closed loop. Held in reset they load the tank differently and
+    # moved the oscillator about 140 ppm at ss_hot, 10 mV of vtune.
+    lines += [f"v_div_rst div_rst 0 pwl(0 {vdd} 2n {vdd} 2.05n 0)", f"v_pfd_rst pfd_rst 0 {vdd}",
               "v_tune vtune 0 0.85",
               ".control", "set num_threads=1", "set wr_vecnames", "set wr_singlescale"]
     for index, (band, vtune) in enumerate(points):
@@ -119,7 +127,15 @@ def tuning(workdir, header, netlist, vdd, points, name):
     return result
 
 
-def lock_point(workdir, header, netlist, vdd):
+@dataclasses.dataclass(frozen=True)
+class LockCurve:
+    band: int
+    vtune: float            # V, preset for 2.5 GHz
+    kvco: float             # Hz/V, chord over TUNE_POINTS
+    points: dict            # vtune -> Hz, every open-loop point taken in the chosen band
+
+
+def lock_curve(workdir, header, netlist, vdd):
     """Band search at vmid as the calibration does it, then vtune for 2.5 GHz."""
     band = 0
     measured = {}
@@ -148,4 +164,42 @@ def lock_point(workdir, header, netlist, vdd):
     vtune = guess + (TARGET_HZ - first[(band, guess)]) / kvco
     if not 0.4 <= vtune <= 1.3:
         raise SystemExit(f"loop: 2.5 GHz needs vtune {vtune:.3f} V in band {band}, outside 0.4 to 1.3 V")
-    return band, vtune, kvco
+
+    points = {0.85: measured[band], guess: first[(band, guess)]}
+    points.update({v: ends[(band, v)] for v in TUNE_POINTS})
+    return LockCurve(band, vtune, kvco, points)
+
+
+def lock_point(workdir, header, netlist, vdd):
+    """Band, preset vtune and chord Kvco of the calibration's lock point."""
+    curve = lock_curve(workdir, header, netlist, vdd)
+    return curve.band, curve.vtune, curve.kvco
+
+
+def fit_tuning(points, target=TARGET_HZ):
+    """Quadratic through the three points nearest the target, solved for it inside 0.4 to 1.3 V.
+
+    Returns (vtune, frequency, slope, curvature) at the lock point, in V, Hz, Hz/V and Hz/V^2.
+    """
+    if len(points) < 3:
+        raise ValueError(f"{len(points)} tuning points, need 3")
+    volts = np.array(sorted(points), dtype=float)
+    hertz = np.array([points[v] for v in sorted(points)], dtype=float)
+    if not (np.all(np.isfinite(volts)) and np.all(np.isfinite(hertz))):
+        raise ValueError("non-finite tuning point")
+    if np.any(np.diff(hertz) <= 0):
+        raise ValueError("frequency does not rise with vtune")
+
+    nearest = np.argsort(np.abs(hertz - target))[:3]
+    curvature, slope_at_zero, offset = np.polyfit(volts[nearest], hertz[nearest], 2)
+    roots = np.roots([curvature, slope_at_zero, offset - target])
+    roots = roots[np.isreal(roots)].real
+    roots = roots[(roots >= 0.4) & (roots <= 1.3)]
+    if len(roots) == 0:
+        raise ValueError(f"{target / 1e9:.4f} GHz is not reached over vtune 0.4 to 1.3 V")
+    roots = roots[np.argsort(np.abs(roots - volts[nearest[0]]))]
+    vtune = float(roots[0])
+    slope = 2 * curvature * vtune + slope_at_zero
+    if slope <= 0:
+        raise ValueError(f"tuning slope {slope:.3e} Hz/V at the lock point is not positive")
+    return vtune, float(target), float(slope), float(curvature)

@@ -1,0 +1,169 @@
+import importlib.util
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from model import loop_deck
+from wolquad.loopsim import LockCurve, fit_tuning
+from wolquad.measure import MeasureError
+
+ROOT = Path(__file__).resolve().parent.parent
+spec = importlib.util.spec_from_file_location("loop_bench", ROOT / "benches" / "loop.py")
+loop_bench = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(loop_bench)
+
+TREF = loop_bench.TREF
+
+
+def response(step, cycles, ratio=0.85, static=0.0):
+    """Edge errors decaying geometrically from static + step."""
+    return static + step * ratio ** np.arange(cycles)
+
+
+# tuning fit
+
+def test_fit_recovers_a_quadratic():
+    curve = lambda v: 2.48e9 + 60e6 * (v - 0.6) - 20e6 * (v - 0.6) ** 2
+    points = {v: curve(v) for v in (0.6, 0.85, 1.1, 0.93)}
+    vtune, frequency, slope, curvature = fit_tuning(points)
+    assert curve(vtune) == pytest.approx(2.5e9, abs=1)
+    assert slope == pytest.approx(60e6 - 40e6 * (vtune - 0.6), rel=1e-6)
+    assert curvature == pytest.approx(-20e6, rel=1e-6)
+    assert frequency == 2.5e9
+
+
+def test_fit_uses_the_points_nearest_the_target():
+    # a bend far from the target must not move the slope at the lock point
+    points = {0.4: 2.30e9, 0.6: 2.48e9, 0.7: 2.495e9, 0.8: 2.51e9}
+    vtune, _, slope, _ = fit_tuning(points)
+    assert vtune == pytest.approx(0.7 + 1 / 30, abs=1e-6)
+    assert slope == pytest.approx(150e6, rel=1e-6)
+
+
+def test_fit_refuses_a_falling_curve_or_too_few_points():
+    with pytest.raises(ValueError):
+        fit_tuning({0.6: 2.52e9, 0.85: 2.50e9, 1.1: 2.48e9})
+    with pytest.raises(ValueError):
+        fit_tuning({0.6: 2.48e9, 1.1: 2.52e9})
+    with pytest.raises(ValueError):
+        fit_tuning({0.6: 2.40e9, 0.85: 2.42e9, 1.1: 2.44e9})
+
+
+# settled state, step and agreement
+
+def test_settled_state_of_the_last_ten():
+    errors = np.concatenate([np.full(20, 300e-12), -30e-12 + np.linspace(-2e-12, 2e-12, 10)])
+    state = loop_bench.settled_state(errors)
+    assert state["static"] == pytest.approx(-30e-12, abs=1e-15)
+    assert state["spread"] == pytest.approx(4e-12, abs=1e-15)
+    with pytest.raises(MeasureError):
+        loop_bench.settled_state(errors[:5])
+
+
+def test_step_goes_on_the_side_of_the_static_error():
+    assert loop_bench.step_sign(-29e-12) == -1
+    assert loop_bench.step_sign(12e-12) == 1
+    assert loop_bench.step_sign(0.0) == 1
+
+
+def test_equal_responses_agree():
+    transistor = response(30e-12, 11, static=-29e-12)
+    model = response(31e-12, 120, static=-1e-12)
+    assert loop_bench.agreement_pct(transistor, -29e-12, model, -1e-12) == pytest.approx(0, abs=1e-9)
+
+
+def test_agreement_is_the_largest_difference_as_a_share_of_the_step():
+    transistor = response(30e-12, 11, ratio=0.80)
+    model = response(30e-12, 40, ratio=0.85)
+    expected = 100 * np.max(np.abs(0.80 ** np.arange(11) - 0.85 ** np.arange(11)))
+    assert loop_bench.agreement_pct(transistor, 0.0, model, 0.0) == pytest.approx(expected, rel=1e-9)
+    # the same figure with the runs swapped
+    assert loop_bench.agreement_pct(response(30e-12, 11, ratio=0.85), 0.0,
+                                    response(30e-12, 40, ratio=0.80), 0.0) == pytest.approx(expected)
+
+
+def test_agreement_sees_a_wrong_sign():
+    transistor = 30e-12 * 1.1 ** np.arange(11)
+    model = response(30e-12, 40)
+    assert loop_bench.agreement_pct(transistor, 0.0, model, 0.0) > 100
+
+
+def test_agreement_takes_each_run_about_its_own_static_error():
+    transistor = response(-30e-12, 11, static=-29e-12)
+    model = response(-30e-12, 40, static=0.0)
+    assert loop_bench.agreement_pct(transistor, -29e-12, model, 0.0) == pytest.approx(0, abs=1e-9)
+    # taken about zero instead, the static error reads as a large disagreement
+    assert loop_bench.agreement_pct(transistor, 0.0, model, 0.0) > 30
+
+
+def test_agreement_refuses_short_or_empty_runs():
+    with pytest.raises(MeasureError):
+        loop_bench.agreement_pct(response(30e-12, 11), 0.0, response(30e-12, 5), 0.0)
+    with pytest.raises(MeasureError):
+        loop_bench.agreement_pct([], 0.0, response(30e-12, 5), 0.0)
+    with pytest.raises(MeasureError):
+        loop_bench.agreement_pct(response(30e-12, 11), 30e-12, response(30e-12, 20), 0.0)
+    with pytest.raises(MeasureError):
+        loop_bench.agreement_pct(response(30e-12, 11), 0.0, response(-30e-12, 20), 0.0)
+
+
+# phase-domain edges
+
+def edge_wave(t, edges, width=TREF / 2, supply=1.8):
+    corners = np.stack([edges, edges + 20e-12, edges + width, edges + width + 20e-12], axis=1)
+    return np.interp(t, corners.ravel(), np.tile([0.0, supply, supply, 0.0], len(edges)))
+
+
+def test_divider_edges_before_the_detector_starts_are_dropped():
+    t = np.arange(0, 20 * TREF, 2e-12)
+    ref = (np.arange(19) + 0.5) * TREF
+    div = ref + np.where(np.arange(19) < 5, 400e-12, 100e-12)
+    data = {"time": t, "ref": edge_wave(t, ref), "fdiv": edge_wave(t, div)}
+    _, edges, errors = loop_bench.loop_errors(data, 1.8, start=5 * TREF)
+    assert edges[0] == pytest.approx(div[5] + 10e-12, abs=1e-13)
+    assert errors == pytest.approx(np.full(len(errors), 100e-12), abs=1e-13)
+
+
+def test_oscillator_phase_puts_the_first_edge_where_asked():
+    curve = LockCurve(band=9, vtune=0.9, kvco=60e6, points={})
+    card, free = loop_bench.oscillator_card(curve, 0.9, 2.5e9, 60e6, 1e6, 70e-9, 0.9)
+    assert free == 2.5e9
+    assert card["f9"] == 2.5e9 and card["kvco"] == 60e6 and card["vcenter"] == 0.9
+    cycles = card["phase0"] + free * (70e-9 - loop_bench.DIVIDER_LAG)
+    assert cycles / 32 == pytest.approx(round(cycles / 32), abs=1e-9)
+    _, faster = loop_bench.oscillator_card(curve, 0.9, 2.5e9, 60e6, 1e6, 70e-9, 0.91)
+    assert faster == pytest.approx(2.5e9 + 0.6e6 + 100, rel=1e-12)
+
+
+# deck
+
+def phase_deck(transistors, **overrides):
+    arguments = dict(supply=1.8, band=8, icode=2, oscillator={"f8": 2.5e9, "phase0": 3.0},
+                     vtune=0.95, ref_delay=TREF / 2, pfd_release=64e-9, stop=1e-6,
+                     output=Path("/tmp/wave.txt"))
+    arguments.update(overrides)
+    return loop_deck.phase_loop(transistors, **arguments)
+
+
+def test_phase_deck_takes_standins_or_transistors():
+    text = phase_deck([])
+    assert "standin/cp.spice" in text and "sky130" not in text
+    assert "v(xlpf.c1top)=0.95000" in text
+    assert "v_b3 b3 0 1.8" in text and "v_b0 b0 0 0" in text
+    assert "v_icode1 icode1 0 1.8" in text and "v_icode0 icode0 0 0" in text
+    assert "divide=32" in text and "f8=2500000000" in text
+
+    text = phase_deck(["cp", "lpf"], corner="ss")
+    assert "spice/cp.spice" in text and "standin/pfd.spice" in text
+    assert ".lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice ss" in text
+    assert "v(xlpf.nz)=0.95000" in text
+
+
+def test_phase_deck_refuses_what_it_cannot_build():
+    with pytest.raises(ValueError):
+        phase_deck(["qvco"])
+    with pytest.raises(ValueError):
+        phase_deck(["cp"], netlist="cells.spice", header="header.spice")
+    with pytest.raises(ValueError):
+        phase_deck([], band=16)

@@ -32,8 +32,8 @@ over XSPICE gates because `adc_bridge` moves every edge to a time point.
 | iqsense | XOR of each pair averaged over 30 ns, compared with half supply and sampled on clk, cleared with en low; cmp is high when I leads Q by more than 90° |
 
 Both dividers reset to the state just after their output rises, so the first `fdiv` edge comes
-32 oscillator cycles after div_rst falls. The oscillator's band table runs from 2.72 GHz at code
-0 down to 2.28 GHz at code 15 in 29.3 MHz steps, because each bank bit switches capacitance in.
+32 oscillator cycles after div_rst falls. The oscillator's band table runs from 2.28 GHz at code
+0 up to 2.72 GHz at code 15 in 29.3 MHz steps, the same direction as the transistor bank.
 The trim moves the I-to-Q lead by −0.7° a code around code 15.5. These are the planned tt values,
 and the model card of each stand-in is where fitted values go.
 
@@ -47,7 +47,7 @@ python3 model/loop_deck.py --out /tmp/run/loop.sp --data loop.txt
 python3 model/lock_report.py /tmp/run/loop.txt
 ```
 
-The deck presets vtune to the lock point of band 7 (0.557 V), so the run is a pure phase
+The deck presets vtune to the lock point of band 8 (0.557 V), so the run is a pure phase
 step. It releases div_rst and pfd_rst at 1.9 ns, which puts the first divider edge about 600 ps
 after a reference edge, and it writes ref, fdiv, vtune and clk_ip with `wrdata`. The template
 `loop_behavioural.sp` also runs as it is from `model/` and then writes into `build/model/`.
@@ -61,6 +61,23 @@ python3 model/loop_deck.py --transistors qvco --header "$SIGNOFF_HEADER" --param
 
 Taking qvco as transistors brings in `qvco_core`, `qvco_array` and `coil` as well. Without
 `--header` the deck loads the PDK library at `--corner` (tt by default).
+
+## Phase-domain loop
+
+Long runs don't need the carrier. `loop_deck.phase_loop()` writes a loop deck in which one
+`wq_qvco` with `divide=32` stands in for the oscillator and both dividers: its outputs run at
+f/32, and a comparator and a gate stage turn them into `fdiv` with a real edge (it lags the phase
+crossing by about 20 ps). The time step then follows the reference, so a 3 µs run with the bias,
+detector, pump and filter on transistors takes about 7 minutes instead of hours, and the same deck
+with every block behavioural takes seconds. There is no divider reset in this deck. The first
+`fdiv` edge is placed with `phase0`, the cycle count at t = 0, and the detector is held in reset
+until half a reference period before the first pair of edges. The varactors are a 0.7 pF capacitor
+on vtune.
+
+The loop bench fits the oscillator at each corner from its open-loop transistor runs in the band
+that the search picks: a quadratic through the three points nearest 2.5 GHz gives the lock vtune,
+the slope there (`kvco`) and the curvature (`kvco2`), and the band's table entry is set to 2.5 GHz
+at that vtune (`vcenter`).
 
 ## Results
 
