@@ -30,6 +30,14 @@ STEP = 30e-12                  # added to the static error; 40 ps of movement al
 VTUNE_WINDOW = 5e-3
 RETUNE_LIMIT = 0.5e-3          # free-running error, in volts of vtune, that earns a second release run
 
+# The transistor cycles release the dividers early and start at the first divider edge after
+# CYCLES_START. The oscillator's frequency still rises for about 25 ns after start-up, and the
+# release kicks it for about 12 ns and then leaves it about 110 ppm lower, so the free-running
+# frequency is measured only after both have settled.
+EARLY_RELEASE = 1.5 * TREF + RELEASE_OFFSET
+FREE_RUN_FROM = 3 * TREF
+CYCLES_START = (RELEASE_CYCLE + 1) * TREF
+
 # the reference crosses half supply about this long after its pulse starts (50 ps edge, 50 Ohm)
 REF_LAG = 25e-12
 # fdiv of the phase-domain divider lags its phase crossing by about this much (two gate stages)
@@ -45,9 +53,9 @@ def release_time():
 
 
 def transistor_deck(workdir, name, header, netlist, vdd, band, vtune, stop, ref_delay=TREF / 2,
-                    pfd_release=None):
+                    pfd_release=None, release=None):
     """The whole loop on transistors. With pfd_release None the detector stays in reset."""
-    release = release_time()
+    release = release_time() if release is None else release
     edge = 50e-12
     stop = float(f"{stop:.6e}")
     lines = deck_head("* wolquad closed loop on transistors", header, netlist, vdd)
@@ -187,19 +195,21 @@ def free_run(data, vdd, start):
 
 
 def release_run(workdir, name, header, netlist, vdd, band, vtune):
-    """Dividers released with the detector in reset: first divider edge and free-running output."""
-    release = release_time()
-    stop = release + TREF + 3e-9
-    data = transistor_deck(workdir, name, header, netlist, vdd, band, vtune, stop)
+    """Dividers released early with the detector in reset: the divider edge that the cycles
+    start from, and the output frequency once start-up and release have settled."""
+    stop = CYCLES_START + TREF + 1.5e-9
+    data = transistor_deck(workdir, name, header, netlist, vdd, band, vtune, stop,
+                           release=EARLY_RELEASE)
     t = data["time"]
     ref_edges = measure.crossings(t, data["ref"], vdd / 2)
     div_edges = measure.crossings(t, data["fdiv"], vdd / 2)
-    div_edges = div_edges[div_edges > release]
-    if len(div_edges) == 0:
-        raise measure.MeasureError("no divider edge after release")
-    return {"first_edge": float(div_edges[0]), "latency": float(div_edges[0] - release - TREF),
+    div_edges = div_edges[div_edges > EARLY_RELEASE]
+    start = div_edges[div_edges > CYCLES_START]
+    if len(start) == 0:
+        raise measure.MeasureError("no divider edge after the cycles' start")
+    return {"first_edge": float(start[0]), "latency": float(div_edges[0] - EARLY_RELEASE - TREF),
             "ref_lag": float(ref_edges[0] - TREF / 2),
-            "frequency": free_run(data, vdd, release), "vtune": vtune}
+            "frequency": free_run(data, vdd, FREE_RUN_FROM), "vtune": vtune}
 
 
 def cycles_run(workdir, header, netlist, vdd, band, release, first_error):
@@ -209,7 +219,7 @@ def cycles_run(workdir, header, netlist, vdd, band, release, first_error):
     pfd_release = first_ref - TREF / 2
     stop = first_ref + CYCLES * TREF + 1.5e-9
     data = transistor_deck(workdir, "cycles", header, netlist, vdd, band, release["vtune"], stop,
-                           ref_delay=ref_delay, pfd_release=pfd_release)
+                           ref_delay=ref_delay, pfd_release=pfd_release, release=EARLY_RELEASE)
     ref_edges, div_edges, errors = loop_errors(data, vdd, pfd_release)
     out_edges = measure.crossings(data["time"], data["clk_ip"], vdd / 2)
     start_vtune = float(np.interp(first_ref, data["time"], data["vtune"]))

@@ -103,8 +103,8 @@ def tuning(workdir, header, netlist, vdd, points, name):
     """Open loop: frequency at (band, vtune) points, every load in place, vtune forced."""
     lines = deck_head(f"* wolquad open-loop tuning ({name})", header, netlist, vdd)
     lines += code_sources(vdd, points[0][0])
-    # The dividers run, as in the closed loop. Held in reset they load the tank differently and
-    # moved the oscillator about 140 ppm at ss_hot, 10 mV of vtune.
+    # The dividers run, as in the closed loop. Held in reset they load the tank differently, and
+    # the oscillator ran about 110 ppm faster at ss_hot (8 mV of vtune).
     lines += [f"v_div_rst div_rst 0 pwl(0 {vdd} 2n {vdd} 2.05n 0)", f"v_pfd_rst pfd_rst 0 {vdd}",
               "v_tune vtune 0 0.85",
               ".control", "set num_threads=1", "set wr_vecnames", "set wr_singlescale"]
