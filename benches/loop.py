@@ -246,11 +246,19 @@ def print_figures(values):
         print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
 
 
-def whole_loop(workdir, header, netlist, vdd, curve, fit, log):
+def fitted(curve):
+    fit = fit_tuning(curve.points)
+    print_figures({"fit_vtune_v": fit[0], "fit_kvco_mhz_per_v": fit[2] / 1e6})
+    return fit
+
+
+def whole_loop(workdir, header, netlist, vdd, curve, log):
     data = timed(log, "settle", settle, workdir, header, netlist, vdd, curve.band, curve.vtune)
     values = figures(data, vdd)
     print("run: every figure below comes from the whole loop on transistors (schematic)")
     print_figures(values)
+    sys.stdout.flush()
+    fit = fitted(curve)
 
     # the model from the same preset and first error, over the same time
     _, _, errors = loop_errors(data, vdd)
@@ -264,8 +272,9 @@ def whole_loop(workdir, header, netlist, vdd, curve, fit, log):
                    "agree_pct": agreement_pct(errors, state["static"], model, model_state["static"])})
 
 
-def two_runs(workdir, header, netlist, vdd, curve, fit, log):
+def two_runs(workdir, header, netlist, vdd, curve, log):
     corner = env("SIGNOFF_CORNER")
+    fit = fitted(curve)
     vtune_center = fit[0]
 
     # settling run: transistor bias, detector, pump and filter
@@ -328,17 +337,15 @@ def main():
     log = {}
 
     curve = timed(log, "lock_point", lock_curve, workdir, header, netlist, vdd)
-    fit = fit_tuning(curve.points)
     print_figures({"preset_band": curve.band, "preset_vtune_v": curve.vtune,
-                   "kvco_mhz_per_v": curve.kvco / 1e6, "pump_code": ICODE,
-                   "fit_vtune_v": fit[0], "fit_kvco_mhz_per_v": fit[2] / 1e6})
+                   "kvco_mhz_per_v": curve.kvco / 1e6, "pump_code": ICODE})
 
     try:
         if corner in WHOLE_LOOP_CORNERS:
-            whole_loop(workdir, header, netlist, vdd, curve, fit, log)
+            whole_loop(workdir, header, netlist, vdd, curve, log)
         else:
-            two_runs(workdir, header, netlist, vdd, curve, fit, log)
-    except measure.MeasureError as error:
+            two_runs(workdir, header, netlist, vdd, curve, log)
+    except (measure.MeasureError, ValueError) as error:
         raise SystemExit(f"loop: {error}")
     print(f"time_total_s = {sum(log.values()):.0f}")
 
