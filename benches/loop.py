@@ -47,14 +47,21 @@ DIVIDER_LAG = 20e-12
 WAVES = ("v(ref)", "v(fdiv)", "v(vtune)", "v(clk_ip)", "i(vdd)")
 NAMES = ["ref", "fdiv", "vtune", "clk_ip", "i(vdd)"]
 
+# The transistor cycles count the I tank itself, because the buffers' swing is smallest at ss_cold.
+TANK = ("v(xpll.ip)", "v(xpll.in)")
+TANK_NAMES = ["xpll.ip", "xpll.in"]
+
 
 def release_time():
     return RELEASE_CYCLE * TREF + TREF / 2 + RELEASE_OFFSET
 
 
 def transistor_deck(workdir, name, header, netlist, vdd, band, vtune, stop, ref_delay=TREF / 2,
-                    pfd_release=None, release=None):
-    """The whole loop on transistors. With pfd_release None the detector stays in reset."""
+                    pfd_release=None, release=None, tank=False):
+    """The whole loop on transistors. With pfd_release None the detector stays in reset. With
+    tank the I tank's two sides are written too."""
+    waves = WAVES + (TANK if tank else ())
+    names = NAMES + (TANK_NAMES if tank else [])
     release = release_time() if release is None else release
     edge = 50e-12
     stop = float(f"{stop:.6e}")
@@ -73,16 +80,16 @@ def transistor_deck(workdir, name, header, netlist, vdd, band, vtune, stop, ref_
 
         # preset vtune
         f".ic v(xpll.vcp)={vtune:.5f} v(xpll.xlpf.nz)={vtune:.5f} v(vtune)={vtune:.5f}",
-        f".save {' '.join(WAVES)}",
+        f".save {' '.join(waves)}",
         ".control", "set num_threads=1", "set wr_vecnames", "set wr_singlescale", "set numdgt=12",
         f"tran 5p {stop:.6e} 0 {MAX_STEP}",
-        f"wrdata {workdir / f'{name}_wave.txt'} {' '.join(WAVES)}",
+        f"wrdata {workdir / f'{name}_wave.txt'} {' '.join(waves)}",
         ".endc", ".end",
     ]
     deck = workdir / f"{name}.sp"
     deck.write_text("\n".join(lines) + "\n")
     run_ngspice(deck, workdir / f"{name}.log")
-    return read_run(workdir / f"{name}_wave.txt", NAMES, stop)
+    return read_run(workdir / f"{name}_wave.txt", names, stop)
 
 
 def settle(workdir, header, netlist, vdd, band, vtune):
@@ -187,11 +194,18 @@ def phase_run(workdir, name, transistors, supply, curve, fit, start_vtune, first
 
 # the ten transistor cycles
 
-def free_run(data, vdd, start):
-    """Output frequency of the free-running oscillator after start."""
-    t = data["time"]
-    keep = t > start
-    return measure.frequency(t[keep], data["clk_ip"][keep], vdd / 2)
+def tank_edges(data):
+    """Rising zero crossings of the I tank's differential voltage."""
+    return measure.crossings(data["time"], data["xpll.ip"] - data["xpll.in"], 0.0)
+
+
+def free_run(data, start):
+    """Frequency of the free-running oscillator after start, from the I tank."""
+    edges = tank_edges(data)
+    edges = edges[edges > start]
+    if len(edges) < 2:
+        raise measure.MeasureError("the oscillator does not run after start-up")
+    return float((len(edges) - 1) / (edges[-1] - edges[0]))
 
 
 def release_run(workdir, name, header, netlist, vdd, band, vtune):
@@ -199,17 +213,20 @@ def release_run(workdir, name, header, netlist, vdd, band, vtune):
     start from, and the output frequency once start-up and release have settled."""
     stop = CYCLES_START + TREF + 1.5e-9
     data = transistor_deck(workdir, name, header, netlist, vdd, band, vtune, stop,
-                           release=EARLY_RELEASE)
+                           release=EARLY_RELEASE, tank=True)
     t = data["time"]
     ref_edges = measure.crossings(t, data["ref"], vdd / 2)
-    div_edges = measure.crossings(t, data["fdiv"], vdd / 2)
+    try:
+        div_edges = measure.crossings(t, data["fdiv"], vdd / 2)
+    except measure.MeasureError:
+        raise measure.MeasureError("the dividers do not toggle after release") from None
     div_edges = div_edges[div_edges > EARLY_RELEASE]
     start = div_edges[div_edges > CYCLES_START]
     if len(start) == 0:
         raise measure.MeasureError("no divider edge after the cycles' start")
     return {"first_edge": float(start[0]), "latency": float(div_edges[0] - EARLY_RELEASE - TREF),
             "ref_lag": float(ref_edges[0] - TREF / 2),
-            "frequency": free_run(data, vdd, FREE_RUN_FROM), "vtune": vtune}
+            "frequency": free_run(data, FREE_RUN_FROM), "vtune": vtune}
 
 
 def cycles_run(workdir, header, netlist, vdd, band, release, first_error):
@@ -219,9 +236,10 @@ def cycles_run(workdir, header, netlist, vdd, band, release, first_error):
     pfd_release = first_ref - TREF / 2
     stop = first_ref + CYCLES * TREF + 1.5e-9
     data = transistor_deck(workdir, "cycles", header, netlist, vdd, band, release["vtune"], stop,
-                           ref_delay=ref_delay, pfd_release=pfd_release, release=EARLY_RELEASE)
+                           ref_delay=ref_delay, pfd_release=pfd_release, release=EARLY_RELEASE,
+                           tank=True)
     ref_edges, div_edges, errors = loop_errors(data, vdd, pfd_release)
-    out_edges = measure.crossings(data["time"], data["clk_ip"], vdd / 2)
+    out_edges = tank_edges(data)
     start_vtune = float(np.interp(first_ref, data["time"], data["vtune"]))
     return {
         "errors": errors,
@@ -248,7 +266,8 @@ def print_figures(values):
 
 def fitted(curve):
     fit = fit_tuning(curve.points)
-    print_figures({"fit_vtune_v": fit[0], "fit_kvco_mhz_per_v": fit[2] / 1e6})
+    print_figures({"fit_vtune_v": fit[0], "fit_kvco_mhz_per_v": fit[2] / 1e6,
+                   "fit_curvature_mhz_per_v2": fit[3] / 1e6})
     return fit
 
 
@@ -311,7 +330,8 @@ def two_runs(workdir, header, netlist, vdd, curve, log):
                          f"more than 5 mV from the settled {state['vtune']:.4f} V")
     transistor = cycles["errors"]
     print(f"run: ratio and correction_pct come from {CYCLES} reference cycles of the whole loop on "
-          f"transistors at {corner}, started from the settled state plus a step")
+          f"transistors at {corner}, started from the settled state plus a step (ratio counts the "
+          "I tank)")
     print_figures({"cycles_first_error_ps": transistor[0] * 1e12, "ratio": cycles["ratio"],
                    "correction_pct": cycles["correction_pct"]})
 
@@ -323,6 +343,13 @@ def two_runs(workdir, header, netlist, vdd, curve, log):
     model_state = settled_state(model)
     print(f"run: agree_pct compares the model (every block behavioural, fitted at {corner}) with "
           f"the {CYCLES} transistor cycles, from the same step and free-running offset")
+    print("edge errors of the settling run, first cycles (ps): "
+          + " ".join(f"{error * 1e12:.1f}" for error in errors[:CYCLES + 1]))
+    print("edge errors of the transistor cycles (ps): "
+          + " ".join(f"{error * 1e12:.2f}" for error in transistor[:CYCLES + 1]))
+    print("edge errors of the model (ps): "
+          + " ".join(f"{error * 1e12:.2f}" for error in model[:CYCLES + 1])
+          + f", settled at {model_state['static'] * 1e12:.2f}")
     print_figures({"model_step_ps": model[0] * 1e12,
                    "agree_pct": agreement_pct(transistor[:CYCLES + 1], state["static"],
                                               model, model_state["static"])})

@@ -167,3 +167,25 @@ def test_phase_deck_refuses_what_it_cannot_build():
         phase_deck(["cp"], netlist="cells.spice", header="header.spice")
     with pytest.raises(ValueError):
         phase_deck([], band=16)
+
+
+# free-running oscillator
+
+def tank(t, frequency, start=0.0):
+    phase = 2 * np.pi * frequency * t
+    swing = np.where(t > start, 0.2, 0.0)
+    return {"time": t, "xpll.ip": 1.8 + swing * np.sin(phase), "xpll.in": 1.8 - swing * np.sin(phase)}
+
+
+def test_free_run_reads_the_tank_frequency():
+    t = np.arange(0, 40e-9, 2e-12)
+    assert loop_bench.free_run(tank(t, 2.5005e9), 10e-9) == pytest.approx(2.5005e9, rel=2e-6)
+    assert loop_bench.free_run(tank(t, 1.25e9), 10e-9) == pytest.approx(1.25e9, rel=2e-6)
+
+
+def test_free_run_refuses_a_stopped_oscillator():
+    t = np.arange(0, 40e-9, 2e-12)
+    with pytest.raises(MeasureError):
+        loop_bench.free_run(tank(t, 2.5e9, start=39.5e-9), 10e-9)
+    with pytest.raises(MeasureError):
+        loop_bench.free_run(tank(t, 2.5e9, start=50e-9), 10e-9)

@@ -19,3 +19,10 @@ The first CI run simulated 2.2 us and was stopped by the bench's 90 minute limit
 search taking 8.5 minutes before it. The run now stops at 1.6 us (the development run had settled
 to 3.2 ps of spread there), starts from a smaller step and a preset vtune refined by one secant
 step, and the limit is 115 minutes.
+
+The other corners now use the two-run form, and none of its parts simulates the carrier for
+long. At ss_hot (run of the loop bench with `signoff sim`) the open-loop lock point took 319 s,
+the 3 µs settling run with the phase-domain oscillator and divider and transistor bias, detector,
+pump and filter took 407 s (162 k time points at a 20 ps step), the two release runs on
+transistors took 141 s and 177 s, the ten transistor cycles 455 s and the behavioural model 6 s,
+about 25 minutes in all.
