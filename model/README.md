@@ -77,7 +77,9 @@ on vtune.
 The loop bench fits the oscillator at each corner from its open-loop transistor runs in the band
 that the search picks: a quadratic through the three points nearest 2.5 GHz gives the lock vtune,
 the slope there (`kvco`) and the curvature (`kvco2`), and the band's table entry is set to 2.5 GHz
-at that vtune (`vcenter`).
+at that vtune (`vcenter`). Only the oscillator is fitted so far. The pump and filter stand-ins keep
+their nominal values (100 µA a code, R1 = 14 kΩ, C1 = 36 pF), while at the slow corners the kit's
+`res_xhigh_po` and MIM move R1, C1 and the pump current (vmid/R) by tens of percent.
 
 ## Results
 
@@ -91,4 +93,10 @@ The behavioural loop at tt and 1.8 V, from a +602 ps first edge error:
 | time points, run time | 875 k, 218 s on one thread |
 
 These come from a noiseless model, so the spread is numerical and says nothing about jitter.
-Only the behavioural loop was run. No deck with transistor blocks has been simulated yet.
+
+The phase-domain loop with every block behavioural, fitted to the tt open-loop runs (band 8,
+lock at 0.995 V, 81 MHz/V) and released at the loop bench's time, follows a 757 ps step of the
+first 26 cycles of the whole transistor loop at tt to within 5.9 % of the step (a 0.4 µs
+development run of the loop bench; the bench's own run is 1.6 µs). With pump code 2 and the
+planned tt values (72 MHz/V) it settles from 823 ps to 2.75 ps of spread over the last ten
+cycles by 1.6 µs, against 2.7 ps from `model/loop.py`, which is why the loop bench runs code 2.
