@@ -1,9 +1,7 @@
-QVCO sign-off: 16 bands at vtune 0.4, 0.85 and 1.3 V, starts with I ahead and with Q ahead
+QVCO sign-off: start-up gain, 16 bands at vtune 0.4, 0.85 and 1.3 V, starts with I ahead and with Q ahead
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8
 .include spice/coil.spice
-.include spice/qvco_core.spice
-.include spice/qvco_array.spice
 .include spice/qvco.spice
 .option num_threads=1
 .csparam vddv={vdd}
@@ -11,15 +9,16 @@ QVCO sign-off: 16 bands at vtune 0.4, 0.85 and 1.3 V, starts with I ahead and wi
 vdd vdd 0 {vdd}
 vss vss 0 0
 
-* bias: the bias block's ladder fractions of vdd, and one 20 uA NMOS unit for nb
+* the oscillator on its own source, so that its power can be read
+vdd_vco vddq 0 {vdd}
+
+* controls as in lock; the loads have their own enable so that the cores alone can be
+* switched off for the tank measurement
 vtune vtune 0 0.85
 ven en 0 {vdd}
-vvcas vcas 0 {vdd*1.5/1.8}
-vvb0 vb0 0 {vdd*0.45/1.8}
-vvb1 vb1 0 {vdd*0.85/1.8}
-vvb2 vb2 0 {vdd*1.25/1.8}
-ibias vdd nb 20u
-xnb nb nb vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=1 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W'
+vvco_en vco_en 0 {vdd}
+vload_en load_en 0 {vdd}
+vdiv_rst div_rst 0 0
 
 * band code set in .control; trim at mid-scale (16)
 vbb0 b0 0 0
@@ -32,38 +31,122 @@ vtt2 t2 0 0
 vtt3 t3 0 0
 vtt4 t4 0 {vdd}
 
-xvco ip in qp qn vtune b0 b1 b2 b3 t0 t1 t2 t3 t4 en nb vcas vb0 vb1 vb2 vdd vss qvco
+* bias block
+xbias en nb pb ipump vcas vb0 vb1 vb2 vmid vend vdd vss bias
 
-* Stand-in loads until the buffers and divider are final: per input pair, a 100 fF
-* coupling MIM into 30 fF of gate, with a bias resistor. Each tank side carries
-* two buffer inputs and the divider's (I) or its dummy's (Q) input.
-.subckt standin_load x vss
-xc_couple x g sky130_fd_pr__cap_mim_m3_1 W=6.92 L=6.92
-xc_gate g vss sky130_fd_pr__cap_mim_m3_1 W=3.72 L=3.72
-xr_bias g vss vss sky130_fd_pr__res_high_po W=0.35 L=40
-.ends standin_load
-xload_ip1 ip vss standin_load
-xload_ip2 ip vss standin_load
-xload_ip3 ip vss standin_load
-xload_in1 in vss standin_load
-xload_in2 in vss standin_load
-xload_in3 in vss standin_load
-xload_qp1 qp vss standin_load
-xload_qp2 qp vss standin_load
-xload_qp3 qp vss standin_load
-xload_qn1 qn vss standin_load
-xload_qn2 qn vss standin_load
-xload_qn3 qn vss standin_load
+* oscillator
+xvco ip in qp qn vtune b0 b1 b2 b3 t0 t1 t2 t3 t4 vco_en nb vcas vb0 vb1 vb2 vddq vss qvco
+
+* divider on the I tank with its dummy on the Q tank, then the divide-by-16
+xdiv2 ip in qp qn load_en div_rst nb div2_out vdd vss div2_cml
+xdiv16 div2_out div_rst fdiv win vdd vss div16_tspc
+
+* output buffers, k on (p, n) and k' on (n, p), each into 100 fF
+xbuf_ip ip in load_en nb clk_ip vdd vss cml2cmos
+xbuf_in in ip load_en nb clk_in vdd vss cml2cmos
+xbuf_qp qp qn load_en nb clk_qp vdd vss cml2cmos
+xbuf_qn qn qp load_en nb clk_qn vdd vss cml2cmos
+xcl_ip clk_ip vss sky130_fd_pr__cap_mim_m3_1 W=7 L=7
+xcl_in clk_in vss sky130_fd_pr__cap_mim_m3_1 W=7 L=7
+xcl_qp clk_qp vss sky130_fd_pr__cap_mim_m3_1 W=7 L=7
+xcl_qn clk_qn vss sky130_fd_pr__cap_mim_m3_1 W=7 L=7
 
 * Start-up kicks, bench sources only: a 40 ps current pulse across each tank. The
-* first tank kicked leads by the 100 ps between the pulses.
-ikick_i ip in pulse(0 4m 0.1n 20p 20p 40p 1)
-ikick_q qp qn pulse(0 4m 0.2n 20p 20p 40p 1)
+* first tank kicked leads by the 100 ps between the pulses. Their AC value drives the
+* tanks for the resistance measurement.
+ikick_i ip in pulse(0 4m 0.1n 20p 20p 40p 1) ac 1
+ikick_q qp qn pulse(0 4m 0.2n 20p 20p 40p 1) ac 1
 
 .control
 set num_threads=1
-save ip in qp qn
+
+* switching pairs at their bias point; a failed probe leaves zero and fails the gain below
+let gm_i = 0
+let gds_i = 0
+let gm_q = 0
+let gds_q = 0
+let pair_ma = 0
+let supply_ma = 0
+op
+let gm_i = @m.xvco.xcore_i.xm_p.msky130_fd_pr__nfet_01v8[gm]
+let gds_i = @m.xvco.xcore_i.xm_p.msky130_fd_pr__nfet_01v8[gds]
+let gm_q = @m.xvco.xcore_q.xm_p.msky130_fd_pr__nfet_01v8[gm]
+let gds_q = @m.xvco.xcore_q.xm_p.msky130_fd_pr__nfet_01v8[gds]
+let pair_ma = @m.xvco.xcore_i.xm_p.msky130_fd_pr__nfet_01v8[id]*1e3
+let supply_ma = -i(vdd)*1e3
+let gm_ms = gm_i*1e3
+let gds_ms = gds_i*1e3
+echo pair id_ma $&pair_ma gm_ms $&gm_ms gds_ms $&gds_ms supply_ma $&supply_ma
+destroy all
+
+* Tank resistance with the cores off: the peak of the differential impedance, every
+* band and vtune, both tanks driven at once (their coupling pairs are off too).
+alter vvco_en dc = 0
+let rmin_i = 1e9
+let rmin_q = 1e9
+let rmin_band = -1
+foreach b3 0 1
+ foreach b2 0 1
+  foreach b1 0 1
+   foreach b0 0 1
+    let band = 8*$b3+4*$b2+2*$b1+$b0
+    let level = $b0*vddv
+    alter vbb0 dc = $&level
+    let level = $b1*vddv
+    alter vbb1 dc = $&level
+    let level = $b2*vddv
+    alter vbb2 dc = $&level
+    let level = $b3*vddv
+    alter vbb3 dc = $&level
+    foreach vt 0.4 0.85 1.3
+     alter vtune dc = $vt
+     ac lin 71 1.9g 3.1g
+     let zi = mag(v(ip)-v(in))
+     let zq = mag(v(qp)-v(qn))
+     let ri = -1
+     let rq = -1
+     meas ac ri max zi
+     meas ac rq max zq
+     echo tank band $&band vtune $vt r_i_ohm $&ri r_q_ohm $&rq
+     if ri < rmin_i
+      let rmin_i = ri
+      let rmin_band = band
+     end
+     if rq < rmin_q
+      let rmin_q = rq
+     end
+     destroy all
+    end
+   end
+  end
+ end
+end
+alter vvco_en dc = $&vddv
+
+* small-signal loop gain of each core: gm/2 of the pair against the tank's conductance
+* and the pair's own output conductance
+let gain_i = 0
+let gain_q = 0
+let startup = 0
+if rmin_i > 0 & rmin_q > 0
+ let gain_i = (gm_i/2)/(1/rmin_i + gds_i/2)
+ let gain_q = (gm_q/2)/(1/rmin_q + gds_q/2)
+end
+let startup = gain_i
+if gain_q < gain_i
+ let startup = gain_q
+end
+echo lowest tank band $&rmin_band r_i_ohm $&rmin_i r_q_ohm $&rmin_q
+let rmin = rmin_i
+if rmin_q < rmin_i
+ let rmin = rmin_q
+end
+echo tank_r_min_ohm = $&rmin
+echo startup_gain = $&startup
+
+save ip in qp qn vdd_vco#branch
 let f04 = vector(16)*0
+let pmax = -1
 let f085 = vector(16)*0
 let f13 = vector(16)*0
 let failed = 0
@@ -135,6 +218,12 @@ foreach b3 0 1
       end
       if $run = 3
        let f085[band] = f
+       let iq = 0
+       meas tran iq avg i(vdd_vco) from=$&window
+       let pq = -iq*vddv*1e3
+       if pq > pmax
+        let pmax = pq
+       end
       end
       echo band $&band vtune $vt start $start f_ghz $&f lag_deg $&lag amp_v $&amp
       echo q_lag_deg = $&lag
@@ -154,6 +243,10 @@ end
 let flow = 99
 let fhigh = 0
 let ovmin = -100
+let spanmin = -1
+let spanmax = -1
+let kmin = -1
+let kmax = -1
 if failed = 0
  let flow = vecmin(f04)
  let fhigh = vecmax(f13)
@@ -167,9 +260,66 @@ if failed = 0
   end
   let k = k + 1
  end
+
+ * varactor span over 0.4 to 1.3 V in steps of the band below and above
+ let spanmin = 1000
+ let spanmax = 0
+ let k = 0
+ while k < 16
+  if k = 0
+   let step = f085[1] - f085[0]
+  else
+   let step = f085[k] - f085[k-1]
+  end
+  let span = (f13[k] - f04[k])/step
+  echo span band $&k steps $&span
+  if span < spanmin
+   let spanmin = span
+  end
+  if span > spanmax
+   let spanmax = span
+  end
+  let k = k + 1
+ end
+
+ * Kvco at 2.5 GHz in every band that reaches it, from the parabola through the
+ * three points of the band
+ let kmin = 1e6
+ let kmax = -1
+ let h = 0.45
+ let k = 0
+ while k < 16
+  if f04[k] <= 2.5 & f13[k] >= 2.5
+   let b = (f13[k] - f04[k])/(2*h)
+   let c = (f13[k] - 2*f085[k] + f04[k])/(2*h*h)
+   let u = (2.5 - f085[k])/b
+   let disc = b*b - 4*c*(f085[k] - 2.5)
+   if abs(c) > 1e-6 & disc >= 0
+    let u = (-b + sqrt(disc))/(2*c)
+   end
+   let kv = (b + 2*c*u)*1e3
+   let vlock = 0.85 + u
+   echo kvco band $&k vtune $&vlock mhz_per_v $&kv
+   if kv < kmin
+    let kmin = kv
+   end
+   if kv > kmax
+    let kmax = kv
+   end
+  end
+  let k = k + 1
+ end
+ if kmax < 0
+  let kmin = -1
+ end
 end
 echo f_low_ghz = $&flow
 echo f_high_ghz = $&fhigh
 echo overlap_min_pct = $&ovmin
+echo span_min_steps = $&spanmin
+echo span_max_steps = $&spanmax
+echo kvco_lock_min_mhz_v = $&kmin
+echo kvco_lock_max_mhz_v = $&kmax
+echo qvco_power_mw = $&pmax
 .endc
 .end
