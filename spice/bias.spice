@@ -60,16 +60,17 @@ xcip ipump vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ about 1.8 pF
 * reference ladder, about 20 uA
 xmlad_sw ltop enb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=16 nf=4 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W' $ about 250 ohms on
 xrlad_cas ltop vcas vss sky130_fd_pr__res_xhigh_po w=1 l=6.934 $ vcas 1.50 V
-xrlad_b2 vcas vb2 vss sky130_fd_pr__res_xhigh_po w=1 l=5.867 $ vb2 1.25 V
-xrlad_mid vb2 lmid vss sky130_fd_pr__res_xhigh_po w=1 l=9.395 $ lmid 0.85 V
-xrlad_b0 lmid vb0 vss sky130_fd_pr__res_xhigh_po w=1 l=9.393 $ vb0 0.45 V
-xrlad_end vb0 vend vss sky130_fd_pr__res_xhigh_po w=4 l=4.85 $ vend 0.40 V, wide for the same reason as xrs
+xrlad_b2 vcas vb2 vss sky130_fd_pr__res_xhigh_po w=4 l=4.85 $ vb2 1.45 V, short segment drawn wide as xrs
+xrlad_b1 vb2 vb1 vss sky130_fd_pr__res_xhigh_po w=1 l=7.044 $ vb1 1.15 V
+xrlad_mid vb1 lmid vss sky130_fd_pr__res_xhigh_po w=1 l=7.044 $ lmid 0.85 V
+xrlad_low lmid llow vss sky130_fd_pr__res_xhigh_po w=1 l=9.393 $ llow 0.45 V
+xrlad_end llow vend vss sky130_fd_pr__res_xhigh_po w=4 l=4.85 $ vend 0.40 V, short segment drawn wide as xrs
 xrlad_bot vend vss vss sky130_fd_pr__res_xhigh_po w=1 l=9.391 $ bottom
 
-* vmid and vb1 share the 0.85 V tap through their own resistors, so the
-* preset and the varactors do not kick each other. Give vb1 its own tap if it moves.
+* vmid and vb0 share the 0.85 V tap through their own resistors, so the
+* preset and the varactors do not kick each other
 xriso_mid lmid vmid vss sky130_fd_pr__res_xhigh_po w=1 l=4.8 $ about 10 kOhm
-xriso_b1 lmid vb1 vss sky130_fd_pr__res_xhigh_po w=1 l=4.8 $ about 10 kOhm
+xriso_b0 lmid vb0 vss sky130_fd_pr__res_xhigh_po w=1 l=4.8 $ about 10 kOhm
 
 * tap decoupling
 xccas vcas vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ about 4 pF

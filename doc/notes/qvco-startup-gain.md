@@ -2,24 +2,43 @@
 
 ## What failed
 
-The cores are meant to start with a small-signal loop gain of at least 2 at ss, 1.71 V, -40 C
-with the bias at half its tt current. In band 0 at vtune = 0.4 V the gain (gm of one switching
-device times the tank's differential resistance over 2) is about 1.0 there, and the core
-settles at 0.14 V peak differential. With full bias it is 1.55 at ss, -40 C and 1.05 at
-ss, 125 C, where the swing in band 0 is 0.18 to 0.32 V.
+The cores must start with a small-signal loop gain of at least 2 at every corner and both
+temperature ends, in the band with the lowest tank resistance, fed by the bias block and loaded
+by the real buffers and divider. Bench `vco` prints that gain as `startup_gain`. With the 2 nH
+coil it read 1.09 at ss, 1.71 V, both -40 and 125 C (development run of the bench at ss_hot),
+and 1.27 at tt, 125 C (bench `vco` at tt, 125 C). At ss the swing in band 0 at vtune 0.4 V was
+0.16 V peak differential at -40 C and 0.22 V at 125 C.
 
 ## Cause
 
-The tank's differential resistance in band 0 at 0.4 V is 186 Ohm at ss, -40 C and 173 Ohm at
-ss, 125 C. The coil alone gives about 245 Ohm; the accumulated varactors, the closed bank
-switches and the loads take the rest. At 0.76 mA a device the switching pair reaches gm/Id of
-about 15 /V, while a gain of 2 would need 28 /V at that current, close to the weak-inversion
-limit at -40 C.
+The gain is gm/2 of one switching device against the tank's differential resistance in parallel
+with the pair's own gds/2. Band 0 at vtune 0.4 V has the lowest tank resistance, 185 Ohm at
+ss, -40 C and 172 Ohm at ss, 125 C, against 243 Ohm for the coil alone at 2.14 GHz. AC runs with
+the varactors' gates unbiased showed that the accumulated varactors take most of the rest
+(0.85 mS at tt in band 0), the closed bank switches a little, and the real loads almost nothing
+(196 Ohm without them against 194 Ohm with them). The bias block gives the pair only 0.81 mA a
+device at ss, -40 C (1.21 mA at tt), where it reaches gm/Id of 15 /V.
+
+Note that scratch decks must run with `set ngbehavior=hsa` in `.spiceinit`, as signoff does. The
+same deck without it gave 1.03 mA a device at ss, -40 C.
 
 ## Fix
 
-Not fixed. A gain of 2 at half bias needs about twice the tail current (the QVCO would draw
-about 30 mW at tt) or a tank of about 360 Ohm, which the coil's Q of 10 rules out. Options are
-a wider switching pair (gm/Id towards 20 /V, with the fixed MIM cut by its extra capacitance),
-a bias block that holds the core current at the slow corners, or a larger share of the 40 mW
-budget for the oscillator.
+The coil is now 4 nH differential (Q still 10 at 2.5 GHz), and every tank capacitor was cut to
+suit: the fixed MIM from 26.3 to 16.9 um, the bank units from 7 to 4.9 um with their switches
+halved, and the varactors from five 20 um fingers to three 16 um fingers a side. The losses of
+the varactors and switches go with the square of their capacitance, so the tank resistance in
+band 0 at 0.4 V rose to 392 Ohm at ss, -40 C. The switching pair went from 60 to 90 um, which
+raised gm from 12.3 to 14.0 mS at the same current. The tails and so the power are unchanged.
+
+| run (bench `vco`, schematic) | tank resistance, band 0 at 0.4 V | pair gm | startup_gain |
+|---|---|---|---|
+| 2 nH coil, ss_hot at -40 C | 185 Ohm | 12.3 mS | 1.09 |
+| 2 nH coil, ss_hot at 125 C | 172 Ohm | 13.1 mS | 1.08 |
+| 2 nH coil, tt at 125 C | 186 Ohm | 14.7 mS | 1.27 |
+| 4 nH coil, ss_hot at -40 C | 392 Ohm | 14.0 mS | 2.46 |
+| 4 nH coil, ss_hot at 125 C | 356 Ohm | 15.1 mS | 2.45 |
+
+The trim units keep their 1 um MIMs, but each plate shunt is now three units, which halves the
+step of a code so that it stays near 0.8 degrees on the smaller tank capacitance. That step was
+worked out by hand and has not been simulated on the 4 nH tank yet.
