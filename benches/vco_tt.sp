@@ -18,9 +18,9 @@ xnb nb nb vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=1 ad='int((nf+1)/2)*W/nf*
 vtune vtune 0 0.85 ac 1
 ven en 0 {vdd}
 vvcas vcas 0 {vdd*1.5/1.8}
-vvb0 vb0 0 {vdd*0.45/1.8}
-vvb1 vb1 0 {vdd*0.85/1.8}
-vvb2 vb2 0 {vdd*1.25/1.8}
+vvb0 vb0 0 {vdd*0.85/1.8}
+vvb1 vb1 0 {vdd*1.15/1.8}
+vvb2 vb2 0 {vdd*1.45/1.8}
 
 * band set in .control, trim at mid-scale (16)
 vbb0 b0 0 0

@@ -18,3 +18,9 @@ Bias feeds whose value only has to be large (varactor groups, bank and trim plat
 gates, stand-in loads) use `res_high_po`. The varactors are five fingers per tank side. The bank
 switches take their gate from vdd and their plates from the band bit, so the bank needs no
 inverters. The QVCO with its stand-in loads now runs at about 0.3 s per ns of simulated time at tt.
+
+With the bias block, the four buffers, the divider and the divide-by-16 in place of the
+stand-ins, one run of bench `vco` (48 AC sweeps and 64 transients) took 21 minutes at tt,
+125 C on the 2 nH design. On the 4 nH design, with three varactor fingers a side instead of
+five, a run took 17 to 20 minutes at ss and about 31 minutes at ff, -40 C,. The bench's
+limit was raised from 40 to 60 minutes for that reason.
