@@ -23,18 +23,27 @@ side. The ladder is a fraction of vdd, so the steps move by about 0.04 V at 1.71
 ## What is left
 
 Centring fixed the span at the cold end, but two effects remain, and together they keep Kvco at
-lock well outside +-20 % over the corners:
+lock outside +-20 % over the corners:
 
 - The C-V curve moves along vtune with process and temperature. AC runs of one band gave its
   steepest part near 0.6 V at ss, 125 C and near 0.9 V at ff, -40 C.
-- A large swing averages the varactor over its curve. With the 4 nH coil the swing at ss, 125 C
-  is 0.8 to 1.26 V peak differential, and the tuning of a band there stays near 31 MHz while the
-  step grows from 22 MHz in band 0 to 35 MHz in band 15.
+- A large swing pulls the frequency down, and the swing grows with vtune, so the upper half of
+  the range tunes less at 125 C (see the note on the hot swing).
 
-Attempts, each with bench `vco` on the schematic:
+Attempts, each with bench `vco` on the schematic. Kvco is at 2.5 GHz, over the bands that reach
+it, and "at the search's band" is the lowest band that gives at least 2.5 GHz at 0.85 V.
 
-| attempt | change | run | span (steps) | Kvco at lock (MHz/V) | smallest overlap |
+| attempt | change | run | span (steps) | Kvco at lock (MHz/V) | at the search's band |
 |---|---|---|---|---|---|
-| 1 | 2 nH coil, groups at 0.16/0.56/0.96 V, fingers 1/1/3 | tt at 125 C | 1.47 to 1.71 | 51.7 to 54.3 | 46.5 % |
-| 2 | 4 nH coil, ladder 0.85/1.15/1.45 V, fingers 16/16/16 um | ss_hot at -40 C | 1.76 to 1.94 | 56.2 to 84.0 | 73.7 % |
-| 2 | same | ss_hot at 125 C | 0.87 to 1.44 | 45.0 | -12.2 % |
+| 1 | 2 nH coil, groups at 0.16/0.56/0.96 V, fingers 1/1/3 | tt at 125 C | 1.47 to 1.71 | 51.7 to 54.3 | 54.3 |
+| 2 | 4 nH coil, ladder 0.85/1.15/1.45 V, 16 um fingers, tail 132 | ss_hot at -40 C | 1.76 to 1.94 | 56.2 to 84.0 | 84.0 |
+| 2 | same | ss_hot at 125 C | 0.87 to 1.44 | 45.0 | 45.0 |
+| 3 | as 2 with tail 96 and wider bank switches (committed) | ss_hot at -40 C | 1.83 to 2.06 | 56.4 to 84.5 | 84.5 |
+| 3 | same | ss_hot at 125 C | 1.25 to 1.60 | 32.5 to 70.6 | 70.6 |
+| 3 | same | ff_cold at -40 C | 2.35 to 2.58 | 43.9 to 85.7 | 43.9 |
+| 3 | same | ff_cold at 125 C | 1.78 to 1.96 | 42.6 to 51.6 | 42.6 |
+| 3 | same | tt at 125 C | 1.36 to 1.77 | 36.1 to 51.2 | 51.2 |
+
+The third attempt holds the span to 1.25 to 2.58 steps and Kvco at the search's band to 42.6 to
+84.5 MHz/V, about +-33 %. The plan's other way out, a calibration that measures Kvco at vmid and
+vend and sets the pump code from it, does not depend on the oscillator and remains open.
