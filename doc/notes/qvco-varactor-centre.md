@@ -42,6 +42,7 @@ it, and "at the search's band" is the lowest band that gives at least 2.5 GHz at
 | 3 | same | ss_hot at 125 C | 1.25 to 1.60 | 32.5 to 70.6 | 70.6 |
 | 3 | same | ff_cold at -40 C | 2.35 to 2.58 | 43.9 to 85.7 | 43.9 |
 | 3 | same | ff_cold at 125 C | 1.78 to 1.96 | 42.6 to 51.6 | 42.6 |
+| 3 | same | tt at -40 C | 2.27 to 2.53 | 71.1 to 73.0 | 71.1 |
 | 3 | same | tt at 125 C | 1.36 to 1.77 | 36.1 to 51.2 | 51.2 |
 
 The third attempt holds the span to 1.25 to 2.58 steps and Kvco at the search's band to 42.6 to
