@@ -22,5 +22,6 @@ inverters. The QVCO with its stand-in loads now runs at about 0.3 s per ns of si
 With the bias block, the four buffers, the divider and the divide-by-16 in place of the
 stand-ins, one run of bench `vco` (48 AC sweeps and 64 transients) took 21 minutes at tt,
 125 C on the 2 nH design. On the 4 nH design, with three varactor fingers a side instead of
-five, a run took 17 to 20 minutes at ss and about 31 minutes at ff, -40 C,. The bench's
-limit was raised from 40 to 60 minutes for that reason.
+five, a run took 16.5 to 17.5 minutes at ss, 22 to 24 minutes at tt and 24.5 to 27.5 minutes
+at ff, with other jobs sharing the machine. The bench's limit was raised from 40 to 60 minutes
+for that reason.
