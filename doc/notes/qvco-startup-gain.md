@@ -29,7 +29,9 @@ suit: the fixed MIM from 26.3 to 16.9 um, the bank units from 7 to 4.9 um with t
 halved, and the varactors from five 20 um fingers to three 16 um fingers a side. The losses of
 the varactors and switches go with the square of their capacitance, so the tank resistance in
 band 0 at 0.4 V rose to 392 Ohm at ss, -40 C. The switching pair went from 60 to 90 um, which
-raised gm from 12.3 to 14.0 mS at the same current. The tails and so the power are unchanged.
+raised gm from 12.3 to 14.0 mS at the same current. The core tail then came down from 132
+to 96 units to keep the swing at 125 C in hand (see the note on the hot swing), and the bank
+switches went back to their 2 nH widths to win back tank resistance in band 0.
 
 | run (bench `vco`, schematic) | tank resistance, band 0 at 0.4 V | pair gm | startup_gain |
 |---|---|---|---|
@@ -38,6 +40,12 @@ raised gm from 12.3 to 14.0 mS at the same current. The tails and so the power a
 | 2 nH coil, tt at 125 C | 186 Ohm | 14.7 mS | 1.27 |
 | 4 nH coil, ss_hot at -40 C | 392 Ohm | 14.0 mS | 2.46 |
 | 4 nH coil, ss_hot at 125 C | 356 Ohm | 15.1 mS | 2.45 |
+| 4 nH coil, tail 96, ss_hot at -40 C | 416 Ohm | 11.1 mS | 2.11 |
+| 4 nH coil, tail 96, ss_hot at 125 C | 388 Ohm | 12.1 mS | 2.15 |
+| 4 nH coil, tail 96, tt at -40 C | 440 Ohm | 13.1 mS | 2.48 |
+| 4 nH coil, tail 96, tt at 125 C | 407 Ohm | 13.7 mS | 2.41 |
+| 4 nH coil, tail 96, ff_cold at -40 C | 478 Ohm | 16.6 mS | 3.10 |
+| 4 nH coil, tail 96, ff_cold at 125 C | 436 Ohm | 15.7 mS | 2.60 |
 
 The trim units keep their 1 um MIMs, but each plate shunt is now three units, which halves the
 step of a code so that it stays near 0.8 degrees on the smaller tank capacitance. That step was
