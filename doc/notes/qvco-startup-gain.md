@@ -25,8 +25,8 @@ same deck without it gave 1.03 mA a device at ss, -40 C.
 ## Fix
 
 The coil is now 4 nH differential (Q still 10 at 2.5 GHz), and every tank capacitor was cut to
-suit: the fixed MIM from 26.3 to 16.9 um, the bank units from 7 to 4.9 um with their switches
-halved, and the varactors from five 20 um fingers to three 16 um fingers a side. The losses of
+suit: the fixed MIM from 26.3 to 16.9 um (16.57 um in the end), the bank units from 7 to 4.9 um
+with their switches halved at first, and the varactors from five 20 um fingers to three 16 um fingers a side. The losses of
 the varactors and switches go with the square of their capacitance, so the tank resistance in
 band 0 at 0.4 V rose to 392 Ohm at ss, -40 C. The switching pair went from 60 to 90 um, which
 raised gm from 12.3 to 14.0 mS at the same current. The core tail then came down from 132
