@@ -39,7 +39,7 @@ TYPICAL = {
 
     # presets selected by vpre and vpsel, and their time constant on C1 and C2 with R1 shorted
     "vmid_v": 0.85,
-    "vend_v": 0.40,
+    "vend_v": 0.45,
     "preset_tau_s": 20e-9,
 
     # first divider edge after release, beyond n_div oscillator cycles

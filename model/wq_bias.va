@@ -13,11 +13,11 @@ module wq_bias(en, nb, pb, ipump, vcas, vb0, vb1, vb2, vmid, vend, vdd, vss);
     // preset and varactor voltages, given at vnominal and scaled with the supply
     parameter real vnominal = 1.8 from (0:inf);
     parameter real v_vcas = 1.50;
-    parameter real v_vb0 = 0.45;
-    parameter real v_vb1 = 0.85;
-    parameter real v_vb2 = 1.25;
+    parameter real v_vb0 = 0.85;
+    parameter real v_vb1 = 1.15;
+    parameter real v_vb2 = 1.45;
     parameter real v_vmid = 0.85;
-    parameter real v_vend = 0.40;
+    parameter real v_vend = 0.45;
     parameter real rout = 200 from (0:inf);
 
     real supply, on, scale;

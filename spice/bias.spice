@@ -63,9 +63,11 @@ xrlad_cas ltop vcas vss sky130_fd_pr__res_xhigh_po w=1 l=6.934 $ vcas 1.50 V
 xrlad_b2 vcas vb2 vss sky130_fd_pr__res_xhigh_po w=4 l=4.85 $ vb2 1.45 V, short segment drawn wide as xrs
 xrlad_b1 vb2 vb1 vss sky130_fd_pr__res_xhigh_po w=1 l=7.044 $ vb1 1.15 V
 xrlad_mid vb1 lmid vss sky130_fd_pr__res_xhigh_po w=1 l=7.044 $ lmid 0.85 V
-xrlad_low lmid llow vss sky130_fd_pr__res_xhigh_po w=1 l=9.393 $ llow 0.45 V
-xrlad_end llow vend vss sky130_fd_pr__res_xhigh_po w=4 l=4.85 $ vend 0.40 V, short segment drawn wide as xrs
-xrlad_bot vend vss vss sky130_fd_pr__res_xhigh_po w=1 l=9.391 $ bottom
+* vend sits 50 mV inside the pump's range, because the band race's threshold reads about
+* 2 MHz high from the divider's release latency and a band kept at vend must still lock above 0.4 V
+xrlad_low lmid vend vss sky130_fd_pr__res_xhigh_po w=1 l=9.393 $ vend 0.45 V
+xrlad_end vend llow vss sky130_fd_pr__res_xhigh_po w=4 l=4.85 $ llow 0.40 V, short segment drawn wide as xrs
+xrlad_bot llow vss vss sky130_fd_pr__res_xhigh_po w=1 l=9.391 $ bottom
 
 * vmid and vb0 share the 0.85 V tap through their own resistors, so the
 * preset and the varactors do not kick each other
