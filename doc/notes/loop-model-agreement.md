@@ -29,3 +29,9 @@ Next: fit the pump's up and down currents at the settled vtune and the filter's 
 corner from block runs, and give them to the pump and filter stand-ins; then look at the
 detector and pump's gain for errors of tens of picoseconds at ss_hot, where the transistor loop
 is slowest.
+
+## ff_cold (loop bench, `signoff sim`)
+
+The same bench met the row at ff_cold with 13.3 %. The transistor cycles started at −47.5 ps
+against a static error of −21.0 ps and ended at −25.7 ps, so they removed 83 % of the step. The
+model removed 96 % of its −26.8 ps step in the same ten cycles.
