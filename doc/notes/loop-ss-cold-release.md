@@ -1,12 +1,16 @@
-# ss_cold bench run stopped in the release run
+# ss_cold: the dividers do not toggle in the transistor loop
 
-The loop bench at ss_cold (`signoff sim`, before the transistor cycles counted the I tank) met
-lock in its settling run (0.90 ps spread, 799 ps step, static error −11.4 ps, settled vtune
-1.0153 V) and then stopped in the first release run with "no rise crossing of 0.855". That run
-measured the free-running frequency on the buffered output clk_ip, and its waveforms were lost
-when the next corner's run emptied the folder, so it isn't known whether clk_ip or fdiv failed to
-toggle. The buffers have their least gain at ss, −40 °C (see the note on the cml2cmos gain there).
+The loop bench at ss_cold (`signoff sim`) met lock in its settling run (0.90 ps spread, 799 ps
+step, static error −11.4 ps, settled vtune 1.0153 V), where the oscillator and dividers are
+behavioural. It then stopped in the first release run of the transistor cycles with "no rise
+crossing of 0.855".
 
-The release runs and the transistor cycles now time the oscillator and count the ratio on the I
-tank's differential voltage, and a divider that does not toggle after release is reported as
-such. The whole ss_cold bench run has not been repeated since.
+Two development runs of the bench's release run at ss_cold, band 12, vtune preset to 1.0153 V,
+show why. The I tank swings 0.69 V peak to peak differential from 5 ns on and clk_ip toggles
+rail to rail, but fdiv stays at 1.71 V for the whole run, both with div_rst released at 19.35 ns
+(run to 78 ns) and at the loop's usual 58.15 ns (run to 74 ns, 2.8 ns past the latest first edge
+seen at other corners). So the divide-by-2 or the divide-by-16 does not start from its reset at
+ss, −40 °C with the real tank swing, and no transistor run of the whole loop can lock there.
+
+Not fixed here, because the dividers are not part of the loop bench. The bench now reports "the
+dividers do not toggle after release" in this case.
