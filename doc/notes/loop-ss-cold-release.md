@@ -8,9 +8,10 @@ crossing of 0.855".
 Two development runs of the bench's release run at ss_cold, band 12, vtune preset to 1.0153 V,
 show why. The I tank swings 0.69 V peak to peak differential from 5 ns on and clk_ip toggles
 rail to rail, but fdiv stays at 1.71 V for the whole run, both with div_rst released at 19.35 ns
-(run to 78 ns) and at the loop's usual 58.15 ns (run to 74 ns, 2.8 ns past the latest first edge
-seen at other corners). So the divide-by-2 or the divide-by-16 does not start from its reset at
-ss, −40 °C with the real tank swing, and no transistor run of the whole loop can lock there.
+(run to 78 ns) and at the loop's usual 58.15 ns (run to 74 ns, about 2 ns past the first edge
+that the 0.85 ns latency of ss_hot would give). So the divide-by-2 or the divide-by-16 does not
+start from its reset at ss, −40 °C with the real tank swing, and no transistor run of the whole
+loop can lock there.
 
 Not fixed here, because the dividers are not part of the loop bench. The bench now reports "the
 dividers do not toggle after release" in this case.
