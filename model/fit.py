@@ -350,6 +350,9 @@ def open_loop_run(corner, band, vtune, name, stop, div_release=None, tune_step=N
         at, height = tune_step
         lines.append(f"v_tune vtune 0 pwl(0 {vtune:.5f} {at:.5e} {vtune:.5f} "
                      f"{at + 0.5e-9:.5e} {vtune + height:.5f})")
+    # Under the kit's hsa mode the operating point can land with vcp above the supply and the
+    # short R3 conducting tens of mA, so the filter nodes are started at vtune.
+    lines.append(f".nodeset v(xpll.vcp)={vtune:.5f} v(xpll.xlpf.nz)={vtune:.5f}")
     waves = ["v(xpll.ip)", "v(xpll.in)", "v(fdiv)", "i(v_tune)"]
     lines += [f".save {' '.join(waves)}",
               ".control", "set num_threads=1", "set wr_vecnames", "set wr_singlescale",
@@ -385,6 +388,7 @@ RELEASE = 14e-9
 STEP_AT = 30.6e-9
 STEP_HEIGHT = 0.02
 STEP_STOP = 35e-9
+LEAK_LIMIT = 1e-4
 
 
 def oscillator_at_lock(corner, band, vtune):
@@ -424,6 +428,8 @@ def oscillator_at_lock(corner, band, vtune):
     before = rises[(rises > SETTLE) & (rises < t0)]
     total = -charge(low["time"], low["i(v_tune)"], t0, t1)
     leak = -charge(low["time"], low["i(v_tune)"], before[0], before[-1]) / (before[-1] - before[0])
+    if abs(leak) > LEAK_LIMIT:
+        raise FitError(f"vtune draws {leak:.3e} A before the step: a false operating point")
     filter_share = lpf_step_charge(corner, vtune - KVCO_STEP, STEP_AT, STEP_HEIGHT, t0, t1)
     c_varactor = (total - leak * (t1 - t0) - filter_share) / STEP_HEIGHT
     if not 0 < c_varactor < 20e-12:
