@@ -27,3 +27,9 @@ We tried the second fix in the model only, with vend at 0.45 V and the same logi
 points of the slide. At +16 to +19 MHz the fifth race now gave way to band 8, which locked at
 0.95 to 0.89 V, and at +14 MHz band 9 was kept and locked at 0.435 V. The whole slide was not
 rerun that way, and the bias itself stays.
+
+The second fix is now in the circuit: the bias ladder gives vend at 0.45 V (its old 0.40 V tap
+is now an internal node), and the logic bench's typical values use the same vend. The whole
+bench then ran with no failure (`signoff sim signoff/wolquad.toml logic --corner tt`, 52 cases,
+every slide point locked inside 0.4 to 1.3 V). The 2 MHz bias itself remains, and a Kvco below
+about 40 MHz/V at the bottom of the range would need more than 50 mV of margin.
