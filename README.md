@@ -20,79 +20,127 @@ hand-written SPICE on the kit's devices.
 
 ## Results
 
-The figures below are from the schematic (kit devices with junction areas and estimated wire
-loads; nothing is drawn or extracted yet).
+Every figure below is from the schematic (kit devices with junction areas and estimated wire
+loads). Nothing is drawn or extracted yet. Model figures come from the linear or behavioural
+model fed by transistor block simulations at the same corner, and say so.
 
-The loop figures come from a development run of the loop bench's settling run at tt, made before
-the last QVCO change (the poly resistors in the coupling-pair gates, which fixed the mode at
-ff_cold), with the divider released 0.6 ns after a reference edge and 1.6 us simulated. The CI
-run of the committed netlist with 2.2 us simulated did not finish inside the bench's 90 minute
-limit, so the bench now simulates 1.6 us, releases the divider 0.15 ns after the reference edge
-(a smaller step, still above 500 ps) and refines the preset vtune by one secant step. A 0.6 us
-development run of the committed netlist in that form started from 818 ps, removed 78 % of it in
-ten cycles, overshot to −99 ps and was settling at 1.6 ps a cycle when it stopped, after
-15 minutes. The first full run in that form is the next CI run, and `signoff run` prints its
-figures.
+### Loop on transistors
 
-| figure (tt, schematic, development run) | value | limit | row |
-|---|---|---|---|
-| lock spread, last ten reference cycles | 3.2 ps | at most 10 ps | `lock_typical` |
-| starting reference-to-divider error | 1137 ps | at least 500 ps | `lock_step` |
-| error removed in the first ten cycles | 70.9 % | at least 10 % | `lock_correction` |
-| output cycles per reference cycle | 31.9991 | 31.99 to 32.01 | `lock_ratio` |
-| power, four phases into 100 fF | 31.4 mW | at most 40 mW | `power` |
-| static phase error after settling (divider early) | 29 ps | | |
-| band, preset vtune and Kvco at lock | band 8, 1.005 V, 72 MHz/V | | |
-| run time, band scan and 1.6 us settling run | 14 min and 51 min | CI aims at 30 min | |
+At tt the whole loop runs on transistors from the band and vtune that the calibration would
+pick, with the divider released 0.15 ns after a reference edge, for 1.6 µs. At the other
+corners the bench runs the two-run form: a settling run with the oscillator and dividers as
+one phase integrator fitted to the open-loop transistor runs at that corner, with bias, PFD,
+pump and filter as transistors, and then ten reference cycles of the whole loop on transistors
+started from that settled state plus about 30 ps. The tt column comes from
+`signoff sim signoff/wolquad.toml loop --corner tt` on the merged tree that this README
+describes (58 minutes). The other columns come from the same command at each corner during
+development of the two-run form (ss_hot on an earlier revision of the bench that counted
+output cycles on the buffered clock).
 
-The lock plot is drawn by `scripts/plot_lock.py` from that run's waveforms. The tuning plot is
-drawn by `scripts/plot_tuning.py` from bench `vco` at tt, and the loop-gain plot by
-`model/loop.py` from the design values (Kvco 50 MHz/V), not from a measured Kvco.
+| figure | tt | ss_hot | ss_cold | ff_cold | limit | row |
+|---|---|---|---|---|---|---|
+| lock spread, last ten cycles (ps) | 3.44 | 0.45 (settling run) | 0.90 (settling run, not recorded) | 0.18 (settling run) | at most 10 | `lock_typical`, `lock` |
+| starting edge error (ps) | 754 | 799 | 799 | 798 | at least 500 | `lock_step` |
+| output cycles per reference cycle | 31.999 | 31.9991 | no run | 31.9945 | 31.99 to 32.01 | `lock_ratio` |
+| error removed in ten cycles (%) | 69.2 | 10.5 | no run | 45.8 | at least 10 | `lock_correction` |
+| model against transistors (% of the step) | 6.8 | 28.7 | no run | 13.3 | at most 20 | `model_agreement` |
+| power, four phases into 100 fF (mW) | 26.3 | | | | at most 40 | `power` |
+| band, preset vtune | 8, 0.998 V | 12, 1.029 V | 12, 1.032 V | 3, 1.043 V | | |
+
+At ss_cold the dividers give no fdiv edge after release in the whole transistor loop, so the
+ten cycles can't run there (`div-ss-cold` in `signoff/pending`). At ss_hot the model's pump and
+filter keep their nominal values, and the model removes the step faster than the transistors.
+The tt run settles with the divider 36 ps early.
 
 ![lock transient at tt](doc/img/lock_tt.png)
 
-QVCO frequencies at tt (GHz, bench `vco` in the CI run of the committed netlist, with the tanks
-loaded by stand-ins of the buffer and divider inputs), at vtune 0.4, 0.85 and 1.3 V:
+### Loop model
+
+Bench `model` measures the blocks on transistors at the corner (lock band, vtune and Kvco at
+lock with the real loads, pump current at icode 2, filter values from an AC fit, varactor load
+on vtune, PFD reset pulse, divider latency, preset and droop) and feeds the linear loop in
+`model/loop.py`. The reference spur comes from the transistor PFD, pump, filter and bias held in
+lock, with the ripple on vtune at 78.125 MHz times that corner's Kvco. Figures from
+`signoff sim signoff/wolquad.toml model --corner C` on the merged tree.
+
+| figure | tt | ss_hot | ss_cold | ff_cold | limit | row |
+|---|---|---|---|---|---|---|
+| closed-loop bandwidth (MHz) | TT_BW | 0.88 | 1.74 | 2.68 | 1.5 to 3 | `bandwidth` |
+| phase margin (deg) | TT_PM | 60.2 | 63.7 | 59.3 | at least 55 | `phase_margin` |
+| reference spur (dBc) | TT_SPUR | −110.8 | −82.9 | −98.8 | at most −40 | `ref_spur` |
+| Kvco at lock, ±50 mV (MHz/V) | TT_KVCO | 29.5 | 60.1 | 80.3 | | |
+| pump current at icode 2 (µA) | 295 | 247 | 244 | 361 | | |
+| R1 (kΩ) | 14.0 | 16.1 | 16.1 | 11.9 | | |
+| divider latency from release (ps) | 768 | 983 | no edge | 609 | | |
+| run time (min) | TT_TIME | 14 | 14 | 17 | | |
+
+The bandwidth misses at ss_hot because Kvco at the lock point falls to 29 MHz/V there, with
+the swing at 125 °C flattening the top of the varactor's curve. Cold lock and relock need the
+logic in `d_cosim` inside this bench, which is not wired yet. The logic bench's own model, at
+typical values, locks from reset in 8.4 µs and relocks in 1.1 to 1.2 µs with a replica of the
+divider's release path in the detector, and in 2.15 µs without it.
+
+### QVCO
+
+Frequencies at tt (GHz) from bench `vco` (cores fed by the bias block, tanks loaded by the four
+buffers into 100 fF and by the divider with its dummy), at vtune 0.4, 0.85 and 1.3 V:
 
 | band | 0.4 V, −40 °C | 0.85 V, −40 °C | 1.3 V, −40 °C | 0.4 V, 125 °C | 0.85 V, 125 °C | 1.3 V, 125 °C |
 |---|---|---|---|---|---|---|
-| 0 | 2.256 | 2.276 | 2.302 | 2.254 | 2.273 | 2.293 |
-| 1 | 2.277 | 2.299 | 2.326 | 2.276 | 2.296 | 2.316 |
-| 2 | 2.300 | 2.322 | 2.350 | 2.300 | 2.319 | 2.341 |
-| 3 | 2.323 | 2.346 | 2.374 | 2.323 | 2.343 | 2.365 |
-| 4 | 2.348 | 2.372 | 2.400 | 2.348 | 2.369 | 2.391 |
-| 5 | 2.373 | 2.397 | 2.427 | 2.373 | 2.395 | 2.417 |
-| 6 | 2.399 | 2.424 | 2.454 | 2.400 | 2.422 | 2.445 |
-| 7 | 2.425 | 2.451 | 2.482 | 2.426 | 2.449 | 2.473 |
-| 8 | 2.454 | 2.480 | 2.513 | 2.456 | 2.479 | 2.503 |
-| 9 | 2.482 | 2.510 | 2.543 | 2.484 | 2.509 | 2.533 |
-| 10 | 2.511 | 2.540 | 2.574 | 2.515 | 2.540 | 2.565 |
-| 11 | 2.542 | 2.572 | 2.607 | 2.546 | 2.571 | 2.597 |
-| 12 | 2.574 | 2.605 | 2.641 | 2.579 | 2.605 | 2.632 |
-| 13 | 2.607 | 2.639 | 2.676 | 2.612 | 2.640 | 2.667 |
-| 14 | 2.642 | 2.675 | 2.713 | 2.648 | 2.676 | 2.704 |
-| 15 | 2.677 | 2.712 | 2.751 | 2.684 | 2.713 | 2.742 |
+| 0 | 2.272 | 2.297 | 2.325 | 2.275 | 2.294 | 2.311 |
+| 1 | 2.293 | 2.319 | 2.346 | 2.295 | 2.315 | 2.332 |
+| 2 | 2.315 | 2.341 | 2.369 | 2.317 | 2.337 | 2.354 |
+| 3 | 2.336 | 2.363 | 2.393 | 2.339 | 2.359 | 2.377 |
+| 4 | 2.360 | 2.388 | 2.418 | 2.362 | 2.383 | 2.401 |
+| 5 | 2.383 | 2.412 | 2.442 | 2.385 | 2.407 | 2.425 |
+| 6 | 2.407 | 2.437 | 2.468 | 2.410 | 2.432 | 2.449 |
+| 7 | 2.432 | 2.462 | 2.495 | 2.434 | 2.457 | 2.475 |
+| 8 | 2.459 | 2.491 | 2.524 | 2.462 | 2.484 | 2.502 |
+| 9 | 2.486 | 2.518 | 2.552 | 2.488 | 2.511 | 2.529 |
+| 10 | 2.514 | 2.547 | 2.582 | 2.516 | 2.539 | 2.558 |
+| 11 | 2.541 | 2.576 | 2.612 | 2.544 | 2.568 | 2.586 |
+| 12 | 2.572 | 2.608 | 2.645 | 2.574 | 2.599 | 2.617 |
+| 13 | 2.602 | 2.639 | 2.678 | 2.605 | 2.630 | 2.648 |
+| 14 | 2.634 | 2.672 | 2.713 | 2.637 | 2.662 | 2.681 |
+| 15 | 2.667 | 2.706 | 2.748 | 2.669 | 2.695 | 2.714 |
 
 ![tuning curves at tt](doc/img/tuning_tt.png)
 
-| QVCO row | tt | ss_hot | ss_cold | ff_cold | limit |
-|---|---|---|---|---|---|
-| lowest frequency (GHz) | 2.254 | 2.134 | 2.134 | 2.380 | at most 2.44 (`range_low`) |
-| highest frequency (GHz) | 2.751 | 2.607 | 2.607 | 2.901 | at least 2.56 (`range_high`) |
-| smallest band overlap (% of a step) | 52.7 | 3.6 | 3.6 | 110.7 | at least 20 (`band_overlap`, missed at 125 °C on ss) |
+Each figure below is the worse of the −40 °C and 125 °C runs of bench `vco`
+(`signoff sim signoff/wolquad.toml vco --corner C --at temp=T`, one run for each corner and
+temperature during development). ss_hot and ss_cold share those settings, so they give the
+same figures.
 
-The rows are taken at −40 °C and 125 °C at every corner, so ss_hot and ss_cold give the same
-figures. Q lags I by 87.9 to 93.0° over every band, from a start with I ahead and one with Q
-ahead, at every corner (row `iq_order`, 60 to 120°).
+| QVCO figure | tt | ss_hot | ss_cold | ff_cold | limit |
+|---|---|---|---|---|---|
+| lowest frequency (GHz) | 2.275 | 2.156 | 2.156 | 2.408 | at most 2.44 (`range_low`) |
+| highest frequency (GHz) | 2.714 | 2.606 | 2.606 | 2.815 | at least 2.56 (`range_high`) |
+| smallest band overlap (% of a step) | 35.0 | 25.4 | 25.4 | 75.7 | at least 20 (`band_overlap`) |
+| start-up loop gain, lowest-resistance band | 2.41 | 2.11 | 2.11 | 2.60 | goal at least 2 |
+| Kvco at 2.5 GHz in the band the search picks (MHz/V) | 51.2 to 71.1 | 70.6 to 84.5 | 70.6 to 84.5 | 42.6 to 43.9 | |
+
+Q lags I by 87.9 to 89.3° in every band, from a start with I ahead and one with Q ahead, at
+every corner (row `iq_order`, 60 to 120°). The QVCO draws 8.6 mW at tt and −40 °C and 14.2 mW
+at tt and 125 °C.
 
 ![open-loop gain of the linear model](doc/img/loop_gain.png)
+
+### Logic
+
+Bench `logic` (`signoff sim signoff/wolquad.toml logic --corner tt`, 19.5 minutes) runs the
+Icarus reset test and 52 cases of the logic in `d_cosim` around the behavioural loop at its
+typical values. It gave no failure, 52 cases and no unknown output after reset (rows
+`logic_bench`, `logic_cases`, `logic_reset`). In that model the loop locks from reset in
+8.4 µs, every point of the band table slid across one step in 1 MHz steps locks inside 0.4 to
+1.3 V, and lock holds for over 1000 cycles with −50 to +50 ps of static offset and 5 ps rms of
+seeded edge jitter.
 
 ## Blocks
 
 | file | ports | contents |
 |---|---|---|
 | `spice/pfd.spice` | ref fdiv rst up upb dn dnb vdd vss | two TSPC flip-flops, delayed AND reset, extra reset input |
-| `spice/cp.spice` | up upb dn dnb en icode0..2 vpre vpsel vmid vend vcp nb ipump vdd vss | current-steering pump, 100 µA × (icode + 1), dummy node held by an amplifier, preset gates |
+| `spice/cp.spice` | up upb dn dnb en icode0..2 vpre vpsel vmid vend vcp nb ipump vdd vss | current-steering pump, 100 µA × (icode + 1), dummy node held by an amplifier, preset amplifier and gates |
 | `spice/lpf.spice` | vcp vtune vpre vdd vss | R1 14 kΩ, C1 36 pF, C2 1.2 pF, R3 2 kΩ, C3 0.1 pF, R1 bypass for the preset |
 | `spice/qvco_core.spice` | tp tn vtune en nb vb0 vb1 vb2 vdd vss | cross-coupled pair, tail, three varactor groups |
 | `spice/qvco_array.spice` | ip in qp qn b0..b3 t0..t4 vcas en nb vdd vss | 4-bit banks, 5-bit differential trim, cascoded coupling pairs (the block to be drawn) |
@@ -100,8 +148,9 @@ ahead, at every corner (row `iq_order`, 60 to 120°).
 | `spice/div16_tspc.spice` | in rst out win vdd vss | four TSPC toggle stages and the lock window |
 | `spice/cml2cmos.spice` | inp inn en nb out vdd vss | AC-coupled pair and inverter chain with a duty loop |
 | `spice/iqsense.spice` | ip in qp qn clk en cmp vdd vss | XOR phase sensor, RC filter, clocked comparator |
-| `spice/bias.spice` | en nb pb ipump vcas vb0 vb1 vb2 vmid vend vdd vss | beta multiplier, vmid/R pump reference, resistor ladder |
-| `spice/coil.spice` | a b ct | 2 nH differential π model, Q = 10 at 2.5 GHz (not a cell) |
+| `spice/bias.spice` | en nb pb ipump vcas vb0 vb1 vb2 vmid vend vdd vss | beta multiplier, vmid/R pump reference, resistor ladder (vmid 0.85 V, vend 0.45 V, varactor taps 0.85, 1.15 and 1.45 V) |
+| `spice/coil.spice` | a b ct | 4 nH differential π model, Q = 10 at 2.5 GHz (not a cell) |
+| `rtl/wolquad_ctrl.sv` | see the register map | sequencer, band race, trim search, lock detection, registers, standby |
 | `spice/qvco.spice`, `spice/pll.spice` | | the levels above the leaves |
 
 Bias reaches the blocks as gate voltages of 20 µA unit devices (`nb`: nfet_01v8 W=4 L=0.5,
@@ -118,36 +167,74 @@ times the pump current (see `doc/design_review.rst`, case R2-2).
 Two commands set everything up on a fresh machine:
 
 ```
-make        # builds the Verilog-A models, runs the closed loop at tt and draws its plots
+make        # builds the Verilog-A models and the logic's Verilator library, runs the closed loop at tt and draws its plots
 make test   # measurement and model tests, then signoff run on signoff/wolquad.toml
 ```
 
 `make test` needs `signoff`, the project's sign-off tool, which is installed on the machine
 (`signoff help`). Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
 everything that failed is on the list of open items, `signoff/pending`, which CI prints. The other
-tools used are ngspice, OpenVAF and Python 3 with numpy, scipy, matplotlib and pytest
-(`.ci/run` installs the Python packages).
+tools used are ngspice, OpenVAF, Icarus Verilog, Verilator and Python 3 with numpy, scipy,
+matplotlib and pytest (`.ci/run` installs the Python packages).
 
 While designing, one bench at one corner is run with
 `signoff sim signoff/wolquad.toml BENCH --corner tt`. The block benches in `benches/*_tt.sp`
-run stand-alone from `benches/` with `ngspice -b NAME_tt.sp`.
+run stand-alone from `benches/` with `ngspice -b NAME_tt.sp`, and the pump's benches at any corner
+with `python3 benches/cp_corner.py DECK CORNER` (`cp_tt.sp` for mismatch and power, about
+5 minutes; `cp_preset_tt.sp` for the preset, 1.5 minutes; `cp_droop_tt.sp` for C1's droop in
+standby, 10 seconds).
 
 ## Benches
 
-| bench | what it runs | rows |
-|---|---|---|
-| `vco` (`benches/vco.sp`) | the QVCO with its loads over 16 bands at vtune 0.4, 0.85 and 1.3 V, from a start with I ahead and one with Q ahead | `range_low`, `range_high`, `band_overlap`, `iq_order` |
-| `loop` (`benches/loop.py`) | band search and tuning slope at the corner, then the whole loop on transistors from a preset vtune with a phase step, until settled | `lock_typical`, `lock`, `lock_step`, `lock_ratio`, `lock_correction`, `power` |
+| bench | what it runs | rows | time of one run |
+|---|---|---|---|
+| `loop` (`benches/loop.py`) | at tt the band search and tuning slope, then the whole loop on transistors from a preset vtune with a phase step for 1.6 µs, and the behavioural loop on the same step; at the other corners the two-run form | `lock_typical`, `lock`, `lock_step`, `lock_ratio`, `lock_correction`, `power`, `model_agreement` | 58 min at tt, 25 to 30 min elsewhere |
+| `model` (`benches/model.py`) | block measurements at the corner, the fitted linear loop and the spur run | `bandwidth`, `phase_margin`, `ref_spur` (and `cold_lock`, `relock`, `jitter`, not printed yet) | 14 to 17 min |
+| `vco` (`benches/vco.sp`) | the QVCO fed by the bias block with its real loads, over 16 bands at vtune 0.4, 0.85 and 1.3 V, from a start with I ahead and one with Q ahead, at −40 and 125 °C | `range_low`, `range_high`, `band_overlap`, `iq_order`, goal on `startup_gain` | 16 to 28 min |
+| `logic` (`benches/logic.py`) | Icarus reset test, then 52 cases of the logic in `d_cosim` around the behavioural loop | `logic_bench`, `logic_cases`, `logic_reset` | 20 min |
 
-The loop bench runs the whole transistor loop at tt only, because one run takes about an
-hour. At the other corners it stops with that reason, and their loop rows stay open
-until the two-run form (a behavioural settling run fitted at the corner, and ten reference
-cycles on transistors) is built. Everything that is not met or not built yet is listed in
-`signoff/pending` with its reason.
+The times are from single `signoff sim` runs on a machine shared with other runs. `loop` is
+listed first in `signoff/wolquad.toml`, because its tt run is the longest job and the other
+runs fit on the remaining cores beside it. The whole of CI took CI_TIME on 8 cores. Everything
+that is not met or not built yet is listed in `signoff/pending` with its reason.
+
+## Registers
+
+The logic runs on the reference. After reset it starts the bias and the cores, races the
+divider against the reference once for each band bit with vtune preset to vmid, runs a fifth
+race at vend, trims the I/Q phase by successive approximation from the sensor, and closes the
+loop with a phase-aligned release (div_rst on a reference edge, pfd_rst and cp_en on the next
+falling edge). It then watches lock, and reruns the search when lock is lost or does not come
+within 512 cycles of closing. The second timeout sets `cal_err` and holds the codes. In standby
+it keeps every code and wakes the loop for a short relock at the refresh interval.
+
+Writes take effect on the next reference edge. `reg_rdata` follows `reg_addr`. Unused bits and
+addresses 9 to 15 read 0.
+
+| address | bits | name | access | reset | meaning |
+|---|---|---|---|---|---|
+| 0x0 | 0 | lock | RO | 0 | lock flag, as on the pin |
+| 0x0 | 1 | cal_err | RO | 0 | calibration failed, codes held |
+| 0x0 | 2 | calibrated | RO | 0 | the last calibration reached lock |
+| 0x0 | 3 | standby | RO | 0 | powered down (refresh relocks included) |
+| 0x0 | 7:4 | state | RO | 0 | sequencer: 0 start, 1 race, 2 trim, 3 close, 4 track, 5 halt, 6 standby, 7 wake, 8 park |
+| 0x1 | 3:0 | band | RO | 15 | band code in use |
+| 0x2 | 4:0 | trim | RO | 16 | trim code in use |
+| 0x3 | 2:0 | icode | RO | 2 | pump code in use (2 is 300 µA unless forced) |
+| 0x4 | 0, 1, 2 | force_band_en, force_trim_en, force_icode_en | RW | 0 | the forced code replaces band, trim or icode and skips its search |
+| 0x5 | 3:0 | force_band | RW | 8 | forced band |
+| 0x6 | 4:0 | force_trim | RW | 16 | forced trim |
+| 0x7 | 2:0 | force_icode | RW | 2 | forced pump code |
+| 0x8 | 7:0 | refresh | RW | 128 | standby refresh interval in units of 32 reference cycles (409.6 ns); 0 turns refresh off, 255 gives 104.4 µs |
+
+C1 droops by at most 8.7 mV/ms in standby (ff, 1.89 V, 125 °C, `benches/cp_droop_tt.sp`), so
+the longest interval leaves under 1 mV of droop.
 
 ## Documents
 
 - `doc/design_review.rst`: the faults found in the plan, each with its fix and the test or run
   that covers it.
 - `doc/notes/`: one note per design failure met, with its cause and fix.
-- `model/`: the behavioural stand-ins and the linear loop model (`python3 -m model.loop`).
+- `model/`: the behavioural stand-ins, the phase-domain models, the block fit (`model/fit.py`) and
+  the linear loop model (`python3 -m model.loop`).
+- `rtl/`: the logic and its `d_cosim` wrapper.
