@@ -25,16 +25,17 @@ case stands in ``signoff/pending``.
        It was recut again for R2-2 (see below).
      - ``tests/test_loop.py`` (hand values of zero, pole and crossover, and this case). Our
        model reproduces 1.17 MHz and 58.9 deg before the third pole, but gives 50 deg, not
-       42 deg, with the third pole and delay. Either way the case fails the 55 deg row. Rows
-       ``bandwidth`` and ``phase_margin`` are pending until the model bench exists.
+       42 deg, with the third pole and delay. Either way the case fails the 55 deg row. Bench
+       ``model`` gives 60.2, 63.7 and 59.3 deg at ss_hot, ss_cold and ff_cold (row
+       ``phase_margin``), and the planted fault with R1 at half length takes tt to 50.1 deg.
    * - DR-2
      - A pump mirrored from the beta multiplier moves Icp*R1 by x1.74 at ss_hot and x0.65 at
        ff_cold, taking the bandwidth out of 1.5 to 3 MHz.
      - High
      - Icp = vmid/R with R of the same ``res_xhigh_po`` as R1, so Icp*R1 follows only the
        supply. A 3-bit pump code.
-     - ``benches/bias_tt.sp`` prints Icp*R1 over corners. Rows ``bandwidth`` and
-       ``phase_margin`` are pending.
+     - Bench ``model``: Icp*R1/vdd is 2.30, 2.33, 2.29 and 2.28 at tt, ss_hot, ss_cold and
+       ff_cold (within 1.2 %). Row ``bandwidth`` still misses at ss_hot, from Kvco (R3-7).
    * - DR-3
      - MIM moves by about 13 % at the cap corners, so a narrow bank loses the range at ss_hot
        (top band 2.52 GHz) and ff_cold (bottom band 2.49 GHz).
@@ -50,29 +51,33 @@ case stands in ``signoff/pending``.
      - High
      - Both dividers reset to the state just after the output edge. A fifth race at vend
        takes the next band when needed. Loss of lock restarts the search.
-     - ``benches/div_tt.sp`` times the first edge after release. The logic case and row
-       ``cold_lock`` are pending.
+     - ``benches/div_tt.sp`` times the first edge after release. Bench ``logic`` slides the
+       band table across one step in 1 MHz steps: all 31 points lock inside 0.4 to 1.3 V with
+       vend at 0.45 V (R3-10). Row ``cold_lock`` is pending.
    * - DR-5
      - In lock the reference samples fdiv exactly at its edge, so a reference-clocked count of
        fdiv is constant or metastable and the lock flag never holds.
      - High
      - An fdiv-clocked counter read half a period from the locked edge, an arbiter flop with a
        two-flop synchroniser, and ``win`` from the divide-by-16.
-     - ``benches/div_tt.sp`` places ``win``. The logic cases with edge offsets and jitter are
-       pending.
+     - Bench ``logic``: lock held for over 1000 cycles with static offsets of −50 to +50 ps
+       and 5 ps rms of seeded jitter, and no unknown output after reset with fdiv stopped.
+       The case with fdiv at ±Tref/4 was not run.
    * - DR-6
      - Dividers that restart at a random phase make relock take 1.7 to 2.6 us.
      - High
      - Phase-aligned release of ``div_rst``. The pump amplifier holds the switch nodes in
        standby, so C1 droops by less than 10 mV in 100 us. R1 is shorted during preset.
-     - ``benches/div_tt.sp`` (first edge), ``benches/cp_tt.sp`` (droop). Row ``relock`` is
-       pending.
+     - ``benches/div_tt.sp`` (first edge), ``benches/cp_droop_tt.sp`` (droop at most
+       8.7 mV/ms, at ff, 1.89 V and 125 C). Row ``relock`` is pending.
    * - DR-7
      - A sign-only trim search truncates by up to one LSB and settles too briefly, so the I/Q
        budget sums to 3.38 deg.
      - Medium
      - 16 reference cycles per bit and a last step that picks the nearer final code.
-     - Pending with the logic and row ``iq_phase``.
+     - Bench ``logic``: crossings 0.2 LSB above codes 8 and 24 give codes 8 and 24, and 0.8 LSB
+       above give 9 and 25. The planted fault that keeps the lower code is caught. Row
+       ``iq_phase`` is pending.
    * - DR-8
      - The beta multiplier gives its least current at slow-cold, where swing and start-up are
        weakest, so ss_hot is not the worst corner for matching.
@@ -84,21 +89,24 @@ case stands in ``signoff/pending``.
      - A control range of 0.3 to 1.5 V leaves 0.21 V of pump headroom at 1.71 V.
      - Medium
      - Control range 0.4 to 1.3 V in the range rows and the pump.
-     - ``benches/cp_tt.sp`` (current against vcp at both slow corners).
+     - ``benches/cp_tt.sp`` with ``benches/cp_corner.py``: detector-driven mismatch 1.2 % at
+       ss_hot and 2.4 % at ss_cold over 0.4 to 1.3 V, at icode 2.
    * - DR-10
      - A 200 uA steering pump burns 0.72 mW against a 0.5 mW share.
      - Low
      - Share raised to 1 mW. The pump now runs at 400 uA because of R2-2, which stays inside
        the 40 mW total.
-     - Row ``power`` (bench ``loop``).
+     - ``benches/cp_tt.sp``: PFD and pump 0.91 mW at tt, icode 2. Row ``power`` (bench
+       ``loop``): 26.3 mW for the whole loop at tt.
    * - R2-1
      - While ``div_rst`` holds the divider the reference keeps setting UP. A first divider edge
        0.2 ns early then reads as a lag of almost a full cycle, and relock exceeds 2 us.
      - High
      - The PFD has a reset input (``rst``). It is held with ``div_rst`` and released about
        half a reference period before the first aligned pair of edges.
-     - ``benches/pfd_tt.sp`` (an edge 0.2 ns early after release). The loop bench releases the
-       PFD's reset half a period after ``div_rst``. Row ``relock`` is pending.
+     - ``benches/pfd_tt.sp`` (an edge 0.2 ns early after release). The logic releases pfd_rst
+       and cp_en on the falling edge after ``div_rst`` (bench ``logic``, within 0.3 ns). Row
+       ``relock`` is pending.
    * - R2-2
      - The varactors load vtune with about 0.6 pF, four times the plan's C3 = 0.15 pF. With it
        the plan's loop has 39 deg of margin.
@@ -114,15 +122,110 @@ case stands in ``signoff/pending``.
      - Standby has no time limit, but C1 only holds vtune for about 100 us. After 5 ms vtune is
        0.5 V off and relock takes at least 2.3 us.
      - High
-     - Not built yet. The standby logic must refresh C1 (a short wake and relock about every
-       100 us) or hold vcp from a stored code, and the relock case must start from the
-       largest droop that remains.
-     - Pending with the logic and row ``relock``.
+     - The logic wakes the loop for a short relock at a register-set interval of up to
+       104 us. C1 droops by at most 8.7 mV/ms, so that interval leaves under 1 mV.
+     - Bench ``logic``: relock after 103.9 us of standby in 1.09 us and refresh wakes each back
+       in standby within 2 us, in the model with a replica of the release path. Row
+       ``relock`` is pending.
    * - R2-4
      - A dead or too slow oscillator passes the band search at the fastest band, and standby
        during the search skips calibration on exit. The loop never locks and neither
        ``lock`` nor ``cal_err`` rises.
      - High
-     - Not built yet. A lock timeout after the loop closes restarts the search once and then
-       sets ``cal_err``. Standby exit runs the whole calibration if it had not finished.
-     - Pending with the logic (cases with a dead oscillator and standby during the search).
+     - A lock timeout after the loop closes restarts the search once and then sets
+       ``cal_err``. Standby exit runs the whole calibration if it had not finished.
+     - Bench ``logic``: a dead and a too slow oscillator both end in ``cal_err`` at 26.8 us;
+       standby during the search locks 8.4 us after exit.
+
+Review of the first loop
+------------------------
+
+The first loop on transistors was reviewed in the same way. Each finding below names the run
+that covers it and the figure that run gave. Runs are ``signoff sim`` on the schematic at the
+named corner, and model figures come from the model fed by those block simulations.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R3-1
+     - Band 8 at 2.5 GHz with Kvco 72 MHz/V and icode 3 gives a closed-loop bandwidth of
+       3.15 MHz.
+     - Medium
+     - Default pump code 2 (300 uA) in the logic and in the loop bench.
+     - Bench ``model`` at the other corners: 1.74 MHz at ss_cold and 2.68 MHz at ff_cold.
+       The tt loop on transistors settles to 3.4 ps at icode 2.
+   * - R3-2
+     - With real bias and loads the start-up loop gain is about 1.1 at ss, and band overlap
+       is 3.6 % at ss and 125 C.
+     - High
+     - 4 nH coil at Q = 10 with the tank capacitors cut to suit, a 90 um switching pair, a
+       96-unit tail and full-width bank switches.
+     - Bench ``vco``: start-up gain at least 2.11 (goal 2), overlap at least 25.4 % (row
+       ``band_overlap``), at every corner and both temperature ends.
+   * - R3-3
+     - Bench ``vco`` used ideal bias sources and MIM stand-in loads.
+     - Medium
+     - The bench feeds the cores from ``bias.spice`` and loads the tanks with the four
+       ``cml2cmos`` into 100 fF, ``div2_cml`` with its dummy, and ``div16_tspc``.
+     - Rows ``range_low``, ``range_high``, ``band_overlap`` and ``iq_order`` from bench
+       ``vco``: lowest frequency at most 2.408 GHz, highest at least 2.606 GHz, Q lag 87.9 to
+       89.3 deg.
+   * - R3-4
+     - The static phase error and the spur were not bounded, and the pump's mismatch reached
+       10 % at ss_cold.
+     - Medium
+     - 10 pF on the pump's dummy node. The spur is measured on the transistor PFD, pump,
+       filter and bias in lock at every corner.
+     - Row ``ref_spur`` (bench ``model``): −110.8, −82.9 and −98.8 dBc at ss_hot, ss_cold and
+       ff_cold. ``benches/cp_tt.sp``: 2.4 % at ss_cold. At ff_cold the pump still gives 21 to
+       42 % more charge with fdiv early than late (``pump-fast-cold``, open).
+   * - R3-5
+     - vmid and vend sit behind about 10 kOhm, too soft to preset 37 pF in a few cycles.
+     - High
+     - A unity-gain preset amplifier inside ``cp``, off and not loading vcp while vpre is low.
+     - ``benches/cp_preset_tt.sp``: 17 to 45 ns at every corner, except 62 ns from 1.3 V to
+       vend at ss_hot (``bias-preset``, open). The preset is not fitted into the model yet.
+   * - R3-6
+     - The ``vco`` runs took the cores first, and CI took the sum of the benches (92 min).
+     - Medium
+     - Bench ``loop`` is listed first, and the other corners use the two-run form.
+     - The README's measured CI time.
+   * - R3-7
+     - Kvco at lock spreads about 2.1 to 1 over the corners, so no fixed pump code holds the
+       bandwidth.
+     - High
+     - Varactor taps moved to 0.85, 1.15 and 1.45 V with equal groups. Not enough: Kvco at
+       lock still runs from 29 MHz/V (ss_hot) to 80 MHz/V (ff_cold).
+     - Bench ``model``: bandwidth 0.88 MHz at ss_hot, missed (row ``bandwidth``, open). Bench
+       ``vco`` prints the span and Kvco at lock. Three attempts are recorded in
+       ``doc/notes/qvco-varactor-centre.md``.
+   * - R3-8
+     - The first divider edge comes 0.6 to 1 ns late after release, so relock at ss_cold
+       misses 2 us.
+     - High
+     - Not built yet: a replica of the divider's release path in the detector's reference
+       input (``pfd-replica``, open).
+     - Bench ``logic`` with the replica in the model relocks in 1.1 to 1.2 us, and in 2.15 us
+       without it. Row ``relock`` is pending.
+   * - R3-9
+     - Ten transistor cycles from a 100 ps start fail ``lock_ratio`` by themselves.
+     - High
+     - The ten cycles start from the corner's settled vtune and static error plus about
+       30 ps, placed by a release run with vtune trimmed within 5 mV.
+     - Bench ``loop``: 31.9991 at ss_hot and 31.9945 at ff_cold. ss_cold can't run, because
+       its dividers don't toggle (``div-ss-cold``, open).
+   * - R3-10
+     - Counting the race from the release puts its threshold at 2.502 GHz, and a band kept at
+       vend then needs vtune below 0.4 V.
+     - Medium
+     - Each race counts from the first divider edge. That alone leaves the threshold at
+       2.502 GHz, because the reference count starts on a clock edge, so vend was raised to
+       0.45 V.
+     - Bench ``logic``: all 31 slide points lock inside 0.4 to 1.3 V. Before vend moved, two
+       points locked at 0.382 and 0.365 V (``doc/notes/logic-race-latency-bias.md``).
