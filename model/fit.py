@@ -351,8 +351,9 @@ def open_loop_run(corner, band, vtune, name, stop, div_release=None, tune_step=N
         lines.append(f"v_tune vtune 0 pwl(0 {vtune:.5f} {at:.5e} {vtune:.5f} "
                      f"{at + 0.5e-9:.5e} {vtune + height:.5f})")
     # Under the kit's hsa mode the operating point can land with vcp above the supply and the
-    # short R3 conducting tens of mA, so the filter nodes are started at vtune.
-    lines.append(f".nodeset v(xpll.vcp)={vtune:.5f} v(xpll.xlpf.nz)={vtune:.5f}")
+    # short R3 conducting tens of mA, and a .nodeset does not stop it, so the filter nodes are
+    # held at vtune for the operating point.
+    lines.append(f".ic v(xpll.vcp)={vtune:.5f} v(xpll.xlpf.nz)={vtune:.5f}")
     waves = ["v(xpll.ip)", "v(xpll.in)", "v(fdiv)", "i(v_tune)"]
     lines += [f".save {' '.join(waves)}",
               ".control", "set num_threads=1", "set wr_vecnames", "set wr_singlescale",
