@@ -26,8 +26,9 @@ case stands in ``signoff/pending``.
      - ``tests/test_loop.py`` (hand values of zero, pole and crossover, and this case). Our
        model reproduces 1.17 MHz and 58.9 deg before the third pole, but gives 50 deg, not
        42 deg, with the third pole and delay. Either way the case fails the 55 deg row. Bench
-       ``model`` gives 60.2, 63.7 and 59.3 deg at ss_hot, ss_cold and ff_cold (row
-       ``phase_margin``), and the planted fault with R1 at half length takes tt to 50.1 deg.
+       ``model`` gives 61.7, 60.2, 63.7 and 59.3 deg at tt, ss_hot, ss_cold and ff_cold (row
+       ``phase_margin``). The planted fault with R1 at half length took tt to 50.1 deg on the
+       2 nH QVCO, and the linear model puts it at 37.6 to 49.3 deg on today's fitted values.
    * - DR-2
      - A pump mirrored from the beta multiplier moves Icp*R1 by x1.74 at ss_hot and x0.65 at
        ff_cold, taking the bandwidth out of 1.5 to 3 MHz.
@@ -158,8 +159,8 @@ named corner, and model figures come from the model fed by those block simulatio
        3.15 MHz.
      - Medium
      - Default pump code 2 (300 uA) in the logic and in the loop bench.
-     - Bench ``model`` at the other corners: 1.74 MHz at ss_cold and 2.68 MHz at ff_cold.
-       The tt loop on transistors settles to 3.4 ps at icode 2.
+     - Bench ``model``: 2.29 MHz at tt, 1.74 MHz at ss_cold and 2.68 MHz at ff_cold (0.88 MHz
+       at ss_hot, R3-7). The tt loop on transistors settles to 3.4 ps at icode 2.
    * - R3-2
      - With real bias and loads the start-up loop gain is about 1.1 at ss, and band overlap
        is 3.6 % at ss and 125 C.

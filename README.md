@@ -61,18 +61,21 @@ lock with the real loads, pump current at icode 2, filter values from an AC fit,
 on vtune, PFD reset pulse, divider latency, preset and droop) and feeds the linear loop in
 `model/loop.py`. The reference spur comes from the transistor PFD, pump, filter and bias held in
 lock, with the ripple on vtune at 78.125 MHz times that corner's Kvco. Figures from
-`signoff sim signoff/wolquad.toml model --corner C` on the merged tree.
+`signoff sim signoff/wolquad.toml model --corner C` on the merged tree. The tt column is from
+the rerun after the fix in `doc/notes/model-varactor-read-tt.md`. The other columns are from the
+run before it, whose operating points were already right (ff_cold gave the same figures again
+after a first attempt at the fix).
 
 | figure | tt | ss_hot | ss_cold | ff_cold | limit | row |
 |---|---|---|---|---|---|---|
-| closed-loop bandwidth (MHz) | TT_BW | 0.88 | 1.74 | 2.68 | 1.5 to 3 | `bandwidth` |
-| phase margin (deg) | TT_PM | 60.2 | 63.7 | 59.3 | at least 55 | `phase_margin` |
-| reference spur (dBc) | TT_SPUR | −110.8 | −82.9 | −98.8 | at most −40 | `ref_spur` |
-| Kvco at lock, ±50 mV (MHz/V) | TT_KVCO | 29.5 | 60.1 | 80.3 | | |
+| closed-loop bandwidth (MHz) | 2.29 | 0.88 | 1.74 | 2.68 | 1.5 to 3 | `bandwidth` |
+| phase margin (deg) | 61.7 | 60.2 | 63.7 | 59.3 | at least 55 | `phase_margin` |
+| reference spur (dBc) | −99.7 | −110.8 | −82.9 | −98.8 | at most −40 | `ref_spur` |
+| Kvco at lock, ±50 mV (MHz/V) | 72.8 | 29.5 | 60.1 | 80.3 | | |
 | pump current at icode 2 (µA) | 295 | 247 | 244 | 361 | | |
 | R1 (kΩ) | 14.0 | 16.1 | 16.1 | 11.9 | | |
 | divider latency from release (ps) | 768 | 983 | no edge | 609 | | |
-| run time (min) | TT_TIME | 14 | 14 | 17 | | |
+| run time (min) | 11 | 14 | 14 | 17 | | |
 
 The bandwidth misses at ss_hot because Kvco at the lock point falls to 29 MHz/V there, with
 the swing at 125 °C flattening the top of the varactor's curve. Cold lock and relock need the
@@ -195,7 +198,8 @@ standby, 10 seconds).
 
 The times are from single `signoff sim` runs on a machine shared with other runs. `loop` is
 listed first in `signoff/wolquad.toml`, because its tt run is the longest job and the other
-runs fit on the remaining cores beside it. The whole of CI took CI_TIME on 8 cores. Everything
+runs fit on the remaining cores beside it. The whole of CI took 92 minutes on 8 cores before `loop` was listed first, and its time with this
+configuration is not measured yet. Everything
 that is not met or not built yet is listed in `signoff/pending` with its reason.
 
 ## Registers
