@@ -195,7 +195,9 @@ named corner, and model figures come from the model fed by those block simulatio
    * - R3-6
      - The ``vco`` runs took the cores first, and CI took the sum of the benches (92 min).
      - Medium
-     - Bench ``loop`` is listed first, and the other corners use the two-run form.
+     - The other corners use the two-run form, so no run but the tt loop passes 30 minutes.
+       Listing ``loop`` first does not start it first, because signoff starts runs in the
+       order of the specification's rows, and the ``vco`` rows come first (``ci-time``, open).
      - The README's measured CI time.
    * - R3-7
      - Kvco at lock spreads about 2.1 to 1 over the corners, so no fixed pump code holds the

@@ -196,10 +196,13 @@ standby, 10 seconds).
 | `vco` (`benches/vco.sp`) | the QVCO fed by the bias block with its real loads, over 16 bands at vtune 0.4, 0.85 and 1.3 V, from a start with I ahead and one with Q ahead, at −40 and 125 °C | `range_low`, `range_high`, `band_overlap`, `iq_order`, goal on `startup_gain` | 16 to 28 min |
 | `logic` (`benches/logic.py`) | Icarus reset test, then 52 cases of the logic in `d_cosim` around the behavioural loop | `logic_bench`, `logic_cases`, `logic_reset` | 20 min |
 
-The times are from single `signoff sim` runs on a machine shared with other runs. `loop` is
-listed first in `signoff/wolquad.toml`, because its tt run is the longest job and the other
-runs fit on the remaining cores beside it. The whole of CI took 92 minutes on 8 cores before `loop` was listed first, and its time with this
-configuration is not measured yet. Everything
+The times are from single `signoff sim` runs on a machine shared with other runs. `signoff run`
+starts the runs in the order of the specification's rows, not of the benches, so the eight
+`vco` runs take every core first and the tt loop starts about 20 minutes in, when they end.
+Listing `loop` first in `signoff/wolquad.toml` does not change that. The planted faults run
+after every bench, and the circuit fault reruns bench `model` at the four corners. The whole
+of CI on a clean clone took CI_TIME on 8 cores (about 2 minutes of set-up and tests, 20 of `vco`,
+60 of the tt loop and CI_FAULTS of faults). Everything
 that is not met or not built yet is listed in `signoff/pending` with its reason.
 
 ## Registers
