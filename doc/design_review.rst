@@ -221,8 +221,10 @@ named corner, and model figures come from the model fed by those block simulatio
      - High
      - The ten cycles start from the corner's settled vtune and static error plus about
        30 ps, placed by a release run with vtune trimmed within 5 mV.
-     - Bench ``loop``: 31.9991 at ss_hot and 31.9945 at ff_cold. ss_cold can't run, because
-       its dividers don't toggle (``div-ss-cold``, open).
+     - Bench ``loop``: 32.0007 at ss_hot in CI on the 4 nH QVCO (31.9991 at ss_hot and
+       31.9945 at ff_cold on the 2 nH one). On the 4 nH QVCO the ff_cold cycles start 6 mV
+       off and the bench stops (``loop-corners``, open), and ss_cold can't run, because its
+       dividers don't toggle (``div-ss-cold``, open).
    * - R3-10
      - Counting the race from the release puts its threshold at 2.502 GHz, and a band kept at
        vend then needs vtune below 0.4 V.

@@ -32,24 +32,22 @@ corners the bench runs the two-run form: a settling run with the oscillator and 
 one phase integrator fitted to the open-loop transistor runs at that corner, with bias, PFD,
 pump and filter as transistors, and then ten reference cycles of the whole loop on transistors
 started from that settled state plus about 30 ps. The tt column comes from
-`signoff sim signoff/wolquad.toml loop --corner tt` on the merged tree that this README
-describes (58 minutes). The other columns come from the same command at each corner during
-development of the two-run form (ss_hot on an earlier revision of the bench that counted
-output cycles on the buffered clock).
+`signoff sim signoff/wolquad.toml loop --corner tt` on the final circuits (58 minutes), the
+other columns from the CI run on a clean clone of the same circuits.
 
 | figure | tt | ss_hot | ss_cold | ff_cold | limit | row |
 |---|---|---|---|---|---|---|
-| lock spread, last ten cycles (ps) | 3.44 | 0.45 (settling run) | 0.90 (settling run, not recorded) | 0.18 (settling run) | at most 10 | `lock_typical`, `lock` |
-| starting edge error (ps) | 754 | 799 | 799 | 798 | at least 500 | `lock_step` |
-| output cycles per reference cycle | 31.999 | 31.9991 | no run | 31.9945 | 31.99 to 32.01 | `lock_ratio` |
-| error removed in ten cycles (%) | 69.2 | 10.5 | no run | 45.8 | at least 10 | `lock_correction` |
-| model against transistors (% of the step) | 6.8 | 28.7 | no run | 13.3 | at most 20 | `model_agreement` |
+| lock spread, last ten cycles (ps) | 3.44 | 0.50 (settling run) | 0.32 (settling run, not recorded) | 0.11 (settling run, not recorded) | at most 10 | `lock_typical`, `lock` |
+| starting edge error (ps) | 754 | 799 | 799 (not recorded) | 799 (not recorded) | at least 500 | `lock_step` |
+| output cycles per reference cycle | 31.999 | 32.0007 | no run | no run | 31.99 to 32.01 | `lock_ratio` |
+| error removed in ten cycles (%) | 69.2 | −10.7 | no run | no run | at least 10 | `lock_correction` |
+| model against transistors (% of the step) | 6.8 | 38.4 | no run | no run | at most 20 | `model_agreement` |
 | power, four phases into 100 fF (mW) | 26.3 | | | | at most 40 | `power` |
-| band, preset vtune | 8, 0.998 V | 12, 1.029 V | 12, 1.032 V | 3, 1.043 V | | |
 
-At ss_cold the dividers give no fdiv edge after release in the whole transistor loop, so the
-ten cycles can't run there (`div-ss-cold` in `signoff/pending`). At ss_hot the model's pump and
-filter keep their nominal values, and the model removes the step faster than the transistors.
+At ss_cold the dividers give no fdiv edge after release in the whole transistor loop
+(`div-ss-cold` in `signoff/pending`). At ff_cold the ten cycles could not start within 5 mV of
+the settled vtune, and at ss_hot the error grew over the ten cycles
+(`doc/notes/loop-corners-4nh.md`). A corner whose bench stops has none of its figures recorded.
 The tt run settles with the divider 36 ps early.
 
 ![lock transient at tt](doc/img/lock_tt.png)
