@@ -117,7 +117,7 @@ same figures.
 | lowest frequency (GHz) | 2.275 | 2.156 | 2.156 | 2.408 | at most 2.44 (`range_low`) |
 | highest frequency (GHz) | 2.714 | 2.606 | 2.606 | 2.815 | at least 2.56 (`range_high`) |
 | smallest band overlap (% of a step) | 35.0 | 25.4 | 25.4 | 75.7 | at least 20 (`band_overlap`) |
-| start-up loop gain, lowest-resistance band | 2.41 | 2.11 | 2.11 | 2.60 | goal at least 2 |
+| start-up loop gain, lowest-resistance band | 2.41 | 2.11 | 2.11 | 2.60 | at least 2 (our own goal) |
 | Kvco at 2.5 GHz in the band the search picks (MHz/V) | 51.2 to 71.1 | 70.6 to 84.5 | 70.6 to 84.5 | 42.6 to 43.9 | |
 
 Q lags I by 87.9 to 89.3° in every band, from a start with I ahead and one with Q ahead, at
@@ -191,7 +191,7 @@ standby, 10 seconds).
 |---|---|---|---|
 | `loop` (`benches/loop.py`) | at tt the band search and tuning slope, then the whole loop on transistors from a preset vtune with a phase step for 1.6 µs, and the behavioural loop on the same step; at the other corners the two-run form | `lock_typical`, `lock`, `lock_step`, `lock_ratio`, `lock_correction`, `power`, `model_agreement` | 58 min at tt, 25 to 30 min elsewhere |
 | `model` (`benches/model.py`) | block measurements at the corner, the fitted linear loop and the spur run | `bandwidth`, `phase_margin`, `ref_spur` (and `cold_lock`, `relock`, `jitter`, not printed yet) | 14 to 17 min |
-| `vco` (`benches/vco.sp`) | the QVCO fed by the bias block with its real loads, over 16 bands at vtune 0.4, 0.85 and 1.3 V, from a start with I ahead and one with Q ahead, at −40 and 125 °C | `range_low`, `range_high`, `band_overlap`, `iq_order`, goal on `startup_gain` | 16 to 28 min |
+| `vco` (`benches/vco.sp`) | the QVCO fed by the bias block with its real loads, over 16 bands at vtune 0.4, 0.85 and 1.3 V, from a start with I ahead and one with Q ahead, at −40 and 125 °C | `range_low`, `range_high`, `band_overlap`, `iq_order`, and the gain `startup_gain`, whose goal signoff cannot judge (`signoff/pending`) | 16 to 28 min |
 | `logic` (`benches/logic.py`) | Icarus reset test, then 52 cases of the logic in `d_cosim` around the behavioural loop | `logic_bench`, `logic_cases`, `logic_reset` | 20 min |
 
 The times are from single `signoff sim` runs on a machine shared with other runs. `signoff run`
