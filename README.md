@@ -199,8 +199,10 @@ starts the runs in the order of the specification's rows, not of the benches, so
 `vco` runs take every core first and the tt loop starts about 20 minutes in, when they end.
 Listing `loop` first in `signoff/wolquad.toml` does not change that. The planted faults run
 after every bench, and the circuit fault reruns bench `model` at the four corners. The whole
-of CI on a clean clone took CI_TIME on 8 cores (about 2 minutes of set-up and tests, 20 of `vco`,
-60 of the tt loop and CI_FAULTS of faults). Everything
+of CI on a clean clone took 81 minutes on 8 cores (about 1 minute of set-up and tests, 68 for
+the benches, of which 21 went to the `vco` runs before the tt loop began, and 13 for the
+faults). That run ended on one item that `signoff/pending` now covers (the goal on the
+start-up gain). Everything
 that is not met or not built yet is listed in `signoff/pending` with its reason.
 
 ## Registers
