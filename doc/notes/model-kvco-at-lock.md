@@ -41,3 +41,29 @@ near 1.0 V, or a slope read after lock, to apply the rule.
 
 The other fix is in the QVCO: centring the varactor groups' steps in the 0.4 to 1.3 V window so
 Kvco at lock stays within +-20 %, which also removes the dependence on where vtune lands.
+
+## On the 4 nH QVCO
+
+The CI run on a clean clone of commit 1c9b377 (bench `model` at each corner, schematic blocks,
+icode 2) gave these figures. The linear model also prints every pump code, with Icp scaled from
+the measured icode 2 current.
+
+| corner | lock band | lock vtune (V) | Kvco at lock (MHz/V) | slope from vend to vmid (MHz/V) | bandwidth at icode 2 (MHz) | margin (deg) | codes inside 1.5 to 3.0 MHz |
+|---|---|---|---|---|---|---|---|
+| tt | 8 | 0.998 | 72.8 | 64.5 | 2.285 | 61.7 | 1, 2 |
+| ss_hot | 12 | 1.116 | 29.5 | 59.6 | 0.880 | 60.2 | 5, 6, 7 |
+| ss_cold | 12 | 1.045 | 60.1 | 78.8 | 1.739 | 63.7 | 2, 3 |
+| ff_cold | 3 | 0.961 | 80.3 | 48.5 | 2.678 | 59.3 | 1, 2 |
+
+No single code serves all four corners, and ss_hot is the only corner that icode 2 misses. The
+slope that the races could read between vend and vmid is again no guide to Kvco at lock (59.6
+against 29.5 MHz/V at ss_hot).
+
+At ss_hot the search keeps band 12 because band 13 still runs above 2.5 GHz at vend. Band 13
+gives 2.521 GHz at vmid, and with the lower half's slope of about 60 MHz/V it would lock near
+0.5 V, where Kvco is about twice that at 1.12 V. The lock vtune therefore lands on the flat top
+of band 12 only because the choice between two bands is made at vend. A lower vend would move
+it, but vend went up to 0.45 V to keep every slide point of the race locking inside the window
+(logic-race-latency-bias.md), and a lock near 0.5 V leaves little room for the droop and the
+temperature drift after lock. This is analysis from the band table of that run, not a run of
+the loop in band 13.
