@@ -43,9 +43,17 @@ REF_LAG = 25e-12
 # fdiv of the phase-domain divider lags its phase crossing by about this much (two gate stages)
 DIVIDER_LAG = 20e-12
 
-# saved and written by the transistor runs; read back as ref, fdiv, vtune, clk_ip, i(vdd)
-WAVES = ("v(ref)", "v(fdiv)", "v(vtune)", "v(clk_ip)", "i(vdd)")
+# The up flop is clocked by ref_late, the reference delayed by the detector's replica of the
+# dividers' release path, so every transistor run reads that node back as ref and each edge
+# error is taken at the detector's own inputs.
+WAVES = ("v(xpll.xpfd.ref_late)", "v(fdiv)", "v(vtune)", "v(clk_ip)", "i(vdd)")
 NAMES = ["ref", "fdiv", "vtune", "clk_ip", "i(vdd)"]
+
+# The whole run at tt moves the reference this much earlier and keeps the release where it was
+# against the oscillator's start. The first divider edge then stays put and meets a step of
+# about 800 ps at ref_late; moving the release instead would step the error by whole
+# oscillator periods.
+REF_ADVANCE = 0.684e-9
 
 # The transistor cycles count the I tank itself, because the buffers' swing is smallest at ss_cold.
 TANK = ("v(xpll.ip)", "v(xpll.in)")
@@ -89,13 +97,14 @@ def transistor_deck(workdir, name, header, netlist, vdd, band, vtune, stop, ref_
     deck = workdir / f"{name}.sp"
     deck.write_text("\n".join(lines) + "\n")
     run_ngspice(deck, workdir / f"{name}.log")
-    return read_run(workdir / f"{name}_wave.txt", names, stop)
+    data = read_run(workdir / f"{name}_wave.txt", waves, stop)
+    return {"time": data["time"], **{key: data[wave] for wave, key in zip(waves, names)}}
 
 
 def settle(workdir, header, netlist, vdd, band, vtune):
     release = release_time()
     data = transistor_deck(workdir, "loop", header, netlist, vdd, band, vtune, STOP_TIME,
-                           pfd_release=release + TREF / 2)
+                           ref_delay=TREF / 2 - REF_ADVANCE, pfd_release=release + TREF / 2)
     (workdir / "vdd.txt").write_text(f"{vdd}\n")
     return data
 

@@ -36,6 +36,9 @@ def measure_blocks(corner, timer, full_table):
         print(f"divider latency not measured: {oscillator['div_latency_missing']}")
     else:
         figure("div_latency_ps", oscillator["div_latency"] * 1e12, 1)
+    figure("ref_replica_ps", oscillator["ref_replica"] * 1e12, 1)
+    if oscillator["release_error"] is not None:
+        figure("release_error_ps", oscillator["release_error"] * 1e12, 1)
     figure("c_varactor_ff", oscillator["c_varactor"] * 1e15, 1)
 
     points = fit.table_points(band, full_table)
@@ -90,7 +93,8 @@ def measure_blocks(corner, timer, full_table):
         "icp_a": icp, "r1_ohm": values["r1"], "c1_f": values["c1"], "c2_f": values["c2"],
         "r3_ohm": values["r3"], "c3_f": values["c3"] + c_varactor,
         "vmid_v": preset["vmid"], "vend_v": preset["vend"],
-        "div_latency_s": oscillator["div_latency"], "pfd_reset_s": spur["pfd_reset"],
+        "div_latency_s": oscillator["div_latency"], "ref_replica_s": oscillator["ref_replica"],
+        "pfd_reset_s": spur["pfd_reset"],
         "preset_tau_s": preset["tau"], "droop_v_per_s": droop,
         "trim_step_deg": None, "sensor_offset_deg": None, "vdd_v": corner.vdd,
         "not_measured": not_measured,

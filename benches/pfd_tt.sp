@@ -7,7 +7,7 @@
 vdd vdd 0 {vdd}
 
 * clocks through 50 Ohm with 30 ps edges, ref edges at 2 ns + k * 12.8 ns
-.param toff=0 tdiv={2n+toff} rsth=0 rstw=1n
+.param tdiv=2n rsth=0 rstw=1n
 vref refs 0 pulse(0 {vdd} 2n 30p 30p 6.37n 12.8n)
 vdiv divs 0 pulse(0 {vdd} {tdiv} 30p 30p 6.37n 12.8n)
 rref refs ref 50
@@ -35,10 +35,19 @@ vcp vcp 0 0.85
 .control
 set num_threads=1
 
-* pulse widths against phase offset (fdiv later than ref is positive)
+* release replica: ref to ref_late, the up flop's clock
+tran 5p 16n 0 10p
+meas tran treplica trig v(ref) val=0.9 rise=1 targ v(xpfd.ref_late) val=0.9 rise=1
+let replica_ps = treplica*1e12
+echo "replica delay, ref to ref_late: $&replica_ps ps"
+* kept as a variable, because each tran opens a new plot without the vector
+set treplica = $&treplica
+
+* pulse widths against phase offset at the flops (fdiv later than ref_late is positive)
 echo "offset  up_ps  dn_ps  up-dn_ps"
-foreach t -100p -20p 0 20p 100p
-  alterparam toff=$t
+foreach t -100e-12 -20e-12 0 20e-12 100e-12
+  let td = 2e-9 + $treplica + ($t)
+  alterparam tdiv = $&td
   reset
   tran 5p 30n 14n 10p
   meas tran wup trig v(up) val=0.9 rise=1 targ v(up) val=0.9 fall=1
@@ -50,7 +59,8 @@ foreach t -100p -20p 0 20p 100p
 end
 
 * reset path and output pairs at zero offset
-alterparam toff=0
+let td = 2e-9 + $treplica
+alterparam tdiv = $&td
 reset
 tran 5p 30n 14n 10p
 meas tran tdelay trig v(xpfd.both) val=0.9 fall=1 targ v(xpfd.clr) val=0.9 rise=1
@@ -65,11 +75,12 @@ let skewud = (tupr-tdnr)*1e12
 echo "reset delay, nand(up,dn) to clear: $&delayps ps"
 echo "pair skew at vdd/2 (ps): upb after up $&skewup, dnb after dn $&skewdn, up after dn $&skewud"
 
-* rst held through ref edges with fdiv idle, released, then fdiv 0.2 ns ahead of the ref edge at 53.2 ns
+* rst held through ref edges with fdiv idle, released, then fdiv 0.2 ns ahead of the ref_late
+* edge that follows the ref edge at 53.2 ns
 * first with the release while ref is low (48 ns), then while ref is high (42 ns)
 foreach w 48n 42n
-  alterparam toff=0
-  alterparam tdiv=53n
+  let td = 53e-9 + $treplica
+  alterparam tdiv = $&td
   alterparam rsth=1
   alterparam rstw=$w
   reset

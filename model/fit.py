@@ -132,6 +132,44 @@ def divider_latency(release, first_edge, osc_period, ratio=N_DIV):
     return first_edge - release - ratio * osc_period
 
 
+def replica_delay(t, ref, late, level, limit=TREF / 2):
+    """Mean delay from each rising reference edge to the next rising edge of its delayed copy.
+
+    Every reference edge but a last one cut off by the end of the run needs its own
+    delayed edge within limit, so a missing or swapped edge raises.
+    """
+    try:
+        ref_edges = measure.crossings(t, ref, level, "rise")
+        late_edges = measure.crossings(t, late, level, "rise")
+    except measure.MeasureError as error:
+        raise FitError(f"reference or its delayed copy: {error}") from error
+    delays = []
+    for index, edge in enumerate(ref_edges):
+        after = late_edges[late_edges > edge]
+        if len(after) == 0 and index == len(ref_edges) - 1:
+            break
+        if len(after) == 0 or after[0] - edge > limit:
+            raise FitError(f"no delayed edge within {limit * 1e9:.2f} ns of the reference edge "
+                           f"at {edge:.4g} s")
+        delays.append(after[0] - edge)
+    if not delays:
+        raise FitError("no reference edge with its delayed copy")
+    if np.ptp(delays) > 0.05 * max(np.mean(delays), 1e-12) + 2e-12:
+        raise FitError(f"the delay moves from {min(delays) * 1e12:.1f} to "
+                       f"{max(delays) * 1e12:.1f} ps between edges")
+    return float(np.mean(delays))
+
+
+def release_error(latency, replica):
+    """First divider edge after release less the detector's delayed reference edge."""
+    values = [latency, replica]
+    if not all(isinstance(x, (int, float)) and math.isfinite(x) for x in values):
+        raise FitError(f"latency and replica delay must be finite numbers: {values}")
+    if replica < 0:
+        raise FitError(f"replica delay {replica} is negative")
+    return latency - replica
+
+
 def settling_tau(t, v, start, v_start, v_final):
     """Time from start until v has covered 1 - 1/e of the way from v_start to v_final."""
     t, v = np.asarray(t, dtype=float), np.asarray(v, dtype=float)
@@ -354,7 +392,7 @@ def open_loop_run(corner, band, vtune, name, stop, div_release=None, tune_step=N
     # short R3 conducting tens of mA, and a .nodeset does not stop it, so the filter nodes are
     # held at vtune for the operating point.
     lines.append(f".ic v(xpll.vcp)={vtune:.5f} v(xpll.xlpf.nz)={vtune:.5f}")
-    waves = ["v(xpll.ip)", "v(xpll.in)", "v(fdiv)", "i(v_tune)"]
+    waves = ["v(xpll.ip)", "v(xpll.in)", "v(fdiv)", "i(v_tune)", "v(ref)", "v(xpll.xpfd.ref_late)"]
     lines += [f".save {' '.join(waves)}",
               ".control", "set num_threads=1", "set wr_vecnames", "set wr_singlescale",
               f"tran 5p {stop:.5e} 0 {loopsim.MAX_STEP}",
@@ -362,7 +400,8 @@ def open_loop_run(corner, band, vtune, name, stop, div_release=None, tune_step=N
               ".endc", ".end"]
     run(corner, name, lines)
     data = loopsim.read_run(corner.workdir / f"{name}.txt",
-                            ["xpll.ip", "xpll.in", "fdiv", "i(v_tune)"], stop)
+                            ["xpll.ip", "xpll.in", "fdiv", "i(v_tune)", "ref",
+                             "xpll.xpfd.ref_late"], stop)
     data["diff"] = data["xpll.ip"] - data["xpll.in"]
     return data
 
@@ -393,7 +432,8 @@ LEAK_LIMIT = 1e-4
 
 
 def oscillator_at_lock(corner, band, vtune):
-    """Kvco from +-50 mV about the lock vtune, the divider's latency and the varactor load.
+    """Kvco from +-50 mV about the lock vtune, the divider's latency, the detector's replica
+    of it and the varactor load.
 
     Both runs release the dividers at the same time and are read over the same window,
     so any drift of the start-up cancels in the slope. The lower run then steps vtune up
@@ -405,8 +445,10 @@ def oscillator_at_lock(corner, band, vtune):
     high = open_loop_run(corner, band, vtune + KVCO_STEP, "kvco_high", STEP_AT,
                          div_release=RELEASE)
 
-    frequencies, latencies = [], []
+    frequencies, latencies, replicas = [], [], []
     for data in (low, high):
+        replicas.append(replica_delay(data["time"], data["ref"], data["xpll.xpfd.ref_late"],
+                                      corner.vdd / 2))
         keep = (data["time"] > SETTLE) & (data["time"] < SETTLE + WINDOW)
         f = measure.frequency(data["time"][keep], data["diff"][keep], 0.0)
         frequencies.append(f)
@@ -435,9 +477,13 @@ def oscillator_at_lock(corner, band, vtune):
     c_varactor = (total - leak * (t1 - t0) - filter_share) / STEP_HEIGHT
     if not 0 < c_varactor < 20e-12:
         raise FitError(f"varactor load {c_varactor:.3e} F is not plausible")
+    latency = None if latency_missing else float(np.mean(latencies))
+    replica = float(np.mean(replicas))
     return {"kvco": kvco, "f_low": frequencies[0], "f_high": frequencies[1],
-            "div_latency": None if latency_missing else float(np.mean(latencies)),
-            "div_latency_missing": latency_missing, "c_varactor": c_varactor}
+            "div_latency": latency, "div_latency_missing": latency_missing,
+            "ref_replica": replica,
+            "release_error": None if latency is None else release_error(latency, replica),
+            "c_varactor": c_varactor}
 
 
 def band_table(corner, points, name, known=None):
@@ -546,24 +592,37 @@ def lock_run(corner, name, offset, vtune, c_varactor, waves=False):
         f"c_varactor vtune 0 {c_varactor:.5e}",
         f".ic v(vcp)={vtune:.5f} v(xlpf.nz)={vtune:.5f} v(vtune)={vtune:.5f} v(vcp_pump)={vtune:.5f}",
     ]
-    saved = ["v(vtune)", "i(v_probe)"] + (["v(up)", "v(dn)"] if waves else [])
+    saved = ["v(vtune)", "i(v_probe)", "v(ref)", "v(fdiv)", "v(xpfd.ref_late)"] + (
+        ["v(up)", "v(dn)"] if waves else [])
     lines += [f".save {' '.join(saved)}",
               ".control", "set num_threads=1", "set wr_vecnames", "set wr_singlescale",
               f"tran 5p {stop:.5e} 0 10p",
               f"wrdata {corner.workdir / (name + '.txt')} {' '.join(saved)}",
               ".endc", ".end"]
     run(corner, name, lines)
-    names = ["vtune", "i(v_probe)"] + (["up", "dn"] if waves else [])
+    names = ["vtune", "i(v_probe)", "ref", "fdiv", "xpfd.ref_late"] + (["up", "dn"] if waves else [])
     data = loopsim.read_run(corner.workdir / f"{name}.txt", names, stop)
     read_start = SPUR_FIRST + (SPUR_CYCLES - SPUR_READ) * TREF
     data["read_start"] = read_start
     data["mean_current"] = charge(data["time"], data["i(v_probe)"], read_start,
                                   read_start + SPUR_READ * TREF) / (SPUR_READ * TREF)
+    data["replica"] = replica_delay(data["time"], data["ref"], data["xpfd.ref_late"], vdd / 2)
+
+    # the detector compares fdiv with its delayed reference, so the error is read there
+    late = measure.crossings(data["time"], data["xpfd.ref_late"], vdd / 2)
+    div = measure.crossings(data["time"], data["fdiv"], vdd / 2)
+    div = div[div > read_start - TREF / 2]
+    data["edge_error"] = float(np.mean(measure.edge_errors(late, div)))
     return data
 
 
-def reference_spur(corner, vtune, c_varactor, icp, kvco, tolerance=2e-9, tries=5):
-    """Static phase error for zero mean pump current by secant steps, then the spur."""
+def reference_spur(corner, vtune, c_varactor, icp, kvco, tolerance=2e-9, tries=6):
+    """Static phase error for zero mean pump current by secant steps, then the spur.
+
+    The search moves fdiv against ref at the detector's ports, and starts a replica delay
+    away from balance. The static error is then read at the detector's own inputs, fdiv
+    against the delayed reference.
+    """
     offsets, currents = [0.0], []
     data = None
     for index in range(tries):
@@ -586,7 +645,8 @@ def reference_spur(corner, vtune, c_varactor, icp, kvco, tolerance=2e-9, tries=5
     ripple = fourier_amplitude(data["time"], data["vtune"], FREF, data["read_start"], SPUR_READ)
     keep = data["time"] > data["read_start"] - TREF / 2
     widths = overlap_widths(data["time"][keep], data["up"][keep], data["dn"][keep], corner.vdd / 2)
-    return {"static_error": offsets[len(currents) - 1], "mean_current": currents[-1],
+    return {"static_error": data["edge_error"], "port_offset": offsets[len(currents) - 1],
+            "ref_replica": data["replica"], "mean_current": currents[-1],
             "ripple": ripple, "spur": spur_dbc(kvco, ripple), "pfd_reset": float(np.mean(widths)),
             "runs": len(currents)}
 
