@@ -1,0 +1,92 @@
+# Release replica in the detector's reference input
+
+After standby the logic releases `div_rst` on a reference edge. The first divider edge then
+comes one reference period plus the dividers' latency later, and the detector used to compare
+it with the next reference edge. Relock therefore started from the latency as a phase error,
+and at ss_cold it took longer than the 2 µs of row `relock`.
+
+The detector now clocks its up flop from `ref_late`, which is `ref` through a copy of the
+dividers' release path. The path that sets the latency is, after the divide-by-2's latch:
+
+| stage | tt (ps) | ss_hot (ps) | ss_cold (ps) | ff_cold (ps) |
+|---|---|---|---|---|
+| slave latch to divide-by-2 output (comparator, two inverters) | 163 | 202 | 188 | 133 |
+| divide-by-2 output to q1 | 104 | 133 | 137 | 88 |
+| q1 to q2 | 115 | 149 | 155 | 92 |
+| q2 to q3 | 129 | 165 | 174 | 103 |
+| q3 to q4 | 105 | 139 | 144 | 80 |
+| q4 to fdiv (output buffer) | 121 | 159 | 163 | 97 |
+
+These come from the dividers alone (divider-alone run below, release at phase 0). On top of
+that the latch waits for the next oscillator edge, so the latency steps by one oscillator period
+(400 ps) with the phase of the release against the oscillator. Its mean over the phases is what
+the replica aims at.
+
+The replica has the divide-by-2's two output inverters, four static copies of a TSPC stage's
+rising path (y falls through two stacked NMOS, q rises through one PMOS, with the same widths,
+the same gate loads on the stage clock and on q, and the reset device's drain on y), and the
+divide-by-16's output buffer with the same route estimate. The rest of the mean latency (the
+latch's wait for an oscillator edge less the periods that the count already holds, the latch
+and the comparator) is only 26 to 124 ps over the corners, and the two inverters stand for it.
+There is no copy of the CML latch and comparator, because the detector has no bias input. The
+replica adds 32 transistors and 22 dummies for gate and drain loads, and draws no static
+current.
+
+## Results
+
+Whole loop open (`fit.oscillator_at_lock`, run from a scratch script with each corner's kit
+header, band and vtune from the calibration's search, `div_rst` released 14 ns into the run,
+two runs at the lock vtune ±50 mV, mean of both). Schematic with wire estimates.
+
+| corner | band, vtune | divider latency (ps) | replica, ref to ref_late (ps) | release error (ps) |
+|---|---|---|---|---|
+| tt | 8, 1.064 V | 760 | 635 | +124 |
+| ss_hot | 12, 1.202 V | 986 | 823 | +162 |
+| ss_cold | 12, 1.011 V | 1020 | 838 | +182 |
+| ff_cold | 3, 0.969 V | 591 | 511 | +80 |
+
+The release error is within 200 ps at all four corners at this release phase. At ss_cold the
+dividers did divide in this run, with the I tank at 1.47 V peak to peak differential at the end
+of the run, so the latency there is measured and not estimated.
+
+Dividers alone (divide-by-2 with its dummy and divide-by-16, clocked from a 2.5 GHz quadrature
+sine of 0.4 V peak per side behind 50 Ω, tails from one 20 µA unit, `rst` and `ref` released
+together through 50 Ω with 50 ps edges, eight release phases across one oscillator period, the
+detector with its replica on `ref`):
+
+| corner | latency, mean of 8 (range) (ps) | replica (ps) | mean release error (range) (ps) |
+|---|---|---|---|
+| tt | 643 (468 to 818) | 638 | +6 (−169 to +181) |
+| ss_hot | 868 (693 to 1043) | 827 | +41 (−134 to +216) |
+| ss_cold | 866 (691 to 1041) | 841 | +25 (−150 to +200) |
+| ff_cold | 486 (311 to 661) | 512 | −25 (−200 to +150) |
+
+So the replica tracks the mean latency within −25 to +41 ps over process, supply and
+temperature. The whole-loop run above releases near the top of the step (its latency is within
+60 ps of the largest of the eight phases at each corner), which is why it reads 80 to 182 ps.
+Note that the step of one oscillator period can't be removed by any delay in the reference
+path, because the oscillator's phase at release is random after standby. Over all phases the
+error therefore spans ±200 ps about the mean, and reaches 216 ps at ss_hot at the worst phase.
+
+## Detector bench
+
+`benches/pfd_tt.sp` now measures the replica (638 ps at tt) and places fdiv against `ref_late`.
+Before and after, at tt:
+
+| figure | without replica, against ref | with replica, against ref_late |
+|---|---|---|
+| up and dn pulses at zero offset (ps) | 369, 466 | 369, 477 |
+| up − dn at −100, −20, 0, 20, 100 ps (ps) | −197, −117, −97, −77, 3 | −208, −128, −108, −88, −8 |
+| reset delay, nand to clear (ps) | 189 | 189 |
+| up after dn at zero offset (ps) | 41 | 52 |
+
+The 11 ps shift is the difference between fdiv driven through 50 Ω in the bench and ref_late
+driven by the replica's own output stage.
+
+## Loop bench at tt
+
+The transistor runs read `ref_late` back as the reference, so every edge error is taken at the
+detector's inputs. The whole-loop run at tt keeps `div_rst` where it was against the
+oscillator's start and moves the reference 0.684 ns earlier. A scratch run of the first 100 ns
+(band 8, vtune 1.0635 V) gave first errors of 787, 760 and 718 ps at ref_late. Moving the release
+instead would have changed the step by whole oscillator periods (to about 500 or 900 ps).
