@@ -10,6 +10,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from model import fit as block_fit  # noqa: E402
 from model.loop_deck import phase_loop  # noqa: E402
 from wolquad import measure  # noqa: E402
 from wolquad.loopsim import (ICODE, MAX_STEP, TARGET_HZ, TREF, code_sources, deck_head,  # noqa: E402
@@ -28,7 +29,6 @@ SETTLE_STEP = 800e-12          # its first edge error, as a whole transistor run
 CYCLES = 10                    # transistor run, started in lock
 STEP = 30e-12                  # added to the static error; 40 ps of movement already fails lock_ratio
 VTUNE_WINDOW = 5e-3
-RETUNE_LIMIT = 0.5e-3          # free-running error, in volts of vtune, that earns a second release run
 
 # The transistor cycles release the dividers early and start at the first divider edge after
 # CYCLES_START. The oscillator's frequency still rises for about 25 ns after start-up, and the
@@ -37,6 +37,18 @@ RETUNE_LIMIT = 0.5e-3          # free-running error, in volts of vtune, that ear
 EARLY_RELEASE = 1.5 * TREF + RELEASE_OFFSET
 FREE_RUN_FROM = 3 * TREF
 CYCLES_START = (RELEASE_CYCLE + 1) * TREF
+
+# The start vtune is a mean over the reference cycle that ends this long before the first edge,
+# because the carrier puts about 10 mV pp of ripple on vtune at ff_cold.
+START_GUARD = 0.5e-9
+
+# Pump charge is read as the step of vcp over one pump pulse, each level a mean over one
+# carrier period, with the drift of the cycle before taken out.
+KICK_AVERAGE = 0.4e-9
+KICK_BEFORE = 0.4e-9
+KICK_AFTER = 1.2e-9
+KICK_SLOPE = 4.0e-9
+BALANCE_STOP = 3e-9            # balance runs end this long after their first active edge
 
 # the reference crosses half supply about this long after its pulse starts (50 ps edge, 50 Ohm)
 REF_LAG = 25e-12
@@ -50,6 +62,8 @@ NAMES = ["ref", "fdiv", "vtune", "clk_ip", "i(vdd)"]
 # The transistor cycles count the I tank itself, because the buffers' swing is smallest at ss_cold.
 TANK = ("v(xpll.ip)", "v(xpll.in)")
 TANK_NAMES = ["xpll.ip", "xpll.in"]
+PUMP = ("v(xpll.vcp)",)
+PUMP_NAMES = ["xpll.vcp"]
 
 
 def release_time():
@@ -57,11 +71,11 @@ def release_time():
 
 
 def transistor_deck(workdir, name, header, netlist, vdd, band, vtune, stop, ref_delay=TREF / 2,
-                    pfd_release=None, release=None, tank=False):
+                    pfd_release=None, release=None, tank=False, pump=False):
     """The whole loop on transistors. With pfd_release None the detector stays in reset. With
-    tank the I tank's two sides are written too."""
-    waves = WAVES + (TANK if tank else ())
-    names = NAMES + (TANK_NAMES if tank else [])
+    tank the I tank's two sides are written too, and with pump vcp."""
+    waves = WAVES + (TANK if tank else ()) + (PUMP if pump else ())
+    names = NAMES + (TANK_NAMES if tank else []) + (PUMP_NAMES if pump else [])
     release = release_time() if release is None else release
     edge = 50e-12
     stop = float(f"{stop:.6e}")
@@ -174,7 +188,7 @@ def oscillator_card(curve, vtune_center, frequency, slope, curvature, first_edge
 
 
 def phase_run(workdir, name, transistors, supply, curve, fit, start_vtune, first_error, stop,
-              header=None, netlist=None):
+              header=None, netlist=None, pump=None, lpf=None):
     """Loop with the fitted phase-domain oscillator, closed at the standard release time."""
     vtune_center, frequency, slope, curvature = fit
     pfd_release = release_time() + TREF / 2
@@ -183,7 +197,8 @@ def phase_run(workdir, name, transistors, supply, curve, fit, start_vtune, first
                               first_ref + first_error, start_vtune)
     deck = phase_loop(transistors, supply=supply, band=curve.band, icode=ICODE, oscillator=card,
                       vtune=start_vtune, ref_delay=TREF / 2, pfd_release=pfd_release, stop=stop,
-                      output=workdir / f"{name}_wave.txt", netlist=netlist, header=header)
+                      output=workdir / f"{name}_wave.txt", netlist=netlist, header=header,
+                      pump=pump, lpf=lpf)
     path = workdir / f"{name}.sp"
     path.write_text(deck)
     run_ngspice(path, workdir / f"{name}.log")
@@ -192,61 +207,178 @@ def phase_run(workdir, name, transistors, supply, curve, fit, start_vtune, first
     return data, errors
 
 
-# the ten transistor cycles
+def shifted_fit(points, fit, frequency, vtune):
+    """The fitted tuning curve moved to pass through a free-running (vtune, frequency) point.
+
+    The open-loop points are read 14 to 24 ns after start-up, while the oscillator's swing and
+    frequency still drift. The release run reads the free-running frequency later, with the
+    dividers running, so the curve keeps its shape and takes that run's offset.
+    """
+    vtune_center, target, slope, curvature = fit
+    offset = vtune - vtune_center
+    shift = frequency - (target + slope * offset + curvature * offset ** 2)
+    if not np.isfinite(shift):
+        raise measure.MeasureError("non-finite free-running frequency")
+    return fit_tuning({v: f + shift for v, f in points.items()}), shift
+
+
+# waveform figures of the transistor runs
+
+def window_mean(t, values, t0, t1):
+    """Time average of a waveform over [t0, t1]."""
+    t = np.asarray(t, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if len(t) < 2 or len(t) != len(values) or not np.all(np.isfinite(values)):
+        raise measure.MeasureError("no waveform to average")
+    if not t[0] <= t0 < t1 <= t[-1]:
+        raise measure.MeasureError(f"window [{t0:g}, {t1:g}] not inside [{t[0]:g}, {t[-1]:g}]")
+    inside = (t > t0) & (t < t1)
+    times = np.concatenate(([t0], t[inside], [t1]))
+    points = np.concatenate(([np.interp(t0, t, values)], values[inside], [np.interp(t1, t, values)]))
+    return float(np.trapezoid(points, times) / (t1 - t0))
+
+
+def start_vtune(data, first_edge):
+    """Mean vtune over the reference cycle before an edge."""
+    end = first_edge - START_GUARD
+    return window_mean(data["time"], data["vtune"], end - TREF, end)
+
+
+def pump_kick(t, vcp, first, last):
+    """Step of vcp over the pump pulse that starts at the edge first and ends after last."""
+    def level(at):
+        return window_mean(t, vcp, at - KICK_AVERAGE / 2, at + KICK_AVERAGE / 2)
+
+    if last < first:
+        raise measure.MeasureError("the pump pulse ends before it starts")
+    before = first - KICK_BEFORE
+    after = last + KICK_AFTER
+    drift = (level(before) - level(before - KICK_SLOPE)) / KICK_SLOPE
+    return level(after) - level(before) - drift * (after - before)
+
+
+def balance_point(points):
+    """Edge error at which the pump's net charge is zero, and the kick per second of error.
+
+    points are (edge error, pump kick) pairs. A later divider edge must bring more up charge,
+    so a gain that is not positive means a detector or pump of the wrong sign.
+    """
+    points = np.asarray(points, dtype=float)
+    if points.ndim != 2 or points.shape[1] != 2 or len(points) < 2:
+        raise measure.MeasureError("need two or more (error, kick) points")
+    if not np.all(np.isfinite(points)):
+        raise measure.MeasureError("non-finite error or kick")
+    errors, kicks = points[:, 0], points[:, 1]
+    if np.ptp(errors) < 1e-12:
+        raise measure.MeasureError("the balance runs start from the same error")
+    gain, offset = np.polyfit(errors, kicks, 1)
+    if not gain > 0:
+        raise measure.MeasureError("the pump's charge does not rise with the divider's lag")
+    return float(-offset / gain), float(gain)
+
+
+# the transistor runs
 
 def tank_edges(data):
     """Rising zero crossings of the I tank's differential voltage."""
     return measure.crossings(data["time"], data["xpll.ip"] - data["xpll.in"], 0.0)
 
 
-def free_run(data, start):
-    """Frequency of the free-running oscillator after start, from the I tank."""
+def free_run(data, start, stop=None):
+    """Frequency of the free-running oscillator from start to stop, from the I tank."""
     edges = tank_edges(data)
-    edges = edges[edges > start]
+    edges = edges[(edges > start) & (edges < (np.inf if stop is None else stop))]
     if len(edges) < 2:
         raise measure.MeasureError("the oscillator does not run after start-up")
     return float((len(edges) - 1) / (edges[-1] - edges[0]))
 
 
+def released_edges(data, vdd):
+    t = data["time"]
+    try:
+        div_edges = measure.crossings(t, data["fdiv"], vdd / 2)
+    except measure.MeasureError:
+        raise measure.MeasureError("the dividers do not toggle after release") from None
+    return div_edges[div_edges > EARLY_RELEASE]
+
+
 def release_run(workdir, name, header, netlist, vdd, band, vtune):
-    """Dividers released early with the detector in reset: the divider edge that the cycles
-    start from, and the output frequency once start-up and release have settled."""
+    """Dividers released early with the detector in reset: the divider edge that later runs
+    start from, and the free-running frequency and vtune once start-up and release have settled.
+    """
     stop = CYCLES_START + TREF + 1.5e-9
     data = transistor_deck(workdir, name, header, netlist, vdd, band, vtune, stop,
                            release=EARLY_RELEASE, tank=True)
     t = data["time"]
     ref_edges = measure.crossings(t, data["ref"], vdd / 2)
-    try:
-        div_edges = measure.crossings(t, data["fdiv"], vdd / 2)
-    except measure.MeasureError:
-        raise measure.MeasureError("the dividers do not toggle after release") from None
-    div_edges = div_edges[div_edges > EARLY_RELEASE]
+    div_edges = released_edges(data, vdd)
     start = div_edges[div_edges > CYCLES_START]
     if len(start) == 0:
         raise measure.MeasureError("no divider edge after the cycles' start")
+    edges = tank_edges(data)
+    last = float(edges[-1])
     return {"first_edge": float(start[0]), "latency": float(div_edges[0] - EARLY_RELEASE - TREF),
-            "ref_lag": float(ref_edges[0] - TREF / 2),
-            "frequency": free_run(data, FREE_RUN_FROM), "vtune": vtune}
+            "ref_lag": float(ref_edges[0] - TREF / 2), "preset": vtune,
+            "frequency": free_run(data, FREE_RUN_FROM),
+            "free_vtune": window_mean(t, data["vtune"], FREE_RUN_FROM, last),
+            "start_vtune": start_vtune(data, float(start[0]))}
 
 
-def cycles_run(workdir, header, netlist, vdd, band, release, first_error):
-    """CYCLES reference cycles from the release run's state, reference moved for first_error."""
-    first_ref = release["first_edge"] - first_error
-    ref_delay = (first_ref - release["ref_lag"]) % TREF
+def placed_run(workdir, name, header, netlist, vdd, band, vtune, first_edge, ref_lag, first_error,
+               cycles):
+    """The whole loop from a preset vtune, the detector released half a reference cycle before
+    the reference edge that puts the divider edge at first_edge first_error late."""
+    first_ref = first_edge - first_error
+    ref_delay = (first_ref - ref_lag) % TREF
     pfd_release = first_ref - TREF / 2
-    stop = first_ref + CYCLES * TREF + 1.5e-9
-    data = transistor_deck(workdir, "cycles", header, netlist, vdd, band, release["vtune"], stop,
+    stop = first_ref + (cycles * TREF + 1.5e-9 if cycles else BALANCE_STOP)
+    data = transistor_deck(workdir, name, header, netlist, vdd, band, vtune, stop,
                            ref_delay=ref_delay, pfd_release=pfd_release, release=EARLY_RELEASE,
-                           tank=True)
+                           tank=True, pump=not cycles)
     ref_edges, div_edges, errors = loop_errors(data, vdd, pfd_release)
-    out_edges = tank_edges(data)
-    start_vtune = float(np.interp(first_ref, data["time"], data["vtune"]))
+    return data, ref_edges, div_edges, errors, pfd_release
+
+
+def balance_run(workdir, name, header, netlist, vdd, band, vtune, release, first_error):
+    """One active edge pair: its error and pump kick, the divider edge as the running detector
+    loads it, the reference's lag behind its source and the free-running frequency before."""
+    data, ref_edges, div_edges, errors, pfd_release = placed_run(
+        workdir, name, header, netlist, vdd, band, vtune, release["first_edge"], release["ref_lag"],
+        first_error, 0)
+    ref_delay = (release["first_edge"] - first_error - release["ref_lag"]) % TREF
+    edges = sorted((div_edges[0], div_edges[0] - errors[0]))
+    return {"error": float(errors[0]), "kick": pump_kick(data["time"], data["xpll.vcp"], *edges),
+            "first_edge": float(div_edges[0]), "ref_lag": float(ref_edges[0] - ref_delay),
+            "frequency": free_run(data, FREE_RUN_FROM, pfd_release),
+            "start_vtune": start_vtune(data, min(edges))}
+
+
+def cycles_run(workdir, header, netlist, vdd, band, vtune, balance, first_error):
+    """CYCLES reference cycles from the balance run's state, reference moved for first_error."""
+    data, ref_edges, div_edges, errors, _ = placed_run(
+        workdir, "cycles", header, netlist, vdd, band, vtune, balance["first_edge"],
+        balance["ref_lag"], first_error, CYCLES)
+    first_ref = div_edges[0] - errors[0]
     return {
         "errors": errors,
-        "ratio": measure.cycle_ratio(out_edges, ref_edges, cycles=CYCLES),
+        "ratio": measure.cycle_ratio(tank_edges(data), ref_edges, cycles=CYCLES),
         "correction_pct": measure.correction_pct(errors, cycles=CYCLES),
-        "start_vtune": start_vtune,
+        "start_vtune": start_vtune(data, min(div_edges[0], first_ref)),
     }
+
+
+def corner_blocks(vtune):
+    """Pump current and filter values of the transistor blocks at this corner, for the model."""
+    corner = block_fit.Corner()
+    up, down = block_fit.pump_current(corner, vtune)
+    values, _ = block_fit.filter_values(corner)
+    current = (up + down) / 2
+    pump = {"iunit": current / (ICODE + 1), "mismatch": (up - down) / current}
+    print_figures({"icp_up_ua": up * 1e6, "icp_dn_ua": down * 1e6,
+                   "r1_kohm": values["r1"] / 1e3, "c1_pf": values["c1"] * 1e12,
+                   "c2_pf": values["c2"] * 1e12, "r3_kohm": values["r3"] / 1e3,
+                   "c3_pf": values["c3"] * 1e12})
+    return pump, values
 
 
 # bench
@@ -294,14 +426,23 @@ def whole_loop(workdir, header, netlist, vdd, curve, log):
 def two_runs(workdir, header, netlist, vdd, curve, log):
     corner = env("SIGNOFF_CORNER")
     fit = fitted(curve)
+
+    # free-running transistor oscillator at the fitted lock point; the fit moves onto it
+    free = timed(log, "release", release_run, workdir, "release", header, netlist, vdd,
+                 curve.band, fit[0])
+    fit, shift = shifted_fit(curve.points, fit, free["frequency"], free["free_vtune"])
     vtune_center = fit[0]
+    print_figures({"div_latency_ps": free["latency"] * 1e12, "fit_shift_ppm": shift / TARGET_HZ * 1e6,
+                   "startup_vtune_offset_mv": (free["start_vtune"] - free["preset"]) * 1e3,
+                   "shifted_fit_vtune_v": vtune_center})
 
     # settling run: transistor bias, detector, pump and filter
     data, errors = timed(log, "settle", phase_run, workdir, "settle", ["bias", "pfd", "cp", "lpf"],
                          vdd, curve, fit, vtune_center, SETTLE_STEP, SETTLE_TIME,
                          header=header, netlist=netlist)
     state = settled_state(errors)
-    state["vtune"] = float(data["vtune"][-1])
+    t = data["time"]
+    state["vtune"] = window_mean(t, data["vtune"], t[-1] - TREF, t[-1])
     print(f"run: lock_pp_ps and step_ps come from the settling run at {corner}, with the oscillator "
           "and dividers behavioural (fitted to the open-loop runs above) and bias, pfd, cp and lpf "
           "on transistors")
@@ -309,40 +450,48 @@ def two_runs(workdir, header, netlist, vdd, curve, log):
                    "static_error_ps": state["static"] * 1e12, "settled_vtune_v": state["vtune"],
                    "settle_cycles": len(errors)})
 
-    # release run at the settled vtune, once more if the oscillator runs off 2.5 GHz there
-    release = timed(log, "release", release_run, workdir, "release", header, netlist, vdd,
-                    curve.band, state["vtune"])
-    retune = (TARGET_HZ - release["frequency"]) / fit[2]
-    if abs(retune) > RETUNE_LIMIT:
-        vtune = state["vtune"] + float(np.clip(retune, -VTUNE_WINDOW, VTUNE_WINDOW))
-        release = timed(log, "retune", release_run, workdir, "retune", header, netlist, vdd,
-                        curve.band, vtune)
-    print_figures({"div_latency_ps": release["latency"] * 1e12,
-                   "free_run_offset_ppm": (release["frequency"] / TARGET_HZ - 1) * 1e6,
-                   "start_vtune_offset_mv": (release["vtune"] - state["vtune"]) * 1e3})
+    # The transistor dividers drive the detector with slower edges and load the bias that the
+    # pump shares, so the whole loop balances at its own static error. Two runs with one active
+    # edge pair each find it from the pump's charge. The preset takes off the vtune that the
+    # oscillator's start-up leaves behind, so the runs start at the settled vtune.
+    preset = state["vtune"] - (free["start_vtune"] - free["preset"])
+    side = step_sign(state["static"])
+    balance = [timed(log, f"balance_{index}", balance_run, workdir, f"balance_{index}", header,
+                     netlist, vdd, curve.band, preset, free, state["static"] + index * side * STEP)
+               for index in range(2)]
+    static, gain = balance_point([(run["error"], run["kick"]) for run in balance])
+    free_frequency = balance[0]["frequency"]
+    print("balance runs, edge error (ps) and pump kick (mV): "
+          + ", ".join(f"{run['error'] * 1e12:.2f} {run['kick'] * 1e3:.3f}" for run in balance))
+    print_figures({"transistor_static_error_ps": static * 1e12,
+                   "kick_gain_mv_per_ps": gain * 1e-9,
+                   "free_run_offset_ppm": (free_frequency / TARGET_HZ - 1) * 1e6})
 
-    # ten cycles on transistors from the settled state plus the step
-    first_error = state["static"] + step_sign(state["static"]) * STEP
-    cycles = timed(log, "cycles", cycles_run, workdir, header, netlist, vdd, curve.band, release,
-                   first_error)
+    # ten cycles on transistors from the transistor loop's static error plus the step
+    first_error = static + step_sign(static) * STEP
+    cycles = timed(log, "cycles", cycles_run, workdir, header, netlist, vdd, curve.band, preset,
+                   balance[0], first_error)
+    print_figures({"start_vtune_offset_mv": (cycles["start_vtune"] - state["vtune"]) * 1e3})
     if abs(cycles["start_vtune"] - state["vtune"]) > VTUNE_WINDOW:
         raise SystemExit(f"loop: the transistor cycles start at vtune {cycles['start_vtune']:.4f} V, "
                          f"more than 5 mV from the settled {state['vtune']:.4f} V")
     transistor = cycles["errors"]
     print(f"run: ratio and correction_pct come from {CYCLES} reference cycles of the whole loop on "
-          f"transistors at {corner}, started from the settled state plus a step (ratio counts the "
-          "I tank)")
+          f"transistors at {corner}, started from the settled vtune and the transistor loop's static "
+          "error plus a step (ratio counts the I tank)")
     print_figures({"cycles_first_error_ps": transistor[0] * 1e12, "ratio": cycles["ratio"],
                    "correction_pct": cycles["correction_pct"]})
 
-    # the model from the same step and free-running offset
-    step = transistor[0] - state["static"]
-    model_vtune = vtune_center + (release["frequency"] - TARGET_HZ) / fit[2]
+    # the model from the same step and free-running offset, with this corner's pump and filter
+    pump, lpf = timed(log, "blocks", corner_blocks, state["vtune"])
+    step = transistor[0] - static
+    model_vtune = vtune_center + (free_frequency - TARGET_HZ) / fit[2]
     _, model = timed(log, "model", phase_run, workdir, "model", [], vdd, curve, fit, model_vtune,
-                     step, STOP_TIME)
+                     step, STOP_TIME, pump=pump, lpf=lpf)
     model_state = settled_state(model)
-    print(f"run: agree_pct compares the model (every block behavioural, fitted at {corner}) with "
-          f"the {CYCLES} transistor cycles, from the same step and free-running offset")
+    print(f"run: agree_pct compares the model (every block behavioural, fitted at {corner}, pump "
+          f"and filter measured there) with the {CYCLES} transistor cycles, from the same step and "
+          "free-running offset")
     print("edge errors of the settling run, first cycles (ps): "
           + " ".join(f"{error * 1e12:.1f}" for error in errors[:CYCLES + 1]))
     print("edge errors of the transistor cycles (ps): "
@@ -351,7 +500,7 @@ def two_runs(workdir, header, netlist, vdd, curve, log):
           + " ".join(f"{error * 1e12:.2f}" for error in model[:CYCLES + 1])
           + f", settled at {model_state['static'] * 1e12:.2f}")
     print_figures({"model_step_ps": model[0] * 1e12,
-                   "agree_pct": agreement_pct(transistor[:CYCLES + 1], state["static"],
+                   "agree_pct": agreement_pct(transistor[:CYCLES + 1], static,
                                               model, model_state["static"])})
 
 
@@ -372,7 +521,7 @@ def main():
             whole_loop(workdir, header, netlist, vdd, curve, log)
         else:
             two_runs(workdir, header, netlist, vdd, curve, log)
-    except (measure.MeasureError, ValueError) as error:
+    except (measure.MeasureError, block_fit.FitError, ValueError) as error:
         raise SystemExit(f"loop: {error}")
     print(f"time_total_s = {sum(log.values()):.0f}")
 

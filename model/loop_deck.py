@@ -95,14 +95,47 @@ def bits(value, width):
     return [(value >> k) & 1 for k in range(width)]
 
 
+def pump_standin(iunit, mismatch):
+    """cp stand-in with a measured unit current and up/down mismatch."""
+    if not iunit > 0 or not -1 < mismatch < 1:
+        raise ValueError(f"pump unit current {iunit:.3e} A or mismatch {mismatch:.3f} out of range")
+    return [
+        ".subckt cp up upb dn dnb en icode0 icode1 icode2 vpre vpsel vmid vend vcp nb ipump vdd vss",
+        "npump up dn en icode0 icode1 icode2 vpre vpsel vmid vend vcp vdd vss pump_model",
+        f".model pump_model wq_pump iunit={iunit:.6e} mismatch={mismatch:.6f} rpre=400",
+        ".ends cp",
+    ]
+
+
+def lpf_standin(r1, c1, c2, r3, c3):
+    """lpf stand-in with measured values; node names as in standin/lpf.spice."""
+    values = (r1, c1, c2, r3, c3)
+    if not all(value > 0 for value in values):
+        raise ValueError(f"filter values must be positive: {values}")
+    return [
+        ".subckt lpf vcp vtune vpre vdd vss",
+        f"r1 vcp c1top {r1:.6e}",
+        f"c1 c1top vss {c1:.6e}",
+        f"c2 vcp vss {c2:.6e}",
+        f"r3 vcp vtune {r3:.6e}",
+        f"c3 vtune vss {c3:.6e}",
+        "nshort vcp c1top vpre vdd vss short_model",
+        ".model short_model wq_switch ron=100",
+        ".ends lpf",
+    ]
+
+
 def phase_loop(transistors, *, supply, band, icode, oscillator, vtune, ref_delay, pfd_release,
                stop, output, netlist=None, header=None, corner="tt", max_step=20e-12,
-               c_varactor=0.7e-12, spice_dir=REPO / "spice", osdi_dir=REPO / "build" / "model"):
+               c_varactor=0.7e-12, pump=None, lpf=None, spice_dir=REPO / "spice",
+               osdi_dir=REPO / "build" / "model"):
     """Loop deck with the oscillator and both dividers as one phase integrator.
 
     The oscillator runs at f / 32, so fdiv comes from a comparator on its output and the time
     step follows the reference instead of the carrier. oscillator holds the wq_qvco parameters
     (the fitted band frequency, kvco, kvco2, vcenter and phase0, the cycle count at t = 0).
+    pump (iunit, mismatch) and lpf (r1, c1, c2, r3, c3) replace the nominal stand-ins with
+    values measured at a corner.
     """
     transistors = set(transistors)
     unknown = transistors - set(PHASE_BLOCKS)
@@ -121,9 +154,15 @@ def phase_loop(transistors, *, supply, band, icode, oscillator, vtune, ref_delay
         lines.append(f".include {Path(header).resolve()}" if header else f".lib {PDK_LIBRARY} {corner}")
     if netlist:
         lines.append(f".include {Path(netlist).resolve()}")
+    measured = {"cp": pump_standin(**pump) if pump else None,
+                "lpf": lpf_standin(**lpf) if lpf else None}
     for block in PHASE_BLOCKS:
+        if block in transistors and measured.get(block):
+            raise ValueError(f"measured values given for {block}, which is on transistors")
         if block in transistors and not netlist:
             lines.extend(transistor_includes(block, spice_dir))
+        elif measured.get(block):
+            lines.extend(measured[block])
         elif block not in transistors:
             lines.append(f".include {MODEL / 'standin' / f'{block}.spice'}")
 

@@ -189,3 +189,139 @@ def test_free_run_refuses_a_stopped_oscillator():
         loop_bench.free_run(tank(t, 2.5e9, start=39.5e-9), 10e-9)
     with pytest.raises(MeasureError):
         loop_bench.free_run(tank(t, 2.5e9, start=50e-9), 10e-9)
+
+
+def test_free_run_stops_where_asked():
+    t = np.arange(0, 40e-9, 2e-12)
+    data = tank(t, 2.5e9)
+    late = t > 20e-9
+    data["xpll.ip"][late] = 1.8 + 0.2 * np.sin(2 * np.pi * 2.5e9 * 20e-9 + 2 * np.pi * 2.6e9 * (t[late] - 20e-9))
+    data["xpll.in"][late] = 3.6 - data["xpll.ip"][late]
+    assert loop_bench.free_run(data, 5e-9, 19e-9) == pytest.approx(2.5e9, rel=2e-6)
+    assert loop_bench.free_run(data, 21e-9) == pytest.approx(2.6e9, rel=2e-6)
+
+
+# window means and the start vtune
+
+def test_window_mean_of_a_ramp_and_a_ripple():
+    t = np.arange(0, 20e-9, 1e-12)
+    ramp = 0.9 + 1e6 * t
+    assert loop_bench.window_mean(t, ramp, 2e-9, 6e-9) == pytest.approx(0.904, abs=1e-9)
+    ripple = 0.95 + 5e-3 * np.sin(2 * np.pi * 5e9 * t)
+    assert loop_bench.window_mean(t, ripple, 1e-9, 13.8e-9) == pytest.approx(0.95, abs=1e-7)
+
+
+def test_window_mean_refuses_a_window_outside_or_bad_data():
+    t = np.arange(0, 20e-9, 1e-12)
+    v = np.full(len(t), 0.9)
+    with pytest.raises(MeasureError):
+        loop_bench.window_mean(t, v, 10e-9, 25e-9)
+    with pytest.raises(MeasureError):
+        loop_bench.window_mean(t, v, 6e-9, 2e-9)
+    v[5] = np.nan
+    with pytest.raises(MeasureError):
+        loop_bench.window_mean(t, v, 2e-9, 6e-9)
+    with pytest.raises(MeasureError):
+        loop_bench.window_mean(t[:10], v[:5], 0.0, 1e-12)
+
+
+def test_start_vtune_ignores_the_carrier_ripple_and_the_edge():
+    t = np.arange(0, 80e-9, 1e-12)
+    vtune = 0.9608 + 5e-3 * np.sin(2 * np.pi * 5e9 * t)
+    edge = 71.08e-9
+    # the pump's kick at the edge and a 6 mV peak of ripple there are both left out
+    vtune = vtune + np.where(t > edge, -3e-3, 0.0)
+    assert loop_bench.start_vtune({"time": t, "vtune": vtune}, edge) == pytest.approx(0.9608, abs=2e-5)
+    with pytest.raises(MeasureError):
+        loop_bench.start_vtune({"time": t, "vtune": vtune}, 5e-9)
+
+
+# pump kick and balance
+
+def vcp_wave(t, step, at, drift=-20.0, ripple=0.2e-3):
+    """vcp with a steady drift (V/s), carrier ripple and a step of the pump's charge at 'at'."""
+    rise = np.clip((t - at) / 200e-12, 0.0, 1.0)
+    return 1.113 + drift * t + ripple * np.sin(2 * np.pi * 2.5e9 * t) + step * rise
+
+
+def test_pump_kick_reads_the_step_without_the_drift():
+    t = np.arange(0, 80e-9, 1e-12)
+    for step in (3e-3, -1.5e-3, 0.0):
+        kick = loop_bench.pump_kick(t, vcp_wave(t, step, 71.0e-9), 71.0e-9, 71.03e-9)
+        assert kick == pytest.approx(step, abs=2e-5)
+    # the drift alone would read as a kick of -0.04 mV over the window
+    assert loop_bench.pump_kick(t, vcp_wave(t, 0.0, 71e-9, drift=0.0), 71e-9, 71.03e-9) == \
+        pytest.approx(0.0, abs=1e-6)
+
+
+def test_pump_kick_refuses_a_run_that_ends_too_soon():
+    t = np.arange(0, 72e-9, 1e-12)
+    with pytest.raises(MeasureError):
+        loop_bench.pump_kick(t, vcp_wave(t, 3e-3, 71e-9), 71e-9, 71.03e-9)
+    with pytest.raises(MeasureError):
+        loop_bench.pump_kick(t, vcp_wave(t, 3e-3, 71e-9), 71.03e-9, 71e-9)
+
+
+def test_balance_point_is_where_the_kick_crosses_zero():
+    gain = 0.08e-3 / 1e-12
+    kick = lambda error: gain * (error + 23e-12)
+    points = [(-0.24e-12, kick(-0.24e-12)), (-30.24e-12, kick(-30.24e-12))]
+    static, read = loop_bench.balance_point(points)
+    assert static == pytest.approx(-23e-12, abs=1e-16)
+    assert read == pytest.approx(gain, rel=1e-9)
+    assert loop_bench.balance_point(points[::-1])[0] == pytest.approx(-23e-12, abs=1e-16)
+    # a point on each side
+    assert loop_bench.balance_point([(-40e-12, kick(-40e-12)), (5e-12, kick(5e-12))])[0] == \
+        pytest.approx(-23e-12, abs=1e-16)
+
+
+def test_balance_point_refuses_a_wrong_sign_or_too_few_points():
+    with pytest.raises(MeasureError):
+        loop_bench.balance_point([(-0.24e-12, -1e-3), (-30.24e-12, 1e-3)])
+    with pytest.raises(MeasureError):
+        loop_bench.balance_point([(-0.24e-12, 1e-3)])
+    with pytest.raises(MeasureError):
+        loop_bench.balance_point([(-1e-12, 1e-3), (-1e-12, 2e-3)])
+    with pytest.raises(MeasureError):
+        loop_bench.balance_point([(-1e-12, np.nan), (-30e-12, 2e-3)])
+
+
+# fit moved to the free-running oscillator
+
+def test_shifted_fit_passes_through_the_free_running_point():
+    curve = lambda v: 2.48e9 + 60e6 * (v - 0.6) - 20e6 * (v - 0.6) ** 2
+    points = {v: curve(v) for v in (0.6, 0.85, 1.1, 1.05)}
+    fit = fit_tuning(points)
+    # the oscillator runs 100 ppm fast at 0.95 V
+    fast = curve(0.95) + 250e3
+    moved, shift = loop_bench.shifted_fit(points, fit, fast, 0.95)
+    assert shift == pytest.approx(250e3, rel=1e-6)
+    assert curve(moved[0]) + 250e3 == pytest.approx(2.5e9, abs=1)
+    assert moved[0] < fit[0]
+    slow, shift = loop_bench.shifted_fit(points, fit, curve(0.95) - 250e3, 0.95)
+    assert shift == pytest.approx(-250e3, rel=1e-6) and slow[0] > fit[0]
+    with pytest.raises(MeasureError):
+        loop_bench.shifted_fit(points, fit, np.nan, 0.95)
+
+
+# measured pump and filter in the model
+
+def test_phase_deck_takes_measured_pump_and_filter():
+    pump = {"iunit": 70e-6, "mismatch": 0.04}
+    lpf = {"r1": 19e3, "c1": 40.9e-12, "c2": 1.3e-12, "r3": 2.7e3, "c3": 0.11e-12}
+    text = phase_deck([], pump=pump, lpf=lpf)
+    assert "standin/cp.spice" not in text and "standin/lpf.spice" not in text
+    assert "iunit=7.000000e-05 mismatch=0.040000" in text
+    assert "r1 vcp c1top 1.900000e+04" in text and "c1 c1top vss 4.090000e-11" in text
+    assert "r3 vcp vtune 2.700000e+03" in text
+    assert "v(xlpf.c1top)=0.95000" in text
+    assert "standin/pfd.spice" in text
+
+
+def test_phase_deck_refuses_measured_values_for_a_transistor_block_or_bad_values():
+    with pytest.raises(ValueError):
+        phase_deck(["cp"], pump={"iunit": 70e-6, "mismatch": 0.0})
+    with pytest.raises(ValueError):
+        phase_deck([], pump={"iunit": -70e-6, "mismatch": 0.0})
+    with pytest.raises(ValueError):
+        phase_deck([], lpf={"r1": 19e3, "c1": 0.0, "c2": 1.3e-12, "r3": 2.7e3, "c3": 0.1e-12})
