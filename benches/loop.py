@@ -444,16 +444,17 @@ def two_runs(workdir, header, netlist, vdd, curve, log):
     t = data["time"]
     state["vtune"] = window_mean(t, data["vtune"], t[-1] - TREF, t[-1])
     print(f"run: lock_pp_ps and step_ps come from the settling run at {corner}, with the oscillator "
-          "and dividers behavioural (fitted to the open-loop runs above) and bias, pfd, cp and lpf "
-          "on transistors")
+          "and dividers behavioural (fitted to the open-loop runs above, moved onto the release run) "
+          "and bias, pfd, cp and lpf on transistors")
     print_figures({"step_ps": abs(errors[0]) * 1e12, "lock_pp_ps": state["spread"] * 1e12,
                    "static_error_ps": state["static"] * 1e12, "settled_vtune_v": state["vtune"],
                    "settle_cycles": len(errors)})
 
-    # The transistor dividers drive the detector with slower edges and load the bias that the
-    # pump shares, so the whole loop balances at its own static error. Two runs with one active
-    # edge pair each find it from the pump's charge. The preset takes off the vtune that the
-    # oscillator's start-up leaves behind, so the runs start at the settled vtune.
+    # The settling run's last errors are still in the slow tail of its response, and the
+    # transistor dividers drive the detector with slower edges, so the whole loop balances at an
+    # error of its own. Two runs with one active edge pair each find it from the pump's charge.
+    # The preset takes off the vtune that the oscillator's start-up leaves behind, so the runs
+    # start at the settled vtune.
     preset = state["vtune"] - (free["start_vtune"] - free["preset"])
     side = step_sign(state["static"])
     balance = [timed(log, f"balance_{index}", balance_run, workdir, f"balance_{index}", header,

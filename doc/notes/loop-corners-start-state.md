@@ -1,0 +1,73 @@
+# Two-run form: the start state of the transistor cycles
+
+The two-run form starts its ten reference cycles of the whole transistor loop from the settled
+state plus a 30 ps step. On the 4 nH QVCO it failed in two ways (doc note "Two-run form on the
+4 nH QVCO"): at ff_cold the bench stopped because the cycles seemed to start 6.1 mV from the
+settled vtune, and at ss_hot the edge error grew from −25.3 to −28.1 ps over the ten cycles
+(correction −10.7 %, agreement 38.4 %). Both came from a start state that was not the one we
+meant. The runs below were read from the CI run's folders and from development runs of the
+same decks.
+
+## ff_cold: vtune read at one instant
+
+The carrier puts about 10 mV pp of ripple at 5 GHz on vtune at ff_cold, and the bench read vtune
+at the first reference edge, where it happened to sit on a peak (0.9653 V). The mean over the
+reference cycle before that edge was 0.9608 V, 2.1 mV from the settled 0.9587 V. The start vtune
+is now the mean over the reference cycle that ends 0.5 ns before the first edge of the pair.
+
+## ss_hot: the cycles started at the transistor loop's own static error
+
+Three things added up.
+
+1. The settling run's static error is not the loop's balance point. Its last ten errors read
+   −0.95 ps with 0.43 ps of spread, but the error was still creeping in the slow tail of the
+   response (from −5.65 to −0.80 ps over the last 30 cycles, with R1·C1 about 650 ns at ss_hot). The same phase-domain loop, started at
+   −8 ps with vtune at the lock point, held −8.00 ± 0.03 ps for 1.5 µs, and the pump's charge
+   measured over one pulse crossed zero at −8.25 ps.
+2. The transistor dividers drive fdiv with a 96 ps 10–90 % edge where the behavioural divider
+   gives 32 ps. With the behavioural edge slowed to 96 ps, the phase-domain loop balanced at
+   −30.2 ps instead of −8.25 ps. The whole transistor loop balances at −25.5 ps.
+3. The open-loop points are read 14 to 24 ns after start-up, while the swing still falls and
+   the frequency still rises. The release run at the fitted lock point found the oscillator
+   75 to 90 ppm fast, about 6 mV of vtune, so the retune was clipped at 5 mV and the cycles ran
+   25 ppm fast (−0.32 ps per cycle).
+
+The cycles therefore started at −25.3 ps, which is the transistor loop's own static error with
+almost no step, and the frequency offset drove the error away. The detector's release also
+loads fdiv and delays the first active divider edge by about 5 ps, so the step was not placed
+where it was asked for either.
+
+## Method now
+
+| step | run | what it gives |
+|---|---|---|
+| release | whole loop on transistors at the fitted lock point, detector in reset | free-running frequency and mean vtune from 38.4 ns, the vtune that start-up leaves behind |
+| fit | none | the open-loop tuning curve moved to pass through the release run's point |
+| settling | phase-domain oscillator and dividers, transistor bias, pfd, cp and lpf | lock_pp_ps, step_ps, settled vtune |
+| balance, twice | whole loop on transistors from the settled vtune, one active edge pair | pump kick on vcp at two errors, 30 ps apart, and their zero crossing |
+| cycles | whole loop on transistors, ten cycles | errors from the balance point plus 30 ps |
+| model | every block behavioural, with the corner's pump current and filter | agree_pct |
+
+The preset vtune of the transistor runs takes off what start-up leaves on vtune (1.2 mV at
+ss_hot, 1.5 mV at ff_cold), so the cycles start within 0.1 mV of the settled vtune. The first
+divider edge that places the step is taken from the first balance run, where the detector is
+already released. The model's pump and filter come from the same DC and AC runs as in bench
+model, at the settled vtune.
+
+## Results
+
+Development runs with the lock point of the CI run (scratch, same decks and start-up file as
+signoff):
+
+| corner | transistor balance | settling static | cycles first error | correction | ratio | agreement |
+|---|---|---|---|---|---|---|
+| ss_hot | −25.5 ps | −0.95 ps | −55.6 ps | 18.9 % | 31.9974 | 3.8 % |
+| ff_cold | −27.8 ps | −20.5 ps | −57.9 ps | 48.7 % | 31.9930 | 12.2 % |
+
+The ratio at ff_cold has little margin (the limit is 31.99). The loop removes 94 % of the step
+in ten cycles there, and 30 ps of movement reads as 31.9930, so a larger step would fail that
+row.
+
+Note that ngspice must read the start-up file that signoff writes (`set ngbehavior=hsa`).
+Without it the same release deck at ss_hot ran 1050 ppm slow, and its log has no `option SCALE`
+line.
