@@ -56,17 +56,31 @@ model, at the settled vtune.
 
 ## Results
 
-Development runs with the lock point of the CI run (scratch, same decks and start-up file as
-signoff):
+`signoff sim signoff/wolquad.toml loop --corner ss_hot` and `--corner ff_cold` on the schematic,
+with the code of this change (the development runs before them gave the same figures):
 
-| corner | transistor balance | settling static | cycles first error | correction | ratio | agreement |
-|---|---|---|---|---|---|---|
-| ss_hot | −25.5 ps | −0.95 ps | −55.6 ps | 18.9 % | 31.9974 | 3.8 % |
-| ff_cold | −27.8 ps | −20.5 ps | −57.9 ps | 48.7 % | 31.9930 | 12.2 % |
+| figure | ss_hot | ff_cold | limit |
+|---|---|---|---|
+| free-running offset at the fitted lock point (ppm) | +75.6 | −80.3 | |
+| lock spread, settling run (ps) | 0.43 | 0.10 | at most 10 |
+| settling run's last-ten mean (ps) | −0.95 | −20.5 | |
+| transistor balance (ps) | −25.5 | −27.8 | |
+| free-running offset at the settled vtune (ppm) | +6.1 | +15.9 | |
+| start vtune against settled (mV) | +0.03 | −0.01 | within 5 |
+| cycles' first error (ps) | −55.6 | −57.9 | |
+| cycles' last error (ps) | −45.1 | −29.7 | |
+| output cycles per reference cycle | 31.9974 | 31.9930 | 31.99 to 32.01 |
+| error removed in ten cycles (%) | 18.9 | 48.7 | at least 10 |
+| model against transistors (% of the step) | 3.8 | 12.2 | at most 20 |
+| bench time (s) | 1718 | 2329 | |
 
-The ratio at ff_cold has little margin (the limit is 31.99). The loop removes 94 % of the step
-in ten cycles there, and 30 ps of movement reads as 31.9930, so a larger step would fail that
-row.
+The ratio at ff_cold has little margin. The loop removes 94 % of the step in ten cycles there,
+and the 28 ps of movement reads as 31.9930, so a larger step would fail that row. The model is
+slower than the transistors at ff_cold (80 % of its step removed against 94 %), with the pump
+(361 µA) and filter (R1 11.9 kΩ, C1 32.0 pF) measured at that corner.
+
+At ss_cold the release run is now the first run of the two-run form, so the bench stops there
+(its dividers do not toggle) before the settling run.
 
 Note that ngspice must read the start-up file that signoff writes (`set ngbehavior=hsa`).
 Without it the same release deck at ss_hot ran 1050 ppm slow, and its log has no `option SCALE`
