@@ -19,11 +19,12 @@ is now the mean over the reference cycle that ends 0.5 ns before the first edge 
 
 Three things added up.
 
-1. The settling run's static error is not the loop's balance point. Its last ten errors read
-   −0.95 ps with 0.43 ps of spread, but the error was still creeping in the slow tail of the
-   response (from −5.65 to −0.80 ps over the last 30 cycles, with R1·C1 about 650 ns at ss_hot). The same phase-domain loop, started at
-   −8 ps with vtune at the lock point, held −8.00 ± 0.03 ps for 1.5 µs, and the pump's charge
-   measured over one pulse crossed zero at −8.25 ps.
+1. The settling run's static error is not the loop's balance point. In the settling run of
+   this change its last ten errors read −0.95 ps (−0.24 ps in the CI run) with 0.43 ps of
+   spread, but the error was still creeping in the slow tail of the response, from −5.65 to
+   −0.80 ps over the last 30 cycles (R1·C1 is about 650 ns at ss_hot). In development runs of
+   the same phase-domain loop, started at −8 ps with vtune at the lock point, the error held
+   −8.00 ± 0.03 ps for 1.5 µs, and the pump's charge over one pulse crossed zero at −8.25 ps.
 2. The transistor dividers drive fdiv with a 96 ps 10–90 % edge where the behavioural divider
    gives 32 ps. With the behavioural edge slowed to 96 ps, the phase-domain loop balanced at
    −30.2 ps instead of −8.25 ps. The whole transistor loop balances at −25.5 ps.
