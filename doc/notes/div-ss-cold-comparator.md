@@ -55,8 +55,8 @@ temperature, from the CI run on a clean clone before this change.
 
 At ss_cold the divider now needs 84 % less swing than the QVCO gives. Below 0.05 V the divider
 runs free at tt, ss_hot and ff_cold (ratio 1.23 to 1.34), which no oscillator swing reaches. The
-spread over the eight release phases is the input period less one phase step, so every release
-phase gives the same count.
+latency falls by the 50 ps phase step as the release moves later and jumps back by one input
+period once, so the spread over the eight phases (350 ps) stays under one input period.
 
 The ratios read about 0.05 % low at ss_cold, against 0.02 % elsewhere. When the latches start to
 switch, the clock bias vbc drops by 15 mV and the tail gates by 6 mV, and they recover with
@@ -69,3 +69,19 @@ first edge came 0.645 ns after 32 input periods at tt (0.615 before), 0.860 ns a
 
 Bench `model` at ss_cold (`signoff sim signoff/wolquad.toml model --corner ss_cold`) now prints
 `div_latency_ps = 1062.6`.
+
+## Loads on the tanks
+
+The fix does not touch what the tanks see, and bench `vco` confirms it. The ss_cold run covers ss,
+1.71 V at both -40 and 125 C, the same two runs that the ss_hot corner gives, so ss_hot was not
+run again (`signoff sim signoff/wolquad.toml vco --corner ss_cold`, schematic, 20 minutes on two
+cores). The "before" column is from the CI run on a clean clone.
+
+| figure | ss, -40 C before | ss, -40 C after | ss, 125 C before | ss, 125 C after | row |
+|---|---|---|---|---|---|
+| lowest frequency (GHz) | 2.1501 | 2.1501 | 2.1565 | 2.1565 | `range_low`, at most 2.44 |
+| highest frequency (GHz) | 2.6169 | 2.6169 | 2.6064 | 2.6064 | `range_high`, at least 2.56 |
+| smallest band overlap (%) | 80.37 | 80.36 | 25.39 | 25.26 | `band_overlap`, at least 20 |
+| Q behind I (deg) | 88.65 to 89.09 | 88.65 to 89.09 | 88.18 to 88.86 | 88.19 to 88.87 | `iq_order`, 60 to 120 |
+| start-up gain | 2.111 | 2.111 | 2.153 | 2.153 | goal at least 2 |
+| smallest swing (V peak differential) | 0.448 | 0.448 | 0.669 | 0.669 | |
