@@ -44,7 +44,8 @@ Bench `div` (`benches/div.sp`, `signoff sim signoff/wolquad.toml div --corner CO
 schematic) runs the bias block and both dividers from quadrature sines behind 50 Ohm. Amplitudes
 are peak single-ended at each tank node. The QVCO's smallest swing is half the smallest peak
 differential swing that bench `vco` prints over all bands and vtune 0.4 to 1.3 V at the corner's
-temperature, from the CI run on a clean clone before this change.
+temperature, from the CI run on a clean clone before this change. The last three lines are
+`signoff sim signoff/wolquad.toml div --corner tt,ff_cold --at temp=-40,125`.
 
 | corner | lowest amplitude that divides at 2.5 GHz (V) | divides 2.0 to 3.0 GHz at 0.15 V | latency, mean of 8 release phases (ns) | spread (ps) | divide-by-2 power (mW) | QVCO's smallest swing (V) | run time (min) |
 |---|---|---|---|---|---|---|---|
@@ -52,6 +53,9 @@ temperature, from the CI run on a clean clone before this change.
 | ss_hot | 0.05 | yes | 0.935 | 350 | 2.56 | 0.33 | 6 |
 | ss_cold | 0.035 | yes | 1.031 | 350 | 1.55 | 0.22 | 7 |
 | ff_cold | 0.05 | yes | 0.612 | 350 | 2.51 | 0.40 | 6 |
+| tt, -40 C | 0.05 | yes | 0.778 | 350 | 1.94 | 0.29 | 7 |
+| tt, 125 C | 0.07 | yes | 0.712 | 350 | 3.25 | 0.44 | 3 |
+| ff, 125 C | 0.1 | yes | 0.552 | 350 | 4.27 | 0.57 | 6 |
 
 At ss_cold the divider now needs 84 % less swing than the QVCO gives. Below 0.05 V the divider
 runs free at tt, ss_hot and ff_cold (ratio 1.23 to 1.34), which no oscillator swing reaches. The
@@ -67,8 +71,18 @@ The lvt mirrors add 20 to 40 ps to the latency from release. At release phase 0 
 first edge came 0.645 ns after 32 input periods at tt (0.615 before), 0.860 ns at ss_hot
 (0.818) and 0.487 ns at ff_cold (0.467).
 
-Bench `model` at ss_cold (`signoff sim signoff/wolquad.toml model --corner ss_cold`) now prints
-`div_latency_ps = 1062.6`.
+Bench `model` (`signoff sim signoff/wolquad.toml model --corner CORNER`, 13 to 16 minutes a
+corner) now finds the divider edge at ss_cold too. Its latency comes from the whole loop's
+transistors at the lock point, with the real tank driving the divider. The "before" column is
+the README's table from the runs before this change. Bandwidth, phase margin and spur came out
+as before at every corner.
+
+| corner | div_latency_ps before | div_latency_ps after |
+|---|---|---|
+| tt | 768 | 807.6 |
+| ss_hot | 983 | 1028.5 |
+| ss_cold | no edge | 1062.6 |
+| ff_cold | 609 | 641.4 |
 
 ## Loads on the tanks
 
