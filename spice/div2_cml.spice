@@ -67,7 +67,7 @@ xd_tail2 td2 nbt vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=60 nf=15 ad='int((nf+1)
 
 * Comparator with both mirrors folded to the output, so out swings rail to rail
 * although the CML levels sit close to vdd. The mirrors are lvt: a standard pfet diode
-* needs 1.24 V at ss, -40 C, which leaves both pair devices in triode and o1 too slow
+* needs about 1.2 V at ss, -40 C, which leaves both pair devices in triode and o1 too slow
 * for the inverters, so no edge reached the divide-by-16 there.
 xo_1 pl sp ot vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W' $ pair
 xo_2 pr sn ot vss sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W' $ pair

@@ -11,12 +11,13 @@ cycles. At tt, ss_hot and ff_cold they divided.
 The QVCO was not the cause. In a scratch copy of bench `model`'s open-loop run at ss_cold (band
 12, vtune 1.09 V, the bench's 12 fC start-up kick, signoff's kit mode) the I tank reached 0.1 V
 peak differential 0.8 ns after the kick, 0.3 V at 1.7 ns, and settled near 0.6 V by 5 ns
-(1.36 to 2.0 V at each node). The 0.70 V peak to peak in the earlier note on this failure was
-read over the first 2 ns of the run. At its end the bench itself printed 1.19 V.
+(1.36 to 2.0 V at each node). The 0.70 V peak to peak (1.54 to 1.89 V) in the earlier note on
+this failure matches the first 2 ns of such a run, not its end, where the bench itself printed
+1.19 V.
 
 The CML latches did divide at that swing. The comparator behind them did not. Its pfet diodes
-(W = 2 um, L = 0.15 um) need about 1.24 V of Vsg at ss, -40 C for the 60 uA that each side
-carries, so pl and pr sat at 0.45 to 0.63 V, only just above the pair's common source (0.42 to
+(W = 2 um, L = 0.15 um) need about 1.2 V of Vsg at ss, -40 C for the 55 uA or so that each
+side carries, so pl and pr sat at 0.45 to 0.63 V, only just above the pair's common source (0.42 to
 0.47 V). Both pair devices stayed in triode and shared the current, o1 moved between 0.42 and
 1.5 V with slow edges, and the output inverters gave `d2` pulses that fell only to 0.73 V.
 The first TSPC stage never saw a clock.
@@ -27,8 +28,9 @@ to 0.3 V peak single-ended. At 0.4 V it divided, but the first edge came 3.26 ns
 ss_hot and ff_cold it divided at every amplitude down to 0.05 V, the lowest tried.
 
 The same scratch deck in plain ngspice, without `set ngbehavior=hsa`, divided at ss_cold
-down to 0.15 V, because the standard pfet carries a few percent more current there. That is how
-the tt block bench `benches/div_tt.sp` and our first scratch runs missed the fault.
+down to 0.15 V. The two modes give the kit's devices slightly different currents (4.7 % in one
+nfet at tt), and this comparator sat right at its edge. That is how our first scratch runs
+missed the fault. The block bench `benches/div_tt.sp` runs in plain ngspice too, and at tt only.
 
 ## Fix
 
@@ -49,8 +51,8 @@ temperature, from the CI run on a clean clone before this change. The last three
 
 | corner | lowest amplitude that divides at 2.5 GHz (V) | divides 2.0 to 3.0 GHz at 0.15 V | latency, mean of 8 release phases (ns) | spread (ps) | divide-by-2 power (mW) | QVCO's smallest swing (V) | run time (min) |
 |---|---|---|---|---|---|---|---|
-| tt | 0.05 | yes | 0.720 | 350 | 2.45 | 0.29 at -40 C | 6 |
-| ss_hot | 0.05 | yes | 0.935 | 350 | 2.56 | 0.33 | 6 |
+| tt | 0.05 | yes | 0.720 | 350 | 2.45 | 0.29 at -40 C | 4 |
+| ss_hot | 0.05 | yes | 0.935 | 350 | 2.56 | 0.33 | 7 |
 | ss_cold | 0.035 | yes | 1.031 | 350 | 1.55 | 0.22 | 7 |
 | ff_cold | 0.05 | yes | 0.612 | 350 | 2.51 | 0.40 | 6 |
 | tt, -40 C | 0.05 | yes | 0.778 | 350 | 1.94 | 0.29 | 7 |
@@ -58,7 +60,7 @@ temperature, from the CI run on a clean clone before this change. The last three
 | ff, 125 C | 0.1 | yes | 0.552 | 350 | 4.27 | 0.57 | 6 |
 
 At ss_cold the divider now needs 84 % less swing than the QVCO gives. Below 0.05 V the divider
-runs free at tt, ss_hot and ff_cold (ratio 1.23 to 1.34), which no oscillator swing reaches. The
+runs free at tt, ss_hot and ff_cold (ratio 1.23 to 1.34), far below any swing of the QVCO. The
 latency falls by the 50 ps phase step as the release moves later and jumps back by one input
 period once, so the spread over the eight phases (350 ps) stays under one input period.
 
