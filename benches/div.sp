@@ -8,7 +8,7 @@ Dividers at the corner: ratio, release latency over eight phases, input sensitiv
 .csparam vddv={vdd}
 
 * The amplitude is peak, single-ended at each tank node, so 0.15 V is 0.3 V peak
-* differential: 0.7 of the smallest QVCO swing at ss, -40 C (bench vco, band 0 at 0.4 V).
+* differential: about 0.7 of the smallest QVCO swing at ss, -40 C (bench vco, band 0 at 0.4 V).
 .param fin=2.5e9 amp=0.15 trel=8n
 
 * tank stand-in: quadrature sine at the vdd common mode, I leading Q, behind 50 Ohm
@@ -62,7 +62,7 @@ let tstop = 8n + 64*tvco + 5n
 tran 5p $&tstop 0 8p
 let trst = -1
 let tout1 = -1
-let tout3 = -1
+let tout2 = -1
 let td2a = -1
 let td2b = -1
 meas tran trst when v(rst)=v(half) fall=1
@@ -79,6 +79,9 @@ meas tran twinr when v(win)=v(half) rise=1 td=$&twin
 meas tran twinf when v(win)=v(half) fall=1 td=$&twinr
 let win_rise_ns = (twinr-tout2)/1e-9
 let win_fall_ns = (twinf-tout2)/1e-9
+* preset to a positive current, so a failed meas prints a negative power
+let i2 = 1
+let i16 = 1
 meas tran i2 avg i(vdd2) from=$&tout1 to=$&tout2
 meas tran i16 avg i(vdd16) from=$&tout1 to=$&tout2
 let p_div2_mw = -i2*vddv*1e3
