@@ -34,20 +34,33 @@ current.
 
 ## Results
 
-Whole loop open (`fit.oscillator_at_lock`, run from a scratch script with each corner's kit
-header, band and vtune from the calibration's search, `div_rst` released 14 ns into the run,
-two runs at the lock vtune ±50 mV, mean of both). Schematic with wire estimates.
+Bench `model` (`signoff sim signoff/wolquad.toml model --corner C`) runs the whole loop open in
+the lock band at the lock vtune ±50 mV, releases `div_rst` 14 ns into each run and takes the
+mean of both runs. Schematic with wire estimates.
 
-| corner | band, vtune | divider latency (ps) | replica, ref to ref_late (ps) | release error (ps) |
+| corner | band, vtune | divider latency (ps) | replica, ref to ref_late (ps) | release error (ps) | static error at ref_late (ps) | spur (dBc) |
+|---|---|---|---|---|---|---|
+| tt | 8, 0.998 V | 768 | 635 | +133 | −4.5 | −101.3 |
+| ss_hot | 12, 1.20 V | 983 | 824 | +160 | +12.2 | −110.6 |
+| ss_cold | 12, 1.045 V | no divider edge | 838 | not measured | +12.9 | −83.1 |
+| ff_cold | | | | | | |
+
+At ss_cold the dividers give no edge within 16.6 ns of release in this bench (I tank at 1.19 V
+peak to peak differential at the end of the run), as before the replica, so the latency there
+is estimated from the dividers alone below.
+
+The same open-loop runs made from a scratch script with ngspice's default compatibility mode,
+where the bench runs under `ngbehavior=hsa`, found other lock points and a larger swing at
+ss_cold. There the dividers did divide, and the latency was 1020 ps against a replica of 838 ps
+(+182 ps). The replica itself read the same in both modes to 0.4 ps at tt and ss_cold, but these
+runs are not the bench's, so they stand only as a second reading:
+
+| corner (default mode) | band, vtune | divider latency (ps) | replica (ps) | release error (ps) |
 |---|---|---|---|---|
 | tt | 8, 1.064 V | 760 | 635 | +124 |
 | ss_hot | 12, 1.202 V | 986 | 823 | +162 |
 | ss_cold | 12, 1.011 V | 1020 | 838 | +182 |
 | ff_cold | 3, 0.969 V | 591 | 511 | +80 |
-
-The release error is within 200 ps at all four corners at this release phase. At ss_cold the
-dividers did divide in this run, with the I tank at 1.47 V peak to peak differential at the end
-of the run, so the latency there is measured and not estimated.
 
 Dividers alone (divide-by-2 with its dummy and divide-by-16, clocked from a 2.5 GHz quadrature
 sine of 0.4 V peak per side behind 50 Ω, tails from one 20 µA unit, `rst` and `ref` released
@@ -87,6 +100,17 @@ driven by the replica's own output stage.
 
 The transistor runs read `ref_late` back as the reference, so every edge error is taken at the
 detector's inputs. The whole-loop run at tt keeps `div_rst` where it was against the
-oscillator's start and moves the reference 0.684 ns earlier. A scratch run of the first 100 ns
-(band 8, vtune 1.0635 V) gave first errors of 787, 760 and 718 ps at ref_late. Moving the release
-instead would have changed the step by whole oscillator periods (to about 500 or 900 ps).
+oscillator's start and moves the reference 0.684 ns earlier. Moving the release instead would
+have changed the step by whole oscillator periods (to about 500 or 900 ps). Bench `loop` at tt
+(`signoff sim signoff/wolquad.toml loop --corner tt`, whole loop on transistors, schematic,
+61 minutes):
+
+| figure | before the replica (against ref) | with the replica (against ref_late) | limit |
+|---|---|---|---|
+| starting edge error (ps) | 754 | 801 | at least 500 |
+| lock spread, last ten cycles (ps) | 3.44 | 3.28 | at most 10 |
+| output cycles per reference cycle | 31.999 | 31.999 | 31.99 to 32.01 |
+| error removed in ten cycles (%) | 69.2 | 67.7 | at least 10 |
+| model against transistors (% of the step) | 6.8 | 7.0 | at most 20 |
+| power (mW) | 26.3 | 26.3 | at most 40 |
+| settled edge error (ps) | −36 | −25 | |
