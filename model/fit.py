@@ -616,7 +616,7 @@ def lock_run(corner, name, offset, vtune, c_varactor, waves=False):
     return data
 
 
-def reference_spur(corner, vtune, c_varactor, icp, kvco, tolerance=2e-9, tries=6):
+def reference_spur(corner, vtune, c_varactor, icp, kvco, tolerance=2e-9, tries=8):
     """Static phase error for zero mean pump current by secant steps, then the spur.
 
     The search moves fdiv against ref at the detector's ports, and starts a replica delay
@@ -633,11 +633,12 @@ def reference_spur(corner, vtune, c_varactor, icp, kvco, tolerance=2e-9, tries=6
         if abs(currents[-1]) < tolerance:
             break
         if len(offsets) == 1:
-            slope = icp / TREF
-        else:
-            slope = (currents[-1] - currents[-2]) / (offsets[-1] - offsets[-2])
-            if slope <= 0:
-                raise FitError("mean pump current does not rise with the divider's lag")
+            # fdiv moved by the replica delay that the first run read meets ref_late
+            offsets.append(offsets[-1] + data["replica"])
+            continue
+        slope = (currents[-1] - currents[-2]) / (offsets[-1] - offsets[-2])
+        if slope <= 0:
+            raise FitError("mean pump current does not rise with the divider's lag")
         offsets.append(offsets[-1] - currents[-1] / slope)
     else:
         raise FitError(f"mean pump current still {currents[-1] * 1e9:.1f} nA after {tries} runs")

@@ -10,12 +10,12 @@ dividers' release path. The path that sets the latency is, after the divide-by-2
 
 | stage | tt (ps) | ss_hot (ps) | ss_cold (ps) | ff_cold (ps) |
 |---|---|---|---|---|
-| slave latch to divide-by-2 output (comparator, two inverters) | 163 | 202 | 188 | 133 |
-| divide-by-2 output to q1 | 104 | 133 | 137 | 88 |
+| slave latch to divide-by-2 output (comparator, two inverters) | 166 | 201 | 195 | 140 |
+| divide-by-2 output to q1 | 104 | 134 | 138 | 86 |
 | q1 to q2 | 115 | 149 | 155 | 92 |
 | q2 to q3 | 129 | 165 | 174 | 103 |
 | q3 to q4 | 105 | 139 | 144 | 80 |
-| q4 to fdiv (output buffer) | 121 | 159 | 163 | 97 |
+| q4 to fdiv (output buffer) | 121 | 159 | 163 | 96 |
 
 These come from the dividers alone (divider-alone run below, release at phase 0). On top of
 that the latch waits for the next oscillator edge, so the latency steps by one oscillator period
@@ -27,7 +27,7 @@ rising path (y falls through two stacked NMOS, q rises through one PMOS, with th
 the same gate loads on the stage clock and on q, and the reset device's drain on y), and the
 divide-by-16's output buffer with the same route estimate. The rest of the mean latency (the
 latch's wait for an oscillator edge less the periods that the count already holds, the latch
-and the comparator) is only 26 to 124 ps over the corners, and the two inverters stand for it.
+and the comparator) is only 35 to 122 ps over the corners, and the two inverters stand for it.
 There is no copy of the CML latch and comparator, because the detector has no bias input. The
 replica adds 32 transistors and 22 dummies for gate and drain loads, and draws no static
 current.
@@ -43,7 +43,7 @@ mean of both runs. Schematic with wire estimates.
 | tt | 8, 0.998 V | 768 | 635 | +133 | −4.5 | −101.3 |
 | ss_hot | 12, 1.20 V | 983 | 824 | +160 | +12.2 | −110.6 |
 | ss_cold | 12, 1.045 V | no divider edge | 838 | not measured | +12.9 | −83.1 |
-| ff_cold | | | | | | |
+| ff_cold | 3, 0.961 V | 609 | 507 | +102 | −12.2 | −98.3 |
 
 At ss_cold the dividers give no edge within 16.6 ns of release in this bench (I tank at 1.19 V
 peak to peak differential at the end of the run), as before the replica, so the latency there
@@ -65,21 +65,37 @@ runs are not the bench's, so they stand only as a second reading:
 Dividers alone (divide-by-2 with its dummy and divide-by-16, clocked from a 2.5 GHz quadrature
 sine of 0.4 V peak per side behind 50 Ω, tails from one 20 µA unit, `rst` and `ref` released
 together through 50 Ω with 50 ps edges, eight release phases across one oscillator period, the
-detector with its replica on `ref`):
+detector with its replica on `ref`, scratch script under `ngbehavior=hsa` as in the benches):
 
 | corner | latency, mean of 8 (range) (ps) | replica (ps) | mean release error (range) (ps) |
 |---|---|---|---|
-| tt | 643 (468 to 818) | 638 | +6 (−169 to +181) |
-| ss_hot | 868 (693 to 1043) | 827 | +41 (−134 to +216) |
-| ss_cold | 866 (691 to 1041) | 841 | +25 (−150 to +200) |
-| ff_cold | 486 (311 to 661) | 512 | −25 (−200 to +150) |
+| tt | 645 (470 to 820) | 638 | +8 (−167 to +183) |
+| ss_hot | 866 (691 to 1041) | 828 | +38 (−137 to +213) |
+| ss_cold | 875 (700 to 1050) | 841 | +34 (−142 to +209) |
+| ss_cold, 0.3 V peak | 879 (704 to 1054) | 841 | +38 (−137 to +213) |
+| ff_cold | 492 (317 to 667) | 508 | −16 (−191 to +159) |
 
-So the replica tracks the mean latency within −25 to +41 ps over process, supply and
-temperature. The whole-loop run above releases near the top of the step (its latency is within
-60 ps of the largest of the eight phases at each corner), which is why it reads 80 to 182 ps.
+The same runs in the default mode agreed within 9 ps. The ss_cold row at 0.3 V peak matches the
+I tank's 1.19 V peak to peak at the end of bench model's run there, and the dividers do divide
+from this clean source. It stands as the estimate of the latency at ss_cold until the whole loop
+gives a divider edge there. At release phase 0 the dividers alone give release errors of +133,
++163, +163 (ss_cold at 0.3 V peak) and +109 ps, within 7 ps of bench model's figures where it has
+one, so at ss_cold bench model should read about +160 ps (a latency of about 1000 ps).
+
+So the replica tracks the mean latency within −16 to +38 ps over process, supply and
+temperature. The whole-loop runs release near the top of the step (their latency is within
+60 ps of the largest of the eight phases at each corner), which is why they read 100 to 160 ps.
 Note that the step of one oscillator period can't be removed by any delay in the reference
 path, because the oscillator's phase at release is random after standby. Over all phases the
-error therefore spans ±200 ps about the mean, and reaches 216 ps at ss_hot at the worst phase.
+error therefore spans ±200 ps about the mean, and reaches 213 ps at ss_hot and ss_cold at the
+worst phase.
+
+The static error and spur come from bench model's search for zero mean pump current, which now
+reads fdiv against `ref_late`. Its first run, with fdiv on ref, reads the replica delay, and
+the second run moves fdiv by that much. The figures above came from the search's first form,
+which stepped by the pump current instead and took all six of its runs at ff_cold. The present
+form, run at ff_cold from a scratch script on bench model's netlist and settings, took four runs
+and gave −12.1 ps and −98.3 dBc.
 
 ## Detector bench
 
