@@ -5,8 +5,9 @@
 * Release replica. The first divider edge after div_rst falls on a reference edge comes
 * one reference period plus the dividers' latency later: the divide-by-2's output inverters,
 * four TSPC stages rippling and the output buffer. The same stages, sized as in the dividers
-* and loaded as there, delay ref into ref_late, so the up flop sees the reference as late as
-* the first divider edge and relock starts near zero error at every corner.
+* and loaded as there, delay ref into ref_late, so the up flop sees the reference about as late
+* as the first divider edge. The rest of the error is the latch's wait for an oscillator edge,
+* which moves by one oscillator period with the phase of the release.
 
 * divide-by-2 output inverters
 xra1_n ra1 ref vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.6 nf=1 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W' $ as the divide-by-2's first output inverter
