@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from model import fit as block_fit  # noqa: E402
-from model.loop_deck import phase_loop  # noqa: E402
+from model.loop_deck import phase_loop, reference_node  # noqa: E402
 from wolquad import measure  # noqa: E402
 from wolquad.loopsim import (ICODE, MAX_STEP, TARGET_HZ, TREF, code_sources, deck_head,  # noqa: E402
                              env, fit_tuning, lock_curve, read_run, run_ngspice)
@@ -197,11 +197,15 @@ def oscillator_card(curve, vtune_center, frequency, slope, curvature, first_edge
 
 
 def phase_run(workdir, name, transistors, supply, curve, fit, start_vtune, first_error, stop,
-              header=None, netlist=None, pump=None, lpf=None):
-    """Loop with the fitted phase-domain oscillator, closed at the standard release time."""
+              header=None, netlist=None, pump=None, lpf=None, ref_lag=REF_LAG):
+    """Loop with the fitted phase-domain oscillator, closed at the standard release time.
+
+    ref_lag is the detector's reference behind its source pulse; with the transistor detector
+    that includes its replica of the release path, and the errors are read at ref_late.
+    """
     vtune_center, frequency, slope, curvature = fit
     pfd_release = release_time() + TREF / 2
-    first_ref = TREF / 2 + (RELEASE_CYCLE + 1) * TREF + REF_LAG
+    first_ref = TREF / 2 + (RELEASE_CYCLE + 1) * TREF + ref_lag
     card, _ = oscillator_card(curve, vtune_center, frequency, slope, curvature,
                               first_ref + first_error, start_vtune)
     deck = phase_loop(transistors, supply=supply, band=curve.band, icode=ICODE, oscillator=card,
@@ -211,7 +215,9 @@ def phase_run(workdir, name, transistors, supply, curve, fit, start_vtune, first
     path = workdir / f"{name}.sp"
     path.write_text(deck)
     run_ngspice(path, workdir / f"{name}.log")
-    data = read_run(workdir / f"{name}_wave.txt", ["ref", "fdiv", "vtune"], stop)
+    reference = reference_node(transistors)
+    data = read_run(workdir / f"{name}_wave.txt", [reference, "fdiv", "vtune"], stop)
+    data["ref"] = data.pop(reference)
     _, _, errors = loop_errors(data, supply, pfd_release)
     return data, errors
 
@@ -448,7 +454,7 @@ def two_runs(workdir, header, netlist, vdd, curve, log):
     # settling run: transistor bias, detector, pump and filter
     data, errors = timed(log, "settle", phase_run, workdir, "settle", ["bias", "pfd", "cp", "lpf"],
                          vdd, curve, fit, vtune_center, SETTLE_STEP, SETTLE_TIME,
-                         header=header, netlist=netlist)
+                         header=header, netlist=netlist, ref_lag=free["ref_lag"])
     state = settled_state(errors)
     t = data["time"]
     state["vtune"] = window_mean(t, data["vtune"], t[-1] - TREF, t[-1])

@@ -125,6 +125,11 @@ def lpf_standin(r1, c1, c2, r3, c3):
     ]
 
 
+def reference_node(transistors):
+    """The reference that the detector compares: its replica's output when it is transistors."""
+    return "v(xpfd.ref_late)" if "pfd" in set(transistors) else "ref"
+
+
 def phase_loop(transistors, *, supply, band, icode, oscillator, vtune, ref_delay, pfd_release,
                stop, output, netlist=None, header=None, corner="tt", max_step=20e-12,
                c_varactor=0.7e-12, pump=None, lpf=None, spice_dir=REPO / "spice",
@@ -207,7 +212,7 @@ def phase_loop(transistors, *, supply, band, icode, oscillator, vtune, ref_delay
         "set numdgt=14",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"wrdata {output} ref fdiv vtune",
+        f"wrdata {output} {reference_node(transistors)} fdiv vtune",
         ".endc",
         ".end",
     ]

@@ -160,6 +160,15 @@ def test_phase_deck_takes_standins_or_transistors():
     assert "v(xlpf.nz)=0.95000" in text
 
 
+def test_phase_deck_writes_the_detector_reference():
+    # the transistor detector compares ref_late, its replica's output; the stand-in compares ref
+    assert "wrdata /tmp/wave.txt ref fdiv vtune" in phase_deck(["cp", "lpf"])
+    text = phase_deck(["bias", "pfd", "cp", "lpf"])
+    assert "wrdata /tmp/wave.txt v(xpfd.ref_late) fdiv vtune" in text
+    assert loop_deck.reference_node(["pfd"]) == "v(xpfd.ref_late)"
+    assert loop_deck.reference_node([]) == "ref"
+
+
 def test_phase_deck_refuses_what_it_cannot_build():
     with pytest.raises(ValueError):
         phase_deck(["qvco"])
