@@ -8,7 +8,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model import fit  # noqa: E402
+from model import fit, lock_runs  # noqa: E402
 from wolquad import measure  # noqa: E402
 
 PUMP_CODES = range(8)
@@ -38,7 +38,11 @@ def measure_blocks(corner, timer, full_table):
         figure("div_latency_ps", oscillator["div_latency"] * 1e12, 1)
     figure("c_varactor_ff", oscillator["c_varactor"] * 1e15, 1)
 
+    # the logic's search may end one band above the fitted one, so its vend race needs that band too
+    upper = lock_runs.upper_band(band, search, fit.N_DIV * fit.FREF)
     points = fit.table_points(band, full_table)
+    if not full_table and upper != band:
+        points += fit.table_points(upper)
     with timer.part("table"):
         table = fit.band_table(corner, points, "table", known=search)
     print(f"band table: bands {sorted({b for b, _ in points})} at 0.4, 0.85 and 1.3 V, "
@@ -95,7 +99,56 @@ def measure_blocks(corner, timer, full_table):
         "trim_step_deg": None, "sensor_offset_deg": None, "vdd_v": corner.vdd,
         "not_measured": not_measured,
     }
-    return params, spur
+    return params, spur, oscillator.get("ref_replica")
+
+
+def lock_figures(corner, params, ref_replica, timer):
+    """The logic in d_cosim around the model at this corner's values: cold lock and relock."""
+    if params["div_latency_s"] is None:
+        print("cold_lock_us and relock_us not computed: the divider latency was not measured at "
+              f"this corner ({params['not_measured']['div_latency_s']}), and the loop cannot "
+              "lock on transistors without divider edges", flush=True)
+        return
+    if ref_replica is None:
+        print("the detector has no replica of the divider's release path: ref_replica_s = 0")
+        ref_replica = 0.0
+    else:
+        figure("ref_replica_ps", ref_replica * 1e12, 1)
+
+    droop = lock_runs.standby_droop(params["droop_v_per_s"])
+    print(f"droop in the logic's runs: {droop:.3f} V/s, the larger of this corner's "
+          f"{abs(params['droop_v_per_s']):.3f} V/s and the worst at 125 C "
+          f"({lock_runs.WORST_DROOP_V_PER_S} V/s, benches/cp_droop_tt.sp at ff and 1.89 V), "
+          "as a loss from C1 in both runs, so the relock run repeats the cold lock exactly")
+    deck, notes = lock_runs.deck_params(params, ref_replica, droop)
+    for note in notes:
+        print(note)
+    print("the trim values set only which trim code is found; the trim search takes a fixed "
+          "number of cycles, so they do not move either lock time")
+
+    folder = corner.workdir / "lock_runs"
+    with timer.part("cold_lock"):
+        cold = lock_runs.cold_lock(deck, folder)
+    if cold["band"] not in lock_runs.measured_rows(params["band_table_hz"]):
+        raise lock_runs.LockRunError(f"the logic locked in band {cold['band']}, whose tuning "
+                                     "curve was filled and not measured")
+    print(f"cold lock: flag {cold['flag_s'] * 1e6:.3f} us, edge error settled "
+          f"{cold['settled_s'] * 1e6:.3f} us, final error {cold['final_error_s'] * 1e12:+.1f} ps, "
+          f"band {cold['band']}, trim {cold['trim']}, icode {cold['icode']}, "
+          f"vtune {cold['vtune_v']:.4f} V")
+    figure("cold_lock_us", cold["lock_s"] * 1e6, 3)
+
+    with timer.part("relock"):
+        again = lock_runs.relock(deck, folder, cold["lock_s"])
+    print(f"relock: standby {again['standby_s'] * 1e6:.2f} us (refresh register at its reset "
+          f"value {lock_runs.REFRESH_DEFAULT}), droop over it {droop * again['standby_s'] * 1e3:.3f} mV, "
+          f"vtune moved {again['vtune_drift_v'] * 1e3:+.3f} mV, divider latency "
+          f"{deck['div_latency_s'] * 1e12:.1f} ps, replica {deck['ref_replica_s'] * 1e12:.1f} ps")
+    print(f"relock: flag {again['flag_s'] * 1e6:.3f} us, edge error settled "
+          f"{again['settled_s'] * 1e6:.3f} us, final error {again['final_error_s'] * 1e12:+.1f} ps, "
+          f"band {again['band']}, trim {again['trim']}, icode {again['icode']}"
+          + (", calibration rerun after the release" if again["recalibrated"] else ""))
+    figure("relock_us", again["lock_s"] * 1e6, 3)
 
 
 def main(argv=None):
@@ -107,7 +160,7 @@ def main(argv=None):
     corner = fit.Corner()
     timer = fit.Timer()
     try:
-        params, spur = measure_blocks(corner, timer, args.full_table)
+        params, spur, ref_replica = measure_blocks(corner, timer, args.full_table)
         path = fit.write_params(params, corner.workdir / "model_params.json")
         fit.load_params(path)
         print(f"parameters written to {path}")
@@ -130,7 +183,9 @@ def main(argv=None):
         print(f"rule_icode = {code}")
         figure("rule_bw_mhz", chosen["bw_mhz"], 3)
         figure("rule_pm_deg", chosen["pm_deg"], 2)
-    except (fit.FitError, measure.MeasureError, ValueError) as error:
+
+        lock_figures(corner, params, ref_replica, timer)
+    except (fit.FitError, measure.MeasureError, lock_runs.LockRunError, ValueError) as error:
         print(f"model: {error}", flush=True)
         return 1
     print("total_time_s = " + f"{sum(timer.times.values()):.1f}")
