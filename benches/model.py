@@ -123,8 +123,8 @@ def lock_figures(corner, params, ref_replica, timer):
     deck, notes = lock_runs.deck_params(params, ref_replica, droop)
     for note in notes:
         print(note)
-    print("the trim values set only which trim code is found; the trim search takes a fixed "
-          "number of cycles, so they do not move either lock time")
+    print("the trim values set only which trim code is found, and the search takes 96 reference "
+          "cycles whatever it finds (80 when it ends on code 31), so they barely move either lock time")
 
     folder = corner.workdir / "lock_runs"
     with timer.part("cold_lock"):
@@ -137,6 +137,11 @@ def lock_figures(corner, params, ref_replica, timer):
           f"band {cold['band']}, trim {cold['trim']}, icode {cold['icode']}, "
           f"vtune {cold['vtune_v']:.4f} V")
     figure("cold_lock_us", cold["lock_s"] * 1e6, 3)
+    if cold["band"] != params["lock_band"]:
+        print(f"the logic's calibration ends in band {cold['band']} at vtune {cold['vtune_v']:.3f} V, "
+              f"and the block fit's lock point is band {params['lock_band']} at "
+              f"{params['lock_vtune_v']:.3f} V, where Kvco, the pump current and the linear "
+              "loop's figures above were taken")
 
     with timer.part("relock"):
         again = lock_runs.relock(deck, folder, cold["lock_s"])

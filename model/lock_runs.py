@@ -153,8 +153,8 @@ def deck_params(params, ref_replica_s, droop_v_per_s):
         value = params.get(key)
         if value is None:
             deck[key] = TYPICAL[key]
-            notes.append(f"{key} = {TYPICAL[key]:g}: {name} not measured by this bench, "
-                         f"typical value of the logic's model")
+            notes.append(f"{key} not measured by this bench ({name}): the typical "
+                         f"{TYPICAL[key]:g} of the logic's model is used")
         else:
             deck[key] = float(value)
     deck["dead"] = 0
