@@ -8,10 +8,11 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model import fit, lock_runs  # noqa: E402
+from model import fit, lock_runs, trim_step  # noqa: E402
 from wolquad import measure  # noqa: E402
 
 PUMP_CODES = range(8)
+TYPICAL_VARACTOR_F = 0.96e-12
 
 
 def figure(name, value, digits=4):
@@ -19,13 +20,37 @@ def figure(name, value, digits=4):
 
 
 def measure_blocks(corner, timer, full_table):
+    target = fit.N_DIV * fit.FREF
     with timer.part("lock"):
-        band, vtune, kvco_wide, search = fit.lock(corner)
+        search_band, search_vtune, kvco_wide, search = fit.lock(corner)
     for code, frequency in sorted(search.items()):
         figure(f"search_band_{code}_ghz", frequency / 1e9)
+    print(f"search_lock_band = {search_band}")
+    figure("search_lock_vtune_v", search_vtune)
+    figure("kvco_wide_mhz_per_v", kvco_wide / 1e6, 2)
+
+    # the logic's search may end one band higher, so that band is measured in full too
+    upper = lock_runs.upper_band(search_band, search, target)
+    points = fit.table_points(search_band, full_table)
+    if not full_table and upper != search_band:
+        points += fit.table_points(upper)
+    with timer.part("table"):
+        table = fit.band_table(corner, points, "table", known=search)
+    print(f"band table: bands {sorted({b for b, _ in points})} at 0.4, 0.85 and 1.3 V, "
+          f"searched bands {sorted(search)} at 0.85 V, the rest not measured")
+
+    # The preset's voltages come from the ladder before the step, so a first run with the
+    # typical varactor load gives vend for the band choice. The time constant is read later.
+    with timer.part("ladder"):
+        ladder = fit.preset(corner, TYPICAL_VARACTOR_F)
+    band, vtune = lock_runs.calibration_point(table, search_band, search_vtune, upper,
+                                              ladder["vend"], target)
     print(f"lock_band = {band}")
     figure("lock_vtune_v", vtune)
-    figure("kvco_wide_mhz_per_v", kvco_wide / 1e6, 2)
+    print(f"the calibration's band: the lowest above {target / 1e9:.1f} GHz at vmid is {upper}, "
+          f"which runs at {lock_runs.tuning_curve(table[upper], ladder['vend']) / 1e9:.4f} GHz "
+          f"at vend ({ladder['vend']:.4f} V), so the logic keeps band {band}; every figure below "
+          "is taken there")
 
     with timer.part("oscillator"):
         oscillator = fit.oscillator_at_lock(corner, band, vtune)
@@ -38,15 +63,23 @@ def measure_blocks(corner, timer, full_table):
         figure("div_latency_ps", oscillator["div_latency"] * 1e12, 1)
     figure("c_varactor_ff", oscillator["c_varactor"] * 1e15, 1)
 
-    # the logic's search may end one band above the fitted one, so its vend race needs that band too
-    upper = lock_runs.upper_band(band, search, fit.N_DIV * fit.FREF)
-    points = fit.table_points(band, full_table)
-    if not full_table and upper != band:
-        points += fit.table_points(upper)
-    with timer.part("table"):
-        table = fit.band_table(corner, points, "table", known=search)
-    print(f"band table: bands {sorted({b for b, _ in points})} at 0.4, 0.85 and 1.3 V, "
-          f"searched bands {sorted(search)} at 0.85 V, the rest not measured")
+    # A failed trim reading leaves the typical values to the lock runs, where the trim search
+    # takes the same time whatever it finds, so the bench goes on.
+    with timer.part("trim"):
+        try:
+            leads, drifts = trim_step.measure_leads(corner, band, vtune)
+            for code in sorted(leads):
+                figure(f"trim_lead_{code}_deg", leads[code], 3)
+                print(f"trim code {code}: the lead moves {drifts[code]:+.3f} deg from the first "
+                      "to the second half of the window")
+            step, crossing = trim_step.step_and_crossing(leads)
+            figure("trim_step_deg", step, 3)
+            figure("trim_crossing", crossing, 2)
+            not_measured.pop("trim_step_deg", None)
+        except (fit.FitError, measure.MeasureError) as error:
+            print(f"trim step not measured: {error}")
+            not_measured["trim_step_deg"] = f"the trim reading failed: {error}"
+            step = crossing = None
 
     # the slope that the calibration could read from its races at vend and vmid
     low, middle = table[band][0], table[band][1]
@@ -96,7 +129,8 @@ def measure_blocks(corner, timer, full_table):
         "vmid_v": preset["vmid"], "vend_v": preset["vend"],
         "div_latency_s": oscillator["div_latency"], "pfd_reset_s": spur["pfd_reset"],
         "preset_tau_s": preset["tau"], "droop_v_per_s": droop,
-        "trim_step_deg": None, "sensor_offset_deg": None, "vdd_v": corner.vdd,
+        "trim_step_deg": step, "trim_crossing": crossing, "sensor_offset_deg": None,
+        "vdd_v": corner.vdd,
         "not_measured": not_measured,
     }
     return params, spur, oscillator.get("ref_replica")
@@ -138,10 +172,8 @@ def lock_figures(corner, params, ref_replica, timer):
           f"vtune {cold['vtune_v']:.4f} V")
     figure("cold_lock_us", cold["lock_s"] * 1e6, 3)
     if cold["band"] != params["lock_band"]:
-        print(f"the logic's calibration ends in band {cold['band']} at vtune {cold['vtune_v']:.3f} V, "
-              f"and the block fit's lock point is band {params['lock_band']} at "
-              f"{params['lock_vtune_v']:.3f} V, where Kvco, the pump current and the linear "
-              "loop's figures above were taken")
+        print(f"the logic in d_cosim ends in band {cold['band']}, not in band "
+              f"{params['lock_band']} where the figures above were taken")
 
     with timer.part("relock"):
         again = lock_runs.relock(deck, folder, cold["lock_s"])

@@ -68,6 +68,41 @@ def upper_band(band, search, target):
     return band + 1
 
 
+TABLE_VTUNE = (0.4, 0.85, 1.3)
+
+
+def tuning_curve(row, vtune):
+    """Frequency of one band at vtune, as the model's oscillator reads its table row."""
+    (v_low, v_mid, v_high), (f_low, f_mid, f_high) = TABLE_VTUNE, row
+    slope_low = (f_mid - f_low) / (v_mid - v_low)
+    slope_high = (f_high - f_mid) / (v_high - v_mid)
+    curve = (slope_high - slope_low) / (v_high - v_low)
+    slope = slope_low + curve * (v_mid - v_low)
+    if vtune < v_low:
+        return f_low + (slope - 2 * curve * (v_mid - v_low)) * (vtune - v_low)
+    if vtune > v_high:
+        return f_high + (slope + 2 * curve * (v_high - v_mid)) * (vtune - v_high)
+    return f_mid + slope * (vtune - v_mid) + curve * (vtune - v_mid) ** 2
+
+
+def calibration_point(table, band, vtune, upper, vend, target):
+    """Band and vtune where the logic's calibration locks, from the measured table.
+
+    The search ends on `upper`, and its vend race drops to `band` when `upper` still runs above
+    the target at vend. The vtune of a band other than the fitted one is read from its curve.
+    """
+    for code in {band, upper}:
+        if any(f is None for f in table[code]):
+            raise LockRunError(f"band {code} is not measured at every table voltage")
+    if upper == band or tuning_curve(table[upper], vend) > target:
+        return band, vtune
+    grid = np.linspace(TABLE_VTUNE[0], TABLE_VTUNE[-1], 901)
+    frequencies = np.array([tuning_curve(table[upper], v) for v in grid])
+    if np.any(np.diff(frequencies) <= 0) or not frequencies[0] <= target <= frequencies[-1]:
+        raise LockRunError(f"band {upper} does not reach {target / 1e9:.4f} GHz once over 0.4 to 1.3 V")
+    return upper, float(np.interp(target, frequencies, grid))
+
+
 def complete_table(table):
     """Every empty entry filled from the measured ones; returns the table and what was filled.
 

@@ -315,3 +315,43 @@ def test_simulate_refuses_a_missing_library(monkeypatch, tmp_path):
     monkeypatch.setattr(lock_runs, "LIBRARY", tmp_path / "missing.so")
     with pytest.raises(LockRunError, match="missing"):
         lock_runs.simulate(dict(TYPICAL), logic_loop.Run(1e-6), tmp_path, "cold_lock")
+
+
+# calibration point
+
+ROW = [2.486e9, 2.516e9, 2.5456e9]
+
+
+def test_tuning_curve_passes_through_the_table():
+    for vtune, frequency in zip((0.4, 0.85, 1.3), ROW):
+        assert lock_runs.tuning_curve(ROW, vtune) == pytest.approx(frequency)
+
+
+def test_tuning_curve_is_the_parabola_inside_and_straight_beyond():
+    coefficients = np.polyfit((0.4, 0.85, 1.3), ROW, 2)
+    assert lock_runs.tuning_curve(ROW, 0.6) == pytest.approx(np.polyval(coefficients, 0.6))
+    slope = np.polyval(np.polyder(coefficients), 1.3)
+    assert lock_runs.tuning_curve(ROW, 1.4) == pytest.approx(ROW[2] + 0.1 * slope)
+
+
+def test_calibration_keeps_the_upper_band_that_reaches_down():
+    rows = table()
+    rows[10] = [2.49e9, 2.53e9, 2.56e9]
+    band, vtune = lock_runs.calibration_point(rows, 9, 1.01, 10, 0.45, TARGET)
+    assert band == 10
+    assert lock_runs.tuning_curve(rows[10], vtune) == pytest.approx(TARGET, rel=1e-6)
+    assert 0.4 < vtune < 0.85
+
+
+def test_calibration_drops_to_the_fitted_band_when_the_upper_runs_fast():
+    rows = table()
+    rows[10] = [2.505e9, 2.53e9, 2.56e9]
+    assert lock_runs.calibration_point(rows, 9, 1.01, 10, 0.45, TARGET) == (9, 1.01)
+    assert lock_runs.calibration_point(rows, 9, 1.01, 9, 0.45, TARGET) == (9, 1.01)
+
+
+def test_calibration_needs_both_bands_measured():
+    rows = table()
+    rows[10][0] = None
+    with pytest.raises(LockRunError):
+        lock_runs.calibration_point(rows, 9, 1.01, 10, 0.45, TARGET)
