@@ -213,13 +213,16 @@ def deck(params, run, library, osdi_dir, data):
         f".model gate_delay wq_gate op=0 rout=1k cout={params['pfd_reset_s'] / 2e3:.4e}",
     ]
     if params["ref_replica_s"] > 0:
-        # an RC stage for the delay and a fast one to restore the edge
+        # An RC stage for the delay and a fast one to restore the edge. The restoring stage
+        # switches over 40 mV, because with the gates' usual 0.6 V a 1 ns delay left a 1 ns
+        # edge, both detector latches were open together and the reference flop took a false
+        # edge on the falling one.
         tau = (params["ref_replica_s"] - 20e-12) / math.log(2)
         lines += [
             "n_replica ref 0 vdd ref_slow vdd 0 replica_rc",
             "n_replica_edge ref_slow 0 vdd ref_pfd vdd 0 gate_edge",
             f".model replica_rc wq_gate op=0 rout=1k cout={tau / 1e3:.4e}",
-            ".model gate_edge wq_gate op=0 rout=1k cout=20f",
+            ".model gate_edge wq_gate op=0 rout=1k cout=20f vwindow=0.02",
         ]
     else:
         lines.append("r_replica ref ref_pfd 1")
