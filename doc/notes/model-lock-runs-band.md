@@ -1,31 +1,37 @@
-# The logic's calibration picks another band than the block fit
+# The fit took its lock point in another band than the calibration
 
 ## What was seen
 
-Bench `model` now runs the logic in `d_cosim` around the phase-domain model fitted at the
-corner. At tt (`signoff sim signoff/wolquad.toml model --corner tt`) the logic's calibration
-ends in band 9 with vtune at 0.610 V, while the block fit takes its lock point in band 8 at
-0.998 V. Kvco, the pump current and the varactor load are measured at that point, and the
-linear loop's bandwidth and phase margin are computed there.
+The first runs of bench `model` with the logic in `d_cosim` (`signoff sim
+signoff/wolquad.toml model --corner C`) showed the logic's calibration ending one band above
+the block fit's lock point at every corner where it ran:
+
+| corner | fit's lock point | the logic's lock point | local Kvco from the band table, fit's / logic's (MHz/V) |
+|---|---|---|---|
+| tt | band 8, 0.998 V | band 9, 0.610 V | 64 / 67 |
+| ss_hot | band 12, 1.116 V | band 13, 0.492 V | 30 / 69 |
+| ff_cold | band 3, 0.961 V | band 4, 0.576 V | 72 / 47 |
+
+Kvco, the pump current, the varactor load, the spur and the droop were all measured at the
+fit's point, and the rows `bandwidth` and `phase_margin` are defined in the band that the
+calibration picks.
 
 ## Cause
 
 The fit's band search (`lock_curve` in the loop scripts) keeps the highest band that runs at
 or below 2.5 GHz with vtune at vmid. The logic keeps the lowest band that runs above 2.5 GHz at
-vmid, and steps one band down only when its vend race shows that the band cannot reach down to
-2.5 GHz. At tt band 9 gives 2.516 GHz at vmid and 2.486 GHz at 0.4 V, so the logic keeps it.
-The two searches agree only when the upper band cannot reach 2.5 GHz at vend.
+vmid, and steps one band down only when its vend race shows that this band cannot reach down
+to 2.5 GHz. At tt band 9 gives 2.516 GHz at vmid and 2.489 GHz at vend (0.45 V), so the logic
+keeps it. The two agree only when the upper band still runs above 2.5 GHz at vend.
 
-## Consequence
+## Fix
 
-The rows `bandwidth` and `phase_margin` are defined in the band that the calibration picks.
-From the band table the local Kvco of band 9 at 0.61 V is about 67 MHz/V, against 72.8 MHz/V
-measured at the fit's point, so the figures at tt would move a little. The lock runs
-themselves are not affected, because the model's oscillator follows the band table in
-whichever band the logic sets. Bench `model` measures the upper band at all three table
-voltages for this reason, and prints a line whenever the logic's band differs from the fit's.
+Bench `model` still runs the fit's search, because its readings at vmid are the band table's
+middle column. It then measures the band above at 0.4, 0.85 and 1.3 V as well, reads vend
+from the bias ladder, and repeats the logic's vend race on the table. The band that wins and
+the vtune where its tuning curve crosses 2.5 GHz are the lock point for every later
+measurement. The bench prints a line if the logic in `d_cosim` ends elsewhere.
 
-## Not done
-
-The fit's lock point was not moved to the logic's band. That needs the band table and the
-preset voltages before the Kvco and pump runs, which reorders the fit.
+The estimate from the band tables alone, before the rerun, put the bandwidth at the logic's
+point at 2.08 MHz at tt, 2.05 MHz at ss_hot and 1.56 MHz at ff_cold, against 2.29, 0.88 and
+2.68 MHz at the fit's point. The rerun figures are in the loop model's results.
