@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Block measurements at the corner, the fitted linear loop and the reference spur."""
+"""Block measurements at the corner, the fitted loop, the spur and the logic's lock runs."""
 
 import argparse
 import sys
