@@ -19,7 +19,7 @@ def figure(name, value, digits=4):
     print(f"{name} = {value:.{digits}f}", flush=True)
 
 
-def measure_blocks(corner, timer, full_table):
+def measure_blocks(corner, timer, full_table, trim):
     target = fit.N_DIV * fit.FREF
     with timer.part("lock"):
         search_band, search_vtune, kvco_wide, search = fit.lock(corner)
@@ -63,23 +63,23 @@ def measure_blocks(corner, timer, full_table):
         figure("div_latency_ps", oscillator["div_latency"] * 1e12, 1)
     figure("c_varactor_ff", oscillator["c_varactor"] * 1e15, 1)
 
-    # A failed trim reading leaves the typical values to the lock runs, where the trim search
-    # takes the same time whatever it finds, so the bench goes on.
-    with timer.part("trim"):
-        try:
-            leads, drifts = trim_step.measure_leads(corner, band, vtune)
-            for code in sorted(leads):
-                figure(f"trim_lead_{code}_deg", leads[code], 3)
-                print(f"trim code {code}: the lead moves {drifts[code]:+.3f} deg from the first "
-                      "to the second half of the window")
-            step, crossing = trim_step.step_and_crossing(leads)
-            figure("trim_step_deg", step, 3)
-            figure("trim_crossing", crossing, 2)
-            not_measured.pop("trim_step_deg", None)
-        except (fit.FitError, measure.MeasureError) as error:
-            print(f"trim step not measured: {error}")
-            not_measured["trim_step_deg"] = f"the trim reading failed: {error}"
-            step = crossing = None
+    step = crossing = None
+    if trim:
+        # a failed trim reading leaves the typical values to the lock runs, which barely feel them
+        with timer.part("trim"):
+            try:
+                leads, drifts = trim_step.measure_leads(corner, band, vtune)
+                for code in sorted(leads):
+                    figure(f"trim_lead_{code}_deg", leads[code], 3)
+                    print(f"trim code {code}: the lead moves {drifts[code]:+.3f} deg from the "
+                          "first to the second half of the window")
+                step, crossing = trim_step.step_and_crossing(leads)
+                figure("trim_step_deg", step, 3)
+                figure("trim_crossing", crossing, 2)
+                not_measured.pop("trim_step_deg", None)
+            except (fit.FitError, measure.MeasureError) as error:
+                print(f"trim step not measured: {error}")
+                not_measured["trim_step_deg"] = f"the trim reading failed: {error}"
 
     # the slope that the calibration could read from its races at vend and vmid
     low, middle = table[band][0], table[band][1]
@@ -192,12 +192,14 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--full-table", action="store_true",
                         help="measure all 16 bands at 0.4, 0.85 and 1.3 V (about 25 min more)")
+    parser.add_argument("--trim-step", action="store_true",
+                        help="read the I/Q trim step from two QVCO runs (2 to 4 min more)")
     args = parser.parse_args(argv)
 
     corner = fit.Corner()
     timer = fit.Timer()
     try:
-        params, spur, ref_replica = measure_blocks(corner, timer, args.full_table)
+        params, spur, ref_replica = measure_blocks(corner, timer, args.full_table, args.trim_step)
         path = fit.write_params(params, corner.workdir / "model_params.json")
         fit.load_params(path)
         print(f"parameters written to {path}")
