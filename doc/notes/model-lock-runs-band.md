@@ -32,6 +32,16 @@ from the bias ladder, and repeats the logic's vend race on the table. The band t
 the vtune where its tuning curve crosses 2.5 GHz are the lock point for every later
 measurement. The bench prints a line if the logic in `d_cosim` ends elsewhere.
 
-The estimate from the band tables alone, before the rerun, put the bandwidth at the logic's
-point at 2.08 MHz at tt, 2.05 MHz at ss_hot and 1.56 MHz at ff_cold, against 2.29, 0.88 and
-2.68 MHz at the fit's point. The rerun figures are in the loop model's results.
+## Figures before and after
+
+Both columns are from `signoff sim signoff/wolquad.toml model --corner C`, the first with
+the fit's lock point and the second with the calibration's.
+
+| corner | Kvco at lock (MHz/V) | bandwidth (MHz) | phase margin (deg) | spur (dBc) |
+|---|---|---|---|---|
+| tt | 72.8, then 67.8 | 2.285, then 2.083 | 61.65, then 60.38 | −99.7, then −87.5 |
+| ss_hot | 29.4, then 61.3 | 0.880, then 1.763 | 60.19, then 61.79 | −110.8, then −82.4 |
+| ff_cold | 80.3, then 43.7 | 2.678, then 1.427 | 59.34, then 55.60 | −98.8, then −94.1 |
+
+So the bandwidth row is now met at ss_hot and missed at ff_cold, where the calibration's band
+sits low on the varactor's curve. Phase margin holds at every corner run.

@@ -1,4 +1,4 @@
-# Relock misses 2 µs at the corners without a replica in the detector
+# Relock misses 2 µs at tt and ss_hot without a replica in the detector
 
 ## What failed
 
@@ -10,31 +10,32 @@ and it is larger than what bench `model` measures at any of its own corners. The
 `spice/pfd.spice` has no replica of the divider's release path, so the runs take
 `ref_replica_s` = 0.
 
-| corner | divider latency (ps) | relock (µs) | flag (µs) | edge error settled (µs) | run |
+| corner | lock point | divider latency (ps) | relock (µs) | flag (µs) | edge error settled (µs) |
 |---|---|---|---|---|---|
-| tt | 768 | 2.218 | 1.091 | 2.218 | `signoff sim signoff/wolquad.toml model --corner tt` |
-| ss_hot | 983 | 2.461 | 1.091 | 2.461 | the same, `--corner ss_hot` |
-| ff_cold | 609 | 1.693 | 1.091 | 1.693 | the same, `--corner ff_cold` |
-| ss_cold | no edge | not computed | | | the same, `--corner ss_cold` |
+| tt | band 9, 0.609 V | 778 | 2.397 | 1.091 | 2.397 |
+| ss_hot | band 13, 0.492 V | 986 | 2.410 | 1.091 | 2.410 |
+| ff_cold | band 4, 0.576 V | 619 | 1.398 | 1.091 | 1.398 |
+| ss_cold | band 13 | no edge | not computed | | |
 
-These runs took the lock point of the block fit's own band search (band 8 at tt, 12 at
-ss_hot, 3 at ff_cold), and the logic locked one band higher (see
-`doc/notes/model-lock-runs-band.md`). The lock runs do not depend on that choice, because
-the model's oscillator follows the band table in whichever band the logic sets.
+Each row is from `signoff sim signoff/wolquad.toml model --corner C` with the lock point taken
+where the logic's calibration ends (`doc/notes/model-lock-runs-band.md`). The first runs, at
+the fit's own lock point, gave 2.218, 2.461 and 1.693 µs with latencies of 768, 983 and
+609 ps.
 
 ## Cause
 
 The logic releases the dividers on a reference edge, and their first edge comes one reference
 period plus the latency later. The detector starts from an error equal to the latency, and the
-loop takes about 1.1 µs longer to bring it within 10 ps of its final value than the lock flag
-takes to rise. The droop adds little: vtune moved by 0.01 to 0.3 mV over the standby.
+loop takes 0.3 to 1.3 µs longer to bring it within 10 ps of its final value than the lock flag
+takes to rise, the longer the larger the latency and the lower the loop bandwidth. The droop
+adds little: vtune moved by 0.01 to 1.1 mV over the standby.
 
 ## Attempts
 
 | change | run | relock |
 |---|---|---|
-| none (no replica) | bench `model` at tt, ss_hot, ff_cold, table above | 2.218, 2.461, 1.693 µs |
-| replica equal to the latency (768 ps) in the model's detector only, tt parameters from that run's `model_params.json` | `model/lock_runs.py` on that file, outside signoff | 1.091 µs, set by the flag; cold lock 8.63 µs |
+| none (no replica) | bench `model` at tt, ss_hot, ff_cold, table above | 2.397, 2.410, 1.398 µs |
+| replica equal to the latency (768 ps) in the model's detector only, tt parameters of the first run's `model_params.json` (band 9 in the logic) | `model/lock_runs.py` on that file, outside signoff | 1.091 µs, set by the flag; cold lock 8.63 µs |
 | replica equal to the latency (983 ps), ss_hot parameters | the same | no lock in 20 µs: the loop ran to 1.7 V (`doc/notes/model-replica-edge.md`) |
 
 ## Fix
