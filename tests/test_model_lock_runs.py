@@ -355,3 +355,50 @@ def test_calibration_needs_both_bands_measured():
     rows[10][0] = None
     with pytest.raises(LockRunError):
         lock_runs.calibration_point(rows, 9, 1.01, 10, 0.45, TARGET)
+
+
+# failed simulations
+
+def fake_ngspice(monkeypatch, tmp_path, log_text, data_text, code=0):
+    """simulate() with ngspice replaced by a writer of the given log and data."""
+    library = tmp_path / "lib.so"
+    library.write_text("")
+    for model in lock_runs.OSDI_MODELS:
+        (tmp_path / f"{model}.osdi").write_text("")
+    monkeypatch.setattr(lock_runs, "LIBRARY", library)
+    monkeypatch.setattr(lock_runs, "OSDI", tmp_path)
+
+    class Result:
+        returncode = code
+
+    def run(command, stdout, stderr, cwd):
+        stdout.write(log_text)
+        if data_text is not None:
+            (Path(cwd) / "case.txt").write_text(data_text)
+        return Result()
+
+    monkeypatch.setattr(lock_runs.subprocess, "run", run)
+    return lambda: lock_runs.simulate(dict(TYPICAL), logic_loop.Run(2e-9), tmp_path / "runs", "case")
+
+
+def data_text(stop, columns=len(logic_loop.WAVES)):
+    header = "time " + " ".join(logic_loop.WAVES)
+    rows = [" ".join([f"{t:.6e}"] + ["0"] * columns) for t in np.linspace(0, stop, 5)]
+    return header + "\n" + "\n".join(rows) + "\n"
+
+
+def test_simulate_reads_a_whole_run(monkeypatch, tmp_path):
+    waves = fake_ngspice(monkeypatch, tmp_path, "done\n", data_text(2e-9))()
+    assert waves["time"][-1] == pytest.approx(2e-9)
+
+
+@pytest.mark.parametrize("log, data, code", [
+    ("doAnalyses: Timestep too small\n", data_text(2e-9), 0),
+    ("done\n", data_text(2e-9), 1),
+    ("done\n", None, 0),
+    ("done\n", data_text(1e-9), 0),
+    ("done\n", data_text(2e-9, columns=3), 0),
+])
+def test_simulate_fails_on_a_crash_a_short_or_a_garbled_run(monkeypatch, tmp_path, log, data, code):
+    with pytest.raises(LockRunError):
+        fake_ngspice(monkeypatch, tmp_path, log, data, code)()
