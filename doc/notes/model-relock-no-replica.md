@@ -12,13 +12,15 @@ and it is larger than what bench `model` measures at any of its own corners. The
 
 | corner | lock point | divider latency (ps) | relock (µs) | flag (µs) | edge error settled (µs) |
 |---|---|---|---|---|---|
-| tt | band 9, 0.609 V | 778 | 2.397 | 1.091 | 2.397 |
+| tt | band 9, 0.609 V | 778 | 2.371 | 1.091 | 2.371 |
 | ss_hot | band 13, 0.492 V | 986 | 2.410 | 1.091 | 2.410 |
 | ff_cold | band 4, 0.576 V | 619 | 1.398 | 1.091 | 1.398 |
 | ss_cold | band 13 | no edge | not computed | | |
 
 Each row is from `signoff sim signoff/wolquad.toml model --corner C` with the lock point taken
-where the logic's calibration ends (`doc/notes/model-lock-runs-band.md`). The first runs, at
+where the logic's calibration ends (`doc/notes/model-lock-runs-band.md`). The ss_hot and
+ff_cold runs also read the trim step (`doc/notes/model-trim-step.md`), which moved the tt
+relock from 2.371 to 2.397 µs in the same kind of run. The first runs, at
 the fit's own lock point, gave 2.218, 2.461 and 1.693 µs with latencies of 768, 983 and
 609 ps.
 
@@ -34,7 +36,7 @@ adds little: vtune moved by 0.01 to 1.1 mV over the standby.
 
 | change | run | relock |
 |---|---|---|
-| none (no replica) | bench `model` at tt, ss_hot, ff_cold, table above | 2.397, 2.410, 1.398 µs |
+| none (no replica) | bench `model` at tt, ss_hot, ff_cold, table above | 2.371, 2.410, 1.398 µs |
 | replica equal to the latency (768 ps) in the model's detector only, tt parameters of the first run's `model_params.json` (band 9 in the logic) | `model/lock_runs.py` on that file, outside signoff | 1.091 µs, set by the flag; cold lock 8.63 µs |
 | replica equal to the latency (983 ps), ss_hot parameters | the same | no lock in 20 µs: the loop ran to 1.7 V (`doc/notes/model-replica-edge.md`) |
 
