@@ -19,8 +19,9 @@ and it is larger than what bench `model` measures at any of its own corners. The
 
 Each row is from `signoff sim signoff/wolquad.toml model --corner C` with the lock point taken
 where the logic's calibration ends (`doc/notes/model-lock-runs-band.md`). The ss_hot and
-ff_cold runs also read the trim step (`doc/notes/model-trim-step.md`), which moved the tt
-relock from 2.371 to 2.397 µs in the same kind of run. The first runs, at
+ff_cold rows come from runs that also read the trim step (`doc/notes/model-trim-step.md`). At
+tt that reading moved the cold lock from 9.138 to 9.151 µs (one reference cycle, and the
+standby entry with it) and the relock from 2.371 to 2.397 µs. The first runs, at
 the fit's own lock point, gave 2.218, 2.461 and 1.693 µs with latencies of 768, 983 and
 609 ps.
 
