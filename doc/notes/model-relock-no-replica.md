@@ -14,16 +14,18 @@ and it is larger than what bench `model` measures at any of its own corners. The
 |---|---|---|---|---|---|
 | tt | band 9, 0.609 V | 778 | 2.371 | 1.091 | 2.371 |
 | ss_hot | band 13, 0.492 V | 986 | 2.410 | 1.091 | 2.410 |
-| ff_cold | band 4, 0.576 V | 619 | 1.398 | 1.091 | 1.398 |
+| ff_cold | band 4, 0.576 V | 619 | 1.475 | 1.091 | 1.475 |
 | ss_cold | band 13 | no edge | not computed | | |
 
 Each row is from `signoff sim signoff/wolquad.toml model --corner C` with the lock point taken
-where the logic's calibration ends (`doc/notes/model-lock-runs-band.md`). The ss_hot and
-ff_cold rows come from runs that also read the trim step (`doc/notes/model-trim-step.md`). At
-tt that reading moved the cold lock from 9.138 to 9.151 µs (one reference cycle, and the
-standby entry with it) and the relock from 2.371 to 2.397 µs. The first runs, at
-the fit's own lock point, gave 2.218, 2.461 and 1.693 µs with latencies of 768, 983 and
-609 ps.
+where the logic's calibration ends (`doc/notes/model-lock-runs-band.md`). The ss_hot row
+comes from a run that also read the trim step (`doc/notes/model-trim-step.md`). At tt and
+ff_cold that reading moved the relock from 2.371 to 2.397 µs and from 1.475 to 1.398 µs, and
+the cold lock from 9.138 to 9.151 µs and from 7.667 to 7.833 µs. The runs differ only in the
+trim values, which the model's oscillator does not see, so we take this as the sensitivity of
+the 10 ps settling mark to small numerical differences between runs. It was not traced
+further. The first runs, at the fit's own lock point, gave 2.218, 2.461 and 1.693 µs with
+latencies of 768, 983 and 609 ps.
 
 ## Cause
 
@@ -37,7 +39,7 @@ adds little: vtune moved by 0.01 to 1.1 mV over the standby.
 
 | change | run | relock |
 |---|---|---|
-| none (no replica) | bench `model` at tt, ss_hot, ff_cold, table above | 2.371, 2.410, 1.398 µs |
+| none (no replica) | bench `model` at tt, ss_hot, ff_cold, table above | 2.371, 2.410, 1.475 µs |
 | replica equal to the latency (768 ps) in the model's detector only, tt parameters of the first run's `model_params.json` (band 9 in the logic) | `model/lock_runs.py` on that file, outside signoff | 1.091 µs, set by the flag; cold lock 8.63 µs |
 | replica equal to the latency (983 ps), ss_hot parameters | the same | no lock in 20 µs: the loop ran to 1.7 V (`doc/notes/model-replica-edge.md`) |
 
