@@ -17,5 +17,6 @@ The lead moved by 0.003° between the two halves of the window at tt, so 24 ns i
 The nominal circuit has no mismatch, so the crossing says only where the design itself sits.
 
 The reading does not move either lock time, because the trim search takes the same 96
-reference cycles whatever it finds. With it, ff_cold took 26.1 minutes of its 30, so signoff's
-runs leave it out and the lock runs take the typical values, saying so in the log.
+reference cycles whatever it finds. With it, ff_cold took 26.1 minutes of its 30 (20.9 without),
+so signoff's runs leave it out and the lock runs take the typical values, saying so in the
+log.
