@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Block measurements at the corner, the fitted linear loop and the reference spur."""
+"""Block measurements at the corner, the fitted loop, the spur and the logic's lock runs."""
 
 import argparse
 import sys
@@ -8,24 +8,49 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model import fit  # noqa: E402
+from model import fit, lock_runs, trim_step  # noqa: E402
 from wolquad import measure  # noqa: E402
 
 PUMP_CODES = range(8)
+TYPICAL_VARACTOR_F = 0.96e-12
 
 
 def figure(name, value, digits=4):
     print(f"{name} = {value:.{digits}f}", flush=True)
 
 
-def measure_blocks(corner, timer, full_table):
+def measure_blocks(corner, timer, full_table, trim):
+    target = fit.N_DIV * fit.FREF
     with timer.part("lock"):
-        band, vtune, kvco_wide, search = fit.lock(corner)
+        search_band, search_vtune, kvco_wide, search = fit.lock(corner)
     for code, frequency in sorted(search.items()):
         figure(f"search_band_{code}_ghz", frequency / 1e9)
+    print(f"search_lock_band = {search_band}")
+    figure("search_lock_vtune_v", search_vtune)
+    figure("kvco_wide_mhz_per_v", kvco_wide / 1e6, 2)
+
+    # the logic's search may end one band higher, so that band is measured in full too
+    upper = lock_runs.upper_band(search_band, search, target)
+    points = fit.table_points(search_band, full_table)
+    if not full_table and upper != search_band:
+        points += fit.table_points(upper)
+    with timer.part("table"):
+        table = fit.band_table(corner, points, "table", known=search)
+    print(f"band table: bands {sorted({b for b, _ in points})} at 0.4, 0.85 and 1.3 V, "
+          f"searched bands {sorted(search)} at 0.85 V, the rest not measured")
+
+    # The preset's voltages come from the ladder before the step, so a first run with the
+    # typical varactor load gives vend for the band choice. The time constant is read later.
+    with timer.part("ladder"):
+        ladder = fit.preset(corner, TYPICAL_VARACTOR_F)
+    band, vtune = lock_runs.calibration_point(table, search_band, search_vtune, upper,
+                                              ladder["vend"], target)
     print(f"lock_band = {band}")
     figure("lock_vtune_v", vtune)
-    figure("kvco_wide_mhz_per_v", kvco_wide / 1e6, 2)
+    print(f"the calibration's band: the lowest above {target / 1e9:.1f} GHz at vmid is {upper}, "
+          f"which runs at {lock_runs.tuning_curve(table[upper], ladder['vend']) / 1e9:.4f} GHz "
+          f"at vend ({ladder['vend']:.4f} V), so the logic keeps band {band}; every figure below "
+          "is taken there")
 
     with timer.part("oscillator"):
         oscillator = fit.oscillator_at_lock(corner, band, vtune)
@@ -41,11 +66,23 @@ def measure_blocks(corner, timer, full_table):
         figure("release_error_ps", oscillator["release_error"] * 1e12, 1)
     figure("c_varactor_ff", oscillator["c_varactor"] * 1e15, 1)
 
-    points = fit.table_points(band, full_table)
-    with timer.part("table"):
-        table = fit.band_table(corner, points, "table", known=search)
-    print(f"band table: bands {sorted({b for b, _ in points})} at 0.4, 0.85 and 1.3 V, "
-          f"searched bands {sorted(search)} at 0.85 V, the rest not measured")
+    step = crossing = None
+    if trim:
+        # a failed trim reading leaves the typical values to the lock runs, which barely feel them
+        with timer.part("trim"):
+            try:
+                leads, drifts = trim_step.measure_leads(corner, band, vtune)
+                for code in sorted(leads):
+                    figure(f"trim_lead_{code}_deg", leads[code], 3)
+                    print(f"trim code {code}: the lead moves {drifts[code]:+.3f} deg from the "
+                          "first to the second half of the window")
+                step, crossing = trim_step.step_and_crossing(leads)
+                figure("trim_step_deg", step, 3)
+                figure("trim_crossing", crossing, 2)
+                not_measured.pop("trim_step_deg", None)
+            except (fit.FitError, measure.MeasureError) as error:
+                print(f"trim step not measured: {error}")
+                not_measured["trim_step_deg"] = f"the trim reading failed: {error}"
 
     # the slope that the calibration could read from its races at vend and vmid
     low, middle = table[band][0], table[band][1]
@@ -96,22 +133,77 @@ def measure_blocks(corner, timer, full_table):
         "div_latency_s": oscillator["div_latency"], "ref_replica_s": oscillator["ref_replica"],
         "pfd_reset_s": spur["pfd_reset"],
         "preset_tau_s": preset["tau"], "droop_v_per_s": droop,
-        "trim_step_deg": None, "sensor_offset_deg": None, "vdd_v": corner.vdd,
+        "trim_step_deg": step, "trim_crossing": crossing, "sensor_offset_deg": None,
+        "vdd_v": corner.vdd,
         "not_measured": not_measured,
     }
-    return params, spur
+    return params, spur, oscillator.get("ref_replica")
+
+
+def lock_figures(corner, params, ref_replica, timer):
+    """The logic in d_cosim around the model at this corner's values: cold lock and relock."""
+    if params["div_latency_s"] is None:
+        print("cold_lock_us and relock_us not computed: the divider latency was not measured at "
+              f"this corner ({params['not_measured']['div_latency_s']}), and the loop cannot "
+              "lock on transistors without divider edges", flush=True)
+        return
+    if ref_replica is None:
+        print("the detector has no replica of the divider's release path: ref_replica_s = 0")
+        ref_replica = 0.0
+    else:
+        figure("ref_replica_ps", ref_replica * 1e12, 1)
+
+    droop = lock_runs.standby_droop(params["droop_v_per_s"])
+    print(f"droop in the logic's runs: {droop:.3f} V/s, the larger of this corner's "
+          f"{abs(params['droop_v_per_s']):.3f} V/s and the worst at 125 C "
+          f"({lock_runs.WORST_DROOP_V_PER_S} V/s, benches/cp_droop_tt.sp at ff and 1.89 V), "
+          "as a loss from C1 in both runs, so the relock run repeats the cold lock exactly")
+    deck, notes = lock_runs.deck_params(params, ref_replica, droop)
+    for note in notes:
+        print(note)
+    print("the trim values set only which trim code is found, and the search takes 96 reference "
+          "cycles whatever it finds (80 when it ends on code 31), so they barely move either lock time")
+
+    folder = corner.workdir / "lock_runs"
+    with timer.part("cold_lock"):
+        cold = lock_runs.cold_lock(deck, folder)
+    if cold["band"] not in lock_runs.measured_rows(params["band_table_hz"]):
+        raise lock_runs.LockRunError(f"the logic locked in band {cold['band']}, whose tuning "
+                                     "curve was filled and not measured")
+    print(f"cold lock: flag {cold['flag_s'] * 1e6:.3f} us, edge error settled "
+          f"{cold['settled_s'] * 1e6:.3f} us, final error {cold['final_error_s'] * 1e12:+.1f} ps, "
+          f"band {cold['band']}, trim {cold['trim']}, icode {cold['icode']}, "
+          f"vtune {cold['vtune_v']:.4f} V")
+    figure("cold_lock_us", cold["lock_s"] * 1e6, 3)
+    if cold["band"] != params["lock_band"]:
+        print(f"the logic in d_cosim ends in band {cold['band']}, not in band "
+              f"{params['lock_band']} where the figures above were taken")
+
+    with timer.part("relock"):
+        again = lock_runs.relock(deck, folder, cold["lock_s"])
+    print(f"relock: standby {again['standby_s'] * 1e6:.2f} us (refresh register at its reset "
+          f"value {lock_runs.REFRESH_DEFAULT}), droop over it {droop * again['standby_s'] * 1e3:.3f} mV, "
+          f"vtune moved {again['vtune_drift_v'] * 1e3:+.3f} mV, divider latency "
+          f"{deck['div_latency_s'] * 1e12:.1f} ps, replica {deck['ref_replica_s'] * 1e12:.1f} ps")
+    print(f"relock: flag {again['flag_s'] * 1e6:.3f} us, edge error settled "
+          f"{again['settled_s'] * 1e6:.3f} us, final error {again['final_error_s'] * 1e12:+.1f} ps, "
+          f"band {again['band']}, trim {again['trim']}, icode {again['icode']}"
+          + (", calibration rerun after the release" if again["recalibrated"] else ""))
+    figure("relock_us", again["lock_s"] * 1e6, 3)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--full-table", action="store_true",
                         help="measure all 16 bands at 0.4, 0.85 and 1.3 V (about 25 min more)")
+    parser.add_argument("--trim-step", action="store_true",
+                        help="read the I/Q trim step from two QVCO runs (2 to 4 min more)")
     args = parser.parse_args(argv)
 
     corner = fit.Corner()
     timer = fit.Timer()
     try:
-        params, spur = measure_blocks(corner, timer, args.full_table)
+        params, spur, ref_replica = measure_blocks(corner, timer, args.full_table, args.trim_step)
         path = fit.write_params(params, corner.workdir / "model_params.json")
         fit.load_params(path)
         print(f"parameters written to {path}")
@@ -134,7 +226,9 @@ def main(argv=None):
         print(f"rule_icode = {code}")
         figure("rule_bw_mhz", chosen["bw_mhz"], 3)
         figure("rule_pm_deg", chosen["pm_deg"], 2)
-    except (fit.FitError, measure.MeasureError, ValueError) as error:
+
+        lock_figures(corner, params, ref_replica, timer)
+    except (fit.FitError, measure.MeasureError, lock_runs.LockRunError, ValueError) as error:
         print(f"model: {error}", flush=True)
         return 1
     print("total_time_s = " + f"{sum(timer.times.values()):.1f}")
