@@ -150,8 +150,6 @@ def lock_figures(corner, params, ref_replica, timer):
     if ref_replica is None:
         print("the detector has no replica of the divider's release path: ref_replica_s = 0")
         ref_replica = 0.0
-    else:
-        figure("ref_replica_ps", ref_replica * 1e12, 1)
 
     droop = lock_runs.standby_droop(params["droop_v_per_s"])
     print(f"droop in the logic's runs: {droop:.3f} V/s, the larger of this corner's "
