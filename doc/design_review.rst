@@ -26,8 +26,8 @@ case stands in ``signoff/pending``.
      - ``tests/test_loop.py`` (hand values of zero, pole and crossover, and this case). Our
        model reproduces 1.17 MHz and 58.9 deg before the third pole, but gives 50 deg, not
        42 deg, with the third pole and delay. Either way the case fails the 55 deg row. Bench
-       ``model`` gives 61.7, 60.2, 63.7 and 59.3 deg at tt, ss_hot, ss_cold and ff_cold (row
-       ``phase_margin``). The planted fault with R1 at half length took tt to 50.1 deg on the
+       ``model`` gives 60.4, 61.8, 60.0 and 55.6 deg at tt, ss_hot, ss_cold and ff_cold at the
+       calibration's lock point (row ``phase_margin``). The planted fault with R1 at half length took tt to 50.1 deg on the
        2 nH QVCO, and the linear model puts it at 37.6 to 49.3 deg on today's fitted values.
    * - DR-2
      - A pump mirrored from the beta multiplier moves Icp*R1 by x1.74 at ss_hot and x0.65 at
@@ -36,7 +36,7 @@ case stands in ``signoff/pending``.
      - Icp = vmid/R with R of the same ``res_xhigh_po`` as R1, so Icp*R1 follows only the
        supply. A 3-bit pump code.
      - Bench ``model``: Icp*R1/vdd is 2.30, 2.33, 2.29 and 2.28 at tt, ss_hot, ss_cold and
-       ff_cold (within 1.2 %). Row ``bandwidth`` still misses at ss_hot, from Kvco (R3-7).
+       ff_cold (within 1.2 %). Row ``bandwidth`` still misses at ff_cold, from Kvco (R3-7).
    * - DR-3
      - MIM moves by about 13 % at the cap corners, so a narrow bank loses the range at ss_hot
        (top band 2.52 GHz) and ff_cold (bottom band 2.49 GHz).
@@ -54,7 +54,8 @@ case stands in ``signoff/pending``.
        takes the next band when needed. Loss of lock restarts the search.
      - ``benches/div_tt.sp`` times the first edge after release. Bench ``logic`` slides the
        band table across one step in 1 MHz steps: all 31 points lock inside 0.4 to 1.3 V with
-       vend at 0.45 V (R3-10). Row ``cold_lock`` is pending.
+       vend at 0.45 V (R3-10). Bench ``model`` runs the logic in ``d_cosim`` around the model
+       fitted at each corner: it locks from reset in 8.45 to 9.50 us (row ``cold_lock``).
    * - DR-5
      - In lock the reference samples fdiv exactly at its edge, so a reference-clocked count of
        fdiv is constant or metastable and the lock flag never holds.
@@ -159,8 +160,9 @@ named corner, and model figures come from the model fed by those block simulatio
        3.15 MHz.
      - Medium
      - Default pump code 2 (300 uA) in the logic and in the loop bench.
-     - Bench ``model``: 2.29 MHz at tt, 1.74 MHz at ss_cold and 2.68 MHz at ff_cold (0.88 MHz
-       at ss_hot, R3-7). The tt loop on transistors settles to 3.4 ps at icode 2.
+     - Bench ``model`` at the calibration's lock point: 2.08 MHz at tt, 1.76 MHz at ss_hot and
+       2.53 MHz at ss_cold (1.43 MHz at ff_cold, R3-7). The tt loop on transistors settles to
+       3.5 ps at icode 2.
    * - R3-2
      - With real bias and loads the start-up loop gain is about 1.1 at ss, and band overlap
        is 3.6 % at ss and 125 C.
@@ -204,27 +206,36 @@ named corner, and model figures come from the model fed by those block simulatio
        bandwidth.
      - High
      - Varactor taps moved to 0.85, 1.15 and 1.45 V with equal groups. Not enough: Kvco at
-       lock still runs from 29 MHz/V (ss_hot) to 80 MHz/V (ff_cold).
-     - Bench ``model``: bandwidth 0.88 MHz at ss_hot, missed (row ``bandwidth``, open). Bench
+       lock still runs from 43.7 MHz/V (ff_cold) to 85.4 MHz/V (ss_cold) at the calibration's
+       lock point.
+     - Bench ``model``: bandwidth 1.43 MHz at ff_cold, missed (row ``bandwidth``, open). Bench
        ``vco`` prints the span and Kvco at lock. Three attempts are recorded in
        ``doc/notes/qvco-varactor-centre.md``.
    * - R3-8
      - The first divider edge comes 0.6 to 1 ns late after release, so relock at ss_cold
        misses 2 us.
      - High
-     - Not built yet: a replica of the divider's release path in the detector's reference
-       input (``pfd-replica``, open).
-     - Bench ``logic`` with the replica in the model relocks in 1.1 to 1.2 us, and in 2.15 us
-       without it. Row ``relock`` is pending.
+     - The detector's up flop is clocked from ``ref_late``, the reference through a copy of
+       the release path (the divide-by-2's output inverters, four TSPC rising paths and the
+       divide-by-16's output buffer). Over eight release phases it tracks the dividers' mean
+       latency within -16 to +38 ps, but the error moves by one oscillator period with the
+       phase of the release.
+     - Bench ``model`` with the logic in ``d_cosim``, the corner's latency and replica and
+       the largest droop of the refresh interval: relock in 1.39, 1.46, 1.50 and 1.37 us at
+       tt, ss_hot, ss_cold and ff_cold (row ``relock``). The release error at the bench's
+       phase is 182, 208, 230 and 145 ps, so the 200 ps aim is missed at ss_hot and ss_cold
+       since the divider's comparator change (``pfd-replica``, open).
    * - R3-9
      - Ten transistor cycles from a 100 ps start fail ``lock_ratio`` by themselves.
      - High
-     - The ten cycles start from the corner's settled vtune and static error plus about
-       30 ps, placed by a release run with vtune trimmed within 5 mV.
-     - Bench ``loop``: 32.0007 at ss_hot in CI on the 4 nH QVCO (31.9991 at ss_hot and
-       31.9945 at ff_cold on the 2 nH one). On the 4 nH QVCO the ff_cold cycles start 6 mV
-       off and the bench stops (``loop-corners``, open), and ss_cold can't run, because its
-       dividers don't toggle (``div-ss-cold``, open).
+     - The ten cycles start from the settled vtune and from the whole transistor loop's own
+       static error plus 30 ps. That error comes from the pump's charge in two one-edge
+       transistor runs, the tuning fit is moved onto a free-running transistor run, the
+       preset takes off the vtune that start-up leaves, and the start vtune is a mean over a
+       reference cycle. Every error is read at ``ref_late``.
+     - Bench ``loop``: ratio 31.9976, 31.9951 and 31.9928 at ss_hot, ss_cold and ff_cold,
+       with 27.7, 54.1 and 56.7 % of the step removed and agreement 5.6, 9.2 and 14.3 %
+       (``doc/notes/loop-corners-start-state.md``).
    * - R3-10
      - Counting the race from the release puts its threshold at 2.502 GHz, and a band kept at
        vend then needs vtune below 0.4 V.
@@ -234,3 +245,24 @@ named corner, and model figures come from the model fed by those block simulatio
        0.45 V.
      - Bench ``logic``: all 31 slide points lock inside 0.4 to 1.3 V. Before vend moved, two
        points locked at 0.382 and 0.365 V (``doc/notes/logic-race-latency-bias.md``).
+   * - R3-11
+     - The block fit and the loop bench took their lock point one band below the band that
+       the logic's calibration picks (at tt band 8 at 1.00 V against band 9 at 0.61 V), so
+       Kvco, the pump current, the spur and the linear loop were measured away from the lock
+       that the rows define.
+     - High
+     - Bench ``model`` measures the band above at every table voltage, replays the logic's
+       vend race on the table and takes every later measurement there. Bench ``loop`` still
+       starts from the band below (``loop-calibration-band``, open).
+     - ``tests/test_model_lock_runs.py`` (band choice). Bench ``model``: the logic in
+       ``d_cosim`` ended in the predicted band at every corner.
+   * - R3-12
+     - At ss and -40 C the divide-by-2's converter to CMOS levels used standard pfet mirrors
+       that need about 1.2 V, so its input pair sat in triode and no edge reached the
+       divide-by-16. The loop could not lock there.
+     - High
+     - The converter's four mirror devices are lvt, W = 4 um at L = 0.35 um.
+     - Bench ``div`` at every corner: the dividers divide from 0.035 V peak at ss_cold,
+       against the QVCO's smallest swing of 0.22 V. Bench ``model`` reads a latency of
+       1069 ps at ss_cold and bench ``loop`` locks there (R3-9). Bench ``vco`` rows at ss,
+       both temperature ends, are unchanged (``doc/notes/div-ss-cold-comparator.md``).

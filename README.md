@@ -26,60 +26,77 @@ model fed by transistor block simulations at the same corner, and say so.
 
 ### Loop on transistors
 
-At tt the whole loop runs on transistors from the band and vtune that the calibration would
-pick, with the divider released 0.15 ns after a reference edge, for 1.6 µs. At the other
-corners the bench runs the two-run form: a settling run with the oscillator and dividers as
-one phase integrator fitted to the open-loop transistor runs at that corner, with bias, PFD,
-pump and filter as transistors, and then ten reference cycles of the whole loop on transistors
-started from that settled state plus about 30 ps. The tt column comes from
-`signoff sim signoff/wolquad.toml loop --corner tt` on the final circuits (58 minutes), the
-other columns from the CI run on a clean clone of the same circuits.
+At tt the whole loop runs on transistors from a preset band and vtune, with the reference
+placed so that the first divider edge meets a step of about 800 ps at the detector, for
+1.6 µs. At the other corners the bench runs the two-run form. A release run of the whole
+transistor loop, with the detector in reset, gives the oscillator's free-running frequency, and
+the tuning curve fitted to the open-loop transistor runs is moved onto it. A settling run
+follows, with the oscillator and dividers as one phase integrator and bias, PFD, pump and
+filter as transistors. Two short transistor runs with one active edge pair each then find the
+error at which the pump's charge is zero, which is the whole loop's own static error. Last,
+ten reference cycles of the whole loop on transistors start from the settled vtune and that
+error plus 30 ps. Every edge error is taken at the detector's inputs, against `ref_late`, the
+reference after the detector's replica of the release path. Figures come from
+`signoff sim signoff/wolquad.toml loop --corner C` on the merged tree (schematic). The tt run
+took 63 minutes, ss_hot 33, ss_cold 32 and ff_cold 42, with other runs beside them.
 
 | figure | tt | ss_hot | ss_cold | ff_cold | limit | row |
 |---|---|---|---|---|---|---|
-| lock spread, last ten cycles (ps) | 3.44 | 0.50 (settling run) | 0.32 (settling run, not recorded) | 0.11 (settling run, not recorded) | at most 10 | `lock_typical`, `lock` |
-| starting edge error (ps) | 754 | 799 | 799 (not recorded) | 799 (not recorded) | at least 500 | `lock_step` |
-| output cycles per reference cycle | 31.999 | 32.0007 | no run | no run | 31.99 to 32.01 | `lock_ratio` |
-| error removed in ten cycles (%) | 69.2 | −10.7 | no run | no run | at least 10 | `lock_correction` |
-| model against transistors (% of the step) | 6.8 | 38.4 | no run | no run | at most 20 | `model_agreement` |
+| lock spread, last ten cycles (ps) | 3.55 | 0.47 (settling run) | 0.21 (settling run) | 0.36 (settling run) | at most 10 | `lock_typical`, `lock` |
+| starting edge error (ps) | 840 | 799 | 797 | 798 | at least 500 | `lock_step` |
+| output cycles per reference cycle | 31.999 | 31.9976 | 31.9951 | 31.9928 | 31.99 to 32.01 | `lock_ratio` |
+| error removed in ten cycles (%) | 67.3 | 27.7 | 54.1 | 56.7 | at least 10 | `lock_correction` |
+| model against transistors (% of the step) | 7.2 | 5.6 | 9.2 | 14.3 | at most 20 | `model_agreement` |
+| whole loop's own static error (ps) | −25.6 (end of run) | −7.5 | −5.8 | −19.5 | | |
 | power, four phases into 100 fF (mW) | 26.3 | | | | at most 40 | `power` |
 
-At ss_cold the dividers give no fdiv edge after release in the whole transistor loop
-(`div-ss-cold` in `signoff/pending`). At ff_cold the ten cycles could not start within 5 mV of
-the settled vtune, and at ss_hot the error grew over the ten cycles
-(`doc/notes/loop-corners-4nh.md`). A corner whose bench stops has none of its figures recorded.
-The tt run settles with the divider 36 ps early.
+The bench starts every corner from the band below the one that the logic's calibration picks
+(band 8 at 1.00 V against band 9 at 0.61 V at tt), because its lock point comes from an older
+search rule (`loop-calibration-band` in `signoff/pending`). At tt the codes come from sources,
+not from the logic in `d_cosim` (`loop-logic-tt`).
 
 ![lock transient at tt](doc/img/lock_tt.png)
 
 ### Loop model
 
-Bench `model` measures the blocks on transistors at the corner (lock band, vtune and Kvco at
-lock with the real loads, pump current at icode 2, filter values from an AC fit, varactor load
-on vtune, PFD reset pulse, divider latency, preset and droop) and feeds the linear loop in
+Bench `model` measures the blocks on transistors at the lock point where the logic's
+calibration ends: the lowest band that runs above 2.5 GHz at vmid, or the band below when that
+one cannot reach 2.5 GHz at vend, at the vtune where its measured tuning curve gives 2.5 GHz.
+There it reads Kvco with the real loads, the pump current at icode 2, the filter values from an
+AC fit, the varactor load on vtune, the PFD reset pulse, the divider latency from release, the
+detector's replica delay, the preset and the droop, and feeds the linear loop in
 `model/loop.py`. The reference spur comes from the transistor PFD, pump, filter and bias held in
-lock, with the ripple on vtune at 78.125 MHz times that corner's Kvco. Figures from
-`signoff sim signoff/wolquad.toml model --corner C` on the merged tree. The tt column is from
-the rerun after the fix in `doc/notes/model-varactor-read-tt.md`. The other columns are from the
-run before it, whose operating points were already right (ff_cold gave the same figures again
-after a first attempt at the fix).
+lock, with the ripple on vtune at 78.125 MHz times that corner's Kvco. The bench then runs the
+logic in `d_cosim` around the phase-domain model built from the same values, once from reset
+and once from standby. The standby lasts the refresh register's reset value (52.3 µs), with C1
+losing 8.7 V/s, the worst droop at 125 °C, and the latency and replica of that corner. The trim
+step, trim crossing and sensor offset of these runs are the logic model's typical values (the
+trim search takes the same 96 cycles whatever it finds). Figures come from
+`signoff sim signoff/wolquad.toml model --corner C` on the merged tree, four corners run side
+by side with three loop runs.
 
 | figure | tt | ss_hot | ss_cold | ff_cold | limit | row |
 |---|---|---|---|---|---|---|
-| closed-loop bandwidth (MHz) | 2.29 | 0.88 | 1.74 | 2.68 | 1.5 to 3 | `bandwidth` |
-| phase margin (deg) | 61.7 | 60.2 | 63.7 | 59.3 | at least 55 | `phase_margin` |
-| reference spur (dBc) | −99.7 | −110.8 | −82.9 | −98.8 | at most −40 | `ref_spur` |
-| Kvco at lock, ±50 mV (MHz/V) | 72.8 | 29.5 | 60.1 | 80.3 | | |
-| pump current at icode 2 (µA) | 295 | 247 | 244 | 361 | | |
+| closed-loop bandwidth (MHz) | 2.08 | 1.76 | 2.53 | 1.43 | 1.5 to 3 | `bandwidth` |
+| phase margin (deg) | 60.4 | 61.8 | 60.0 | 55.6 | at least 55 | `phase_margin` |
+| reference spur (dBc) | −87.8 | −82.5 | −82.0 | −94.3 | at most −40 | `ref_spur` |
+| cold lock, logic in `d_cosim` (µs) | 8.64 | 9.50 | 9.34 | 8.45 | at most 15 | `cold_lock` |
+| relock after 52.3 µs of standby (µs) | 1.39 | 1.46 | 1.50 | 1.37 | at most 2 | `relock` |
+| lock point (band, vtune) | 9, 0.609 V | 13, 0.492 V | 13, 0.608 V | 4, 0.576 V | | |
+| Kvco at lock, ±50 mV (MHz/V) | 67.8 | 61.3 | 85.4 | 43.7 | | |
+| pump current at icode 2 (µA) | 288 | 238 | 240 | 347 | | |
 | R1 (kΩ) | 14.0 | 16.1 | 16.1 | 11.9 | | |
-| divider latency from release (ps) | 768 | 983 | no edge | 609 | | |
-| run time (min) | 11 | 14 | 14 | 17 | | |
+| divider latency from release (ps) | 818 | 1031 | 1069 | 652 | | |
+| detector's replica, ref to ref_late (ps) | 635 | 824 | 838 | 507 | | |
+| run time (min) | 17 | 18 | 19 | 24 | | |
 
-The bandwidth misses at ss_hot because Kvco at the lock point falls to 29 MHz/V there, with
-the swing at 125 °C flattening the top of the varactor's curve. Cold lock and relock need the
-logic in `d_cosim` inside this bench, which is not wired yet. The logic bench's own model, at
-typical values, locks from reset in 8.4 µs and relocks in 1.1 to 1.2 µs with a replica of the
-divider's release path in the detector, and in 2.15 µs without it.
+The bandwidth misses at ff_cold, where the calibration's band locks low on the varactor's
+curve and Kvco there is 43.7 MHz/V. Kvco at lock runs from 43.7 to 85.4 MHz/V over the corners,
+so no single pump code holds the row (`doc/notes/model-kvco-at-lock.md`). The release error at
+the bench's release phase is 145 to 230 ps, above the 200 ps aimed at for ss_hot and ss_cold,
+because the divider's comparator change added 20 to 45 ps of latency after the replica was
+sized (`doc/notes/pfd-release-replica.md`). Relock meets its row at every corner with it. In the
+same model without the replica, relock took 2.37 µs at tt and 2.41 µs at ss_hot.
 
 ### QVCO
 
@@ -189,21 +206,18 @@ standby, 10 seconds).
 
 | bench | what it runs | rows | time of one run |
 |---|---|---|---|
-| `loop` (`benches/loop.py`) | at tt the band search and tuning slope, then the whole loop on transistors from a preset vtune with a phase step for 1.6 µs, and the behavioural loop on the same step; at the other corners the two-run form | `lock_typical`, `lock`, `lock_step`, `lock_ratio`, `lock_correction`, `power`, `model_agreement` | 58 min at tt, 25 to 30 min elsewhere |
-| `model` (`benches/model.py`) | block measurements at the corner, the fitted linear loop and the spur run | `bandwidth`, `phase_margin`, `ref_spur` (and `cold_lock`, `relock`, `jitter`, not printed yet) | 14 to 17 min |
+| `loop` (`benches/loop.py`) | at tt the band search and tuning slope, then the whole loop on transistors from a preset vtune with a phase step for 1.6 µs, and the behavioural loop on the same step; at the other corners the two-run form | `lock_typical`, `lock`, `lock_step`, `lock_ratio`, `lock_correction`, `power`, `model_agreement` | 63 min at tt, 32 to 42 min elsewhere |
+| `model` (`benches/model.py`) | block measurements at the calibration's lock point, the fitted linear loop, the spur run, and the logic in `d_cosim` around the fitted model from reset and from standby | `bandwidth`, `phase_margin`, `ref_spur`, `cold_lock`, `relock` (`jitter` not printed yet) | 17 to 24 min |
 | `vco` (`benches/vco.sp`) | the QVCO fed by the bias block with its real loads, over 16 bands at vtune 0.4, 0.85 and 1.3 V, from a start with I ahead and one with Q ahead, at −40 and 125 °C | `range_low`, `range_high`, `band_overlap`, `iq_order`, and the gain `startup_gain`, whose goal signoff cannot judge (`signoff/pending`) | 16 to 28 min |
 | `logic` (`benches/logic.py`) | Icarus reset test, then 52 cases of the logic in `d_cosim` around the behavioural loop | `logic_bench`, `logic_cases`, `logic_reset` | 20 min |
+| `div` (`benches/div.sp`) | the bias block and both dividers from quadrature sines behind 50 Ω: ratio, lock window, power, latency over eight release phases, the lowest amplitude that divides at 2.5 GHz, and 2.0 to 3.0 GHz at 0.15 V | none (figures only) | 4 to 7 min |
 
 The times are from single `signoff sim` runs on a machine shared with other runs. `signoff run`
 starts the runs in the order of the specification's rows, not of the benches, so the eight
 `vco` runs take every core first and the tt loop starts about 20 minutes in, when they end.
 Listing `loop` first in `signoff/wolquad.toml` does not change that. The planted faults run
-after every bench, and the circuit fault reruns bench `model` at the four corners. The whole
-of CI on a clean clone took 81 minutes on 8 cores (about 1 minute of set-up and tests, 68 for
-the benches, of which 21 went to the `vco` runs before the tt loop began, and 13 for the
-faults). That run ended on one item that `signoff/pending` now covers (the goal on the
-start-up gain). Everything
-that is not met or not built yet is listed in `signoff/pending` with its reason.
+after every bench, and the circuit fault reruns bench `model` at the four corners. CITEXT
+Everything that is not met or not built yet is listed in `signoff/pending` with its reason.
 
 ## Registers
 

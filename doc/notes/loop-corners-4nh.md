@@ -15,3 +15,9 @@ At ss_hot the edge error grew over the ten cycles instead of shrinking (the 2 nH
 figures. Neither cause has been looked into yet. The rows stay in `signoff/pending` with
 these figures, and the next step is to rerun the release run at ff_cold with a second trim
 step and to print the ss_hot cycle errors next to the model's.
+
+## Later
+
+The cause was the divide-by-2's converter to CMOS levels, not the swing, and it is mended
+(div-ss-cold-comparator.md). Bench `loop` at ss_cold on the merged tree now locks and meets
+its rows (ratio 31.9951, 54.1 % of the step removed).

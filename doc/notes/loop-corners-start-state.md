@@ -80,9 +80,31 @@ and the 28 ps of movement reads as 31.9930, so a larger step would fail that row
 slower than the transistors at ff_cold (80 % of its step removed against 94 %), with the pump
 (361 µA) and filter (R1 11.9 kΩ, C1 32.0 pF) measured at that corner.
 
-At ss_cold the release run is now the first run of the two-run form, so the bench stops there
-(its dividers do not toggle) before the settling run.
+At ss_cold the release run was then the first run of the two-run form, so the bench stopped there
+(its dividers did not toggle) before the settling run. The dividers are mended since (div-ss-cold-comparator.md).
 
 Note that ngspice must read the start-up file that signoff writes (`set ngbehavior=hsa`).
 Without it the same release deck at ss_hot ran 1050 ppm slow, and its log has no `option SCALE`
 line.
+
+## With the detector's replica
+
+The detector now clocks its up flop from `ref_late`, the reference after a replica of the
+dividers' release path (pfd-release-replica.md). The transistor runs already read `ref_late`,
+but the settling run still wrote the reference at the pll's port, so its start and static error
+were off by the replica's 0.5 to 0.84 ns (855 ps of static error at ss_cold in a first run).
+The settling run with the transistor detector now writes `xpfd.ref_late`, and its first divider
+edge is placed against the detector's reference lag that the release run measures. Bench
+`loop` on the merged tree (`signoff sim signoff/wolquad.toml loop --corner C`, schematic):
+
+| figure | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|
+| settling run spread (ps) | 0.47 | 0.21 | 0.36 |
+| step (ps) | 799 | 797 | 798 |
+| whole loop's static error (ps) | −7.5 | −5.8 | −19.5 |
+| ratio | 31.9976 | 31.9951 | 31.9928 |
+| error removed in ten cycles (%) | 27.7 | 54.1 | 56.7 |
+| model against transistors (%) | 5.6 | 9.2 | 14.3 |
+| run time (min) | 33 | 32 | 42 |
+
+The ratio at ff_cold still has little margin (31.9928 against 31.99).

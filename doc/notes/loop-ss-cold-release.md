@@ -15,3 +15,9 @@ loop can lock there.
 
 Not fixed here, because the dividers are not part of the loop bench. The bench now reports "the
 dividers do not toggle after release" in this case.
+
+## Later
+
+The cause was the divide-by-2's converter to CMOS levels, not the swing, and it is mended
+(div-ss-cold-comparator.md). Bench `loop` at ss_cold on the merged tree now locks and meets
+its rows (ratio 31.9951, 54.1 % of the step removed).

@@ -20,3 +20,9 @@ matches the weak start-up of the QVCO at the slow corners.
 
 The divider was not run alone at this swing, and the oscillator was not run longer to see
 whether the divider starts once the swing has settled.
+
+## Later
+
+The cause was the divide-by-2's converter to CMOS levels, not the swing, and it is mended
+(div-ss-cold-comparator.md). Bench `loop` at ss_cold on the merged tree now locks and meets
+its rows (ratio 31.9951, 54.1 % of the step removed).
