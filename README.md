@@ -216,7 +216,8 @@ The times are from single `signoff sim` runs on a machine shared with other runs
 starts the runs in the order of the specification's rows, not of the benches, so the eight
 `vco` runs take every core first and the tt loop starts about 20 minutes in, when they end.
 Listing `loop` first in `signoff/wolquad.toml` does not change that. The planted faults run
-after every bench, and the circuit fault reruns bench `model` at the four corners. CITEXT
+after every bench, and the circuit fault reruns bench `model` at the four corners. The last whole CI on a clean clone, before bench model ran the logic's lock runs and bench div
+was added, took 77 minutes on 8 cores.
 Everything that is not met or not built yet is listed in `signoff/pending` with its reason.
 
 ## Registers
