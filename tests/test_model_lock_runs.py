@@ -8,6 +8,8 @@ import pytest
 from model import lock_runs, logic_loop
 from model.lock_runs import LockRunError
 from model.logic_loop import TYPICAL
+from tests import signals
+from tests.signals import step
 
 ROOT = Path(__file__).resolve().parents[1]
 VDD = 1.8
@@ -195,18 +197,8 @@ def test_standby_just_short_of_the_refresh_wake():
 
 # lock time on synthetic records
 
-def square(time, edges, width=TREF / 2, ramp=200e-12):
-    level = np.zeros_like(time)
-    for edge in edges:
-        rise = np.clip((time - edge) / ramp + 0.5, 0, 1)
-        fall = np.clip((time - edge - width) / ramp + 0.5, 0, 1)
-        level = np.maximum(level, rise - fall)
-    return VDD * level
-
-
-def step(time, at, rising=True):
-    level = np.clip((time - at) / 50e-12 + 0.5, 0, 1)
-    return VDD * (level if rising else 1 - level)
+def square(time, edges):
+    return signals.square(time, edges, ramp=200e-12)
 
 
 def record(stop, release, flag, errors, entry=None, codes=(9, 15, 2)):
