@@ -67,3 +67,21 @@ it, but vend went up to 0.45 V to keep every slide point of the race locking ins
 (logic-race-latency-bias.md), and a lock near 0.5 V leaves little room for the droop and the
 temperature drift after lock. This is analysis from the band table of that run, not a run of
 the loop in band 13.
+
+## At the calibration's lock point
+
+Bench `model` now takes its figures where the logic's calibration ends, one band above the
+earlier lock point, so vtune sits between vend and vmid. Runs of
+`signoff sim signoff/wolquad.toml model --corner C` on the merged tree (schematic):
+
+| corner | lock band, vtune | Kvco at lock (MHz/V) | slope from vend to vmid (MHz/V) | bandwidth at icode 2 (MHz) | margin (deg) | codes inside 1.5 to 3.0 MHz |
+|---|---|---|---|---|---|---|
+| tt | 9, 0.609 V | 67.8 | 66.6 | 2.083 | 60.4 | 2, 3 |
+| ss_hot | 13, 0.492 V | 61.3 | 61.1 | 1.763 | 61.8 | 2, 3 |
+| ss_cold | 13, 0.608 V | 85.4 | 81.7 | 2.532 | 60.0 | 1, 2 |
+| ff_cold | 4, 0.576 V | 43.7 | 49.9 | 1.427 | 55.6 | 4, 5 |
+
+The row now misses only at ff_cold. At this lock point the slope between vend and vmid follows
+Kvco at lock within 14 %, so a calibration that measured it could set the pump code. The races
+give only the sign of a frequency difference, so such a measurement needs a frequency count,
+which the logic does not have. This is a reading of the runs above, not a fourth attempt.
