@@ -210,7 +210,7 @@ standby, 10 seconds).
 | `model` (`benches/model.py`) | block measurements at the calibration's lock point, the fitted linear loop, the spur run, and the logic in `d_cosim` around the fitted model from reset and from standby | `bandwidth`, `phase_margin`, `ref_spur`, `cold_lock`, `relock` (`jitter` not printed yet) | 17 to 24 min |
 | `vco` (`benches/vco.sp`) | the QVCO fed by the bias block with its real loads, over 16 bands at vtune 0.4, 0.85 and 1.3 V, from a start with I ahead and one with Q ahead, at −40 and 125 °C | `range_low`, `range_high`, `band_overlap`, `iq_order`, and the gain `startup_gain`, whose goal signoff cannot judge (`signoff/pending`) | 16 to 28 min |
 | `logic` (`benches/logic.py`) | Icarus reset test, then 52 cases of the logic in `d_cosim` around the behavioural loop | `logic_bench`, `logic_cases`, `logic_reset` | 20 min |
-| `div` (`benches/div.sp`) | the bias block and both dividers from quadrature sines behind 50 Ω: ratio, lock window, power, latency over eight release phases, the lowest amplitude that divides at 2.5 GHz, and 2.0 to 3.0 GHz at 0.15 V | none (figures only) | 4 to 7 min |
+| `div` (`benches/div.sp`) | the bias block and both dividers from quadrature sines behind 50 Ω: ratio, lock window, power, latency over eight release phases, the lowest amplitude that divides at 2.5 GHz, and 2.0 to 3.0 GHz at 0.15 V | none (figures only; `signoff run` leaves it out because no row uses it, so it runs only with `signoff sim`) | 4 to 7 min |
 
 The times are from single `signoff sim` runs on a machine shared with other runs. `signoff run`
 starts the runs in the order of the specification's rows, not of the benches, so the eight
