@@ -216,8 +216,10 @@ The times are from single `signoff sim` runs on a machine shared with other runs
 starts the runs in the order of the specification's rows, not of the benches, so the eight
 `vco` runs take every core first and the tt loop starts about 20 minutes in, when they end.
 Listing `loop` first in `signoff/wolquad.toml` does not change that. The planted faults run
-after every bench, and the circuit fault reruns bench `model` at the four corners. The last whole CI on a clean clone, before bench model ran the logic's lock runs and bench div
-was added, took 77 minutes on 8 cores.
+after every bench, and the circuit fault reruns bench `model` at the four corners. The whole of CI on a clean clone of commit 99cad9b took 106 minutes on 8 cores (about 1 minute
+of set-up and tests, 83 for the benches, in which the tt loop ended last, and 23 for the faults),
+inside the 120-minute limit but over the 90 minutes planned (`ci-time` in `signoff/pending`). It
+ended `SIGNOFF OPEN` with every failed item on the pending list.
 Everything that is not met or not built yet is listed in `signoff/pending` with its reason.
 
 ## Registers
