@@ -107,7 +107,7 @@ def measure_blocks(corner, timer, full_table, trim):
 
     c_varactor = oscillator["c_varactor"]
     with timer.part("spur"):
-        spur = fit.reference_spur(corner, vtune, c_varactor, icp, oscillator["kvco"])
+        spur = fit.reference_spur(corner, vtune, c_varactor, oscillator["kvco"])
     figure("static_error_ps", spur["static_error"] * 1e12, 2)
     figure("ripple_uv", spur["ripple"] * 1e6, 3)
     figure("pfd_reset_ps", spur["pfd_reset"] * 1e12, 1)

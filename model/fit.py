@@ -616,7 +616,7 @@ def lock_run(corner, name, offset, vtune, c_varactor, waves=False):
     return data
 
 
-def reference_spur(corner, vtune, c_varactor, icp, kvco, tolerance=2e-9, tries=8):
+def reference_spur(corner, vtune, c_varactor, kvco, tolerance=2e-9, tries=8):
     """Static phase error for zero mean pump current by secant steps, then the spur.
 
     The search moves fdiv against ref at the detector's ports, and starts a replica delay
