@@ -3,17 +3,22 @@
 .subckt pfd ref fdiv rst up upb dn dnb vdd vss
 
 * Release replica. The first divider edge after div_rst falls on a reference edge comes
-* one reference period plus the dividers' latency later: the divide-by-2's output inverters,
-* four TSPC stages rippling and the output buffer. The same stages, sized as in the dividers
-* and loaded as there, delay ref into ref_late, so the up flop sees the reference about as late
-* as the first divider edge. The rest of the error is the latch's wait for an oscillator edge,
-* which moves by one oscillator period with the phase of the release.
+* one reference period plus the dividers' latency later: the divide-by-2's latch and
+* comparator, four TSPC stages rippling and the output buffer. The replica delays ref into
+* ref_late by about the latency's mean over the release phases, so the up flop sees the
+* reference about as late as the first divider edge. The rest of the error is the latch's
+* wait for an oscillator edge, which moves by one oscillator period with the phase of the
+* release.
 
-* divide-by-2 output inverters
-xra1_n ra1 ref vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.6 nf=1 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W' $ as the divide-by-2's first output inverter
-xra1_p ra1 ref vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.2 nf=1 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W' $ as the divide-by-2's first output inverter
-xra2_n rq0 ra1 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W' $ as the divide-by-2's output driver
-xra2_p rq0 ra1 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W' $ as the divide-by-2's output driver
+* Stand-in for the divide-by-2's latch and comparator. The comparator's output is pulled up
+* by an lvt pfet whose gate only swings to a diode level, so it slows most at ss, -40 C.
+* Here an lvt pass device takes the driver's gate down to about one threshold above vss,
+* which slows the driver the same way, and no current flows once the edge has passed.
+xrs1_n rn1 ref vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W' $ drives the pass device and holds the driver's nfet
+xrs1_p rn1 ref vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W' $ twice the nfet, for equal edges
+xrs_pass rg vss rn1 vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=3 nf=1 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W' $ lvt at its shortest length; width sets how fast rg falls, sized with the driver to centre the release error
+xrs2_p rq0 rg vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.35 W=6 nf=1 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W' $ lvt like the comparator's output pull-up, wide enough to drive the first stage's clock
+xrs2_n rq0 rn1 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W' $ as the divide-by-2's output driver nfet
 cw_rq0 rq0 vss 5f $ as the route from the divide-by-2
 
 * ripple stage 1: y falls through two nmos, q rises through one pmos, as a TSPC stage
