@@ -130,3 +130,7 @@ have changed the step by whole oscillator periods (to about 500 or 900 ps). Benc
 | model against transistors (% of the step) | 6.8 | 7.0 | at most 20 |
 | power (mW) | 26.3 | 26.3 | at most 40 |
 | settled edge error (ps) | −36 | −25 | |
+
+The two output inverters at the head of the replica were later replaced by a stand-in for the
+divide-by-2's latch and comparator, which centres the release error over the release phases at
+every corner (Centring the release replica).

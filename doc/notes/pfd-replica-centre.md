@@ -1,0 +1,112 @@
+# Centring the release replica
+
+The detector's reference flop is clocked by `ref_late`, the reference through a replica of the
+dividers' release path. After the divide-by-2's comparator got its lvt mirrors, the replica no
+longer sat at the middle of the latency's range over release phases, and bench `model` read release
+errors of +182, +208, +230 and +145 ps at tt, ss_hot, ss_cold and ff_cold at its one release
+phase. All figures below are from the schematic with wire estimates.
+
+## How bench div reads the release error
+
+Bench `div` now drives the detector and the pump (icode 2, vcp held at 0.85 V) from the
+dividers' output. `ref` comes through 50 Ω with 50 ps edges at fin/32, and its 50 % point falls on
+`rst`'s, as when the logic releases `div_rst` on a reference edge. The detector's `rst` falls half
+a reference period later, as `pfd_rst` does. For each release phase the bench prints the latency,
+the replica's delay on the edge that the detector compares, and the release error, which is the
+latency less the replica delay.
+
+The latency falls one for one with the release phase and steps up by one oscillator period
+(400 ps) at the phase where the latch first misses its edge. Its range over all phases is
+therefore exactly one period wide, with the ends on either side of the step. The eight phases of
+the bench are 50 ps apart, so the middle of their range can sit up to 25 ps from the true middle
+(at ff_cold it read +86 ps against +62 ps). The bench therefore adds a ninth phase one period on
+and bisects the step five times, which places it to 1.6 ps. `release_error_min_ps` is the error
+just before the step, `release_error_max_ps` just after it, and `release_error_mid_ps` their mean.
+
+## Cause
+
+The replica copies the four TSPC stages, the divide-by-16's output buffer and the divide-by-2's
+two output inverters, which are plain CMOS stages. The part it had no copy of is the
+divide-by-2's slave latch and comparator. We split the path at release phase 0 in scratch runs
+of the bench's netlists in signoff's kit mode (ps):
+
+| stage | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| slave clock to latch output (sp − sn) | 59 | 68 | 67 | 51 |
+| latch output to comparator output (o1) | 112 | 118 | 130 | 102 |
+| o1 to divide-by-2 output (d2) | 101 | 128 | 132 | 80 |
+| d2 to q4 (four TSPC stages) | 453 | 586 | 610 | 360 |
+| q4 to fdiv (output buffer) | 117 | 155 | 157 | 93 |
+| replica, ref to rq0 (two inverters) | 82 | 102 | 102 | 68 |
+| replica, rq0 to rq4 | 459 | 594 | 609 | 365 |
+| replica, rq4 to ref_late | 97 | 131 | 130 | 75 |
+
+The copied stages track within 10 ps. What is left grows more at ss_cold than anywhere else,
+and at ss_cold the step also comes earlier in the oscillator period (60 ps into it against 110 ps
+at tt, 121 ps at ss_hot and 99 ps at ff_cold), which lengthens the mean latency by another 50 ps. Bench div
+on the old detector:
+
+| corner | latency range over phases (ps) | replica (ps) | release error range (ps) | middle (ps) |
+|---|---|---|---|---|
+| tt | 517 to 915 | 637 | −120 to +278 | +79 |
+| ss_hot | 718 to 1117 | 825 | −107 to +292 | +92 |
+| ss_cold | 821 to 1219 | 841 | −20 to +378 | +179 |
+| ff_cold | 372 to 770 | 509 | −138 to +261 | +62 |
+
+The replica column is from bench div's run on the old detector (its eight-phase form, which read
+middles of +64, +89, +164 and +86 ps). The latency ends come from the bisection of the run on
+the new detector. The dividers did not change, and both runs gave the same latency at each of the
+eight phases to 0.1 ps.
+
+Plain CMOS delay grows by 1.30, 1.32 and 0.80 times from tt to ss_hot, ss_cold and ff_cold, while
+the missing part grows by 1.18, 2.29 and 0.79 times. No CMOS delay centres all four corners, and the
+best one leaves ±42 ps. Stages with an hvt or a 5 V pfet on the rising edge gave the CMOS ratios
+again. A standard-Vt pass device ahead of the driver slowed ss_cold by up to 16 times as much as
+tt, and it stopped toggling there in some sizes.
+
+## Fix
+
+The two output inverters at the head of the replica are replaced by a stand-in for the latch and
+the comparator. An inverter drives an lvt pass pfet with its gate on vss, which pulls the gate of
+an lvt driver pfet (W = 6 µm, L = 0.35 µm) down to about one threshold above vss (0.46 V at tt,
+0.64 V at ss_cold). The driver pulls `rq0` up with the reduced drive that the comparator's output
+pfet also has, whose gate only swings down to its mirror's diode level. An nfet of the output
+driver's size, gated by the inverter, pulls `rq0` down. The node `rg` drives gates only, so no
+current flows once an edge has passed. The stand-in has five transistors in place of the four
+inverter devices, and ref to rq0 now takes 156, 202, 272 and 115 ps.
+
+## Results
+
+Bench div (`signoff sim signoff/wolquad.toml div --corner C`):
+
+| corner | replica (ps) | release error range (ps) | middle (ps) |
+|---|---|---|---|
+| tt | 711 | −194 to +204 | +4.9 |
+| ss_hot | 925 | −207 to +192 | −7.6 |
+| ss_cold | 1011 | −190 to +208 | +9.0 |
+| ff_cold | 557 | −185 to +214 | +14.4 |
+
+The middle now sits within 15 ps of zero at every corner. The worst error over phases is 204 to
+214 ps, which is 200 ps for half the step plus the residue of the centring. At ss_cold one
+bisection step released 3 ps ahead of the step's upper side (phase 1.219 of 8) and the latch took
+one more period there, which gave +608 ps. The window is at most 3 ps wide, so about one release
+in a hundred at ss_cold could start from a +600 ps error. The replica cannot remove this, because
+it comes from the latch's decision right at the step. The other corners showed no such case in
+their five bisection steps.
+
+The bench took 11 minutes for tt and ss_cold side by side and 10.5 minutes for ss_hot and
+ff_cold, on a shared machine.
+
+The detector's own figures in `benches/pfd_tt.sp` (plain ngspice, tt) did not move:
+
+| figure | before | after |
+|---|---|---|
+| replica, ref to ref_late (ps) | 638 | 712 |
+| up and dn pulses at zero offset (ps) | 369, 477 | 369, 478 |
+| up − dn at −100, −20, 0, 20, 100 ps (ps) | −208, −128, −108, −88, −8 | −209, −129, −109, −88, −9 |
+| reset delay, nand to clear (ps) | 189.3 | 189.3 |
+| up after dn at zero offset (ps) | 52.5 | 52.6 |
+
+Bench div places `rst` on the reference crossing. The logic's own delay from its clock to
+`div_rst` is not in it, because the logic is not built as gates yet, and it will add to every
+release error. The behavioural loop assumes 0.12 ns for it.
