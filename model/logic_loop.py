@@ -213,16 +213,14 @@ def deck(params, run, library, osdi_dir, data):
         f".model gate_delay wq_gate op=0 rout=1k cout={params['pfd_reset_s'] / 2e3:.4e}",
     ]
     if params["ref_replica_s"] > 0:
-        # An RC stage for the delay and a fast one to restore the edge. The restoring stage
-        # switches over 40 mV, because with the gates' usual 0.6 V a 1 ns delay left a 1 ns
-        # edge, both detector latches were open together and the reference flop took a false
-        # edge on the falling one.
-        tau = (params["ref_replica_s"] - 20e-12) / math.log(2)
+        # The replica is a second copy of the reference source, later by the replica's delay.
+        # An RC stage with a restoring gate gave the detector false pulses of half a reference
+        # period once the delay neared 1 ns, as the centred replica has at the slow corners.
         lines += [
-            "n_replica ref 0 vdd ref_slow vdd 0 replica_rc",
-            "n_replica_edge ref_slow 0 vdd ref_pfd vdd 0 gate_edge",
-            f".model replica_rc wq_gate op=0 rout=1k cout={tau / 1e3:.4e}",
-            ".model gate_edge wq_gate op=0 rout=1k cout=20f vwindow=0.02",
+            f"v_ref_late ref_late_source 0 pulse(0 {vdd} {period / 2 + params['ref_replica_s']:.6e} "
+            f"{EDGE:.3e} {EDGE:.3e} {period / 2 - EDGE:.6e} {period:.6e})",
+            "r_ref_late ref_late_source ref_pfd 50",
+            "c_ref_late ref_pfd 0 10f",
         ]
     else:
         lines.append("r_replica ref ref_pfd 1")

@@ -71,14 +71,16 @@ def test_parameters_reach_the_deck_with_their_units(tmp_path):
     assert value(text, r"\nv_dd vdd 0 (\S+)") == pytest.approx(1.71)
     assert value(model_line(text, "gate_delay"), r"cout=(\S+)") == pytest.approx(171e-12 / 2e3, rel=1e-3)
     assert value(text, r"\ni_droop c1top 0 dc (\S+)") == pytest.approx(8.7 * 38.3e-12, rel=1e-5)
-    assert "n_replica ref" in text
+    late = re.search(r"\nv_ref_late ref_late_source 0 pulse\(0 (\S+) (\S+) ", text)
+    assert float(late.group(2)) == pytest.approx(0.5 / 78.125e6 + 0.6e-9, rel=1e-5)
+    assert "r_late ref_late_source ref_pfd 50" in text.replace("r_ref_late", "r_late")
 
 
 def test_no_replica_joins_the_reference_straight(tmp_path):
     params, _ = lock_runs.deck_params(fitted(), 0.0, 8.7)
     text = logic_loop.deck(params, logic_loop.Run(1e-6), tmp_path / "lib.so", tmp_path, tmp_path / "w.txt")
     assert "r_replica ref ref_pfd 1" in text
-    assert "n_replica" not in text
+    assert "v_ref_late" not in text
 
 
 def test_unmeasured_trim_values_are_typical_and_said_so():

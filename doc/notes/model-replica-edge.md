@@ -24,3 +24,13 @@ ss_hot run then raised the lock flag at 7.69 µs, but the edge error still jumpe
 reference's falling edge, and we suspect the latch models still pass an edge there. This was
 not traced further. It matters only once the detector has a replica near 1 ns, and the real
 flops are edge-triggered TSPC stages.
+
+## Delayed source
+
+Once the replica was centred (about 925 ps at ss_hot and 1010 ps at ss_cold), the same fault
+made cold lock miss at ss_hot (17.6 µs) and stopped the ss_cold run: after the lock flag rose,
+up or dn stayed high for half a reference period about once every 40 cycles. The model's
+replica is now a second copy of the reference source, later by the measured replica delay,
+with the same 50 Ω and edges. `signoff sim signoff/wolquad.toml model` then gave cold lock in
+9.47 and 9.29 µs and relock in 1.41 and 1.22 µs at ss_hot and ss_cold (schematic blocks, the
+logic in `d_cosim`), and bench `logic` still passed its 52 cases.
