@@ -131,12 +131,13 @@ def tuning(workdir, header, netlist, vdd, points, name):
 class LockCurve:
     band: int
     vtune: float            # V, preset for 2.5 GHz
-    kvco: float             # Hz/V, chord over TUNE_POINTS
+    kvco: float             # Hz/V, chord over the two points that set the first guess
     points: dict            # vtune -> Hz, every open-loop point taken in the chosen band
+    search: dict = dataclasses.field(default_factory=dict)  # band -> Hz at vmid, as searched
 
 
-def lock_curve(workdir, header, netlist, vdd):
-    """Band search at vmid as the calibration does it, then vtune for 2.5 GHz."""
+def band_search(workdir, header, netlist, vdd):
+    """Binary search at vmid for the highest band at or below 2.5 GHz, and every band it read."""
     band = 0
     measured = {}
     for bit in (3, 2, 1, 0):
@@ -150,24 +151,58 @@ def lock_curve(workdir, header, netlist, vdd):
                                 f"band{band}")[(band, 0.85)]
     for b, f in sorted(measured.items()):
         print(f"band_{b}_ghz = {f / 1e9:.4f}")
+    return band, measured
 
-    ends = tuning(workdir, header, netlist, vdd, [(band, v) for v in TUNE_POINTS], "slope")
-    low, high = (ends[(band, v)] for v in TUNE_POINTS)
-    kvco = (high - low) / (TUNE_POINTS[1] - TUNE_POINTS[0])
+
+def secant_vtune(workdir, header, netlist, vdd, band, low, high, name):
+    """vtune for 2.5 GHz in a band from the chord through two (vtune, Hz) points and one secant
+    step, because the tuning curve bends between them. Returns vtune, the chord's slope and the
+    step's own point."""
+    kvco = (high[1] - low[1]) / (high[0] - low[0])
     if kvco <= 0:
         raise SystemExit(f"loop: oscillator gain {kvco:.3e} Hz/V is not positive")
-    vtune = TUNE_POINTS[0] + (TARGET_HZ - low) / kvco
-
-    # one secant step, because the tuning curve bends between the two points
-    guess = round(vtune, 4)
-    first = tuning(workdir, header, netlist, vdd, [(band, guess)], "refine")
-    vtune = guess + (TARGET_HZ - first[(band, guess)]) / kvco
+    guess = round(low[0] + (TARGET_HZ - low[1]) / kvco, 4)
+    first = tuning(workdir, header, netlist, vdd, [(band, guess)], name)[(band, guess)]
+    vtune = guess + (TARGET_HZ - first) / kvco
     if not 0.4 <= vtune <= 1.3:
         raise SystemExit(f"loop: 2.5 GHz needs vtune {vtune:.3f} V in band {band}, outside 0.4 to 1.3 V")
+    return vtune, kvco, (guess, first)
 
-    points = {0.85: measured[band], guess: first[(band, guess)]}
-    points.update({v: ends[(band, v)] for v in TUNE_POINTS})
-    return LockCurve(band, vtune, kvco, points)
+
+def band_curve(workdir, header, netlist, vdd, band, measured):
+    """vtune for 2.5 GHz in a band from its two tuning points and one secant step."""
+    ends = tuning(workdir, header, netlist, vdd, [(band, v) for v in TUNE_POINTS], "slope")
+    low, high = ((v, ends[(band, v)]) for v in TUNE_POINTS)
+    vtune, kvco, step = secant_vtune(workdir, header, netlist, vdd, band, low, high, "refine")
+    points = {0.85: measured[band], step[0]: step[1], low[0]: low[1], high[0]: high[1]}
+    return LockCurve(band, vtune, kvco, points, dict(measured))
+
+
+def lock_curve(workdir, header, netlist, vdd):
+    """Band search at vmid as the calibration does it, then vtune for 2.5 GHz."""
+    band, measured = band_search(workdir, header, netlist, vdd)
+    return band_curve(workdir, header, netlist, vdd, band, measured)
+
+
+def calibration_curve(workdir, header, netlist, vdd, band, measured, upper, vend):
+    """The calibration's lock point after the search ended on `upper`.
+
+    The logic races `upper` once more with vtune at vend and drops to `band`, the band below,
+    only when `upper` still runs above 2.5 GHz there. In `upper` the vtune for 2.5 GHz comes
+    from the chord between vend and vmid and one secant step. Returns the curve and the
+    frequency of `upper` at vend (None when `upper` is `band`).
+    """
+    if upper == band:
+        return band_curve(workdir, header, netlist, vdd, band, measured), None
+    if upper not in measured:
+        raise SystemExit(f"loop: band {upper} was not read at vmid by the search")
+    at_vend = tuning(workdir, header, netlist, vdd, [(upper, vend)], "vend")[(upper, vend)]
+    if at_vend > TARGET_HZ:
+        return band_curve(workdir, header, netlist, vdd, band, measured), at_vend
+    low, high = (vend, at_vend), (0.85, measured[upper])
+    vtune, kvco, step = secant_vtune(workdir, header, netlist, vdd, upper, low, high, "refine")
+    points = {low[0]: low[1], high[0]: high[1], step[0]: step[1]}
+    return LockCurve(upper, vtune, kvco, points, dict(measured)), at_vend
 
 
 def lock_point(workdir, header, netlist, vdd):
