@@ -72,8 +72,13 @@ NAMES = ["ref", "fdiv", "vtune", "clk_ip", "i(vdd)"]
 # oscillator period (400 ps) if the QVCO or the start changes.
 LIBRARY = ROOT / "build" / "rtl" / "wolquad_ctrl_cosim.so"
 LOGIC_CLOCK_DELAY = 0.70e-9
-RESET_RELEASE = 2e-9
 LOGIC_EDGE = 100e-12
+
+# The flops take their reset on the first clock edge, because rst_n is low from the operating
+# point on and never falls. Until then every logic output is low, vco_en too, so the start-up
+# kick of the deck head finds the cores off and a second one follows the enable.
+RESET_RELEASE = TREF
+ENABLE_KICK = 1.5e-9           # after the first clock edge
 FORCE_ALL = 7                  # force_band, force_trim and force_icode enabled
 
 # logic ports that take other names in this deck
@@ -174,6 +179,10 @@ def logic_lines(vdd, band, stop):
 
         f"v_rst_n rst_n 0 pwl({logic_loop.pwl([(0, 0), (RESET_RELEASE, 1)], vdd, LOGIC_EDGE)})",
         "v_standby standby 0 0",
+
+        # start-up kick once vco_en is high, I a quarter cycle ahead of Q
+        f"i_kick_i_enable xpll.ip xpll.in pulse(0 200u {start + ENABLE_KICK:.5e} 20p 20p 20p 60p 1)",
+        f"i_kick_q_enable xpll.qp xpll.qn pulse(0 200u {start + ENABLE_KICK + 100e-12:.5e} 20p 20p 20p 60p 1)",
     ]
     for name, points in logic_loop.bus_events(run, 1 / TREF).items():
         lines.append(f"v_{name} {name} 0 pwl({logic_loop.pwl(points or [(0, 0)], vdd, LOGIC_EDGE)})")

@@ -138,3 +138,11 @@ def test_logic_lines_map_the_vectors_to_the_pll():
     clock = next(line for line in lines if line.startswith("v_ref_logic_source"))
     delay = float(clock.split("pulse(")[1].split()[2])
     assert delay == pytest.approx(TREF / 2 + loop_bench.LOGIC_CLOCK_DELAY, abs=1e-15)
+
+
+def test_reset_spans_the_first_logic_clock_edge_and_the_kick_follows_it():
+    first_edge = TREF / 2 + loop_bench.LOGIC_CLOCK_DELAY
+    assert first_edge < loop_bench.RESET_RELEASE < first_edge + TREF
+    lines = loop_bench.logic_lines(VDD, 9, 1e-6)
+    kick = next(line for line in lines if line.startswith("i_kick_i_enable"))
+    assert float(kick.split("pulse(")[1].split()[2]) > first_edge + 0.5e-9
