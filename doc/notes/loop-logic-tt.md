@@ -36,3 +36,44 @@ rst_n is now released one reference period in, after the first clock edge. Until
 every output of the logic is low, vco_en too, so the deck head's start-up kick at 20 ps finds
 the cores off. ngspice's devices are silent, so the bench adds a second kick 1.5 ns after the
 first clock edge, once vco_en is high.
+
+## Step and stop time
+
+With the logic the loop closes about 225 ns into the run instead of 58 ns, so 1.6 µs leaves
+about 12 fewer reference cycles to settle in. The phase-domain model (every block behavioural,
+band 9 at tt from bench `model`'s table, `phase_run` of the bench) gave the spread of the last
+ten edge errors as below, for the old closing time and for one 153 ns and 180 ns later (shorter
+runs to the same end):
+
+| first error (ps) | closed at 58 ns | 153 ns later | 180 ns later |
+|---|---|---|---|
+| 500 | 1.90 | 3.03 | 3.53 |
+| 600 | 2.32 | 3.92 | 4.17 |
+| 700 | 2.66 | 4.49 | 4.72 |
+| 840 | 3.39 | 5.37 | 5.81 |
+| 950 | 3.84 | 5.97 | 6.30 |
+
+The whole transistor run at 840 ps read 3.55 ps against the model's 3.39, so a step of 600 to
+800 ps should end near 4 to 5 ps, inside the 10 ps of `lock_typical`. The logic's clock is
+0.70 ns behind the reference. In the wiring run (detector before the lengthened replica) the
+release fell 120 ps after an oscillator edge, and the first divider edge came 794 ps after
+ref_late. The lengthened replica delays ref_late by about 150 to 200 ps more and leaves the
+divider edge where it was, so the step should read about 600 to 650 ps with it. The phase of
+the release against the oscillator can move the step by up to one oscillator period (400 ps)
+if the QVCO or the start changes, and the bench prints it every run.
+
+## Run time
+
+The wiring run took 1857 s for 0.4 µs (65,956 time points, median step 5.4 ps), where the
+settling run with sources took 3121 s for 1.6 µs (161,703 points, every step at the 10 ps
+limit). Two 60 ns runs side by side on the loaded machine found the same start for both decks
+and then more points for the deck with the logic once its oscillator was running (about 1,700
+against 1,010 points each 10 ns, 179 s each for 60 ns). The pump held enabled from a source and
+the logic's pin capacitors taken out each made no difference. The cause is not found yet, and
+at that rate the 1.6 µs run would take about two hours at tt.
+
+## Pump enable
+
+In the wiring run the first ten cycles grew the error from 794 to 1243 ps, because the pump
+pulled vtune down for about 70 ns after the logic enabled it (loop-pump-enable.md). That is a
+design fault of the close, not of the bench, and the bench keeps cp_en on the logic.
