@@ -64,13 +64,15 @@ if the QVCO or the start changes, and the bench prints it every run.
 
 ## Run time
 
-The wiring run took 1857 s for 0.4 µs (65,956 time points, median step 5.4 ps), where the
-settling run with sources took 3121 s for 1.6 µs (161,703 points, every step at the 10 ps
-limit). Two 60 ns runs side by side on the loaded machine found the same start for both decks
-and then more points for the deck with the logic once its oscillator was running (about 1,700
-against 1,010 points each 10 ns, 179 s each for 60 ns). The pump held enabled from a source and
-the logic's pin capacitors taken out each made no difference. The cause is not found yet, and
-at that rate the 1.6 µs run would take about two hours at tt.
+The wiring run took 1857 s for 0.4 µs (65,956 time points, median step 5.4 ps) on a loaded
+machine, where the settling run with sources in the last CI run took 3121 s for 1.6 µs (161,703
+points, every step at the 10 ps limit). Two 60 ns runs one after the other on the same loaded
+machine, the deck with sources and the deck with the logic, both at tt in band 9, took 178 and
+179 s. The deck with the logic had 27 % more points (7,733 against 6,100), all of them after
+its oscillator had started, about 1,700 against 1,010 points each 10 ns. The pump held enabled
+from a source and the logic's pin capacitors taken out each left that unchanged. So part of the
+slower wiring run is the load on the machine and part is the smaller time step, whose cause is
+not found yet. At the wiring run's rate the 1.6 µs run would take about two hours.
 
 ## Pump enable
 
