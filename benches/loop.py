@@ -11,11 +11,10 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from model import fit as block_fit  # noqa: E402
-from model import logic_loop  # noqa: E402
 from model.lock_runs import LockRunError, upper_band  # noqa: E402
 from model.loop_deck import phase_loop, reference_node  # noqa: E402
 from wolquad import measure  # noqa: E402
-from wolquad.loopsim import (ICODE, MAX_STEP, TARGET_HZ, TREF, TRIM_CODE, band_search,  # noqa: E402
+from wolquad.loopsim import (ICODE, MAX_STEP, TARGET_HZ, TREF, band_search,  # noqa: E402
                              calibration_curve, code_sources, deck_head, env, fit_tuning,
                              read_run, run_ngspice)
 
@@ -64,31 +63,11 @@ DIVIDER_LAG = 20e-12
 WAVES = ("v(xpll.xpfd.ref_late)", "v(fdiv)", "v(vtune)", "v(clk_ip)", "i(vdd)")
 NAMES = ["ref", "fdiv", "vtune", "clk_ip", "i(vdd)"]
 
-# The whole run at tt: the logic in d_cosim holds the codes through its forced-code registers and
-# closes the loop itself. Its clock is a second copy of the reference, this much later, so its
-# phase-aligned release puts the first divider edge about 700 ps after ref_late and the run
-# starts from a step. The delay is chosen for the detector with the lengthened replica, from the
-# oscillator's phase at the release in the tt run; the phase moves the step by up to one
-# oscillator period (400 ps) if the QVCO or the start changes.
-LIBRARY = ROOT / "build" / "rtl" / "wolquad_ctrl_cosim.so"
-LOGIC_CLOCK_DELAY = 0.70e-9
-LOGIC_EDGE = 100e-12
-
-# The flops take their reset on the first clock edge, because rst_n is low from the operating
-# point on and never falls. Until then every logic output is low, vco_en too, so the start-up
-# kick of the deck head finds the cores off and a second one follows the enable.
-RESET_RELEASE = TREF
-ENABLE_KICK = 1.5e-9           # after the first clock edge
-FORCE_ALL = 7                  # force_band, force_trim and force_icode enabled
-
-# logic ports that take other names in this deck
-LOGIC_NODES = {"ref": "ref_logic", "fdiv_logic": "fdiv", "win_logic": "win",
-               "vpre": "vpre_logic", "vpsel": "vpsel_logic"}
-LOGIC_WAVES = ("v(lock)", "v(cal_err)", "v(div_rst)", "v(pfd_rst)", "v(cp_en)", "v(vpre_logic)",
-               "band", "trim", "icode")
-LOGIC_NAMES = ["lock", "cal_err", "div_rst", "pfd_rst", "cp_en", "vpre", "band", "trim", "icode"]
-CODE_BITS = {"band": [f"b{k}" for k in range(4)], "trim": [f"t{k}" for k in range(5)],
-             "icode": [f"icode{k}" for k in range(3)]}
+# The whole run at tt moves the reference this much earlier and keeps the release where it was
+# against the oscillator's start. The first divider edge then stays put and meets a step of
+# about 800 ps at ref_late; moving the release instead would step the error by whole
+# oscillator periods.
+REF_ADVANCE = 0.684e-9
 
 # The ladder run reads vend before its preset step, so the varactor load, which sets only that
 # step's time constant, is the logic model's typical value.
@@ -142,158 +121,12 @@ def transistor_deck(workdir, name, header, netlist, vdd, band, vtune, stop, ref_
     return {"time": data["time"], **{key: data[wave] for wave, key in zip(waves, names)}}
 
 
-def register_writes(band):
-    """Forced codes right after reset, the enable last.
-
-    The writes go every second reference cycle, because back-to-back accesses would give the
-    bus sources two steps at one time.
-    """
-    writes = [("force_band", band), ("force_trim", TRIM_CODE), ("force_icode", ICODE),
-              ("force", FORCE_ALL)]
-    return [((2 * index - 0.5) * TREF, register, value)
-            for index, (register, value) in enumerate(writes, 1)]
-
-
-def logic_lines(vdd, band, stop):
-    """The logic in d_cosim with its bridges, clock, reset and register bus."""
-    run = logic_loop.Run(stop, reset_release=RESET_RELEASE, writes=register_writes(band))
-    inputs = [LOGIC_NODES.get(name, name) for name in logic_loop.INPUTS]
-    outputs = [LOGIC_NODES.get(name, name) for name in logic_loop.OUTPUTS]
-    start = TREF / 2 + LOGIC_CLOCK_DELAY
-    lines = [
-        # logic clock: the reference again, later
-        f"v_ref_logic_source ref_logic_source 0 pulse(0 {vdd} {start:.6e} 50p 50p "
-        f"{TREF / 2 - 50e-12:.5e} {TREF:.5e})",
-        "r_ref_logic_source ref_logic_source ref_logic 50",
-
-        # logic input pins and their routes
-        "c_pin_ref ref_logic 0 10f",
-        "c_pin_fdiv fdiv 0 5f",
-        "c_pin_win win 0 5f",
-        "c_pin_iq iq_cmp 0 5f",
-
-        # enable from the bench; the preset held off, as the run starts at the settled vtune
-        f"v_en en 0 {vdd}",
-        "v_vpre vpre 0 0",
-        "v_vpsel vpsel 0 0",
-
-        f"v_rst_n rst_n 0 pwl({logic_loop.pwl([(0, 0), (RESET_RELEASE, 1)], vdd, LOGIC_EDGE)})",
-        "v_standby standby 0 0",
-
-        # start-up kick once vco_en is high, I a quarter cycle ahead of Q
-        f"i_kick_i_enable xpll.ip xpll.in pulse(0 200u {start + ENABLE_KICK:.5e} 20p 20p 20p 60p 1)",
-        f"i_kick_q_enable xpll.qp xpll.qn pulse(0 200u {start + ENABLE_KICK + 100e-12:.5e} 20p 20p 20p 60p 1)",
-    ]
-    for name, points in logic_loop.bus_events(run, 1 / TREF).items():
-        lines.append(f"v_{name} {name} 0 pwl({logic_loop.pwl(points or [(0, 0)], vdd, LOGIC_EDGE)})")
-    lines += [
-        f"a_in [{' '.join(inputs)}] [{' '.join(f'd_{name}' for name in inputs)}] adc",
-        f"a_ctrl [{' '.join(f'd_{name}' for name in inputs)}] "
-        f"[{' '.join(f'q_{name}' for name in outputs)}] null ctrl",
-        f"a_out [{' '.join(f'q_{name}' for name in outputs)}] [{' '.join(outputs)}] dac",
-        f".model adc adc_bridge in_low={vdd / 2:.4g} in_high={vdd / 2:.4g} "
-        "rise_delay=1e-12 fall_delay=1e-12",
-        f".model dac dac_bridge out_low=0 out_high={vdd:.4g} out_undef={vdd / 2:.4g} "
-        f"t_rise={LOGIC_EDGE:.3e} t_fall={LOGIC_EDGE:.3e}",
-        f'.model ctrl d_cosim delay=50e-12 simulation="{LIBRARY}"',
-    ]
-    return lines
-
-
-def logic_deck(workdir, name, header, netlist, vdd, band, vtune, stop):
-    """The whole loop on transistors with the logic in d_cosim, from vtune preset to the lock
-    point. The logic's vpre and vpsel are written but not connected."""
-    if not LIBRARY.exists():
-        raise SystemExit(f"loop: {LIBRARY} is missing (make rtl)")
-    stop = float(f"{stop:.6e}")
-    lines = deck_head("* wolquad closed loop on transistors with the logic", header, netlist, vdd)
-    lines += logic_lines(vdd, band, stop)
-    lines += [
-        f".ic v(xpll.vcp)={vtune:.5f} v(xpll.xlpf.nz)={vtune:.5f} v(vtune)={vtune:.5f}",
-        f".save {' '.join(WAVES)} v(lock) v(cal_err) v(div_rst) v(pfd_rst) v(cp_en) "
-        "v(vpre_logic) " + " ".join(f"v({node})" for nodes in CODE_BITS.values() for node in nodes),
-        ".control", "set num_threads=1", "set wr_vecnames", "set wr_singlescale", "set numdgt=12",
-        f"tran 5p {stop:.6e} 0 {MAX_STEP}",
-        "rusage time",
-    ]
-    for code, bit_nodes in CODE_BITS.items():
-        total = " + ".join(f"v({node}) * {2 ** k}" for k, node in enumerate(bit_nodes))
-        lines.append(f"let {code} = ({total}) / {vdd}")
-    lines += [f"wrdata {workdir / f'{name}_wave.txt'} {' '.join(WAVES)}",
-              f"wrdata {workdir / f'{name}_logic.txt'} {' '.join(LOGIC_WAVES)}", ".endc", ".end"]
-    deck = workdir / f"{name}.sp"
-    deck.write_text("\n".join(lines) + "\n")
-    run_ngspice(deck, workdir / f"{name}.log")
-    data = read_run(workdir / f"{name}_wave.txt", WAVES, stop)
-    logic = read_run(workdir / f"{name}_logic.txt", LOGIC_WAVES, stop)
-    if not np.array_equal(data["time"], logic["time"]):
-        raise measure.MeasureError(f"{name}: the logic's waves are on another time scale")
-    return {"time": data["time"], **{key: data[wave] for wave, key in zip(WAVES, NAMES)},
-            **{key: logic[wave] for wave, key in zip(LOGIC_WAVES, LOGIC_NAMES)}}
-
-
-def settle(workdir, header, netlist, vdd, band, vtune, stop=None):
-    data = logic_deck(workdir, "loop", header, netlist, vdd, band, vtune,
-                      STOP_TIME if stop is None else stop)
+def settle(workdir, header, netlist, vdd, band, vtune):
+    release = release_time()
+    data = transistor_deck(workdir, "loop", header, netlist, vdd, band, vtune, STOP_TIME,
+                           ref_delay=TREF / 2 - REF_ADVANCE, pfd_release=release + TREF / 2)
     (workdir / "vdd.txt").write_text(f"{vdd}\n")
     return data
-
-
-# the logic's part of the whole run
-
-def release_edge(t, div_rst, vdd):
-    """The one fall of div_rst: the logic's release of the dividers."""
-    falls = falling_edges(t, div_rst, vdd, "div_rst")
-    if len(falls) != 1:
-        raise measure.MeasureError(f"div_rst falls {len(falls)} times, the logic releases once")
-    return float(falls[0])
-
-
-def falling_edges(t, wave, vdd, name):
-    try:
-        return measure.crossings(t, wave, vdd / 2, "fall", hysteresis=0.1 * vdd)
-    except measure.MeasureError:
-        raise measure.MeasureError(f"{name} never falls") from None
-
-
-def lock_flag_time(t, lock, vdd):
-    """Time at which the lock flag rose for good; it must be high at the end of the run."""
-    lock = np.asarray(lock, dtype=float)
-    try:
-        rises = measure.crossings(t, lock, vdd / 2, "rise", hysteresis=0.1 * vdd)
-    except measure.MeasureError:
-        raise measure.MeasureError("the lock flag never rises") from None
-    if not lock[-1] > vdd / 2:
-        raise measure.MeasureError("the lock flag is low at the end of the run")
-    return float(rises[-1])
-
-
-def held_codes(data, at, expected):
-    """Band, trim and pump codes at a time, each required to equal the expected one."""
-    found = {name: int(round(float(np.interp(at, data["time"], data[name])))) for name in expected}
-    wrong = {name: value for name, value in found.items() if value != expected[name]}
-    if wrong:
-        raise measure.MeasureError(f"codes {found} at {at * 1e9:.1f} ns, expected {expected}")
-    return found
-
-
-def logic_figures(data, vdd, band):
-    """The logic's release, close and lock flag in the whole run, with the codes it held."""
-    t = data["time"]
-    if data["cal_err"][-1] > vdd / 2:
-        raise measure.MeasureError("cal_err is set at the end of the run")
-    release = release_edge(t, data["div_rst"], vdd)
-    close = falling_edges(t, data["pfd_rst"], vdd, "pfd_rst")
-    if len(close) != 1 or not release < close[0] < release + TREF:
-        raise measure.MeasureError("pfd_rst does not fall once within a reference cycle after the release")
-    expected = {"band": band, "trim": TRIM_CODE, "icode": ICODE}
-    held_codes(data, release, expected)
-    held_codes(data, t[-1], expected)
-    preset_off = falling_edges(t, data["vpre"], vdd, "the logic's vpre")
-    return {"release_us": (release - RESET_RELEASE) * 1e6,
-            "close_us": (float(close[0]) - RESET_RELEASE) * 1e6,
-            "logic_vpre_off_us": (float(preset_off[-1]) - RESET_RELEASE) * 1e6,
-            "lock_flag_us": (lock_flag_time(t, data["lock"], vdd) - RESET_RELEASE) * 1e6}
 
 
 # figures
@@ -592,34 +425,22 @@ def fitted(curve):
 
 
 def whole_loop(workdir, header, netlist, vdd, curve, log):
-    print(f"run: the logic in d_cosim holds band {curve.band}, trim {TRIM_CODE} and pump code {ICODE} "
-          "through its forced-code registers, written after reset, and drives div_rst, pfd_rst, cp_en, "
-          "vco_en and sense_en; its clock is the reference delayed by "
-          f"{LOGIC_CLOCK_DELAY * 1e12:.0f} ps. vtune starts at the lock point and the pll's vpre and "
-          "vpsel are tied low, so the logic's preset outputs are written but not connected")
     data = timed(log, "settle", settle, workdir, header, netlist, vdd, curve.band, curve.vtune)
-    logic = logic_figures(data, vdd, curve.band)
     values = figures(data, vdd)
-    print("run: every figure below comes from the whole loop on transistors (schematic) with the logic")
-    print_figures(logic)
+    print("run: every figure below comes from the whole loop on transistors (schematic), with the "
+          "codes and the release from sources")
     print_figures(values)
     sys.stdout.flush()
     fit = fitted(curve)
 
-    # the model from the same preset and first error, over the same time after the release
-    _, div_edges, errors = loop_errors(data, vdd)
+    # the model from the same preset and first error, over the same time
+    _, _, errors = loop_errors(data, vdd)
     state = settled_state(errors)
-    model_first_ref = TREF / 2 + (RELEASE_CYCLE + 1) * TREF + REF_LAG
-    later = (div_edges[0] - errors[0]) - model_first_ref
     _, model = timed(log, "model", phase_run, workdir, "model", [], vdd, curve, fit, curve.vtune,
-                     errors[0], STOP_TIME - later + TREF / 2)
-    if len(model) < len(errors):
-        raise measure.MeasureError(f"{len(model)} model edges for {len(errors)} transistor edges")
-    model = model[:len(errors)]
+                     errors[0], STOP_TIME)
     model_state = settled_state(model)
     print("run: agree_pct compares the model (every block behavioural, fitted here) with the "
-          "whole transistor run above, from the same preset vtune and first error, over as many "
-          "reference cycles")
+          "whole transistor run above, from the same preset vtune and first error")
     print_figures({"model_step_ps": model[0] * 1e12,
                    "agree_pct": agreement_pct(errors, state["static"], model, model_state["static"])})
 

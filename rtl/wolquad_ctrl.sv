@@ -34,7 +34,7 @@ module wolquad_ctrl (
 );
 
     // sequence lengths in reference cycles
-    localparam int START_CYCLES   = 16;
+    localparam int START_CYCLES   = 64;
     localparam int RESTART_CYCLES = 16;
     localparam int RACE_SETTLE    = 4;
     localparam int VEND_SETTLE    = 16;

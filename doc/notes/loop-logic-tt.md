@@ -1,26 +1,31 @@
 # The whole loop at tt with the logic in d_cosim
 
-At tt bench `loop` runs the whole loop on transistors with the SystemVerilog logic in
-`d_cosim` (the Verilator library of `make rtl`), instead of holding the codes and the release
-with sources. The logic takes the reference through its own 50 Ω copy, delayed by a stated
-amount, and reads fdiv, win and iq_cmp of the pll, each loaded with 5 fF for its pin and route.
-Right after reset the bench writes force_band, force_trim, force_icode and then force = 7 over
-the register bus, one write every second reference cycle. The logic then skips its band search
-and trim, and after its start sequence releases the dividers on its clock edge and starts the
+We wired the whole transistor loop at tt to the SystemVerilog logic in `d_cosim` (the
+Verilator library of `make rtl`), in place of the sources that hold the codes and time the
+release. The logic took the reference through its own 50 Ω copy, delayed by a stated amount,
+and read fdiv, win and iq_cmp of the pll, each loaded with 5 fF for its pin and route. Right
+after reset the bench wrote force_band, force_trim, force_icode and then force = 7 over the
+register bus, one write every second reference cycle. The logic then skipped its band search
+and trim, and after its start sequence released the dividers on its clock edge and started the
 detector and pump on the falling edge after. Its band, trim, icode, div_rst, pfd_rst, cp_en,
-vco_en and sense_en drive the pll through dac bridges with 100 ps edges.
+vco_en and sense_en drove the pll through dac bridges with 100 ps edges. The run started with
+vtune at the calibration's lock point, with the pll's vpre and vpsel tied low by the bench,
+because a preset to vmid would cost about 2 µs more of transistor time to acquire from.
 
-The run starts with vtune at the calibration's lock point, and the pll's vpre and vpsel are
-tied low by the bench. The logic's own vpre and vpsel are written to the run's files but not
-connected, because a preset to vmid would cost about 2 µs more of transistor time to acquire
-from (the model's cold lock), and the run has to stay at 1.6 µs.
+Bench `loop` does not run this deck. The wiring run below found two things that keep it out:
+the pump pulls vtune down for about 70 ns after the logic enables it (loop-pump-enable.md),
+which grew the step instead of removing it, and the deck with the logic took a smaller time
+step, so the 1.6 µs run would take about two hours against the bench's 115-minute limit. The
+tt run therefore still holds the codes and times the release with sources
+(`loop-logic-tt` in the open items), and the logic's start sequence stays at 64 cycles. The
+deck and its tests are in the repository's history.
 
 ## Start sequence
 
 The logic waited 64 reference cycles (819 ns) after reset before it closed the loop, half of
 the 1.6 µs run. The bias and the QVCO start in about 50 ns, and the buffered preset settles in
-62 ns at the slowest corner (bias-preset in the open items), so the start sequence now takes 16
-cycles (205 ns). `signoff sim signoff/wolquad.toml logic` with that change gave no failure over
+62 ns at the slowest corner (bias-preset in the open items), so a start sequence of 16
+cycles (205 ns) was tried. `signoff sim signoff/wolquad.toml logic` with that change gave no failure over
 its 52 cases and no unknown output after reset, in 17 minutes. Its cold start locked in
 7.78 µs (flag at 7.05 µs), against 8.41 µs (flag at 7.67 µs) with 64 cycles.
 
@@ -54,13 +59,13 @@ runs to the same end):
 | 950 | 3.84 | 5.97 | 6.30 |
 
 The whole transistor run at 840 ps read 3.55 ps against the model's 3.39, so a step of 600 to
-800 ps should end near 4 to 5 ps, inside the 10 ps of `lock_typical`. The logic's clock is
+800 ps should end near 4 to 5 ps, inside the 10 ps of `lock_typical`. The logic's clock was
 0.70 ns behind the reference. In the wiring run (detector before the lengthened replica) the
 release fell 120 ps after an oscillator edge, and the first divider edge came 794 ps after
 ref_late. The lengthened replica delays ref_late by about 150 to 200 ps more and leaves the
 divider edge where it was, so the step should read about 600 to 650 ps with it. The phase of
 the release against the oscillator can move the step by up to one oscillator period (400 ps)
-if the QVCO or the start changes, and the bench prints it every run.
+if the QVCO or the start changes.
 
 ## Run time
 
@@ -78,4 +83,4 @@ not found yet. At the wiring run's rate the 1.6 µs run would take about two hou
 
 In the wiring run the first ten cycles grew the error from 794 to 1243 ps, because the pump
 pulled vtune down for about 70 ns after the logic enabled it (loop-pump-enable.md). That is a
-design fault of the close, not of the bench, and the bench keeps cp_en on the logic.
+design fault of the close, not of the bench, listed as `pump-enable` in the open items.
