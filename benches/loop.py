@@ -11,10 +11,12 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from model import fit as block_fit  # noqa: E402
+from model.lock_runs import LockRunError, upper_band  # noqa: E402
 from model.loop_deck import phase_loop, reference_node  # noqa: E402
 from wolquad import measure  # noqa: E402
-from wolquad.loopsim import (ICODE, MAX_STEP, TARGET_HZ, TREF, code_sources, deck_head,  # noqa: E402
-                             env, fit_tuning, lock_curve, read_run, run_ngspice)
+from wolquad.loopsim import (ICODE, MAX_STEP, TARGET_HZ, TREF, band_search,  # noqa: E402
+                             calibration_curve, code_sources, deck_head, env, fit_tuning,
+                             read_run, run_ngspice)
 
 
 # run plan
@@ -66,6 +68,10 @@ NAMES = ["ref", "fdiv", "vtune", "clk_ip", "i(vdd)"]
 # about 800 ps at ref_late; moving the release instead would step the error by whole
 # oscillator periods.
 REF_ADVANCE = 0.684e-9
+
+# The ladder run reads vend before its preset step, so the varactor load, which sets only that
+# step's time constant, is the logic model's typical value.
+LADDER_VARACTOR = 0.96e-12
 
 # The transistor cycles count the I tank itself, because the buffers' swing is smallest at ss_cold.
 TANK = ("v(xpll.ip)", "v(xpll.in)")
@@ -421,7 +427,8 @@ def fitted(curve):
 def whole_loop(workdir, header, netlist, vdd, curve, log):
     data = timed(log, "settle", settle, workdir, header, netlist, vdd, curve.band, curve.vtune)
     values = figures(data, vdd)
-    print("run: every figure below comes from the whole loop on transistors (schematic)")
+    print("run: every figure below comes from the whole loop on transistors (schematic), with the "
+          "codes and the release from sources")
     print_figures(values)
     sys.stdout.flush()
     fit = fitted(curve)
@@ -520,6 +527,19 @@ def two_runs(workdir, header, netlist, vdd, curve, log):
                                               model, model_state["static"])})
 
 
+def lock_point(workdir, header, netlist, vdd):
+    """The band and vtune where the logic's calibration locks at this corner."""
+    band, search = band_search(workdir, header, netlist, vdd)
+    upper = upper_band(band, search, TARGET_HZ)
+    vend = block_fit.preset(block_fit.Corner(), LADDER_VARACTOR)["vend"]
+    curve, at_vend = calibration_curve(workdir, header, netlist, vdd, band, search, upper, vend)
+    print_figures({"search_band": band, "upper_band": upper, "vend_v": vend})
+    if at_vend is not None:
+        print(f"band {upper} runs at {at_vend / 1e9:.4f} GHz at vend, so the calibration keeps "
+              f"band {curve.band}")
+    return curve
+
+
 def main():
     corner = env("SIGNOFF_CORNER")
     header = env("SIGNOFF_HEADER")
@@ -528,16 +548,15 @@ def main():
     vdd = float(env("SIGNOFF_VDD"))
     log = {}
 
-    curve = timed(log, "lock_point", lock_curve, workdir, header, netlist, vdd)
-    print_figures({"preset_band": curve.band, "preset_vtune_v": curve.vtune,
-                   "kvco_mhz_per_v": curve.kvco / 1e6, "pump_code": ICODE})
-
     try:
+        curve = timed(log, "lock_point", lock_point, workdir, header, netlist, vdd)
+        print_figures({"preset_band": curve.band, "preset_vtune_v": curve.vtune,
+                       "kvco_mhz_per_v": curve.kvco / 1e6, "pump_code": ICODE})
         if corner in WHOLE_LOOP_CORNERS:
             whole_loop(workdir, header, netlist, vdd, curve, log)
         else:
             two_runs(workdir, header, netlist, vdd, curve, log)
-    except (measure.MeasureError, block_fit.FitError, ValueError) as error:
+    except (measure.MeasureError, block_fit.FitError, LockRunError, ValueError) as error:
         raise SystemExit(f"loop: {error}")
     print(f"time_total_s = {sum(log.values()):.0f}")
 
