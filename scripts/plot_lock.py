@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Lock transient plot from the loop bench's waveform file (writes a PNG)."""
 
+import importlib.util
 import sys
 from pathlib import Path
 
@@ -11,10 +12,17 @@ import matplotlib.pyplot as plt  # noqa: E402
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from wolquad import measure  # noqa: E402
 
+# the bench's own list of saved vectors and the names it reads them back under
+BENCH = Path(__file__).resolve().parent.parent / "benches" / "loop.py"
+spec = importlib.util.spec_from_file_location("loop_bench", BENCH)
+loop_bench = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(loop_bench)
+
 
 def main(run_dir, png):
     run_dir = Path(run_dir)
-    data = measure.read_wrdata(run_dir / "loop_wave.txt", ["ref", "fdiv", "vtune", "clk_ip", "i(vdd)"])
+    waves = measure.read_wrdata(run_dir / "loop_wave.txt", loop_bench.WAVES)
+    data = {"time": waves["time"], **{name: waves[wave] for wave, name in zip(loop_bench.WAVES, loop_bench.NAMES)}}
     t = data["time"]
     vdd = float((run_dir / "vdd.txt").read_text())
     ref_edges = measure.crossings(t, data["ref"], vdd / 2)
