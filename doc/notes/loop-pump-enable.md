@@ -25,7 +25,7 @@ down instead, and more for a longer up pulse, until about 70 ns after cp_en. The
 grew the error by 57 % of the step, where the row `lock_correction` asks that they remove at
 least 10 %.
 
-## Cause (from the netlist, not yet confirmed on the pump's nodes)
+## Cause (from the netlist)
 
 With cp_en low the pump clamps the gates of its source legs to vdd. On enable they are pulled
 to vbpf through 0.42 µm pass devices and the 20 kΩ isolation resistor from vbp, against
@@ -41,3 +41,16 @@ sequence or the races, with pfd_rst holding the detector until the close), or th
 source gates are brought to their bias faster on enable. Both are outside the loop bench, and
 neither is made here. The same start happens at every close, so relock from standby meets it
 too, and the logic's model runs do not show it.
+
+## The pump alone
+
+`benches/cp_enable_tt.sp` drives the detector and pump at tt with fdiv 500 ps late, holds vcp at
+0.61 V (the lock vtune in band 9) and raises en at 20 ns, as the logic's close does. It was run
+from its folder with ngspice and a `.spiceinit` holding `set ngbehavior=hsa`, as signoff runs
+its decks. The charge into vcp over each reference cycle after en rose was 179, 276, 379, 443,
+464, 456, 419, 371, 324 and 284 fC, and 250 fC over the eleventh, where the static currents give
+about 150 fC. The source legs' gate, gpbase, was at 1.66 V 5 ns after en, 1.26 V after 20 ns,
+0.74 V after 70 ns and 0.63 V after 130 ns. So the pump's output is still settling 130 ns after
+its enable, which confirms an enable transient in the pump alone. With vcp held the extra charge
+goes up, while in the loop run vtune was pulled down, so the mechanism in the loop is not
+settled by this run.
