@@ -199,7 +199,11 @@ named corner, and model figures come from the model fed by those block simulatio
      - Medium
      - The other corners use the two-run form, so no run but the tt loop passes 30 minutes.
        Listing ``loop`` first does not start it first, because signoff starts runs in the
-       order of the specification's rows, and the ``vco`` rows come first (``ci-time``, open).
+       order of the specification's rows, and the ``vco`` rows come first. The Q-ahead start
+       of bench ``vco`` now runs 20 ns instead of 29.5 ns, because the coupling turned the
+       wrong mode round within 7.8 ns at every corner and the lag read at 20 ns was within
+       0.1 deg of the reading at 29.5 ns (``doc/notes/vco-qahead-length.md``). CI stays over
+       the 90 minutes planned (``ci-time``, open).
      - The README's measured CI time.
    * - R3-7
      - Kvco at lock spreads about 2.1 to 1 over the corners, so no fixed pump code holds the
@@ -215,16 +219,19 @@ named corner, and model figures come from the model fed by those block simulatio
      - The first divider edge comes 0.6 to 1 ns late after release, so relock at ss_cold
        misses 2 us.
      - High
-     - The detector's up flop is clocked from ``ref_late``, the reference through a copy of
-       the release path (the divide-by-2's output inverters, four TSPC rising paths and the
-       divide-by-16's output buffer). Over eight release phases it tracks the dividers' mean
-       latency within -16 to +38 ps, but the error moves by one oscillator period with the
-       phase of the release.
-     - Bench ``model`` with the logic in ``d_cosim``, the corner's latency and replica and
-       the largest droop of the refresh interval: relock in 1.39, 1.46, 1.50 and 1.37 us at
-       tt, ss_hot, ss_cold and ff_cold (row ``relock``). The release error at the bench's
-       phase is 182, 208, 230 and 145 ps, so the 200 ps aim is missed at ss_hot and ss_cold
-       since the divider's comparator change (``pfd-replica``, open).
+     - The detector's up flop is clocked from ``ref_late``, the reference through a replica
+       of the release path: a stand-in for the divide-by-2's latch and comparator (an lvt
+       driver whose gate a pass device takes only to about one threshold above vss, so it
+       slows most at ss and -40 C as the comparator does), four TSPC rising paths and the
+       divide-by-16's output buffer. It sits within 15 ps of the middle of the latency's
+       range over release phases at every corner. The range is one oscillator period wide,
+       so the worst error is 204 to 214 ps, and at ss_cold a release within 3 ps of the
+       latency step took one more period (+608 ps) (``pfd-replica``, open).
+     - Bench ``div`` at every corner: middle of the release error +4.9, -7.6, +9.0 and
+       +14.4 ps at tt, ss_hot, ss_cold and ff_cold, with the latency step found by bisection
+       (``doc/notes/pfd-replica-centre.md``). Bench ``model`` with the logic in ``d_cosim``
+       (row ``relock``), after the model's replica became a delayed copy of the reference
+       (``doc/notes/model-replica-edge.md``).
    * - R3-9
      - Ten transistor cycles from a 100 ps start fail ``lock_ratio`` by themselves.
      - High
@@ -252,10 +259,12 @@ named corner, and model figures come from the model fed by those block simulatio
        that the rows define.
      - High
      - Bench ``model`` measures the band above at every table voltage, replays the logic's
-       vend race on the table and takes every later measurement there. Bench ``loop`` still
-       starts from the band below (``loop-calibration-band``, open).
-     - ``tests/test_model_lock_runs.py`` (band choice). Bench ``model``: the logic in
-       ``d_cosim`` ended in the predicted band at every corner.
+       vend race on the table and takes every later measurement there. Bench ``loop`` measures
+       the band above at the corner's vend, repeats the race on that reading and starts every
+       run in the band that it picks (band 9 at tt, 13 at ss_hot and ss_cold, 4 at ff_cold).
+     - ``tests/test_model_lock_runs.py`` and ``tests/test_loopsim_calibration.py`` (band
+       choice). Bench ``model``: the logic in ``d_cosim`` ended in the predicted band at every
+       corner. Bench ``loop`` at every corner (``doc/notes/loop-calibration-band.md``).
    * - R3-12
      - At ss and -40 C the divide-by-2's converter to CMOS levels used standard pfet mirrors
        that need about 1.2 V, so its input pair sat in triode and no edge reached the
@@ -266,3 +275,15 @@ named corner, and model figures come from the model fed by those block simulatio
        against the QVCO's smallest swing of 0.22 V. Bench ``model`` reads a latency of
        1069 ps at ss_cold and bench ``loop`` locks there (R3-9). Bench ``vco`` rows at ss,
        both temperature ends, are unchanged (``doc/notes/div-ss-cold-comparator.md``).
+   * - R3-13
+     - The pump pulls vtune down for about 70 ns after cp_en rises. Every transistor run had
+       held cp_en high from the operating point, and the behavioural pump turns on at once,
+       so only the transistor loop with the logic closing it showed the fault: at tt the first
+       ten cycles grew a 794 ps step to 1243 ps. Relock from standby meets the same close.
+     - High
+     - Not mended yet. Either the logic enables the pump well ahead of the detector, with
+       pfd_rst holding the detector until the close, or the pump's source gates reach their
+       bias faster on enable (``pump-enable``, open).
+     - A 0.4 us run of the whole loop at tt with the logic in ``d_cosim``
+       (``doc/notes/loop-pump-enable.md``, ``doc/notes/loop-logic-tt.md``). Bench ``loop``
+       does not run that deck yet (``loop-logic-tt``, open).

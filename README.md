@@ -26,34 +26,41 @@ model fed by transistor block simulations at the same corner, and say so.
 
 ### Loop on transistors
 
-At tt the whole loop runs on transistors from a preset band and vtune, with the reference
-placed so that the first divider edge meets a step of about 800 ps at the detector, for
-1.6 µs. At the other corners the bench runs the two-run form. A release run of the whole
-transistor loop, with the detector in reset, gives the oscillator's free-running frequency, and
-the tuning curve fitted to the open-loop transistor runs is moved onto it. A settling run
-follows, with the oscillator and dividers as one phase integrator and bias, PFD, pump and
-filter as transistors. Two short transistor runs with one active edge pair each then find the
-error at which the pump's charge is zero, which is the whole loop's own static error. Last,
-ten reference cycles of the whole loop on transistors start from the settled vtune and that
-error plus 30 ps. Every edge error is taken at the detector's inputs, against `ref_late`, the
-reference after the detector's replica of the release path. Figures come from
-`signoff sim signoff/wolquad.toml loop --corner C` on the merged tree (schematic). The tt run
-took 63 minutes, ss_hot 33, ss_cold 32 and ff_cold 42, with other runs beside them.
+Every corner starts from the calibration's lock point. The band search at vmid is followed by
+the logic's vend race on the band above, and at every corner the band above reached down to
+2.5 GHz at vend, so the loop locks in it (band 9 at tt, 13 at ss_hot and ss_cold, 4 at ff_cold).
+At tt the whole loop runs on transistors from that band and vtune, with the codes and the
+release from sources and the reference placed so that the first divider edge meets a step of
+about 800 ps at the detector, for 1.6 µs. At the other corners the bench runs the two-run form.
+A release run of the whole transistor loop, with the detector in reset, gives the oscillator's
+free-running frequency, and the tuning curve fitted to the open-loop transistor runs is moved
+onto it. A settling run follows, with the oscillator and dividers as one phase integrator and
+bias, PFD, pump and filter as transistors. Two short transistor runs with one active edge pair
+each then find the error at which the pump's charge is zero, which is the whole loop's own
+static error. Last, ten reference cycles of the whole loop on transistors start from the
+settled vtune and that error plus 30 ps. Every edge error is taken at the detector's inputs,
+against `ref_late`, the reference after the detector's replica of the release path. Figures
+come from the CI run on a clean clone of commit 26a7f0d (schematic), in which the tt run took
+60 minutes, ss_hot 32, ss_cold 33 and ff_cold 43.
 
 | figure | tt | ss_hot | ss_cold | ff_cold | limit | row |
 |---|---|---|---|---|---|---|
-| lock spread, last ten cycles (ps) | 3.55 | 0.47 (settling run) | 0.21 (settling run) | 0.36 (settling run) | at most 10 | `lock_typical`, `lock` |
-| starting edge error (ps) | 840 | 799 | 797 | 798 | at least 500 | `lock_step` |
-| output cycles per reference cycle | 31.999 | 31.9976 | 31.9951 | 31.9928 | 31.99 to 32.01 | `lock_ratio` |
-| error removed in ten cycles (%) | 67.3 | 27.7 | 54.1 | 56.7 | at least 10 | `lock_correction` |
-| model against transistors (% of the step) | 7.2 | 5.6 | 9.2 | 14.3 | at most 20 | `model_agreement` |
-| whole loop's own static error (ps) | −25.6 (end of run) | −7.5 | −5.8 | −19.5 | | |
-| power, four phases into 100 fF (mW) | 26.3 | | | | at most 40 | `power` |
+| lock spread, last ten cycles (ps) | 2.69 | 0.39 (settling run) | 1.74 (settling run) | 0.07 (settling run) | at most 10 | `lock_typical`, `lock` |
+| starting edge error (ps) | 768 | 799 | 799 | 798 | at least 500 | `lock_step` |
+| output cycles per reference cycle | 31.9992 | 31.9959 | 32.0053 | 31.9956 | 31.99 to 32.01 | `lock_ratio` |
+| error removed in ten cycles (%) | 73.4 | 54.7 | 65.7 | 37.0 | at least 10 | `lock_correction` |
+| model against transistors (% of the step) | 6.9 | 9.3 | 11.6 | 3.1 | at most 20 | `model_agreement` |
+| whole loop's own static error (ps) | −19.8 (end of run) | −2.8 | +1.1 | −17.7 | | |
+| lock point (band, vtune) | 9, 0.643 V | 13, 0.512 V | 13, 0.634 V | 4, 0.604 V | | |
+| power, four phases into 100 fF (mW) | 26.2 | | | | at most 40 | `power` |
 
-The bench starts every corner from the band below the one that the logic's calibration picks
-(band 8 at 1.00 V against band 9 at 0.61 V at tt), because its lock point comes from an older
-search rule (`loop-calibration-band` in `signoff/pending`). At tt the codes come from sources,
-not from the logic in `d_cosim` (`loop-logic-tt`).
+A deck of the tt run with the logic in `d_cosim` holding the codes through its forced-code
+registers was wired and run for 0.4 µs. It found that the pump pulls vtune down for about 70 ns
+after the logic enables it (`pump-enable`), and with the logic the time step shrank so that the
+1.6 µs run would take about two hours, so the bench does not run it yet (`loop-logic-tt`,
+`doc/notes/loop-logic-tt.md`).
+
+The plot below is drawn by `scripts/plot_lock.py` from the tt run of that CI run (schematic).
 
 ![lock transient at tt](doc/img/lock_tt.png)
 
@@ -71,31 +78,38 @@ logic in `d_cosim` around the phase-domain model built from the same values, onc
 and once from standby. The standby lasts the refresh register's reset value (52.3 µs), with C1
 losing 8.7 V/s, the worst droop at 125 °C, and the latency and replica of that corner. The trim
 step, trim crossing and sensor offset of these runs are the logic model's typical values (the
-trim search takes the same 96 cycles whatever it finds). Figures come from
-`signoff sim signoff/wolquad.toml model --corner C` on the merged tree, four corners run side
-by side with three loop runs.
+trim search takes the same 96 cycles whatever it finds). In these runs the detector's replica
+is a second copy of the reference source, later by the measured replica delay. Figures come
+from the CI run on a clean clone of commit 26a7f0d (schematic blocks).
 
 | figure | tt | ss_hot | ss_cold | ff_cold | limit | row |
 |---|---|---|---|---|---|---|
 | closed-loop bandwidth (MHz) | 2.08 | 1.76 | 2.53 | 1.43 | 1.5 to 3 | `bandwidth` |
 | phase margin (deg) | 60.4 | 61.8 | 60.0 | 55.6 | at least 55 | `phase_margin` |
 | reference spur (dBc) | −87.8 | −82.5 | −82.0 | −94.3 | at most −40 | `ref_spur` |
-| cold lock, logic in `d_cosim` (µs) | 8.64 | 9.50 | 9.34 | 8.45 | at most 15 | `cold_lock` |
-| relock after 52.3 µs of standby (µs) | 1.39 | 1.46 | 1.50 | 1.37 | at most 2 | `relock` |
+| cold lock, logic in `d_cosim` (µs) | 8.63 | 9.47 | 9.29 | 8.55 | at most 15 | `cold_lock` |
+| relock after 52.3 µs of standby (µs) | 1.30 | 1.41 | 1.22 | 1.32 | at most 2 | `relock` |
 | lock point (band, vtune) | 9, 0.609 V | 13, 0.492 V | 13, 0.608 V | 4, 0.576 V | | |
 | Kvco at lock, ±50 mV (MHz/V) | 67.8 | 61.3 | 85.4 | 43.7 | | |
 | pump current at icode 2 (µA) | 288 | 238 | 240 | 347 | | |
 | R1 (kΩ) | 14.0 | 16.1 | 16.1 | 11.9 | | |
 | divider latency from release (ps) | 818 | 1031 | 1069 | 652 | | |
-| detector's replica, ref to ref_late (ps) | 635 | 824 | 838 | 507 | | |
-| run time (min) | 17 | 18 | 19 | 24 | | |
+| detector's replica, ref to ref_late (ps) | 709 | 924 | 1008 | 554 | | |
+| run time in CI (min) | 16 | 17 | 18 | 25 | | |
 
 The bandwidth misses at ff_cold, where the calibration's band locks low on the varactor's
 curve and Kvco there is 43.7 MHz/V. Kvco at lock runs from 43.7 to 85.4 MHz/V over the corners,
-so no single pump code holds the row (`doc/notes/model-kvco-at-lock.md`). The release error at
-the bench's release phase is 145 to 230 ps, above the 200 ps aimed at for ss_hot and ss_cold,
-because the divider's comparator change added 20 to 45 ps of latency after the replica was
-sized (`doc/notes/pfd-release-replica.md`). Relock meets its row at every corner with it. In the
+so no single pump code holds the row (`doc/notes/model-kvco-at-lock.md`). The races give only
+the sign of a frequency difference, and a count of divider edges would need thousands of
+reference cycles to read Kvco to 10 %, so the logic cannot set the pump code from a measurement
+inside the cold-lock time.
+
+The detector's replica sits at the middle of the divider latency's range over release phases,
+within 15 ps at every corner (bench `div`: +4.9, −7.6, +9.0 and +14.4 ps at tt, ss_hot, ss_cold
+and ff_cold). The range is one oscillator period wide, because the divide-by-2's latch waits
+for the next oscillator edge, so the worst release error over phases is 204 to 214 ps
+(`pfd-replica`, `doc/notes/pfd-replica-centre.md`). Bench `model` reads the latency at one
+release phase, 60 to 108 ps above the replica. Relock meets its row at every corner. In the
 same model without the replica, relock took 2.37 µs at tt and 2.41 µs at ss_hot.
 
 ### QVCO
@@ -145,7 +159,7 @@ at tt and 125 °C.
 
 ### Logic
 
-Bench `logic` (`signoff sim signoff/wolquad.toml logic --corner tt`, 19.5 minutes) runs the
+Bench `logic` (`signoff sim signoff/wolquad.toml logic --corner tt`, 16 minutes in CI) runs the
 Icarus reset test and 52 cases of the logic in `d_cosim` around the behavioural loop at its
 typical values. It gave no failure, 52 cases and no unknown output after reset (rows
 `logic_bench`, `logic_cases`, `logic_reset`). In that model the loop locks from reset in
@@ -200,26 +214,29 @@ While designing, one bench at one corner is run with
 run stand-alone from `benches/` with `ngspice -b NAME_tt.sp`, and the pump's benches at any corner
 with `python3 benches/cp_corner.py DECK CORNER` (`cp_tt.sp` for mismatch and power, about
 5 minutes; `cp_preset_tt.sp` for the preset, 1.5 minutes; `cp_droop_tt.sp` for C1's droop in
-standby, 10 seconds).
+standby, 10 seconds). `benches/cp_enable_tt.sp` gives the pump's charge in each cycle after
+its enable.
 
 ## Benches
 
 | bench | what it runs | rows | time of one run |
 |---|---|---|---|
-| `loop` (`benches/loop.py`) | at tt the band search and tuning slope, then the whole loop on transistors from a preset vtune with a phase step for 1.6 µs, and the behavioural loop on the same step; at the other corners the two-run form | `lock_typical`, `lock`, `lock_step`, `lock_ratio`, `lock_correction`, `power`, `model_agreement` | 63 min at tt, 32 to 42 min elsewhere |
-| `model` (`benches/model.py`) | block measurements at the calibration's lock point, the fitted linear loop, the spur run, and the logic in `d_cosim` around the fitted model from reset and from standby | `bandwidth`, `phase_margin`, `ref_spur`, `cold_lock`, `relock` (`jitter` not printed yet) | 17 to 24 min |
-| `vco` (`benches/vco.sp`) | the QVCO fed by the bias block with its real loads, over 16 bands at vtune 0.4, 0.85 and 1.3 V, from a start with I ahead and one with Q ahead, at −40 and 125 °C | `range_low`, `range_high`, `band_overlap`, `iq_order`, and the gain `startup_gain`, whose goal signoff cannot judge (`signoff/pending`) | 16 to 28 min |
-| `logic` (`benches/logic.py`) | Icarus reset test, then 52 cases of the logic in `d_cosim` around the behavioural loop | `logic_bench`, `logic_cases`, `logic_reset` | 20 min |
-| `div` (`benches/div.sp`) | the bias block and both dividers from quadrature sines behind 50 Ω: ratio, lock window, power, latency over eight release phases, the lowest amplitude that divides at 2.5 GHz, and 2.0 to 3.0 GHz at 0.15 V | none (figures only; `signoff run` leaves it out because no row uses it, so it runs only with `signoff sim`) | 4 to 7 min |
+| `loop` (`benches/loop.py`) | the band search at vmid and the logic's vend race on the band above, then at tt the whole loop on transistors from the calibration's band and vtune with a phase step for 1.6 µs, and the behavioural loop on the same step; at the other corners the two-run form | `lock_typical`, `lock`, `lock_step`, `lock_ratio`, `lock_correction`, `power`, `model_agreement` | 60 min at tt, 32 to 43 min elsewhere |
+| `model` (`benches/model.py`) | block measurements at the calibration's lock point, the fitted linear loop, the spur run, and the logic in `d_cosim` around the fitted model from reset and from standby | `bandwidth`, `phase_margin`, `ref_spur`, `cold_lock`, `relock` (`jitter` not printed yet) | 16 to 25 min |
+| `vco` (`benches/vco.sp`) | the QVCO fed by the bias block with its real loads, over 16 bands at vtune 0.4, 0.85 and 1.3 V, from a start with I ahead (8 ns) and one with Q ahead (20 ns), at −40 and 125 °C | `range_low`, `range_high`, `band_overlap`, `iq_order`, and the gain `startup_gain`, whose goal signoff cannot judge (`signoff/pending`) | 14 to 27 min |
+| `logic` (`benches/logic.py`) | Icarus reset test, then 52 cases of the logic in `d_cosim` around the behavioural loop | `logic_bench`, `logic_cases`, `logic_reset` | 16 min |
+| `div` (`benches/div.sp`) | the bias block and both dividers from quadrature sines behind 50 Ω, with the detector and pump on their output and the reference behind 50 Ω with 50 ps edges on the release: ratio, lock window, power, latency and release error over eight release phases with the latency step found by bisection, the lowest amplitude that divides at 2.5 GHz, and 2.0 to 3.0 GHz at 0.15 V | none (figures only; `signoff run` leaves it out because no row uses it, so it runs only with `signoff sim`) | 10.5 to 11.5 min |
 
-The times are from single `signoff sim` runs on a machine shared with other runs. `signoff run`
-starts the runs in the order of the specification's rows, not of the benches, so the eight
-`vco` runs take every core first and the tt loop starts about 20 minutes in, when they end.
-Listing `loop` first in `signoff/wolquad.toml` does not change that. The planted faults run
-after every bench, and the circuit fault reruns bench `model` at the four corners. The whole of CI on a clean clone of commit 99cad9b took 106 minutes on 8 cores (about 1 minute
-of set-up and tests, 83 for the benches, in which the tt loop ended last, and 23 for the faults),
-inside the 120-minute limit but over the 90 minutes planned (`ci-time` in `signoff/pending`). It
-ended `SIGNOFF OPEN` with every failed item on the pending list.
+The times are from the CI run on a clean clone of commit 26a7f0d, except bench `div`'s, which
+come from `signoff sim` runs on a shared machine. `signoff run` starts the runs in the order of
+the specification's rows, not of the benches, so the eight `vco` runs take every core first,
+the four `model` runs take the first cores that they free, and the tt loop starts after them,
+about 18 minutes in. Listing `loop` first in `signoff/wolquad.toml` does not change that. The
+planted faults run after every bench, and the circuit fault reruns bench `model` at the four
+corners. That CI run took 103 minutes on 8 cores (about 1 minute of set-up and tests, 78.5 for
+the benches, in which the tt loop ended last, and 24 for the faults), inside the 120-minute
+limit but over the 90 minutes planned (`ci-time` in `signoff/pending`). It ended
+`SIGNOFF OPEN` with every failed item on the pending list.
 Everything that is not met or not built yet is listed in `signoff/pending` with its reason.
 
 ## Registers

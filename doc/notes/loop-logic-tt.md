@@ -84,3 +84,10 @@ not found yet. At the wiring run's rate the 1.6 µs run would take about two hou
 In the wiring run the first ten cycles grew the error from 794 to 1243 ps, because the pump
 pulled vtune down for about 70 ns after the logic enabled it (loop-pump-enable.md). That is a
 design fault of the close, not of the bench, listed as `pump-enable` in the open items.
+
+## Final run
+
+`signoff sim signoff/wolquad.toml loop --corner tt` with the deck, after the merge of the
+lengthened replica, found the calibration's lock point (band 9 at 0.6431 V, 373 s) and started
+the 1.6 µs run at 12:48. It was stopped 21 minutes in, once the deck had been taken out of the
+bench for the reasons above, so no figure of the whole run with the logic exists.
