@@ -35,9 +35,17 @@ vcp vcp 0 0.85
 .control
 set num_threads=1
 
+* A failed meas keeps its old value, so each result is preset to one that no run gives and
+* checked, and the last line counts the failures.
+set failed = 0
+
 * release replica: ref to ref_late, the up flop's clock
 tran 5p 16n 0 10p
+let treplica = -1
 meas tran treplica trig v(ref) val=0.9 rise=1 targ v(xpfd.ref_late) val=0.9 rise=1
+if treplica < 0
+  set failed = 1
+end
 let replica_ps = treplica*1e12
 echo "replica delay, ref to ref_late: $&replica_ps ps"
 * kept as a variable, because each tran opens a new plot without the vector
@@ -50,8 +58,14 @@ foreach t -100e-12 -20e-12 0 20e-12 100e-12
   alterparam tdiv = $&td
   reset
   tran 5p 30n 14n 10p
+  let wup = -1
+  let wdn = -1
   meas tran wup trig v(up) val=0.9 rise=1 targ v(up) val=0.9 fall=1
   meas tran wdn trig v(dn) val=0.9 rise=1 targ v(dn) val=0.9 fall=1
+  if wup < 0 | wdn < 0
+    let count = $failed + 1
+    set failed = $&count
+  end
   let wupps = wup*1e12
   let wdnps = wdn*1e12
   let diffps = wupps-wdnps
@@ -63,11 +77,20 @@ let td = 2e-9 + $treplica
 alterparam tdiv = $&td
 reset
 tran 5p 30n 14n 10p
+let tdelay = -1
+let tupr = -1
+let tupbf = -1
+let tdnr = -1
+let tdnbf = -1
 meas tran tdelay trig v(xpfd.both) val=0.9 fall=1 targ v(xpfd.clr) val=0.9 rise=1
 meas tran tupr when v(up)=0.9 rise=1
 meas tran tupbf when v(upb)=0.9 fall=1
 meas tran tdnr when v(dn)=0.9 rise=1
 meas tran tdnbf when v(dnb)=0.9 fall=1
+if tdelay < 0 | tupr < 0 | tupbf < 0 | tdnr < 0 | tdnbf < 0
+  let count = $failed + 1
+  set failed = $&count
+end
 let delayps = tdelay*1e12
 let skewup = (tupbf-tupr)*1e12
 let skewdn = (tdnbf-tdnr)*1e12
@@ -85,13 +108,22 @@ foreach w 48n 42n
   alterparam rstw=$w
   reset
   tran 5p 62n 0 10p
+  let upheld = 10
+  let wup = -1
+  let wdn = -1
+  let upend = 10
   meas tran upheld max v(up) from=1n to=$w
   meas tran wup trig v(up) val=0.9 rise=1 from=$w targ v(up) val=0.9 fall=1 from=$w
   meas tran wdn trig v(dn) val=0.9 rise=1 from=$w targ v(dn) val=0.9 fall=1 from=$w
   meas tran upend find v(up) at=61n
+  if upheld > 5 | wup < 0 | wdn < 0 | upend > 5
+    let count = $failed + 1
+    set failed = $&count
+  end
   let wupps = wup*1e12
   let wdnps = wdn*1e12
   echo "rst released at $w: up max while held $&upheld V, then up $&wupps ps, dn $&wdnps ps, up at 61 ns $&upend V"
 end
+echo "failed runs or meas: $failed"
 .endc
 .end

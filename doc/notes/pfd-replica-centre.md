@@ -41,10 +41,11 @@ of the bench's netlists in signoff's kit mode (ps):
 | replica, rq0 to rq4 | 459 | 594 | 609 | 365 |
 | replica, rq4 to ref_late | 97 | 131 | 130 | 75 |
 
-The copied stages track within 10 ps. What is left grows more at ss_cold than anywhere else,
-and at ss_cold the step also comes earlier in the oscillator period (60 ps into it against 110 ps
-at tt, 121 ps at ss_hot and 99 ps at ff_cold), which lengthens the mean latency by another 50 ps. Bench div
-on the old detector:
+The copied stages track within 10 ps. What is left grows more at ss_cold than anywhere else.
+The divide-by-2 draws 1.55 mW there against 2.45 to 2.56 mW at the other corners (bench div), so
+its latch and comparator run on less current. The step in the latency also comes earlier in the
+oscillator period there (60 ps into it, against 110 ps at tt, 121 ps at ss_hot and 99 ps at
+ff_cold), which lengthens the mean latency by another 50 ps. Bench div on the old detector:
 
 | corner | latency range over phases (ps) | replica (ps) | release error range (ps) | middle (ps) |
 |---|---|---|---|---|
@@ -68,8 +69,7 @@ tt, and it stopped toggling there in some sizes.
 
 The two output inverters at the head of the replica are replaced by a stand-in for the latch and
 the comparator. An inverter drives an lvt pass pfet with its gate on vss, which pulls the gate of
-an lvt driver pfet (W = 6 µm, L = 0.35 µm) down to about one threshold above vss (0.46 V at tt,
-0.64 V at ss_cold). The driver pulls `rq0` up with the reduced drive that the comparator's output
+an lvt driver pfet (W = 6 µm, L = 0.35 µm) down to about one threshold above vss. The driver pulls `rq0` up with the reduced drive that the comparator's output
 pfet also has, whose gate only swings down to its mirror's diode level. An nfet of the output
 driver's size, gated by the inverter, pulls `rq0` down. The node `rg` drives gates only, so no
 current flows once an edge has passed. The stand-in has five transistors in place of the four
@@ -110,3 +110,33 @@ The detector's own figures in `benches/pfd_tt.sp` (plain ngspice, tt) did not mo
 Bench div places `rst` on the reference crossing. The logic's own delay from its clock to
 `div_rst` is not in it, because the logic is not built as gates yet, and it will add to every
 release error. The behavioural loop assumes 0.12 ns for it.
+
+## Bench model with the new replica
+
+Bench `model` (`signoff sim signoff/wolquad.toml model --corner C`, the four corners side by
+side) on this detector:
+
+| figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| replica (ps) | 709 | 924 | 1008 | 554 |
+| release error at the bench's phase (ps) | +108 | +108 | +61 | +97 |
+| cold lock (µs, row at most 15) | 8.63 | 17.57 | run stopped | 8.60 |
+| relock (µs, row at most 2) | 1.27 | 5.43 | run stopped | 1.32 |
+| bandwidth (MHz) | 2.08 | 1.76 | 2.53 | 1.43 |
+| phase margin (deg) | 60.4 | 61.8 | 60.0 | 55.6 |
+| reference spur (dBc) | −87.8 | −82.5 | −82.0 | −94.3 |
+| run time (min) | 18.3 | 19.5 | 17.1 | 26.2 |
+
+At ss_cold the bench printed the bandwidth, margin and spur before the cold-lock run stopped it,
+so signoff counts them as not measured. At ss_hot and ss_cold the lock runs miss, and the cause is in the behavioural detector, not in
+the loop. The lock flag rises at 7.7 µs in both runs, as before, but afterwards the edge error
+jumps by 100 to 500 ps about once every 40 cycles. A scratch rerun of bench model's cold-lock
+deck at ss_cold with up and dn saved showed the cause: in those cycles up or dn stays high for
+6.6 to 7.0 ns, until about 200 ps after the falling edges, instead of the usual 230 to 250 ps.
+The model's replica is one RC stage (a time constant of 1.43 ns for 1.0 ns) and a gate that
+switches over 40 mV, which is the case that the note on the model's replica edge already
+suspected near 1 ns. With the same deck at a replica of 929 ps the last jump still came at
+18.7 µs. With the RC stage replaced by a second reference source 1.0 ns later, through 50 Ω with
+100 ps edges, the edge error settled at 9.57 µs and jumped only twice after 8 µs, so the loop
+itself locks. The model's replica needs sharp edges before bench model can judge a replica near
+1 ns.
