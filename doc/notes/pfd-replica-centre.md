@@ -41,8 +41,9 @@ of the bench's netlists in signoff's kit mode (ps):
 | replica, rq0 to rq4 | 459 | 594 | 609 | 365 |
 | replica, rq4 to ref_late | 97 | 131 | 130 | 75 |
 
-The copied stages track within 10 ps. What is left grows more at ss_cold than anywhere else.
-The divide-by-2 draws 1.55 mW there against 2.45 to 2.56 mW at the other corners (bench div), so
+The four TSPC copies track within 10 ps, and the buffer's copy is 18 to 27 ps short. What is
+left, mostly the latch and the comparator, grows more at ss_cold than anywhere else. The
+divide-by-2 draws 1.55 mW there against 2.45 to 2.56 mW at the other corners (bench div), so
 its latch and comparator run on less current. The step in the latency also comes earlier in the
 oscillator period there (60 ps into it, against 110 ps at tt, 121 ps at ss_hot and 99 ps at
 ff_cold), which lengthens the mean latency by another 50 ps. Bench div on the old detector:
@@ -69,8 +70,9 @@ tt, and it stopped toggling there in some sizes.
 
 The two output inverters at the head of the replica are replaced by a stand-in for the latch and
 the comparator. An inverter drives an lvt pass pfet with its gate on vss, which pulls the gate of
-an lvt driver pfet (W = 6 µm, L = 0.35 µm) down to about one threshold above vss. The driver pulls `rq0` up with the reduced drive that the comparator's output
-pfet also has, whose gate only swings down to its mirror's diode level. An nfet of the output
+an lvt driver pfet (W = 6 µm, L = 0.35 µm) down to about one threshold above vss. The driver
+then pulls `rq0` up with reduced drive, as the comparator's output pfet does, whose gate only
+swings down to its mirror's diode level. An nfet of the output
 driver's size, gated by the inverter, pulls `rq0` down. The node `rg` drives gates only, so no
 current flows once an edge has passed. The stand-in has five transistors in place of the four
 inverter devices, and ref to rq0 now takes 156, 202, 272 and 115 ps.
@@ -88,8 +90,9 @@ Bench div (`signoff sim signoff/wolquad.toml div --corner C`):
 
 The middle now sits within 15 ps of zero at every corner. The worst error over phases is 204 to
 214 ps, which is 200 ps for half the step plus the residue of the centring. At ss_cold one
-bisection step released 3 ps ahead of the step's upper side (phase 1.219 of 8) and the latch took
-one more period there, which gave +608 ps. The window is at most 3 ps wide, so about one release
+bisection step (phase 1.219 of 8) fell just after the step, and there the latch took one more
+period, which gave +608 ps. The release at phase 1.25 of 8 was regular again, so the window is
+at most 3 ps wide, so about one release
 in a hundred at ss_cold could start from a +600 ps error. The replica cannot remove this, because
 it comes from the latch's decision right at the step. The other corners showed no such case in
 their five bisection steps.
