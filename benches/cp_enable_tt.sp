@@ -20,7 +20,7 @@ vdiv divs 0 pulse(0 {vdd} 2.5n 30p 30p 6.37n 12.8n)
 rref refs ref 50
 rdiv divs fdiv 50
 vrst rst 0 pwl(0 {vdd} 20.0n {vdd} 20.1n 0)
-xpfd ref fdiv rst up upb dn dnb vdd 0 pfd
+xpfd ref fdiv rst up upb dn dnb 0 rst_div ref_late vdd 0 pfd
 xcp up upb dn dnb en icode0 icode1 icode2 vpre vpsel vmid vend vcp nb ipump vdd 0 cp
 vcp vcp 0 0.61
 .option num_threads=1

@@ -29,7 +29,7 @@ vdiv divs 0 pulse(0 {vdd} {2n+toff} 30p 30p 6.37n 12.8n)
 rref refs ref 50
 rdiv divs fdiv 50
 vrst rst 0 0
-xpfd ref fdiv rst up upb dn dnb vdd 0 pfd
+xpfd ref fdiv rst up upb dn dnb 0 rst_div ref_late vdd 0 pfd
 xcp up upb dn dnb en icode0 icode1 icode2 vpre vpsel vmid vend vcp nb ipump vdd 0 cp
 vcp vcp 0 {vc}
 

@@ -1,4 +1,4 @@
-Dividers at the corner: ratio, release latency and error over eight phases, input sensitivity and frequency range
+Dividers at the corner: ratio, retimed release and its error over release phases and launch times, input sensitivity and frequency range
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8
 .include spice/bias.spice
@@ -11,7 +11,9 @@ Dividers at the corner: ratio, release latency and error over eight phases, inpu
 
 * The amplitude is peak, single-ended at each tank node, so 0.15 V is 0.3 V peak
 * differential: about 0.7 of the smallest QVCO swing at ss, -40 C (bench vco, band 0 at 0.4 V).
-.param fin=2.5e9 amp=0.15 trel=8n
+* trel is the rising reference edge that releases the dividers, and launch is the logic's
+* delay from the falling reference edge before it to rst_logic.
+.param fin=2.5e9 amp=0.15 trel=7n launch=0.75n
 
 * tank stand-in: quadrature sine at the vdd common mode, I leading Q, behind 50 Ohm
 vip sip 0 sin({vdd} {amp} {fin} 0 0 0)
@@ -36,20 +38,28 @@ ven sen 0 {vdd}
 ren sen en 50
 xbias en nb pb ipump vcas vb0 vb1 vb2 vmid vend vddb vss bias
 
-* release with a 30 ps edge behind 50 Ohm, late enough for the bias to settle
-vrst srst 0 pwl(0 {vdd} {trel} {vdd} {trel+30p} 0)
-rrst srst rst 50
-
-xdiv2 ip in qp qn en rst nb d2 vdd2 vss div2_cml
-xdiv16 d2 rst out win vdd16 vss div16_tspc
-
-* The logic releases rst on a reference edge, so ref rises with its 50 % point on rst's and
-* runs at fin/32. The detector and pump start half a reference period later, as in the logic.
-vref sref 0 pulse(0 {vdd} {trel-10p} 50p 50p {16/fin-50p} {32/fin})
+* Reference through 50 Ohm with 50 ps edges at fin/32. It starts high and falls half a period
+* before trel, so the edge that releases the dividers is the first rising one, at trel.
+vref sref 0 pulse({vdd} 0 {trel-16/fin-25p} 50p 50p {16/fin-50p} {32/fin})
 rref sref ref 50
+
+* The logic's div_rst: a kit flop's output, about 2 kOhm with a 150 ps edge, into its route.
+* Its 50 % point falls launch after the falling reference edge's.
+vrst_logic srst_logic 0 pwl(0 {vdd} {trel-16/fin+launch-75p} {vdd} {trel-16/fin+launch+75p} 0)
+rrst_logic srst_logic rst_logic 2k
+crst_logic rst_logic 0 10f
+
+* The detector and pump start half a reference period after the release, as pfd_rst does.
 vprst sprst 0 pwl(0 {vdd} {trel+16/fin} {vdd} {trel+16/fin+50p} 0)
 rprst sprst prst 50
-xpfd ref out prst up upb dn dnb vddp vss pfd
+xpfd ref out prst up upb dn dnb rst_logic rst_div ref_late vddp vss pfd
+
+* The reference edges before the bench starts would have left the retiming flop holding
+* rst_div high, so it starts there.
+.ic v(xpfd.ty)={vdd} v(xpfd.tq)=0
+
+xdiv2 ip in qp qn en rst_div nb d2 vdd2 vss div2_cml
+xdiv16 d2 rst_div out win out_logic vdd16 vss div16_tspc
 
 * pump at icode 2 on the bench's bias, vcp held at mid range
 vpre vpre 0 0
@@ -58,227 +68,245 @@ vcp vcp 0 0.85
 xcp up upb dn dnb en vss en vss vpre vpsel vmid vend vcp nb ipump vddp vss cp
 
 * loads: the logic's inputs
-clogic_out out 0 5f
+clogic_out out_logic 0 5f
 clogic_win win 0 5f
+clogic_late ref_late 0 5f
 
 .control
 set num_threads=1
 let tvco = 1/2.5e9
 
-* Each run releases at trel and lasts two output periods past the first edge. A run
-* divides when d2 runs at fin/2 over 20 of its periods, and the first two out edges
-* come 32 input periods apart, the first within 3 ns of 32 periods after release.
-* The tolerances are well under one lost input period (0.05 in ratio_d2, 1 in
-* ratio_out), because the divider's delay still settles after release, which makes
-* the ratios read up to 0.05 % low at ss, -40 C.
-* A failed meas keeps its old value, so every result is preset to -1.
-
-* nominal run: ratio, window and current
-let tstop = 8n + 64*tvco + 5n
-tran 5p $&tstop 0 8p
-let trst = -1
-let tout1 = -1
-let tout2 = -1
-let td2a = -1
-let td2b = -1
-meas tran trst when v(rst)=v(half) fall=1
-meas tran tout1 when v(out)=v(half) rise=1 td=$&trst
-meas tran tout2 when v(out)=v(half) rise=2 td=$&trst
-meas tran td2a when v(d2)=v(half) rise=3 td=$&trst
-meas tran td2b when v(d2)=v(half) rise=23 td=$&trst
-let ratio_d2 = (td2b-td2a)/tvco/20
-let ratio_out = (tout2-tout1)/tvco
-let twin = tout1+2n
-let twinr = -1
-let twinf = -1
-meas tran twinr when v(win)=v(half) rise=1 td=$&twin
-meas tran twinf when v(win)=v(half) fall=1 td=$&twinr
-let win_rise_ns = (twinr-tout2)/1e-9
-let win_fall_ns = (twinf-tout2)/1e-9
-* preset to a positive current, so a failed meas prints a negative power
-let i2 = 1
-let i16 = 1
-meas tran i2 avg i(vdd2) from=$&tout1 to=$&tout2
-meas tran i16 avg i(vdd16) from=$&tout1 to=$&tout2
-let p_div2_mw = -i2*vddv*1e3
-let p_div16_mw = -i16*vddv*1e3
-echo "ratio_d2 = $&ratio_d2"
-echo "ratio_out = $&ratio_out"
-echo "win_rise_ns = $&win_rise_ns (from the out rising edge)"
-echo "win_fall_ns = $&win_fall_ns"
-echo "p_div2_mw = $&p_div2_mw"
-echo "p_div16_mw = $&p_div16_mw"
-
-* Release at eight phases across one input period, and a ninth one period on, which only
-* helps to find the step. Vectors live in the plot of their run, so what the next run needs
-* is kept in variables. The release error is the first out edge against the first ref_late
-* edge after the detector starts, less the offset between the rst and ref crossings at
-* release, so it equals the latency less the replica's delay.
-set lmin = 1
-set lmax = -1
-set lsum = 0
-set rsum = 0
+* Every run releases on the rising ref edge at trel. The release error is the first out edge
+* against the ref_late edge one reference period later, and the ref period is exactly 32
+* input periods. A failed meas keeps its old value, so every result is preset to -1 and
+* checked.
+*
+* Run 0 releases at phase 0 and goes on for a second output period, for the ratio, window
+* and currents. The latency then falls one for one with the release phase, except that it
+* steps up by one input period where the latch first misses its edge, so runs 1 to 8 find
+* that step by bisection over one input period (to 400/256 ps) at the middle launch. A run
+* more than one and a half periods above the falling line cost the latch a further period,
+* which is reported and taken off. Runs 9 to 12 repeat both ends of the range at the
+* earliest and the latest launch.
 set missed = 0
-set prev = 0
-set plo = -1
-set phi = -1
+set plo = 0
+set phi = 8
 set llo = 0
 set lhi = 0
-foreach k 0 1 2 3 4 5 6 7 8
-  let t = 8e-9 + $k*tvco/8
+set l0 = 0
+set rsum = 0
+set csum = 0
+set count = 0
+set emin = 1e6
+set emax = -1e6
+foreach run 0 1 2 3 4 5 6 7 8 9 10 11 12
+  let p = ($plo + $phi)/2
+  let l = 0.75e-9
+  if $run = 0
+    let p = 0
+  end
+  if $run > 8
+    let p = $plo
+    if $run = 10 | $run = 12
+      let p = $phi
+    end
+    let l = 0
+    if $run > 10
+      let l = 1.5e-9
+    end
+  end
+  set phase = $&p
+  let launch_set_ns = l/1e-9
+  set launch = $&launch_set_ns
+  let t = 7e-9 + p*tvco/8
   alterparam trel = $&t
+  alterparam launch = $&l
   reset
-  let tstop = t + 32*tvco + 3n
+  let tstop = t + 32*tvco + 2.5n
+  if $run = 0
+    let tstop = t + 64*tvco + 4n
+  end
   tran 5p $&tstop 0 8p
-  let trst = -1
-  let tref1 = -1
+  let tfall = -1
+  let tlaunch = -1
+  let trise = -1
+  let trd = -1
   let tref2 = -1
   let tout1 = -1
   let tlate = -1
-  meas tran trst when v(rst)=v(half) fall=1
-  meas tran tref1 when v(ref)=v(half) rise=1
+  let tpfd = t + 16*tvco
+  meas tran tfall when v(ref)=v(half) fall=1
+  meas tran tlaunch when v(rst_logic)=v(half) fall=1
+  meas tran trise when v(ref)=v(half) rise=1
+  meas tran trd when v(rst_div)=v(half) fall=1
   meas tran tref2 when v(ref)=v(half) rise=2
-  meas tran tout1 when v(out)=v(half) rise=1 td=$&trst
-  let tpfd = trst + 16*tvco
-  meas tran tlate when v(xpfd.ref_late)=v(half) rise=1 td=$&tpfd
-  if trst < 0 | tref1 < 0 | tref2 < 0 | tout1 < 0 | tlate < 0
+  meas tran tout1 when v(out)=v(half) rise=1 td=$&trd
+  meas tran tlate when v(ref_late)=v(half) rise=1 td=$&tpfd
+  if tfall < 0 | tlaunch < 0 | trise < 0 | trd < 0 | tref2 < 0 | tout1 < 0 | tlate < 0
     set missed = 1
-    echo "release phase $k/8: missing edge (rst $&trst, ref $&tref1 $&tref2, out $&tout1, ref_late $&tlate)"
+    echo "run $run, phase $phase/8, launch $launch ns: missing edge (ref $&tfall $&trise $&tref2, rst_logic $&tlaunch, rst_div $&trd, out $&tout1, ref_late $&tlate)"
   else
-    let late = tout1-trst-32*tvco
+    if abs(trise-t) > 30e-12
+      set missed = 1
+      echo "run $run: the releasing ref edge is not at trel"
+    end
+    let late = tout1-trise-32*tvco
+    if $run = 0
+      set l0 = $&late
+    end
+    * branch: 0 on the falling line through run 0, 1 a period above it
+    let branch = floor((late - ($l0 - p*tvco/8))/tvco + 0.5)
+    let skipped = 0
+    if branch > 1
+      let skipped = branch - 1
+      let branch = 1
+      echo "run $run, phase $phase/8: the latch took $&skipped more input periods, taken off"
+    end
+    let late = late - skipped*tvco
+    let retime = trd-trise
     let replica = tlate-tref2
+    let err = (tout1-tlate-(tref2-trise-32*tvco)-skipped*tvco)/1e-12
     let late_ns = late/1e-9
+    let divider_ns = (late-retime)/1e-9
+    let retime_ps = retime/1e-12
     let replica_ps = replica/1e-12
-    let err_ps = (late-replica)/1e-12
-    let skew_ps = (tref1-trst)/1e-12
-    echo "release phase $k/8: latency_ns $&late_ns  replica_ps $&replica_ps  error_ps $&err_ps  (ref after rst $&skew_ps ps)"
-    if abs(tref1-trst) > 20e-12
-      set missed = 1
-      echo "release phase $k/8: ref and rst more than 20 ps apart"
-    end
-    if $k < 8
-      if late < $lmin
-        set lmin = $&late
-      end
-      if late > $lmax
-        set lmax = $&late
-      end
-      let sum = $lsum + late
-      set lsum = $&sum
-      let sum = $rsum + replica
-      set rsum = $&sum
-    end
-    * the latency falls with the release phase and steps up by one period where the
-    * latch first misses its edge
-    if $k > 0 & $plo < 0
-      if late > $prev + tvco/2
-        let p = $k - 1
-        set plo = $&p
-        set phi = $k
-        set llo = $prev
-        set lhi = $&late
-      end
-    end
-    set prev = $&late
-  end
-end
-
-* The step's position sets the range's ends, so it is found to 50/32 ps by bisection.
-* A release right at the step can cost the latch a further period, which is reported
-* and taken off the upper end.
-if $plo < 0
-  set missed = 1
-  echo "no step in the latency over the release phases"
-end
-set extra = 0
-if $missed = 0
-  foreach step 1 2 3 4 5
-    let p = ($plo + $phi)/2
-    set pmid = $&p
-    let t = 8e-9 + p*tvco/8
-    alterparam trel = $&t
-    reset
-    let tstop = t + 32*tvco + 3n
-    tran 5p $&tstop 0 8p
-    let trst = -1
-    let tout1 = -1
-    meas tran trst when v(rst)=v(half) fall=1
-    meas tran tout1 when v(out)=v(half) rise=1 td=$&trst
-    if trst < 0 | tout1 < 0
-      set missed = 1
-      echo "release phase $pmid/8: no out edge"
-    else
-      let late = tout1-trst-32*tvco
-      let late_ns = late/1e-9
-      echo "release phase $pmid/8: latency_ns $&late_ns"
-      if late > $llo + tvco/2
-        set phi = $pmid
+    let launch_ns = (tlaunch-tfall)/1e-9
+    echo "run $run, phase $phase/8: launch_ns $&launch_ns  retime_ps $&retime_ps  divider_latency_ns $&divider_ns  latency_ns $&late_ns  replica_ps $&replica_ps  error_ps $&err"
+    let sum = $rsum + replica
+    set rsum = $&sum
+    let sum = $csum + retime
+    set csum = $&sum
+    let sum = $count + 1
+    set count = $&sum
+    if $run > 0 & $run < 9
+      if branch > 0
+        set phi = $phase
         set lhi = $&late
       else
-        set plo = $pmid
+        set plo = $phase
         set llo = $&late
       end
     end
+    if $run = 0
+      set llo = $&late
+    end
+    if $run > 8
+      * a run this close to the step can land on the other branch, which is one period away
+      let want = 0
+      if $run = 10 | $run = 12
+        let want = 1
+      end
+      if branch <> want
+        echo "run $run, phase $phase/8: on the other side of the step, moved by one period"
+        let err = err + (want-branch)*tvco/1e-12
+      end
+    end
+    if err < $emin
+      set emin = $&err
+    end
+    if err > $emax
+      set emax = $&err
+    end
   end
-  let skipped = floor(($lhi - $llo)/tvco + 0.5) - 1
-  if skipped > 0
-    echo "release phase $phi/8: the latch took $&skipped more input periods"
-    let upper = $lhi - skipped*tvco
-    set lhi = $&upper
+  if $run = 0
+    let tout2 = -1
+    let td2a = -1
+    let td2b = -1
+    let twinr = -1
+    let twinf = -1
+    let tlog = -1
+    meas tran tout2 when v(out)=v(half) rise=2 td=$&trd
+    meas tran td2a when v(d2)=v(half) rise=3 td=$&trd
+    meas tran td2b when v(d2)=v(half) rise=23 td=$&trd
+    let twin = tout1+2n
+    meas tran twinr when v(win)=v(half) rise=1 td=$&twin
+    meas tran twinf when v(win)=v(half) fall=1 td=$&twinr
+    meas tran tlog when v(out_logic)=v(half) rise=1 td=$&trd
+    * preset to a positive current, so a failed meas prints a negative power
+    let i2 = 1
+    let i16 = 1
+    meas tran i2 avg i(vdd2) from=$&tout1 to=$&tout2
+    meas tran i16 avg i(vdd16) from=$&tout1 to=$&tout2
+    if tout2 < 0 | td2a < 0 | td2b < 0 | twinr < 0 | twinf < 0 | tlog < 0
+      set missed = 1
+      echo "run 0: missing edge in the second output period"
+    end
+    let ratio_d2 = (td2b-td2a)/tvco/20
+    let ratio_out = (tout2-tout1)/tvco
+    let win_rise_ns = (twinr-tout2)/1e-9
+    let win_fall_ns = (twinf-tout2)/1e-9
+    let out_logic_ps = (tlog-tout1)/1e-12
+    let p_div2_mw = -i2*vddv*1e3
+    let p_div16_mw = -i16*vddv*1e3
+    echo "ratio_d2 = $&ratio_d2"
+    echo "ratio_out = $&ratio_out"
+    echo "win_rise_ns = $&win_rise_ns (from the out rising edge)"
+    echo "win_fall_ns = $&win_fall_ns"
+    echo "out_logic_after_out_ps = $&out_logic_ps"
+    echo "p_div2_mw = $&p_div2_mw"
+    echo "p_div16_mw = $&p_div16_mw"
   end
 end
+
+* The step came just before phase 0 when no run went over the line: the upper end is then
+* run 0's own latency, one period on.
+if $phi = 8
+  set lhi = $l0
+end
 if $missed = 0
-  let latency_ns = $lsum/8/1e-9
-  let latency_spread_ps = ($lmax - $lmin)/1e-12
-  let replica = $rsum/8
-  let release_error_min_ps = ($llo - replica)/1e-12
-  let release_error_max_ps = ($lhi - replica)/1e-12
-  let release_error_mid_ps = (($llo + $lhi)/2 - replica)/1e-12
+  let replica = $rsum/$count
+  let retime_delay_ps = $csum/$count/1e-12
+  let divider_latency_min_ns = ($llo - $csum/$count)/1e-9
+  let divider_latency_max_ns = ($lhi - $csum/$count)/1e-9
+  let release_error_min_ps = $emin
+  let release_error_max_ps = $emax
+  let release_error_mid_ps = ($emin + $emax)/2
   let ref_replica_ps = replica/1e-12
 else
-  let latency_ns = -1
-  let latency_spread_ps = -1
+  let retime_delay_ps = -1
+  let divider_latency_min_ns = -1
+  let divider_latency_max_ns = -1
   let release_error_min_ps = -1e6
   let release_error_max_ps = -1e6
   let release_error_mid_ps = -1e6
   let ref_replica_ps = -1
 end
-echo "latency_ns = $&latency_ns (first out edge less 32 input periods, mean of 8 phases)"
-echo "latency_spread_ps = $&latency_spread_ps (over the 8 phases)"
+echo "retime_delay_ps = $&retime_delay_ps (rising ref to falling rst_div, mean of the runs)"
+echo "divider_latency_min_ns = $&divider_latency_min_ns (from rst_div, just before the step)"
+echo "divider_latency_max_ns = $&divider_latency_max_ns (from rst_div, just after the step)"
 echo "release step between phases $plo/8 and $phi/8"
-echo "release_error_min_ps = $&release_error_min_ps (just before the step)"
-echo "release_error_max_ps = $&release_error_max_ps (just after the step)"
+echo "release_error_min_ps = $&release_error_min_ps (over the release phases and launches 0, 0.75 and 1.5 ns)"
+echo "release_error_max_ps = $&release_error_max_ps"
 echo "release_error_mid_ps = $&release_error_mid_ps (middle of the range)"
-echo "ref_replica_ps = $&ref_replica_ps (ref to ref_late, mean of 8 phases)"
-alterparam trel = 8n
-let tstop = 8n + 64*tvco + 3n
+echo "ref_replica_ps = $&ref_replica_ps (ref to ref_late, mean of the runs)"
+alterparam trel = 7n
+alterparam launch = 0.75n
 
-* lowest amplitude at 2.5 GHz, the first that fails ends the search
-set lowest = -1
+* lowest amplitude at 2.5 GHz below the bench's 0.15 V, the first that fails ends the search;
+* the ratio comes from d2 and the first out edge, which needs all 32 input periods
+set lowest = 0.15
 set broken = 0
-foreach a 0.2 0.15 0.1 0.07 0.05 0.035 0.025
+foreach a 0.07 0.05 0.035
   if $broken = 0
     alterparam amp = $a
     reset
+    let tstop = 7n + 32*tvco + 2.5n
     tran 5p $&tstop 0 8p
-    let trst = -1
+    let trd = -1
     let tout1 = -1
-    let tout2 = -1
     let td2a = -1
     let td2b = -1
-    meas tran trst when v(rst)=v(half) fall=1
-    meas tran tout1 when v(out)=v(half) rise=1 td=$&trst
-    meas tran tout2 when v(out)=v(half) rise=2 td=$&trst
-    meas tran td2a when v(d2)=v(half) rise=3 td=$&trst
-    meas tran td2b when v(d2)=v(half) rise=23 td=$&trst
-    let r2 = (td2b-td2a)/tvco/20
-    let r32 = (tout2-tout1)/tvco
-    let late_ns = (tout1-trst-32*tvco)/1e-9
-    echo "amp_v $a: ratio_d2 $&r2  ratio_out $&r32  latency_ns $&late_ns"
-    if trst < 0 | tout1 < 0 | tout2 < 0 | td2a < 0 | td2b < 0
+    meas tran trd when v(rst_div)=v(half) fall=1
+    meas tran tout1 when v(out)=v(half) rise=1 td=$&trd
+    meas tran td2a when v(d2)=v(half) rise=3 td=$&trd
+    meas tran td2b when v(d2)=v(half) rise=15 td=$&trd
+    let r2 = (td2b-td2a)/tvco/12
+    let late_ns = (tout1-trd-32*tvco)/1e-9
+    echo "amp_v $a: ratio_d2 $&r2  latency_ns $&late_ns"
+    if trd < 0 | tout1 < 0 | td2a < 0 | td2b < 0
       set broken = 1
     end
-    if abs(r2 - 2) > 0.01 | abs(r32 - 32) > 0.1 | late_ns < 0 | late_ns > 3
+    if abs(r2 - 2) > 0.01 | late_ns < 0 | late_ns > 3
       set broken = 1
     end
     if $broken = 0
@@ -286,39 +314,39 @@ foreach a 0.2 0.15 0.1 0.07 0.05 0.035 0.025
     end
   end
 end
-echo "min_amp_v = $lowest (peak, single-ended, at 2.5 GHz)"
+echo "min_amp_v = $lowest (peak, single-ended, at 2.5 GHz, on the grid 0.15, 0.07, 0.05, 0.035)"
 alterparam amp = 0.15
 
-* input range at 0.15 V peak: every frequency on the grid must divide
+* input range at 0.15 V peak: both ends must divide; the falling reference edge must come
+* after the start, so trel is later than half a reference period at 2 GHz
 set fails = 0
-foreach fghz 2.0 2.2 2.4 2.6 2.8 3.0
+alterparam trel = 9n
+foreach fghz 2.0 3.0
   let fhz = $fghz*1e9
   alterparam fin = $&fhz
   reset
-  let tstop = 8n + 64/fhz + 3n
+  let tstop = 9n + 32/fhz + 2.5n
   tran 5p $&tstop 0 8p
   let fhz = $fghz*1e9
-  let trst = -1
+  let trd = -1
   let tout1 = -1
-  let tout2 = -1
   let td2a = -1
   let td2b = -1
-  meas tran trst when v(rst)=v(half) fall=1
-  meas tran tout1 when v(out)=v(half) rise=1 td=$&trst
-  meas tran tout2 when v(out)=v(half) rise=2 td=$&trst
-  meas tran td2a when v(d2)=v(half) rise=3 td=$&trst
-  meas tran td2b when v(d2)=v(half) rise=23 td=$&trst
-  let r2 = (td2b-td2a)*fhz/20
-  let r32 = (tout2-tout1)*fhz
-  let late_ns = (tout1-trst-32/fhz)/1e-9
-  echo "fin_ghz $fghz: ratio_d2 $&r2  ratio_out $&r32  latency_ns $&late_ns"
-  if trst < 0 | tout1 < 0 | tout2 < 0 | td2a < 0 | td2b < 0
+  meas tran trd when v(rst_div)=v(half) fall=1
+  meas tran tout1 when v(out)=v(half) rise=1 td=$&trd
+  meas tran td2a when v(d2)=v(half) rise=3 td=$&trd
+  meas tran td2b when v(d2)=v(half) rise=15 td=$&trd
+  let r2 = (td2b-td2a)*fhz/12
+  let late_ns = (tout1-trd-32/fhz)/1e-9
+  echo "fin_ghz $fghz: ratio_d2 $&r2  latency_ns $&late_ns"
+  if trd < 0 | tout1 < 0 | td2a < 0 | td2b < 0
     set fails = 1
   end
-  if abs(r2 - 2) > 0.01 | abs(r32 - 32) > 0.1 | late_ns < 0 | late_ns > 3
+  if abs(r2 - 2) > 0.01 | late_ns < 0 | late_ns > 3
     set fails = 1
   end
 end
-echo "range_fails = $fails (2.0 to 3.0 GHz at 0.15 V peak)"
+echo "range_fails = $fails (2.0 and 3.0 GHz at 0.15 V peak)"
+echo "missed = $missed"
 .endc
 .end

@@ -36,11 +36,11 @@ vrst srst 0 pwl(0 {vdd} {trel} {vdd} {trel+30p} 0)
 rrst srst rst 50
 
 xdiv2 ip in qp qn en rst nb d2 vdd2 vss div2_cml
-xdiv16 d2 rst out win vdd16 vss div16_tspc
+xdiv16 d2 rst out win out_logic vdd16 vss div16_tspc
 
 * loads: the detector's TSPC clock input, the logic's inputs
 cpfd_standin out 0 10f
-clogic_out out 0 5f
+clogic_out out_logic 0 5f
 clogic_win win 0 5f
 
 .control

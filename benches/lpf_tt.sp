@@ -32,7 +32,7 @@ vdiv fdiv 0 0
 .param tpre=1n tsel=100n tend=200n
 vpre vpre 0 pulse(0 {vdd} {tpre} 30p 30p {tend-tpre} 1)
 vpsel vpsel 0 pulse(0 {vdd} {tsel} 30p 30p 1 1)
-xpfd ref fdiv rst up upb dn dnb vdd 0 pfd
+xpfd ref fdiv rst up upb dn dnb 0 rst_div ref_late vdd 0 pfd
 xcp up upb dn dnb en icode0 icode1 icode2 vpre vpsel vmid vend vcp nb ipump vdd 0 cp
 xlpf vcp vtune vpre vdd 0 lpf
 xcvar vtune 0 sky130_fd_pr__cap_mim_m3_1 W=18.56 L=18.56

@@ -3,6 +3,8 @@
 .param vdd=1.8
 .include ../spice/pfd.spice
 .include ../spice/cp.spice
+.include ../spice/div2_cml.spice
+.include ../spice/div16_tspc.spice
 
 vdd vdd 0 {vdd}
 
@@ -13,7 +15,24 @@ vdiv divs 0 pulse(0 {vdd} {tdiv} 30p 30p 6.37n 12.8n)
 rref refs ref 50
 rdiv divs fdiv 50
 vrst rst 0 pulse(0 {vdd*rsth} 0 30p 30p {rstw} 1)
-xpfd ref fdiv rst up upb dn dnb vdd 0 pfd
+xpfd ref fdiv rst up upb dn dnb rst_logic rst_div ref_late vdd 0 pfd
+
+* The logic's div_rst from a kit flop's output (about 2 kOhm, 150 ps edge) and its route,
+* launched 0.75 ns after the falling reference edge at 8.4 ns, so rst_div rises on the ref
+* edge at 2 ns and falls on the one at 14.8 ns.
+vrst_logic srst_logic 0 pwl(0 {vdd} 9.075n {vdd} 9.225n 0)
+rrst_logic srst_logic rst_logic 2k
+crst_logic rst_logic 0 10f
+* as the reference edges before the run would have left the flop
+.ic v(xpfd.ty)={vdd} v(xpfd.tq)=0
+
+* loads: both dividers on rst_div, idle with their inputs at the tank's common mode, and the
+* logic's input on ref_late
+xdiv2 vdd vdd vdd vdd vdd rst_div nb d2 vdd 0 div2_cml
+xdiv16 d2 rst_div out win out_logic vdd 0 div16_tspc
+clogic_late ref_late 0 5f
+clogic_out out_logic 0 5f
+clogic_win win 0 5f
 
 * load: the pump, running at 400 uA into a held vcp
 iipump vdd ipump 20u
@@ -39,15 +58,19 @@ set num_threads=1
 * checked, and the last line counts the failures.
 set failed = 0
 
-* release replica: ref to ref_late, the up flop's clock
+* release replica: ref to ref_late, the up flop's clock; retiming: ref to the release
 tran 5p 16n 0 10p
 let treplica = -1
-meas tran treplica trig v(ref) val=0.9 rise=1 targ v(xpfd.ref_late) val=0.9 rise=1
-if treplica < 0
+meas tran treplica trig v(ref) val=0.9 rise=1 targ v(ref_late) val=0.9 rise=1
+let tretime = -1
+meas tran tretime trig v(ref) val=0.9 rise=2 targ v(rst_div) val=0.9 fall=1
+if treplica < 0 | tretime < 0 | tretime > 1n
   set failed = 1
 end
 let replica_ps = treplica*1e12
+let retime_ps = tretime*1e12
 echo "replica delay, ref to ref_late: $&replica_ps ps"
+echo "retiming delay, ref to falling rst_div: $&retime_ps ps"
 * kept as a variable, because each tran opens a new plot without the vector
 set treplica = $&treplica
 

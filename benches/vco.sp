@@ -39,7 +39,7 @@ xvco ip in qp qn vtune b0 b1 b2 b3 t0 t1 t2 t3 t4 vco_en nb vcas vb0 vb1 vb2 vdd
 
 * divider on the I tank with its dummy on the Q tank, then the divide-by-16
 xdiv2 ip in qp qn load_en div_rst nb div2_out vdd vss div2_cml
-xdiv16 div2_out div_rst fdiv win vdd vss div16_tspc
+xdiv16 div2_out div_rst fdiv win fdiv_logic vdd vss div16_tspc
 
 * output buffers, k on (p, n) and k' on (n, p), each into 100 fF
 xbuf_ip ip in load_en nb clk_ip vdd vss cml2cmos

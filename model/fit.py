@@ -581,7 +581,7 @@ def lock_run(corner, name, offset, vtune, c_varactor, waves=False):
         f"{SPUR_EDGE} {high:.5e} {TREF:.5e})",
         f"r_div_source div_source fdiv {SPUR_SOURCE_OHM}",
         "v_pfd_rst pfd_rst 0 0",
-        "xpfd ref fdiv pfd_rst up upb dn dnb vdd 0 pfd",
+        "xpfd ref fdiv pfd_rst up upb dn dnb 0 rst_div ref_late vdd 0 pfd",
     ]
     lines += bias_and_pump(corner, "up upb", "dn dnb", pump_out="vcp_pump")
     lines += [

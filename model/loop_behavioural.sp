@@ -58,7 +58,7 @@ vdiv_rst div_rst 0 pwl 0 {supply} {t_release} {supply} {t_release+20p} 0
 vpfd_rst pfd_rst 0 pwl 0 {supply} {t_release} {supply} {t_release+20p} 0
 
 xpll ref en vco_en cp_en sense_en div_rst pfd_rst vpre vpsel b0 b1 b2 b3 t0 t1 t2 t3 t4
-+ icode0 icode1 icode2 clk_ip clk_in clk_qp clk_qn fdiv win iq_cmp vtune vdd vss pll
++ icode0 icode1 icode2 clk_ip clk_in clk_qp clk_qn fdiv win iq_cmp fdiv_logic ref_late vtune vdd vss pll
 
 * phase loads
 cload_ip clk_ip 0 100f

@@ -189,7 +189,7 @@ def phase_loop(transistors, *, supply, band, icode, oscillator, vtune, ref_delay
     # blocks
     lines += [
         "xbias en nb pb ipump vcas vb0 vb1 vb2 vmid vend vdd vss bias",
-        "xpfd ref fdiv pfd_rst up upb dn dnb vdd vss pfd",
+        "xpfd ref fdiv pfd_rst up upb dn dnb vss rst_div ref_late vdd vss pfd",
         "xcp up upb dn dnb cp_en icode0 icode1 icode2 vpre vpsel vmid vend vcp nb ipump vdd vss cp",
         "xlpf vcp vtune vpre vdd vss lpf",
         "nosc ip in qp qn vtune b0 b1 b2 b3 vss vss vss vss vss vco_en vdd vss oscillator",

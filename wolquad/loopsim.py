@@ -69,7 +69,7 @@ def deck_head(title, header, netlist, vdd):
 
         "xpll ref en vco_en cp_en sense_en div_rst pfd_rst vpre vpsel b0 b1 b2 b3 "
         "t0 t1 t2 t3 t4 icode0 icode1 icode2 clk_ip clk_in clk_qp clk_qn fdiv win "
-        "iq_cmp vtune vdd 0 pll",
+        "iq_cmp fdiv_logic ref_late vtune vdd 0 pll",
     ]
 
 
