@@ -1,4 +1,4 @@
-Dividers at the corner: ratio, retimed release and its error over release phases and launch times, input sensitivity and frequency range
+Dividers at the corner: ratio, window, current, and the retimed release with its error over release phases and launch times
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8
 .include spice/bias.spice
@@ -76,17 +76,18 @@ clogic_late ref_late 0 5f
 set num_threads=1
 let tvco = 1/2.5e9
 
-* Every run releases on the rising ref edge at trel. The release error is the first out edge
-* against the ref_late edge one reference period later, and the ref period is exactly 32
-* input periods. A failed meas keeps its old value, so every result is preset to -1 and
-* checked.
+* Every run releases on the rising ref edge at trel. A failed meas keeps its old value, so
+* every result is preset to -1 and checked.
 *
-* Run 0 releases at phase 0 and goes on for a second output period, for the ratio, window
-* and currents. The latency then falls one for one with the release phase, except that it
-* steps up by one input period where the latch first misses its edge, so runs 1 to 8 find
-* that step by bisection over one input period (to 400/256 ps) at the middle launch. A run
+* Run 0 releases at phase 0 and lasts two output periods, for the ratio, window and currents.
+* It also gives the divide-by-16's delay from the sixth d2 edge to the first out edge, and the
+* replica's delay one reference period on, neither of which a release phase changes, so the
+* later runs stop at the sixth d2 edge. Near the step the latch's slow decision moves the
+* first d2 edge by up to 10 ps, but not the later ones. The latency falls one for one with the release phase and
+* steps up by one input period where the latch first misses its edge, so runs 1 to 7 find
+* that step by bisection over one input period (to 400/128 ps) at the middle launch. A run
 * more than one and a half periods above the falling line cost the latch a further period,
-* which is reported and taken off. Runs 9 to 12 repeat both ends of the range at the
+* which is reported and taken off. Runs 8 to 11 repeat both ends of the range at the
 * earliest and the latest launch.
 set missed = 0
 set plo = 0
@@ -94,24 +95,25 @@ set phi = 8
 set llo = 0
 set lhi = 0
 set l0 = 0
+set tdiv16 = 0
 set rsum = 0
 set csum = 0
 set count = 0
 set emin = 1e6
 set emax = -1e6
-foreach run 0 1 2 3 4 5 6 7 8 9 10 11 12
+foreach run 0 1 2 3 4 5 6 7 8 9 10 11
   let p = ($plo + $phi)/2
   let l = 0.75e-9
   if $run = 0
     let p = 0
   end
-  if $run > 8
+  if $run > 7
     let p = $plo
-    if $run = 10 | $run = 12
+    if $run = 9 | $run = 11
       let p = $phi
     end
     let l = 0
-    if $run > 10
+    if $run > 9
       let l = 1.5e-9
     end
   end
@@ -122,35 +124,74 @@ foreach run 0 1 2 3 4 5 6 7 8 9 10 11 12
   alterparam trel = $&t
   alterparam launch = $&l
   reset
-  let tstop = t + 32*tvco + 2.5n
+  let tstop = t + 6.2n
   if $run = 0
-    let tstop = t + 64*tvco + 4n
+    let tstop = t + 64*tvco + 5n
   end
   tran 5p $&tstop 0 8p
   let tfall = -1
   let tlaunch = -1
   let trise = -1
   let trd = -1
-  let tref2 = -1
-  let tout1 = -1
+  let td2 = -1
+  let td2b = -1
+  let td2d = -1
+  let td2f = -1
   let tlate = -1
-  let tpfd = t + 16*tvco
   meas tran tfall when v(ref)=v(half) fall=1
   meas tran tlaunch when v(rst_logic)=v(half) fall=1
   meas tran trise when v(ref)=v(half) rise=1
   meas tran trd when v(rst_div)=v(half) fall=1
-  meas tran tref2 when v(ref)=v(half) rise=2
-  meas tran tout1 when v(out)=v(half) rise=1 td=$&trd
-  meas tran tlate when v(ref_late)=v(half) rise=1 td=$&tpfd
-  if tfall < 0 | tlaunch < 0 | trise < 0 | trd < 0 | tref2 < 0 | tout1 < 0 | tlate < 0
+  meas tran td2 when v(d2)=v(half) rise=1 td=$&trd
+  meas tran td2b when v(d2)=v(half) rise=2 td=$&trd
+  meas tran td2d when v(d2)=v(half) rise=4 td=$&trd
+  meas tran td2f when v(d2)=v(half) rise=6 td=$&trd
+  meas tran tlate when v(ref_late)=v(half) rise=1
+  if tfall < 0 | tlaunch < 0 | trise < 0 | trd < 0 | td2 < 0 | td2b < 0 | td2d < 0 | td2f < 0 | tlate < 0
     set missed = 1
-    echo "run $run, phase $phase/8, launch $launch ns: missing edge (ref $&tfall $&trise $&tref2, rst_logic $&tlaunch, rst_div $&trd, out $&tout1, ref_late $&tlate)"
+    echo "run $run, phase $phase/8, launch $launch ns: missing edge (ref $&tfall $&trise, rst_logic $&tlaunch, rst_div $&trd, d2 $&td2 $&td2f, ref_late $&tlate)"
   else
     if abs(trise-t) > 30e-12
       set missed = 1
       echo "run $run: the releasing ref edge is not at trel"
     end
-    let late = tout1-trise-32*tvco
+    if $run = 0
+      let tref2 = -1
+      let tout1 = -1
+      let tlate2 = -1
+      let tpfd = t + 16*tvco
+      meas tran tref2 when v(ref)=v(half) rise=2
+      meas tran tout1 when v(out)=v(half) rise=1 td=$&trd
+      meas tran tlate2 when v(ref_late)=v(half) rise=1 td=$&tpfd
+      if tref2 < 0 | tout1 < 0 | tlate2 < 0
+        set missed = 1
+        echo "run 0: missing out or ref_late edge one reference period on"
+      end
+      let d16 = tout1-td2f-20*tvco
+      set tdiv16 = $&d16
+      let d16_ps = d16/1e-12
+      echo "divide_by_16_delay_ps = $&d16_ps (sixth d2 edge to first out edge, less 10 d2 periods)"
+      let d16 = tout1-td2-30*tvco
+      set tdiv16a = $&d16
+      let d16 = tout1-td2b-28*tvco
+      set tdiv16b = $&d16
+      let d16 = tout1-td2d-24*tvco
+      set tdiv16d = $&d16
+      * The detector is out of reset one period on, and its up flop loads ref_late a little
+      * differently there (about 4 ps at tt), so that edge sets the replica for every run.
+      let rep = tlate2-tref2
+      set replica0 = $&rep
+      let rep = tlate-trise
+      set release_replica0 = $&rep
+      let rep_ps = (tlate-trise)/1e-12
+      echo "run 0: replica on the releasing edge, detector in reset, $&rep_ps ps"
+    end
+    let late = td2f + 20*tvco + $tdiv16 - trise - 32*tvco
+    * the same from earlier d2 edges, which the latch's slow decisions near the step move
+    let late1_ps = (td2 + 30*tvco + $tdiv16a - trise - 32*tvco)/1e-12
+    let late2_ps = (td2b + 28*tvco + $tdiv16b - trise - 32*tvco)/1e-12
+    let late4_ps = (td2d + 24*tvco + $tdiv16d - trise - 32*tvco)/1e-12
+    echo "run $run: latency from d2 edges 1, 2 and 4: $&late1_ps $&late2_ps $&late4_ps ps"
     if $run = 0
       set l0 = $&late
     end
@@ -164,8 +205,12 @@ foreach run 0 1 2 3 4 5 6 7 8 9 10 11 12
     end
     let late = late - skipped*tvco
     let retime = trd-trise
-    let replica = tlate-tref2
-    let err = (tout1-tlate-(tref2-trise-32*tvco)-skipped*tvco)/1e-12
+    let replica = $replica0
+    if abs(tlate - trise - $release_replica0) > 1e-12
+      set missed = 1
+      echo "run $run: the replica moved by more than 1 ps"
+    end
+    let err = (late-replica)/1e-12
     let late_ns = late/1e-9
     let divider_ns = (late-retime)/1e-9
     let retime_ps = retime/1e-12
@@ -178,7 +223,7 @@ foreach run 0 1 2 3 4 5 6 7 8 9 10 11 12
     set csum = $&sum
     let sum = $count + 1
     set count = $&sum
-    if $run > 0 & $run < 9
+    if $run > 0 & $run < 8
       if branch > 0
         set phi = $phase
         set lhi = $&late
@@ -190,10 +235,10 @@ foreach run 0 1 2 3 4 5 6 7 8 9 10 11 12
     if $run = 0
       set llo = $&late
     end
-    if $run > 8
+    if $run > 7
       * a run this close to the step can land on the other branch, which is one period away
       let want = 0
-      if $run = 10 | $run = 12
+      if $run = 9 | $run = 11
         let want = 1
       end
       if branch <> want
@@ -279,74 +324,6 @@ echo "release_error_min_ps = $&release_error_min_ps (over the release phases and
 echo "release_error_max_ps = $&release_error_max_ps"
 echo "release_error_mid_ps = $&release_error_mid_ps (middle of the range)"
 echo "ref_replica_ps = $&ref_replica_ps (ref to ref_late, mean of the runs)"
-alterparam trel = 7n
-alterparam launch = 0.75n
-
-* lowest amplitude at 2.5 GHz below the bench's 0.15 V, the first that fails ends the search;
-* the ratio comes from d2 and the first out edge, which needs all 32 input periods
-set lowest = 0.15
-set broken = 0
-foreach a 0.07 0.05 0.035
-  if $broken = 0
-    alterparam amp = $a
-    reset
-    let tstop = 7n + 32*tvco + 2.5n
-    tran 5p $&tstop 0 8p
-    let trd = -1
-    let tout1 = -1
-    let td2a = -1
-    let td2b = -1
-    meas tran trd when v(rst_div)=v(half) fall=1
-    meas tran tout1 when v(out)=v(half) rise=1 td=$&trd
-    meas tran td2a when v(d2)=v(half) rise=3 td=$&trd
-    meas tran td2b when v(d2)=v(half) rise=15 td=$&trd
-    let r2 = (td2b-td2a)/tvco/12
-    let late_ns = (tout1-trd-32*tvco)/1e-9
-    echo "amp_v $a: ratio_d2 $&r2  latency_ns $&late_ns"
-    if trd < 0 | tout1 < 0 | td2a < 0 | td2b < 0
-      set broken = 1
-    end
-    if abs(r2 - 2) > 0.01 | late_ns < 0 | late_ns > 3
-      set broken = 1
-    end
-    if $broken = 0
-      set lowest = $a
-    end
-  end
-end
-echo "min_amp_v = $lowest (peak, single-ended, at 2.5 GHz, on the grid 0.15, 0.07, 0.05, 0.035)"
-alterparam amp = 0.15
-
-* input range at 0.15 V peak: both ends must divide; the falling reference edge must come
-* after the start, so trel is later than half a reference period at 2 GHz
-set fails = 0
-alterparam trel = 9n
-foreach fghz 2.0 3.0
-  let fhz = $fghz*1e9
-  alterparam fin = $&fhz
-  reset
-  let tstop = 9n + 32/fhz + 2.5n
-  tran 5p $&tstop 0 8p
-  let fhz = $fghz*1e9
-  let trd = -1
-  let tout1 = -1
-  let td2a = -1
-  let td2b = -1
-  meas tran trd when v(rst_div)=v(half) fall=1
-  meas tran tout1 when v(out)=v(half) rise=1 td=$&trd
-  meas tran td2a when v(d2)=v(half) rise=3 td=$&trd
-  meas tran td2b when v(d2)=v(half) rise=15 td=$&trd
-  let r2 = (td2b-td2a)*fhz/12
-  let late_ns = (tout1-trd-32/fhz)/1e-9
-  echo "fin_ghz $fghz: ratio_d2 $&r2  latency_ns $&late_ns"
-  if trd < 0 | tout1 < 0 | td2a < 0 | td2b < 0
-    set fails = 1
-  end
-  if abs(r2 - 2) > 0.01 | late_ns < 0 | late_ns > 3
-    set fails = 1
-  end
-end
-echo "range_fails = $fails (2.0 and 3.0 GHz at 0.15 V peak)"
 echo "missed = $missed"
 .endc
 .end

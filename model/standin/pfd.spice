@@ -55,8 +55,8 @@ ndnb div_q vss vdd dnb vdd vss gate_inv
 .model gate_buf wq_gate op=0
 .model gate_inv wq_gate op=1
 .model gate_delay wq_gate op=0 rout=5k cout=9f
-.model latch_retime wq_latch transparent_high=1 reset_value=0 rout=15k cout=10f
-.model gate_retime wq_gate op=0 rout=15k cout=10f
-.model gate_replica wq_gate op=0 rout=12k cout=10f
+.model latch_retime wq_latch transparent_high=1 reset_value=0 rout=18.2k cout=10f
+.model gate_retime wq_gate op=0 rout=18.2k cout=10f
+.model gate_replica wq_gate op=0 rout=12.15k cout=10f
 .model gate_sharp wq_gate op=0 vwindow=0.02 rout=1k cout=10f
 .ends pfd
