@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Closed loop: lock point, settling run, transistor cycles and the comparison with the model."""
 
+import os
 import sys
 import time
 from pathlib import Path
@@ -14,16 +15,22 @@ from model import fit as block_fit  # noqa: E402
 from model.lock_runs import LockRunError, upper_band  # noqa: E402
 from model.loop_deck import phase_loop, reference_node  # noqa: E402
 from wolquad import measure  # noqa: E402
-from wolquad.loopsim import (ICODE, MAX_STEP, TARGET_HZ, TREF, band_search,  # noqa: E402
+from wolquad.loopsim import (FAST_START, ICODE, MAX_STEP, OPERATING_POINT,  # noqa: E402
+                             SLOW_START, TARGET_HZ, TREF, TRIM_CODE, band_search,
                              calibration_curve, code_sources, deck_head, env, fit_tuning,
-                             read_run, run_ngspice)
+                             nodeset_lines, read_run, run_ngspice)
 
 
 # run plan
 RELEASE_CYCLE = 4              # reference cycles for bias and oscillator start
 RELEASE_OFFSET = 0.15e-9       # div_rst falls this long after a reference edge
 STOP_TIME = 1.6e-6
+
+# The whole transistor run at tt takes about an hour, so the bench runs the two-run form at every
+# corner and keeps the whole run for a make target that sets this variable to 1.
+WHOLE_LOOP_VARIABLE = "WOLQUAD_LOOP_WHOLE"
 WHOLE_LOOP_CORNERS = ("tt",)
+POWER_CORNERS = ("tt",)
 
 # two-run form at the other corners
 SETTLE_TIME = 3.0e-6           # phase-domain settling run
@@ -32,13 +39,13 @@ CYCLES = 10                    # transistor run, started in lock
 STEP = 30e-12                  # added to the static error; 40 ps of movement already fails lock_ratio
 VTUNE_WINDOW = 5e-3
 
-# The transistor cycles release the dividers early and start at the first divider edge after
-# CYCLES_START. The oscillator's frequency still rises for about 25 ns after start-up, and the
-# release kicks it for about 12 ns and then leaves it about 110 ppm lower, so the free-running
-# frequency is measured only after both have settled.
-EARLY_RELEASE = 1.5 * TREF + RELEASE_OFFSET
-FREE_RUN_FROM = 3 * TREF
-CYCLES_START = (RELEASE_CYCLE + 1) * TREF
+# The transistor runs of the two-run form start the tanks with the strong kick, which puts them
+# near their settled swing within 2 ns. The release kicks the oscillator for about 12 ns and then
+# leaves it about 110 ppm lower, so the free-running frequency is read only after that, and the
+# cycles start at the first divider edge after CYCLES_START.
+EARLY_RELEASE = 0.5 * TREF + RELEASE_OFFSET
+FREE_RUN_FROM = 2 * TREF
+CYCLES_START = 3 * TREF
 
 # The start vtune is a mean over the reference cycle that ends this long before the first edge,
 # because the carrier puts about 10 mV pp of ripple on vtune at ff_cold.
@@ -78,6 +85,7 @@ TANK = ("v(xpll.ip)", "v(xpll.in)")
 TANK_NAMES = ["xpll.ip", "xpll.in"]
 PUMP = ("v(xpll.vcp)",)
 PUMP_NAMES = ["xpll.vcp"]
+PRESET_NODES = ("xpll.vcp", "xpll.xlpf.nz", "vtune")
 
 
 def release_time():
@@ -85,7 +93,8 @@ def release_time():
 
 
 def transistor_deck(workdir, name, header, netlist, vdd, band, vtune, stop, ref_delay=TREF / 2,
-                    pfd_release=None, release=None, tank=False, pump=False):
+                    pfd_release=None, release=None, tank=False, pump=False, kick=FAST_START.kick,
+                    trim=TRIM_CODE, icode=ICODE):
     """The whole loop on transistors. With pfd_release None the detector stays in reset. With
     tank the I tank's two sides are written too, and with pump vcp."""
     waves = WAVES + (TANK if tank else ()) + (PUMP if pump else ())
@@ -93,13 +102,15 @@ def transistor_deck(workdir, name, header, netlist, vdd, band, vtune, stop, ref_
     release = release_time() if release is None else release
     edge = 50e-12
     stop = float(f"{stop:.6e}")
-    lines = deck_head("* wolquad closed loop on transistors", header, netlist, vdd)
+    lines = deck_head("* wolquad closed loop on transistors", header, netlist, vdd, kick)
     if ref_delay != TREF / 2:
         standard = f"pulse(0 {vdd} {TREF / 2:.5e} "
         if sum(standard in line for line in lines) != 1:
             raise SystemExit("loop: no reference source to move in the deck head")
         lines = [line.replace(standard, f"pulse(0 {vdd} {ref_delay:.6e} ") for line in lines]
-    lines += code_sources(vdd, band)
+    lines += code_sources(vdd, band, trim, icode)
+    if kick == FAST_START.kick:
+        lines += nodeset_lines(workdir / OPERATING_POINT, skip=PRESET_NODES)
     pfd = (f"pwl(0 {vdd} {pfd_release:.6e} {vdd} {pfd_release + edge:.6e} 0)"
            if pfd_release is not None else f"{vdd}")
     lines += [
@@ -107,7 +118,7 @@ def transistor_deck(workdir, name, header, netlist, vdd, band, vtune, stop, ref_
         f"v_pfd_rst pfd_rst 0 {pfd}",
 
         # preset vtune
-        f".ic v(xpll.vcp)={vtune:.5f} v(xpll.xlpf.nz)={vtune:.5f} v(vtune)={vtune:.5f}",
+        " ".join([".ic"] + [f"v({node})={vtune:.5f}" for node in PRESET_NODES]),
         f".save {' '.join(waves)}",
         ".control", "set num_threads=1", "set wr_vecnames", "set wr_singlescale", "set numdgt=12",
         f"tran 5p {stop:.6e} 0 {MAX_STEP}",
@@ -123,8 +134,10 @@ def transistor_deck(workdir, name, header, netlist, vdd, band, vtune, stop, ref_
 
 def settle(workdir, header, netlist, vdd, band, vtune):
     release = release_time()
+    # the slow kick, because REF_ADVANCE was placed against the oscillator's phase after it
     data = transistor_deck(workdir, "loop", header, netlist, vdd, band, vtune, STOP_TIME,
-                           ref_delay=TREF / 2 - REF_ADVANCE, pfd_release=release + TREF / 2)
+                           ref_delay=TREF / 2 - REF_ADVANCE, pfd_release=release + TREF / 2,
+                           kick=SLOW_START.kick)
     (workdir / "vdd.txt").write_text(f"{vdd}\n")
     return data
 
@@ -345,7 +358,7 @@ def release_run(workdir, name, header, netlist, vdd, band, vtune):
             "start_vtune": start_vtune(data, float(start[0]))}
 
 
-def placed_run(workdir, name, header, netlist, vdd, band, vtune, first_edge, ref_lag, first_error,
+def placed_run(workdir, name, header, netlist, vdd, codes, vtune, first_edge, ref_lag, first_error,
                cycles):
     """The whole loop from a preset vtune, the detector released half a reference cycle before
     the reference edge that puts the divider edge at first_edge first_error late."""
@@ -353,18 +366,18 @@ def placed_run(workdir, name, header, netlist, vdd, band, vtune, first_edge, ref
     ref_delay = (first_ref - ref_lag) % TREF
     pfd_release = first_ref - TREF / 2
     stop = first_ref + (cycles * TREF + 1.5e-9 if cycles else BALANCE_STOP)
-    data = transistor_deck(workdir, name, header, netlist, vdd, band, vtune, stop,
+    data = transistor_deck(workdir, name, header, netlist, vdd, codes["band"], vtune, stop,
                            ref_delay=ref_delay, pfd_release=pfd_release, release=EARLY_RELEASE,
-                           tank=True, pump=not cycles)
+                           tank=True, pump=not cycles, trim=codes["trim"], icode=codes["icode"])
     ref_edges, div_edges, errors = loop_errors(data, vdd, pfd_release)
     return data, ref_edges, div_edges, errors, pfd_release
 
 
-def balance_run(workdir, name, header, netlist, vdd, band, vtune, release, first_error):
+def balance_run(workdir, name, header, netlist, vdd, codes, vtune, release, first_error):
     """One active edge pair: its error and pump kick, the divider edge as the running detector
     loads it, the reference's lag behind its source and the free-running frequency before."""
     data, ref_edges, div_edges, errors, pfd_release = placed_run(
-        workdir, name, header, netlist, vdd, band, vtune, release["first_edge"], release["ref_lag"],
+        workdir, name, header, netlist, vdd, codes, vtune, release["first_edge"], release["ref_lag"],
         first_error, 0)
     ref_delay = (release["first_edge"] - first_error - release["ref_lag"]) % TREF
     edges = sorted((div_edges[0], div_edges[0] - errors[0]))
@@ -374,14 +387,16 @@ def balance_run(workdir, name, header, netlist, vdd, band, vtune, release, first
             "start_vtune": start_vtune(data, min(edges))}
 
 
-def cycles_run(workdir, header, netlist, vdd, band, vtune, balance, first_error):
+def cycles_run(workdir, header, netlist, vdd, codes, vtune, balance, first_error):
     """CYCLES reference cycles from the balance run's state, reference moved for first_error."""
     data, ref_edges, div_edges, errors, _ = placed_run(
-        workdir, "cycles", header, netlist, vdd, band, vtune, balance["first_edge"],
+        workdir, "cycles", header, netlist, vdd, codes, vtune, balance["first_edge"],
         balance["ref_lag"], first_error, CYCLES)
     first_ref = div_edges[0] - errors[0]
+    power = measure.mean_power(data["time"], data["i(vdd)"], vdd, first_ref, first_ref + CYCLES * TREF)
     return {
         "errors": errors,
+        "power_mw": power * 1e3,
         "ratio": measure.cycle_ratio(tank_edges(data), ref_edges, cycles=CYCLES),
         "correction_pct": measure.correction_pct(errors, cycles=CYCLES),
         "start_vtune": start_vtune(data, min(div_edges[0], first_ref)),
@@ -462,6 +477,7 @@ def two_runs(workdir, header, netlist, vdd, curve, log):
     data, errors = timed(log, "settle", phase_run, workdir, "settle", ["bias", "pfd", "cp", "lpf"],
                          vdd, curve, fit, vtune_center, SETTLE_STEP, SETTLE_TIME,
                          header=header, netlist=netlist, ref_lag=free["ref_lag"])
+    codes = {"band": curve.band, "trim": TRIM_CODE, "icode": ICODE}
     state = settled_state(errors)
     t = data["time"]
     state["vtune"] = window_mean(t, data["vtune"], t[-1] - TREF, t[-1])
@@ -480,7 +496,7 @@ def two_runs(workdir, header, netlist, vdd, curve, log):
     preset = state["vtune"] - (free["start_vtune"] - free["preset"])
     side = step_sign(state["static"])
     balance = [timed(log, f"balance_{index}", balance_run, workdir, f"balance_{index}", header,
-                     netlist, vdd, curve.band, preset, free, state["static"] + index * side * STEP)
+                     netlist, vdd, codes, preset, free, state["static"] + index * side * STEP)
                for index in range(2)]
     static, gain = balance_point([(run["error"], run["kick"]) for run in balance])
     free_frequency = balance[0]["frequency"]
@@ -492,7 +508,7 @@ def two_runs(workdir, header, netlist, vdd, curve, log):
 
     # ten cycles on transistors from the transistor loop's static error plus the step
     first_error = static + step_sign(static) * STEP
-    cycles = timed(log, "cycles", cycles_run, workdir, header, netlist, vdd, curve.band, preset,
+    cycles = timed(log, "cycles", cycles_run, workdir, header, netlist, vdd, codes, preset,
                    balance[0], first_error)
     print_figures({"start_vtune_offset_mv": (cycles["start_vtune"] - state["vtune"]) * 1e3})
     if abs(cycles["start_vtune"] - state["vtune"]) > VTUNE_WINDOW:
@@ -504,6 +520,10 @@ def two_runs(workdir, header, netlist, vdd, curve, log):
           "error plus a step (ratio counts the I tank)")
     print_figures({"cycles_first_error_ps": transistor[0] * 1e12, "ratio": cycles["ratio"],
                    "correction_pct": cycles["correction_pct"]})
+    if corner in POWER_CORNERS:
+        print(f"run: power_mw is the mean supply power over the same {CYCLES} transistor cycles, "
+              "every block running and the four phases loaded with 100 fF")
+        print_figures({"power_mw": cycles["power_mw"]})
 
     # the model from the same step and free-running offset, with this corner's pump and filter
     pump, lpf = timed(log, "blocks", corner_blocks, state["vtune"])
@@ -529,15 +549,27 @@ def two_runs(workdir, header, netlist, vdd, curve, log):
 
 def lock_point(workdir, header, netlist, vdd):
     """The band and vtune where the logic's calibration locks at this corner."""
-    band, search = band_search(workdir, header, netlist, vdd)
+    band, search = band_search(workdir, header, netlist, vdd, FAST_START)
     upper = upper_band(band, search, TARGET_HZ)
     vend = block_fit.preset(block_fit.Corner(), LADDER_VARACTOR)["vend"]
-    curve, at_vend = calibration_curve(workdir, header, netlist, vdd, band, search, upper, vend)
+    curve, at_vend = calibration_curve(workdir, header, netlist, vdd, band, search, upper, vend,
+                                       FAST_START)
     print_figures({"search_band": band, "upper_band": upper, "vend_v": vend})
     if at_vend is not None:
         print(f"band {upper} runs at {at_vend / 1e9:.4f} GHz at vend, so the calibration keeps "
               f"band {curve.band}")
     return curve
+
+
+def whole_loop_asked(corner, environment=os.environ):
+    """True when the whole transistor run is asked for; only tt has its placed step."""
+    value = environment.get(WHOLE_LOOP_VARIABLE, "")
+    if value not in ("", "0", "1"):
+        raise SystemExit(f"loop: {WHOLE_LOOP_VARIABLE}={value!r}, expected 0 or 1")
+    if value == "1" and corner not in WHOLE_LOOP_CORNERS:
+        raise SystemExit(f"loop: the whole transistor run is placed for {', '.join(WHOLE_LOOP_CORNERS)} "
+                         f"only, not {corner}")
+    return value == "1"
 
 
 def main():
@@ -546,17 +578,19 @@ def main():
     netlist = env("SIGNOFF_NETLIST")
     workdir = Path(env("SIGNOFF_DIR"))
     vdd = float(env("SIGNOFF_VDD"))
+    whole = whole_loop_asked(corner)
     log = {}
 
     try:
         curve = timed(log, "lock_point", lock_point, workdir, header, netlist, vdd)
         print_figures({"preset_band": curve.band, "preset_vtune_v": curve.vtune,
                        "kvco_mhz_per_v": curve.kvco / 1e6, "pump_code": ICODE})
-        if corner in WHOLE_LOOP_CORNERS:
+        if whole:
             whole_loop(workdir, header, netlist, vdd, curve, log)
         else:
             two_runs(workdir, header, netlist, vdd, curve, log)
-    except (measure.MeasureError, block_fit.FitError, LockRunError, ValueError) as error:
+    except (measure.MeasureError, block_fit.FitError, LockRunError, ValueError,
+            FileNotFoundError) as error:
         raise SystemExit(f"loop: {error}")
     print(f"time_total_s = {sum(log.values()):.0f}")
 

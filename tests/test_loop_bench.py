@@ -91,3 +91,14 @@ def test_short_run_is_refused(tmp_path):
     path.write_text("time v(a)\n0 0\n1e-9 1\n")
     with pytest.raises(SystemExit):
         loop_bench.read_run(path, ["a"], 2e-9)
+
+
+def test_whole_run_is_asked_by_its_variable_at_tt_only():
+    name = loop_bench.WHOLE_LOOP_VARIABLE
+    assert loop_bench.whole_loop_asked("tt", {}) is False
+    assert loop_bench.whole_loop_asked("tt", {name: "0"}) is False
+    assert loop_bench.whole_loop_asked("tt", {name: "1"}) is True
+    with pytest.raises(SystemExit):
+        loop_bench.whole_loop_asked("ff_cold", {name: "1"})
+    with pytest.raises(SystemExit):
+        loop_bench.whole_loop_asked("tt", {name: "yes"})

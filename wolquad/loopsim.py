@@ -21,6 +21,51 @@ ICODE = 2
 TUNE_POINTS = (0.6, 1.1)
 
 
+@dataclasses.dataclass(frozen=True)
+class Start:
+    """Start-up kick on the tanks and, for open-loop runs, the run length and read window. With
+    nodeset the first open-loop run writes its operating point and later runs start from it."""
+    kick: float = 200e-6       # A for 60 ps, I a quarter cycle ahead of Q
+    stop: float = 24e-9
+    read_from: float = 14e-9
+    nodeset: bool = False
+
+
+# A kick of 4 mA puts the tanks within a few percent of their settled swing at once, so the
+# frequency can be read from 6 ns. It still reads about 90 ppm above the later window at tt,
+# because the swing keeps falling slowly for tens of ns; the loop bench's release run takes
+# that offset out.
+SLOW_START = Start()
+FAST_START = Start(kick=4e-3, stop=14e-9, read_from=6e-9, nodeset=True)
+
+# From scratch the operating point needs gmin stepping at tt and source stepping at ff_cold (16
+# and 36 s on a loaded machine); from a nodeset of the same netlist Newton converges directly.
+OPERATING_POINT = "operating_point.txt"
+NODESET_LINE = re.compile(r"^\s*(\S+)\s*=\s*(\S+)\s*$")
+
+
+def nodeset_lines(path, skip=()):
+    """.nodeset lines for the internal nodes of an operating point written by 'print all'.
+
+    Top-level nodes are left out, since sources and .ic set them differently from run to run.
+    """
+    values = {}
+    for line in Path(path).read_text().splitlines():
+        match = NODESET_LINE.match(line)
+        if not match:
+            raise ValueError(f"{path}: unreadable operating point line {line!r}")
+        name, value = match.group(1), float(match.group(2))
+        if "#" in name or "." not in name or name in skip:
+            continue
+        if not np.isfinite(value):
+            raise ValueError(f"{path}: {name} = {value}")
+        values[name] = value
+    if not values:
+        raise ValueError(f"{path}: no internal node in the operating point")
+    items = [f"v({name})={value:.7g}" for name, value in values.items()]
+    return [".nodeset " + " ".join(items[k:k + 8]) for k in range(0, len(items), 8)]
+
+
 def env(name):
     value = os.environ.get(name)
     if not value:
@@ -32,16 +77,16 @@ def bits(value, width):
     return [(value >> k) & 1 for k in range(width)]
 
 
-def code_sources(vdd, band):
+def code_sources(vdd, band, trim=TRIM_CODE, icode=ICODE):
     """Codes and enables held as the logic leaves them after calibration."""
     levels = {"en": 1, "vco_en": 1, "cp_en": 1, "sense_en": 0, "vpre": 0, "vpsel": 0}
     levels.update({f"b{k}": b for k, b in enumerate(bits(band, 4))})
-    levels.update({f"t{k}": b for k, b in enumerate(bits(TRIM_CODE, 5))})
-    levels.update({f"icode{k}": b for k, b in enumerate(bits(ICODE, 3))})
+    levels.update({f"t{k}": b for k, b in enumerate(bits(trim, 5))})
+    levels.update({f"icode{k}": b for k, b in enumerate(bits(icode, 3))})
     return [f"v_{name} {name} 0 {vdd * level:.4f}" for name, level in levels.items()]
 
 
-def deck_head(title, header, netlist, vdd):
+def deck_head(title, header, netlist, vdd, kick=SLOW_START.kick):
     return [
         title,
         f".include {header}",
@@ -64,8 +109,8 @@ def deck_head(title, header, netlist, vdd):
 
         # Start-up kick. ngspice's devices are silent, so the balanced tanks get a short push,
         # I a quarter cycle ahead of Q.
-        "i_kick_i xpll.ip xpll.in pulse(0 200u 20p 20p 20p 60p 1)",
-        "i_kick_q xpll.qp xpll.qn pulse(0 200u 120p 20p 20p 60p 1)",
+        f"i_kick_i xpll.ip xpll.in pulse(0 {kick:.4g} 20p 20p 20p 60p 1)",
+        f"i_kick_q xpll.qp xpll.qn pulse(0 {kick:.4g} 120p 20p 20p 60p 1)",
 
         "xpll ref en vco_en cp_en sense_en div_rst pfd_rst vpre vpsel b0 b1 b2 b3 "
         "t0 t1 t2 t3 t4 icode0 icode1 icode2 clk_ip clk_in clk_qp clk_qn fdiv win "
@@ -99,19 +144,24 @@ def read_run(path, names, stop):
     return data
 
 
-def tuning(workdir, header, netlist, vdd, points, name):
+def tuning(workdir, header, netlist, vdd, points, name, start=SLOW_START):
     """Open loop: frequency at (band, vtune) points, every load in place, vtune forced."""
-    lines = deck_head(f"* wolquad open-loop tuning ({name})", header, netlist, vdd)
+    lines = deck_head(f"* wolquad open-loop tuning ({name})", header, netlist, vdd, start.kick)
     lines += code_sources(vdd, points[0][0])
     # The dividers run, as in the closed loop. Held in reset they load the tank differently, and
     # the oscillator ran about 110 ppm faster at ss_hot (8 mV of vtune).
     lines += [f"v_div_rst div_rst 0 pwl(0 {vdd} 2n {vdd} 2.05n 0)", f"v_pfd_rst pfd_rst 0 {vdd}",
-              "v_tune vtune 0 0.85",
-              ".control", "set num_threads=1", "set wr_vecnames", "set wr_singlescale"]
+              "v_tune vtune 0 0.85"]
+    operating_point = Path(workdir) / OPERATING_POINT
+    if start.nodeset and operating_point.exists():
+        lines += nodeset_lines(operating_point)
+    lines += [".control", "set num_threads=1", "set wr_vecnames", "set wr_singlescale"]
+    if start.nodeset and not operating_point.exists():
+        lines += ["op", f"print all > {operating_point}"]
     for index, (band, vtune) in enumerate(points):
         lines += [f"alter v_b{k} dc = {vdd * bit:.4f}" for k, bit in enumerate(bits(band, 4))]
         lines += [f"alter v_tune dc = {vtune}",
-                  f"tran 5p 24n 0 {MAX_STEP}",
+                  f"tran 5p {start.stop:.4e} 0 {MAX_STEP}",
                   f"wrdata {workdir / f'{name}_{index}.txt'} v(xpll.ip) v(xpll.in)"]
     lines += [".endc", ".end"]
     deck = workdir / f"{name}.sp"
@@ -120,8 +170,8 @@ def tuning(workdir, header, netlist, vdd, points, name):
 
     result = {}
     for index, point in enumerate(points):
-        data = read_run(workdir / f"{name}_{index}.txt", ["xpll.ip", "xpll.in"], 24e-9)
-        keep = data["time"] > 14e-9
+        data = read_run(workdir / f"{name}_{index}.txt", ["xpll.ip", "xpll.in"], start.stop)
+        keep = data["time"] > start.read_from
         diff = data["xpll.ip"][keep] - data["xpll.in"][keep]
         result[point] = measure.frequency(data["time"][keep], diff, 0.0)
     return result
@@ -136,25 +186,25 @@ class LockCurve:
     search: dict = dataclasses.field(default_factory=dict)  # band -> Hz at vmid, as searched
 
 
-def band_search(workdir, header, netlist, vdd):
+def band_search(workdir, header, netlist, vdd, start=SLOW_START):
     """Binary search at vmid for the highest band at or below 2.5 GHz, and every band it read."""
     band = 0
     measured = {}
     for bit in (3, 2, 1, 0):
         trial = band | (1 << bit)
         measured[trial] = tuning(workdir, header, netlist, vdd, [(trial, 0.85)],
-                                 f"band{trial}")[(trial, 0.85)]
+                                 f"band{trial}", start)[(trial, 0.85)]
         if measured[trial] <= TARGET_HZ:
             band = trial
     if band not in measured:
         measured[band] = tuning(workdir, header, netlist, vdd, [(band, 0.85)],
-                                f"band{band}")[(band, 0.85)]
+                                f"band{band}", start)[(band, 0.85)]
     for b, f in sorted(measured.items()):
         print(f"band_{b}_ghz = {f / 1e9:.4f}")
     return band, measured
 
 
-def secant_vtune(workdir, header, netlist, vdd, band, low, high, name):
+def secant_vtune(workdir, header, netlist, vdd, band, low, high, name, start=SLOW_START):
     """vtune for 2.5 GHz in a band from the chord through two (vtune, Hz) points and one secant
     step, because the tuning curve bends between them. Returns vtune, the chord's slope and the
     step's own point."""
@@ -162,18 +212,19 @@ def secant_vtune(workdir, header, netlist, vdd, band, low, high, name):
     if kvco <= 0:
         raise SystemExit(f"loop: oscillator gain {kvco:.3e} Hz/V is not positive")
     guess = round(low[0] + (TARGET_HZ - low[1]) / kvco, 4)
-    first = tuning(workdir, header, netlist, vdd, [(band, guess)], name)[(band, guess)]
+    first = tuning(workdir, header, netlist, vdd, [(band, guess)], name, start)[(band, guess)]
     vtune = guess + (TARGET_HZ - first) / kvco
     if not 0.4 <= vtune <= 1.3:
         raise SystemExit(f"loop: 2.5 GHz needs vtune {vtune:.3f} V in band {band}, outside 0.4 to 1.3 V")
     return vtune, kvco, (guess, first)
 
 
-def band_curve(workdir, header, netlist, vdd, band, measured):
+def band_curve(workdir, header, netlist, vdd, band, measured, start=SLOW_START):
     """vtune for 2.5 GHz in a band from its two tuning points and one secant step."""
-    ends = tuning(workdir, header, netlist, vdd, [(band, v) for v in TUNE_POINTS], "slope")
+    ends = tuning(workdir, header, netlist, vdd, [(band, v) for v in TUNE_POINTS], "slope", start)
     low, high = ((v, ends[(band, v)]) for v in TUNE_POINTS)
-    vtune, kvco, step = secant_vtune(workdir, header, netlist, vdd, band, low, high, "refine")
+    vtune, kvco, step = secant_vtune(workdir, header, netlist, vdd, band, low, high, "refine",
+                                     start)
     points = {0.85: measured[band], step[0]: step[1], low[0]: low[1], high[0]: high[1]}
     return LockCurve(band, vtune, kvco, points, dict(measured))
 
@@ -184,7 +235,8 @@ def lock_curve(workdir, header, netlist, vdd):
     return band_curve(workdir, header, netlist, vdd, band, measured)
 
 
-def calibration_curve(workdir, header, netlist, vdd, band, measured, upper, vend):
+def calibration_curve(workdir, header, netlist, vdd, band, measured, upper, vend,
+                      start=SLOW_START):
     """The calibration's lock point after the search ended on `upper`.
 
     The logic races `upper` once more with vtune at vend and drops to `band`, the band below,
@@ -193,14 +245,15 @@ def calibration_curve(workdir, header, netlist, vdd, band, measured, upper, vend
     frequency of `upper` at vend (None when `upper` is `band`).
     """
     if upper == band:
-        return band_curve(workdir, header, netlist, vdd, band, measured), None
+        return band_curve(workdir, header, netlist, vdd, band, measured, start), None
     if upper not in measured:
         raise SystemExit(f"loop: band {upper} was not read at vmid by the search")
-    at_vend = tuning(workdir, header, netlist, vdd, [(upper, vend)], "vend")[(upper, vend)]
+    at_vend = tuning(workdir, header, netlist, vdd, [(upper, vend)], "vend", start)[(upper, vend)]
     if at_vend > TARGET_HZ:
-        return band_curve(workdir, header, netlist, vdd, band, measured), at_vend
+        return band_curve(workdir, header, netlist, vdd, band, measured, start), at_vend
     low, high = (vend, at_vend), (0.85, measured[upper])
-    vtune, kvco, step = secant_vtune(workdir, header, netlist, vdd, upper, low, high, "refine")
+    vtune, kvco, step = secant_vtune(workdir, header, netlist, vdd, upper, low, high, "refine",
+                                     start)
     points = {low[0]: low[1], high[0]: high[1], step[0]: step[1]}
     return LockCurve(upper, vtune, kvco, points, dict(measured)), at_vend
 
