@@ -12,7 +12,6 @@ from model import fit, lock_runs, trim_step  # noqa: E402
 from wolquad import measure  # noqa: E402
 
 PUMP_CODES = range(8)
-TYPICAL_VARACTOR_F = 0.96e-12
 
 
 def figure(name, value, digits=4):
@@ -21,34 +20,41 @@ def figure(name, value, digits=4):
 
 def measure_blocks(corner, timer, full_table, trim):
     target = fit.N_DIV * fit.FREF
-    with timer.part("lock"):
-        search_band, search_vtune, kvco_wide, search = fit.lock(corner)
+    with timer.part("search"):
+        search_band, search = fit.band_search(corner)
     for code, frequency in sorted(search.items()):
         figure(f"search_band_{code}_ghz", frequency / 1e9)
     print(f"search_lock_band = {search_band}")
-    figure("search_lock_vtune_v", search_vtune)
-    figure("kvco_wide_mhz_per_v", kvco_wide / 1e6, 2)
 
-    # the logic's search may end one band higher, so that band is measured in full too
+    # The preset's voltages come from the ladder before the step, so a short run gives vend
+    # for the band choice. The time constant is read later with the measured varactor load.
+    with timer.part("ladder"):
+        ladder = fit.ladder(corner)
+
+    # The search ends one band higher unless the band it fitted is already above the target,
+    # and its vend race keeps that band unless it still runs above 2.5 GHz at vend. Only the
+    # band where the calibration locks is read at 0.4 and 1.3 V. The logic's races read every
+    # other band at vmid, where the search measured it, so the rest of the table is filled from
+    # the measured rows (lock_figures refuses a lock in a filled band). The band below is read
+    # too when the vend race is too close to call.
     upper = lock_runs.upper_band(search_band, search, target)
-    points = fit.table_points(search_band, full_table)
-    if not full_table and upper != search_band:
-        points += fit.table_points(upper)
+    points = fit.table_points(upper, full_table)
     with timer.part("table"):
         table = fit.band_table(corner, points, "table", known=search)
-    print(f"band table: bands {sorted({b for b, _ in points})} at 0.4, 0.85 and 1.3 V, "
-          f"searched bands {sorted(search)} at 0.85 V, the rest not measured")
-
-    # The preset's voltages come from the ladder before the step, so a first run with the
-    # typical varactor load gives vend for the band choice. The time constant is read later.
-    with timer.part("ladder"):
-        ladder = fit.preset(corner, TYPICAL_VARACTOR_F)
-    band, vtune = lock_runs.calibration_point(table, search_band, search_vtune, upper,
-                                              ladder["vend"], target)
+        band = lock_runs.calibration_band(table, search_band, upper, ladder["vend"], target)
+        at_vend = lock_runs.tuning_curve(table[upper], ladder["vend"])
+        if band != upper or (upper != search_band
+                             and abs(at_vend - target) < lock_runs.RACE_MARGIN_HZ):
+            table = fit.band_table(corner, fit.table_points(search_band), "table_below",
+                                   known=search, table=table)
+    band, vtune = lock_runs.calibration_point(table, search_band, upper, ladder["vend"], target)
+    measured = sorted(lock_runs.measured_rows(table))
+    print(f"band table: bands {measured} at 0.4, 0.85 and 1.3 V, searched bands {sorted(search)} "
+          "at 0.85 V, the rest not measured")
     print(f"lock_band = {band}")
     figure("lock_vtune_v", vtune)
     print(f"the calibration's band: the lowest above {target / 1e9:.1f} GHz at vmid is {upper}, "
-          f"which runs at {lock_runs.tuning_curve(table[upper], ladder['vend']) / 1e9:.4f} GHz "
+          f"which runs at {at_vend / 1e9:.4f} GHz "
           f"at vend ({ladder['vend']:.4f} V), so the logic keeps band {band}; every figure below "
           "is taken there")
 
@@ -107,7 +113,8 @@ def measure_blocks(corner, timer, full_table, trim):
 
     c_varactor = oscillator["c_varactor"]
     with timer.part("spur"):
-        spur = fit.reference_spur(corner, vtune, c_varactor, oscillator["kvco"])
+        spur = fit.reference_spur(corner, vtune, c_varactor, oscillator["kvco"],
+                                  oscillator["ref_replica"], icp)
     figure("static_error_ps", spur["static_error"] * 1e12, 2)
     figure("ripple_uv", spur["ripple"] * 1e6, 3)
     figure("pfd_reset_ps", spur["pfd_reset"] * 1e12, 1)
@@ -193,7 +200,7 @@ def lock_figures(corner, params, ref_replica, timer):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--full-table", action="store_true",
-                        help="measure all 16 bands at 0.4, 0.85 and 1.3 V (about 25 min more)")
+                        help="measure all 16 bands at 0.4, 0.85 and 1.3 V (about 44 more points)")
     parser.add_argument("--trim-step", action="store_true",
                         help="read the I/Q trim step from two QVCO runs (2 to 4 min more)")
     args = parser.parse_args(argv)

@@ -1,7 +1,6 @@
 """Block measurements on transistors at one corner, and the loop parameters fitted from them."""
 
 import contextlib
-import io
 import json
 import math
 import re
@@ -278,17 +277,6 @@ def run_ngspice(deck_path, log_path):
     return text
 
 
-@contextlib.contextmanager
-def own_check():
-    """Runs loopsim's tuning decks through run_ngspice above."""
-    original = loopsim.run_ngspice
-    loopsim.run_ngspice = run_ngspice
-    try:
-        yield
-    finally:
-        loopsim.run_ngspice = original
-
-
 def run(corner, name, lines):
     deck = corner.workdir / f"{name}.sp"
     deck.write_text("\n".join(lines) + "\n")
@@ -357,17 +345,56 @@ def static_switches(vdd, up_on, dn_on):
 
 # lock point, oscillator gain and band table
 
-def lock(corner):
-    """The calibration's band and vtune at 2.5 GHz, and the search's readings."""
-    printed = io.StringIO()
-    with contextlib.redirect_stdout(printed), own_check():
-        band, vtune, kvco_wide = loopsim.lock_point(corner.workdir, corner.header,
-                                                    corner.netlist, corner.vdd)
-    search = {int(b): float(f) * 1e9
-              for b, f in re.findall(r"^band_(\d+)_ghz = (\S+)$", printed.getvalue(), re.MULTILINE)}
-    if band not in search:
-        raise FitError(f"the band search did not report band {band}")
-    return band, vtune, kvco_wide, search
+# Open-loop tuning runs. The tanks reach their swing within 1 % about 5 ns after the kick and
+# the frequency settles sooner, so a point is read from 5 to 12 ns. A slower drift remains, and
+# the 14 to 24 ns window of the first version read every band about 0.2 MHz lower at tt.
+TUNE_STOP = 12e-9
+TUNE_FROM = 5e-9
+TARGET = N_DIV * FREF
+
+
+def tuning(corner, points, name):
+    """Open loop, every load in place, vtune forced: frequency at each (band, vtune) point."""
+    vdd = corner.vdd
+    lines = loopsim.deck_head(f"* wolquad open-loop tuning ({name})", corner.header,
+                              corner.netlist, vdd)
+    lines += loopsim.code_sources(vdd, points[0][0])
+
+    # the dividers run as in the closed loop, since held in reset they load the tank differently
+    lines += [f"v_div_rst div_rst 0 pwl(0 {vdd} 2n {vdd} 2.05n 0)", f"v_pfd_rst pfd_rst 0 {vdd}",
+              "v_tune vtune 0 0.85",
+              ".control", "set num_threads=1", "set wr_vecnames", "set wr_singlescale"]
+    for index, (band, vtune) in enumerate(points):
+        lines += [f"alter v_b{k} dc = {vdd * bit:.4f}" for k, bit in enumerate(loopsim.bits(band, 4))]
+        lines += [f"alter v_tune dc = {vtune}",
+                  f"tran 5p {TUNE_STOP:.4e} 0 {loopsim.MAX_STEP}",
+                  f"wrdata {corner.workdir / f'{name}_{index}.txt'} v(xpll.ip) v(xpll.in)"]
+    lines += [".endc", ".end"]
+    run(corner, name, lines)
+
+    result = {}
+    for index, point in enumerate(points):
+        data = loopsim.read_run(corner.workdir / f"{name}_{index}.txt", ["xpll.ip", "xpll.in"],
+                                TUNE_STOP)
+        keep = data["time"] > TUNE_FROM
+        diff = data["xpll.ip"][keep] - data["xpll.in"][keep]
+        result[point] = measure.frequency(data["time"][keep], diff, 0.0)
+    return result
+
+
+def band_search(corner):
+    """The calibration's binary search at vmid: the highest band at or below 2.5 GHz, and the
+    frequency of every band it read."""
+    band = 0
+    measured = {}
+    for bit in (3, 2, 1, 0):
+        trial = band | (1 << bit)
+        measured[trial] = tuning(corner, [(trial, 0.85)], f"band{trial}")[(trial, 0.85)]
+        if measured[trial] <= TARGET:
+            band = trial
+    if band not in measured:
+        measured[band] = tuning(corner, [(band, 0.85)], f"band{band}")[(band, 0.85)]
+    return band, measured
 
 
 def open_loop_run(corner, band, vtune, name, stop, div_release=None, tune_step=None):
@@ -421,13 +448,15 @@ def lpf_step_charge(corner, vtune, at, height, t0, t1):
     return -charge(data["time"], data["i(v_tune)"], t0, t1)
 
 
-# settle, window and step times of the two runs around the lock point (s)
-SETTLE = 14e-9
+# Settle, window and step times of the two runs around the lock point (s). The release comes
+# 20 periods of 2.5 GHz before the 14 ns of the first version, so the dividers are released at
+# about the same oscillator phase and read about the same latency.
+SETTLE = 6e-9
 WINDOW = 10e-9
-RELEASE = 14e-9
-STEP_AT = 30.6e-9
+RELEASE = 6e-9
+STEP_AT = 22.6e-9
 STEP_HEIGHT = 0.02
-STEP_STOP = 35e-9
+STEP_STOP = 27e-9
 LEAK_LIMIT = 1e-4
 
 
@@ -486,19 +515,20 @@ def oscillator_at_lock(corner, band, vtune):
             "c_varactor": c_varactor}
 
 
-def band_table(corner, points, name, known=None):
+def band_table(corner, points, name, known=None, table=None):
     """Frequencies at (band, vtune) points on the 0.4, 0.85 and 1.3 V grid, None elsewhere.
 
-    Points already in known (band to frequency at 0.85 V, as the search reads them) are
-    not run again.
+    Points already in known (band to frequency at 0.85 V, as the search reads them) or in
+    table are not run again, and table's entries are kept.
     """
     known = known or {}
-    middle = TABLE_VTUNE.index(0.85)
-    points = [(b, v) for b, v in points if not (v == TABLE_VTUNE[middle] and b in known)]
-    with own_check():
-        measured = loopsim.tuning(corner.workdir, corner.header, corner.netlist, corner.vdd,
-                              points, name)
-    measured.update({(b, TABLE_VTUNE[middle]): f for b, f in known.items()})
+    table = table or [[None] * len(TABLE_VTUNE) for _ in range(BANDS)]
+    measured = {(b, v): f for b, row in enumerate(table) for v, f in zip(TABLE_VTUNE, row)
+                if f is not None}
+    measured.update({(b, 0.85): f for b, f in known.items()})
+    points = [point for point in points if point not in measured]
+    if points:
+        measured.update(tuning(corner, points, name))
     return [[measured.get((b, v)) for v in TABLE_VTUNE] for b in range(BANDS)]
 
 
@@ -511,29 +541,25 @@ def table_points(band, full=False):
 # pump current
 
 def pump_current(corner, vcp):
-    """Up and down currents at icode 2 over vcp, DC, switch gates held."""
-    lines = block_head("* wolquad pump current against vcp at icode 2", corner)
+    """Up and down currents at icode 2 with vcp held at the lock vtune, DC, switch gates held.
+
+    Each is an operating point of its own, since a DC sweep of vcp fell back on gmin stepping
+    at every point and took about 25 s for the one value that is used.
+    """
+    lines = block_head("* wolquad pump current at the lock vtune, icode 2", corner)
     lines += bias_and_pump(corner, "up upb", "dn dnb")
     lines += static_switches(corner.vdd, 1, 0)
-    lines += ["v_cp vcp 0 0.85", ".control", "set num_threads=1", "set wr_vecnames",
-              "set wr_singlescale"]
+    lines += [f"v_cp vcp 0 {vcp:.5f}", ".control", "set num_threads=1"]
     sweeps = {"up": (1, 0), "down": (0, 1)}
     for name, (up_on, dn_on) in sweeps.items():
         lines += [f"alter v_up dc = {corner.vdd * up_on}", f"alter v_upb dc = {corner.vdd * (1 - up_on)}",
                   f"alter v_dn dc = {corner.vdd * dn_on}", f"alter v_dnb dc = {corner.vdd * (1 - dn_on)}",
-                  "dc v_cp 0.3 1.4 0.05",
-                  f"wrdata {corner.workdir / ('pump_' + name + '.txt')} i(v_cp)"]
+                  "op", f"let pump_{name} = i(v_cp)", f'echo "pump_{name} = $&pump_{name}"']
     lines += [".endc", ".end"]
-    run(corner, "pump", lines)
+    values = echoed(run(corner, "pump", lines), [f"pump_{name}" for name in sweeps])
 
-    currents = {}
-    for name in sweeps:
-        data = measure.read_wrdata(corner.workdir / f"pump_{name}.txt", ["i(v_cp)"])
-        sweep, current = data["time"], data["i(v_cp)"]
-        if not (sweep[0] <= vcp <= sweep[-1]) or len(sweep) < 20:
-            raise FitError(f"pump sweep {name} does not cover vcp = {vcp:.3f} V")
-        # current into the source's + terminal: up pushes into it, down pulls out
-        currents[name] = float(np.interp(vcp, sweep, current)) * (1 if name == "up" else -1)
+    # current into the source's + terminal: up pushes into it, down pulls out
+    currents = {"up": values["pump_up"], "down": -values["pump_down"]}
     if not all(value > 0 for value in currents.values()):
         raise FitError(f"pump currents have the wrong sign: {currents}")
     return currents["up"], currents["down"]
@@ -560,7 +586,9 @@ def filter_values(corner):
 
 # detector, pump and filter in lock
 
-SPUR_CYCLES = 12
+# The mean pump current settles to within 1 nA after the first cycle (tt), and the ripple to
+# 0.02 dB, so the last four of six cycles are read.
+SPUR_CYCLES = 6
 SPUR_READ = 4
 SPUR_SOURCE_OHM = 50
 SPUR_EDGE = 50e-12
@@ -616,40 +644,50 @@ def lock_run(corner, name, offset, vtune, c_varactor, waves=False):
     return data
 
 
-def reference_spur(corner, vtune, c_varactor, kvco, tolerance=2e-9, tries=8):
-    """Static phase error for zero mean pump current by secant steps, then the spur.
+def balance_offset(mean_current, start, slope, tolerance=2e-9, tries=8):
+    """fdiv's offset from ref for zero mean pump current; returns it and the last reading.
 
-    The search moves fdiv against ref at the detector's ports, and starts a replica delay
-    away from balance. The static error is then read at the detector's own inputs, fdiv
-    against the delayed reference.
+    mean_current(index, offset) runs one lock run and returns its mean current and data. The
+    first step uses slope, the pump current over the reference period, since the up pulse widens
+    by the divider's extra lag, and the later ones are secant steps.
     """
-    offsets, currents = [0.0], []
-    data = None
+    if not slope > 0:
+        raise FitError(f"the starting slope {slope!r} A/s is not positive")
+    offsets, currents = [start], []
     for index in range(tries):
-        data = lock_run(corner, f"spur_{index}", offsets[-1], vtune, c_varactor, waves=True)
-        currents.append(data["mean_current"])
+        current, data = mean_current(index, offsets[-1])
+        currents.append(current)
         print(f"spur search: offset {offsets[-1] * 1e12:8.2f} ps, "
-              f"mean pump current {currents[-1] * 1e9:9.2f} nA", flush=True)
-        if abs(currents[-1]) < tolerance:
-            break
-        if len(offsets) == 1:
-            # fdiv moved by the replica delay that the first run read meets ref_late
-            offsets.append(offsets[-1] + data["replica"])
-            continue
-        slope = (currents[-1] - currents[-2]) / (offsets[-1] - offsets[-2])
-        if slope <= 0:
-            raise FitError("mean pump current does not rise with the divider's lag")
-        offsets.append(offsets[-1] - currents[-1] / slope)
-    else:
-        raise FitError(f"mean pump current still {currents[-1] * 1e9:.1f} nA after {tries} runs")
+              f"mean pump current {current * 1e9:9.2f} nA", flush=True)
+        if abs(current) < tolerance:
+            return offsets[-1], current, data, len(currents)
+        if len(offsets) > 1:
+            slope = (currents[-1] - currents[-2]) / (offsets[-1] - offsets[-2])
+            if slope <= 0:
+                raise FitError("mean pump current does not rise with the divider's lag")
+        offsets.append(offsets[-1] - current / slope)
+    raise FitError(f"mean pump current still {currents[-1] * 1e9:.1f} nA after {tries} runs")
 
+
+def reference_spur(corner, vtune, c_varactor, kvco, replica, icp):
+    """Static phase error for zero mean pump current, then the spur.
+
+    The search moves fdiv against ref at the detector's ports and starts at the replica delay
+    that the oscillator runs read, where fdiv meets ref_late. The static error is then read at
+    the detector's own inputs, fdiv against the delayed reference.
+    """
+    def mean_current(index, offset):
+        data = lock_run(corner, f"spur_{index}", offset, vtune, c_varactor, waves=True)
+        return data["mean_current"], data
+
+    offset, current, data, runs = balance_offset(mean_current, replica, icp / TREF)
     ripple = fourier_amplitude(data["time"], data["vtune"], FREF, data["read_start"], SPUR_READ)
     keep = data["time"] > data["read_start"] - TREF / 2
     widths = overlap_widths(data["time"][keep], data["up"][keep], data["dn"][keep], corner.vdd / 2)
-    return {"static_error": data["edge_error"], "port_offset": offsets[len(currents) - 1],
-            "ref_replica": data["replica"], "mean_current": currents[-1],
+    return {"static_error": data["edge_error"], "port_offset": offset,
+            "ref_replica": data["replica"], "mean_current": current,
             "ripple": ripple, "spur": spur_dbc(kvco, ripple), "pfd_reset": float(np.mean(widths)),
-            "runs": len(currents)}
+            "runs": runs}
 
 
 # preset, droop
@@ -658,9 +696,12 @@ PRESET_AT = 10e-9
 PRESET_STOP = 3e-6
 PRESET_FROM = 0.4
 
+# the typical varactor load, for the ladder's run, which ends before the step
+LADDER_VARACTOR_F = 0.96e-12
 
-def preset(corner, c_varactor):
-    """vpre raised with vcp at 0.4 V: time to cover 1 - 1/e of the way to vmid."""
+
+def preset_run(corner, c_varactor, stop, name):
+    """vpre raised at PRESET_AT with vcp at 0.4 V; returns the waves, vmid and vend before it."""
     vdd = corner.vdd
     lines = block_head("* wolquad preset from 0.4 V to vmid", corner)
     lines += bias_and_pump(corner, "up upb", "dn dnb", vpre=None)
@@ -671,18 +712,29 @@ def preset(corner, c_varactor):
               f".ic v(vcp)={PRESET_FROM} v(xlpf.nz)={PRESET_FROM} v(vtune)={PRESET_FROM}",
               ".save v(vcp) v(vmid) v(vend)",
               ".control", "set num_threads=1", "set wr_vecnames", "set wr_singlescale",
-              f"tran 1n {PRESET_STOP:.4e} 0 2n",
-              f"wrdata {corner.workdir / 'preset.txt'} v(vcp) v(vmid) v(vend)",
+              f"tran 1n {stop:.4e} 0 2n",
+              f"wrdata {corner.workdir / (name + '.txt')} v(vcp) v(vmid) v(vend)",
               ".endc", ".end"]
-    run(corner, "preset", lines)
-    data = loopsim.read_run(corner.workdir / "preset.txt", ["vcp", "vmid", "vend"], PRESET_STOP)
+    run(corner, name, lines)
+    data = loopsim.read_run(corner.workdir / f"{name}.txt", ["vcp", "vmid", "vend"], stop)
     before = data["time"] < PRESET_AT
     vmid = float(data["vmid"][before][-1])
     vend = float(data["vend"][before][-1])
     check_ladder(vmid, vend, vdd)
+    return data, vmid, vend
+
+
+def ladder(corner):
+    """vmid and vend from the ladder, read just before the preset step."""
+    _, vmid, vend = preset_run(corner, LADDER_VARACTOR_F, PRESET_AT + 2e-9, "ladder")
+    return {"vmid": vmid, "vend": vend}
+
+
+def preset(corner, c_varactor):
+    """vpre raised with vcp at 0.4 V: time to cover 1 - 1/e of the way to vmid."""
+    data, vmid, vend = preset_run(corner, c_varactor, PRESET_STOP, "preset")
     tau = settling_tau(data["time"], data["vcp"], PRESET_AT, PRESET_FROM, vmid)
-    return {"vmid": vmid, "vend": vend, "tau": tau,
-            "final": float(data["vcp"][-1])}
+    return {"vmid": vmid, "vend": vend, "tau": tau}
 
 
 def droop(corner, band, vtune, c_total):

@@ -85,22 +85,42 @@ def tuning_curve(row, vtune):
     return f_mid + slope * (vtune - v_mid) + curve * (vtune - v_mid) ** 2
 
 
-def calibration_point(table, band, vtune, upper, vend, target):
-    """Band and vtune where the logic's calibration locks, from the measured table.
+# The logic's races end on divider edges that come the latency late, which moves their
+# threshold by about 3 MHz at 1 ns, so a band within this of the target at vend can go either way.
+RACE_MARGIN_HZ = 5e6
 
-    The search ends on `upper`, and its vend race drops to `band` when `upper` still runs above
-    the target at vend. The vtune of a band other than the fitted one is read from its curve.
+
+def calibration_band(table, band, upper, vend, target):
+    """Band where the logic's calibration locks, from the measured table.
+
+    The search ends on `upper`, and its vend race drops to `band`, the band below, when `upper`
+    still runs above the target at vend. Only the row of `upper` is needed to tell.
     """
-    for code in {band, upper}:
-        if any(f is None for f in table[code]):
-            raise LockRunError(f"band {code} is not measured at every table voltage")
-    if upper == band or tuning_curve(table[upper], vend) > target:
-        return band, vtune
+    if upper == band:
+        return band
+    if any(f is None for f in table[upper]):
+        raise LockRunError(f"band {upper} is not measured at every table voltage")
+    return band if tuning_curve(table[upper], vend) > target else upper
+
+
+def lock_vtune(row, target):
+    """vtune where one band's tuning curve reaches the target inside 0.4 to 1.3 V."""
+    if any(f is None for f in row):
+        raise LockRunError("the band is not measured at every table voltage")
     grid = np.linspace(TABLE_VTUNE[0], TABLE_VTUNE[-1], 901)
-    frequencies = np.array([tuning_curve(table[upper], v) for v in grid])
+    frequencies = np.array([tuning_curve(row, v) for v in grid])
     if np.any(np.diff(frequencies) <= 0) or not frequencies[0] <= target <= frequencies[-1]:
-        raise LockRunError(f"band {upper} does not reach {target / 1e9:.4f} GHz once over 0.4 to 1.3 V")
-    return upper, float(np.interp(target, frequencies, grid))
+        raise LockRunError(f"the band does not reach {target / 1e9:.4f} GHz once over 0.4 to 1.3 V")
+    return float(np.interp(target, frequencies, grid))
+
+
+def calibration_point(table, band, upper, vend, target):
+    """Band and vtune where the logic's calibration locks; the chosen band needs its whole row."""
+    chosen = calibration_band(table, band, upper, vend, target)
+    try:
+        return chosen, lock_vtune(table[chosen], target)
+    except LockRunError as error:
+        raise LockRunError(f"band {chosen}: {error}") from error
 
 
 def complete_table(table):

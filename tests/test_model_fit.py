@@ -264,6 +264,52 @@ def test_table_points_cover_the_lock_band():
     assert len(fit.table_points(3, full=True)) == 48
 
 
+def fake_tuning(monkeypatch, runs):
+    """fit.tuning replaced by a band at 2.4 GHz + 25 MHz a code + 60 MHz/V from 0.85 V."""
+    def tuning(corner, points, name):
+        runs.append(list(points))
+        return {(b, v): 2.4e9 + 25e6 * b + 60e6 * (v - 0.85) for b, v in points}
+    monkeypatch.setattr(fit, "tuning", tuning)
+
+
+def test_band_search_reads_the_bands_of_the_binary_search(monkeypatch):
+    runs = []
+    fake_tuning(monkeypatch, runs)
+    band, measured = fit.band_search(None)
+    # 2.5 GHz lies between band 4 (2.5 GHz, kept) and band 5
+    assert band == 4
+    assert sorted(measured) == [4, 5, 6, 8]
+    assert [run[0][0] for run in runs] == [8, 4, 6, 5]
+
+
+def test_band_search_reads_band_zero_when_every_trial_is_fast(monkeypatch):
+    runs = []
+    fake_tuning(monkeypatch, runs)
+    monkeypatch.setattr(fit, "TARGET", 2.3e9)
+    band, measured = fit.band_search(None)
+    assert band == 0
+    assert sorted(measured) == [0, 1, 2, 4, 8]
+
+
+def test_band_table_runs_only_the_missing_points_and_keeps_the_rest(monkeypatch):
+    runs = []
+    fake_tuning(monkeypatch, runs)
+    known = {9: 2.625e9, 8: 2.6e9}
+    table = fit.band_table(None, fit.table_points(9), "table", known=known)
+    assert runs == [[(9, 0.4), (9, 1.3)]]
+    assert table[9] == pytest.approx([2.598e9, 2.625e9, 2.652e9])
+    assert table[8] == [None, 2.6e9, None]
+    assert table[3] == [None, None, None]
+
+    table = fit.band_table(None, fit.table_points(8) + fit.table_points(9), "below",
+                           known=known, table=table)
+    assert runs[1] == [(8, 0.4), (8, 1.3)]
+    assert table[8] == pytest.approx([2.573e9, 2.6e9, 2.627e9])
+    assert table[9] == pytest.approx([2.598e9, 2.625e9, 2.652e9])
+    fit.band_table(None, fit.table_points(9), "again", known=known, table=table)
+    assert len(runs) == 2
+
+
 def test_ladder_check_catches_the_false_state():
     fit.check_ladder(0.8925, 0.42, 1.89)
     with pytest.raises(fit.FitError):
@@ -287,3 +333,53 @@ def test_pump_code_from_kvco_at_lock(kvco, code):
 def test_pump_code_refuses_a_missing_gain():
     with pytest.raises(fit.FitError):
         fit.pump_code(0.0)
+
+
+# static phase error search
+
+def pump(zero, slope, bend=0.0):
+    """Mean pump current against fdiv's offset, zero at `zero`, with an optional bend."""
+    readings = []
+
+    def mean_current(index, offset):
+        readings.append(offset)
+        lag = offset - zero
+        return slope * lag + bend * lag * abs(lag), {"index": index}
+    return mean_current, readings
+
+
+def test_balance_takes_one_step_on_a_straight_pump():
+    # 300 uA over 12.8 ns, 2 ps from balance: the first step lands on it
+    slope = 300e-6 / 12.8e-9
+    mean_current, readings = pump(711e-12, slope)
+    offset, current, data, runs = fit.balance_offset(mean_current, 709e-12, slope)
+    assert runs == 2 and data["index"] == 1
+    assert offset == pytest.approx(711e-12, abs=1e-16)
+    assert abs(current) < 2e-9
+
+
+def test_balance_corrects_a_wrong_first_slope_by_secant_steps():
+    slope = 300e-6 / 12.8e-9
+    mean_current, readings = pump(711e-12, slope, bend=2e6)
+    offset, current, _, runs = fit.balance_offset(mean_current, 600e-12, 0.5 * slope)
+    assert abs(current) < 2e-9
+    assert offset == pytest.approx(711e-12, abs=0.1e-12)
+    assert 2 < runs <= 8
+    # the second reading is a full step with the given slope, twice too far
+    assert readings[1] - readings[0] == pytest.approx(2 * 111e-12, rel=0.05)
+
+
+def test_balance_refuses_a_current_that_falls_with_the_lag():
+    mean_current, _ = pump(711e-12, -300e-6 / 12.8e-9)
+    with pytest.raises(fit.FitError, match="does not rise"):
+        fit.balance_offset(mean_current, 700e-12, 300e-6 / 12.8e-9)
+
+
+def test_balance_refuses_a_bad_start_slope_and_gives_up_after_its_runs():
+    mean_current, _ = pump(711e-12, 300e-6 / 12.8e-9)
+    with pytest.raises(fit.FitError):
+        fit.balance_offset(mean_current, 700e-12, 0.0)
+
+    # a first slope ten times too steep leaves most of the error for the run that is not made
+    with pytest.raises(fit.FitError, match="after 2 runs"):
+        fit.balance_offset(mean_current, 700e-12, 10 * 300e-6 / 12.8e-9, tries=2)

@@ -331,24 +331,53 @@ def test_tuning_curve_is_the_parabola_inside_and_straight_beyond():
 def test_calibration_keeps_the_upper_band_that_reaches_down():
     rows = table()
     rows[10] = [2.49e9, 2.53e9, 2.56e9]
-    band, vtune = lock_runs.calibration_point(rows, 9, 1.01, 10, 0.45, TARGET)
+    band, vtune = lock_runs.calibration_point(rows, 9, 10, 0.45, TARGET)
     assert band == 10
     assert lock_runs.tuning_curve(rows[10], vtune) == pytest.approx(TARGET, rel=1e-6)
     assert 0.4 < vtune < 0.85
 
 
-def test_calibration_drops_to_the_fitted_band_when_the_upper_runs_fast():
+def test_calibration_drops_to_the_band_below_when_the_upper_runs_fast():
     rows = table()
     rows[10] = [2.505e9, 2.53e9, 2.56e9]
-    assert lock_runs.calibration_point(rows, 9, 1.01, 10, 0.45, TARGET) == (9, 1.01)
-    assert lock_runs.calibration_point(rows, 9, 1.01, 9, 0.45, TARGET) == (9, 1.01)
+    rows[9] = [2.48e9, 2.495e9, 2.515e9]
+    assert lock_runs.calibration_band(rows, 9, 10, 0.45, TARGET) == 9
+    band, vtune = lock_runs.calibration_point(rows, 9, 10, 0.45, TARGET)
+    assert band == 9
+    assert lock_runs.tuning_curve(rows[9], vtune) == pytest.approx(TARGET, rel=1e-6)
+    assert 0.85 < vtune < 1.3
+    assert lock_runs.calibration_point(rows, 9, 9, 0.45, TARGET) == (9, vtune)
 
 
-def test_calibration_needs_both_bands_measured():
+def test_calibration_band_needs_only_the_upper_row():
+    rows = table()
+    rows[9] = [None, rows[9][1], None]
+    rows[10] = [2.49e9, 2.53e9, 2.56e9]
+    assert lock_runs.calibration_band(rows, 9, 10, 0.45, TARGET) == 10
+    rows[10] = [2.505e9, 2.53e9, 2.56e9]
+    assert lock_runs.calibration_band(rows, 9, 10, 0.45, TARGET) == 9
+    with pytest.raises(LockRunError, match="band 9"):
+        lock_runs.calibration_point(rows, 9, 10, 0.45, TARGET)
+
+
+def test_calibration_needs_the_upper_band_measured():
     rows = table()
     rows[10][0] = None
     with pytest.raises(LockRunError):
-        lock_runs.calibration_point(rows, 9, 1.01, 10, 0.45, TARGET)
+        lock_runs.calibration_band(rows, 9, 10, 0.45, TARGET)
+
+
+def test_lock_vtune_of_a_straight_band():
+    # 2.47 GHz at 0.4 V and 60 MHz/V, so 2.5 GHz at exactly 0.9 V
+    row = [2.47e9, 2.497e9, 2.524e9]
+    assert lock_runs.lock_vtune(row, TARGET) == pytest.approx(0.9, abs=1e-4)
+
+
+@pytest.mark.parametrize("row", [[2.51e9, 2.52e9, 2.53e9], [2.47e9, 2.48e9, 2.49e9],
+                                 [2.53e9, 2.51e9, 2.49e9], [2.47e9, None, 2.53e9]])
+def test_lock_vtune_refuses_a_band_that_misses_or_falls(row):
+    with pytest.raises(LockRunError):
+        lock_runs.lock_vtune(row, TARGET)
 
 
 # failed simulations
