@@ -60,7 +60,26 @@ latency is measured from `rst_div` at half supply, and the release error is the 
 edge against `ref_late`, over all release phases against the oscillator and the launches 0,
 0.75 and 1.5 ns.
 
-RESULTS_TABLE
+| figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| flop clock-to-output, `ref` to `rst_div` (ps) | 126.2 | 165.3 | 150.6 | 99.9 |
+| replica, `ref` to `ref_late` (ps) | 829.1 | 1075.0 | 1160.1 | 653.1 |
+| divider latency from `rst_div` over phases (ps) | 505 to 902 | 702 to 1099 | 811 to 1207 | 365 to 762 |
+| release error over phases and launches (ps) | −198.0 to +198.8 | −207.9 to +188.9 | −198.5 to +197.7 | −188.4 to +208.4 |
+| middle of the release error (ps) | +0.4 | −9.5 | −0.4 | +10.0 |
+| run time, two corners side by side (min) | 8.7 | 8.3 | 8.6 | 9.0 |
+
+The step's position is bisected to 3.1 ps, so each end of the range can lie up to 3.1 ps
+further out and the middle is known to 1.6 ps. Before the retiming the replica was 711, 925,
+1011 and 557 ps and the middle +4.9, −7.6, +9.0 and +14.4 ps (Centring the release replica),
+without the logic's own delay to `div_rst`, which added to every error. The replica grew by
+118, 150, 149 and 96 ps, which is the flop's copy less the inverter that it replaced, together
+with the loads that moved.
+
+At ss_cold the release at phase 2.8125 of 8, within 3 ps after the step, cost the latch a
+further oscillator period at every launch, which gives an error of +598 ps. The bench takes
+that period off the range and reports it, as Centring the release replica did for the same
+case at +608 ps. The other corners showed no such case in their bisection steps.
 
 At every corner the launch moved the flop's clock-to-output by less than 0.2 ps and the first
 divider edge not at all, because the divide-by-2's latch waits for an oscillator edge after
@@ -75,28 +94,61 @@ phase 0 and lasts two output periods. Besides the ratio, window and currents, it
 divide-by-16's delay from the sixth d2 edge after the release to the first out edge, and the
 replica's delay on the reference edge a period after the release, where the detector is out
 of reset as in the loop. No release phase changes either, so the later runs stop 6.2 ns after
-the release and take the first out edge as their sixth d2 edge plus that delay. The first d2
-edge would not do, because near the step the latch decides slowly and moves it by up to
-10 ps (FIRST_EDGE). The replica's delay on the
-releasing edge, with the detector in reset, is about 4 ps shorter, and each run checks that
-it stays within 1 ps of run 0's. The latency falls one for one with the release phase and steps up by one
-oscillator period where the latch first misses its edge, so seven runs bisect one oscillator
-period for that step from the line through run 0 (to 3.1 ps). Four more runs repeat both ends
-at launches 0 and 1.5 ns.
+the release and take the first out edge as their sixth d2 edge plus that delay. At tt this
+agreed within 0.12 ps with the out edge itself at phases 4, 6 and 4.25 of 8 (first form,
+below). The first d2 edge would not do, because near the step the latch decides slowly and
+moves it by up to 10 ps. The replica's delay on the releasing edge, with the detector in
+reset, is about 4 ps shorter, and each run checks that it stays within 1 ps of run 0's.
+
+The latency falls one for one with the release phase and steps up by one oscillator period
+where the latch first misses its edge, so seven runs bisect one oscillator period for that
+step from the line through run 0 (to 3.1 ps). Four more runs repeat both ends at launches 0
+and 1.5 ns.
 
 The input sensitivity and range runs left bench `div` to keep it near its share of CI time.
 `benches/div_tt.sp` still measures both at tt.
 
-RUN_TIMES
+The four corners run with `signoff sim signoff/wolquad.toml div --corner C --out
+build/signoff/div_C`, two side by side. Here they took 8.7 (tt), 8.3 (ss_hot),
+8.6 (ss_cold) and 9.0 minutes (ff_cold) with every core of the machine busy, 5.9 to 6.8 minutes
+of processor time each. That is about three times the bench's 3-minute share of CI time, though
+inside its 15-minute limit. A release run costs about 35 s, of which the operating point takes
+8 s (at tt and ss_hot its dynamic gmin stepping fails before true gmin stepping converges),
+and run 0 about 90 s.
+The share would allow about four release runs, fewer than the bisection alone needs, so the
+bench misses it.
+
+## Detector bench
+
+`benches/pfd_tt.sp` now drives `rst_logic` as the logic would and loads `rst_div` with both
+dividers and `ref_late` with the logic's input. Plain ngspice under `ngbehavior=hsa` at tt
+(8.3 minutes), before the retiming (Centring the release replica) and after it:
+
+| figure | before | after |
+|---|---|---|
+| replica, `ref` to `ref_late` (ps) | 712 | 832.1 |
+| retiming, `ref` to falling `rst_div` (ps) | | 121.6 |
+| up and dn pulses at zero offset (ps) | 369, 478 | 368.6, 484.5 |
+| up − dn at −100, −20, 0, 20, 100 ps (ps) | −209, −129, −109, −88, −9 | −216.1, −136.1, −116.0, −95.8, −16.1 |
+| reset delay, nand to clear (ps) | 189.3 | 189.2 |
+| up after dn at zero offset (ps) | 52.6 | 60.2 |
+
+The retiming reads 4.6 ps less than in bench div, whose reference has 50 ps edges against
+30 ps here and whose dividers run from the bias block. up − dn moved by 7 ps, all of it in a
+longer dn pulse, and that was not traced.
 
 ## Model
 
 `model/retime.py` measures `retime_delay_s`, the rising reference edge to the falling `rst_div`
 at half supply, on the transistor detector with both dividers idle on `rst_div` and 5 fF on
-`ref_late`. It releases twice and requires the two to agree. The stand-in detector in
-`model/standin/pfd.spice` retimes `rst_logic` with two latches on `ref`, and its `ref_late`
-comes from a copy of that clock-to-output and a chain of buffers, set to the transistor
-detector's figures at tt (STANDIN).
+`ref_late`. It releases twice and requires the two to agree. Run by hand on bench div's tt
+netlist and kit header, it gave 126.1 ps in 41 s, against 126.2 ps in bench div.
+
+The stand-in detector in `model/standin/pfd.spice` retimes `rst_logic` with two latches on `ref`, and its `ref_late`
+comes from a copy of that clock-to-output and a chain of buffers. They are set to the
+transistor detector's figures at tt: a scratch run of the stand-in alone (reference through
+50 Ω with 50 ps edges, behavioural models) gave 126.1 ps from `ref` to `rst_div` and 831.3 ps
+from `ref` to `ref_late`, against 126.2 and 829.1 ps in bench div.
 
 ## Benches that release from a source
 
@@ -113,14 +165,13 @@ at tt (its first form, below) then read a release error of −208.2 to +190.2 ps
 middle. A scratch run of the detector alone put the copy at 145 ps against the flop's 126 ps in
 bench div, because rn1 also drives the stand-in's pass device and nfet. Without the route
 estimate the copy reads 133 ps there and the replica 10 ps less (834 to 824 ps in the scratch
-run, 839 to 829 ps in bench div), which centred tt (FIRST_CUT).
+run, 839 to 829 ps in bench div), which centred tt.
 
 The first form of bench `div` ran every release to the first out edge, five coarse phases and
 six bisection steps at the middle launch and four launch runs, then five amplitudes and six
 frequencies. At tt signoff stopped it at its 15-minute limit during the amplitude runs, after
 the release figures were printed. Each release run took about a minute on the loaded machine
-(8 s of operating point, whose dynamic gmin stepping fails before true gmin stepping
-converges, and about 2 s a simulated ns). The present form stops the release runs at the sixth
+(8 s of operating point and about 2 s a simulated ns). The present form stops the release runs at the sixth
 d2 edge and leaves the sensitivity and range runs to `benches/div_tt.sp`.
 
 A form that stopped at the first d2 edge read 9.5 ps too little latency just below the step at
