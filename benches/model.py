@@ -43,8 +43,7 @@ def measure_blocks(corner, timer, full_table, trim):
         table = fit.band_table(corner, points, "table", known=search)
         band = lock_runs.calibration_band(table, search_band, upper, ladder["vend"], target)
         at_vend = lock_runs.tuning_curve(table[upper], ladder["vend"])
-        if band != upper or (upper != search_band
-                             and abs(at_vend - target) < lock_runs.RACE_MARGIN_HZ):
+        if band != upper or (upper != search_band and lock_runs.race_is_close(at_vend, target)):
             table = fit.band_table(corner, fit.table_points(search_band), "table_below",
                                    known=search, table=table)
     band, vtune = lock_runs.calibration_point(table, search_band, upper, ladder["vend"], target)

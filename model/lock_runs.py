@@ -85,9 +85,16 @@ def tuning_curve(row, vtune):
     return f_mid + slope * (vtune - v_mid) + curve * (vtune - v_mid) ** 2
 
 
-# The logic's races end on divider edges that come the latency late, which moves their
-# threshold by about 3 MHz at 1 ns, so a band within this of the target at vend can go either way.
-RACE_MARGIN_HZ = 5e6
+# The logic's races end on divider edges that come the latency late, which raises their
+# threshold by about 3 MHz at 1 ns (less where the race is timed from ref_late), so a band from
+# 1 MHz below to 5 MHz above the target at vend can go either way.
+RACE_BELOW_HZ = 1e6
+RACE_ABOVE_HZ = 5e6
+
+
+def race_is_close(frequency, target):
+    """Whether a band at this frequency can end either way in the logic's vend race."""
+    return target - RACE_BELOW_HZ < frequency < target + RACE_ABOVE_HZ
 
 
 def calibration_band(table, band, upper, vend, target):

@@ -367,6 +367,12 @@ def test_calibration_needs_the_upper_band_measured():
         lock_runs.calibration_band(rows, 9, 10, 0.45, TARGET)
 
 
+@pytest.mark.parametrize("offset, close", [(-4.2e6, False), (-1.5e6, False), (-0.5e6, True),
+                                           (0.5e6, True), (4.5e6, True), (5.5e6, False)])
+def test_race_is_close_from_1_mhz_below_to_5_mhz_above(offset, close):
+    assert lock_runs.race_is_close(TARGET + offset, TARGET) is close
+
+
 def test_lock_vtune_of_a_straight_band():
     # 2.47 GHz at 0.4 V and 60 MHz/V, so 2.5 GHz at exactly 0.9 V
     row = [2.47e9, 2.497e9, 2.524e9]

@@ -33,8 +33,8 @@ ripple. The spur is the narrowband FM sideband, 20 log10(Kvco A / (2 fref)), wit
 the Kvco measured at lock.
 
 The bands that the search visits are known at 0.85 V only. The band where the calibration locks
-is also read at 0.4 and 1.3 V, and the band below it as well when the vend race is within 5 MHz
-of 2.5 GHz. The rest of the band table is left as null unless the bench runs with
+is also read at 0.4 and 1.3 V, and the band below it as well when the band above runs from 1 MHz
+below to 5 MHz above 2.5 GHz at vend, where the vend race can go either way. The rest of the band table is left as null unless the bench runs with
 `--full-table`, which measures all 16 bands at the three voltages. The run time of each part is
 in `model-bench-time.md`.
 
