@@ -346,8 +346,8 @@ def static_switches(vdd, up_on, dn_on):
 # lock point, oscillator gain and band table
 
 # Open-loop tuning runs. The tanks reach their swing within 1 % about 5 ns after the kick and
-# the frequency settles sooner, so a point is read from 5 to 12 ns. A slower drift remains, and
-# the 14 to 24 ns window of the first version read every band about 0.2 MHz lower at tt.
+# the frequency settles sooner, so a point is read from 5 to 12 ns. A slower drift remains, so a
+# 14 to 24 ns window reads every band up to 0.2 MHz lower (tt).
 TUNE_STOP = 12e-9
 TUNE_FROM = 5e-9
 TARGET = N_DIV * FREF
@@ -448,9 +448,9 @@ def lpf_step_charge(corner, vtune, at, height, t0, t1):
     return -charge(data["time"], data["i(v_tune)"], t0, t1)
 
 
-# Settle, window and step times of the two runs around the lock point (s). The release comes
-# 20 periods of 2.5 GHz before the 14 ns of the first version, so the dividers are released at
-# about the same oscillator phase and read about the same latency.
+# Settle, window and step times of the two runs around the lock point (s). The release at 6 ns
+# is 20 periods of 2.5 GHz before the 14 ns that the longer runs used, so the dividers are
+# released at nearly the same oscillator phase and read nearly the same latency.
 SETTLE = 6e-9
 WINDOW = 10e-9
 RELEASE = 6e-9
