@@ -13,12 +13,11 @@ sys.path.insert(0, str(ROOT))
 
 from model import fit as block_fit  # noqa: E402
 from model.lock_runs import LockRunError, upper_band  # noqa: E402
-from model.loop_deck import phase_loop, reference_node  # noqa: E402
+from model.loop_deck import LOGIC_WAVES, phase_loop, reference_node  # noqa: E402
 from wolquad import measure  # noqa: E402
-from wolquad.loopsim import (FAST_START, ICODE, MAX_STEP, OPERATING_POINT,  # noqa: E402
-                             SLOW_START, TARGET_HZ, TREF, TRIM_CODE, band_search,
-                             calibration_curve, code_sources, deck_head, env, fit_tuning,
-                             nodeset_lines, read_run, run_ngspice)
+from wolquad.loopsim import (FAST_START, ICODE, MAX_STEP, SLOW_START, TARGET_HZ,  # noqa: E402
+                             TREF, TRIM_CODE, band_search, calibration_curve, code_sources,
+                             deck_head, env, fit_tuning, read_run, run_ngspice)
 
 
 # run plan
@@ -38,6 +37,19 @@ SETTLE_STEP = 800e-12          # its first edge error, as a whole transistor run
 CYCLES = 10                    # transistor run, started in lock
 STEP = 30e-12                  # added to the static error; 40 ps of movement already fails lock_ratio
 VTUNE_WINDOW = 5e-3
+
+# The settling run's logic in d_cosim holds the codes through its forced-code registers, written
+# after reset, and releases the dividers, enables the pump and raises lock itself. Its flops take
+# the reset on the first clock edge, since rst_n is low from the operating point on and never falls.
+LIBRARY = ROOT / "build" / "rtl" / "wolquad_ctrl_cosim.so"
+RESET_RELEASE = TREF
+FORCE_ALL = 7                  # force_band, force_trim and force_icode enabled
+BAND_SPACING = 30e6            # the table's other bands, used only before the forced band is written
+
+# The phase-domain dividers take their latency from the release run, lengthened so that the first
+# divider edge meets SETTLE_STEP at ref_late. RELEASE_DELAY is the reference pulse's start to
+# div_rst falling through the logic's clock bridge, d_cosim and the dac bridge.
+RELEASE_DELAY = 0.1e-9
 
 # The transistor runs of the two-run form start the tanks with the strong kick, which puts them
 # near their settled swing within 2 ns. The release kicks the oscillator for about 12 ns and then
@@ -109,8 +121,6 @@ def transistor_deck(workdir, name, header, netlist, vdd, band, vtune, stop, ref_
             raise SystemExit("loop: no reference source to move in the deck head")
         lines = [line.replace(standard, f"pulse(0 {vdd} {ref_delay:.6e} ") for line in lines]
     lines += code_sources(vdd, band, trim, icode)
-    if kick == FAST_START.kick:
-        lines += nodeset_lines(workdir / OPERATING_POINT, skip=PRESET_NODES)
     pfd = (f"pwl(0 {vdd} {pfd_release:.6e} {vdd} {pfd_release + edge:.6e} 0)"
            if pfd_release is not None else f"{vdd}")
     lines += [
@@ -254,6 +264,116 @@ def shifted_fit(points, fit, frequency, vtune):
     if not np.isfinite(shift):
         raise measure.MeasureError("non-finite free-running frequency")
     return fit_tuning({v: f + shift for v, f in points.items()}), shift
+
+
+# the settling run with the logic
+
+def register_writes(band, trim=TRIM_CODE, icode=ICODE):
+    """Forced codes right after reset, the enable last.
+
+    The writes go every second reference cycle, because back-to-back accesses would give the
+    bus sources two steps at one time.
+    """
+    writes = [("force_band", band), ("force_trim", trim), ("force_icode", icode),
+              ("force", FORCE_ALL)]
+    return [((2 * index - 0.5) * TREF, register, value)
+            for index, (register, value) in enumerate(writes, 1)]
+
+
+def band_table(fit, band):
+    """wq_phase_vco's table: the fitted curve at 0.4, 0.85 and 1.3 V in the locked band, and the
+    same curve BAND_SPACING apart for every other band."""
+    vtune_center, frequency, slope, curvature = fit
+    row = [frequency + slope * (v - vtune_center) + curvature * (v - vtune_center) ** 2
+           for v in (0.4, 0.85, 1.3)]
+    if not all(np.isfinite(row)) or not row[0] < row[1] < row[2]:
+        raise measure.MeasureError("the fitted tuning curve does not rise over 0.4 to 1.3 V")
+    card = {}
+    for code in range(16):
+        for level, value in zip(("flo", "fmid", "fhi"), row):
+            card[f"{level}{code}"] = value + (code - band) * BAND_SPACING
+    if min(card.values()) <= 0:
+        raise measure.MeasureError("the band table reaches zero frequency")
+    return card
+
+
+def falling_edges(t, wave, vdd, name, after=0.0):
+    try:
+        edges = measure.crossings(t, wave, vdd / 2, "fall", hysteresis=0.1 * vdd)
+    except measure.MeasureError:
+        raise measure.MeasureError(f"{name} never falls") from None
+    edges = edges[edges > after]
+    if len(edges) == 0:
+        raise measure.MeasureError(f"{name} never falls")
+    return edges
+
+
+def lock_flag_time(t, lock, vdd):
+    """Time at which the lock flag rose for good; it must be high at the end of the run."""
+    lock = np.asarray(lock, dtype=float)
+    try:
+        rises = measure.crossings(t, lock, vdd / 2, "rise", hysteresis=0.1 * vdd)
+    except measure.MeasureError:
+        raise measure.MeasureError("the lock flag never rises") from None
+    if not lock[-1] > vdd / 2:
+        raise measure.MeasureError("the lock flag is low at the end of the run")
+    return float(rises[-1])
+
+
+def held_codes(data, at, expected):
+    """Band, trim and pump codes at a time, each required to equal the expected one."""
+    found = {name: int(round(float(np.interp(at, data["time"], data[name])))) for name in expected}
+    wrong = {name: value for name, value in found.items() if value != expected[name]}
+    if wrong:
+        raise measure.MeasureError(f"codes {found} at {at * 1e9:.1f} ns, expected {expected}")
+    return found
+
+
+def logic_events(data, vdd, expected):
+    """The logic's release, close and lock flag in the settling run, and the codes it held.
+
+    Every time is taken from rst_n's release. div_rst must fall once, and pfd_rst once within a
+    reference cycle after it.
+    """
+    t = data["time"]
+    if data["cal_err"][-1] > vdd / 2:
+        raise measure.MeasureError("cal_err is set at the end of the run")
+    release = falling_edges(t, data["div_rst"], vdd, "div_rst", RESET_RELEASE)
+    if len(release) != 1:
+        raise measure.MeasureError(f"div_rst falls {len(release)} times, the logic releases once")
+    close = falling_edges(t, data["pfd_rst"], vdd, "pfd_rst", RESET_RELEASE)
+    if len(close) != 1 or not release[0] < close[0] < release[0] + TREF:
+        raise measure.MeasureError("pfd_rst does not fall once within a reference cycle after "
+                                   "the release")
+    held_codes(data, release[0], expected)
+    codes = held_codes(data, t[-1], expected)
+    return {"release": float(release[0]), "close": float(close[0]),
+            "lock": lock_flag_time(t, data["lock"], vdd), "codes": codes}
+
+
+def logic_settle_run(workdir, header, netlist, vdd, curve, fit, start_vtune, ref_lag, latency):
+    """The settling run: transistor bias, pfd, cp and lpf, the fitted phase-domain oscillator and
+    dividers, and the logic in d_cosim, which holds the codes and closes the loop."""
+    expected = {"band": curve.band, "trim": TRIM_CODE, "icode": ICODE}
+    card = band_table(fit, curve.band)
+    card.update({"n_div": 32, "latency": SETTLE_STEP + ref_lag - RELEASE_DELAY})
+    logic = {"library": LIBRARY, "reset_release": RESET_RELEASE,
+             "writes": register_writes(curve.band)}
+    transistors = ["bias", "pfd", "cp", "lpf"]
+    output = workdir / "settle_wave.txt"
+    deck = phase_loop(transistors, supply=vdd, band=curve.band, icode=ICODE, oscillator=card,
+                      vtune=start_vtune, ref_delay=TREF / 2, pfd_release=None, stop=SETTLE_TIME,
+                      output=output, netlist=netlist, header=header, logic=logic)
+    path = workdir / "settle.sp"
+    path.write_text(deck)
+    run_ngspice(path, workdir / "settle.log")
+    reference = reference_node(transistors)
+    data = read_run(output, [reference, "fdiv", "vtune", *LOGIC_WAVES], SETTLE_TIME)
+    data["ref"] = data.pop(reference)
+    events = logic_events(data, vdd, expected)
+    _, _, errors = loop_errors(data, vdd, events["close"])
+    print_figures({"fitted_latency_ps": latency * 1e12, "model_latency_ps": card["latency"] * 1e12})
+    return data, errors, events
 
 
 # waveform figures of the transistor runs
@@ -473,20 +593,26 @@ def two_runs(workdir, header, netlist, vdd, curve, log):
                    "startup_vtune_offset_mv": (free["start_vtune"] - free["preset"]) * 1e3,
                    "shifted_fit_vtune_v": vtune_center})
 
-    # settling run: transistor bias, detector, pump and filter
-    data, errors = timed(log, "settle", phase_run, workdir, "settle", ["bias", "pfd", "cp", "lpf"],
-                         vdd, curve, fit, vtune_center, SETTLE_STEP, SETTLE_TIME,
-                         header=header, netlist=netlist, ref_lag=free["ref_lag"])
-    codes = {"band": curve.band, "trim": TRIM_CODE, "icode": ICODE}
+    # settling run: transistor bias, detector, pump and filter, and the logic
+    data, errors, events = timed(log, "settle", logic_settle_run, workdir, header, netlist, vdd,
+                                 curve, fit, vtune_center, free["ref_lag"], free["latency"])
+    codes = events["codes"]
     state = settled_state(errors)
     t = data["time"]
     state["vtune"] = window_mean(t, data["vtune"], t[-1] - TREF, t[-1])
     print(f"run: lock_pp_ps and step_ps come from the settling run at {corner}, with the oscillator "
-          "and dividers behavioural (fitted to the open-loop runs above, moved onto the release run) "
-          "and bias, pfd, cp and lpf on transistors")
+          "and dividers behavioural (fitted to the open-loop runs above, moved onto the release run), "
+          "bias, pfd, cp and lpf on transistors, and the logic in d_cosim, which holds band "
+          f"{codes['band']}, trim {codes['trim']} and pump code {codes['icode']} through its "
+          "forced-code registers, releases the dividers, enables the pump and raises lock. "
+          "vtune starts at the fitted lock point and the logic's vpre and vpsel are not connected. "
+          "Times are from rst_n's release")
     print_figures({"step_ps": abs(errors[0]) * 1e12, "lock_pp_ps": state["spread"] * 1e12,
                    "static_error_ps": state["static"] * 1e12, "settled_vtune_v": state["vtune"],
-                   "settle_cycles": len(errors)})
+                   "settle_cycles": len(errors),
+                   "release_us": (events["release"] - RESET_RELEASE) * 1e6,
+                   "close_us": (events["close"] - RESET_RELEASE) * 1e6,
+                   "lock_rise_us": (events["lock"] - RESET_RELEASE) * 1e6})
 
     # The settling run's last errors are still in the slow tail of its response, and the
     # transistor dividers drive the detector with slower edges, so the whole loop balances at an
@@ -516,8 +642,8 @@ def two_runs(workdir, header, netlist, vdd, curve, log):
                          f"more than 5 mV from the settled {state['vtune']:.4f} V")
     transistor = cycles["errors"]
     print(f"run: ratio and correction_pct come from {CYCLES} reference cycles of the whole loop on "
-          f"transistors at {corner}, started from the settled vtune and the transistor loop's static "
-          "error plus a step (ratio counts the I tank)")
+          f"transistors at {corner} with the codes that the logic held, started from the settled "
+          "vtune and the transistor loop's static error plus a step (ratio counts the I tank)")
     print_figures({"cycles_first_error_ps": transistor[0] * 1e12, "ratio": cycles["ratio"],
                    "correction_pct": cycles["correction_pct"]})
     if corner in POWER_CORNERS:

@@ -23,7 +23,7 @@ PATH_LINE = re.compile(r"^(\.include|pre_osdi)\s+(\S+)\s*$")
 PARAM = re.compile(r"^\.param\s+(\w+)\s*=")
 TRAN = re.compile(r"^\.tran\s")
 
-OSDI = ("wq_bias", "wq_gate", "wq_latch", "wq_pump", "wq_qvco", "wq_switch")
+OSDI = ("wq_bias", "wq_gate", "wq_latch", "wq_pump", "wq_qvco", "wq_switch", "wq_phase_vco")
 
 # blocks that the phase-domain loop takes from either side; the oscillator and dividers are one
 # phase integrator at the divider's rate
@@ -125,6 +125,57 @@ def lpf_standin(r1, c1, c2, r3, c3):
     ]
 
 
+# The logic in the phase-domain loop. Its ports keep their names as deck nodes except those
+# listed here. The logic's preset outputs go to nodes of their own, because the run starts at the
+# lock point's vtune. The dividers' reset is the logic's div_rst until the detector retimes it.
+LOGIC_NODES = {"vpre": "vpre_logic", "vpsel": "vpsel_logic"}
+DIVIDER_RESET = "div_rst"
+LOGIC_DRIVEN = ("cp_en", "vco_en", "b0", "b1", "b2", "b3", "icode0", "icode1", "icode2")
+LOGIC_EDGE = 100e-12
+LOGIC_WAVES = ("lock", "cal_err", "div_rst", "pfd_rst", "cp_en", "band", "trim", "icode")
+CODE_BITS = {"band": [f"b{k}" for k in range(4)], "trim": [f"t{k}" for k in range(5)],
+             "icode": [f"icode{k}" for k in range(3)]}
+
+
+def logic_lines(supply, logic):
+    """The logic in d_cosim with its bridges, reset and register bus.
+
+    logic holds the library, reset_release and writes ((time, register, value), as in
+    model.logic_loop.Run). Its clock is the reference at the pll's pin.
+    """
+    from model import logic_loop
+
+    library = Path(logic["library"])
+    if not library.is_file():
+        raise FileNotFoundError(f"no logic library {library} (make rtl)")
+    fref = 1 / TREF
+    run = logic_loop.Run(TREF, reset_release=logic["reset_release"], writes=logic["writes"])
+    inputs = [LOGIC_NODES.get(name, name) for name in logic_loop.INPUTS]
+    outputs = [LOGIC_NODES.get(name, name) for name in logic_loop.OUTPUTS]
+    lines = [
+        # logic pins and their routes
+        "c_pin_fdiv fdiv_logic vss 5f",
+        "c_pin_win win_logic vss 5f",
+        "v_iq_cmp iq_cmp 0 0",
+        "v_standby standby 0 0",
+        f"v_rst_n rst_n 0 pwl({logic_loop.pwl([(0, 0), (logic['reset_release'], 1)], supply, LOGIC_EDGE)})",
+    ]
+    for name, points in logic_loop.bus_events(run, fref).items():
+        lines.append(f"v_{name} {name} 0 pwl({logic_loop.pwl(points or [(0, 0)], supply, LOGIC_EDGE)})")
+    lines += [
+        f"a_in [{' '.join(inputs)}] [{' '.join(f'd_{name}' for name in inputs)}] adc",
+        f"a_ctrl [{' '.join(f'd_{name}' for name in inputs)}] "
+        f"[{' '.join(f'q_{name}' for name in outputs)}] null ctrl",
+        f"a_out [{' '.join(f'q_{name}' for name in outputs)}] [{' '.join(outputs)}] dac",
+        f".model adc adc_bridge in_low={supply / 2:.4g} in_high={supply / 2:.4g} "
+        "rise_delay=1e-12 fall_delay=1e-12",
+        f".model dac dac_bridge out_low=0 out_high={supply:.4g} out_undef={supply / 2:.4g} "
+        f"t_rise={LOGIC_EDGE:.3e} t_fall={LOGIC_EDGE:.3e}",
+        f'.model ctrl d_cosim delay=50e-12 simulation="{library}"',
+    ]
+    return lines
+
+
 def reference_node(transistors):
     """The reference that the detector compares: its replica's output when it is transistors."""
     return "v(xpfd.ref_late)" if "pfd" in set(transistors) else "ref"
@@ -132,7 +183,7 @@ def reference_node(transistors):
 
 def phase_loop(transistors, *, supply, band, icode, oscillator, vtune, ref_delay, pfd_release,
                stop, output, netlist=None, header=None, corner="tt", max_step=20e-12,
-               c_varactor=0.7e-12, pump=None, lpf=None, spice_dir=REPO / "spice",
+               c_varactor=0.7e-12, pump=None, lpf=None, logic=None, spice_dir=REPO / "spice",
                osdi_dir=REPO / "build" / "model"):
     """Loop deck with the oscillator and both dividers as one phase integrator.
 
@@ -141,6 +192,10 @@ def phase_loop(transistors, *, supply, band, icode, oscillator, vtune, ref_delay
     (the fitted band frequency, kvco, kvco2, vcenter and phase0, the cycle count at t = 0).
     pump (iunit, mismatch) and lpf (r1, c1, c2, r3, c3) replace the nominal stand-ins with
     values measured at a corner.
+
+    With logic (see logic_lines) the logic in d_cosim drives the codes, enables, div_rst and
+    pfd_rst, pfd_release is not used, and oscillator holds wq_phase_vco parameters instead (band
+    table and latency), whose dividers the logic's release resets.
     """
     transistors = set(transistors)
     unknown = transistors - set(PHASE_BLOCKS)
@@ -179,11 +234,16 @@ def phase_loop(transistors, *, supply, band, icode, oscillator, vtune, ref_delay
         f"v_ref_source ref_source 0 pulse(0 {supply} {ref_delay:.6e} {edge} {edge} "
         f"{TREF / 2 - edge:.6e} {TREF:.6e})",
         "r_ref_source ref_source ref 50",
-        f"v_pfd_rst pfd_rst 0 pwl(0 {supply} {pfd_release:.6e} {supply} {pfd_release + edge:.6e} 0)",
     ]
     levels = {"en": 1, "vco_en": 1, "cp_en": 1, "vpre": 0, "vpsel": 0}
     levels.update({f"b{k}": bit for k, bit in enumerate(bits(band, 4))})
     levels.update({f"icode{k}": bit for k, bit in enumerate(bits(icode, 3))})
+    if logic:
+        levels = {name: level for name, level in levels.items() if name not in LOGIC_DRIVEN}
+        lines += logic_lines(supply, logic)
+    else:
+        lines.append(f"v_pfd_rst pfd_rst 0 pwl(0 {supply} {pfd_release:.6e} {supply} "
+                     f"{pfd_release + edge:.6e} 0)")
     lines += [f"v_{name} {name} 0 {supply * level}" for name, level in levels.items()]
 
     # blocks
@@ -192,14 +252,38 @@ def phase_loop(transistors, *, supply, band, icode, oscillator, vtune, ref_delay
         "xpfd ref fdiv pfd_rst up upb dn dnb vdd vss pfd",
         "xcp up upb dn dnb cp_en icode0 icode1 icode2 vpre vpsel vmid vend vcp nb ipump vdd vss cp",
         "xlpf vcp vtune vpre vdd vss lpf",
-        "nosc ip in qp qn vtune b0 b1 b2 b3 vss vss vss vss vss vco_en vdd vss oscillator",
         f"c_varactor vtune vss {c_varactor:.4g}",
-        "ncompare ip in vco_en fdiv_raw vdd vss gate_compare",
-        "ndrive fdiv_raw vss vdd fdiv vdd vss gate_drive",
-        ".model oscillator wq_qvco divide=32 sharpness=4 "
-        + " ".join(f"{name}={value:.10g}" for name, value in oscillator.items()),
-        ".model gate_compare wq_gate op=6 vwindow=0.05 rout=1k cout=10f",
-        ".model gate_drive wq_gate op=0 rout=1k cout=10f",
+    ]
+    card = " ".join(f"{name}={value:.10g}" for name, value in oscillator.items())
+    if logic:
+        # The dividers are also held in reset until the logic's own reset ends, because every
+        # logic output is low at the operating point and the phase integrator has none then.
+        hold = logic["reset_release"]
+        lines += [
+            f"v_divider_hold divider_hold 0 pwl(0 {supply} {hold:.6e} {supply} {hold + edge:.6e} 0)",
+            f"ndivider_reset {DIVIDER_RESET} divider_hold vdd divider_reset vdd vss gate_or",
+            ".model gate_or wq_gate op=3 rout=1k cout=10f",
+            "nosc fdiv fdiv_logic win_logic vtune b0 b1 b2 b3 vco_en divider_reset skew vdd vss "
+            "oscillator",
+            "v_skew skew 0 0",
+            f".model oscillator wq_phase_vco {card}",
+        ]
+    else:
+        lines += [
+            "nosc ip in qp qn vtune b0 b1 b2 b3 vss vss vss vss vss vco_en vdd vss oscillator",
+            "ncompare ip in vco_en fdiv_raw vdd vss gate_compare",
+            "ndrive fdiv_raw vss vdd fdiv vdd vss gate_drive",
+            f".model oscillator wq_qvco divide=32 sharpness=4 {card}",
+            ".model gate_compare wq_gate op=6 vwindow=0.05 rout=1k cout=10f",
+            ".model gate_drive wq_gate op=0 rout=1k cout=10f",
+        ]
+    waves = [reference_node(transistors), "fdiv", "vtune"] + (list(LOGIC_WAVES) if logic else [])
+    codes = []
+    if logic:
+        for code, nodes in CODE_BITS.items():
+            total = " + ".join(f"v({node}) * {2 ** k}" for k, node in enumerate(nodes))
+            codes.append(f"let {code} = ({total}) / {supply}")
+    lines += [
 
         # preset to the lock point
         f".ic v(vcp)={vtune:.5f} v(vtune)={vtune:.5f} v({C1_NODE['lpf' in transistors]})={vtune:.5f}",
@@ -209,10 +293,11 @@ def phase_loop(transistors, *, supply, band, icode, oscillator, vtune, ref_delay
         "set num_threads=1",
         f"tran 2p {stop:.6e} 0 {max_step:.4e}",
         "rusage time",
+        *codes,
         "set numdgt=14",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"wrdata {output} {reference_node(transistors)} fdiv vtune",
+        f"wrdata {output} {' '.join(waves)}",
         ".endc",
         ".end",
     ]

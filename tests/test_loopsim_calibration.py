@@ -137,39 +137,9 @@ def test_tuning_deck_takes_the_kick_length_and_window(tmp_path, monkeypatch):
     monkeypatch.setattr(loopsim, "run_ngspice", run)
     monkeypatch.setattr(loopsim, "read_run", read)
     result = loopsim.tuning(tmp_path, "h", "n", 1.8, [(9, 0.6)], "fast", loopsim.FAST_START)
-    operating_point = tmp_path / loopsim.OPERATING_POINT
-    assert f"op\nprint all > {operating_point}\n" in written["deck"] and ".nodeset" not in written["deck"]
     assert "tran 5p 1.4000e-08" in written["deck"]
     assert "pulse(0 0.004 20p" in written["deck"] and "pulse(0 0.004 120p" in written["deck"]
     assert written["stop"] == pytest.approx(14e-9)
     assert result[(9, 0.6)] == pytest.approx(2.5e9, rel=1e-4)
     loopsim.tuning(tmp_path, "h", "n", 1.8, [(9, 0.6)], "slow")
     assert "tran 5p 2.4000e-08" in written["deck"] and "pulse(0 0.0002 20p" in written["deck"]
-
-    operating_point.write_text("vdd = 1.8\nxpll.ip = 1.79\n")
-    loopsim.tuning(tmp_path, "h", "n", 1.8, [(9, 0.6)], "fast", loopsim.FAST_START)
-    assert ".nodeset v(xpll.ip)=1.79" in written["deck"] and "print all" not in written["deck"]
-
-
-def test_nodeset_takes_internal_nodes_only(tmp_path):
-    path = tmp_path / "op.txt"
-    path.write_text("b0 = 1.8\nvdd#branch = -1.2e-02\nxpll.vcp = 0.64\n"
-                    + "".join(f"xpll.n{k} = {k / 10:.2f}\n" for k in range(9)))
-    lines = loopsim.nodeset_lines(path, skip=("xpll.vcp",))
-    assert len(lines) == 2 and all(line.startswith(".nodeset ") for line in lines)
-    text = " ".join(lines)
-    assert "v(xpll.n3)=0.3" in text and "v(xpll.n8)=0.8" in text
-    assert "b0" not in text and "#" not in text and "xpll.vcp" not in text
-
-
-@pytest.mark.parametrize("text", ["", "xpll.n1 = 0.3\ngarbled\n", "xpll.n1 = nan\n", "b0 = 1.8\n"])
-def test_nodeset_refuses_a_garbled_or_empty_operating_point(tmp_path, text):
-    path = tmp_path / "op.txt"
-    path.write_text(text)
-    with pytest.raises(ValueError):
-        loopsim.nodeset_lines(path)
-
-
-def test_nodeset_refuses_a_missing_file(tmp_path):
-    with pytest.raises(FileNotFoundError):
-        loopsim.nodeset_lines(tmp_path / "none.txt")

@@ -23,12 +23,10 @@ TUNE_POINTS = (0.6, 1.1)
 
 @dataclasses.dataclass(frozen=True)
 class Start:
-    """Start-up kick on the tanks and, for open-loop runs, the run length and read window. With
-    nodeset the first open-loop run writes its operating point and later runs start from it."""
+    """Start-up kick on the tanks and, for open-loop runs, the run length and read window."""
     kick: float = 200e-6       # A for 60 ps, I a quarter cycle ahead of Q
     stop: float = 24e-9
     read_from: float = 14e-9
-    nodeset: bool = False
 
 
 # A kick of 4 mA puts the tanks within a few percent of their settled swing at once, so the
@@ -36,34 +34,7 @@ class Start:
 # because the swing keeps falling slowly for tens of ns; the loop bench's release run takes
 # that offset out.
 SLOW_START = Start()
-FAST_START = Start(kick=4e-3, stop=14e-9, read_from=6e-9, nodeset=True)
-
-# From scratch the operating point needs gmin stepping at tt and source stepping at ff_cold (16
-# and 36 s on a loaded machine); from a nodeset of the same netlist Newton converges directly.
-OPERATING_POINT = "operating_point.txt"
-NODESET_LINE = re.compile(r"^\s*(\S+)\s*=\s*(\S+)\s*$")
-
-
-def nodeset_lines(path, skip=()):
-    """.nodeset lines for the internal nodes of an operating point written by 'print all'.
-
-    Top-level nodes are left out, since sources and .ic set them differently from run to run.
-    """
-    values = {}
-    for line in Path(path).read_text().splitlines():
-        match = NODESET_LINE.match(line)
-        if not match:
-            raise ValueError(f"{path}: unreadable operating point line {line!r}")
-        name, value = match.group(1), float(match.group(2))
-        if "#" in name or "." not in name or name in skip:
-            continue
-        if not np.isfinite(value):
-            raise ValueError(f"{path}: {name} = {value}")
-        values[name] = value
-    if not values:
-        raise ValueError(f"{path}: no internal node in the operating point")
-    items = [f"v({name})={value:.7g}" for name, value in values.items()]
-    return [".nodeset " + " ".join(items[k:k + 8]) for k in range(0, len(items), 8)]
+FAST_START = Start(kick=4e-3, stop=14e-9, read_from=6e-9)
 
 
 def env(name):
@@ -152,12 +123,7 @@ def tuning(workdir, header, netlist, vdd, points, name, start=SLOW_START):
     # the oscillator ran about 110 ppm faster at ss_hot (8 mV of vtune).
     lines += [f"v_div_rst div_rst 0 pwl(0 {vdd} 2n {vdd} 2.05n 0)", f"v_pfd_rst pfd_rst 0 {vdd}",
               "v_tune vtune 0 0.85"]
-    operating_point = Path(workdir) / OPERATING_POINT
-    if start.nodeset and operating_point.exists():
-        lines += nodeset_lines(operating_point)
     lines += [".control", "set num_threads=1", "set wr_vecnames", "set wr_singlescale"]
-    if start.nodeset and not operating_point.exists():
-        lines += ["op", f"print all > {operating_point}"]
     for index, (band, vtune) in enumerate(points):
         lines += [f"alter v_b{k} dc = {vdd * bit:.4f}" for k, bit in enumerate(bits(band, 4))]
         lines += [f"alter v_tune dc = {vtune}",
