@@ -210,6 +210,10 @@ def phase_loop(transistors, *, supply, band, icode, oscillator, vtune, ref_delay
     kind = ", ".join(sorted(transistors)) if transistors else "none"
     lines = [f"* wolquad loop, phase-domain oscillator and dividers, transistor blocks: {kind}",
              ".option method=trap reltol=1e-4"]
+    if logic:
+        # With XSPICE devices present ngspice drops trtol from 7 to 1, which made the run about
+        # 1.5 times slower, so the analog-only value is set back.
+        lines.append(".option xtrtol=7")
     if transistors:
         lines.append(f".include {Path(header).resolve()}" if header else f".lib {PDK_LIBRARY} {corner}")
     if netlist:

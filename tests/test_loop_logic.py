@@ -168,6 +168,9 @@ def test_logic_deck_lets_the_logic_drive_codes_enables_and_resets(library):
     assert f"{TREF:.6e} 1.8 " in hold and hold.endswith(" 0)")
     assert "wq_phase_vco" in text and "latency=1.5e-09" in text
     assert "ncompare" not in text
+    assert ".option xtrtol=7" in lines and "xtrtol" not in loop_deck.phase_loop(
+        [], supply=VDD, band=9, icode=2, oscillator={"f9": 2.5e9}, vtune=0.64, ref_delay=TREF / 2,
+        pfd_release=70e-9, stop=1e-6, output=Path("/tmp/wave.txt"))
     assert f'simulation="{library}"' in text
     assert "wrdata /tmp/wave.txt v(xpfd.ref_late) fdiv vtune lock cal_err div_rst pfd_rst" in text
     assert "let band = (v(b0) * 1 + v(b1) * 2 + v(b2) * 4 + v(b3) * 8) / 1.8" in text

@@ -26,3 +26,72 @@ the 3 µs settling run with the phase-domain oscillator and divider and transist
 pump and filter took 407 s (162 k time points at a 20 ps step), the two release runs on
 transistors took 141 s and 177 s, the ten transistor cycles 455 s and the behavioural model 6 s,
 about 25 minutes in all.
+
+## Two-run form at every corner
+
+The CI run on 26a7f0d took 60 minutes for the whole tt run and 32 to 43 minutes for the two-run
+form at the other corners, against a share of 30 minutes a corner. The bench now runs the two-run
+form at tt too. The whole transistor run at tt is kept, and runs only when the environment sets
+`WOLQUAD_LOOP_WHOLE=1` (signoff passes the environment through to the bench):
+
+```
+WOLQUAD_LOOP_WHOLE=1 signoff sim signoff/wolquad.toml loop --corner tt
+```
+
+At tt the power row is read from the ten transistor cycles of the two-run form. Every block runs
+there (the detector and pump active, the four phases loaded with 100 fF), as in the last ten
+cycles of the whole run.
+
+The bench prints `time_*_s` for each part. Partial runs of the first version of this change
+(`signoff sim`, schematic, both corners side by side on a machine at a load of about 9 on 8
+cores) gave the lock point in 479 s at tt and 710 s at ff_cold, and the release run in 245 s at
+tt. Each 14 ns open-loop run took 70 to 85 s at tt and 105 to 125 s at ff_cold, of which the
+operating point was about 16 s at tt and 36 s at ff_cold.
+
+| cut | before | now | why it holds |
+|---|---|---|---|
+| start-up kick of the transistor runs of the two-run form | 200 µA for 60 ps | 4 mA for 60 ps | the tanks are at 0.76 V differential within 2 ns at tt instead of 4 to 25 ns |
+| open-loop tuning runs | 24 ns, read from 14 ns | 14 ns, read from 6 ns | reads about 90 ppm above the later window at tt (table below), far inside the band steps of 1 %, and the release run moves the fitted curve onto the loop's own frequency |
+| dividers' release in the transistor runs | 19.35 ns | 6.55 ns | the release's kick is over 12 ns later |
+| free-running frequency read from | 38.4 ns | 25.6 ns | |
+| first active edge after | 64 ns | 38.4 ns | each of the release, balance and cycles runs is 25.6 ns shorter |
+
+The whole tt run keeps the old kick, because its reference was placed against the oscillator's
+phase after that start (`REF_ADVANCE`).
+
+Two open-loop runs at tt in band 9 at 0.64 V (24 ns, scratch decks of the tuning run) gave in
+2 ns windows:
+
+| window (ns) | 200 µA kick (GHz) | 4 mA kick (GHz) |
+|---|---|---|
+| 2 to 4 | 2.49718 (swing 0.71 V) | 2.49943 (swing 0.76 V) |
+| 6 to 8 | 2.50008 | 2.50013 |
+| 14 to 16 | 2.49986 | 2.49982 |
+| 22 to 24 | 2.49972 | 2.49972 |
+| read 6 to 14 | 2.499993 | 2.499984 |
+| read 14 to 24 | 2.499793 | 2.499774 |
+
+The swing keeps falling slowly for tens of nanoseconds with either kick, so the frequency drifts
+down by about 9 ppm/ns, and a shorter read cannot wait for it. Q followed I by 99 ps (a quarter
+period) with the strong kick, so the start keeps I ahead.
+
+### Attempt: a 50 ps step limit in the settling run
+
+The phase-domain settling run took 407 s at ss_hot with a 20 ps step limit, with every step at
+the limit. A 50 ps limit was tried, on the idea that between edge pairs only vtune moves. At tt it
+had not finished after 16 minutes of wall time (13 minutes of CPU), and a second deck with the
+same limit had not finished after 13, so the larger limit made the run slower, not faster. The
+limit is back at 20 ps.
+
+### Attempt: a nodeset from the first operating point
+
+Every transistor run finds its operating point from scratch, through gmin stepping at tt and
+source stepping at ff_cold (about 16 and 36 s on the loaded machine). The first open-loop run was
+made to print its operating point, and every later run took the internal nodes as a nodeset. At
+tt a scratch op in band 9 took 12.6 s from scratch and 6.2 s from a band-8 nodeset (whole
+ngspice runs), and in the bench the tt lock point gave the same band frequencies and preset vtune
+as without it. At ff_cold the second open-loop run (band 4 from the band-8 nodeset) stopped with
+`Timestep too small` at the initial time point, after the varactor's `cosh` overflowed in
+`xpll.xvco.xcore_q.xv_v0n`, so the operating point reached from the nodeset was not a usable one.
+The nodeset was taken out. The tt run of the table below still had it, and its lock point matched
+the run without it.
