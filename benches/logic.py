@@ -2,11 +2,13 @@
 """Self-checking bench of the logic: Icarus reset test, then its loops closed around the model."""
 
 import argparse
+import json
 import os
 import re
 import subprocess
 import sys
 import time as clock
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -26,10 +28,18 @@ OSDI = ROOT / "build" / "model"
 RESET_START = 20e-9
 LOCK_HELD_CYCLES = 1000
 REFRESH_UNIT = 32 * TREF
+CP_LEAD = 16
+TABLE_VTUNE = (0.4, 0.85, 1.3)
+CORNERS = ROOT / "tests" / "cases" / "logic_slide_corners.toml"
+SLIDE_CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
 
 
 class SimulationError(RuntimeError):
     """A simulation that crashed or wrote no data."""
+
+
+class CaseFileError(RuntimeError):
+    """A corner case file that is missing, garbled or incomplete."""
 
 
 # table and parameter helpers
@@ -44,11 +54,31 @@ def lockable(params, band):
     return low <= TARGET <= high
 
 
-def expected_band(params):
-    """The band that the search should end on: last above 2.5 GHz at vmid, then the vend race."""
+def tuning_curve(row, vtune):
+    """Frequency of one band at vtune, read from its table row as the model's oscillator reads it."""
+    (v_low, v_mid, v_high), (f_low, f_mid, f_high) = TABLE_VTUNE, row
+    slope_low = (f_mid - f_low) / (v_mid - v_low)
+    slope_high = (f_high - f_mid) / (v_high - v_mid)
+    curve = (slope_high - slope_low) / (v_high - v_low)
+    slope = slope_low + curve * (v_mid - v_low)
+    if vtune < v_low:
+        return f_low + (slope - 2 * curve * (v_mid - v_low)) * (vtune - v_low)
+    if vtune > v_high:
+        return f_high + (slope + 2 * curve * (v_high - v_mid)) * (vtune - v_high)
+    return f_mid + slope * (vtune - v_mid) + curve * (vtune - v_mid) ** 2
+
+
+def search_band(params):
+    """The lowest band above 2.5 GHz at vmid, where the binary search ends."""
     table = params["band_table_hz"]
-    band = next((c for c in range(16) if table[c][1] > TARGET), 15)
-    if table[band][0] > TARGET and band > 0:
+    return next((c for c in range(16) if tuning_curve(table[c], params["vmid_v"]) > TARGET), 15)
+
+
+def expected_band(params):
+    """The band that the calibration should end on: the search's band, or the one below it when
+    the search's band still runs above 2.5 GHz at vend."""
+    band = search_band(params)
+    if band > 0 and tuning_curve(params["band_table_hz"][band], params["vend_v"]) > TARGET:
         band -= 1
     return band
 
@@ -126,11 +156,12 @@ def lock_time(waves, failures, start, limit, label):
 # cases
 
 class Case:
-    def __init__(self, name, params, run, judge):
+    """A case of one run, or of several points, each a (label, params, run, judge)."""
+
+    def __init__(self, name, params=None, run=None, judge=None, points=None, error=None):
         self.name = name
-        self.params = params
-        self.run = run
-        self.judge = judge
+        self.points = points if points is not None else [("", params, run, judge)]
+        self.error = error
 
 
 def force_trim_writes(at=40e-9):
@@ -145,6 +176,7 @@ def cold_start():
         expect(failures, band == expected_band(params), f"band {band}, expected {expected_band(params)}")
         expect(failures, code(waves, "trim") == 15, f"trim {code(waves, 'trim')}, expected 15")
         expect(failures, code(waves, "icode") == 2, f"icode {code(waves, 'icode')}, expected 2")
+        check_closes(waves, failures, params, 1)
         parts = lock_time(waves, failures, RESET_START, 15e-6, "cold lock")
         if parts:
             notes.append(f"cold lock {parts['lock_s'] * 1e6:.2f} us (flag {parts['flag_s'] * 1e6:.2f} us, "
@@ -160,20 +192,83 @@ def band_end(name, band):
     def judge(waves, failures, notes):
         found, vtune = check_locked(waves, failures, params)
         expect(failures, found == band, f"band {found}, expected {band}")
+        check_closes(waves, failures, params, 1)
         notes.append(f"band {found}, vtune {vtune:.3f} V")
 
     return Case(name, params, Run(13e-6), judge)
 
 
-def slide(shift_mhz):
-    params = shifted(TYPICAL, shift_mhz * 1e6)
+def slide_shifts(params):
+    """The slide's shifts in whole MHz, over one band step above the table as measured."""
+    table, vmid = params["band_table_hz"], params["vmid_v"]
+    band = max(search_band(params), 1)
+    step = tuning_curve(table[band], vmid) - tuning_curve(table[band - 1], vmid)
+    return list(range(0, round(step / 1e6) + 1))
 
-    def judge(waves, failures, notes):
-        band, vtune = check_locked(waves, failures, params)
-        low = params["band_table_hz"][band][0]
-        notes.append(f"band {band}, vtune {vtune:.3f} V, band at 0.4 V {low / 1e9:.4f} GHz")
 
-    return Case(f"slide_{shift_mhz:+d}MHz", params, Run(8.5e-6, writes=force_trim_writes()), judge)
+def slide_points(params, shifts):
+    """The shifts that a slide runs: both ends and those within 2 MHz of a change of band.
+
+    Between two shifts where the band that the calibration should end on changes, the loop locks
+    in one band at a vtune that falls steadily as the table moves up, so the shifts next to each
+    change bound every shift between them. The races' own threshold may sit up to about 1 MHz
+    from 2.5 GHz (the replica against the release path), so two shifts on each side are run.
+    """
+    bands = [expected_band(shifted(params, shift * 1e6)) for shift in shifts]
+    chosen = {shifts[0], shifts[-1]}
+    for k in range(len(shifts) - 1):
+        if bands[k] != bands[k + 1]:
+            chosen.update(shifts[max(k - 1, 0):k + 3])
+    return sorted(chosen)
+
+
+def slide(corner, params):
+    """The band table slid over one band step at a corner's values, with the trim forced."""
+    shifts = slide_shifts(params)
+    points = []
+    for shift in slide_points(params, shifts):
+        moved = shifted(params, shift * 1e6)
+
+        def judge(waves, failures, notes, moved=moved):
+            band, vtune = check_locked(waves, failures, moved)
+            check_closes(waves, failures, moved, 1)
+            low = moved["band_table_hz"][band][0]
+            notes.append(f"band {band}, vtune {vtune:.3f} V, band at 0.4 V {low / 1e9:.4f} GHz")
+
+        points.append((f"{shift:+d}MHz", moved, Run(8.5e-6, writes=force_trim_writes()), judge))
+    return Case(f"slide_{corner}_{shifts[0]}_to_{shifts[-1]}MHz", points=points)
+
+
+def corner_params(values):
+    """The loop's typical values with a corner's band table, latency, replica and presets."""
+    table = values["band_table_ghz"]
+    if len(table) != 16 or any(len(row) != 3 for row in table):
+        raise CaseFileError("band_table_ghz must hold 16 rows of 3 frequencies")
+    replica = values["ref_replica_s"]
+    if not values["replica_has_retiming_flop"]:
+        replica += TYPICAL["retime_delay_s"]
+    params = dict(TYPICAL, band_table_hz=[[f * 1e9 for f in row] for row in table],
+                  div_latency_s=values["div_latency_s"], ref_replica_s=replica,
+                  vmid_v=values["vmid_v"], vend_v=values["vend_v"])
+    logic_loop.check(params)
+    return params
+
+
+def load_corners(path=CORNERS):
+    """Each slide corner's parameters from the case file."""
+    try:
+        document = tomllib.loads(Path(path).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise CaseFileError(f"{path}: {error}") from error
+    corners = {}
+    for corner in SLIDE_CORNERS:
+        if corner not in document:
+            raise CaseFileError(f"{path}: no section [{corner}]")
+        try:
+            corners[corner] = corner_params(document[corner])
+        except (KeyError, TypeError, ValueError) as error:
+            raise CaseFileError(f"{path} [{corner}]: {error!r}") from error
+    return corners
 
 
 def lock_held(skew_ps, seed):
@@ -191,6 +286,7 @@ def lock_held(skew_ps, seed):
             expect(failures, held >= LOCK_HELD_CYCLES, f"lock flag held {held:.0f} cycles only")
             presets = edges(waves, "vpre")
             expect(failures, not np.any(presets > rises[0]), "calibration rerun while locked")
+            check_closes(waves, failures, TYPICAL, 1)
             notes.append(f"flag high from {rises[0] * 1e6:.2f} us for {held:.0f} cycles")
 
     return Case(f"lock_held_{skew_ps:+d}ps", TYPICAL, run, judge)
@@ -205,6 +301,7 @@ def trim_nearest(crossing, nearest):
         expect(failures, len(done) == 1, "trim did not finish once")
         found = code(waves, "trim")
         expect(failures, found == nearest, f"trim {found}, expected the nearer code {nearest}")
+        check_closes(waves, failures, params, 1)
         notes.append(f"trim {found}")
 
     return Case(f"trim_{crossing:g}", params, Run(2.8e-6, writes=writes), judge)
@@ -217,21 +314,45 @@ def check_standby_outputs(waves, failures, at, band):
     expect(failures, code(waves, "band", at) == band, "band changed in standby")
 
 
-def check_release(waves, failures, after):
-    """Phase-aligned release: div_rst falls just after a reference edge, the pump half a period later."""
-    releases = edges(waves, "div_rst", "fall")
-    releases = releases[releases > after]
+def last_before(times, moment):
+    earlier = times[times < moment]
+    return earlier[-1] if len(earlier) else None
+
+
+def check_closes(waves, failures, params, count, after=0.0):
+    """Each close after `after`: div_rst launched on a falling reference edge, the dividers
+    released by the retiming flop at the next rising edge, the detector half a period later, and
+    the pump CP_LEAD cycles before the detector, with up and dn held low meanwhile."""
+    starts = edges(waves, "pfd_rst", "fall")
+    starts = starts[starts > after]
+    expect(failures, len(starts) == count, f"{len(starts)} closes, expected {count}")
+    time = waves["time"]
+    ref_rises, ref_falls = edges(waves, "ref"), edges(waves, "ref", "fall")
+    launches, releases = edges(waves, "div_rst", "fall"), edges(waves, "rst_div", "fall")
     pumps = edges(waves, "cp_en")
-    pumps = pumps[pumps > after]
-    if len(releases) == 0 or len(pumps) == 0:
-        failures.append("no release after standby")
-        return
-    ref_edges = edges(waves, "ref")
-    behind = releases[0] - ref_edges[ref_edges < releases[0]][-1]
-    expect(failures, 0 <= behind <= 0.3e-9, f"div_rst released {behind * 1e12:.0f} ps after a reference edge")
-    delay = pumps[0] - releases[0]
-    expect(failures, abs(delay - TREF / 2) <= 0.3e-9,
-           f"cp_en {delay * 1e9:.2f} ns after the release, not half a period")
+    for start in starts:
+        label = f"close at {start * 1e6:.3f} us"
+        release = last_before(releases, start)
+        launch = last_before(launches, start)
+        pump = last_before(pumps, start)
+        if release is None or launch is None or pump is None:
+            failures.append(f"{label}: no release, launch or pump enable before it")
+            continue
+        expect(failures, abs(start - release - TREF / 2) <= 0.3e-9,
+               f"{label}: pfd_rst fell {(start - release) * 1e9:.2f} ns after the release")
+        behind = release - last_before(ref_rises, release)
+        expect(failures, abs(behind - params["retime_delay_s"]) <= 0.1e-9,
+               f"{label}: release {behind * 1e12:.0f} ps after a rising reference edge")
+        launched = launch - last_before(ref_falls, launch)
+        expect(failures, 0 <= launched <= 0.4e-9 and release - launch < TREF,
+               f"{label}: div_rst launched {launched * 1e12:.0f} ps after a falling reference edge, "
+               f"{(release - launch) * 1e9:.2f} ns before the release")
+        lead = (start - pump) / TREF
+        expect(failures, abs(lead - CP_LEAD) <= 0.03, f"{label}: cp_en rose {lead:.2f} cycles ahead, not {CP_LEAD}")
+        window = (time > pump + 0.3e-9) & (time < start - 0.3e-9)
+        expect(failures, np.all(waves["pfd_rst"][window] > VDD / 2), f"{label}: pfd_rst low during the pump's lead")
+        for name in ("up", "dn"):
+            expect(failures, np.all(waves[name][window] < VDD / 2), f"{label}: {name} high during the pump's lead")
 
 
 def standby_relock(name, enter, leave, stop, refresh=None, writes=()):
@@ -272,7 +393,7 @@ def standby_relock(name, enter, leave, stop, refresh=None, writes=()):
 
         expect(failures, len(edges(waves, "vpre")[edges(waves, "vpre") > enter]) == 0,
                "preset or recalibration after standby")
-        check_release(waves, failures, leave)
+        check_closes(waves, failures, TYPICAL, len(wakes) + 1, after=enter)
         expect(failures, code(waves, "band") == band, "band changed through standby")
         parts = lock_time(waves, failures, leave, 2e-6, "relock")
         drift = np.interp(leave, waves["time"], waves["vtune"]) - np.interp(enter, waves["time"], waves["vtune"])
@@ -295,6 +416,7 @@ def standby_in_search():
         expect(failures, np.sum(races > leave) >= 6, "fewer than five races after standby")
         band, _ = check_locked(waves, failures, TYPICAL)
         expect(failures, band == expected_band(TYPICAL), f"band {band}, expected {expected_band(TYPICAL)}")
+        check_closes(waves, failures, TYPICAL, 1, after=leave)
         parts = lock_time(waves, failures, leave, 15e-6, "calibration after standby")
         if parts:
             notes.append(f"lock {parts['lock_s'] * 1e6:.2f} us after leaving standby")
@@ -315,6 +437,7 @@ def loss_of_lock():
         expect(failures, np.any(presets > stall[0]), "search not rerun after the loss of lock")
         found, _ = check_locked(waves, failures, TYPICAL)
         expect(failures, found == band, f"band {found} after the rerun, {band} before")
+        check_closes(waves, failures, TYPICAL, 2)
         if np.any(falls > stall[0]):
             notes.append(f"lock lost {(falls[falls > stall[0]][0] - stall[0]) * 1e9:.0f} ns into the stall")
 
@@ -336,6 +459,7 @@ def registers():
         races = edges(waves, "div_rst", "fall")
         expect(failures, len(races) == 1, f"{len(races)} releases: a search ran with forced codes")
         expect(failures, final(waves, "lock") > VDD / 2, "lock flag low at the end")
+        check_closes(waves, failures, TYPICAL, 1)
         readback = []
         for (time, name) in reads:
             edge = np.ceil(time / TREF) * TREF + TREF / 2
@@ -350,8 +474,9 @@ def registers():
     return Case("registers", TYPICAL, run, judge)
 
 
-def cannot_calibrate(name, params, stop, earliest):
+def cannot_calibrate(name, params, stop, earliest, closes):
     def judge(waves, failures, notes):
+        check_closes(waves, failures, params, closes)
         when = check_calibration_error(waves, failures)
         if when is not None:
             expect(failures, when >= earliest, f"cal_err at {when * 1e6:.2f} us, before the calibration ran")
@@ -364,14 +489,17 @@ def cases(short):
     slow = shifted(TYPICAL, scale=0.9)
     fast = shifted(TYPICAL, 0.25e9)
     dead = dict(TYPICAL, dead=1)
-    slides = [0, 10, 19] if short else list(range(0, 31))
     offsets = [(0, 11)] if short else [(-30, 11), (0, 12), (30, 13), (-50, 14), (50, 15)]
     crossings_ = [(8.2, 8), (8.8, 9)] if short else [(8.2, 8), (24.2, 24), (8.8, 9), (24.8, 25)]
 
     chosen = [cold_start()]
     if not short:
         chosen += [band_end("band_bottom", 0), band_end("band_top", 15)]
-    chosen += [slide(shift) for shift in slides]
+    try:
+        corners = load_corners()
+        chosen += [slide(corner, corners[corner]) for corner in (SLIDE_CORNERS[:1] if short else SLIDE_CORNERS)]
+    except CaseFileError as error:
+        chosen.append(Case("slide_corners", points=[], error=str(error)))
     chosen += [lock_held(skew, seed) for skew, seed in offsets]
     chosen += [trim_nearest(crossing, nearest) for crossing, nearest in crossings_]
     chosen.append(standby_relock("standby_short", 9.5e-6, 11.5e-6, 14e-6))
@@ -382,11 +510,62 @@ def cases(short):
         chosen.append(standby_relock("standby_refresh", 9.5e-6, 24e-6, 27e-6, refresh=8))
         chosen += [standby_in_search(), loss_of_lock()]
     chosen.append(registers())
-    chosen.append(cannot_calibrate("dead_oscillator", dead, 28e-6, 10e-6))
+    chosen.append(cannot_calibrate("dead_oscillator", dead, 28e-6, 10e-6, 2))
     if not short:
-        chosen.append(cannot_calibrate("slow_oscillator", slow, 28e-6, 10e-6))
-        chosen.append(cannot_calibrate("fast_oscillator", fast, 7e-6, 4e-6))
+        chosen.append(cannot_calibrate("slow_oscillator", slow, 28e-6, 10e-6, 2))
+        chosen.append(cannot_calibrate("fast_oscillator", fast, 7e-6, 4e-6, 0))
     return chosen
+
+
+# corner case file
+
+def write_corners(sources, commit, notes=None, path=CORNERS):
+    """Write the slide's case file from bench model's model_params.json, one for each corner."""
+    from model.lock_runs import LockRunError, complete_table, measured_rows
+
+    lines = [
+        "# Corner values of bench logic's slide cases. Generated by",
+        "# `python3 benches/logic.py --write-corners CORNER=model_params.json ... --commit HASH`",
+        "# from the parameters that `signoff sim signoff/wolquad.toml model --corner CORNER` wrote",
+        "# (schematic blocks). Entries of the band table that bench model did not measure are",
+        "# filled as its own lock runs fill them; measured_bands lists the bands measured at all",
+        "# three voltages and searched_bands those measured at 0.85 V.",
+        "#",
+        "# vend is the value that bench model printed at each corner, which still follows the",
+        "# supply. The replica was measured without the retiming flop at its head, so the bench",
+        "# adds the typical retiming delay to it while replica_has_retiming_flop is false.",
+        "",
+    ]
+    for corner in SLIDE_CORNERS:
+        if corner not in sources:
+            raise CaseFileError(f"no parameters given for {corner}")
+        try:
+            values = json.loads(Path(sources[corner]).read_text())
+            table, _ = complete_table(values["band_table_hz"])
+        except (OSError, json.JSONDecodeError, KeyError, LockRunError) as error:
+            raise CaseFileError(f"{sources[corner]}: {error!r}") from error
+        searched = [b for b in range(16) if values["band_table_hz"][b][1] is not None]
+        lines += [
+            f"[{corner}]",
+            f'run = "signoff sim signoff/wolquad.toml model --corner {corner}, commit {commit}"',
+        ]
+        if notes and corner in notes:
+            lines.append(f'note = "{notes[corner]}"')
+        lines += [
+            f"div_latency_s = {values['div_latency_s']:.4e}",
+            f"ref_replica_s = {values['ref_replica_s']:.4e}",
+            "replica_has_retiming_flop = false",
+            f"vmid_v = {values['vmid_v']:.4f}",
+            f"vend_v = {values['vend_v']:.4f}",
+            f"lock_band = {values['lock_band']}",
+            f"measured_bands = {sorted(measured_rows(values['band_table_hz']))}",
+            f"searched_bands = {searched}",
+            "band_table_ghz = [",
+        ]
+        lines += [f"    [{', '.join(f'{f / 1e9:.6f}' for f in row)}]," for row in table]
+        lines += ["]", ""]
+    Path(path).write_text("\n".join(lines))
+    load_corners(path)
 
 
 # runs
@@ -413,14 +592,13 @@ def reset_test(workdir):
     return int(found[0])
 
 
-def simulate(case, workdir, keep=False):
-    folder = workdir / case.name
+def simulate(folder, params, run, keep=False):
     folder.mkdir(parents=True, exist_ok=True)
     data = folder / "waves.txt"
     deck = folder / "logic.sp"
     if data.exists():
         data.unlink()
-    deck.write_text(logic_loop.deck(case.params, case.run, LIBRARY, OSDI, data))
+    deck.write_text(logic_loop.deck(params, run, LIBRARY, OSDI, data))
     with open(folder / "logic.log", "w") as log:
         result = subprocess.run(["ngspice", "-b", str(deck)], stdout=log, stderr=subprocess.STDOUT,
                                 cwd=folder)
@@ -429,7 +607,7 @@ def simulate(case, workdir, keep=False):
     if result.returncode != 0 or fatal or not data.exists():
         raise SimulationError(f"ngspice failed in {folder}: {fatal.group(0) if fatal else result.returncode}")
     waves = read_wrdata(data, logic_loop.WAVES)
-    if waves["time"][-1] < case.run.stop * 0.999:
+    if waves["time"][-1] < run.stop * 0.999:
         raise SimulationError(f"ngspice stopped at {waves['time'][-1]:.3e} s in {folder}")
     if not keep:
         data.unlink()
@@ -442,7 +620,20 @@ def main():
     parser.add_argument("--only", help="run the cases whose names contain this text")
     parser.add_argument("--keep", action="store_true", help="keep each case's waveforms")
     parser.add_argument("--strict", action="store_true", help="exit non-zero on any failed check")
+    parser.add_argument("--write-corners", nargs="+", metavar="CORNER=JSON",
+                        help="write the slide's case file from bench model's parameters, and stop")
+    parser.add_argument("--commit", help="commit of the bench model runs, for --write-corners")
+    parser.add_argument("--note", nargs="*", default=[], metavar="CORNER=TEXT",
+                        help="a note on a corner's run, for --write-corners")
     args = parser.parse_args()
+
+    if args.write_corners:
+        if not args.commit:
+            parser.error("--write-corners needs --commit")
+        sources = dict(item.split("=", 1) for item in args.write_corners)
+        write_corners(sources, args.commit, dict(item.split("=", 1) for item in args.note))
+        print(f"wrote {CORNERS}")
+        return
 
     workdir = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic").resolve()
     workdir.mkdir(parents=True, exist_ok=True)
@@ -460,12 +651,20 @@ def main():
     for case in chosen:
         started = clock.time()
         messages, notes = [], []
-        try:
-            waves = simulate(case, workdir, args.keep)
-            case.judge(waves, messages, notes)
-        except (SimulationError, MeasureError) as error:
-            messages.append(str(error))
-            crashed = crashed or isinstance(error, SimulationError)
+        if case.error:
+            messages.append(case.error)
+            crashed = True
+        for label, params, run, judge in case.points:
+            point_messages, point_notes = [], []
+            try:
+                waves = simulate(workdir / case.name / label, params, run, args.keep)
+                judge(waves, point_messages, point_notes)
+            except (SimulationError, MeasureError) as error:
+                point_messages.append(str(error))
+                crashed = crashed or isinstance(error, SimulationError)
+            prefix = f"{label}: " if label else ""
+            messages += [prefix + message for message in point_messages]
+            notes += [prefix + note for note in point_notes]
         verdict = "pass" if not messages else "FAIL: " + "; ".join(messages)
         detail = f" ({'; '.join(notes)})" if notes else ""
         print(f"case {case.name}: {verdict}{detail} [{clock.time() - started:.0f} s]", flush=True)

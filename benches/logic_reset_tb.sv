@@ -6,6 +6,7 @@ module logic_reset_tb;
     logic       rst_n = 1'bx;
     logic       standby = 1'b0;
     logic       fdiv = 1'b0;
+    logic       ref_late;
     logic       win = 1'b0;
     logic       iq_cmp = 1'b0;
     logic [3:0] reg_addr = 4'd0;
@@ -21,6 +22,9 @@ module logic_reset_tb;
     wolquad_ctrl dut (.*);
 
     always #6.4 clk = ~clk;
+
+    // the detector's replica, about 0.7 ns behind the reference
+    assign #0.7 ref_late = clk;
 
     integer unknowns = 0;
     logic [28:0] outputs;

@@ -45,10 +45,14 @@ TYPICAL = {
     # first divider edge after release, beyond n_div oscillator cycles
     "div_latency_s": 0.67e-9,
 
-    # detector reset path, and the delay of its reference input (0 for none); the plan cancels
-    # the divider's latency with a replica of the release path there
+    # Rising reference edge to the release, through the detector's retiming flop. This is an
+    # estimate of one TSPC flop's clock to output at tt; bench model measures the real one.
+    "retime_delay_s": 150e-12,
+
+    # detector reset path, and the delay of its reference input, ref_late (0 for none); the
+    # replica copies the retiming flop and the dividers' release path
     "pfd_reset_s": 150e-12,
-    "ref_replica_s": 0.67e-9,
+    "ref_replica_s": 0.82e-9,
 
     # C1 droop from leakage, 10 mV in 100 us at 125 C, applied at every moment
     "droop_v_per_s": 100.0,
@@ -64,10 +68,11 @@ TYPICAL = {
     "dead": 0,
 }
 
-# digital inputs of the logic in the order of the d_cosim input vector, most significant first
-INPUTS = ["ref", "rst_n", "standby", "fdiv_logic", "win_logic", "iq_cmp",
-          "addr3", "addr2", "addr1", "addr0",
-          "wdata7", "wdata6", "wdata5", "wdata4", "wdata3", "wdata2", "wdata1", "wdata0", "we"]
+# digital inputs of the logic in the order of the d_cosim input vector, most significant first;
+# ref_pfd is the detector's ref_late
+BUS = ["addr3", "addr2", "addr1", "addr0",
+       "wdata7", "wdata6", "wdata5", "wdata4", "wdata3", "wdata2", "wdata1", "wdata0", "we"]
+INPUTS = ["ref", "rst_n", "standby", "fdiv_logic", "ref_pfd", "win_logic", "iq_cmp"] + BUS
 
 # outputs in the order of the output vector, most significant first
 OUTPUTS = (["rdata7", "rdata6", "rdata5", "rdata4", "rdata3", "rdata2", "rdata1", "rdata0",
@@ -76,7 +81,8 @@ OUTPUTS = (["rdata7", "rdata6", "rdata5", "rdata4", "rdata3", "rdata2", "rdata1"
 
 # vectors written by every run
 WAVES = ["ref", "fdiv", "fdiv_logic", "vtune", "lock", "cal_err", "band", "trim", "icode",
-         "div_rst", "cp_en", "vco_en", "sense_en", "vpre", "vpsel", "standby", "rdata"]
+         "div_rst", "cp_en", "vco_en", "sense_en", "vpre", "vpsel", "standby", "rdata",
+         "rst_div", "pfd_rst", "up", "dn"]
 
 EDGE = 100e-12
 REGISTER = {"status": 0, "band": 1, "trim": 2, "icode": 3, "force": 4, "force_band": 5,
@@ -106,10 +112,18 @@ class Run:
         self.stalls = list(stalls)
 
 
+# Bench model's lock runs may pass no retiming delay, and then get the estimate above, which
+# the deck states in its title.
+DEFAULTED = {"retime_delay_s"}
+
+
 def check(params):
-    missing = [key for key in TYPICAL if key not in params]
+    missing = [key for key in TYPICAL if key not in params and key not in DEFAULTED]
     if missing:
         raise ValueError(f"missing loop parameters: {', '.join(missing)}")
+    retime = params.get("retime_delay_s", TYPICAL["retime_delay_s"])
+    if not (math.isfinite(retime) and 0 <= retime < 0.25 / params["fref_hz"]):
+        raise ValueError(f"retime_delay_s = {retime!r} is not a delay inside a quarter period")
     table = params["band_table_hz"]
     if len(table) != 16 or any(len(row) != 3 for row in table):
         raise ValueError("band_table_hz must hold 16 rows of 3 frequencies")
@@ -135,7 +149,7 @@ def pwl(points, vdd, edge=EDGE):
 def bus_events(run, fref):
     """Level changes of the register bus for the run's writes and reads."""
     period = 1 / fref
-    signals = {name: [] for name in INPUTS[6:]}
+    signals = {name: [] for name in BUS}
     accesses = sorted([(t, register, value, 1) for t, register, value in run.writes]
                       + [(t, register, 0, 0) for t, register in run.reads])
     for time, register, value, write in accesses:
@@ -183,8 +197,14 @@ def deck(params, run, library, osdi_dir, data):
     for index, level in enumerate(("lo", "mid", "hi")):
         vco += [f"f{level}{band}={table[band][index]:.6e}" for band in range(16)]
 
+    retime = params.get("retime_delay_s")
+    title = "* wolquad behavioural loop with the logic in d_cosim"
+    if retime is None:
+        retime = TYPICAL["retime_delay_s"]
+        title += f", retiming delay not given: estimate of {retime * 1e12:.0f} ps"
+
     lines = [
-        "* wolquad behavioural loop with the logic in d_cosim",
+        title,
         ".option method=trap",
         "",
         "* supply and reference through 50 Ohm",
@@ -226,7 +246,18 @@ def deck(params, run, library, osdi_dir, data):
         lines.append("r_replica ref ref_pfd 1")
     lines += [
         "",
-        "* pump with its preset",
+        "* Release retiming. The flop is clocked by a copy of the reference later by the",
+        "* retiming delay, so its output follows the rising reference edge by that delay. Its",
+        "* clock is high for a quarter period only, to keep the master's opening away from",
+        "* div_rst, which the logic launches just after the falling edge.",
+        f"v_ref_retime ref_retime_source 0 pulse(0 {vdd} {period / 2 + retime:.6e} "
+        f"{EDGE:.3e} {EDGE:.3e} {period / 4 - EDGE:.6e} {period:.6e})",
+        "r_ref_retime ref_retime_source ref_retime 50",
+        "c_ref_retime ref_retime 0 10f",
+        "n_retime_master div_rst ref_retime 0 0 retime_m retime_mb vdd 0 latch_low",
+        "n_retime_slave retime_m ref_retime 0 0 rst_div rst_div_b vdd 0 latch_high",
+        "",
+        "* pump with its preset; it gives its full current as soon as cp_en rises",
         "n_pump up dn cp_en icode0 icode1 icode2 vpre vpsel vmid vend vcp vdd 0 pump_model",
         f".model pump_model wq_pump iunit={params['icp_a'] / 3:.6e} "
         f"rpre={params['preset_tau_s'] / (params['c1_f'] + params['c2_f']):.4g}",
@@ -242,7 +273,7 @@ def deck(params, run, library, osdi_dir, data):
         f"i_droop c1top 0 dc {params['droop_v_per_s'] * params['c1_f']:.6g}",
         "",
         "* oscillator and dividers",
-        "n_vco fdiv fdiv_logic win_logic vtune b0 b1 b2 b3 vco_on div_rst skew vdd 0 vco_model",
+        "n_vco fdiv fdiv_logic win_logic vtune b0 b1 b2 b3 vco_on rst_div skew vdd 0 vco_model",
         "n_alive vco_en alive vdd vco_on vdd 0 gate_and",
         f"v_alive alive 0 pwl({pwl([(0, 1)] + [p for a, b in run.stalls for p in ((a, 0), (b, 1))], vdd)})",
         ".model vco_model wq_phase_vco " + " ".join(vco),
@@ -284,7 +315,7 @@ def deck(params, run, library, osdi_dir, data):
 
     step = period / 32
     lines += [
-        f"save {' '.join(name for name in ['ref', 'fdiv', 'fdiv_logic', 'vtune', 'lock', 'cal_err', 'div_rst', 'cp_en', 'vco_en', 'sense_en', 'vpre', 'vpsel', 'standby'])} "
+        f"save {' '.join(name for name in ['ref', 'fdiv', 'fdiv_logic', 'vtune', 'lock', 'cal_err', 'div_rst', 'cp_en', 'vco_en', 'sense_en', 'vpre', 'vpsel', 'standby', 'rst_div', 'pfd_rst', 'up', 'dn'])} "
         + " ".join(["b0", "b1", "b2", "b3", "t0", "t1", "t2", "t3", "t4", "icode0", "icode1", "icode2"]
                    + [f"rdata{k}" for k in range(8)]),
         f"tran {step:.4e} {run.stop:.6e} 0 {step:.4e}",

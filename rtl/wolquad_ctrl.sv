@@ -1,8 +1,9 @@
 // wolquad calibration, lock and standby controller
 //
 // The controller runs on the reference clock and brings the loop up in order: it starts the cores,
-// finds the band by racing the divider against the reference with vtune preset, trims the I/Q phase
-// from the sensor by successive approximation, and closes the loop with a phase-aligned release.
+// races the divider against the replica-delayed reference to find the band, trims the I/Q phase by
+// successive approximation, enables the pump and closes the loop with a phase-aligned release. It
+// launches div_rst on the falling edge for the detector's flop to retime at the next rising edge.
 // It then watches lock, reruns the search when lock is lost or does not come in time, and in
 // standby keeps every code while it wakes the loop now and then for a short relock.
 
@@ -13,6 +14,7 @@ module wolquad_ctrl (
     input  logic       rst_n,
     input  logic       standby,
     input  logic       fdiv,
+    input  logic       ref_late,
     input  logic       win,
     input  logic       iq_cmp,
     input  logic [3:0] reg_addr,
@@ -41,6 +43,7 @@ module wolquad_ctrl (
     localparam int RACE_CYCLES    = 64;
     localparam int SYNC_CYCLES    = 3;
     localparam int TRIM_CYCLES    = 16;
+    localparam int CP_LEAD        = 16;
     localparam int LOCK_TIMEOUT   = 512;
     localparam int WIN_RUN        = 32;
     localparam int WIN_LOSS       = 4;
@@ -132,7 +135,7 @@ module wolquad_ctrl (
     // Divider domain. count_clear comes from a reference-domain flop and holds these flops in
     // reset between races, so the count starts from the divider's first edge after release.
     logic       count_clear;
-    logic       ref_done;
+    logic       race_end, race_end_fall, ref_done;
     logic       fdiv_clear_n;
     logic [6:0] edge_count;
     logic [6:0] edge_gray;
@@ -154,6 +157,24 @@ module wolquad_ctrl (
             if (edge_count == 7'd64)
                 div_won <= ~ref_done;
         end
+    end
+
+    // Race end on ref_late. The first divider edge after release meets a ref_late edge when the
+    // oscillator runs at exactly 2.5 GHz, so timing the end from ref_late leaves the dividers'
+    // latency out of the threshold. The request crosses on the falling clock edge, which sits
+    // half a period from ref_late whatever the replica's delay.
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n)
+            race_end_fall <= 1'b1;
+        else
+            race_end_fall <= race_end;
+    end
+
+    always_ff @(posedge ref_late or negedge rst_n) begin
+        if (!rst_n)
+            ref_done <= 1'b1;
+        else
+            ref_done <= race_end_fall;
     end
 
     // reference-domain synchronisers
@@ -261,40 +282,70 @@ module wolquad_ctrl (
     logic       refreshing;
     logic       close_request;
     logic       loop_on;
+    logic       divider_hold;
+    logic       pump_request;
+    logic [4:0] pump_lead;
     logic       standby_now;
 
     assign standby_now = standby_sync[1];
     assign monitor_on  = state == S_TRACK;
     assign lock        = locked && !refreshing;
     assign pfd_rst     = ~loop_on;
-    assign cp_en       = loop_on;
 
     // band search keeps a cleared bit when the divider won, trim keeps a set bit while I leads
     assign race_bit  = 4'b1000 >> race_index;
     assign band_kept = won_sync[1] ? band_code : band_code | race_bit;
     assign trim_kept = iq_sample ? trim_code : trim_code & ~trim_bit;
 
-    // The pump and the detector start on the falling edge after the release, half a reference
-    // period later, so both see the first pair of edges and nothing of the release.
+    // Falling-edge outputs. div_rst reaches the dividers at the next rising edge, and the
+    // detector starts on the falling edge after that release, half a period later, so it sees
+    // the first pair of edges and nothing of the release.
     always_ff @(negedge clk or negedge rst_n) begin
-        if (!rst_n)
+        if (!rst_n) begin
+            div_rst <= 1'b1;
             loop_on <= 1'b0;
-        else
+            cp_en   <= 1'b0;
+        end else begin
+            div_rst <= divider_hold;
             loop_on <= close_request;
+            cp_en   <= pump_request;
+        end
+    end
+
+    // cycles since the pump request, saturating
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            pump_lead <= 5'd0;
+        else if (!pump_request)
+            pump_lead <= 5'd0;
+        else if (pump_lead != 5'd31)
+            pump_lead <= pump_lead + 5'd1;
     end
 
     task automatic begin_race(input logic [2:0] index);
-        race_index  <= index;
-        timer       <= 13'd0;
-        div_rst     <= 1'b1;
-        count_clear <= 1'b1;
-        ref_done    <= 1'b0;
-        vpsel       <= index == 3'd4;
-        state       <= S_RACE;
+        race_index   <= index;
+        timer        <= 13'd0;
+        divider_hold <= 1'b1;
+        count_clear  <= 1'b1;
+        race_end     <= 1'b0;
+        vpsel        <= index == 3'd4;
+        state        <= S_RACE;
     endtask
 
+    task automatic launch_release;
+        divider_hold <= 1'b0;
+        count_clear  <= 1'b0;
+    endtask
+
+    // The pump must be on CP_LEAD cycles before the detector starts, because its source legs
+    // take over 100 ns to reach their bias. A launch here gives the release at the next rising
+    // edge and the detector half a period later, which is CP_LEAD cycles after cp_en rose once
+    // the pump has been requested for CP_LEAD - 2 edges.
     task automatic begin_close;
-        timer <= 13'd0;
+        timer        <= 13'd0;
+        pump_request <= 1'b1;
+        if (pump_request && pump_lead >= 5'(CP_LEAD - 2))
+            launch_release();
         state <= S_CLOSE;
     endtask
 
@@ -303,11 +354,12 @@ module wolquad_ctrl (
         vco_en        <= 1'b1;
         vpre          <= 1'b1;
         vpsel         <= 1'b0;
-        div_rst       <= 1'b1;
+        divider_hold  <= 1'b1;
         count_clear   <= 1'b1;
-        ref_done      <= 1'b1;
+        race_end      <= 1'b1;
         sense_en      <= 1'b0;
         close_request <= 1'b0;
+        pump_request  <= 1'b0;
         calibrated    <= 1'b0;
         state         <= S_START;
     endtask
@@ -322,16 +374,20 @@ module wolquad_ctrl (
             sense_en    <= 1'b1;
             state       <= S_TRIM;
         end else begin
-            state <= S_CLOSE;
+            begin_close();
         end
     endtask
 
-    // The pump stops on the falling edge first, and the divider is reset one edge later, so its
-    // output forced high never reaches the detector as an early edge that would move C1.
+    // The pump and detector stop on the falling edge first, and the retimed reset reaches the
+    // divider at the next rising edge, so its output forced high never reaches the detector as
+    // an early edge that would move C1. The oscillator stops on that same edge.
     task automatic power_down;
         timer         <= 13'd0;
         sense_en      <= 1'b0;
         close_request <= 1'b0;
+        pump_request  <= 1'b0;
+        divider_hold  <= 1'b1;
+        count_clear   <= 1'b1;
         state         <= S_PARK;
     endtask
 
@@ -351,14 +407,15 @@ module wolquad_ctrl (
             refreshing     <= 1'b0;
             in_standby     <= 1'b0;
             cal_err        <= 1'b0;
-            div_rst        <= 1'b1;
+            divider_hold   <= 1'b1;
             count_clear    <= 1'b1;
-            ref_done       <= 1'b1;
+            race_end       <= 1'b1;
             vpre           <= 1'b1;
             vpsel          <= 1'b0;
             vco_en         <= 1'b1;
             sense_en       <= 1'b0;
             close_request  <= 1'b0;
+            pump_request   <= 1'b0;
         end else if (standby_now && !refreshing && state != S_STANDBY && state != S_PARK) begin
             power_down();
         end else begin
@@ -379,16 +436,17 @@ module wolquad_ctrl (
                     end
                 end
 
-                // Race: settle, release on an edge, let 64 reference cycles pass from the first
-                // divider edge, then wait out the synchroniser before the verdict is read.
+                // Race: settle, launch the release an edge early, let 64 ref_late cycles pass
+                // from the first divider edge, then wait out the synchroniser before the verdict
+                // is read. The timer starts at the launch, one edge before the release, and the
+                // end request takes one more cycle through the falling edge to ref_late.
                 S_RACE: begin
-                    if (div_rst && timer == 13'((race_index == 3'd4 ? VEND_SETTLE : RACE_SETTLE) - 1)) begin
-                        div_rst     <= 1'b0;
-                        count_clear <= 1'b0;
-                        timer       <= 13'd0;
-                    end else if (!div_rst && timer == 13'(RACE_CYCLES)) begin
-                        ref_done <= 1'b1;
-                    end else if (!div_rst && timer == 13'(RACE_CYCLES + SYNC_CYCLES)) begin
+                    if (divider_hold && timer == 13'((race_index == 3'd4 ? VEND_SETTLE : RACE_SETTLE) - 2)) begin
+                        launch_release();
+                        timer <= 13'd0;
+                    end else if (!divider_hold && timer == 13'(RACE_CYCLES)) begin
+                        race_end <= 1'b1;
+                    end else if (!divider_hold && timer == 13'(RACE_CYCLES + SYNC_CYCLES + 1)) begin
                         if (race_index == 3'd3) begin
                             band_code <= band_kept;
                             begin_race(3'd4);
@@ -397,17 +455,17 @@ module wolquad_ctrl (
                             begin_race(race_index + 3'd1);
                         end else if (won_sync[1] && band_code == 4'd0) begin
                             // band 0 still runs above 2.5 GHz at the bottom of its range
-                            div_rst     <= 1'b1;
-                            count_clear <= 1'b1;
-                            vpsel       <= 1'b0;
-                            cal_err     <= 1'b1;
-                            state       <= S_HALT;
+                            divider_hold <= 1'b1;
+                            count_clear  <= 1'b1;
+                            vpsel        <= 1'b0;
+                            cal_err      <= 1'b1;
+                            state        <= S_HALT;
                         end else begin
                             // the band that cannot reach down to 2.5 GHz gives way to the next one
                             if (won_sync[1])
                                 band_code <= band_code - 4'd1;
-                            div_rst     <= 1'b1;
-                            count_clear <= 1'b1;
+                            divider_hold <= 1'b1;
+                            count_clear  <= 1'b1;
                             begin_trim_or_close();
                         end
                     end
@@ -424,7 +482,7 @@ module wolquad_ctrl (
                             end else if (trim_kept == 5'd31) begin
                                 trim_code <= trim_kept;
                                 sense_en  <= 1'b0;
-                                state     <= S_CLOSE;
+                                begin_close();
                             end else begin
                                 trim_code   <= trim_kept;
                                 trim_base   <= trim_kept;
@@ -433,8 +491,11 @@ module wolquad_ctrl (
                         end
                     end else begin
                         // The code alternates every cycle and the sensor's filter averages the
-                        // two. One reading after each code cancels the filter's ripple.
+                        // two. One reading after each code cancels the filter's ripple. The pump
+                        // is enabled here, so that the close needs no wait of its own.
                         trim_code <= trim_code == trim_base ? trim_base + 5'd1 : trim_base;
+                        if (timer == 13'(TRIM_CYCLES - CP_LEAD))
+                            pump_request <= 1'b1;
                         if (timer == 13'(TRIM_CYCLES - 2))
                             dither_reading <= iq_sample;
                         if (timer == 13'(TRIM_CYCLES - 1)) begin
@@ -445,15 +506,19 @@ module wolquad_ctrl (
                     end
                 end
 
-                // phase-aligned release on this edge, pump and detector on the falling edge
+                // Close: the launch waits for the pump's lead, then the release comes on the next
+                // rising edge with the preset let go, and the detector on the falling edge after.
                 S_CLOSE: begin
-                    div_rst       <= 1'b0;
-                    count_clear   <= 1'b0;
-                    vpre          <= 1'b0;
-                    vpsel         <= 1'b0;
-                    close_request <= 1'b1;
-                    timer         <= 13'd0;
-                    state         <= S_TRACK;
+                    if (divider_hold) begin
+                        if (pump_lead >= 5'(CP_LEAD - 2))
+                            launch_release();
+                    end else begin
+                        vpre          <= 1'b0;
+                        vpsel         <= 1'b0;
+                        close_request <= 1'b1;
+                        timer         <= 13'd0;
+                        state         <= S_TRACK;
+                    end
                 end
 
                 // acquire and hold lock
@@ -492,9 +557,7 @@ module wolquad_ctrl (
                     vco_en      <= 1'b0;
                     vpre        <= 1'b0;
                     vpsel       <= 1'b0;
-                    div_rst     <= 1'b1;
-                    count_clear <= 1'b1;
-                    ref_done    <= 1'b1;
+                    race_end    <= 1'b1;
                     refreshing  <= 1'b0;
                     in_standby  <= 1'b1;
                     timer       <= 13'd0;
@@ -521,8 +584,10 @@ module wolquad_ctrl (
                     end
                 end
 
-                // cores restart, then the loop closes from the vtune that C1 held
+                // cores restart with the pump's lead, then the loop closes from the vtune that C1 held
                 S_WAKE: begin
+                    if (timer == 13'(RESTART_CYCLES - CP_LEAD))
+                        pump_request <= 1'b1;
                     if (timer == 13'(RESTART_CYCLES - 1))
                         begin_close();
                 end

@@ -2,14 +2,15 @@
 `timescale 1ns / 1ps
 
 module wolquad_ctrl_cosim (
-    input  wire [18:0] din,
+    input  wire [19:0] din,
     output wire [28:0] dout
 );
     wolquad_ctrl ctrl (
-        .clk       (din[18]),
-        .rst_n     (din[17]),
-        .standby   (din[16]),
-        .fdiv      (din[15]),
+        .clk       (din[19]),
+        .rst_n     (din[18]),
+        .standby   (din[17]),
+        .fdiv      (din[16]),
+        .ref_late  (din[15]),
         .win       (din[14]),
         .iq_cmp    (din[13]),
         .reg_addr  (din[12:9]),

@@ -116,3 +116,40 @@ def test_bus_events_time_a_write_on_a_reference_edge():
     assert [level for _, level in signals["wdata1"]] == [0]
     assert [level for _, level in signals["addr1"]] == [1]
     assert [level for _, level in signals["addr2"]] == [1]
+
+
+def test_deck_feeds_ref_late_to_the_logic_after_fdiv(tmp_path):
+    text = deck(dict(TYPICAL), Run(1e-6), tmp_path / "lib.so", tmp_path, tmp_path / "waves.txt")
+    line = next(line for line in text.splitlines() if line.startswith("a_in "))
+    inputs = line.split("[")[1].split("]")[0].split()
+    assert inputs[3:6] == ["fdiv_logic", "ref_pfd", "win_logic"]
+    assert len(inputs) == 20
+
+
+@pytest.mark.parametrize("retime", [0.1e-9, 0.3e-9])
+def test_deck_retimes_the_release_on_the_reference(tmp_path, retime):
+    text = deck(dict(TYPICAL, retime_delay_s=retime), Run(1e-6), tmp_path / "lib.so", tmp_path,
+                tmp_path / "waves.txt")
+    source = next(line for line in text.splitlines() if line.startswith("v_ref_retime "))
+    assert float(source.split()[5]) == pytest.approx(TREF / 2 + retime, rel=1e-6)
+    assert "n_retime_master div_rst ref_retime" in text
+    assert "n_retime_slave retime_m ref_retime 0 0 rst_div" in text
+    vco = next(line for line in text.splitlines() if line.startswith("n_vco "))
+    assert " rst_div " in vco and " div_rst " not in vco
+    assert "estimate" not in text.splitlines()[0]
+
+
+def test_deck_without_a_retiming_delay_says_it_uses_the_estimate(tmp_path):
+    params = dict(TYPICAL)
+    del params["retime_delay_s"]
+    text = deck(params, Run(1e-6), tmp_path / "lib.so", tmp_path, tmp_path / "waves.txt")
+    assert "estimate of 150 ps" in text.splitlines()[0]
+    source = next(line for line in text.splitlines() if line.startswith("v_ref_retime "))
+    assert float(source.split()[5]) == pytest.approx(TREF / 2 + 150e-12, rel=1e-6)
+
+
+@pytest.mark.parametrize("retime", [-1e-12, float("nan"), 4e-9])
+def test_deck_refuses_a_retiming_delay_that_is_not_one(tmp_path, retime):
+    with pytest.raises(ValueError, match="retime_delay_s"):
+        deck(dict(TYPICAL, retime_delay_s=retime), Run(1e-6), tmp_path / "lib.so", tmp_path,
+             tmp_path / "waves.txt")
