@@ -18,7 +18,11 @@ vtune vtune 0 0.85
 ven en 0 {vdd}
 vvco_en vco_en 0 {vdd}
 vload_en load_en 0 {vdd}
-vdiv_rst div_rst 0 0
+
+* The dividers are held in reset for every operating point and released 50 ps into each
+* transient: a free-running latch loop has only its metastable point as a DC solution, which
+* ngspice reaches by gmin stepping at several seconds an analysis.
+vdiv_rst div_rst 0 dc {vdd} pwl(0 {vdd} 50p {vdd} 70p 0)
 
 * band code set in .control; trim at mid-scale (16)
 vbb0 b0 0 0
@@ -51,11 +55,17 @@ xcl_in clk_in vss sky130_fd_pr__cap_mim_m3_1 W=7 L=7
 xcl_qp clk_qp vss sky130_fd_pr__cap_mim_m3_1 W=7 L=7
 xcl_qn clk_qn vss sky130_fd_pr__cap_mim_m3_1 W=7 L=7
 
-* Start-up kicks, bench sources only: a 40 ps current pulse across each tank. The
-* first tank kicked leads by the 100 ps between the pulses. Their AC value drives the
+* Starts, bench sources only, set in .control for each run. A kick is a 4 mA, 40 ps pulse
+* across the tank; the tank kicked first leads by the 100 ps between the pulses. A release
+* holds a current through the coil in the transient's operating point and drops it at a
+* zero crossing, which leaves the tank swinging at about its settled amplitude; the tank
+* released first leads. The sources are zero for op and AC, and their AC value drives the
 * tanks for the resistance measurement.
-ikick_i ip in pulse(0 4m 0.1n 20p 20p 40p 1) ac 1
-ikick_q qp qn pulse(0 4m 0.2n 20p 20p 40p 1) ac 1
+istart_i ip in dc 0 pwl(0 0 0.1n 0 0.12n 4m 0.16n 4m 0.18n 0) ac 1
+istart_q qp qn dc 0 pwl(0 0 0.2n 0 0.22n 4m 0.26n 4m 0.28n 0) ac 1
+
+* guess for the bias block's amplifier, which the first Newton pass misses from zero
+.nodeset v(xbias.og)=0.65 v(xbias.da)=0.65 v(xbias.xr)=0.85 v(xbias.tail)=0.28
 
 .control
 set num_threads=1
@@ -73,7 +83,13 @@ let gds_i = @m.xvco.xcore_i.xm_p.msky130_fd_pr__nfet_01v8[gds]
 let gm_q = @m.xvco.xcore_q.xm_p.msky130_fd_pr__nfet_01v8[gm]
 let gds_q = @m.xvco.xcore_q.xm_p.msky130_fd_pr__nfet_01v8[gds]
 let pair_ma = @m.xvco.xcore_i.xm_p.msky130_fd_pr__nfet_01v8[id]*1e3
+destroy all
+
+* bench supply with the dividers out of reset, the one operating point that takes gmin stepping
+alter vdiv_rst dc = 0
+op
 let supply_ma = -i(vdd)*1e3
+alter vdiv_rst dc = $&vddv
 let gm_ms = gm_i*1e3
 let gds_ms = gds_i*1e3
 echo pair id_ma $&pair_ma gm_ms $&gm_ms gds_ms $&gds_ms supply_ma $&supply_ma
@@ -165,67 +181,78 @@ foreach b3 0 1
     let level = $b3*vddv
     alter vbb3 dc = $&level
 
-    * runs: 1 at 0.4 V, 2 at 1.3 V, 3 at 0.85 V, all I ahead; 4 at 0.85 V with Q ahead,
-    * which is given longer because the cascode has to turn the wrong mode round. That took
-    * at most 7.8 ns over bands 0, 7 and 15 at every corner and temperature, and by 20 ns the
-    * lag was within 0.1 deg of its value at 29.5 ns.
-    foreach run 1 2 3 4
-     set vt = 0.85
-     set tstop = 8n
-     set start = iahead
-     alter @ikick_i[pulse] = [ 0 4m 0.1n 20p 20p 40p 1 ]
-     alter @ikick_q[pulse] = [ 0 4m 0.2n 20p 20p 40p 1 ]
+    * Run 1 kicks Q ahead at 0.85 V. The cascode coupling turns the wrong mode round within
+    * 7.8 ns and by 20 ns the lag is within 0.1 deg of its value at 29.5 ns, so the run reads
+    * the lag, the frequency and the power over its last 2 ns, with I ahead. Runs 2 and 3
+    * release I ahead at 0.4 and 1.3 V with run 1's swing and lag, and are read from 2 ns.
+    let coil_i = 13.5e-3
+    let lead = 0.1n
+    foreach run 1 2 3
      if $run = 1
-      set vt = 0.4
-     end
-     if $run = 2
-      set vt = 1.3
-     end
-     if $run = 4
+      set vt = 0.85
       set tstop = 20n
       set start = qahead
-      alter @ikick_i[pulse] = [ 0 4m 0.2n 20p 20p 40p 1 ]
-      alter @ikick_q[pulse] = [ 0 4m 0.1n 20p 20p 40p 1 ]
+      alter @istart_i[pwl] = [ 0 0 0.2n 0 0.22n 4m 0.26n 4m 0.28n 0 ]
+      alter @istart_q[pwl] = [ 0 0 0.1n 0 0.12n 4m 0.16n 4m 0.18n 0 ]
+     else
+      set vt = 0.4
+      if $run = 3
+       set vt = 1.3
+      end
+      set tstop = 4n
+      set start = iahead
+      let q_on = 0.1n + lead
+      let q_off = q_on + 20p
+      alter @istart_i[pwl] = [ 0 $&coil_i 0.1n $&coil_i 0.12n 0 0.16n 0 0.18n 0 ]
+      alter @istart_q[pwl] = [ 0 $&coil_i $&q_on $&coil_i $&q_off 0 0.4n 0 0.42n 0 ]
      end
      alter vtune dc = $vt
      tran 5p $tstop 0 8p
 
-     * settled figures over the last 2.5 ns; a failed meas keeps its old value,
-     * so every result is preset to -1 and checked
+     * settled figures over the last 2 ns, three cycles; a failed meas keeps its old
+     * value, so every result is preset to -1 and checked
      let vi = v(ip)-v(in)
      let vq = v(qp)-v(qn)
-     let window = $tstop - 2.5n
+     let window = $tstop - 2n
      let ti = -1
      let tf = -1
      let tq = -1
      let amp = -1
      meas tran ti when vi=0 rise=1 from=$&window
-     meas tran tf when vi=0 rise=5 from=$&window
+     meas tran tf when vi=0 rise=4 from=$&window
      meas tran amp max vi from=$&window
      if ti > 0
       meas tran tq when vq=0 rise=1 from=$&ti
      end
      if ti > 0 & tf > ti & tq > 0 & amp > 0.05
-      let period = (tf-ti)/4
+      let period = (tf-ti)/3
       let f = 1e-9/period
       let lag = (tq-ti)/period*360
       if lag >= 360
        let lag = lag - 360
       end
       if $run = 1
-       let f04[band] = f
-      end
-      if $run = 2
-       let f13[band] = f
-      end
-      if $run = 3
        let f085[band] = f
-       let iq = 0
-       meas tran iq avg i(vdd_vco) from=$&window
+       let iq = 1
+       meas tran iq avg i(vdd_vco) from=$&ti to=$&tf
        let pq = -iq*vddv*1e3
        if pq > pmax
         let pmax = pq
        end
+
+       * coil current for a swing of amp from a zero crossing: amp/(2 pi f L), 4 nH
+       let coil_i = amp/(2*pi*f*1e9*4e-9)
+       if lag > 80 & lag < 100
+        let lead = lag/360*period
+       else
+        let lead = period/4
+       end
+      end
+      if $run = 2
+       let f04[band] = f
+      end
+      if $run = 3
+       let f13[band] = f
       end
       echo band $&band vtune $vt start $start f_ghz $&f lag_deg $&lag amp_v $&amp
       echo q_lag_deg = $&lag

@@ -10,16 +10,22 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-LINE = re.compile(r"^band (\d+) vtune ([\d.]+) start iahead f_ghz ([\d.eE+-]+)")
+LINE = re.compile(r"^band (\d+) vtune ([\d.]+) start (iahead|qahead) f_ghz ([\d.eE+-]+)")
 
 
 def read_bands(log):
-    curves = defaultdict(dict)
+    """Frequency of every band at each vtune. The bench reads 0.85 V after the start with Q
+    ahead has turned round; a log that has both starts at one point gives the I-ahead one."""
+    found = defaultdict(dict)
     for line in Path(log).read_text().splitlines():
         match = LINE.match(line.strip())
         if match:
-            band, vtune, f = int(match[1]), float(match[2]), float(match[3])
-            curves[band][vtune] = f
+            band, vtune, start, f = int(match[1]), float(match[2]), match[3], float(match[4])
+            if (vtune, start) in found[band]:
+                raise SystemExit(f"{log}: band {band} at {vtune} V from a start with {start} twice")
+            found[band][vtune, start] = f
+    curves = {band: {vtune: points.get((vtune, "iahead"), points.get((vtune, "qahead")))
+                     for vtune, _ in points} for band, points in found.items()}
     if len(curves) != 16 or any(len(points) != 3 for points in curves.values()):
         raise SystemExit(f"{log}: expected 16 bands at three vtune points, found {dict(curves)}")
     return curves
