@@ -90,6 +90,10 @@ alter vdiv_rst dc = 0
 op
 let supply_ma = -i(vdd)*1e3
 alter vdiv_rst dc = $&vddv
+
+* Where the first Newton pass still fails (ff, -40 C), gmin stepping failed twice before
+* source stepping found the point, so go to source stepping at once.
+option gminsteps=0
 let gm_ms = gm_i*1e3
 let gds_ms = gds_i*1e3
 echo pair id_ma $&pair_ma gm_ms $&gm_ms gds_ms $&gds_ms supply_ma $&supply_ma
