@@ -188,7 +188,9 @@ foreach b3 0 1
     * Run 1 kicks Q ahead at 0.85 V. The cascode coupling turns the wrong mode round within
     * 7.8 ns and by 20 ns the lag is within 0.1 deg of its value at 29.5 ns, so the run reads
     * the lag, the frequency and the power over its last 2 ns, with I ahead. Runs 2 and 3
-    * release I ahead at 0.4 and 1.3 V with run 1's swing and lag, and are read from 2 ns.
+    * release I ahead at 0.4 and 1.3 V with run 1's swing and lag. Their frequency still
+    * falls by about 0.03 % between 2 and 8 ns, which moves the band overlap by 2 % of a
+    * step, so they are read from 6 ns.
     let coil_i = 13.5e-3
     let lead = 0.1n
     foreach run 1 2 3
@@ -203,7 +205,7 @@ foreach b3 0 1
       if $run = 3
        set vt = 1.3
       end
-      set tstop = 4n
+      set tstop = 8n
       set start = iahead
       let q_on = 0.1n + lead
       let q_off = q_on + 20p
