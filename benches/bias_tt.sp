@@ -71,12 +71,14 @@ meas tran su_nb99 when i(vmnb)=0.99*inb fall=1
 meas tran su_ip99 when i(vmip)=0.99*iip fall=1
 meas tran su_mid99 when v(vmid)=0.99*vmid_v rise=1
 meas tran su_cas99 when v(vcas)=0.99*vcas_v rise=1
+meas tran su_end99 when v(vend)=0.99*vend_v rise=1
 let su_nb90_ns = su_nb90*1e9
 let su_nb99_ns = su_nb99*1e9
 let su_ip99_ns = su_ip99*1e9
 let su_mid99_ns = su_mid99*1e9
 let su_cas99_ns = su_cas99*1e9
-echo ramp_ns nb90 $&su_nb90_ns nb99 $&su_nb99_ns ipump99 $&su_ip99_ns vmid99 $&su_mid99_ns vcas99 $&su_cas99_ns
+let su_end99_ns = su_end99*1e9
+echo ramp_ns nb90 $&su_nb90_ns nb99 $&su_nb99_ns ipump99 $&su_ip99_ns vmid99 $&su_mid99_ns vcas99 $&su_cas99_ns vend99 $&su_end99_ns
 
 * powered down, 6.9 us
 meas tran off_nb find v(nb) at=6.9u
@@ -95,11 +97,13 @@ meas tran en_nb99 when i(vmnb)=0.99*inb fall=1 td=6.5u
 meas tran en_ip99 when i(vmip)=0.99*iip fall=1 td=6.5u
 meas tran en_mid99 when v(vmid)=0.99*vmid_v rise=1 td=6.5u
 meas tran en_cas99 when v(vcas)=0.99*vcas_v rise=1 td=6.5u
+meas tran en_end99 when v(vend)=0.99*vend_v rise=1 td=6.5u
 let en_nb90_ns = (en_nb90 - t_en)*1e9
 let en_nb99_ns = (en_nb99 - t_en)*1e9
 let en_ip99_ns = (en_ip99 - t_en)*1e9
 let en_mid99_ns = (en_mid99 - t_en)*1e9
 let en_cas99_ns = (en_cas99 - t_en)*1e9
-echo restart_ns nb90 $&en_nb90_ns nb99 $&en_nb99_ns ipump99 $&en_ip99_ns vmid99 $&en_mid99_ns vcas99 $&en_cas99_ns
+let en_end99_ns = (en_end99 - t_en)*1e9
+echo restart_ns nb90 $&en_nb90_ns nb99 $&en_nb99_ns ipump99 $&en_ip99_ns vmid99 $&en_mid99_ns vcas99 $&en_cas99_ns vend99 $&en_end99_ns
 .endc
 .end

@@ -1,4 +1,4 @@
-* wolquad bias: beta multiplier, vmid/R pump current, reference ladder
+* wolquad bias: beta multiplier, vmid/R pump current, reference ladder, vend reference
 .subckt bias en nb pb ipump vcas vb0 vb1 vb2 vmid vend vdd vss
 
 * enable inverter
@@ -57,17 +57,25 @@ xmip_a ipump ipump vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=1 ad='int((nf+1)
 xmip_b ipump ipump vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=4 nf=1 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W' $ unit
 xcip ipump vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ about 1.8 pF
 
-* reference ladder, about 20 uA
+* reference ladder, about 20 uA, for the varactor taps, vcas and vmid
 xmlad_sw ltop enb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=16 nf=4 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W' $ about 250 ohms on
 xrlad_cas ltop vcas vss sky130_fd_pr__res_xhigh_po w=1 l=6.934 $ vcas 1.50 V
 xrlad_b2 vcas vb2 vss sky130_fd_pr__res_xhigh_po w=4 l=4.85 $ vb2 1.45 V, short segment drawn wide as xrs
 xrlad_b1 vb2 vb1 vss sky130_fd_pr__res_xhigh_po w=1 l=7.044 $ vb1 1.15 V
 xrlad_mid vb1 lmid vss sky130_fd_pr__res_xhigh_po w=1 l=7.044 $ lmid 0.85 V
-* vend sits 50 mV inside the pump's range, because the band race's threshold reads about
-* 2 MHz high from the divider's release latency and a band kept at vend must still lock above 0.4 V
-xrlad_low lmid vend vss sky130_fd_pr__res_xhigh_po w=1 l=9.393 $ vend 0.45 V
-xrlad_end vend llow vss sky130_fd_pr__res_xhigh_po w=4 l=4.85 $ llow 0.40 V, short segment drawn wide as xrs
-xrlad_bot llow vss vss sky130_fd_pr__res_xhigh_po w=1 l=9.391 $ bottom
+xrlad_low lmid vss vss sky130_fd_pr__res_xhigh_po w=1 l=19.978 $ bottom
+
+* vend reference: a unit of the beta multiplier's current into a PNP's Vbe and a resistor
+* Vbe falls about 1.5 mV/K, and the current rises with the beta multiplier's own voltage (ns),
+* so the top node sits near 1.1 V at every corner and temperature, and the divider takes it to vend.
+* vend must not follow the supply, because it sets how far below vmid the band race looks.
+xmve_src ve pcore vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=8 nf=1 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W' $ unit
+xrve_x ve vbe vss sky130_fd_pr__res_xhigh_po w=1 l=12.5 $ about 26 kOhm, sets the temperature slope to zero
+xqve vss vss vbe sky130_fd_pr__pnp_05v5_W3p40L3p40
+* vend 0.45 V: 0.41 of ve, 240 kOhm so the divider takes about a quarter of the unit
+xrve_a ve vend vss sky130_fd_pr__res_xhigh_po w=1 l=67
+xrve_b vend vss vss sky130_fd_pr__res_xhigh_po w=1 l=47
+xmpd_ve ve enb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W' $ power-down clamp, minimum
 
 * vmid and vb0 share the 0.85 V tap through their own resistors, so the
 * preset and the varactors do not kick each other
