@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
-"""Run a stand-alone pump testbench at one corner: cp_corner.py DECK CORNER [WORKDIR]."""
+"""Run a stand-alone block testbench at one corner: cp_corner.py DECK CORNER [WORKDIR] [--vdd V] [--temp C]."""
 
+import argparse
 import math
 import re
 import subprocess
@@ -17,6 +18,9 @@ CORNERS = {
     "ff_cold": ("ff", 1.89, -40, "low", "low"),
     "ff_hot": ("ff", 1.89, 125, "low", "low"),
 }
+
+STARTUP = Path(__file__).resolve().parent / ".spiceinit"
+HSA_NOTE = re.compile(r"Compatibility modes selected:\s*hs\s+a\b")
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S*)\s*$")
 FATAL = re.compile(r"Timestep too small|simulation\(s\) aborted|no convergence|singular matrix"
@@ -50,9 +54,29 @@ def corner_library(corner):
     return "\n".join(lines) + "\n"
 
 
-def corner_deck(text, corner, library, bench_dir):
+def startup_file(text, root):
+    """The benches' start-up file for a run folder elsewhere, its source path pointed at the root."""
+    lines = text.splitlines()
+    if not any(re.fullmatch(r"\s*set\s+ngbehavior\s*=\s*hsa\s*", line) for line in lines):
+        raise BenchError("the start-up file does not set ngbehavior=hsa")
+    source = [k for k, line in enumerate(lines) if re.match(r"\s*setcs\s+sourcepath\b", line)]
+    if len(source) != 1:
+        raise BenchError("the start-up file needs exactly one 'setcs sourcepath' line")
+    lines[source[0]] = f"setcs sourcepath = ( $sourcepath '{root}' )"
+    return "\n".join(lines) + "\n"
+
+
+def check_startup(log):
+    """ngspice names the compatibility modes that it took from the start-up file."""
+    if not HSA_NOTE.search(log):
+        raise BenchError("ngspice did not take ngbehavior=hsa from the start-up file")
+
+
+def corner_deck(text, corner, library, bench_dir, vdd=None, temp=None):
     """Swap the deck's tt .lib line for the corner's library, set vdd and temperature."""
-    _, vdd, temp, _, _ = CORNERS[corner]
+    _, corner_vdd, corner_temp, _, _ = CORNERS[corner]
+    vdd = corner_vdd if vdd is None else vdd
+    temp = corner_temp if temp is None else temp
     lines = text.splitlines()
     lib = [k for k, line in enumerate(lines) if re.match(r"\s*\.lib\s+\S+\s+tt\s*$", line, re.I)]
     supply = [k for k, line in enumerate(lines) if re.match(r"\s*\.param\s+vdd\s*=", line, re.I)]
@@ -102,30 +126,55 @@ def figures(log, temp):
     return found
 
 
-def main(argv):
-    if len(argv) not in (3, 4):
-        raise SystemExit(__doc__.strip())
-    deck = Path(argv[1]).resolve()
-    corner = argv[2]
-    root = Path(__file__).resolve().parent.parent
-    workdir = Path(argv[3]) if len(argv) == 4 else root / "build" / "benches" / f"{deck.stem}_{corner}"
+def run_deck(deck, text, corner, workdir, vdd=None, temp=None):
+    """Run a deck's text at a corner in its own folder; the figures and the log."""
+    if not STARTUP.is_file():
+        raise BenchError(f"no start-up file {STARTUP}")
     workdir.mkdir(parents=True, exist_ok=True)
+    root = Path(__file__).resolve().parent.parent
+    (workdir / ".spiceinit").write_text(startup_file(STARTUP.read_text(), root))
+    library = workdir / "corner.lib"
+    library.write_text(corner_library(corner))
+    run = workdir / deck.name
+    run.write_text(corner_deck(text, corner, library, deck.parent, vdd, temp))
+    result = subprocess.run(["ngspice", "-b", run.name], cwd=workdir, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (workdir / "run.log").write_text(log)
+    if result.returncode != 0:
+        raise BenchError(f"ngspice exited with {result.returncode}")
+    check_startup(log)
+    return figures(log, CORNERS[corner][2] if temp is None else temp), log
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(prog="cp_corner.py", description=__doc__.strip())
+    parser.add_argument("deck")
+    parser.add_argument("corner")
+    parser.add_argument("workdir", nargs="?")
+    parser.add_argument("--vdd", type=float, help="supply in V instead of the corner's")
+    parser.add_argument("--temp", type=float, help="temperature in C instead of the corner's")
+    args = parser.parse_args(argv[1:])
+
+    deck = Path(args.deck).resolve()
+    corner = args.corner
+    root = Path(__file__).resolve().parent.parent
+    name = f"{deck.stem}_{corner}"
+    if args.vdd is not None:
+        name += f"_{args.vdd:g}V"
+    if args.temp is not None:
+        name += f"_{args.temp:g}C"
+    workdir = Path(args.workdir) if args.workdir else root / "build" / "benches" / name
 
     try:
-        library = workdir / "corner.lib"
-        library.write_text(corner_library(corner))
-        run = workdir / deck.name
-        run.write_text(corner_deck(deck.read_text(), corner, library, deck.parent))
-        result = subprocess.run(["ngspice", "-b", run.name], cwd=workdir, capture_output=True, text=True)
-        log = result.stdout + result.stderr
-        (workdir / "run.log").write_text(log)
-        if result.returncode != 0:
-            raise BenchError(f"ngspice exited with {result.returncode}")
-        found = figures(log, CORNERS[corner][2])
-    except BenchError as error:
+        if corner not in CORNERS:
+            raise BenchError(f"unknown corner {corner!r}")
+        found, log = run_deck(deck, deck.read_text(), corner, workdir, args.vdd, args.temp)
+    except (BenchError, OSError) as error:
         raise SystemExit(f"{deck.name} at {corner}: {error} (log in {workdir})")
 
     print(f"corner = {corner}")
+    print(f"vdd = {CORNERS[corner][1] if args.vdd is None else args.vdd:g}")
+    print(f"temp = {CORNERS[corner][2] if args.temp is None else args.temp:g}")
     for line in log.splitlines():
         if line.startswith("|"):
             print(line)

@@ -137,3 +137,47 @@ def test_resistor_model_cosh_overflow_is_let_through():
 def test_other_range_errors_fail():
     with pytest.raises(BenchError):
         figures(log_at(-40, "kept = 2\nError: 2.6e+265, 2 out of range for ^\n"), -40)
+
+
+# start-up file
+
+STARTUP = """set num_threads=1
+set ngbehavior=hsa
+setcs sourcepath = ( $sourcepath .. )
+"""
+
+
+def test_start_up_file_points_its_source_path_at_the_root():
+    text = cp_corner.startup_file(STARTUP, Path("/proj"))
+    assert "setcs sourcepath = ( $sourcepath '/proj' )" in text
+    assert "set ngbehavior=hsa" in text and ".." not in text
+
+
+def test_start_up_file_without_hsa_fails():
+    with pytest.raises(BenchError):
+        cp_corner.startup_file(STARTUP.replace("hsa", "hs"), Path("/proj"))
+
+
+def test_start_up_file_without_source_path_fails():
+    with pytest.raises(BenchError):
+        cp_corner.startup_file("set ngbehavior=hsa\n", Path("/proj"))
+
+
+def test_benches_start_up_file_matches_signoff():
+    lines = (ROOT / "benches" / ".spiceinit").read_text().splitlines()
+    for setting in ("set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10",
+                    "set ngbehavior=hsa"):
+        assert setting in lines
+
+
+def test_run_without_hsa_note_fails():
+    cp_corner.check_startup("Note: Compatibility modes selected: hs a\n")
+    with pytest.raises(BenchError):
+        cp_corner.check_startup("Circuit: * title\n")
+    with pytest.raises(BenchError):
+        cp_corner.check_startup("Note: Compatibility modes selected: hs\n")
+
+
+def test_supply_and_temperature_override_the_corner():
+    text = corner_deck(DECK, "ss_hot", Path("/run/corner.lib"), Path("/proj/benches"), vdd=1.89, temp=-40)
+    assert ".param vdd=1.89" in text and ".temp -40" in text
