@@ -1,54 +1,90 @@
-* wolquad charge pump: charge into a held vcp, cycle by cycle, after en rises, tt
+* wolquad charge pump: charge into a held vcp in each cycle after the detector's release, pump enabled lead cycles before, tt
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8
 .include ../spice/bias.spice
 .include ../spice/pfd.spice
 .include ../spice/cp.spice
+
+* vcp held at the corner's lock vtune
+.param vlock=0.64
+.param lead=16
+* fdiv late against ref_late, the reference that the up flop sees after the detector's replica
+.param tlate=1.209n
+.param en0=0
+
 vdd vdd 0 {vdd}
 vddb vddb 0 {vdd}
 vbiasen biasen 0 {vdd}
 xbias biasen nb pb ipump vcas vb0 vb1 vb2 vmid vend vddb 0 bias
+
+* icode 2 (300 uA), preset off
 vicode0 icode0 0 0
 vicode1 icode1 0 {vdd}
 vicode2 icode2 0 0
-ven en 0 pwl(0 0 20.0n 0 20.1n {vdd})
 vpre vpre 0 0
 vpsel vpsel 0 0
-* fdiv 500 ps late: each cycle should move +150 fC (300 uA x 0.5 ns) into vcp
-vref refs 0 pulse(0 {vdd} 2n 30p 30p 6.37n 12.8n)
-vdiv divs 0 pulse(0 {vdd} 2.5n 30p 30p 6.37n 12.8n)
+
+* en on a falling reference edge, pfd_rst falls lead cycles later on another, both from the logic
+* through 50 Ohm with 100 ps edges; en0 = 1 holds en high from the start instead
+.param tcycle=12.8n ten=21.2n trel={ten+lead*tcycle}
+.csparam tcycle={tcycle} ten={ten} lead={lead} vhalf={vdd/2}
+vens ens 0 pwl(0 {vdd*en0} {ten} {vdd*en0} {ten+100p} {vdd})
+ren ens en 50
+vrsts rsts 0 pwl(0 {vdd} {trel} {vdd} {trel+100p} 0)
+rrst rsts rst 50
+
+* fdiv 500 ps after ref_late: 150 fC a cycle into vcp at 300 uA once the pump has settled
+vref refs 0 pulse(0 {vdd} 2n 30p 30p 6.37n {tcycle})
+vdiv divs 0 pulse(0 {vdd} {2n+tlate} 30p 30p 6.37n {tcycle})
 rref refs ref 50
 rdiv divs fdiv 50
-vrst rst 0 pwl(0 {vdd} 20.0n {vdd} 20.1n 0)
 xpfd ref fdiv rst up upb dn dnb vdd 0 pfd
 xcp up upb dn dnb en icode0 icode1 icode2 vpre vpsel vmid vend vcp nb ipump vdd 0 cp
-vcp vcp 0 0.61
-.option num_threads=1
+vcp vcp 0 {vlock}
+
+.option num_threads=1 rshunt=1e12
 .control
 set num_threads=1
-save i(vcp) v(xcp.gpbase)
-tran 5p 160n 0 10p
-let k = 0
-while k < 10
-  let t0 = 20.8n + k*12.8n
-  let t1 = t0 + 12.8n
-  let q = 1
-  meas tran q integ i(vcp) from=$&t0 to=$&t1
-  if q = 1
-    echo cycle $&k measurement failed
+save i(vcp) v(xcp.gpbase) v(xcp.vbpf) v(xcp.vdum) v(vend) v(vmid) v(xpfd.ref_late) v(fdiv)
+let trel = ten + lead*tcycle
+let tstop = trel + 20*tcycle + 1n
+tran 5p $&tstop 0 10p
+
+* charge in cycles 1 to 10 after release and in cycle 20, each from a falling reference edge
+let k = 1
+while k <= 20
+  if k <= 10 | k = 20
+    let t0 = trel + (k-1)*tcycle
+    let t1 = t0 + tcycle
+    let q = 1
+    meas tran q integ i(vcp) from=$&t0 to=$&t1
+    if q = 1
+      echo "Error: charge of cycle $&k not measured"
+    end
+    let qfc = q*1e15
+    echo "charge_fc_$&k = $&qfc"
   end
-  let qf = -q*1e15
-  echo cycle $&k charge_fc $&qf
   let k = k + 1
 end
-let qs = 1
-meas tran qs integ i(vcp) from=148.8n to=160n
-let qsf = -qs*1e15
-echo last charge_fc $&qsf
-meas tran g1 find v(xcp.gpbase) at=20n
-meas tran g2 find v(xcp.gpbase) at=25n
-meas tran g3 find v(xcp.gpbase) at=40n
-meas tran g4 find v(xcp.gpbase) at=90n
-meas tran g5 find v(xcp.gpbase) at=150n
+
+* fdiv against ref_late in the first cycle
+meas tran t_late when v(xpfd.ref_late)=$&vhalf rise=1 td=$&trel
+meas tran t_fdiv when v(fdiv)=$&vhalf rise=1 td=$&trel
+let late_ps = (t_fdiv - t_late)*1e12
+echo "detector_late_ps = $&late_ps"
+
+* the legs' gate at release and a cycle later
+let tg0 = trel
+let tg1 = trel + tcycle
+let tg10 = trel + 10*tcycle
+meas tran gate_release_v find v(xcp.gpbase) at=$&tg0
+meas tran bias_release_v find v(xcp.vbpf) at=$&tg0
+meas tran gate_cycle1_v find v(xcp.gpbase) at=$&tg1
+meas tran gate_end_v find v(xcp.gpbase) at=$&tstop
+meas tran vdum_release_v find v(xcp.vdum) at=$&tg0
+meas tran vdum_cycle10_v find v(xcp.vdum) at=$&tg10
+meas tran vdum_end_v find v(xcp.vdum) at=$&tstop
+meas tran vend_v find v(vend) at=$&tg0
+meas tran vmid_v find v(vmid) at=$&tg0
 .endc
 .end

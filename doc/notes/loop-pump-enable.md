@@ -54,3 +54,10 @@ about 150 fC. The source legs' gate, gpbase, was at 1.66 V 5 ns after en, 1.26 V
 its enable, which confirms an enable transient in the pump alone. With vcp held the extra charge
 goes up, while in the loop run vtune was pulled down, so the mechanism in the loop is not
 settled by this run.
+
+The bench has since changed to the logic's sequence, with en raised 16 cycles before the
+detector's release and fdiv placed against `ref_late`. Its results, the cause found with it and
+the attempts to mend the pump are in the note "The pump is not settled 16 cycles after its
+enable". The figures above come from the earlier form of the bench, which raised en and
+released the detector together with fdiv 500 ps after `ref`, and counted charge out of vcp as
+positive.

@@ -1,0 +1,88 @@
+# The pump is not settled 16 cycles after its enable
+
+The logic raises cp_en 16 reference cycles (204.8 ns) before pfd_rst falls, with up and dn held
+low by pfd_rst meanwhile, at every close. The pump must then give its static charge from the
+detector's first cycle: each of the first ten cycles within 10 % of the charge of a settled
+cycle, at every corner. It does not, at any corner run so far.
+
+## Bench
+
+`benches/cp_enable.py [CORNER ...] [--lead N]` runs `benches/cp_enable_tt.sp` through
+`benches/cp_corner.py` at each corner. The detector and pump are on transistors with the bias
+block, icode 2. The reference and fdiv come through 50 Ω with 30 ps edges. cp_en and pfd_rst
+come through 50 Ω with 100 ps edges, en on a falling reference edge and pfd_rst falling N
+cycles later on another. vcp is held at the corner's lock vtune. fdiv is placed 500 ps after
+`ref_late`, the reference that the up flop sees after the detector's replica, so every corner
+sees the same error at the detector (the replica's delay per corner is from bench `model`;
+the deck measures the edge and the script fails a run that is more than 50 ps off). The charge
+into vcp is integrated over each reference cycle from the falling reference edge, for cycles
+1 to 10 after release, and cycle 20 is the static figure. A static figure outside 100 to
+200 fC (300 µA for 500 ps is 150 fC) fails the run, since it means that the pump has not
+settled or has started from a false state.
+
+## Result with the pump as it is
+
+`python3 benches/cp_enable.py CORNER` (schematic, lead 16, charge into vcp in fC, up positive):
+
+| corner | vcp (V) | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | cycle 20 | worst (%) | run time (s) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.64 | 59.1 | 67.9 | 75.8 | 82.9 | 89.2 | 94.8 | 99.8 | 104.3 | 108.2 | 111.8 | 130.1 | 54.6 (cycle 1) | 480 |
+| ss_hot | 0.51 | −73.0 | −46.4 | −25.1 | −7.7 | 6.4 | 18.2 | 27.9 | 36.2 | 43.2 | 49.3 | 81.9, not settled | not judged | 444 |
+| ss_cold | 0.63 | −67.6 | −55.8 | −45.5 | −36.2 | −27.8 | −20.1 | −12.9 | −6.2 | −0.0 | 5.8 | 48.6, not settled | not judged | 382 |
+| ff_cold | 0.60 | 126.5 | 132.8 | 138.5 | 143.4 | 147.5 | 151.0 | 153.9 | 156.2 | 158.2 | 159.9 | 166.4 | 24.0 (cycle 1) | 439 |
+
+Every corner misses. At ss_hot and ss_cold even the twentieth cycle is far from the static
+charge (the script refuses those runs and prints their charges), and the first cycles move
+charge the wrong way. At tt the twentieth cycle is still rising too, so the 54.6 % there is
+taken against a static figure that is itself about 10 % low.
+
+## Cause
+
+As en rises the sink legs reach their bias within a few ns, because their gates are passed
+from ipump, which sits on the bias block's 1.8 pF. The source legs' gates must fall from vdd
+to about 0.61 V through 0.42 µm pass devices and the 20 kΩ isolation resistor, and only the
+40 µA sink of the source bias pulls them down, so they take about 100 ns. Both legs run into
+vdum while up and dn are low, so for those 100 ns the sink legs pull vdum down alone. At tt it
+fell from vcp to 0.04 V within 40 ns. The dummy buffer can return it only with its tail
+current (about 20 µA into 10 pF), so it was still at 0.31 V at release (0.13 V at ss_hot). At
+each switching event sp and sn then share their charge between vcp and the displaced vdum,
+which takes charge out of vcp, until vdum has come back. The legs' gates themselves are close
+to their bias at release at tt (0.611 V against 0.610 V at the end), but 24 mV off at ss_hot.
+
+| corner | vdum at release (V) | vdum 10 cycles later (V) | vdum at the end (V) | vcp (V) |
+|---|---|---|---|---|
+| tt | 0.31 | 0.50 | 0.58 | 0.64 |
+| ss_hot | 0.13 | 0.29 | 0.38 | 0.51 |
+| ss_cold | 0.16 | 0.28 | 0.38 | 0.63 |
+| ff_cold | 0.42 | 0.54 | 0.57 | 0.60 |
+
+## Lead that the pump needs
+
+ss_cold, where vdum recovers most slowly, meets the requirement with a lead of 64 cycles
+(819.2 ns): `python3 benches/cp_enable.py ss_cold --lead 64` (schematic, 740 s) gave 107.0,
+106.7, 106.5, 106.3, 106.2, 106.1, 106.0, 105.9, 105.9 and 105.8 fC against 105.8 fC in cycle
+20, 1.2 % at worst, with fdiv 502.5 ps after ref_late. Leads between 16 and 64 were not run, so
+64 is an upper bound at ss_cold, not the least lead that works.
+
+## Attempts
+
+Each attempt was run once at tt with a scratch deck of the bench that stops three cycles after
+release (schematic, about 4.5 minutes a run). vdum is given at release, where vcp is 0.64 V.
+
+| change to `spice/cp.spice` | lowest vdum (V) | vdum at release (V) | cycles 1 to 3 (fC) |
+|---|---|---|---|
+| none | 0.04 | 0.31 | 58.9, 67.7, 75.5 |
+| a 16-unit copy of the source bias (diode and sink) drives vbpf through a switch for about 50 ns after en, timed by an RC of 200 kΩ and 0.4 pF | 0.17 | 0.48 | 110.3, 113.2, 115.9 |
+| as above, and the dummy buffer's tails at 9 units for those 50 ns | 0.35 | 0.55 | 124.6, 125.7, 126.8 |
+| as above with 18 sink units in the boost, and a capacitor from an inverter of each leg's enable onto each source gate, about the gate's own capacitance | rose to 0.84, then 0.52 | 0.56 | 118.0, 119.1, 120.5 |
+
+The boost brought the source gates to within about 30 mV of their bias in 40 ns, but its own
+level sat about 30 mV above the one that the replica loop trims, so after the boost the
+source legs ran a few per cent short for another 100 ns and vdum sagged again. The kick
+capacitors overshot (the gates fell to 0.50 V), which sent vdum up instead. None of the
+attempts brought the first cycles within 10 %, so none is committed, and the pump is as
+before.
+
+What the pump needs is vdum held at vcp while the legs come up, not only faster gates. The
+dummy buffer's output is limited to its tail current in both directions, so a buffer with a
+class-AB output (or legs that come up together from one enable edge) is the next step.
