@@ -45,3 +45,15 @@ and 384.3 µA with it in the same folder, which shows that the file is read.
 
 The README's "20 µA unit devices" is the design value. The pump's own current comes from
 ipump, which holds within 0.02 %, so the pump's figures follow ipump rather than nb.
+
+`benches/cp_droop_tt.sp` at ff_hot (1.89 V, 125 °C) through `benches/cp_corner.py`, with the
+same deck run once more by hand in a folder without the file (schematic, 7 s each):
+
+| figure | plain ngspice | with the start-up file |
+|---|---|---|
+| worst droop of C1 (mV/ms), the README's 8.7 | 8.701 | 8.702 |
+| pump supply current in standby at vcp = 1.3 V (µA) | 233.0 | 226.2 |
+
+These are the only block-bench figures that the README quotes. The other block benches
+(`cp_tt.sp`, `cp_preset_tt.sp`, `div_tt.sp`, `pfd_tt.sp`, `lpf_tt.sp`, `buf_tt.sp`,
+`iqsense_tt.sp`, `vco_tt.sp`) were not run both ways.
