@@ -58,11 +58,17 @@ to their bias at release at tt (0.611 V against 0.610 V at the end), but 24 mV o
 
 ## Lead that the pump needs
 
-ss_cold, where vdum recovers most slowly, meets the requirement with a lead of 64 cycles
-(819.2 ns): `python3 benches/cp_enable.py ss_cold --lead 64` (schematic, 740 s) gave 107.0,
-106.7, 106.5, 106.3, 106.2, 106.1, 106.0, 105.9, 105.9 and 105.8 fC against 105.8 fC in cycle
-20, 1.2 % at worst, with fdiv 502.5 ps after ref_late. Leads between 16 and 64 were not run, so
-64 is an upper bound at ss_cold, not the least lead that works.
+Both slow corners, where vdum starts lowest, meet the requirement with a lead of 64 cycles
+(819.2 ns). `python3 benches/cp_enable.py CORNER --lead 64` (schematic, charge into vcp in fC):
+
+| corner | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | cycle 20 | worst (%) | run time (s) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss_hot | 112.7 | 111.3 | 110.2 | 109.4 | 108.8 | 108.3 | 107.8 | 107.5 | 107.2 | 106.9 | 105.2 | 7.1 | 921 |
+| ss_cold | 107.0 | 106.7 | 106.5 | 106.3 | 106.2 | 106.1 | 106.0 | 105.9 | 105.9 | 105.8 | 105.8 | 1.2 | 740 |
+
+fdiv reached the detector 503.1 and 502.5 ps after ref_late. tt and ff_cold were not run at 64
+cycles, and leads between 16 and 64 were not run, so 64 cycles is a lead that works at the slow
+corners, not the least one. ss_hot keeps under 3 % of margin at 64.
 
 ## Attempts
 
