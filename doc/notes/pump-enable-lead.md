@@ -43,7 +43,7 @@ from ipump, which sits on the bias block's 1.8 pF. The source legs' gates must f
 to about 0.61 V through 0.42 µm pass devices and the 20 kΩ isolation resistor, and only the
 40 µA sink of the source bias pulls them down, so they take about 100 ns. Both legs run into
 vdum while up and dn are low, so for those 100 ns the sink legs pull vdum down alone. At tt it
-fell from vcp to 0.04 V within 40 ns. The dummy buffer can return it only with its tail
+fell from vcp to 0.04 V within 60 ns. The dummy buffer can return it only with its tail
 current (about 20 µA into 10 pF), so it was still at 0.31 V at release (0.13 V at ss_hot). At
 each switching event sp and sn then share their charge between vcp and the displaced vdum,
 which takes charge out of vcp, until vdum has come back. The legs' gates themselves are close
