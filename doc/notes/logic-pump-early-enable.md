@@ -15,3 +15,7 @@ A counter of cycles since the pump's request sets the launch, so every path give
 cycles. The pump is turned off on the falling edge at each recalibration and at standby entry,
 as before. The behavioural pump in the logic's model turns on at once, so the model runs show
 the sequence but not the transient it avoids.
+
+In bench `logic` (`signoff sim signoff/wolquad.toml logic --corner tt`, behavioural loop) every
+close of the 25 cases gave cp_en 16 cycles ahead with up and dn low, cold start still locked in
+8.37 µs and relock in 1.09 µs. With band and trim forced the lock flag rose at 1.89 µs.

@@ -40,3 +40,30 @@ A slide case runs the first and last shift and every shift within 2 MHz of a shi
 band that the calibration should end on changes. Between two such changes the loop locks in one
 band at a vtune that falls steadily as the table moves up, so the shifts next to each change
 bound all the others, and the 2 MHz covers the race threshold's own error.
+
+Every slide point locked inside 0.4 to 1.3 V (`signoff sim signoff/wolquad.toml logic --corner
+tt`, behavioural loop with the logic in `d_cosim`). The lowest vtune at each corner came from
+the last shift before the vend race gives the band up:
+
+| corner | vend (V) | shifts run (MHz) | band kept, lowest vtune | band below, highest vtune |
+|---|---|---|---|---|
+| tt | 0.4500 | 0, 9 to 12, 27 | 9 at +11 MHz, 0.444 V | 8 at +12 MHz, 0.838 V |
+| ss_hot | 0.4275 | 0, 3 to 6, 32 | 13 at +4 MHz, 0.435 V | 12 at +5 MHz, 0.993 V |
+| ss_cold | 0.4276 | 0, 14 to 17, 32 | 13 at +16 MHz, 0.426 V | 12 at +17 MHz, 0.801 V |
+| ff_cold | 0.4725 | 0, 3 to 6, 24 | 4 at +4 MHz, 0.484 V | 3 at +5 MHz, 0.904 V |
+
+At ss_cold the kept band locked 1.6 mV below vend. With these values the replica runs 61 ps
+short of the retiming delay plus the latency, which puts the race's threshold about 0.2 MHz
+above 2.5 GHz, so a band that passes 2.5 GHz at vend by less than that is kept. At 0.4 V it
+still runs 2.4 MHz below 2.5 GHz.
+
+## Failures met
+
+- An Icarus check with an ideal divider first dropped a band at 2.4999 GHz at vend. The
+  testbench's 1 ps time precision rounded each half period of its divider down by 0.26 ps,
+  which is 33 ps over the race. With 1 fs precision the threshold sat within 20 kHz of
+  2.5 GHz. This was the testbench's fault, not the logic's.
+- Bench `model` at ss_hot reached signoff's 45-minute limit in its relock run on a loaded
+  machine, after it had written the values used here. The ss_cold and ff_cold values come
+  from a copy of bench `model` that stopped after the oscillator's measurement, because the
+  full runs would not have ended in time. The case file says so for each corner.

@@ -29,3 +29,10 @@ estimate of one TSPC flop's clock to output at tt. The flop samples `div_rst` th
 the rising edge instead of on it, which is the same because `div_rst` moves only just after the
 falling edge. The copy's clock is high for a quarter period only, so that the master's opening
 stays away from `div_rst`'s change.
+
+Bench `logic` (`signoff sim signoff/wolquad.toml logic --corner tt`, behavioural loop with the
+logic in `d_cosim`, 25 cases and no failure) checks every close for the launch on the falling
+edge, the release 150 ps after the next rising edge and the detector half a period later. At
+the typical values (retiming 150 ps, latency 0.67 ns, replica 0.82 ns) cold start locked in
+8.37 µs and each relock from standby took 1.09 µs. Bench `model` was not rerun with this
+logic, and the detector in its netlists has no retiming flop yet.
