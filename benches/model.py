@@ -67,6 +67,7 @@ def measure_blocks(corner, timer, full_table, trim):
     else:
         figure("div_latency_ps", oscillator["div_latency"] * 1e12, 1)
     figure("ref_replica_ps", oscillator["ref_replica"] * 1e12, 1)
+    figure("retime_delay_ps", oscillator["retime_delay"] * 1e12, 1)
     if oscillator["release_error"] is not None:
         figure("release_error_ps", oscillator["release_error"] * 1e12, 1)
     figure("c_varactor_ff", oscillator["c_varactor"] * 1e15, 1)
@@ -137,7 +138,7 @@ def measure_blocks(corner, timer, full_table, trim):
         "r3_ohm": values["r3"], "c3_f": values["c3"] + c_varactor,
         "vmid_v": preset["vmid"], "vend_v": preset["vend"],
         "div_latency_s": oscillator["div_latency"], "ref_replica_s": oscillator["ref_replica"],
-        "pfd_reset_s": spur["pfd_reset"],
+        "retime_delay_s": oscillator["retime_delay"], "pfd_reset_s": spur["pfd_reset"],
         "preset_tau_s": preset["tau"], "droop_v_per_s": droop,
         "trim_step_deg": step, "trim_crossing": crossing, "sensor_offset_deg": None,
         "vdd_v": corner.vdd,

@@ -26,7 +26,7 @@ BANDS = 16
 PARAM_KEYS = (
     "fref_hz", "n_div", "band_table_hz", "kvco_hz_per_v", "lock_band", "lock_vtune_v", "icp_a",
     "r1_ohm", "c1_f", "c2_f", "r3_ohm", "c3_f", "vmid_v", "vend_v", "div_latency_s",
-    "pfd_reset_s", "preset_tau_s", "droop_v_per_s", "trim_step_deg", "sensor_offset_deg",
+    "retime_delay_s", "pfd_reset_s", "preset_tau_s", "droop_v_per_s", "trim_step_deg", "sensor_offset_deg",
     "vdd_v",
 )
 
@@ -419,7 +419,10 @@ def open_loop_run(corner, band, vtune, name, stop, div_release=None, tune_step=N
     # short R3 conducting tens of mA, and a .nodeset does not stop it, so the filter nodes are
     # held at vtune for the operating point.
     lines.append(f".ic v(xpll.vcp)={vtune:.5f} v(xpll.xlpf.nz)={vtune:.5f}")
-    waves = ["v(xpll.ip)", "v(xpll.in)", "v(fdiv)", "i(v_tune)", "v(ref)", "v(xpll.xpfd.ref_late)"]
+    # the detector's retiming flop starts holding the dividers in reset, as the logic leaves it
+    lines.append(f".ic v(xpll.xpfd.ty)={vdd:.4f} v(xpll.xpfd.tq)=0")
+    waves = ["v(xpll.ip)", "v(xpll.in)", "v(fdiv)", "i(v_tune)", "v(ref)", "v(ref_late)",
+             "v(xpll.rst_div)"]
     lines += [f".save {' '.join(waves)}",
               ".control", "set num_threads=1", "set wr_vecnames", "set wr_singlescale",
               f"tran 5p {stop:.5e} 0 {loopsim.MAX_STEP}",
@@ -427,8 +430,8 @@ def open_loop_run(corner, band, vtune, name, stop, div_release=None, tune_step=N
               ".endc", ".end"]
     run(corner, name, lines)
     data = loopsim.read_run(corner.workdir / f"{name}.txt",
-                            ["xpll.ip", "xpll.in", "fdiv", "i(v_tune)", "ref",
-                             "xpll.xpfd.ref_late"], stop)
+                            ["xpll.ip", "xpll.in", "fdiv", "i(v_tune)", "ref", "ref_late",
+                             "xpll.rst_div"], stop)
     data["diff"] = data["xpll.ip"] - data["xpll.in"]
     return data
 
@@ -448,12 +451,12 @@ def lpf_step_charge(corner, vtune, at, height, t0, t1):
     return -charge(data["time"], data["i(v_tune)"], t0, t1)
 
 
-# Settle, window and step times of the two runs around the lock point (s). The release at 6 ns
-# is 20 periods of 2.5 GHz before the 14 ns that the longer runs used, so the dividers are
-# released at nearly the same oscillator phase and read nearly the same latency.
+# Settle, window and step times of the two runs around the lock point (s). The logic's
+# div_rst falls at LAUNCH, and the detector's retiming flop releases the dividers on the
+# reference edge at 6.4 ns.
 SETTLE = 6e-9
 WINDOW = 10e-9
-RELEASE = 6e-9
+LAUNCH = 2e-9
 STEP_AT = 22.6e-9
 STEP_HEIGHT = 0.02
 STEP_STOP = 27e-9
@@ -470,26 +473,31 @@ def oscillator_at_lock(corner, band, vtune):
     their capacitance on vtune.
     """
     low = open_loop_run(corner, band, vtune - KVCO_STEP, "kvco_low", STEP_STOP,
-                        div_release=RELEASE, tune_step=(STEP_AT, STEP_HEIGHT))
+                        div_release=LAUNCH, tune_step=(STEP_AT, STEP_HEIGHT))
     high = open_loop_run(corner, band, vtune + KVCO_STEP, "kvco_high", STEP_AT,
-                         div_release=RELEASE)
+                         div_release=LAUNCH)
 
-    frequencies, latencies, replicas = [], [], []
+    from model import retime  # it imports this module
+
+    frequencies, latencies, replicas, retimes = [], [], [], []
     for data in (low, high):
-        replicas.append(replica_delay(data["time"], data["ref"], data["xpll.xpfd.ref_late"],
+        replicas.append(replica_delay(data["time"], data["ref"], data["ref_late"],
                                       corner.vdd / 2))
+        retimes.append(retime.retime_delay(data["time"], data["ref"], data["xpll.rst_div"],
+                                           corner.vdd / 2))
+        release = measure.crossings(data["time"], data["xpll.rst_div"], corner.vdd / 2, "fall")[0]
         keep = (data["time"] > SETTLE) & (data["time"] < SETTLE + WINDOW)
         f = measure.frequency(data["time"][keep], data["diff"][keep], 0.0)
         frequencies.append(f)
         try:
-            edge = first_edge_after(data["time"], data["fdiv"], corner.vdd / 2, RELEASE)
-            latencies.append(divider_latency(RELEASE + 25e-12, edge, 1 / f))
+            edge = first_edge_after(data["time"], data["fdiv"], corner.vdd / 2, release)
+            latencies.append(divider_latency(release, edge, 1 / f))
         except (FitError, measure.MeasureError):
             latencies.append(None)
     latency_missing = None
     if None in latencies:
         swing = np.ptp(high["diff"][high["time"] > STEP_AT - 2e-9])
-        latency_missing = (f"no divider edge within {(STEP_AT - RELEASE) * 1e9:.1f} ns of release "
+        latency_missing = (f"no divider edge within {(STEP_AT - release) * 1e9:.1f} ns of release "
                            f"(tank swing {swing:.3f} V peak to peak at the end of the run)")
     kvco = kvco_slope(frequencies[0], frequencies[1], vtune - KVCO_STEP, vtune + KVCO_STEP)
 
@@ -508,10 +516,11 @@ def oscillator_at_lock(corner, band, vtune):
         raise FitError(f"varactor load {c_varactor:.3e} F is not plausible")
     latency = None if latency_missing else float(np.mean(latencies))
     replica = float(np.mean(replicas))
+    delay = float(np.mean(retimes))
     return {"kvco": kvco, "f_low": frequencies[0], "f_high": frequencies[1],
             "div_latency": latency, "div_latency_missing": latency_missing,
-            "ref_replica": replica,
-            "release_error": None if latency is None else release_error(latency, replica),
+            "ref_replica": replica, "retime_delay": delay,
+            "release_error": None if latency is None else release_error(delay + latency, replica),
             "c_varactor": c_varactor}
 
 
@@ -620,7 +629,7 @@ def lock_run(corner, name, offset, vtune, c_varactor, waves=False):
         f"c_varactor vtune 0 {c_varactor:.5e}",
         f".ic v(vcp)={vtune:.5f} v(xlpf.nz)={vtune:.5f} v(vtune)={vtune:.5f} v(vcp_pump)={vtune:.5f}",
     ]
-    saved = ["v(vtune)", "i(v_probe)", "v(ref)", "v(fdiv)", "v(xpfd.ref_late)"] + (
+    saved = ["v(vtune)", "i(v_probe)", "v(ref)", "v(fdiv)", "v(ref_late)"] + (
         ["v(up)", "v(dn)"] if waves else [])
     lines += [f".save {' '.join(saved)}",
               ".control", "set num_threads=1", "set wr_vecnames", "set wr_singlescale",
@@ -628,16 +637,16 @@ def lock_run(corner, name, offset, vtune, c_varactor, waves=False):
               f"wrdata {corner.workdir / (name + '.txt')} {' '.join(saved)}",
               ".endc", ".end"]
     run(corner, name, lines)
-    names = ["vtune", "i(v_probe)", "ref", "fdiv", "xpfd.ref_late"] + (["up", "dn"] if waves else [])
+    names = ["vtune", "i(v_probe)", "ref", "fdiv", "ref_late"] + (["up", "dn"] if waves else [])
     data = loopsim.read_run(corner.workdir / f"{name}.txt", names, stop)
     read_start = SPUR_FIRST + (SPUR_CYCLES - SPUR_READ) * TREF
     data["read_start"] = read_start
     data["mean_current"] = charge(data["time"], data["i(v_probe)"], read_start,
                                   read_start + SPUR_READ * TREF) / (SPUR_READ * TREF)
-    data["replica"] = replica_delay(data["time"], data["ref"], data["xpfd.ref_late"], vdd / 2)
+    data["replica"] = replica_delay(data["time"], data["ref"], data["ref_late"], vdd / 2)
 
     # the detector compares fdiv with its delayed reference, so the error is read there
-    late = measure.crossings(data["time"], data["xpfd.ref_late"], vdd / 2)
+    late = measure.crossings(data["time"], data["ref_late"], vdd / 2)
     div = measure.crossings(data["time"], data["fdiv"], vdd / 2)
     div = div[div > read_start - TREF / 2]
     data["edge_error"] = float(np.mean(measure.edge_errors(late, div)))

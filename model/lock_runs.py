@@ -37,7 +37,7 @@ COPIED = {
     "fref_hz": (1e6, 1e9), "n_div": (1, 1024), "icp_a": (1e-6, 1e-2), "r1_ohm": (100, 1e6),
     "c1_f": (1e-13, 1e-9), "c2_f": (1e-15, 1e-9), "r3_ohm": (10, 1e6), "c3_f": (1e-15, 1e-9),
     "vmid_v": (0.1, 2.0), "vend_v": (0.1, 2.0), "preset_tau_s": (1e-10, 1e-6),
-    "div_latency_s": (0.0, 1e-8), "pfd_reset_s": (1e-12, 2e-9), "vdd_v": (1.0, 2.0),
+    "div_latency_s": (0.0, 1e-8), "retime_delay_s": (0.0, 1e-9), "pfd_reset_s": (1e-12, 2e-9), "vdd_v": (1.0, 2.0),
 }
 
 # what bench model does not measure yet

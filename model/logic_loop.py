@@ -112,16 +112,11 @@ class Run:
         self.stalls = list(stalls)
 
 
-# Bench model's lock runs may pass no retiming delay, and then get the estimate above, which
-# the deck states in its title.
-DEFAULTED = {"retime_delay_s"}
-
-
 def check(params):
-    missing = [key for key in TYPICAL if key not in params and key not in DEFAULTED]
+    missing = [key for key in TYPICAL if key not in params]
     if missing:
         raise ValueError(f"missing loop parameters: {', '.join(missing)}")
-    retime = params.get("retime_delay_s", TYPICAL["retime_delay_s"])
+    retime = params["retime_delay_s"]
     if not (math.isfinite(retime) and 0 <= retime < 0.25 / params["fref_hz"]):
         raise ValueError(f"retime_delay_s = {retime!r} is not a delay inside a quarter period")
     table = params["band_table_hz"]
@@ -197,11 +192,8 @@ def deck(params, run, library, osdi_dir, data):
     for index, level in enumerate(("lo", "mid", "hi")):
         vco += [f"f{level}{band}={table[band][index]:.6e}" for band in range(16)]
 
-    retime = params.get("retime_delay_s")
+    retime = params["retime_delay_s"]
     title = "* wolquad behavioural loop with the logic in d_cosim"
-    if retime is None:
-        retime = TYPICAL["retime_delay_s"]
-        title += f", retiming delay not given: estimate of {retime * 1e12:.0f} ps"
 
     lines = [
         title,

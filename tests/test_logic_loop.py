@@ -139,13 +139,11 @@ def test_deck_retimes_the_release_on_the_reference(tmp_path, retime):
     assert "estimate" not in text.splitlines()[0]
 
 
-def test_deck_without_a_retiming_delay_says_it_uses_the_estimate(tmp_path):
+def test_deck_without_a_retiming_delay_fails(tmp_path):
     params = dict(TYPICAL)
     del params["retime_delay_s"]
-    text = deck(params, Run(1e-6), tmp_path / "lib.so", tmp_path, tmp_path / "waves.txt")
-    assert "estimate of 150 ps" in text.splitlines()[0]
-    source = next(line for line in text.splitlines() if line.startswith("v_ref_retime "))
-    assert float(source.split()[5]) == pytest.approx(TREF / 2 + 150e-12, rel=1e-6)
+    with pytest.raises(ValueError, match="retime_delay_s"):
+        deck(params, Run(1e-6), tmp_path / "lib.so", tmp_path, tmp_path / "waves.txt")
 
 
 @pytest.mark.parametrize("retime", [-1e-12, float("nan"), 4e-9])

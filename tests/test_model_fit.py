@@ -181,7 +181,7 @@ def params():
         "fref_hz": FREF, "n_div": 32, "band_table_hz": table, "kvco_hz_per_v": 60e6,
         "lock_band": 8, "lock_vtune_v": 1.0, "icp_a": 300e-6, "r1_ohm": 14e3,
         "c1_f": 36e-12, "c2_f": 1.2e-12, "r3_ohm": 2e3, "c3_f": 0.8e-12, "vmid_v": 0.85,
-        "vend_v": 0.4, "div_latency_s": 0.67e-9, "pfd_reset_s": 0.37e-9,
+        "vend_v": 0.4, "div_latency_s": 0.67e-9, "retime_delay_s": 0.13e-9, "pfd_reset_s": 0.37e-9,
         "preset_tau_s": 1.1e-6, "droop_v_per_s": -0.02, "trim_step_deg": None,
         "sensor_offset_deg": None, "vdd_v": 1.8,
         "not_measured": dict(fit.NOT_MEASURED),

@@ -34,7 +34,7 @@ def fitted(**changes):
         "fref_hz": 78.125e6, "n_div": 32, "band_table_hz": table(), "kvco_hz_per_v": 60e6,
         "lock_band": 9, "lock_vtune_v": 0.9, "icp_a": 261e-6, "r1_ohm": 13.1e3, "c1_f": 38.3e-12,
         "c2_f": 1.31e-12, "r3_ohm": 2.17e3, "c3_f": 1.27e-12, "vmid_v": 0.861, "vend_v": 0.437,
-        "div_latency_s": 0.83e-9, "pfd_reset_s": 171e-12, "preset_tau_s": 23e-9,
+        "div_latency_s": 0.83e-9, "retime_delay_s": 0.15e-9, "pfd_reset_s": 171e-12, "preset_tau_s": 23e-9,
         "droop_v_per_s": 0.4, "trim_step_deg": None, "sensor_offset_deg": None, "vdd_v": 1.71,
         "not_measured": {"trim_step_deg": "not measured", "sensor_offset_deg": "not measured"},
     }

@@ -138,4 +138,4 @@ def test_missing_late_figure_fails():
 
 def test_fdiv_is_placed_after_each_corners_replica():
     text = set_params(DECK, tlate=f"{cp_enable.REPLICA_PS['ss_cold'] + cp_enable.LATE_PS}p")
-    assert ".param tlate=1508p\n" in text
+    assert ".param tlate=1660p\n" in text
