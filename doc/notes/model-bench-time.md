@@ -69,24 +69,27 @@ on commit b366bc0 before its pump change, so its pump part still ran the sweep. 
 ff_cold run was made on commit b366bc0, where the band below was read whenever the band above
 was within 5 MHz of 2.5 GHz at vend. It ran 4.2 MHz below there, so band 3 was read as well. No
 ff_cold run of the old bench was made here, since it would have taken about an hour at this load.
+The second ff_cold run was made on commit 1ad9977, which reads the band below only when the band
+above runs from 1 MHz below to 5 MHz above 2.5 GHz at vend.
 
-| part | tt before (s) | tt after (s) | ff_cold, b366bc0 (s) |
-|---|---|---|---|
-| band search (after) or lock (before) | 756 | 255 | 391 |
-| table | 433 | 116 | 324 |
-| ladder | 10 | 2 | 2 |
-| oscillator | 290 | 243 | 311 |
-| pump | 26 | 28 | 2 |
-| spur | 505 | 259 | 323 |
-| preset and droop | 21 | 19 | 47 |
-| cold lock and relock | 164 | 151 | 149 |
-| total | 2205 | 1074 | 1551 |
+| part | tt before (s) | tt after (s) | ff_cold, b366bc0 (s) | ff_cold, 1ad9977 (s) |
+|---|---|---|---|---|
+| band search (after) or lock (before) | 756 | 255 | 391 | 321 |
+| table | 433 | 116 | 324 | 131 |
+| ladder | 10 | 2 | 2 | 2 |
+| oscillator | 290 | 243 | 311 | 266 |
+| pump | 26 | 28 | 2 | 2 |
+| spur | 505 | 259 | 323 | 297 |
+| preset and droop | 21 | 19 | 47 | 55 |
+| cold lock and relock | 164 | 151 | 149 | 172 |
+| total | 2205 | 1074 | 1551 | 1245 |
 
 At tt the bench now takes 49 % of its old time. The development machine ran the old bench 2.3
 times slower than CI, so the times here do not give CI's directly. Scaled by that ratio, the tt
-run would take about 7.8 minutes in CI and the first ff_cold run about 11 minutes, or about 10
-without band 3's two points (about half of its 324 s of table), inside the 12 minutes of the
-table. A CI run is needed to confirm that.
+run would take about 7.8 minutes in CI and the second ff_cold run about 9 minutes, inside the 12
+minutes of the table. A CI run is needed to confirm that. The spur search took three runs at tt
+and four at ff_cold, where the balance lies 9.6 ps before the replica delay and the pump's
+current rises by about 23 nA a ps against the 27 nA that Icp over the period gives.
 
 At ff_cold the operating point of the whole loop falls back on gmin and then source stepping,
 and reading the deck and finding it takes about 27 s of a 97 s search run. With four search runs,
@@ -97,19 +100,19 @@ Seeding the later decks with the first one's operating point (through `wrnodev` 
 Figures of the same runs (schematic blocks, model rows from the model fed by them), against the
 README's CI figures from commit 26a7f0d:
 
-| figure | README tt | tt before | tt after | README ff_cold | ff_cold, b366bc0 |
-|---|---|---|---|---|---|
-| lock point (band, vtune) | 9, 0.609 V | 9, 0.6091 V | 9, 0.6060 V | 4, 0.576 V | 4, 0.5690 V |
-| Kvco at lock (MHz/V) | 67.8 | 67.83 | 67.18 | 43.7 | 42.93 |
-| pump current at icode 2 (µA) | 288 | 287.75 | 287.65 | 347 | 346.75 |
-| R1 (kΩ) | 14.0 | 13.996 | 13.996 | 11.9 | 11.896 |
-| divider latency from release (ps) | 818 | 817.6 | 813.9 | 652 | 651.1 |
-| replica, ref to ref_late (ps) | 709 | 709.2 | 709.7 | 554 | 554.9 |
-| bandwidth (MHz) | 2.08 | 2.083 | 2.062 | 1.43 | 1.404 |
-| phase margin (deg) | 60.4 | 60.38 | 60.35 | 55.6 | 55.39 |
-| reference spur (dBc) | −87.8 | −87.76 | −87.77 | −94.3 | −94.24 |
-| cold lock (µs) | 8.63 | 8.626 | 8.639 | 8.55 | 8.614 |
-| relock (µs) | 1.30 | 1.296 | 1.296 | 1.32 | 1.334 |
+| figure | README tt | tt before | tt after | README ff_cold | ff_cold, b366bc0 | ff_cold, 1ad9977 |
+|---|---|---|---|---|---|---|
+| lock point (band, vtune) | 9, 0.609 V | 9, 0.6091 V | 9, 0.6060 V | 4, 0.576 V | 4, 0.5690 V | 4, 0.5690 V |
+| Kvco at lock (MHz/V) | 67.8 | 67.83 | 67.18 | 43.7 | 42.93 | 42.93 |
+| pump current at icode 2 (µA) | 288 | 287.75 | 287.65 | 347 | 346.75 | 346.75 |
+| R1 (kΩ) | 14.0 | 13.996 | 13.996 | 11.9 | 11.896 | 11.896 |
+| divider latency from release (ps) | 818 | 817.6 | 813.9 | 652 | 651.1 | 651.1 |
+| replica, ref to ref_late (ps) | 709 | 709.2 | 709.7 | 554 | 554.9 | 554.9 |
+| bandwidth (MHz) | 2.08 | 2.083 | 2.062 | 1.43 | 1.404 | 1.404 |
+| phase margin (deg) | 60.4 | 60.38 | 60.35 | 55.6 | 55.39 | 55.39 |
+| reference spur (dBc) | −87.8 | −87.76 | −87.77 | −94.3 | −94.24 | −94.24 |
+| cold lock (µs) | 8.63 | 8.626 | 8.639 | 8.55 | 8.614 | 8.588 |
+| relock (µs) | 1.30 | 1.296 | 1.296 | 1.32 | 1.334 | 1.334 |
 
 The lock vtune moves down by 3 mV at tt and 7 mV at ff_cold, because the shorter tuning runs read
 every band 0.15 to 0.22 MHz high at 0.4 and 0.85 V, and Kvco at ff_cold is only 43 MHz/V. Kvco at
@@ -118,4 +121,5 @@ bandwidth and the margin. At ff_cold the margin falls by 0.2° to 55.39°, which
 row by 0.39°, and the bandwidth, which already missed its row at ff_cold, falls from 1.43 to
 1.40 MHz. The drift that causes this goes on past 24 ns, so the old 14 to 24 ns reading was not
 settled either. The latency moves by up to 4 ps and the replica by under 1 ps. The lock times
-move by at most 0.07 µs.
+move by at most 0.07 µs. With the band below no longer read at ff_cold, the logic's runs get a
+band table filled from one measured row instead of two, and the cold lock moves by 0.03 µs.
