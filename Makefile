@@ -6,9 +6,9 @@ CONFIG := signoff/wolquad.toml
 LOOP_RUN := build/signoff/wolquad.sim.loop/spec/loop/tt
 VCO_RUN := build/signoff/wolquad.sim.vco/spec/vco/tt_temp_125
 
-.PHONY: all build model rtl loop plots tuning test pytest signoff clean
+.PHONY: all build model rtl cold-lock loop lock-plot tuning test pytest signoff clean
 
-all: build loop plots
+all: build cold-lock
 
 build: model rtl
 
@@ -18,13 +18,17 @@ model:
 rtl:
 	$(MAKE) -C rtl
 
-# closed loop on transistors at the typical corner
+# cold lock of the logic in d_cosim around the model at tt, and the loop's gain
+cold-lock: build
+	$(PYTHON) scripts/cold_lock.py --plot doc/img/cold_lock_tt.png
+	$(PYTHON) -m model.loop --plot doc/img/loop_gain.png
+
+# closed loop on transistors at the typical corner (about an hour)
 loop: build
 	$(SIGNOFF) sim $(CONFIG) loop --corner tt
 
-plots: loop
+lock-plot: loop
 	$(PYTHON) scripts/plot_lock.py $(LOOP_RUN) doc/img/lock_tt.png
-	$(PYTHON) -m model.loop --plot doc/img/loop_gain.png
 
 # QVCO bands at tt, the committed tuning plot
 tuning: build

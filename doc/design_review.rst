@@ -287,3 +287,65 @@ named corner, and model figures come from the model fed by those block simulatio
      - A 0.4 us run of the whole loop at tt with the logic in ``d_cosim``
        (``doc/notes/loop-pump-enable.md``, ``doc/notes/loop-logic-tt.md``). Bench ``loop``
        does not run that deck yet (``loop-logic-tt``, open).
+   * - R4-1
+     - The replica in the detector starts at ``ref`` and copies only the dividers' release
+       path. The logic's own flop, clock tree and route add about 0.5 to 0.65 ns to
+       ``div_rst`` at tt and 0.9 to 1.25 ns at ss, against the 50 ps that ``d_cosim`` gives the
+       model, so the release with the real logic lands near 2.2 to 2.6 us of relock at ss_hot.
+     - High
+     - Not mended in this design yet. The fix is a flop on ``ref`` inside the detector that
+       retimes the logic's ``div_rst``, launched on the falling reference edge, with its
+       clock-to-output at the head of the replica, and an ``fdiv`` buffer of the logic's own
+       (``release-retiming``, open).
+     - Not built yet: bench ``div`` with the logic's launch 0 to 1.5 ns after the falling
+       edge at every corner, and row ``relock`` with the retiming flop's measured delay.
+   * - R4-2
+     - vend was a tap of the ladder on vdd, 0.4275 V at 1.71 V. At ss_hot the race's threshold
+       reads 2.5031 GHz with the 1031 ps divider latency, so a band that reaches 2.5024 GHz at
+       vend is kept and must lock at 0.388 V, below the pump's 0.4 V floor.
+     - High
+     - vend now comes from a PNP and one unit of the beta multiplier's current through a
+       ``res_xhigh_po`` divider, so it no longer follows the supply: 0.442 to 0.472 V over
+       tt, ss and ff, 1.71 to 1.89 V and -40 to 125 C. Timing the race's reference end from
+       ``ref_late`` is not built yet (``race-ref-late``, open).
+     - ``benches/bias_tt.sp`` at nine process, supply and temperature points
+       (``doc/notes/bias-vend-supply.md``). Not built yet: the four slide cases of bench
+       ``logic`` at each corner's fitted latency, vend and band table.
+   * - R4-3
+     - The plan called the bandwidth row out of reach at ff_cold on a count of ``fdiv`` edges,
+       which needs 1190 cycles a point to read the vend-to-vmid chord to 10 %. A gated count of
+       the divide-by-2's output needs 74 cycles a point, about 2.3 us for two points, and pump
+       codes 4 to 5 at ff_cold, 2 to 3 at tt and ss_hot and 1 to 2 at ss_cold hold the row.
+     - Medium
+     - Not built yet. A gated counter on the divide-by-2's output, read by the logic after the
+       band race, with the pump code set from the chord by a rule fitted to bench ``model``'s
+       table of loop figures against pump code. It follows the specification's remaining
+       parts.
+     - Not built yet: rows ``bandwidth`` and ``phase_margin`` at the logic's code at every
+       corner, a logic case a corner, ``cold_lock`` within 15 us and the fast, hot, 1.71 V
+       crossing.
+   * - R4-4
+     - The trim search lasts 96 reference cycles, 29 to 53 minutes a sample on transistors,
+       so twenty samples of bench ``iq`` would take 580 to 1070 core-minutes.
+     - High
+     - Not built yet. Bench ``iq`` will read the phase and the sensor's decision at each code
+       that the search visits from short runs with the sensor's filter started settled, take
+       the search's end from the logic's rule over those decisions, and measure the phase error
+       there. The limits file now lists the longest bench first.
+     - Not built yet: bench ``iq`` (``iq_phase`` in ``signoff/pending``). The README gives the
+       measured CI time bench by bench.
+   * - R4-5
+     - The pump's source legs take about 130 ns to reach their bias after ``cp_en`` rises, and
+       every close (cold start, rerun, wake) goes through it. With ``cp_en`` raised 16
+       reference cycles before the detector's release, the first cycle still carries 55 %
+       too little charge at tt, 24 % too much at ff_cold and the wrong sign at both slow
+       corners: the sink legs pull the dummy node down while the source legs are still off,
+       and the dummy node's buffer brings it back at about 20 uA into 10 pF.
+     - High
+     - Not mended yet. A lead of 64 reference cycles brings every one of the first ten cycles
+       within 10 % at ss_hot (7.1 %) and ss_cold (1.2 %). Three changes to the pump (a boost
+       of the source bias for 50 ns, larger dummy-buffer tails during the boost, kick
+       capacitors on the leg gates) left cycle 1 at about 110 to 125 fC against 130 fC in the
+       twentieth cycle at tt (``pump-enable``, open).
+     - ``benches/cp_enable.py`` at every corner, with the detector and pump on transistors and
+       fdiv 500 ps after ``ref_late`` (``doc/notes/pump-enable-lead.md``).

@@ -301,7 +301,7 @@ def echoed(text, names):
 
 # ladder taps at 1.8 V, for the operating point's starting guess
 LADDER = {"vcas": 1.5, "vb2": 1.25, "vb1": 0.85, "xbias.lmid": 0.85, "vmid": 0.85, "vb0": 0.45,
-          "vend": 0.4}
+          "vend": 0.45}
 
 
 def bias_nodeset(vdd, prefix=""):
@@ -315,8 +315,8 @@ def bias_nodeset(vdd, prefix=""):
 
 
 def check_ladder(vmid, vend, vdd):
-    for name, value, nominal in (("vmid", vmid, 0.85), ("vend", vend, 0.4)):
-        expected = nominal * vdd / 1.8
+    # vmid is a ladder tap on vdd; vend comes from the PNP reference and not from the supply
+    for name, value, expected in (("vmid", vmid, 0.85 * vdd / 1.8), ("vend", vend, 0.45)):
         if not 0.8 * expected < value < 1.2 * expected:
             raise FitError(f"{name} = {value:.3f} V is far from {expected:.3f} V: "
                            f"the bias block is in a false state")

@@ -311,17 +311,20 @@ def test_band_table_runs_only_the_missing_points_and_keeps_the_rest(monkeypatch)
 
 
 def test_ladder_check_catches_the_false_state():
-    fit.check_ladder(0.8925, 0.42, 1.89)
+    fit.check_ladder(0.8925, 0.47, 1.89)
+    fit.check_ladder(0.8075, 0.44, 1.71)
     with pytest.raises(fit.FitError):
         fit.check_ladder(-1.16, 2.53, 1.89)
     with pytest.raises(fit.FitError):
         fit.check_ladder(0.85, 0.85, 1.8)
+    with pytest.raises(fit.FitError):
+        fit.check_ladder(0.85, 0.3, 1.8)
 
 
 def test_nodeset_scales_the_taps_with_the_supply():
     line = fit.bias_nodeset(1.71, "xpll.")
     assert line.startswith(".nodeset ")
-    assert "v(xpll.vmid)=0.8075" in line and "v(xpll.vend)=0.3800" in line
+    assert "v(xpll.vmid)=0.8075" in line and "v(xpll.vend)=0.4275" in line
 
 
 @pytest.mark.parametrize("kvco, code", [(86.06e6, 1), (35.83e6, 5), (47.75e6, 3), (97.44e6, 1),

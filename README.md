@@ -15,7 +15,7 @@ hand-written SPICE on the kit's devices.
    │   ┌────────────┐ 1.25 GHz ┌──────────┐  I tank (Q tank: dummy)        iqsense (XOR, RC, comparator)
    └───│ div16_tspc │◄─────────│ div2_cml │◄─────────┘
        └────────────┘          └──────────┘
- bias: beta multiplier for the cores and CML, vmid/R for the pump, ladder for the preset and varactor voltages
+ bias: beta multiplier for the cores and CML, vmid/R for the pump, ladder for vmid and the varactors, PNP reference for vend
 ```
 
 ## Results
@@ -180,7 +180,7 @@ seeded edge jitter.
 | `spice/div16_tspc.spice` | in rst out win vdd vss | four TSPC toggle stages and the lock window |
 | `spice/cml2cmos.spice` | inp inn en nb out vdd vss | AC-coupled pair and inverter chain with a duty loop |
 | `spice/iqsense.spice` | ip in qp qn clk en cmp vdd vss | XOR phase sensor, RC filter, clocked comparator |
-| `spice/bias.spice` | en nb pb ipump vcas vb0 vb1 vb2 vmid vend vdd vss | beta multiplier, vmid/R pump reference, resistor ladder (vmid 0.85 V, vend 0.45 V, varactor taps 0.85, 1.15 and 1.45 V) |
+| `spice/bias.spice` | en nb pb ipump vcas vb0 vb1 vb2 vmid vend vdd vss | beta multiplier, vmid/R pump reference, resistor ladder (vmid 0.85 V, varactor taps 0.85, 1.15 and 1.45 V), vend 0.45 V from a PNP and one unit of the beta multiplier's current (0.442 to 0.472 V over process, supply and temperature) |
 | `spice/coil.spice` | a b ct | 4 nH differential π model, Q = 10 at 2.5 GHz (not a cell) |
 | `rtl/wolquad_ctrl.sv` | see the register map | sequencer, band race, trim search, lock detection, registers, standby |
 | `spice/qvco.spice`, `spice/pll.spice` | | the levels above the leaves |
@@ -199,9 +199,15 @@ times the pump current (see `doc/design_review.rst`, case R2-2).
 Two commands set everything up on a fresh machine:
 
 ```
-make        # builds the Verilog-A models and the logic's Verilator library, runs the closed loop at tt and draws its plots
+make        # builds the Verilog-A models and the logic's Verilator library, runs the cold lock at tt and draws its plots
 make test   # measurement and model tests, then signoff run on signoff/wolquad.toml
 ```
+
+`make` takes about a minute after the build. It runs the logic in `d_cosim` around the
+phase-domain model with the parameters that bench `model` fitted at tt (`model/params_tt.json`),
+prints the cold lock time and its parts, and draws `doc/img/cold_lock_tt.png` and the loop's
+gain. `make loop` runs the whole loop on transistors at tt (about an hour) and `make lock-plot`
+draws its lock transient.
 
 `make test` needs `signoff`, the project's sign-off tool, which is installed on the machine
 (`signoff help`). Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
@@ -211,11 +217,14 @@ matplotlib and pytest (`.ci/run` installs the Python packages).
 
 While designing, one bench at one corner is run with
 `signoff sim signoff/wolquad.toml BENCH --corner tt`. The block benches in `benches/*_tt.sp`
-run stand-alone from `benches/` with `ngspice -b NAME_tt.sp`, and the pump's benches at any corner
-with `python3 benches/cp_corner.py DECK CORNER` (`cp_tt.sp` for mismatch and power, about
-5 minutes; `cp_preset_tt.sp` for the preset, 1.5 minutes; `cp_droop_tt.sp` for C1's droop in
-standby, 10 seconds). `benches/cp_enable_tt.sp` gives the pump's charge in each cycle after
-its enable.
+run stand-alone from `benches/` with `ngspice -b NAME_tt.sp`. They take signoff's start-up
+settings (`ngbehavior=hsa` among them) from `benches/.spiceinit`, so their figures are
+signoff's. The pump's benches run at any corner with `python3 benches/cp_corner.py DECK CORNER`
+(`--vdd` and `--temp` move the supply and temperature): `cp_tt.sp` for mismatch and power, about
+5 minutes, `cp_preset_tt.sp` for the preset, 5 to 6 minutes, and `cp_droop_tt.sp` for C1's
+droop in standby, 10 seconds. `python3 benches/cp_enable.py CORNER [--lead N]` gives the pump's
+charge in each of the first cycles after the detector's release, with cp_en raised N reference
+cycles before it (6.5 to 8 minutes a corner at 16 cycles).
 
 ## Benches
 
