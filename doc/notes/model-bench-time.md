@@ -70,19 +70,21 @@ ff_cold run was made on commit b366bc0, where the band below was read whenever t
 was within 5 MHz of 2.5 GHz at vend. It ran 4.2 MHz below there, so band 3 was read as well. No
 ff_cold run of the old bench was made here, since it would have taken about an hour at this load.
 The second ff_cold run was made on commit 1ad9977, which reads the band below only when the band
-above runs from 1 MHz below to 5 MHz above 2.5 GHz at vend.
+above runs from 1 MHz below to 5 MHz above 2.5 GHz at vend. A last tt run was made on commit
+d90e0b8, with the pump's operating points. The machine's load fell from a load average of about
+9 to about 3 during it, so its time is not comparable with the others.
 
-| part | tt before (s) | tt after (s) | ff_cold, b366bc0 (s) | ff_cold, 1ad9977 (s) |
-|---|---|---|---|---|
-| band search (after) or lock (before) | 756 | 255 | 391 | 321 |
-| table | 433 | 116 | 324 | 131 |
-| ladder | 10 | 2 | 2 | 2 |
-| oscillator | 290 | 243 | 311 | 266 |
-| pump | 26 | 28 | 2 | 2 |
-| spur | 505 | 259 | 323 | 297 |
-| preset and droop | 21 | 19 | 47 | 55 |
-| cold lock and relock | 164 | 151 | 149 | 172 |
-| total | 2205 | 1074 | 1551 | 1245 |
+| part | tt before (s) | tt after (s) | ff_cold, b366bc0 (s) | ff_cold, 1ad9977 (s) | tt, d90e0b8 (s) |
+|---|---|---|---|---|---|
+| band search (after) or lock (before) | 756 | 255 | 391 | 321 | 244 |
+| table | 433 | 116 | 324 | 131 | 125 |
+| ladder | 10 | 2 | 2 | 2 | 2 |
+| oscillator | 290 | 243 | 311 | 266 | 205 |
+| pump | 26 | 28 | 2 | 2 | 2 |
+| spur | 505 | 259 | 323 | 297 | 184 |
+| preset and droop | 21 | 19 | 47 | 55 | 9 |
+| cold lock and relock | 164 | 151 | 149 | 172 | 77 |
+| total | 2205 | 1074 | 1551 | 1245 | 849 |
 
 At tt the bench now takes 49 % of its old time. The development machine ran the old bench 2.3
 times slower than CI, so the times here do not give CI's directly. Scaled by that ratio, the tt
@@ -100,19 +102,19 @@ Seeding the later decks with the first one's operating point (through `wrnodev` 
 Figures of the same runs (schematic blocks, model rows from the model fed by them), against the
 README's CI figures from commit 26a7f0d:
 
-| figure | README tt | tt before | tt after | README ff_cold | ff_cold, b366bc0 | ff_cold, 1ad9977 |
-|---|---|---|---|---|---|---|
-| lock point (band, vtune) | 9, 0.609 V | 9, 0.6091 V | 9, 0.6060 V | 4, 0.576 V | 4, 0.5690 V | 4, 0.5690 V |
-| Kvco at lock (MHz/V) | 67.8 | 67.83 | 67.18 | 43.7 | 42.93 | 42.93 |
-| pump current at icode 2 (µA) | 288 | 287.75 | 287.65 | 347 | 346.75 | 346.75 |
-| R1 (kΩ) | 14.0 | 13.996 | 13.996 | 11.9 | 11.896 | 11.896 |
-| divider latency from release (ps) | 818 | 817.6 | 813.9 | 652 | 651.1 | 651.1 |
-| replica, ref to ref_late (ps) | 709 | 709.2 | 709.7 | 554 | 554.9 | 554.9 |
-| bandwidth (MHz) | 2.08 | 2.083 | 2.062 | 1.43 | 1.404 | 1.404 |
-| phase margin (deg) | 60.4 | 60.38 | 60.35 | 55.6 | 55.39 | 55.39 |
-| reference spur (dBc) | −87.8 | −87.76 | −87.77 | −94.3 | −94.24 | −94.24 |
-| cold lock (µs) | 8.63 | 8.626 | 8.639 | 8.55 | 8.614 | 8.588 |
-| relock (µs) | 1.30 | 1.296 | 1.296 | 1.32 | 1.334 | 1.334 |
+| figure | README tt | tt before | tt after | README ff_cold | ff_cold, b366bc0 | ff_cold, 1ad9977 | tt, d90e0b8 |
+|---|---|---|---|---|---|---|---|
+| lock point (band, vtune) | 9, 0.609 V | 9, 0.6091 V | 9, 0.6060 V | 4, 0.576 V | 4, 0.5690 V | 4, 0.5690 V | 9, 0.6060 V |
+| Kvco at lock (MHz/V) | 67.8 | 67.83 | 67.18 | 43.7 | 42.93 | 42.93 | 67.18 |
+| pump current at icode 2 (µA) | 288 | 287.75 | 287.65 | 347 | 346.75 | 346.75 | 287.66 |
+| R1 (kΩ) | 14.0 | 13.996 | 13.996 | 11.9 | 11.896 | 11.896 | 13.996 |
+| divider latency from release (ps) | 818 | 817.6 | 813.9 | 652 | 651.1 | 651.1 | 813.9 |
+| replica, ref to ref_late (ps) | 709 | 709.2 | 709.7 | 554 | 554.9 | 554.9 | 709.7 |
+| bandwidth (MHz) | 2.08 | 2.083 | 2.062 | 1.43 | 1.404 | 1.404 | 2.062 |
+| phase margin (deg) | 60.4 | 60.38 | 60.35 | 55.6 | 55.39 | 55.39 | 60.35 |
+| reference spur (dBc) | −87.8 | −87.76 | −87.77 | −94.3 | −94.24 | −94.24 | −87.77 |
+| cold lock (µs) | 8.63 | 8.626 | 8.639 | 8.55 | 8.614 | 8.588 | 8.639 |
+| relock (µs) | 1.30 | 1.296 | 1.296 | 1.32 | 1.334 | 1.334 | 1.296 |
 
 The lock vtune moves down by 3 mV at tt and 7 mV at ff_cold, because the shorter tuning runs read
 every band 0.15 to 0.22 MHz high at 0.4 and 0.85 V, and Kvco at ff_cold is only 43 MHz/V. Kvco at
