@@ -39,7 +39,8 @@ def plot(deck, waves, parts, png):
     releases = measure.crossings(t, waves["div_rst"], vdd / 2, "fall")
     div_edges = measure.crossings(t, waves["fdiv"], vdd / 2)
     div_edges = div_edges[div_edges > releases[-1]]
-    errors = measure.edge_errors(ref_edges, div_edges)
+    # the detector compares fdiv with ref_late, the reference after its replica
+    errors = measure.edge_errors(ref_edges, div_edges) - deck["ref_replica_s"]
 
     figure, (top, middle, bottom) = plt.subplots(3, 1, figsize=(6, 5.5), sharex=True)
     top.plot(t * 1e6, waves["vtune"], linewidth=0.8)
@@ -54,7 +55,7 @@ def plot(deck, waves, parts, png):
     bottom.axhline(0, color="grey", linewidth=0.5)
     bottom.axvline((lock_runs.RESET_RELEASE + parts["lock_s"]) * 1e6, color="grey",
                    linestyle="--", linewidth=0.8)
-    bottom.set_ylabel("fdiv - ref (ps)")
+    bottom.set_ylabel("fdiv - ref_late (ps)")
     bottom.set_ylim(-1000, 1000)
     bottom.set_xlabel("time (us)")
     figure.tight_layout()

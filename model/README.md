@@ -100,3 +100,11 @@ first 26 cycles of the whole transistor loop at tt to within 5.9 % of the step (
 development run of the loop bench; the bench's own run is 1.6 µs). With pump code 2 and the
 planned tt values (72 MHz/V) it settles from 823 ps to 2.75 ps of spread over the last ten
 cycles by 1.6 µs, against 2.7 ps from `model/loop.py`, which is why the loop bench runs code 2.
+
+## Parameters at tt
+
+`params_tt.json` is a generated file: bench `model` writes it as `model_params.json` in its run
+folder, and the copy here comes from `signoff sim signoff/wolquad.toml model --corner tt`
+(schematic blocks, band 9 at 0.606 V, 67.2 MHz/V). `make` feeds it to `scripts/cold_lock.py`,
+which runs the cold lock of the logic in `d_cosim` around the phase-domain model, as bench
+`model` does, and plots it. Rerun the bench and copy the file again after a change to a block.
