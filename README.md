@@ -231,8 +231,8 @@ cycles before it (6.5 to 8 minutes a corner at 16 cycles).
 | bench | what it runs | rows | time of one run |
 |---|---|---|---|
 | `loop` (`benches/loop.py`) | the band search at vmid and the logic's vend race on the band above, then at tt the whole loop on transistors from the calibration's band and vtune with a phase step for 1.6 µs, and the behavioural loop on the same step; at the other corners the two-run form | `lock_typical`, `lock`, `lock_step`, `lock_ratio`, `lock_correction`, `power`, `model_agreement` | 60 min at tt, 32 to 43 min elsewhere |
-| `model` (`benches/model.py`) | block measurements at the calibration's lock point, the fitted linear loop, the spur run, and the logic in `d_cosim` around the fitted model from reset and from standby | `bandwidth`, `phase_margin`, `ref_spur`, `cold_lock`, `relock` (`jitter` not printed yet) | 16 to 25 min |
-| `vco` (`benches/vco.sp`) | the QVCO fed by the bias block with its real loads, over 16 bands at vtune 0.4, 0.85 and 1.3 V, from a start with I ahead (8 ns) and one with Q ahead (20 ns), at −40 and 125 °C | `range_low`, `range_high`, `band_overlap`, `iq_order`, and the gain `startup_gain`, whose goal signoff cannot judge (`signoff/pending`) | 14 to 27 min |
+| `model` (`benches/model.py`) | block measurements at the calibration's lock point (12 ns open-loop points read from 5 ns, the lock band alone at the three table voltages), the fitted linear loop, a six-cycle spur run, and the logic in `d_cosim` around the fitted model from reset and from standby | `bandwidth`, `phase_margin`, `ref_spur`, `cold_lock`, `relock` (`jitter` not printed yet) | 16 to 25 min |
+| `vco` (`benches/vco.sp`) | the QVCO fed by the bias block with its real loads, over 16 bands: a kicked start with Q ahead at 0.85 V (20 ns, which also gives the 0.85 V frequency and the power) and starts with I ahead at 0.4 and 1.3 V released near the settled swing (8 ns each), with the dividers held in reset for each operating point, at −40 and 125 °C | `range_low`, `range_high`, `band_overlap`, `iq_order`, and the gain `startup_gain`, whose goal signoff cannot judge (`signoff/pending`) | 14 to 27 min |
 | `logic` (`benches/logic.py`) | Icarus reset test, then 52 cases of the logic in `d_cosim` around the behavioural loop | `logic_bench`, `logic_cases`, `logic_reset` | 16 min |
 | `div` (`benches/div.sp`) | the bias block and both dividers from quadrature sines behind 50 Ω, with the detector and pump on their output and the reference behind 50 Ω with 50 ps edges on the release: ratio, lock window, power, latency and release error over eight release phases with the latency step found by bisection, the lowest amplitude that divides at 2.5 GHz, and 2.0 to 3.0 GHz at 0.15 V | none (figures only; `signoff run` leaves it out because no row uses it, so it runs only with `signoff sim`) | 10.5 to 11.5 min |
 
