@@ -15,7 +15,7 @@ hand-written SPICE on the kit's devices.
    │   ┌────────────┐ 1.25 GHz ┌──────────┐  I tank (Q tank: dummy)        iqsense (XOR, RC, comparator)
    └───│ div16_tspc │◄─────────│ div2_cml │◄─────────┘
        └────────────┘          └──────────┘
- bias: beta multiplier for the cores and CML, vmid/R for the pump, ladder for the preset and varactor voltages
+ bias: beta multiplier for the cores and CML, vmid/R for the pump, ladder for vmid and the varactors, PNP reference for vend
 ```
 
 ## Results
@@ -180,7 +180,7 @@ seeded edge jitter.
 | `spice/div16_tspc.spice` | in rst out win vdd vss | four TSPC toggle stages and the lock window |
 | `spice/cml2cmos.spice` | inp inn en nb out vdd vss | AC-coupled pair and inverter chain with a duty loop |
 | `spice/iqsense.spice` | ip in qp qn clk en cmp vdd vss | XOR phase sensor, RC filter, clocked comparator |
-| `spice/bias.spice` | en nb pb ipump vcas vb0 vb1 vb2 vmid vend vdd vss | beta multiplier, vmid/R pump reference, resistor ladder (vmid 0.85 V, vend 0.45 V, varactor taps 0.85, 1.15 and 1.45 V) |
+| `spice/bias.spice` | en nb pb ipump vcas vb0 vb1 vb2 vmid vend vdd vss | beta multiplier, vmid/R pump reference, resistor ladder (vmid 0.85 V, varactor taps 0.85, 1.15 and 1.45 V), vend 0.45 V from a PNP and one unit of the beta multiplier's current (0.442 to 0.472 V over process, supply and temperature) |
 | `spice/coil.spice` | a b ct | 4 nH differential π model, Q = 10 at 2.5 GHz (not a cell) |
 | `rtl/wolquad_ctrl.sv` | see the register map | sequencer, band race, trim search, lock detection, registers, standby |
 | `spice/qvco.spice`, `spice/pll.spice` | | the levels above the leaves |
@@ -199,9 +199,15 @@ times the pump current (see `doc/design_review.rst`, case R2-2).
 Two commands set everything up on a fresh machine:
 
 ```
-make        # builds the Verilog-A models and the logic's Verilator library, runs the closed loop at tt and draws its plots
+make        # builds the Verilog-A models and the logic's Verilator library, runs the cold lock at tt and draws its plots
 make test   # measurement and model tests, then signoff run on signoff/wolquad.toml
 ```
+
+`make` takes about a minute after the build. It runs the logic in `d_cosim` around the
+phase-domain model with the parameters that bench `model` fitted at tt (`model/params_tt.json`),
+prints the cold lock time and its parts, and draws `doc/img/cold_lock_tt.png` and the loop's
+gain. `make loop` runs the whole loop on transistors at tt (about an hour) and `make lock-plot`
+draws its lock transient.
 
 `make test` needs `signoff`, the project's sign-off tool, which is installed on the machine
 (`signoff help`). Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
@@ -211,19 +217,22 @@ matplotlib and pytest (`.ci/run` installs the Python packages).
 
 While designing, one bench at one corner is run with
 `signoff sim signoff/wolquad.toml BENCH --corner tt`. The block benches in `benches/*_tt.sp`
-run stand-alone from `benches/` with `ngspice -b NAME_tt.sp`, and the pump's benches at any corner
-with `python3 benches/cp_corner.py DECK CORNER` (`cp_tt.sp` for mismatch and power, about
-5 minutes; `cp_preset_tt.sp` for the preset, 1.5 minutes; `cp_droop_tt.sp` for C1's droop in
-standby, 10 seconds). `benches/cp_enable_tt.sp` gives the pump's charge in each cycle after
-its enable.
+run stand-alone from `benches/` with `ngspice -b NAME_tt.sp`. They take signoff's start-up
+settings (`ngbehavior=hsa` among them) from `benches/.spiceinit`, so their figures are
+signoff's. The pump's benches run at any corner with `python3 benches/cp_corner.py DECK CORNER`
+(`--vdd` and `--temp` move the supply and temperature): `cp_tt.sp` for mismatch and power, about
+5 minutes, `cp_preset_tt.sp` for the preset, 5 to 6 minutes, and `cp_droop_tt.sp` for C1's
+droop in standby, 10 seconds. `python3 benches/cp_enable.py CORNER [--lead N]` gives the pump's
+charge in each of the first cycles after the detector's release, with cp_en raised N reference
+cycles before it (6.5 to 8 minutes a corner at 16 cycles).
 
 ## Benches
 
 | bench | what it runs | rows | time of one run |
 |---|---|---|---|
 | `loop` (`benches/loop.py`) | the band search at vmid and the logic's vend race on the band above, then at tt the whole loop on transistors from the calibration's band and vtune with a phase step for 1.6 µs, and the behavioural loop on the same step; at the other corners the two-run form | `lock_typical`, `lock`, `lock_step`, `lock_ratio`, `lock_correction`, `power`, `model_agreement` | 60 min at tt, 32 to 43 min elsewhere |
-| `model` (`benches/model.py`) | block measurements at the calibration's lock point, the fitted linear loop, the spur run, and the logic in `d_cosim` around the fitted model from reset and from standby | `bandwidth`, `phase_margin`, `ref_spur`, `cold_lock`, `relock` (`jitter` not printed yet) | 16 to 25 min |
-| `vco` (`benches/vco.sp`) | the QVCO fed by the bias block with its real loads, over 16 bands at vtune 0.4, 0.85 and 1.3 V, from a start with I ahead (8 ns) and one with Q ahead (20 ns), at −40 and 125 °C | `range_low`, `range_high`, `band_overlap`, `iq_order`, and the gain `startup_gain`, whose goal signoff cannot judge (`signoff/pending`) | 14 to 27 min |
+| `model` (`benches/model.py`) | block measurements at the calibration's lock point (12 ns open-loop points read from 5 ns, the lock band alone at the three table voltages), the fitted linear loop, a six-cycle spur run, and the logic in `d_cosim` around the fitted model from reset and from standby | `bandwidth`, `phase_margin`, `ref_spur`, `cold_lock`, `relock` (`jitter` not printed yet) | 16 to 25 min |
+| `vco` (`benches/vco.sp`) | the QVCO fed by the bias block with its real loads, over 16 bands: a kicked start with Q ahead at 0.85 V (20 ns, which also gives the 0.85 V frequency and the power) and starts with I ahead at 0.4 and 1.3 V released near the settled swing (8 ns each), with the dividers held in reset for each operating point, at −40 and 125 °C | `range_low`, `range_high`, `band_overlap`, `iq_order`, and the gain `startup_gain`, whose goal signoff cannot judge (`signoff/pending`) | 14 to 27 min |
 | `logic` (`benches/logic.py`) | Icarus reset test, then 52 cases of the logic in `d_cosim` around the behavioural loop | `logic_bench`, `logic_cases`, `logic_reset` | 16 min |
 | `div` (`benches/div.sp`) | the bias block and both dividers from quadrature sines behind 50 Ω, with the detector and pump on their output and the reference behind 50 Ω with 50 ps edges on the release: ratio, lock window, power, latency and release error over eight release phases with the latency step found by bisection, the lowest amplitude that divides at 2.5 GHz, and 2.0 to 3.0 GHz at 0.15 V | none (figures only; `signoff run` leaves it out because no row uses it, so it runs only with `signoff sim`) | 10.5 to 11.5 min |
 
