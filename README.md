@@ -80,29 +80,36 @@ losing 8.7 V/s, the worst droop at 125 °C, and the latency and replica of that 
 step, trim crossing and sensor offset of these runs are the logic model's typical values (the
 trim search takes the same 96 cycles whatever it finds). In these runs the detector's replica
 is a second copy of the reference source, later by the measured replica delay. Figures come
-from the CI run on a clean clone of commit 26a7f0d (schematic blocks).
+from the CI run on a clean clone of commit d26938c (schematic blocks).
 
 | figure | tt | ss_hot | ss_cold | ff_cold | limit | row |
 |---|---|---|---|---|---|---|
-| closed-loop bandwidth (MHz) | 2.08 | 1.76 | 2.53 | 1.43 | 1.5 to 3 | `bandwidth` |
-| phase margin (deg) | 60.4 | 61.8 | 60.0 | 55.6 | at least 55 | `phase_margin` |
-| reference spur (dBc) | −87.8 | −82.5 | −82.0 | −94.3 | at most −40 | `ref_spur` |
-| cold lock, logic in `d_cosim` (µs) | 8.63 | 9.47 | 9.29 | 8.55 | at most 15 | `cold_lock` |
-| relock after 52.3 µs of standby (µs) | 1.30 | 1.41 | 1.22 | 1.32 | at most 2 | `relock` |
-| lock point (band, vtune) | 9, 0.609 V | 13, 0.492 V | 13, 0.608 V | 4, 0.576 V | | |
-| Kvco at lock, ±50 mV (MHz/V) | 67.8 | 61.3 | 85.4 | 43.7 | | |
+| closed-loop bandwidth (MHz) | 2.06 | 1.75 | 2.53 | 1.40 | 1.5 to 3 | `bandwidth` |
+| phase margin (deg) | 60.4 | 61.8 | 59.9 | 55.4 | at least 55 | `phase_margin` |
+| reference spur (dBc) | −87.8 | −82.5 | −81.9 | −94.2 | at most −40 | `ref_spur` |
+| cold lock, logic in `d_cosim` (µs) | 8.64 | 9.47 | 9.31 | 8.55 | at most 15 | `cold_lock` |
+| relock after 52.3 µs of standby (µs) | 1.30 | 1.39 | 1.17 | 1.35 | at most 2 | `relock` |
+| lock point (band, vtune) | 9, 0.606 V | 13, 0.492 V | 13, 0.606 V | 4, 0.569 V | | |
+| Kvco at lock, ±50 mV (MHz/V) | 67.2 | 61.0 | 85.4 | 42.9 | | |
 | pump current at icode 2 (µA) | 288 | 238 | 240 | 347 | | |
 | R1 (kΩ) | 14.0 | 16.1 | 16.1 | 11.9 | | |
-| divider latency from release (ps) | 818 | 1031 | 1069 | 652 | | |
-| detector's replica, ref to ref_late (ps) | 709 | 924 | 1008 | 554 | | |
-| run time in CI (min) | 16 | 17 | 18 | 25 | | |
+| vend (V) | 0.454 | 0.443 | 0.449 | 0.463 | | |
+| divider latency from release (ps) | 814 | 1030 | 1065 | 651 | | |
+| detector's replica, ref to ref_late (ps) | 710 | 924 | 1009 | 555 | | |
+| run time in CI (min) | 9.4 | 9.3 | 9.7 | 12.9 | | |
 
 The bandwidth misses at ff_cold, where the calibration's band locks low on the varactor's
-curve and Kvco there is 43.7 MHz/V. Kvco at lock runs from 43.7 to 85.4 MHz/V over the corners,
+curve and Kvco there is 42.9 MHz/V. Kvco at lock runs from 42.9 to 85.4 MHz/V over the corners,
 so no single pump code holds the row (`doc/notes/model-kvco-at-lock.md`). The races give only
-the sign of a frequency difference, and a count of divider edges would need thousands of
-reference cycles to read Kvco to 10 %, so the logic cannot set the pump code from a measurement
-inside the cold-lock time.
+the sign of a frequency difference, and a count of `fdiv` edges would need about 1190 reference
+cycles a point to read Kvco to 10 %. A gated count of the divide-by-2's output needs about 74
+cycles a point, so two presets read the chord in about 2.3 µs and the logic can set the pump
+code from it. That counter is not built yet.
+
+The tuning points of bench `model` now run 12 ns and are read from 5 ns, where the older 24 ns
+runs were read from 14 ns. Every band reads 0.15 to 0.22 MHz higher, which moves the lock vtune
+3 to 7 mV lower and Kvco, bandwidth and margin slightly down with it
+(`doc/notes/model-bench-time.md`).
 
 The detector's replica sits at the middle of the divider latency's range over release phases,
 within 15 ps at every corner (bench `div`: +4.9, −7.6, +9.0 and +14.4 ps at tt, ss_hot, ss_cold

@@ -84,4 +84,12 @@ earlier lock point, so vtune sits between vend and vmid. Runs of
 The row now misses only at ff_cold. At this lock point the slope between vend and vmid follows
 Kvco at lock within 14 %, so a calibration that measured it could set the pump code. The races
 give only the sign of a frequency difference, so such a measurement needs a frequency count,
-which the logic does not have. This is a reading of the runs above, not a fourth attempt.
+which the logic does not have yet. This is a reading of the runs above, not a fourth attempt.
+
+A count of `fdiv` edges resolves only 2.5 GHz/M, so reading the 21 MHz chord at ff_cold to 10 %
+would take about 1190 reference cycles a point. A gated counter of about 8 bits on the
+divide-by-2's output resolves 156 MHz/M and needs about 74 cycles a point, so two presets and
+their settling cost about 2.3 µs of cold lock. The logic can then set the pump code from the
+chord (codes 4 to 5 at ff_cold, 2 to 3 at tt and ss_hot, 1 to 2 at ss_cold hold the row in the
+table above). That counter and the rule are not built yet, so the row stays open and is not
+called out of reach.
