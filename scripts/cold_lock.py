@@ -80,7 +80,8 @@ def main(argv=None):
     print(f"cold_lock_us = {parts['lock_s'] * 1e6:.3f}")
     print(f"flag_us = {parts['flag_s'] * 1e6:.3f}")
     print(f"settled_us = {parts['settled_s'] * 1e6:.3f}")
-    print(f"final_error_ps = {parts['final_error_s'] * 1e12:+.1f}")
+    print(f"final_error_ps = {(parts['final_error_s'] - deck['ref_replica_s']) * 1e12:+.1f} "
+          "(fdiv against ref_late)")
     print(f"band = {parts['band']}, trim = {parts['trim']}, icode = {parts['icode']}")
     if args.plot:
         plot(deck, waves, parts, args.plot)

@@ -40,19 +40,19 @@ each then find the error at which the pump's charge is zero, which is the whole 
 static error. Last, ten reference cycles of the whole loop on transistors start from the
 settled vtune and that error plus 30 ps. Every edge error is taken at the detector's inputs,
 against `ref_late`, the reference after the detector's replica of the release path. Figures
-come from the CI run on a clean clone of commit 26a7f0d (schematic), in which the tt run took
-60 minutes, ss_hot 32, ss_cold 33 and ff_cold 43.
+come from the CI run on a clean clone of commit d26938c (schematic), in which the tt run took
+65 minutes, ss_hot 40, ss_cold 41 and ff_cold 49.
 
 | figure | tt | ss_hot | ss_cold | ff_cold | limit | row |
 |---|---|---|---|---|---|---|
-| lock spread, last ten cycles (ps) | 2.69 | 0.39 (settling run) | 1.74 (settling run) | 0.07 (settling run) | at most 10 | `lock_typical`, `lock` |
+| lock spread, last ten cycles (ps) | 2.67 | 0.52 (settling run) | 0.83 (settling run) | 0.41 (settling run) | at most 10 | `lock_typical`, `lock` |
 | starting edge error (ps) | 768 | 799 | 799 | 798 | at least 500 | `lock_step` |
-| output cycles per reference cycle | 31.9992 | 31.9959 | 32.0053 | 31.9956 | 31.99 to 32.01 | `lock_ratio` |
-| error removed in ten cycles (%) | 73.4 | 54.7 | 65.7 | 37.0 | at least 10 | `lock_correction` |
-| model against transistors (% of the step) | 6.9 | 9.3 | 11.6 | 3.1 | at most 20 | `model_agreement` |
-| whole loop's own static error (ps) | −19.8 (end of run) | −2.8 | +1.1 | −17.7 | | |
+| output cycles per reference cycle | 31.9992 | 31.9959 | 32.0053 | 31.9957 | 31.99 to 32.01 | `lock_ratio` |
+| error removed in ten cycles (%) | 73.4 | 54.8 | 65.5 | 36.0 | at least 10 | `lock_correction` |
+| model against transistors (% of the step) | 6.9 | 8.8 | 11.9 | 1.7 | at most 20 | `model_agreement` |
+| whole loop's own static error (ps) | −19.7 (end of run) | −2.8 | +1.1 | −17.3 | | |
 | lock point (band, vtune) | 9, 0.643 V | 13, 0.512 V | 13, 0.634 V | 4, 0.604 V | | |
-| power, four phases into 100 fF (mW) | 26.2 | | | | at most 40 | `power` |
+| power, four phases into 100 fF (mW) | 26.3 | | | | at most 40 | `power` |
 
 A deck of the tt run with the logic in `d_cosim` holding the codes through its forced-code
 registers was wired and run for 0.4 µs. It found that the pump pulls vtune down for about 70 ns
@@ -111,6 +111,13 @@ runs were read from 14 ns. Every band reads 0.15 to 0.22 MHz higher, which moves
 3 to 7 mV lower and Kvco, bandwidth and margin slightly down with it
 (`doc/notes/model-bench-time.md`).
 
+The cold lock below is drawn by `make` (`scripts/cold_lock.py`) from the logic in `d_cosim`
+around the phase-domain model with the tt parameters of bench `model` in the CI run on d26938c
+(`model/params_tt.json`, schematic blocks). It shows the four band races at vmid, the race at
+vend, the trim search and the close, and the lock flag at 7.67 µs.
+
+![cold lock at tt, model](doc/img/cold_lock_tt.png)
+
 The detector's replica sits at the middle of the divider latency's range over release phases,
 within 15 ps at every corner (bench `div`: +4.9, −7.6, +9.0 and +14.4 ps at tt, ss_hot, ss_cold
 and ff_cold). The range is one oscillator period wide, because the divide-by-2's latch waits
@@ -145,21 +152,22 @@ buffers into 100 fF and by the divider with its dummy), at vtune 0.4, 0.85 and 1
 
 ![tuning curves at tt](doc/img/tuning_tt.png)
 
-Each figure below is the worse of the −40 °C and 125 °C runs of bench `vco`
-(`signoff sim signoff/wolquad.toml vco --corner C --at temp=T`, one run for each corner and
-temperature during development). ss_hot and ss_cold share those settings, so they give the
-same figures.
+Each figure below is the worse of the −40 °C and 125 °C runs of bench `vco` in the CI run on a
+clean clone of commit d26938c (schematic), except the Kvco row, which comes from the
+development runs of the bench before its starts were shortened
+(`signoff sim signoff/wolquad.toml vco --corner C --at temp=T`). ss_hot and ss_cold share those
+settings, so they give the same figures.
 
 | QVCO figure | tt | ss_hot | ss_cold | ff_cold | limit |
 |---|---|---|---|---|---|
 | lowest frequency (GHz) | 2.275 | 2.156 | 2.156 | 2.408 | at most 2.44 (`range_low`) |
-| highest frequency (GHz) | 2.714 | 2.606 | 2.606 | 2.815 | at least 2.56 (`range_high`) |
-| smallest band overlap (% of a step) | 35.0 | 25.4 | 25.4 | 75.7 | at least 20 (`band_overlap`) |
-| start-up loop gain, lowest-resistance band | 2.41 | 2.11 | 2.11 | 2.60 | at least 2 (our own goal) |
+| highest frequency (GHz) | 2.715 | 2.607 | 2.607 | 2.815 | at least 2.56 (`range_high`) |
+| smallest band overlap (% of a step) | 35.6 | 25.8 | 25.8 | 75.7 | at least 20 (`band_overlap`) |
+| start-up loop gain, lowest-resistance band | 2.40 | 2.11 | 2.11 | 2.59 | at least 2 (our own goal) |
 | Kvco at 2.5 GHz in the band the search picks (MHz/V) | 51.2 to 71.1 | 70.6 to 84.5 | 70.6 to 84.5 | 42.6 to 43.9 | |
 
-Q lags I by 87.9 to 89.3° in every band, from a start with I ahead and one with Q ahead, at
-every corner (row `iq_order`, 60 to 120°). The QVCO draws 8.6 mW at tt and −40 °C and 14.2 mW
+Q lags I by 88.0 to 89.3° in every band, from a start with I ahead and one with Q ahead, at
+every corner (row `iq_order`, 60 to 120°). The QVCO draws 8.4 mW at tt and −40 °C and 14.0 mW
 at tt and 125 °C.
 
 ![open-loop gain of the linear model](doc/img/loop_gain.png)
