@@ -26,7 +26,7 @@ case stands in ``signoff/pending``.
      - ``tests/test_loop.py`` (hand values of zero, pole and crossover, and this case). Our
        model reproduces 1.17 MHz and 58.9 deg before the third pole, but gives 50 deg, not
        42 deg, with the third pole and delay. Either way the case fails the 55 deg row. Bench
-       ``model`` gives 60.4, 61.8, 60.0 and 55.6 deg at tt, ss_hot, ss_cold and ff_cold at the
+       ``model`` gives 60.4, 61.8, 59.9 and 55.4 deg at tt, ss_hot, ss_cold and ff_cold at the
        calibration's lock point (row ``phase_margin``). The planted fault with R1 at half length took tt to 50.1 deg on the
        2 nH QVCO, and the linear model puts it at 37.6 to 49.3 deg on today's fitted values.
    * - DR-2
@@ -212,7 +212,8 @@ named corner, and model figures come from the model fed by those block simulatio
      - Varactor taps moved to 0.85, 1.15 and 1.45 V with equal groups. Not enough: Kvco at
        lock still runs from 43.7 MHz/V (ff_cold) to 85.4 MHz/V (ss_cold) at the calibration's
        lock point.
-     - Bench ``model``: bandwidth 1.43 MHz at ff_cold, missed (row ``bandwidth``, open). Bench
+     - Bench ``model``: bandwidth 1.40 MHz at ff_cold in the CI run on d26938c, missed (row
+       ``bandwidth``, open). Bench
        ``vco`` prints the span and Kvco at lock. Three attempts are recorded in
        ``doc/notes/qvco-varactor-centre.md``.
    * - R3-8

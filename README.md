@@ -174,7 +174,7 @@ at tt and 125 °C.
 
 ### Logic
 
-Bench `logic` (`signoff sim signoff/wolquad.toml logic --corner tt`, 16 minutes in CI) runs the
+Bench `logic` (`signoff sim signoff/wolquad.toml logic --corner tt`, 12 minutes in CI on d26938c) runs the
 Icarus reset test and 52 cases of the logic in `d_cosim` around the behavioural loop at its
 typical values. It gave no failure, 52 cases and no unknown output after reset (rows
 `logic_bench`, `logic_cases`, `logic_reset`). In that model the loop locks from reset in
@@ -245,21 +245,23 @@ cycles before it (6.5 to 8 minutes a corner at 16 cycles).
 
 | bench | what it runs | rows | time of one run |
 |---|---|---|---|
-| `loop` (`benches/loop.py`) | the band search at vmid and the logic's vend race on the band above, then at tt the whole loop on transistors from the calibration's band and vtune with a phase step for 1.6 µs, and the behavioural loop on the same step; at the other corners the two-run form | `lock_typical`, `lock`, `lock_step`, `lock_ratio`, `lock_correction`, `power`, `model_agreement` | 60 min at tt, 32 to 43 min elsewhere |
-| `model` (`benches/model.py`) | block measurements at the calibration's lock point (12 ns open-loop points read from 5 ns, the lock band alone at the three table voltages), the fitted linear loop, a six-cycle spur run, and the logic in `d_cosim` around the fitted model from reset and from standby | `bandwidth`, `phase_margin`, `ref_spur`, `cold_lock`, `relock` (`jitter` not printed yet) | 16 to 25 min |
-| `vco` (`benches/vco.sp`) | the QVCO fed by the bias block with its real loads, over 16 bands: a kicked start with Q ahead at 0.85 V (20 ns, which also gives the 0.85 V frequency and the power) and starts with I ahead at 0.4 and 1.3 V released near the settled swing (8 ns each), with the dividers held in reset for each operating point, at −40 and 125 °C | `range_low`, `range_high`, `band_overlap`, `iq_order`, and the gain `startup_gain`, whose goal signoff cannot judge (`signoff/pending`) | 14 to 27 min |
-| `logic` (`benches/logic.py`) | Icarus reset test, then 52 cases of the logic in `d_cosim` around the behavioural loop | `logic_bench`, `logic_cases`, `logic_reset` | 16 min |
+| `loop` (`benches/loop.py`) | the band search at vmid and the logic's vend race on the band above, then at tt the whole loop on transistors from the calibration's band and vtune with a phase step for 1.6 µs, and the behavioural loop on the same step; at the other corners the two-run form | `lock_typical`, `lock`, `lock_step`, `lock_ratio`, `lock_correction`, `power`, `model_agreement` | 65 min at tt, 40 to 49 min elsewhere |
+| `model` (`benches/model.py`) | block measurements at the calibration's lock point (12 ns open-loop points read from 5 ns, the lock band alone at the three table voltages), the fitted linear loop, a six-cycle spur run, and the logic in `d_cosim` around the fitted model from reset and from standby | `bandwidth`, `phase_margin`, `ref_spur`, `cold_lock`, `relock` (`jitter` not printed yet) | 9.3 to 12.9 min |
+| `vco` (`benches/vco.sp`) | the QVCO fed by the bias block with its real loads, over 16 bands: a kicked start with Q ahead at 0.85 V (20 ns, which also gives the 0.85 V frequency and the power) and starts with I ahead at 0.4 and 1.3 V released near the settled swing (8 ns each), with the dividers held in reset for each operating point, at −40 and 125 °C | `range_low`, `range_high`, `band_overlap`, `iq_order`, and the gain `startup_gain`, whose goal signoff cannot judge (`signoff/pending`) | 16 to 21 min |
+| `logic` (`benches/logic.py`) | Icarus reset test, then 52 cases of the logic in `d_cosim` around the behavioural loop | `logic_bench`, `logic_cases`, `logic_reset` | 12 min |
 | `div` (`benches/div.sp`) | the bias block and both dividers from quadrature sines behind 50 Ω, with the detector and pump on their output and the reference behind 50 Ω with 50 ps edges on the release: ratio, lock window, power, latency and release error over eight release phases with the latency step found by bisection, the lowest amplitude that divides at 2.5 GHz, and 2.0 to 3.0 GHz at 0.15 V | none (figures only; `signoff run` leaves it out because no row uses it, so it runs only with `signoff sim`) | 10.5 to 11.5 min |
 
-The times are from the CI run on a clean clone of commit 26a7f0d, except bench `div`'s, which
+The times are from the CI run on a clean clone of commit d26938c, except bench `div`'s, which
 come from `signoff sim` runs on a shared machine. `signoff run` starts the runs in the order of
-the specification's rows, not of the benches, so the eight `vco` runs take every core first,
-the four `model` runs take the first cores that they free, and the tt loop starts after them,
-about 18 minutes in. Listing `loop` first in `signoff/wolquad.toml` does not change that. The
-planted faults run after every bench, and the circuit fault reruns bench `model` at the four
-corners. That CI run took 103 minutes on 8 cores (about 1 minute of set-up and tests, 78.5 for
-the benches, in which the tt loop ended last, and 24 for the faults), inside the 120-minute
-limit but over the 90 minutes planned (`ci-time` in `signoff/pending`). It ended
+the locked limits file's rows, which list the longest bench first, so the four `loop` runs and
+the four `model` runs take the eight cores at once, and `logic` and the eight `vco` runs take
+the cores that `model` frees. The planted faults run after every bench, and the circuit fault
+reruns bench `model` at the four corners. That CI run took 78 minutes on 8 cores (about
+1 minute of set-up and tests, 65 for the benches, in which the whole transistor loop at tt
+ended last, and 12.6 for the faults). That is inside the 120-minute limit but over the
+75 minutes of the CI time table, mostly because the tt loop still runs the whole transistor
+loop and the two-run form takes 40 to 49 minutes a corner against 30 (`ci-time` in
+`signoff/pending`). It ended
 `SIGNOFF OPEN` with every failed item on the pending list.
 Everything that is not met or not built yet is listed in `signoff/pending` with its reason.
 
