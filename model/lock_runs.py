@@ -295,6 +295,11 @@ def lock_parts(waves, start, vdd, label):
 
 def cold_lock(params, folder):
     """From reset release to lock."""
+    return cold_lock_run(params, folder)[1]
+
+
+def cold_lock_run(params, folder):
+    """The cold lock run's waveforms and its lock time with its parts."""
     period = 1 / params["fref_hz"]
     vdd = params["vdd_v"]
     run = Run(RESET_RELEASE + COLD_CYCLES * period, reset_release=RESET_RELEASE)
@@ -305,7 +310,7 @@ def cold_lock(params, folder):
     end = waves["time"][-1]
     parts.update(codes(waves, end))
     parts["vtune_v"] = float(np.mean(waves["vtune"][waves["time"] > end - 20 * period]))
-    return parts
+    return waves, parts
 
 
 def standby_times(params, cold_lock_s):

@@ -13,22 +13,16 @@ import numpy as np  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from model import fit, lock_runs  # noqa: E402
-from model.logic_loop import Run  # noqa: E402
 from wolquad import measure  # noqa: E402
 
 PARAMS = ROOT / "model" / "params_tt.json"
 
 
 def cold_lock(params, folder):
-    """The bench's cold lock run, with its waveforms kept for the plot."""
+    """Bench model's cold lock run, with its waveforms kept for the plot."""
     deck, notes = lock_runs.deck_params(params, params["ref_replica_s"],
                                         lock_runs.standby_droop(params["droop_v_per_s"]))
-    period = 1 / deck["fref_hz"]
-    run = Run(lock_runs.RESET_RELEASE + lock_runs.COLD_CYCLES * period,
-              reset_release=lock_runs.RESET_RELEASE)
-    waves = lock_runs.simulate(deck, run, folder, "cold_lock")
-    parts = lock_runs.lock_parts(waves, lock_runs.RESET_RELEASE, deck["vdd_v"], "cold lock")
-    parts.update(lock_runs.codes(waves, waves["time"][-1]))
+    waves, parts = lock_runs.cold_lock_run(deck, folder)
     return deck, notes, waves, parts
 
 
