@@ -355,46 +355,15 @@ TARGET = N_DIV * FREF
 
 def tuning(corner, points, name):
     """Open loop, every load in place, vtune forced: frequency at each (band, vtune) point."""
-    vdd = corner.vdd
-    lines = loopsim.deck_head(f"* wolquad open-loop tuning ({name})", corner.header,
-                              corner.netlist, vdd)
-    lines += loopsim.code_sources(vdd, points[0][0])
-
-    # the dividers run as in the closed loop, since held in reset they load the tank differently
-    lines += [f"v_div_rst div_rst 0 pwl(0 {vdd} 2n {vdd} 2.05n 0)", f"v_pfd_rst pfd_rst 0 {vdd}",
-              "v_tune vtune 0 0.85",
-              ".control", "set num_threads=1", "set wr_vecnames", "set wr_singlescale"]
-    for index, (band, vtune) in enumerate(points):
-        lines += [f"alter v_b{k} dc = {vdd * bit:.4f}" for k, bit in enumerate(loopsim.bits(band, 4))]
-        lines += [f"alter v_tune dc = {vtune}",
-                  f"tran 5p {TUNE_STOP:.4e} 0 {loopsim.MAX_STEP}",
-                  f"wrdata {corner.workdir / f'{name}_{index}.txt'} v(xpll.ip) v(xpll.in)"]
-    lines += [".endc", ".end"]
-    run(corner, name, lines)
-
-    result = {}
-    for index, point in enumerate(points):
-        data = loopsim.read_run(corner.workdir / f"{name}_{index}.txt", ["xpll.ip", "xpll.in"],
-                                TUNE_STOP)
-        keep = data["time"] > TUNE_FROM
-        diff = data["xpll.ip"][keep] - data["xpll.in"][keep]
-        result[point] = measure.frequency(data["time"][keep], diff, 0.0)
-    return result
+    return loopsim.tuning(corner.workdir, corner.header, corner.netlist, corner.vdd, points, name,
+                          stop=TUNE_STOP, read_from=TUNE_FROM, runner=run_ngspice)
 
 
 def band_search(corner):
     """The calibration's binary search at vmid: the highest band at or below 2.5 GHz, and the
     frequency of every band it read."""
-    band = 0
-    measured = {}
-    for bit in (3, 2, 1, 0):
-        trial = band | (1 << bit)
-        measured[trial] = tuning(corner, [(trial, 0.85)], f"band{trial}")[(trial, 0.85)]
-        if measured[trial] <= TARGET:
-            band = trial
-    if band not in measured:
-        measured[band] = tuning(corner, [(band, 0.85)], f"band{band}")[(band, 0.85)]
-    return band, measured
+    return loopsim.binary_band_search(
+        lambda trial: tuning(corner, [(trial, 0.85)], f"band{trial}")[(trial, 0.85)], TARGET)
 
 
 def open_loop_run(corner, band, vtune, name, stop, div_release=None, tune_step=None):

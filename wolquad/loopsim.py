@@ -99,8 +99,9 @@ def read_run(path, names, stop):
     return data
 
 
-def tuning(workdir, header, netlist, vdd, points, name):
-    """Open loop: frequency at (band, vtune) points, every load in place, vtune forced."""
+def tuning(workdir, header, netlist, vdd, points, name, stop=24e-9, read_from=14e-9, runner=None):
+    """Open loop: frequency at (band, vtune) points, every load in place, vtune forced, each
+    point run to stop and read from read_from. runner replaces run_ngspice."""
     lines = deck_head(f"* wolquad open-loop tuning ({name})", header, netlist, vdd)
     lines += code_sources(vdd, points[0][0])
     # The dividers run, as in the closed loop. Held in reset they load the tank differently, and
@@ -111,17 +112,17 @@ def tuning(workdir, header, netlist, vdd, points, name):
     for index, (band, vtune) in enumerate(points):
         lines += [f"alter v_b{k} dc = {vdd * bit:.4f}" for k, bit in enumerate(bits(band, 4))]
         lines += [f"alter v_tune dc = {vtune}",
-                  f"tran 5p 24n 0 {MAX_STEP}",
+                  f"tran 5p {stop:.4e} 0 {MAX_STEP}",
                   f"wrdata {workdir / f'{name}_{index}.txt'} v(xpll.ip) v(xpll.in)"]
     lines += [".endc", ".end"]
     deck = workdir / f"{name}.sp"
     deck.write_text("\n".join(lines) + "\n")
-    run_ngspice(deck, workdir / f"{name}.log")
+    (runner or run_ngspice)(deck, workdir / f"{name}.log")
 
     result = {}
     for index, point in enumerate(points):
-        data = read_run(workdir / f"{name}_{index}.txt", ["xpll.ip", "xpll.in"], 24e-9)
-        keep = data["time"] > 14e-9
+        data = read_run(workdir / f"{name}_{index}.txt", ["xpll.ip", "xpll.in"], stop)
+        keep = data["time"] > read_from
         diff = data["xpll.ip"][keep] - data["xpll.in"][keep]
         result[point] = measure.frequency(data["time"][keep], diff, 0.0)
     return result
@@ -136,19 +137,26 @@ class LockCurve:
     search: dict = dataclasses.field(default_factory=dict)  # band -> Hz at vmid, as searched
 
 
-def band_search(workdir, header, netlist, vdd):
-    """Binary search at vmid for the highest band at or below 2.5 GHz, and every band it read."""
+def binary_band_search(frequency_at_vmid, target=TARGET_HZ):
+    """The highest band at or below target at vmid, by one trial a bit from the MSB, and the
+    frequency of every band read. frequency_at_vmid(band) runs one band."""
     band = 0
     measured = {}
     for bit in (3, 2, 1, 0):
         trial = band | (1 << bit)
-        measured[trial] = tuning(workdir, header, netlist, vdd, [(trial, 0.85)],
-                                 f"band{trial}")[(trial, 0.85)]
-        if measured[trial] <= TARGET_HZ:
+        measured[trial] = frequency_at_vmid(trial)
+        if measured[trial] <= target:
             band = trial
     if band not in measured:
-        measured[band] = tuning(workdir, header, netlist, vdd, [(band, 0.85)],
-                                f"band{band}")[(band, 0.85)]
+        measured[band] = frequency_at_vmid(band)
+    return band, measured
+
+
+def band_search(workdir, header, netlist, vdd):
+    """Binary search at vmid for the highest band at or below 2.5 GHz, and every band it read."""
+    band, measured = binary_band_search(
+        lambda trial: tuning(workdir, header, netlist, vdd, [(trial, 0.85)],
+                             f"band{trial}")[(trial, 0.85)])
     for b, f in sorted(measured.items()):
         print(f"band_{b}_ghz = {f / 1e9:.4f}")
     return band, measured
