@@ -71,10 +71,10 @@ xrlad_low lmid vss vss sky130_fd_pr__res_xhigh_po w=1 l=19.978 $ bottom
 * vend must not follow the supply, because it sets how far below vmid the band race looks.
 xmve_src ve pcore vdd vdd sky130_fd_pr__pfet_01v8 L=0.5 W=8 nf=1 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W' $ unit
 xrve_x ve vbe vss sky130_fd_pr__res_xhigh_po w=1 l=12.5 $ about 26 kOhm, sets the temperature slope to zero
-xqve vss vss vbe sky130_fd_pr__pnp_05v5_W3p40L3p40
+xqve vss vss vbe sky130_fd_pr__pnp_05v5_W3p40L3p40 $ larger of the kit's two fixed PNPs, so one unit runs at low current density
 * vend 0.45 V: 0.41 of ve, 240 kOhm so the divider takes about a quarter of the unit
-xrve_a ve vend vss sky130_fd_pr__res_xhigh_po w=1 l=67
-xrve_b vend vss vss sky130_fd_pr__res_xhigh_po w=1 l=47
+xrve_a ve vend vss sky130_fd_pr__res_xhigh_po w=1 l=67 $ upper leg, 0.59 of the divider
+xrve_b vend vss vss sky130_fd_pr__res_xhigh_po w=1 l=47 $ lower leg, 0.41 of the divider, same type so the ratio holds over process
 xmpd_ve ve enb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W' $ power-down clamp, minimum
 
 * vmid and vb0 share the 0.85 V tap through their own resistors, so the
