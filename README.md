@@ -40,19 +40,19 @@ each then find the error at which the pump's charge is zero, which is the whole 
 static error. Last, ten reference cycles of the whole loop on transistors start from the
 settled vtune and that error plus 30 ps. Every edge error is taken at the detector's inputs,
 against `ref_late`, the reference after the detector's replica of the release path. Figures
-come from the CI run on a clean clone of commit 26a7f0d (schematic), in which the tt run took
-60 minutes, ss_hot 32, ss_cold 33 and ff_cold 43.
+come from the CI run on a clean clone of commit d26938c (schematic), in which the tt run took
+65 minutes, ss_hot 40, ss_cold 41 and ff_cold 49.
 
 | figure | tt | ss_hot | ss_cold | ff_cold | limit | row |
 |---|---|---|---|---|---|---|
-| lock spread, last ten cycles (ps) | 2.69 | 0.39 (settling run) | 1.74 (settling run) | 0.07 (settling run) | at most 10 | `lock_typical`, `lock` |
+| lock spread, last ten cycles (ps) | 2.67 | 0.52 (settling run) | 0.83 (settling run) | 0.41 (settling run) | at most 10 | `lock_typical`, `lock` |
 | starting edge error (ps) | 768 | 799 | 799 | 798 | at least 500 | `lock_step` |
-| output cycles per reference cycle | 31.9992 | 31.9959 | 32.0053 | 31.9956 | 31.99 to 32.01 | `lock_ratio` |
-| error removed in ten cycles (%) | 73.4 | 54.7 | 65.7 | 37.0 | at least 10 | `lock_correction` |
-| model against transistors (% of the step) | 6.9 | 9.3 | 11.6 | 3.1 | at most 20 | `model_agreement` |
-| whole loop's own static error (ps) | −19.8 (end of run) | −2.8 | +1.1 | −17.7 | | |
+| output cycles per reference cycle | 31.9992 | 31.9959 | 32.0053 | 31.9957 | 31.99 to 32.01 | `lock_ratio` |
+| error removed in ten cycles (%) | 73.4 | 54.8 | 65.5 | 36.0 | at least 10 | `lock_correction` |
+| model against transistors (% of the step) | 6.9 | 8.8 | 11.9 | 1.7 | at most 20 | `model_agreement` |
+| whole loop's own static error (ps) | −19.7 (end of run) | −2.8 | +1.1 | −17.3 | | |
 | lock point (band, vtune) | 9, 0.643 V | 13, 0.512 V | 13, 0.634 V | 4, 0.604 V | | |
-| power, four phases into 100 fF (mW) | 26.2 | | | | at most 40 | `power` |
+| power, four phases into 100 fF (mW) | 26.3 | | | | at most 40 | `power` |
 
 A deck of the tt run with the logic in `d_cosim` holding the codes through its forced-code
 registers was wired and run for 0.4 µs. It found that the pump pulls vtune down for about 70 ns
@@ -80,29 +80,43 @@ losing 8.7 V/s, the worst droop at 125 °C, and the latency and replica of that 
 step, trim crossing and sensor offset of these runs are the logic model's typical values (the
 trim search takes the same 96 cycles whatever it finds). In these runs the detector's replica
 is a second copy of the reference source, later by the measured replica delay. Figures come
-from the CI run on a clean clone of commit 26a7f0d (schematic blocks).
+from the CI run on a clean clone of commit d26938c (schematic blocks).
 
 | figure | tt | ss_hot | ss_cold | ff_cold | limit | row |
 |---|---|---|---|---|---|---|
-| closed-loop bandwidth (MHz) | 2.08 | 1.76 | 2.53 | 1.43 | 1.5 to 3 | `bandwidth` |
-| phase margin (deg) | 60.4 | 61.8 | 60.0 | 55.6 | at least 55 | `phase_margin` |
-| reference spur (dBc) | −87.8 | −82.5 | −82.0 | −94.3 | at most −40 | `ref_spur` |
-| cold lock, logic in `d_cosim` (µs) | 8.63 | 9.47 | 9.29 | 8.55 | at most 15 | `cold_lock` |
-| relock after 52.3 µs of standby (µs) | 1.30 | 1.41 | 1.22 | 1.32 | at most 2 | `relock` |
-| lock point (band, vtune) | 9, 0.609 V | 13, 0.492 V | 13, 0.608 V | 4, 0.576 V | | |
-| Kvco at lock, ±50 mV (MHz/V) | 67.8 | 61.3 | 85.4 | 43.7 | | |
+| closed-loop bandwidth (MHz) | 2.06 | 1.75 | 2.53 | 1.40 | 1.5 to 3 | `bandwidth` |
+| phase margin (deg) | 60.4 | 61.8 | 59.9 | 55.4 | at least 55 | `phase_margin` |
+| reference spur (dBc) | −87.8 | −82.5 | −81.9 | −94.2 | at most −40 | `ref_spur` |
+| cold lock, logic in `d_cosim` (µs) | 8.64 | 9.47 | 9.31 | 8.55 | at most 15 | `cold_lock` |
+| relock after 52.3 µs of standby (µs) | 1.30 | 1.39 | 1.17 | 1.35 | at most 2 | `relock` |
+| lock point (band, vtune) | 9, 0.606 V | 13, 0.492 V | 13, 0.606 V | 4, 0.569 V | | |
+| Kvco at lock, ±50 mV (MHz/V) | 67.2 | 61.0 | 85.4 | 42.9 | | |
 | pump current at icode 2 (µA) | 288 | 238 | 240 | 347 | | |
 | R1 (kΩ) | 14.0 | 16.1 | 16.1 | 11.9 | | |
-| divider latency from release (ps) | 818 | 1031 | 1069 | 652 | | |
-| detector's replica, ref to ref_late (ps) | 709 | 924 | 1008 | 554 | | |
-| run time in CI (min) | 16 | 17 | 18 | 25 | | |
+| vend (V) | 0.454 | 0.443 | 0.449 | 0.463 | | |
+| divider latency from release (ps) | 814 | 1030 | 1065 | 651 | | |
+| detector's replica, ref to ref_late (ps) | 710 | 924 | 1009 | 555 | | |
+| run time in CI (min) | 9.4 | 9.3 | 9.7 | 12.9 | | |
 
 The bandwidth misses at ff_cold, where the calibration's band locks low on the varactor's
-curve and Kvco there is 43.7 MHz/V. Kvco at lock runs from 43.7 to 85.4 MHz/V over the corners,
+curve and Kvco there is 42.9 MHz/V. Kvco at lock runs from 42.9 to 85.4 MHz/V over the corners,
 so no single pump code holds the row (`doc/notes/model-kvco-at-lock.md`). The races give only
-the sign of a frequency difference, and a count of divider edges would need thousands of
-reference cycles to read Kvco to 10 %, so the logic cannot set the pump code from a measurement
-inside the cold-lock time.
+the sign of a frequency difference, and a count of `fdiv` edges would need about 1190 reference
+cycles a point to read Kvco to 10 %. A gated count of the divide-by-2's output needs about 74
+cycles a point, so two presets read the chord in about 2.3 µs and the logic can set the pump
+code from it. That counter is not built yet.
+
+The tuning points of bench `model` now run 12 ns and are read from 5 ns, where the older 24 ns
+runs were read from 14 ns. Every band reads 0.15 to 0.22 MHz higher, which moves the lock vtune
+3 to 7 mV lower and Kvco, bandwidth and margin slightly down with it
+(`doc/notes/model-bench-time.md`).
+
+The cold lock below is drawn by `make` (`scripts/cold_lock.py`) from the logic in `d_cosim`
+around the phase-domain model with the tt parameters of bench `model` in the CI run on d26938c
+(`model/params_tt.json`, schematic blocks). It shows the four band races at vmid, the race at
+vend, the trim search and the close, and the lock flag at 7.67 µs.
+
+![cold lock at tt, model](doc/img/cold_lock_tt.png)
 
 The detector's replica sits at the middle of the divider latency's range over release phases,
 within 15 ps at every corner (bench `div`: +4.9, −7.6, +9.0 and +14.4 ps at tt, ss_hot, ss_cold
@@ -138,28 +152,29 @@ buffers into 100 fF and by the divider with its dummy), at vtune 0.4, 0.85 and 1
 
 ![tuning curves at tt](doc/img/tuning_tt.png)
 
-Each figure below is the worse of the −40 °C and 125 °C runs of bench `vco`
-(`signoff sim signoff/wolquad.toml vco --corner C --at temp=T`, one run for each corner and
-temperature during development). ss_hot and ss_cold share those settings, so they give the
-same figures.
+Each figure below is the worse of the −40 °C and 125 °C runs of bench `vco` in the CI run on a
+clean clone of commit d26938c (schematic), except the Kvco row, which comes from the
+development runs of the bench before its starts were shortened
+(`signoff sim signoff/wolquad.toml vco --corner C --at temp=T`). ss_hot and ss_cold share those
+settings, so they give the same figures.
 
 | QVCO figure | tt | ss_hot | ss_cold | ff_cold | limit |
 |---|---|---|---|---|---|
 | lowest frequency (GHz) | 2.275 | 2.156 | 2.156 | 2.408 | at most 2.44 (`range_low`) |
-| highest frequency (GHz) | 2.714 | 2.606 | 2.606 | 2.815 | at least 2.56 (`range_high`) |
-| smallest band overlap (% of a step) | 35.0 | 25.4 | 25.4 | 75.7 | at least 20 (`band_overlap`) |
-| start-up loop gain, lowest-resistance band | 2.41 | 2.11 | 2.11 | 2.60 | at least 2 (our own goal) |
+| highest frequency (GHz) | 2.715 | 2.607 | 2.607 | 2.815 | at least 2.56 (`range_high`) |
+| smallest band overlap (% of a step) | 35.6 | 25.8 | 25.8 | 75.7 | at least 20 (`band_overlap`) |
+| start-up loop gain, lowest-resistance band | 2.40 | 2.11 | 2.11 | 2.59 | at least 2 (our own goal) |
 | Kvco at 2.5 GHz in the band the search picks (MHz/V) | 51.2 to 71.1 | 70.6 to 84.5 | 70.6 to 84.5 | 42.6 to 43.9 | |
 
-Q lags I by 87.9 to 89.3° in every band, from a start with I ahead and one with Q ahead, at
-every corner (row `iq_order`, 60 to 120°). The QVCO draws 8.6 mW at tt and −40 °C and 14.2 mW
+Q lags I by 88.0 to 89.3° in every band, from a start with I ahead and one with Q ahead, at
+every corner (row `iq_order`, 60 to 120°). The QVCO draws 8.4 mW at tt and −40 °C and 14.0 mW
 at tt and 125 °C.
 
 ![open-loop gain of the linear model](doc/img/loop_gain.png)
 
 ### Logic
 
-Bench `logic` (`signoff sim signoff/wolquad.toml logic --corner tt`, 16 minutes in CI) runs the
+Bench `logic` (`signoff sim signoff/wolquad.toml logic --corner tt`, 12 minutes in CI on d26938c) runs the
 Icarus reset test and 52 cases of the logic in `d_cosim` around the behavioural loop at its
 typical values. It gave no failure, 52 cases and no unknown output after reset (rows
 `logic_bench`, `logic_cases`, `logic_reset`). In that model the loop locks from reset in
@@ -230,21 +245,23 @@ cycles before it (6.5 to 8 minutes a corner at 16 cycles).
 
 | bench | what it runs | rows | time of one run |
 |---|---|---|---|
-| `loop` (`benches/loop.py`) | the band search at vmid and the logic's vend race on the band above, then at tt the whole loop on transistors from the calibration's band and vtune with a phase step for 1.6 µs, and the behavioural loop on the same step; at the other corners the two-run form | `lock_typical`, `lock`, `lock_step`, `lock_ratio`, `lock_correction`, `power`, `model_agreement` | 60 min at tt, 32 to 43 min elsewhere |
-| `model` (`benches/model.py`) | block measurements at the calibration's lock point (12 ns open-loop points read from 5 ns, the lock band alone at the three table voltages), the fitted linear loop, a six-cycle spur run, and the logic in `d_cosim` around the fitted model from reset and from standby | `bandwidth`, `phase_margin`, `ref_spur`, `cold_lock`, `relock` (`jitter` not printed yet) | 16 to 25 min |
-| `vco` (`benches/vco.sp`) | the QVCO fed by the bias block with its real loads, over 16 bands: a kicked start with Q ahead at 0.85 V (20 ns, which also gives the 0.85 V frequency and the power) and starts with I ahead at 0.4 and 1.3 V released near the settled swing (8 ns each), with the dividers held in reset for each operating point, at −40 and 125 °C | `range_low`, `range_high`, `band_overlap`, `iq_order`, and the gain `startup_gain`, whose goal signoff cannot judge (`signoff/pending`) | 14 to 27 min |
-| `logic` (`benches/logic.py`) | Icarus reset test, then 52 cases of the logic in `d_cosim` around the behavioural loop | `logic_bench`, `logic_cases`, `logic_reset` | 16 min |
+| `loop` (`benches/loop.py`) | the band search at vmid and the logic's vend race on the band above, then at tt the whole loop on transistors from the calibration's band and vtune with a phase step for 1.6 µs, and the behavioural loop on the same step; at the other corners the two-run form | `lock_typical`, `lock`, `lock_step`, `lock_ratio`, `lock_correction`, `power`, `model_agreement` | 65 min at tt, 40 to 49 min elsewhere |
+| `model` (`benches/model.py`) | block measurements at the calibration's lock point (12 ns open-loop points read from 5 ns, the lock band alone at the three table voltages), the fitted linear loop, a six-cycle spur run, and the logic in `d_cosim` around the fitted model from reset and from standby | `bandwidth`, `phase_margin`, `ref_spur`, `cold_lock`, `relock` (`jitter` not printed yet) | 9.3 to 12.9 min |
+| `vco` (`benches/vco.sp`) | the QVCO fed by the bias block with its real loads, over 16 bands: a kicked start with Q ahead at 0.85 V (20 ns, which also gives the 0.85 V frequency and the power) and starts with I ahead at 0.4 and 1.3 V released near the settled swing (8 ns each), with the dividers held in reset for each operating point, at −40 and 125 °C | `range_low`, `range_high`, `band_overlap`, `iq_order`, and the gain `startup_gain`, whose goal signoff cannot judge (`signoff/pending`) | 16 to 21 min |
+| `logic` (`benches/logic.py`) | Icarus reset test, then 52 cases of the logic in `d_cosim` around the behavioural loop | `logic_bench`, `logic_cases`, `logic_reset` | 12 min |
 | `div` (`benches/div.sp`) | the bias block and both dividers from quadrature sines behind 50 Ω, with the detector and pump on their output and the reference behind 50 Ω with 50 ps edges on the release: ratio, lock window, power, latency and release error over eight release phases with the latency step found by bisection, the lowest amplitude that divides at 2.5 GHz, and 2.0 to 3.0 GHz at 0.15 V | none (figures only; `signoff run` leaves it out because no row uses it, so it runs only with `signoff sim`) | 10.5 to 11.5 min |
 
-The times are from the CI run on a clean clone of commit 26a7f0d, except bench `div`'s, which
+The times are from the CI run on a clean clone of commit d26938c, except bench `div`'s, which
 come from `signoff sim` runs on a shared machine. `signoff run` starts the runs in the order of
-the specification's rows, not of the benches, so the eight `vco` runs take every core first,
-the four `model` runs take the first cores that they free, and the tt loop starts after them,
-about 18 minutes in. Listing `loop` first in `signoff/wolquad.toml` does not change that. The
-planted faults run after every bench, and the circuit fault reruns bench `model` at the four
-corners. That CI run took 103 minutes on 8 cores (about 1 minute of set-up and tests, 78.5 for
-the benches, in which the tt loop ended last, and 24 for the faults), inside the 120-minute
-limit but over the 90 minutes planned (`ci-time` in `signoff/pending`). It ended
+the locked limits file's rows, which list the longest bench first, so the four `loop` runs and
+the four `model` runs take the eight cores at once, and `logic` and the eight `vco` runs take
+the cores that `model` frees. The planted faults run after every bench, and the circuit fault
+reruns bench `model` at the four corners. That CI run took 78 minutes on 8 cores (about
+1 minute of set-up and tests, 65 for the benches, in which the whole transistor loop at tt
+ended last, and 12.6 for the faults). That is inside the 120-minute limit but over the
+75 minutes of the CI time table, mostly because the tt loop still runs the whole transistor
+loop and the two-run form takes 40 to 49 minutes a corner against 30 (`ci-time` in
+`signoff/pending`). It ended
 `SIGNOFF OPEN` with every failed item on the pending list.
 Everything that is not met or not built yet is listed in `signoff/pending` with its reason.
 
