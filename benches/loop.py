@@ -13,7 +13,7 @@ sys.path.insert(0, str(ROOT))
 
 from model import fit as block_fit  # noqa: E402
 from model.lock_runs import LockRunError, upper_band  # noqa: E402
-from model.loop_deck import LOGIC_WAVES, phase_loop, reference_node  # noqa: E402
+from model.loop_deck import LOGIC_WAVES, REFERENCE, phase_loop  # noqa: E402
 from wolquad import measure  # noqa: E402
 from wolquad.loopsim import (FAST_START, ICODE, MAX_STEP, SLOW_START, TARGET_HZ,  # noqa: E402
                              TREF, TRIM_CODE, band_search, calibration_curve, code_sources,
@@ -22,7 +22,7 @@ from wolquad.loopsim import (FAST_START, ICODE, MAX_STEP, SLOW_START, TARGET_HZ,
 
 # run plan
 RELEASE_CYCLE = 4              # reference cycles for bias and oscillator start
-RELEASE_OFFSET = 0.15e-9       # div_rst falls this long after a reference edge
+RELEASE_OFFSET = 0.15e-9       # div_rst falls this long after a falling reference edge
 STOP_TIME = 1.6e-6
 
 # The whole transistor run at tt takes about an hour, so the bench runs the two-run form at every
@@ -47,17 +47,19 @@ FORCE_ALL = 7                  # force_band, force_trim and force_icode enabled
 BAND_SPACING = 30e6            # the table's other bands, used only before the forced band is written
 
 # The phase-domain dividers take their latency from the release run, lengthened so that the first
-# divider edge meets SETTLE_STEP at ref_late. RELEASE_DELAY is the reference pulse's start to
-# div_rst falling through the logic's clock bridge, d_cosim and the dac bridge.
-RELEASE_DELAY = 0.1e-9
+# divider edge meets SETTLE_STEP at ref_late. The release run also gives the delay from the
+# reference pulse's start to rst_div falling through the detector's retiming flop, which then
+# places the dividers' release in the settling run.
 
 # The transistor runs of the two-run form start the tanks with the strong kick, which puts them
-# near their settled swing within 2 ns. The release kicks the oscillator for about 12 ns and then
-# leaves it about 110 ppm lower, so the free-running frequency is read only after that, and the
-# cycles start at the first divider edge after CYCLES_START.
-EARLY_RELEASE = 0.5 * TREF + RELEASE_OFFSET
+# near their settled swing within 2 ns. div_rst falls at LAUNCH, and the retiming flop releases
+# the dividers on the first reference edge. The release kicks the oscillator for about 12 ns and
+# then leaves it about 110 ppm lower, so the free-running frequency is read only after that. The
+# cycles start at the first divider edge after CYCLES_START, once vtune has stopped relaxing
+# from the start-up; 38.4 ns was too early at tt.
+LAUNCH = 2e-9
 FREE_RUN_FROM = 2 * TREF
-CYCLES_START = 3 * TREF
+CYCLES_START = 5 * TREF
 
 # The start vtune is a mean over the reference cycle that ends this long before the first edge,
 # because the carrier puts about 10 mV pp of ripple on vtune at ff_cold.
@@ -71,22 +73,20 @@ KICK_AFTER = 1.2e-9
 KICK_SLOPE = 4.0e-9
 BALANCE_STOP = 3e-9            # balance runs end this long after their first active edge
 
-# the reference crosses half supply about this long after its pulse starts (50 ps edge, 50 Ohm)
-REF_LAG = 25e-12
 # fdiv of the phase-domain divider lags its phase crossing by about this much (two gate stages)
 DIVIDER_LAG = 20e-12
 
 # The up flop is clocked by ref_late, the reference delayed by the detector's replica of the
 # dividers' release path, so every transistor run reads that node back as ref and each edge
 # error is taken at the detector's own inputs.
-WAVES = ("v(xpll.xpfd.ref_late)", "v(fdiv)", "v(vtune)", "v(clk_ip)", "i(vdd)")
-NAMES = ["ref", "fdiv", "vtune", "clk_ip", "i(vdd)"]
+WAVES = ("v(ref_late)", "v(fdiv)", "v(vtune)", "v(clk_ip)", "i(vdd)", "v(xpll.rst_div)")
+NAMES = ["ref", "fdiv", "vtune", "clk_ip", "i(vdd)", "rst_div"]
 
-# The whole run at tt moves the reference this much earlier and keeps the release where it was
-# against the oscillator's start. The first divider edge then stays put and meets a step of
-# about 800 ps at ref_late; moving the release instead would step the error by whole
-# oscillator periods.
-REF_ADVANCE = 0.684e-9
+# The retiming flop releases the dividers on a reference edge, so the first error is the
+# release error whatever the reference's phase. The whole run at tt therefore moves the
+# reference this much earlier only after the release, which gives a step of about 800 ps at
+# ref_late.
+WHOLE_SHIFT = -0.8e-9
 
 # The ladder run reads vend before its preset step, so the varactor load, which sets only that
 # step's time constant, is the logic model's typical value.
@@ -100,35 +100,62 @@ PUMP_NAMES = ["xpll.vcp"]
 PRESET_NODES = ("xpll.vcp", "xpll.xlpf.nz", "vtune")
 
 
-def release_time():
-    return RELEASE_CYCLE * TREF + TREF / 2 + RELEASE_OFFSET
+# a shorter low phase would meet the pulse's own edges
+MIN_SHIFT = -TREF / 2 + 0.2e-9
 
 
-def transistor_deck(workdir, name, header, netlist, vdd, band, vtune, stop, ref_delay=TREF / 2,
-                    pfd_release=None, release=None, tank=False, pump=False, kick=FAST_START.kick,
+def release_edge(cycle):
+    """Time of a rising edge of the standard reference's source pulse."""
+    return TREF / 2 + cycle * TREF
+
+
+def reference_edges(shift, release_cycle, stop):
+    """Rising edges of the reference source: standard up to the release edge, then moved by
+    shift, so the release stays where the oscillator's start put it."""
+    if not MIN_SHIFT <= shift < TREF:
+        raise SystemExit(f"loop: reference shift {shift * 1e9:.3f} ns would cut a low phase short")
+    edges = []
+    cycle = 0
+    while release_edge(cycle) < stop:
+        edges.append(release_edge(cycle) + (shift if cycle > release_cycle else 0.0))
+        cycle += 1
+    return edges
+
+
+def reference_source(vdd, edges, edge=50e-12):
+    points = [(0.0, 0.0)]
+    for rise in edges:
+        points += [(rise, 0.0), (rise + edge, vdd), (rise + TREF / 2, vdd), (rise + TREF / 2 + edge, 0.0)]
+    return "v_ref_source ref_source 0 pwl(" + " ".join(f"{t:.6e} {v:.4g}" for t, v in points) + ")"
+
+
+def transistor_deck(workdir, name, header, netlist, vdd, band, vtune, stop, shift=0.0,
+                    release_cycle=0, pfd_release=None, tank=False, pump=False, kick=FAST_START.kick,
                     trim=TRIM_CODE, icode=ICODE):
-    """The whole loop on transistors. With pfd_release None the detector stays in reset. With
-    tank the I tank's two sides are written too, and with pump vcp."""
+    """The whole loop on transistors. div_rst falls before the reference edge release_cycle, on
+    which the detector's retiming flop releases the dividers, and the reference moves by shift
+    after that edge. With pfd_release None the detector stays in reset. With tank the I tank's
+    two sides are written too, and with pump vcp."""
     waves = WAVES + (TANK if tank else ()) + (PUMP if pump else ())
     names = NAMES + (TANK_NAMES if tank else []) + (PUMP_NAMES if pump else [])
-    release = release_time() if release is None else release
+    launch = LAUNCH if release_cycle == 0 else release_cycle * TREF + RELEASE_OFFSET
     edge = 50e-12
     stop = float(f"{stop:.6e}")
     lines = deck_head("* wolquad closed loop on transistors", header, netlist, vdd, kick)
-    if ref_delay != TREF / 2:
-        standard = f"pulse(0 {vdd} {TREF / 2:.5e} "
-        if sum(standard in line for line in lines) != 1:
-            raise SystemExit("loop: no reference source to move in the deck head")
-        lines = [line.replace(standard, f"pulse(0 {vdd} {ref_delay:.6e} ") for line in lines]
+    sources = [k for k, line in enumerate(lines) if line.startswith("v_ref_source ")]
+    if len(sources) != 1:
+        raise SystemExit("loop: no reference source to replace in the deck head")
+    lines[sources[0]] = reference_source(vdd, reference_edges(shift, release_cycle, stop))
     lines += code_sources(vdd, band, trim, icode)
     pfd = (f"pwl(0 {vdd} {pfd_release:.6e} {vdd} {pfd_release + edge:.6e} 0)"
            if pfd_release is not None else f"{vdd}")
     lines += [
-        f"v_div_rst div_rst 0 pwl(0 {vdd} {release:.5e} {vdd} {release + edge:.5e} 0)",
+        f"v_div_rst div_rst 0 pwl(0 {vdd} {launch:.5e} {vdd} {launch + edge:.5e} 0)",
         f"v_pfd_rst pfd_rst 0 {pfd}",
 
-        # preset vtune
-        " ".join([".ic"] + [f"v({node})={vtune:.5f}" for node in PRESET_NODES]),
+        # preset vtune, and the retiming flop holding the dividers, as the logic leaves it
+        " ".join([".ic"] + [f"v({node})={vtune:.5f}" for node in PRESET_NODES]
+                 + [f"v(xpll.xpfd.ty)={vdd:.4f}", "v(xpll.xpfd.tq)=0"]),
         f".save {' '.join(waves)}",
         ".control", "set num_threads=1", "set wr_vecnames", "set wr_singlescale", "set numdgt=12",
         f"tran 5p {stop:.6e} 0 {MAX_STEP}",
@@ -143,11 +170,9 @@ def transistor_deck(workdir, name, header, netlist, vdd, band, vtune, stop, ref_
 
 
 def settle(workdir, header, netlist, vdd, band, vtune):
-    release = release_time()
-    # the slow kick, because REF_ADVANCE was placed against the oscillator's phase after it
     data = transistor_deck(workdir, "loop", header, netlist, vdd, band, vtune, STOP_TIME,
-                           ref_delay=TREF / 2 - REF_ADVANCE, pfd_release=release + TREF / 2,
-                           kick=SLOW_START.kick)
+                           shift=WHOLE_SHIFT, release_cycle=RELEASE_CYCLE,
+                           pfd_release=release_edge(RELEASE_CYCLE) + TREF / 2, kick=SLOW_START.kick)
     (workdir / "vdd.txt").write_text(f"{vdd}\n")
     return data
 
@@ -225,28 +250,40 @@ def oscillator_card(curve, vtune_center, frequency, slope, curvature, first_edge
     return card, free
 
 
-def phase_run(workdir, name, transistors, supply, curve, fit, start_vtune, first_error, stop,
-              header=None, netlist=None, pump=None, lpf=None, ref_lag=REF_LAG):
-    """Loop with the fitted phase-domain oscillator, closed at the standard release time.
-
-    ref_lag is the detector's reference behind its source pulse; with the transistor detector
-    that includes its replica of the release path, and the errors are read at ref_late.
-    """
-    vtune_center, frequency, slope, curvature = fit
-    pfd_release = release_time() + TREF / 2
-    first_ref = TREF / 2 + (RELEASE_CYCLE + 1) * TREF + ref_lag
-    card, _ = oscillator_card(curve, vtune_center, frequency, slope, curvature,
-                              first_ref + first_error, start_vtune)
+def phase_deck_run(workdir, name, transistors, supply, curve, card, start_vtune, stop, **blocks):
+    pfd_release = release_edge(RELEASE_CYCLE) + TREF / 2
     deck = phase_loop(transistors, supply=supply, band=curve.band, icode=ICODE, oscillator=card,
                       vtune=start_vtune, ref_delay=TREF / 2, pfd_release=pfd_release, stop=stop,
-                      output=workdir / f"{name}_wave.txt", netlist=netlist, header=header,
-                      pump=pump, lpf=lpf)
+                      output=workdir / f"{name}_wave.txt", **blocks)
     path = workdir / f"{name}.sp"
     path.write_text(deck)
     run_ngspice(path, workdir / f"{name}.log")
-    reference = reference_node(transistors)
-    data = read_run(workdir / f"{name}_wave.txt", [reference, "fdiv", "vtune"], stop)
-    data["ref"] = data.pop(reference)
+    data = read_run(workdir / f"{name}_wave.txt", [REFERENCE, "fdiv", "vtune"], stop)
+    data["ref"] = data.pop(REFERENCE)
+    return data, pfd_release
+
+
+def phase_run(workdir, name, transistors, supply, curve, fit, start_vtune, first_error, stop,
+              header=None, netlist=None, pump=None, lpf=None):
+    """Loop with the fitted phase-domain oscillator, the detector released half a reference
+    period after the standard release edge, and the first divider edge placed first_error after
+    the reference at the detector (ref_late, after its replica).
+
+    A short first run reads how far ref_late lags the reference source, as the replica's delay
+    differs between the transistor detector and its stand-in.
+    """
+    vtune_center, frequency, slope, curvature = fit
+    blocks = {"header": header, "netlist": netlist, "pump": pump, "lpf": lpf}
+    card, _ = oscillator_card(curve, vtune_center, frequency, slope, curvature, 0.0, start_vtune)
+    data, _ = phase_deck_run(workdir, f"{name}_lag", transistors, supply, curve, card, start_vtune,
+                             TREF, **blocks)
+    ref_lag = float(measure.crossings(data["time"], data["ref"], supply / 2)[0]) - TREF / 2
+
+    first_ref = release_edge(RELEASE_CYCLE + 1) + ref_lag
+    card, _ = oscillator_card(curve, vtune_center, frequency, slope, curvature,
+                              first_ref + first_error, start_vtune)
+    data, pfd_release = phase_deck_run(workdir, name, transistors, supply, curve, card,
+                                       start_vtune, stop, **blocks)
     _, _, errors = loop_errors(data, supply, pfd_release)
     return data, errors
 
@@ -332,8 +369,8 @@ def held_codes(data, at, expected):
 def logic_events(data, vdd, expected):
     """The logic's release, close and lock flag in the settling run, and the codes it held.
 
-    Every time is taken from rst_n's release. div_rst must fall once, and pfd_rst once within a
-    reference cycle after it.
+    Every time is taken from rst_n's release. div_rst must fall once, and pfd_rst once after it,
+    one reference period later, when the retiming flop has released the dividers.
     """
     t = data["time"]
     if data["cal_err"][-1] > vdd / 2:
@@ -342,21 +379,22 @@ def logic_events(data, vdd, expected):
     if len(release) != 1:
         raise measure.MeasureError(f"div_rst falls {len(release)} times, the logic releases once")
     close = falling_edges(t, data["pfd_rst"], vdd, "pfd_rst", RESET_RELEASE)
-    if len(close) != 1 or not release[0] < close[0] < release[0] + TREF:
-        raise measure.MeasureError("pfd_rst does not fall once within a reference cycle after "
-                                   "the release")
+    if len(close) != 1 or not release[0] + TREF / 2 < close[0] < release[0] + 1.5 * TREF:
+        raise measure.MeasureError("pfd_rst does not fall once, one reference period after "
+                                   "div_rst")
     held_codes(data, release[0], expected)
     codes = held_codes(data, t[-1], expected)
     return {"release": float(release[0]), "close": float(close[0]),
             "lock": lock_flag_time(t, data["lock"], vdd), "codes": codes}
 
 
-def logic_settle_run(workdir, header, netlist, vdd, curve, fit, start_vtune, ref_lag, latency):
+def logic_settle_run(workdir, header, netlist, vdd, curve, fit, start_vtune, ref_lag, latency,
+                     release_delay):
     """The settling run: transistor bias, pfd, cp and lpf, the fitted phase-domain oscillator and
     dividers, and the logic in d_cosim, which holds the codes and closes the loop."""
     expected = {"band": curve.band, "trim": TRIM_CODE, "icode": ICODE}
     card = band_table(fit, curve.band)
-    card.update({"n_div": 32, "latency": SETTLE_STEP + ref_lag - RELEASE_DELAY})
+    card.update({"n_div": 32, "latency": SETTLE_STEP + ref_lag - release_delay})
     logic = {"library": LIBRARY, "reset_release": RESET_RELEASE,
              "writes": register_writes(curve.band)}
     transistors = ["bias", "pfd", "cp", "lpf"]
@@ -367,9 +405,8 @@ def logic_settle_run(workdir, header, netlist, vdd, curve, fit, start_vtune, ref
     path = workdir / "settle.sp"
     path.write_text(deck)
     run_ngspice(path, workdir / "settle.log")
-    reference = reference_node(transistors)
-    data = read_run(output, [reference, "fdiv", "vtune", *LOGIC_WAVES], SETTLE_TIME)
-    data["ref"] = data.pop(reference)
+    data = read_run(output, [REFERENCE, "fdiv", "vtune", *LOGIC_WAVES], SETTLE_TIME)
+    data["ref"] = data.pop(REFERENCE)
     events = logic_events(data, vdd, expected)
     _, _, errors = loop_errors(data, vdd, events["close"])
     print_figures({"fitted_latency_ps": latency * 1e12, "model_latency_ps": card["latency"] * 1e12})
@@ -447,13 +484,27 @@ def free_run(data, start, stop=None):
     return float((len(edges) - 1) / (edges[-1] - edges[0]))
 
 
+def divider_release(data, vdd):
+    """rst_div's fall, which the retiming flop gives on the first reference edge after LAUNCH."""
+    try:
+        falls = measure.crossings(data["time"], data["rst_div"], vdd / 2, "fall")
+    except measure.MeasureError:
+        raise measure.MeasureError("the retiming flop never releases the dividers") from None
+    falls = falls[falls > LAUNCH]
+    if len(falls) == 0 or not release_edge(0) < falls[0] < release_edge(0) + TREF / 2:
+        raise measure.MeasureError("the dividers are not released on the first reference edge "
+                                   "after div_rst falls")
+    return float(falls[0])
+
+
 def released_edges(data, vdd):
     t = data["time"]
+    release = divider_release(data, vdd)
     try:
         div_edges = measure.crossings(t, data["fdiv"], vdd / 2)
     except measure.MeasureError:
         raise measure.MeasureError("the dividers do not toggle after release") from None
-    return div_edges[div_edges > EARLY_RELEASE]
+    return div_edges[div_edges > release], release
 
 
 def release_run(workdir, name, header, netlist, vdd, band, vtune):
@@ -461,17 +512,17 @@ def release_run(workdir, name, header, netlist, vdd, band, vtune):
     start from, and the free-running frequency and vtune once start-up and release have settled.
     """
     stop = CYCLES_START + TREF + 1.5e-9
-    data = transistor_deck(workdir, name, header, netlist, vdd, band, vtune, stop,
-                           release=EARLY_RELEASE, tank=True)
+    data = transistor_deck(workdir, name, header, netlist, vdd, band, vtune, stop, tank=True)
     t = data["time"]
     ref_edges = measure.crossings(t, data["ref"], vdd / 2)
-    div_edges = released_edges(data, vdd)
+    div_edges, release = released_edges(data, vdd)
     start = div_edges[div_edges > CYCLES_START]
     if len(start) == 0:
         raise measure.MeasureError("no divider edge after the cycles' start")
     edges = tank_edges(data)
     last = float(edges[-1])
-    return {"first_edge": float(start[0]), "latency": float(div_edges[0] - EARLY_RELEASE - TREF),
+    return {"first_edge": float(start[0]), "latency": float(div_edges[0] - release - TREF),
+            "release_delay": release - release_edge(0),
             "ref_lag": float(ref_edges[0] - TREF / 2), "preset": vtune,
             "frequency": free_run(data, FREE_RUN_FROM),
             "free_vtune": window_mean(t, data["vtune"], FREE_RUN_FROM, last),
@@ -483,12 +534,14 @@ def placed_run(workdir, name, header, netlist, vdd, codes, vtune, first_edge, re
     """The whole loop from a preset vtune, the detector released half a reference cycle before
     the reference edge that puts the divider edge at first_edge first_error late."""
     first_ref = first_edge - first_error
-    ref_delay = (first_ref - ref_lag) % TREF
+    shift = (first_ref - ref_lag - release_edge(0) + TREF / 2) % TREF - TREF / 2
+    if shift < MIN_SHIFT:
+        shift += TREF
     pfd_release = first_ref - TREF / 2
     stop = first_ref + (cycles * TREF + 1.5e-9 if cycles else BALANCE_STOP)
     data = transistor_deck(workdir, name, header, netlist, vdd, codes["band"], vtune, stop,
-                           ref_delay=ref_delay, pfd_release=pfd_release, release=EARLY_RELEASE,
-                           tank=True, pump=not cycles, trim=codes["trim"], icode=codes["icode"])
+                           shift=shift, pfd_release=pfd_release, tank=True, pump=not cycles,
+                           trim=codes["trim"], icode=codes["icode"])
     ref_edges, div_edges, errors = loop_errors(data, vdd, pfd_release)
     return data, ref_edges, div_edges, errors, pfd_release
 
@@ -499,10 +552,9 @@ def balance_run(workdir, name, header, netlist, vdd, codes, vtune, release, firs
     data, ref_edges, div_edges, errors, pfd_release = placed_run(
         workdir, name, header, netlist, vdd, codes, vtune, release["first_edge"], release["ref_lag"],
         first_error, 0)
-    ref_delay = (release["first_edge"] - first_error - release["ref_lag"]) % TREF
     edges = sorted((div_edges[0], div_edges[0] - errors[0]))
     return {"error": float(errors[0]), "kick": pump_kick(data["time"], data["xpll.vcp"], *edges),
-            "first_edge": float(div_edges[0]), "ref_lag": float(ref_edges[0] - ref_delay),
+            "first_edge": float(div_edges[0]), "ref_lag": float(ref_edges[0] - release_edge(0)),
             "frequency": free_run(data, FREE_RUN_FROM, pfd_release),
             "start_vtune": start_vtune(data, min(edges))}
 
@@ -589,13 +641,16 @@ def two_runs(workdir, header, netlist, vdd, curve, log):
                  curve.band, fit[0])
     fit, shift = shifted_fit(curve.points, fit, free["frequency"], free["free_vtune"])
     vtune_center = fit[0]
-    print_figures({"div_latency_ps": free["latency"] * 1e12, "fit_shift_ppm": shift / TARGET_HZ * 1e6,
+    print_figures({"div_latency_ps": free["latency"] * 1e12,
+                   "retime_release_ps": free["release_delay"] * 1e12,
+                   "fit_shift_ppm": shift / TARGET_HZ * 1e6,
                    "startup_vtune_offset_mv": (free["start_vtune"] - free["preset"]) * 1e3,
                    "shifted_fit_vtune_v": vtune_center})
 
     # settling run: transistor bias, detector, pump and filter, and the logic
     data, errors, events = timed(log, "settle", logic_settle_run, workdir, header, netlist, vdd,
-                                 curve, fit, vtune_center, free["ref_lag"], free["latency"])
+                                 curve, fit, vtune_center, free["ref_lag"], free["latency"],
+                                 free["release_delay"])
     codes = events["codes"]
     state = settled_state(errors)
     t = data["time"]

@@ -29,6 +29,9 @@ OSDI = ("wq_bias", "wq_gate", "wq_latch", "wq_pump", "wq_qvco", "wq_switch", "wq
 # phase integrator at the divider's rate
 PHASE_BLOCKS = ("bias", "pfd", "cp", "lpf")
 C1_NODE = {True: "xlpf.nz", False: "xlpf.c1top"}
+
+# the reference that the detector compares, after its replica, on either side
+REFERENCE = "ref_late"
 TREF = 12.8e-9
 
 
@@ -127,9 +130,10 @@ def lpf_standin(r1, c1, c2, r3, c3):
 
 # The logic in the phase-domain loop. Its ports keep their names as deck nodes except those
 # listed here. The logic's preset outputs go to nodes of their own, because the run starts at the
-# lock point's vtune. The dividers' reset is the logic's div_rst until the detector retimes it.
-LOGIC_NODES = {"vpre": "vpre_logic", "vpsel": "vpsel_logic"}
-DIVIDER_RESET = "div_rst"
+# lock point's vtune. The logic's div_rst goes to the detector, whose retiming flop releases the
+# dividers through rst_div.
+LOGIC_NODES = {"vpre": "vpre_logic", "vpsel": "vpsel_logic", "ref_pfd": "ref_late"}
+DIVIDER_RESET = "rst_div"
 LOGIC_DRIVEN = ("cp_en", "vco_en", "b0", "b1", "b2", "b3", "icode0", "icode1", "icode2")
 LOGIC_EDGE = 100e-12
 LOGIC_WAVES = ("lock", "cal_err", "div_rst", "pfd_rst", "cp_en", "band", "trim", "icode")
@@ -174,11 +178,6 @@ def logic_lines(supply, logic):
         f'.model ctrl d_cosim delay=50e-12 simulation="{library}"',
     ]
     return lines
-
-
-def reference_node(transistors):
-    """The reference that the detector compares: its replica's output when it is transistors."""
-    return "v(xpfd.ref_late)" if "pfd" in set(transistors) else "ref"
 
 
 def phase_loop(transistors, *, supply, band, icode, oscillator, vtune, ref_delay, pfd_release,
@@ -253,7 +252,8 @@ def phase_loop(transistors, *, supply, band, icode, oscillator, vtune, ref_delay
     # blocks
     lines += [
         "xbias en nb pb ipump vcas vb0 vb1 vb2 vmid vend vdd vss bias",
-        "xpfd ref fdiv pfd_rst up upb dn dnb vss rst_div ref_late vdd vss pfd",
+        f"xpfd ref fdiv pfd_rst up upb dn dnb {'div_rst' if logic else 'vss'} rst_div ref_late "
+        "vdd vss pfd",
         "xcp up upb dn dnb cp_en icode0 icode1 icode2 vpre vpsel vmid vend vcp nb ipump vdd vss cp",
         "xlpf vcp vtune vpre vdd vss lpf",
         f"c_varactor vtune vss {c_varactor:.4g}",
@@ -281,7 +281,7 @@ def phase_loop(transistors, *, supply, band, icode, oscillator, vtune, ref_delay
             ".model gate_compare wq_gate op=6 vwindow=0.05 rout=1k cout=10f",
             ".model gate_drive wq_gate op=0 rout=1k cout=10f",
         ]
-    waves = [reference_node(transistors), "fdiv", "vtune"] + (list(LOGIC_WAVES) if logic else [])
+    waves = [REFERENCE, "fdiv", "vtune"] + (list(LOGIC_WAVES) if logic else [])
     codes = []
     if logic:
         for code, nodes in CODE_BITS.items():

@@ -30,7 +30,7 @@ def level(changes, start=0):
 
 def logic_run(release=835e-9, close=None, lock=((1.7e-6, 1),), cal_err=(), band=9, trim=16,
               icode=2, band_before=15):
-    close = release + TREF / 2 if close is None else close
+    close = release + TREF if close is None else close
     return {
         "time": T,
         "div_rst": level([(6.5e-9, 1), (release, 0)]),
@@ -46,7 +46,7 @@ def logic_run(release=835e-9, close=None, lock=((1.7e-6, 1),), cal_err=(), band=
 def test_logic_events_of_a_clean_close():
     events = loop_bench.logic_events(logic_run(), VDD, EXPECTED)
     assert events["release"] == pytest.approx(835e-9 + 50e-12, abs=1e-12)
-    assert events["close"] == pytest.approx(835e-9 + TREF / 2 + 50e-12, abs=1e-12)
+    assert events["close"] == pytest.approx(835e-9 + TREF + 50e-12, abs=1e-12)
     assert events["lock"] == pytest.approx(1.7e-6 + 50e-12, abs=1e-12)
     assert events["codes"] == EXPECTED
 
@@ -69,11 +69,10 @@ def test_lock_flag_garbled_fails():
         loop_bench.lock_flag_time(T, data["lock"], VDD)
 
 
-def test_detector_released_before_the_dividers_or_late_fails():
+@pytest.mark.parametrize("close", [800e-9, 835e-9 + 0.4 * TREF, 835e-9 + 1.6 * TREF])
+def test_detector_released_before_the_retimed_release_or_late_fails(close):
     with pytest.raises(MeasureError, match="pfd_rst"):
-        loop_bench.logic_events(logic_run(close=800e-9), VDD, EXPECTED)
-    with pytest.raises(MeasureError, match="pfd_rst"):
-        loop_bench.logic_events(logic_run(close=835e-9 + 1.5 * TREF), VDD, EXPECTED)
+        loop_bench.logic_events(logic_run(close=close), VDD, EXPECTED)
 
 
 def test_two_releases_or_none_fail():
@@ -155,7 +154,7 @@ def test_logic_deck_lets_the_logic_drive_codes_enables_and_resets(library):
     inputs = bridge_in.split("[")[1].split("]")[0].split()
     outputs = bridge_out.split("[")[2].split("]")[0].split()
     assert len(inputs) == len(logic_loop.INPUTS) and len(outputs) == len(logic_loop.OUTPUTS)
-    assert inputs[:6] == ["ref", "rst_n", "standby", "fdiv_logic", "win_logic", "iq_cmp"]
+    assert inputs[:7] == ["ref", "rst_n", "standby", "fdiv_logic", "ref_late", "win_logic", "iq_cmp"]
     assert "vpre_logic" in outputs and "vpsel_logic" in outputs and "vpre" not in outputs
     assert {"div_rst", "pfd_rst", "cp_en", "vco_en", "lock", "b0", "icode2"} <= set(outputs)
 
@@ -163,7 +162,9 @@ def test_logic_deck_lets_the_logic_drive_codes_enables_and_resets(library):
     assert oscillator.split()[1:12] == ["fdiv", "fdiv_logic", "win_logic", "vtune", "b0", "b1",
                                         "b2", "b3", "vco_en", "divider_reset", "skew"]
     reset = next(line for line in lines if line.startswith("ndivider_reset "))
-    assert reset.split()[1:5] == ["div_rst", "divider_hold", "vdd", "divider_reset"]
+    assert reset.split()[1:5] == ["rst_div", "divider_hold", "vdd", "divider_reset"]
+    detector = next(line for line in lines if line.startswith("xpfd "))
+    assert detector.split()[8:11] == ["div_rst", "rst_div", "ref_late"]
     hold = next(line for line in lines if line.startswith("v_divider_hold "))
     assert f"{TREF:.6e} 1.8 " in hold and hold.endswith(" 0)")
     assert "wq_phase_vco" in text and "latency=1.5e-09" in text
@@ -172,7 +173,7 @@ def test_logic_deck_lets_the_logic_drive_codes_enables_and_resets(library):
         [], supply=VDD, band=9, icode=2, oscillator={"f9": 2.5e9}, vtune=0.64, ref_delay=TREF / 2,
         pfd_release=70e-9, stop=1e-6, output=Path("/tmp/wave.txt"))
     assert f'simulation="{library}"' in text
-    assert "wrdata /tmp/wave.txt v(xpfd.ref_late) fdiv vtune lock cal_err div_rst pfd_rst" in text
+    assert "wrdata /tmp/wave.txt ref_late fdiv vtune lock cal_err div_rst pfd_rst" in text
     assert "let band = (v(b0) * 1 + v(b1) * 2 + v(b2) * 4 + v(b3) * 8) / 1.8" in text
 
 

@@ -161,12 +161,12 @@ def test_phase_deck_takes_standins_or_transistors():
 
 
 def test_phase_deck_writes_the_detector_reference():
-    # the transistor detector compares ref_late, its replica's output; the stand-in compares ref
-    assert "wrdata /tmp/wave.txt ref fdiv vtune" in phase_deck(["cp", "lpf"])
-    text = phase_deck(["bias", "pfd", "cp", "lpf"])
-    assert "wrdata /tmp/wave.txt v(xpfd.ref_late) fdiv vtune" in text
-    assert loop_deck.reference_node(["pfd"]) == "v(xpfd.ref_late)"
-    assert loop_deck.reference_node([]) == "ref"
+    # both detectors compare ref_late, their replica's output
+    for transistors in (["cp", "lpf"], ["bias", "pfd", "cp", "lpf"]):
+        text = phase_deck(transistors)
+        assert "wrdata /tmp/wave.txt ref_late fdiv vtune" in text
+        detector = next(line for line in text.splitlines() if line.startswith("xpfd "))
+        assert detector.split()[8:11] == ["vss", "rst_div", "ref_late"]
 
 
 def test_phase_deck_refuses_what_it_cannot_build():
@@ -334,3 +334,50 @@ def test_phase_deck_refuses_measured_values_for_a_transistor_block_or_bad_values
         phase_deck([], pump={"iunit": -70e-6, "mismatch": 0.0})
     with pytest.raises(ValueError):
         phase_deck([], lpf={"r1": 19e3, "c1": 0.0, "c2": 1.3e-12, "r3": 2.7e3, "c3": 0.1e-12})
+
+
+# reference moved after the retimed release
+
+def test_reference_keeps_its_release_edge_and_moves_after_it():
+    edges = loop_bench.reference_edges(-0.8e-9, 4, 100e-9)
+    standard = (np.arange(len(edges)) + 0.5) * TREF
+    assert edges[:5] == pytest.approx(standard[:5], abs=1e-15)
+    assert np.array(edges[5:]) - standard[5:] == pytest.approx(-0.8e-9, abs=1e-15)
+    later = loop_bench.reference_edges(3e-9, 0, 100e-9)
+    assert later[0] == pytest.approx(TREF / 2) and later[1] == pytest.approx(1.5 * TREF + 3e-9)
+
+
+@pytest.mark.parametrize("shift", [-TREF / 2, -TREF / 2 + 0.1e-9, TREF])
+def test_reference_shift_that_cuts_a_phase_short_is_refused(shift):
+    with pytest.raises(SystemExit):
+        loop_bench.reference_edges(shift, 0, 100e-9)
+
+
+def test_reference_source_times_only_increase():
+    line = loop_bench.reference_source(1.8, loop_bench.reference_edges(-TREF / 2 + 0.2e-9, 0, 60e-9))
+    values = [float(x) for x in line.split("pwl(")[1].rstrip(")").split()]
+    assert np.all(np.diff(values[0::2]) > 0)
+    assert set(values[1::2]) == {0.0, 1.8}
+
+
+def retimed(release):
+    t = np.linspace(0, 40e-9, 4001)
+    return {"time": t, "rst_div": np.interp(t, [0, release, release + 50e-12, 40e-9], [1.8, 1.8, 0, 0])}
+
+
+def test_divider_release_is_read_from_rst_div():
+    data = retimed(TREF / 2 + 130e-12)
+    assert loop_bench.divider_release(data, 1.8) == pytest.approx(TREF / 2 + 155e-12, abs=2e-12)
+
+
+@pytest.mark.parametrize("release", [1e-9, TREF / 2 - 50e-12, TREF + 0.1e-9, 1.5 * TREF])
+def test_release_off_the_first_reference_edge_fails(release):
+    with pytest.raises(MeasureError):
+        loop_bench.divider_release(retimed(release), 1.8)
+
+
+def test_release_that_never_comes_fails():
+    data = retimed(TREF / 2 + 130e-12)
+    data["rst_div"] = np.full_like(data["time"], 1.8)
+    with pytest.raises(MeasureError, match="never releases"):
+        loop_bench.divider_release(data, 1.8)
