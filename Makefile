@@ -6,7 +6,7 @@ CONFIG := signoff/wolquad.toml
 LOOP_RUN := build/signoff/wolquad.sim.loop/spec/loop/tt
 VCO_RUN := build/signoff/wolquad.sim.vco/spec/vco/tt_temp_125
 
-.PHONY: all build model rtl cold-lock loop lock-plot tuning test pytest signoff clean
+.PHONY: all build model rtl cold-lock loop lock-transistor lock-plot release-error tuning test pytest signoff clean
 
 all: build cold-lock
 
@@ -23,12 +23,25 @@ cold-lock: build
 	$(PYTHON) scripts/cold_lock.py --plot doc/img/cold_lock_tt.png
 	$(PYTHON) -m model.loop --plot doc/img/loop_gain.png
 
-# closed loop on transistors at the typical corner (about an hour)
+# bench loop at tt as signoff runs it: settling run with the logic, then ten transistor cycles
 loop: build
 	$(SIGNOFF) sim $(CONFIG) loop --corner tt
 
-lock-plot: loop
+# the whole loop on transistors at tt for 1.6 us, codes and release from sources (over an hour)
+lock-transistor: build
+	WOLQUAD_LOOP_WHOLE=1 $(SIGNOFF) sim $(CONFIG) loop --corner tt
+
+lock-plot: lock-transistor
 	$(PYTHON) scripts/plot_lock.py $(LOOP_RUN) doc/img/lock_tt.png
+
+# Release error through the retiming flop over release phases and launches of 0, 0.75 and
+# 1.5 ns at each corner (bench div, about 9 minutes a corner); signoff runs no row of it.
+release-error: build
+	for corner in tt ss_hot ss_cold ff_cold; do \
+	  $(SIGNOFF) sim $(CONFIG) div --corner $$corner > build/release_error_$$corner.log 2>&1 || exit 1; \
+	  grep -h "retime_ps\|release_error" build/signoff/wolquad.sim.div/spec/div/$$corner/run.log \
+	    > build/release_error_$$corner.txt || exit 1; \
+	done
 
 # QVCO bands at tt, the committed tuning plot
 tuning: build

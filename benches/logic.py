@@ -244,11 +244,9 @@ def corner_params(values):
     table = values["band_table_ghz"]
     if len(table) != 16 or any(len(row) != 3 for row in table):
         raise CaseFileError("band_table_ghz must hold 16 rows of 3 frequencies")
-    replica = values["ref_replica_s"]
-    if not values["replica_has_retiming_flop"]:
-        replica += TYPICAL["retime_delay_s"]
     params = dict(TYPICAL, band_table_hz=[[f * 1e9 for f in row] for row in table],
-                  div_latency_s=values["div_latency_s"], ref_replica_s=replica,
+                  div_latency_s=values["div_latency_s"], ref_replica_s=values["ref_replica_s"],
+                  retime_delay_s=values["retime_delay_s"],
                   vmid_v=values["vmid_v"], vend_v=values["vend_v"])
     logic_loop.check(params)
     return params
@@ -531,9 +529,8 @@ def write_corners(sources, commit, notes=None, path=CORNERS):
         "# filled as its own lock runs fill them; measured_bands lists the bands measured at all",
         "# three voltages and searched_bands those measured at 0.85 V.",
         "#",
-        "# vend is the value that bench model printed at each corner, which still follows the",
-        "# supply. The replica was measured without the retiming flop at its head, so the bench",
-        "# adds the typical retiming delay to it while replica_has_retiming_flop is false.",
+        "# The replica's delay has the retiming flop's copy at its head, and the divider latency",
+        "# runs from the flop's output.",
         "",
     ]
     for corner in SLIDE_CORNERS:
@@ -554,7 +551,7 @@ def write_corners(sources, commit, notes=None, path=CORNERS):
         lines += [
             f"div_latency_s = {values['div_latency_s']:.4e}",
             f"ref_replica_s = {values['ref_replica_s']:.4e}",
-            "replica_has_retiming_flop = false",
+            f"retime_delay_s = {values['retime_delay_s']:.4e}",
             f"vmid_v = {values['vmid_v']:.4f}",
             f"vend_v = {values['vend_v']:.4f}",
             f"lock_band = {values['lock_band']}",

@@ -715,6 +715,10 @@ def preset(corner, c_varactor):
     return {"vmid": vmid, "vend": vend, "tau": tau}
 
 
+# far above the worst standby leak at 125 C (about 0.3 nA)
+MAX_LEAK = 100e-9
+
+
 def droop(corner, band, vtune, c_total):
     """Standby leakage on the filter: pump and oscillator off, bias on, vtune held."""
     vdd = corner.vdd
@@ -724,12 +728,18 @@ def droop(corner, band, vtune, c_total):
     lines += [line for line in loopsim.code_sources(vdd, band)
               if line.split()[1] not in levels]
     lines += [f"v_{name} {name} 0 {vdd * level}" for name, level in levels.items()]
+    # Without the filter's nodes set near vtune, source stepping at ss_hot ended in a solution
+    # with vcp at -6.5 V and 45 V across R1, which read a leak of 45 mA.
     lines += [f"v_div_rst div_rst 0 {vdd}", f"v_pfd_rst pfd_rst 0 {vdd}",
               f"v_tune vtune 0 {vtune:.5f}", bias_nodeset(vdd, "xpll."),
+              f".nodeset v(xpll.vcp)={vtune:.5f} v(xpll.xlpf.nz)={vtune:.5f}",
               ".control", "set num_threads=1", "op",
               "let leak = i(v_tune)", 'echo "leak = $&leak"', ".endc", ".end"]
     text = run(corner, "droop", lines)
     leak = echoed(text, ["leak"])["leak"]
+    if not abs(leak) < MAX_LEAK:
+        raise FitError(f"standby leak {leak:.3e} A on vtune is not a physical one; the operating "
+                       "point is not the standby state")
     # the held source supplies what the nodes would lose, so the free node moves by i / C
     return leak / c_total, leak
 

@@ -151,14 +151,15 @@ def test_slide_change_at_the_first_shift_stays_inside_the_slide(monkeypatch):
 
 # corner case file
 
-def test_committed_corners_load_with_the_retiming_added():
+def test_committed_corners_load_with_their_own_retiming():
     corners = logic_bench.load_corners()
     assert sorted(corners) == sorted(logic_bench.SLIDE_CORNERS)
     document = logic_bench.tomllib.loads(logic_bench.CORNERS.read_text())
     for corner, params in corners.items():
         values = document[corner]
-        added = 0 if values["replica_has_retiming_flop"] else RETIME
-        assert params["ref_replica_s"] == pytest.approx(values["ref_replica_s"] + added)
+        assert params["ref_replica_s"] == values["ref_replica_s"]
+        assert params["retime_delay_s"] == values["retime_delay_s"]
+        assert 50e-12 < params["retime_delay_s"] < 300e-12
         assert params["div_latency_s"] == values["div_latency_s"]
         assert params["vend_v"] == values["vend_v"]
         assert params["band_table_hz"][9][1] == pytest.approx(values["band_table_ghz"][9][1] * 1e9)

@@ -386,3 +386,27 @@ def test_balance_refuses_a_bad_start_slope_and_gives_up_after_its_runs():
     # a first slope ten times too steep leaves most of the error for the run that is not made
     with pytest.raises(fit.FitError, match="after 2 runs"):
         fit.balance_offset(mean_current, 700e-12, 10 * 300e-6 / 12.8e-9, tries=2)
+
+
+# standby leak
+
+class LeakCorner:
+    name, header, netlist, vdd, temp = "ss_hot", "h.spice", "c.spice", 1.71, 125.0
+
+    def __init__(self, workdir):
+        self.workdir = workdir
+
+
+@pytest.mark.parametrize("leak, droop", [(-2.868e-10, -2.868e-10 / 37e-12), (3.0e-12, 3.0e-12 / 37e-12)])
+def test_droop_is_the_leak_over_the_filter(monkeypatch, tmp_path, leak, droop):
+    decks = []
+    monkeypatch.setattr(fit, "run", lambda corner, name, lines: decks.append(lines) or f"leak = {leak}\n")
+    assert fit.droop(LeakCorner(tmp_path), 13, 0.49, 37e-12) == pytest.approx((droop, leak))
+    assert ".nodeset v(xpll.vcp)=0.49000 v(xpll.xlpf.nz)=0.49000" in decks[0]
+
+
+@pytest.mark.parametrize("text", ["leak = -0.0448345\n", "leak = 2e-6\n", "leak = nan\n", ""])
+def test_droop_from_a_false_operating_point_or_no_value_fails(monkeypatch, tmp_path, text):
+    monkeypatch.setattr(fit, "run", lambda corner, name, lines: text)
+    with pytest.raises(fit.FitError):
+        fit.droop(LeakCorner(tmp_path), 13, 0.49, 37e-12)
