@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Closed loop: lock point, settling run, transistor cycles and the comparison with the model."""
 
+import concurrent.futures
 import os
 import sys
 import time
@@ -676,9 +677,13 @@ def two_runs(workdir, header, netlist, vdd, curve, log):
     # start at the settled vtune.
     preset = state["vtune"] - (free["start_vtune"] - free["preset"])
     side = step_sign(state["static"])
-    balance = [timed(log, f"balance_{index}", balance_run, workdir, f"balance_{index}", header,
-                     netlist, vdd, codes, preset, free, state["static"] + index * side * STEP)
-               for index in range(2)]
+    # the two runs are independent, so they run side by side
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        runs = [pool.submit(timed, log, f"balance_{index}", balance_run, workdir, f"balance_{index}",
+                            header, netlist, vdd, codes, preset, free,
+                            state["static"] + index * side * STEP)
+                for index in range(2)]
+        balance = [run.result() for run in runs]
     static, gain = balance_point([(run["error"], run["kick"]) for run in balance])
     free_frequency = balance[0]["frequency"]
     print("balance runs, edge error (ps) and pump kick (mV): "
