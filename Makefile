@@ -38,8 +38,9 @@ lock-plot: lock-transistor
 # 1.5 ns at each corner (bench div, about 9 minutes a corner); signoff runs no row of it.
 release-error: build
 	for corner in tt ss_hot ss_cold ff_cold; do \
-	  $(SIGNOFF) sim $(CONFIG) div --corner $$corner > build/release_error_$$corner.log 2>&1 || exit 1; \
-	  grep -h "retime_ps\|release_error" build/signoff/wolquad.sim.div/spec/div/$$corner/run.log \
+	  $(SIGNOFF) sim $(CONFIG) div --corner $$corner --out build/signoff/div_$$corner \
+	    > build/release_error_$$corner.log 2>&1 || exit 1; \
+	  grep -h "retime_ps\|release_error" build/signoff/div_$$corner/spec/div/$$corner/run.log \
 	    > build/release_error_$$corner.txt || exit 1; \
 	done
 
