@@ -294,12 +294,21 @@ named corner, and model figures come from the model fed by those block simulatio
        ``div_rst`` at tt and 0.9 to 1.25 ns at ss, against the 50 ps that ``d_cosim`` gives the
        model, so the release with the real logic lands near 2.2 to 2.6 us of relock at ss_hot.
      - High
-     - Not mended in this design yet. The fix is a flop on ``ref`` inside the detector that
-       retimes the logic's ``div_rst``, launched on the falling reference edge, with its
-       clock-to-output at the head of the replica, and an ``fdiv`` buffer of the logic's own
-       (``release-retiming``, open).
-     - Not built yet: bench ``div`` with the logic's launch 0 to 1.5 ns after the falling
-       edge at every corner, and row ``relock`` with the retiming flop's measured delay.
+     - A TSPC flop on ``ref`` in the detector retimes the logic's ``div_rst`` into ``rst_div``
+       for both dividers, and a copy of its clock-to-output heads the replica. The logic
+       launches ``div_rst`` on the falling reference edge, half a period ahead, and reads
+       ``fdiv`` through a buffer of its own (``out_logic`` of the divide-by-16). The flop's
+       clock-to-output is 126, 165, 151 and 100 ps at tt, ss_hot, ss_cold and ff_cold, and
+       the release error over release phases and launches of 0, 0.75 and 1.5 ns after the
+       falling edge is -198.0 to +198.8 ps at tt, -207.9 to +188.9 ps at ss_hot, -198.5 to
+       +197.7 ps at ss_cold and -188.4 to +208.4 ps at ff_cold; the launch moves it by less
+       than 0.2 ps. Relock
+       with the flop's measured delay in the model is 1.09 us at every corner.
+     - ``make release-error`` (bench ``div`` at each corner through the flop,
+       ``doc/notes/pfd-release-retiming.md``), and row ``relock`` of bench ``model``, which
+       measures the flop's delay (``retime_delay_ps``: 125.6, 164.2, 149.6 and 99.5 ps) and
+       gives it to the relock run. The worst error over phases stays just over 200 ps at
+       three corners (``pfd-replica``, open).
    * - R4-2
      - vend was a tap of the ladder on vdd, 0.4275 V at 1.71 V. At ss_hot the race's threshold
        reads 2.5031 GHz with the 1031 ps divider latency, so a band that reaches 2.5024 GHz at
@@ -307,11 +316,16 @@ named corner, and model figures come from the model fed by those block simulatio
      - High
      - vend now comes from a PNP and one unit of the beta multiplier's current through a
        ``res_xhigh_po`` divider, so it no longer follows the supply: 0.442 to 0.472 V over
-       tt, ss and ff, 1.71 to 1.89 V and -40 to 125 C. Timing the race's reference end from
-       ``ref_late`` is not built yet (``race-ref-late``, open).
+       tt, ss and ff, 1.71 to 1.89 V and -40 to 125 C. The race's reference end is a flop
+       on ``ref_late``, the reference after the detector's replica, so the race compares the
+       divider with the reference that the detector will see. With each corner's values, every
+       point of the band table slid across one step locks inside 0.4 to 1.3 V: lowest vtune
+       0.453 V at tt, 0.447 V at ss_hot, 0.456 V at ss_cold and 0.471 V at ff_cold, highest
+       1.022 V (ss_hot).
      - ``benches/bias_tt.sp`` at nine process, supply and temperature points
-       (``doc/notes/bias-vend-supply.md``). Not built yet: the four slide cases of bench
-       ``logic`` at each corner's fitted latency, vend and band table.
+       (``doc/notes/bias-vend-supply.md``), and the four slide cases of bench ``logic`` at
+       each corner's latency, replica, retiming delay, vend and band table from bench
+       ``model`` (``tests/cases/logic_slide_corners.toml``).
    * - R4-3
      - The plan called the bandwidth row out of reach at ff_cold on a count of ``fdiv`` edges,
        which needs 1190 cycles a point to read the vend-to-vmid chord to 10 %. A gated count of
