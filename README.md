@@ -29,38 +29,49 @@ model fed by transistor block simulations at the same corner, and say so.
 Every corner starts from the calibration's lock point. The band search at vmid is followed by
 the logic's vend race on the band above, and at every corner the band above reached down to
 2.5 GHz at vend, so the loop locks in it (band 9 at tt, 13 at ss_hot and ss_cold, 4 at ff_cold).
-At tt the whole loop runs on transistors from that band and vtune, with the codes and the
-release from sources and the reference placed so that the first divider edge meets a step of
-about 800 ps at the detector, for 1.6 µs. At the other corners the bench runs the two-run form.
-A release run of the whole transistor loop, with the detector in reset, gives the oscillator's
-free-running frequency, and the tuning curve fitted to the open-loop transistor runs is moved
-onto it. A settling run follows, with the oscillator and dividers as one phase integrator and
-bias, PFD, pump and filter as transistors. Two short transistor runs with one active edge pair
-each then find the error at which the pump's charge is zero, which is the whole loop's own
-static error. Last, ten reference cycles of the whole loop on transistors start from the
-settled vtune and that error plus 30 ps. Every edge error is taken at the detector's inputs,
-against `ref_late`, the reference after the detector's replica of the release path. Figures
-come from the CI run on a clean clone of commit d26938c (schematic), in which the tt run took
-65 minutes, ss_hot 40, ss_cold 41 and ff_cold 49.
+Bench `loop` runs the two-run form at every corner. A release run of the whole transistor loop,
+with the detector in reset, gives the oscillator's free-running frequency, the detector's
+retiming delay and the divider latency, and the tuning curve fitted to the open-loop transistor
+runs is moved onto it. A settling run follows, with the oscillator and dividers as one phase
+integrator, bias, PFD, pump and filter as transistors, and the logic in `d_cosim`. The logic
+holds band, trim and pump code through its forced-code registers, raises `cp_en` 16 reference
+cycles before the close, launches `div_rst` on a falling reference edge so that the detector's
+retiming flop releases the dividers on the next rising one, starts the detector half a period
+later and raises `lock`. The first divider edge meets a step of about 800 ps at the detector.
+Two short transistor runs with one active edge pair each then find the error at which the
+pump's charge is zero, which is the whole loop's own static error. Last, ten reference cycles
+of the whole loop on transistors, with the codes that the logic held, start from the settled
+vtune and that error plus 30 ps. Every edge error is taken at the detector's inputs, against
+`ref_late`, the reference after the detector's replica of the release path. The transistor runs
+release the dividers through the retiming flop too, and move the reference only after the
+releasing edge (`doc/notes/loop-retimed-release.md`).
+
+Figures below come from `signoff sim signoff/wolquad.toml loop --corner C` runs of the bench on
+commit 952b347 (tt, ss_hot, ff_cold) and d8c0bc1 (ss_cold), schematic, on a machine at a load
+of 8 to 10 on 8 cores. Times are from rst_n's release.
 
 | figure | tt | ss_hot | ss_cold | ff_cold | limit | row |
 |---|---|---|---|---|---|---|
-| lock spread, last ten cycles (ps) | 2.67 | 0.52 (settling run) | 0.83 (settling run) | 0.41 (settling run) | at most 10 | `lock_typical`, `lock` |
-| starting edge error (ps) | 768 | 799 | 799 | 798 | at least 500 | `lock_step` |
-| output cycles per reference cycle | 31.9992 | 31.9959 | 32.0053 | 31.9957 | 31.99 to 32.01 | `lock_ratio` |
-| error removed in ten cycles (%) | 73.4 | 54.8 | 65.5 | 36.0 | at least 10 | `lock_correction` |
-| model against transistors (% of the step) | 6.9 | 8.8 | 11.9 | 1.7 | at most 20 | `model_agreement` |
-| whole loop's own static error (ps) | −19.7 (end of run) | −2.8 | +1.1 | −17.3 | | |
-| lock point (band, vtune) | 9, 0.643 V | 13, 0.512 V | 13, 0.634 V | 4, 0.604 V | | |
+| lock spread, last ten cycles of the settling run (ps) | 1.01 | 4.20 | SS_COLD_PP | 2.77 | at most 10 | `lock_typical`, `lock` |
+| starting edge error (ps) | 816 | 813 | SS_COLD_STEP | 819 | at least 500 | `lock_step` |
+| output cycles per reference cycle | 31.9945 | 31.9951 | SS_COLD_RATIO | 31.9962 | 31.99 to 32.01 | `lock_ratio` |
+| error removed in ten cycles (%) | 54.4 | 68.9 | SS_COLD_CORR | 32.0 | at least 10 | `lock_correction` |
+| model against transistors (% of the step) | 17.3 | 17.1 | SS_COLD_AGREE | 4.9 | at most 20 | `model_agreement` |
+| lock flag rises, settling run (µs) | 1.86 | 1.86 | SS_COLD_LOCK | 1.86 | | |
+| whole loop's own static error (ps) | −12.4 | −2.9 | SS_COLD_STATIC | −16.6 | | |
+| settled vtune (V) | 0.646 | 0.514 | SS_COLD_VTUNE | 0.618 | | |
 | power, four phases into 100 fF (mW) | 26.3 | | | | at most 40 | `power` |
+| run time (min) | 84 | 65 | SS_COLD_TIME | 94 | | |
 
-A deck of the tt run with the logic in `d_cosim` holding the codes through its forced-code
-registers was wired and run for 0.4 µs. It found that the pump pulls vtune down for about 70 ns
-after the logic enables it (`pump-enable`), and with the logic the time step shrank so that the
-1.6 µs run would take about two hours, so the bench does not run it yet (`loop-logic-tt`,
-`doc/notes/loop-logic-tt.md`).
+The logic closes the loop 1.02 µs after reset, after its 64-cycle start sequence, and raises
+`lock` 0.84 µs later at its first window check that can pass. The spread at ss_hot is the slow
+tail of the filter's zero (about 0.6 µs), still moving the error by about 0.4 ps a cycle at the
+end of the 3 µs run, and the first three cycles after the close hardly move the error at
+ss_hot, because the pump is not yet at its static current (`pump-enable`).
 
-The plot below is drawn by `scripts/plot_lock.py` from the tt run of that CI run (schematic).
+`make lock-transistor` runs the whole loop on transistors at tt for 1.6 µs instead, with the
+codes and the release from sources and the reference moved 0.8 ns earlier after the releasing
+edge. WHOLE_RUN
 
 ![lock transient at tt](doc/img/lock_tt.png)
 
@@ -79,24 +90,45 @@ and once from standby. The standby lasts the refresh register's reset value (52.
 losing 8.7 V/s, the worst droop at 125 °C, and the latency and replica of that corner. The trim
 step, trim crossing and sensor offset of these runs are the logic model's typical values (the
 trim search takes the same 96 cycles whatever it finds). In these runs the detector's replica
-is a second copy of the reference source, later by the measured replica delay. Figures come
-from the CI run on a clean clone of commit d26938c (schematic blocks).
+is a second copy of the reference source, later by the measured replica delay, and the
+detector's retiming flop is a flop clocked by a copy of the reference later by the flop's
+measured delay, read from `rst_div` in the bench's oscillator runs. Figures come from
+`signoff sim signoff/wolquad.toml model --corner C` runs on commit 952b347 (tt, ff_cold) and
+62f5fbc (ss_hot, ss_cold), which differ only in the standby leak's operating point (schematic
+blocks, on a machine at a load of 8 to 10 on 8 cores).
 
 | figure | tt | ss_hot | ss_cold | ff_cold | limit | row |
 |---|---|---|---|---|---|---|
-| closed-loop bandwidth (MHz) | 2.06 | 1.75 | 2.53 | 1.40 | 1.5 to 3 | `bandwidth` |
-| phase margin (deg) | 60.4 | 61.8 | 59.9 | 55.4 | at least 55 | `phase_margin` |
-| reference spur (dBc) | −87.8 | −82.5 | −81.9 | −94.2 | at most −40 | `ref_spur` |
-| cold lock, logic in `d_cosim` (µs) | 8.64 | 9.47 | 9.31 | 8.55 | at most 15 | `cold_lock` |
-| relock after 52.3 µs of standby (µs) | 1.30 | 1.39 | 1.17 | 1.35 | at most 2 | `relock` |
-| lock point (band, vtune) | 9, 0.606 V | 13, 0.492 V | 13, 0.606 V | 4, 0.569 V | | |
-| Kvco at lock, ±50 mV (MHz/V) | 67.2 | 61.0 | 85.4 | 42.9 | | |
-| pump current at icode 2 (µA) | 288 | 238 | 240 | 347 | | |
+| closed-loop bandwidth (MHz) | 2.06 | 1.75 | 2.53 | 1.38 | 1.5 to 3 | `bandwidth` |
+| phase margin (deg) | 60.4 | 61.8 | 59.9 | 55.2 | at least 55 | `phase_margin` |
+| reference spur (dBc) | −87.7 | −82.5 | −81.9 | −94.3 | at most −40 | `ref_spur` |
+| cold lock, logic in `d_cosim` (µs) | 8.61 | 9.70 | 9.68 | 8.59 | at most 15 | `cold_lock` |
+| relock after 52.3 µs of standby (µs) | 1.09 | 1.09 | 1.09 | 1.09 | at most 2 | `relock` |
+| lock point (band, vtune) | 9, 0.603 V | 13, 0.491 V | 13, 0.605 V | 4, 0.564 V | | |
+| Kvco at lock, ±50 mV (MHz/V) | 67.1 | 61.0 | 85.3 | 42.1 | | |
+| pump current at icode 2 (µA) | 288 | 238 | 240 | 346 | | |
 | R1 (kΩ) | 14.0 | 16.1 | 16.1 | 11.9 | | |
 | vend (V) | 0.454 | 0.443 | 0.449 | 0.463 | | |
-| divider latency from release (ps) | 814 | 1030 | 1065 | 651 | | |
-| detector's replica, ref to ref_late (ps) | 710 | 924 | 1009 | 555 | | |
-| run time in CI (min) | 9.4 | 9.3 | 9.7 | 12.9 | | |
+| retiming flop, ref to `rst_div` (ps) | 126 | 164 | 150 | 100 | | |
+| divider latency from `rst_div` (ps) | 706 | 887 | 940 | 566 | | |
+| detector's replica, ref to ref_late (ps) | 813 | 1057 | 1138 | 638 | | |
+| release error at the bench's release phase (ps) | +18.7 | −6.2 | −48.0 | +27.9 | | |
+| run time (min) | 12.8 | 26.8 | 20.6 | 22.3 | | |
+
+Relock is the same 1.09 µs at every corner, because the loop is settled by the time the
+logic's first lock window can pass. With the flop's delay at the head of the replica, the
+release error no longer grows with the logic's clock-to-output, and the release error over every
+release phase and launch comes from `make release-error` (bench `div` at the four corners,
+schematic, on commit 62f5fbc):
+
+| release error (ps) | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| over the release phases, launches 0, 0.75 and 1.5 ns after the falling edge | −198.0 to +198.8 | −207.9 to +188.9 | −198.5 to +197.7 | −188.4 to +208.4 |
+| middle of that range | +0.4 | −9.5 | −0.4 | +10.0 |
+
+The launch moved the flop's clock-to-output by less than 0.2 ps and the first divider edge not
+at all at every corner. At ss_cold a release within 3 ps after the latency step costs the
+divide-by-2's latch one more oscillator period, which the bench reports and takes off the range.
 
 The bandwidth misses at ff_cold, where the calibration's band locks low on the varactor's
 curve and Kvco there is 42.9 MHz/V. Kvco at lock runs from 42.9 to 85.4 MHz/V over the corners,
@@ -112,19 +144,17 @@ runs were read from 14 ns. Every band reads 0.15 to 0.22 MHz higher, which moves
 (`doc/notes/model-bench-time.md`).
 
 The cold lock below is drawn by `make` (`scripts/cold_lock.py`) from the logic in `d_cosim`
-around the phase-domain model with the tt parameters of bench `model` in the CI run on d26938c
-(`model/params_tt.json`, schematic blocks). It shows the four band races at vmid, the race at
+around the phase-domain model with the tt parameters of bench `model` in its run on commit
+952b347 (`model/params_tt.json`, schematic blocks). It shows the four band races at vmid, the race at
 vend, the trim search and the close, and the lock flag at 7.67 µs.
 
 ![cold lock at tt, model](doc/img/cold_lock_tt.png)
 
-The detector's replica sits at the middle of the divider latency's range over release phases,
-within 15 ps at every corner (bench `div`: +4.9, −7.6, +9.0 and +14.4 ps at tt, ss_hot, ss_cold
-and ff_cold). The range is one oscillator period wide, because the divide-by-2's latch waits
-for the next oscillator edge, so the worst release error over phases is 204 to 214 ps
-(`pfd-replica`, `doc/notes/pfd-replica-centre.md`). Bench `model` reads the latency at one
-release phase, 60 to 108 ps above the replica. Relock meets its row at every corner. In the
-same model without the replica, relock took 2.37 µs at tt and 2.41 µs at ss_hot.
+The replica sits within 10 ps of the middle of the divider latency's range at every corner,
+but the range is one oscillator period wide, because the divide-by-2's latch waits for the next
+oscillator edge, so the worst release error over phases is 198 to 208 ps against 200
+(`pfd-replica`, `doc/notes/pfd-replica-centre.md`). Relock meets its row at every corner. In
+the same model without the replica, relock took 2.37 µs at tt and 2.41 µs at ss_hot.
 
 ### QVCO
 

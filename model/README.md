@@ -104,7 +104,8 @@ cycles by 1.6 µs, against 2.7 ps from `model/loop.py`, which is why the loop be
 ## Parameters at tt
 
 `params_tt.json` is a generated file: bench `model` writes it as `model_params.json` in its run
-folder, and the copy here comes from the tt run of bench `model` in the CI run on a clean clone
-of commit d26938c (schematic blocks, band 9 at 0.606 V, 67.2 MHz/V). `make` feeds it to `scripts/cold_lock.py`,
+folder, and the copy here comes from the tt run of bench `model` on commit 952b347
+(`signoff sim signoff/wolquad.toml model --corner tt`, schematic blocks, band 9 at 0.603 V,
+67.1 MHz/V). `make` feeds it to `scripts/cold_lock.py`,
 which runs the cold lock of the logic in `d_cosim` around the phase-domain model, as bench
 `model` does, and plots it. Rerun the bench and copy the file again after a change to a block.
