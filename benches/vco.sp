@@ -41,9 +41,10 @@ xbias en nb pb ipump vcas vb0 vb1 vb2 vmid vend vdd vss bias
 * oscillator
 xvco ip in qp qn vtune b0 b1 b2 b3 t0 t1 t2 t3 t4 vco_en nb vcas vb0 vb1 vb2 vddq vss qvco
 
-* divider on the I tank with its dummy on the Q tank, then the divide-by-16
+* Divide-by-2 on the I tank with its dummy on the Q tank. The divide-by-16 is left out: it
+* loads only div2_out, moved no frequency, lag or power of a 0.4 V start by more than 1e-7, and
+* took a quarter of the cost of every time point.
 xdiv2 ip in qp qn load_en div_rst nb div2_out vdd vss div2_cml
-xdiv16 div2_out div_rst fdiv win fdiv_logic vdd vss div16_tspc
 
 * output buffers, k on (p, n) and k' on (n, p), each into 100 fF
 xbuf_ip ip in load_en nb clk_ip vdd vss cml2cmos
@@ -55,14 +56,13 @@ xcl_in clk_in vss sky130_fd_pr__cap_mim_m3_1 W=7 L=7
 xcl_qp clk_qp vss sky130_fd_pr__cap_mim_m3_1 W=7 L=7
 xcl_qn clk_qn vss sky130_fd_pr__cap_mim_m3_1 W=7 L=7
 
-* Starts, bench sources only, set in .control for each run. A kick is a 4 mA, 40 ps pulse
-* across the tank; the tank kicked first leads by the 100 ps between the pulses. A release
-* holds a current through the coil in the transient's operating point and drops it at a
-* zero crossing, which leaves the tank swinging at about its settled amplitude; the tank
-* released first leads. The sources are zero for op and AC, and their AC value drives the
-* tanks for the resistance measurement.
-istart_i ip in dc 0 pwl(0 0 0.1n 0 0.12n 4m 0.16n 4m 0.18n 0) ac 1
-istart_q qp qn dc 0 pwl(0 0 0.2n 0 0.22n 4m 0.26n 4m 0.28n 0) ac 1
+* Starts, bench sources only, set in .control for each run. A release holds a current
+* through the coil in the transient's operating point and drops it at a zero crossing, which
+* leaves the tank swinging at about its settled amplitude; the tank released first leads.
+* The sources are zero for op and AC, and their AC value drives the tanks for the resistance
+* measurement.
+istart_i ip in dc 0 pwl(0 0 1n 0) ac 1
+istart_q qp qn dc 0 pwl(0 0 1n 0) ac 1
 
 * guess for the bias block's amplifier, which the first Newton pass misses from zero
 .nodeset v(xbias.og)=0.65 v(xbias.da)=0.65 v(xbias.xr)=0.85 v(xbias.tail)=0.28
@@ -70,37 +70,31 @@ istart_q qp qn dc 0 pwl(0 0 0.2n 0 0.22n 4m 0.26n 4m 0.28n 0) ac 1
 .control
 set num_threads=1
 
+* Where the first Newton pass fails (every corner at -40 C), gmin stepping failed before source
+* stepping found the point, so go to source stepping at once.
+option gminsteps=0
+
 * switching pairs at their bias point; a failed probe leaves zero and fails the gain below
 let gm_i = 0
 let gds_i = 0
 let gm_q = 0
 let gds_q = 0
 let pair_ma = 0
-let supply_ma = 0
 op
 let gm_i = @m.xvco.xcore_i.xm_p.msky130_fd_pr__nfet_01v8[gm]
 let gds_i = @m.xvco.xcore_i.xm_p.msky130_fd_pr__nfet_01v8[gds]
 let gm_q = @m.xvco.xcore_q.xm_p.msky130_fd_pr__nfet_01v8[gm]
 let gds_q = @m.xvco.xcore_q.xm_p.msky130_fd_pr__nfet_01v8[gds]
 let pair_ma = @m.xvco.xcore_i.xm_p.msky130_fd_pr__nfet_01v8[id]*1e3
-destroy all
-
-* bench supply with the dividers out of reset, the one operating point that takes gmin stepping
-alter vdiv_rst dc = 0
-op
-let supply_ma = -i(vdd)*1e3
-alter vdiv_rst dc = $&vddv
-
-* Where the first Newton pass still fails (ff, -40 C), gmin stepping failed twice before
-* source stepping found the point, so go to source stepping at once.
-option gminsteps=0
 let gm_ms = gm_i*1e3
 let gds_ms = gds_i*1e3
-echo pair id_ma $&pair_ma gm_ms $&gm_ms gds_ms $&gds_ms supply_ma $&supply_ma
+echo pair id_ma $&pair_ma gm_ms $&gm_ms gds_ms $&gds_ms
 destroy all
 
-* Tank resistance with the cores off: the peak of the differential impedance, every
-* band and vtune, both tanks driven at once (their coupling pairs are off too).
+* Tank resistance with the cores off: the peak of the differential impedance in every band,
+* both tanks driven at once (their coupling pairs are off too). Only vtune 0.4 V is swept:
+* the coil's loss sets the tank resistance, which therefore rises with frequency, and in every
+* band at all eight corner runs the resistance at 0.4 V was the lowest of the three voltages.
 alter vvco_en dc = 0
 let rmin_i = 1e9
 let rmin_q = 1e9
@@ -118,7 +112,7 @@ foreach b3 0 1
     alter vbb2 dc = $&level
     let level = $b3*vddv
     alter vbb3 dc = $&level
-    foreach vt 0.4 0.85 1.3
+    foreach vt 0.4
      alter vtune dc = $vt
      ac lin 71 1.9g 3.1g
      let zi = mag(v(ip)-v(in))
@@ -170,6 +164,13 @@ let pmax = -1
 let f085 = vector(16)*0
 let f13 = vector(16)*0
 let failed = 0
+let tstop_q = 16n
+let tstop_i = 8n
+
+* swing, period and lag carried from one run 1 to the next; band 0 starts from a guess
+let coil_i = 13.5e-3
+let period = 0.45n
+let lead = 0.1n
 
 foreach b3 0 1
  foreach b2 0 1
@@ -185,27 +186,29 @@ foreach b3 0 1
     let level = $b3*vddv
     alter vbb3 dc = $&level
 
-    * Run 1 kicks Q ahead at 0.85 V. The cascode coupling turns the wrong mode round within
-    * 7.8 ns and by 20 ns the lag is within 0.1 deg of its value at 29.5 ns, so the run reads
-    * the lag, the frequency and the power over its last 2 ns, with I ahead. Runs 2 and 3
+    * Run 1 releases Q an eighth of a cycle ahead at 0.85 V, with the previous band's swing
+    * and period. The cascode coupling turns it round within about 4 ns and the lag then
+    * settles with a time constant of about 2 ns, so the run reads the lag, the frequency
+    * and the power over its last 2 ns, with I ahead. A release with Q a quarter cycle ahead
+    * sits on the unstable wrong mode and can wait 10 ns before it turns. Runs 2 and 3
     * release I ahead at 0.4 and 1.3 V with run 1's swing and lag. Their frequency still
-    * falls by about 0.03 % between 2 and 8 ns, which moves the band overlap by 2 % of a
-    * step, so they are read from 6 ns.
-    let coil_i = 13.5e-3
-    let lead = 0.1n
+    * drifts by about 0.005 % between 6 and 8 ns, which would move the band overlap by 1 %
+    * of a step, so they are read from 6 ns.
     foreach run 1 2 3
      if $run = 1
       set vt = 0.85
-      set tstop = 20n
+      set tstop = $&tstop_q
       set start = qahead
-      alter @istart_i[pwl] = [ 0 0 0.2n 0 0.22n 4m 0.26n 4m 0.28n 0 ]
-      alter @istart_q[pwl] = [ 0 0 0.1n 0 0.12n 4m 0.16n 4m 0.18n 0 ]
+      let i_on = 0.1n + period/8
+      let i_off = i_on + 20p
+      alter @istart_q[pwl] = [ 0 $&coil_i 0.1n $&coil_i 0.12n 0 ]
+      alter @istart_i[pwl] = [ 0 $&coil_i $&i_on $&coil_i $&i_off 0 ]
      else
       set vt = 0.4
       if $run = 3
        set vt = 1.3
       end
-      set tstop = 8n
+      set tstop = $&tstop_i
       set start = iahead
       let q_on = 0.1n + lead
       let q_off = q_on + 20p
