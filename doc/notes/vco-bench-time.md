@@ -5,6 +5,8 @@ take every core, so its share of the CI time table is 8 minutes a run. It took 1
 a run in CI. The bench now simulates 36 ns of carrier a band instead of 44 and solves its
 operating points in 0.4 to 3.5 s instead of 12 to 25 s. That is not enough for the 8 minutes:
 the start with Q ahead and the slow settling of the frequency set a floor (see the end).
+A second cut (last section) brings the carrier to 32 ns a band and the operating points to 65
+a run, at about 0.7 of the first cut's time, which is still over the 8 minutes.
 
 ## Where the time went
 
@@ -135,3 +137,158 @@ that settles faster needs the slow nodes (the varactors' coupling nodes, about 1
 their settled value, which an operating point cannot give. The dividers and the four buffers
 are most of the cost of a time point (note "Transistor loop run takes longer than 30
 minutes").
+
+## Second cut
+
+The second cut starts with Q ahead from a release instead of kicks, drops the divide-by-16 from
+the bench, sweeps the tank resistance at 0.4 V only and drops the bench-supply operating point.
+One run now costs 0.66 to 0.73 of the first cut's CPU time, which puts it at about 12 to 14
+minutes on the CI times of the first cut. That is still over the 8 minutes of the CI time table.
+
+| step | first cut | second cut |
+|---|---|---|
+| start with Q ahead, 0.85 V | kicks, 20 ns | released from full swing with Q an eighth of a cycle ahead, 16 ns, with the previous band's swing and period |
+| starts with I ahead, 0.4 and 1.3 V | released, 8 ns, read from 6 ns | the same |
+| divide-by-16 | in the bench | left out |
+| tank resistance | 48 sweeps (16 bands at 0.4, 0.85 and 1.3 V) | 16 sweeps (16 bands at 0.4 V) |
+| bench supply (`supply_ma`) | one operating point with the dividers running | dropped |
+| gmin stepping | off from the third operating point | off from the first |
+| operating points a run | 98 | 65 |
+| carrier a band | 36 ns | 32 ns |
+
+The figures below come from `signoff sim signoff/wolquad.toml vco --corner C --at temp=T` and
+from ngspice runs of decks built on the same corner header, all on the schematic and on the
+shared 8-core machine with other jobs running (load 5 to 9).
+
+### Why the released Q-ahead start failed
+
+We released band 0, 11 and 15 at ss_hot, 125 °C from full swing with Q ahead by the lag of
+the I-ahead mode, as the first cut had tried. That start sits on the wrong mode, which the
+coupling makes unstable but does not kill. The swing fell from 0.74 to 0.36 V in band 0 and the
+lag stayed within a few degrees of 270° (Q ahead by 90°) for 6 to 10 ns. It only left when the
+small asymmetry between the tanks had grown, so how long it waits depends on the band: band 11
+had I ahead after 12 ns, bands 0 and 15 not yet at 16 ns.
+
+With Q only an eighth of a cycle ahead the start is far from the wrong mode. The lag passes
+through zero after 3 to 4.5 ns in every band we tried, and then settles with the same 2 ns time
+constant as after kicks. At 16 ns it read within 0.12° of the kicked start's value at 20 ns in
+bands 0, 11 and 15. The kicked start is no faster to settle: in band 11 it turned round only
+after 9 to 10 ns, and its lag was still rising at 20 ns (87.91° at 18 ns, 88.28° at 20 ns).
+
+The new start no longer simulates a power-up. The bench would still see a wrong mode that holds
+a start 45° away from it, but not one that is stable only very close to a 90° lead. The
+quarter-cycle release shows that the wrong mode is unstable in the three bands tried, but it
+needs more than 16 ns in some bands, too long for the bench.
+
+### The divide-by-16
+
+The divide-by-16 loads only the divide-by-2's output. A released 0.4 V start of 8 ns in band 0
+at ss_hot, 125 °C took 18.8 s of CPU without it against 21.5 s with it (each including about
+10 s of parsing), and its frequency, lag and power moved by 2e-8, 3e-5° and 3e-7 of their
+values. Over the whole run the tank resistances moved in the sixth digit.
+
+### The tank resistance sweeps
+
+In every band of all eight corner runs of the CI run on d26938c, the tank resistance at 0.4 V
+was the lowest of the three voltages in both tanks. The coil's series loss sets the tank
+resistance, so it rises with frequency. The start-up gain is taken at the lowest resistance, so
+the 32 sweeps at 0.85 and 1.3 V only cost their operating points, which at −40 °C take source
+stepping (0.8 to 3 s each).
+
+### Operating points at −40 °C
+
+The first Newton pass fails at every corner at −40 °C, and source stepping then takes 1 to 2 s
+a point (ff_cold, −40 °C, under load). Node sets on all 408 nodes from a solved point made the
+pass converge in 0.3 s. Leaving out the node sets of any one of the core and array, the
+divide-by-2, the divide-by-16 or the buffers brought source stepping back, while those of the
+bias block and the top-level nodes were not needed. More Newton iterations (`itl1=400`) and a
+1 GΩ shunt on every node (`rshunt`) did not help, and neither did node sets on the buffers'
+duty loops alone. Node sets on some 300 nodes would have to follow every netlist change, so the
+bench still takes source stepping at −40 °C.
+
+On today's netlist, where the divide-by-16 has its own buffer for the logic, the bench-supply
+operating point (dividers out of reset) no longer converges at ff_cold, −40 °C. Gmin and source
+stepping fail and ngspice goes
+on to its transient operating point, which ran for about 7 minutes before we stopped it. No row
+or note uses `supply_ma`, so it is dropped.
+
+### Tried and dropped
+
+- Holding the release current across each coil half instead of across the tank. A current
+  through the coil's series resistance puts about 60 mV across the tank in the operating point.
+  The coupling capacitors keep it after the release, so the varactor and coupling-gate feeds
+  start about 30 mV off and relax over some 10 ns. Holding the current across each inductor
+  removes that offset, but the frequency still drifts. The tail bias `nb` keeps moving for tens
+  of ns after the start (−0.8 mV from 1 to 8 ns), and with it the current and the swing: the
+  QVCO's supply current falls by 0.6 to 0.8 % between 3 and 12 ns. At 0.4 V the frequency falls
+  and at 1.3 V it rises, by 0.003 to 0.006 % between 6 and 8 ns and about as much again by
+  12 ns.
+- Starts with I ahead of 6 ns, read from 4 ns, with the holding current across each coil half
+  (a whole run at ss_hot, 125 °C). The 0.4 V frequencies read up to 0.013 % high and the 1.3 V
+  ones up to 0.008 % low, so the overlap of band pairs moved by −1.47 to −0.02 % of a step and
+  the smallest overlap from 25.77 to 24.44 %. The highest frequency read 2.60655 GHz against
+  2.60675 GHz. The starts with I ahead stay at 8 ns with the holding current across the tank,
+  as in the first cut.
+- The `bypass` option. It saved no time and moved the frequency by 8e-6 of its value.
+
+### Run times
+
+| run | CPU (s) | wall (min) |
+|---|---|---|
+| first cut, ss_hot, 125 °C, whole run | 917 | 15.3 |
+| first cut, bands 0 to 3, ss_hot, 125 °C | 344 | 5.7 |
+| second cut, bands 0 to 3, ss_hot, 125 °C, beside the run above | 252 | 4.2 |
+| first cut, bands 0 to 3, ff_cold, −40 °C, without the bench-supply op | 499 | 8.3 |
+| second cut, bands 0 to 3, ff_cold, −40 °C, partly beside the run above | 330 | 5.5 |
+| second cut, ss_hot, 125 °C, whole run | 1166 | 19.5 |
+| second cut, ff_cold, −40 °C, whole run | 1430 | 23.9 |
+
+The runs of bands 0 to 3 ran side by side (at ff_cold only in part), so they saw about the same load, and each includes
+about 12 s of parsing. The ratio is 0.73 at ss_hot, 125 °C and 0.66 at ff_cold, −40 °C, where
+the 33 operating points saved take source stepping. On the first cut's 16 minutes at 125 °C and
+19 to 21 minutes at −40 °C in CI, that gives about 12 and 12.5 to 14 minutes a run. The whole runs
+of the second cut took longer than the first cut's because the load had risen from about 5 to
+about 9, so they give no ratio. The CI time table's 8 minutes would need about half of the
+first cut's cost.
+
+### Comparison with the first cut
+
+The old figures are those of the CI run on d26938c. The first cut on today's netlist (whole run
+at ss_hot, 125 °C) gave the same figures, except band 6's Q-ahead start, which moved by
+0.00002 GHz and 0.008°.
+
+| figure | ss_hot, 125 °C, old | new | ff_cold, −40 °C, old | new |
+|---|---|---|---|---|
+| lowest frequency (GHz) | 2.15636 | 2.15636 | 2.40766 | 2.40766 |
+| highest frequency (GHz) | 2.60675 | 2.60675 | 2.8734 | 2.8734 |
+| smallest band overlap (% of a step) | 25.7727 | 25.8703 | 133.299 | 133.025 |
+| lag of Q, smallest to largest (deg) | 87.976 to 88.865 | 87.969 to 88.872 | 89.143 to 89.334 | 89.149 to 89.329 |
+| QVCO power at 0.85 V, largest band (mW) | 10.9385 | 10.9354 | 10.9186 | 10.9309 |
+| start-up gain | 2.15212 | 2.15211 | 3.0986 | 3.0986 |
+| lowest tank resistance (Ω) | 387.882 | 387.882 | 477.537 | 477.537 |
+| varactor span, smallest to largest (steps) | 1.2538 to 1.5965 | 1.2552 to 1.6000 | 2.3563 to 2.6032 | 2.3528 to 2.5985 |
+| Kvco at 2.5 GHz over the bands that reach it (MHz/V) | 33.15 to 70.41 | 32.84 to 70.83 | 44.01 to 87.78 | 44.82 to 87.47 |
+
+The Kvco figures move most because they come from the curvature through the three voltages of
+a band, in which 0.01 % of the 0.85 V frequency moves Kvco by up to about 1 MHz/V.
+
+Band by band at ss_hot, 125 °C, the 0.85 V frequencies moved by −0.0025 to +0.0052 % and the
+lags of the start with Q ahead by −0.19 to +0.09°, except band 12 (+0.0124 % and −0.47°). There
+the kicked start read 88.75°, off the trend of bands 11 and 13 (88.29 and 88.43°), and the new
+start reads 88.28°. The starts with I ahead moved by −0.0009 to +0.0012 % and −0.025 to
++0.007°, and the overlap of single band pairs by −0.36 to +0.16 % of a step. At ff_cold, −40 °C
+the 0.85 V frequencies moved by −0.0023 to +0.0135 % and the lags by −0.12 to +0.03°. The starts
+with I ahead moved by −0.005 to +0.003 %, except band 6 at 0.4 V (+0.012 %), so single band pairs
+moved by −2.1 to +1.9 % of a step at overlaps of 133 to 156 %.
+Alternate cycles differ by up to 0.008 % (band 11 at 1.3 V, ss_hot, 125 °C), and a reading of
+three cycles moves by about 0.003 % with the cycle it starts on, so a small change of the start
+can move a reading that much. The 0.012 % of band 6 at ff_cold is larger and was not traced.
+
+### What is left
+
+The carrier is now 32 ns a band: 16 ns for the start with Q ahead, whose lag needs about 12 ns
+after it has turned round, and 8 ns for each start with I ahead, whose frequency drifts with the
+tail bias. Shorter starts moved the band overlap by more than 1 % of a step. At −40 °C all 65
+operating points still take source stepping, 0.8 to 3 s each, which is 1 to 3 minutes a run.
+The 8 minutes would need figures that may move by about 1 % of a step in the overlap and 0.5°
+in the lag, or node sets that follow the netlist, or both.
