@@ -19,7 +19,7 @@ ven en 0 {vdd}
 vvco_en vco_en 0 {vdd}
 vload_en load_en 0 {vdd}
 
-* The dividers are held in reset for every operating point and released 50 ps into each
+* The divide-by-2 is held in reset for every operating point and released 50 ps into each
 * transient: a free-running latch loop has only its metastable point as a DC solution, which
 * ngspice reaches by gmin stepping at several seconds an analysis.
 vdiv_rst div_rst 0 dc {vdd} pwl(0 {vdd} 50p {vdd} 70p 0)
@@ -70,10 +70,6 @@ istart_q qp qn dc 0 pwl(0 0 1n 0) ac 1
 .control
 set num_threads=1
 
-* Where the first Newton pass fails (every corner at -40 C), gmin stepping failed before source
-* stepping found the point, so go to source stepping at once.
-option gminsteps=0
-
 * switching pairs at their bias point; a failed probe leaves zero and fails the gain below
 let gm_i = 0
 let gds_i = 0
@@ -90,6 +86,11 @@ let gm_ms = gm_i*1e3
 let gds_ms = gds_i*1e3
 echo pair id_ma $&pair_ma gm_ms $&gm_ms gds_ms $&gds_ms
 destroy all
+
+* Where the first Newton pass fails (every corner at -40 C), gmin stepping fails before source
+* stepping finds the point, so the points after the first go to source stepping at once. The
+* first keeps gmin stepping, because at tt, 125 C it needs it and source stepping fails there.
+option gminsteps=0
 
 * Tank resistance with the cores off: the peak of the differential impedance in every band,
 * both tanks driven at once (their coupling pairs are off too). Only vtune 0.4 V is swept:
@@ -112,25 +113,23 @@ foreach b3 0 1
     alter vbb2 dc = $&level
     let level = $b3*vddv
     alter vbb3 dc = $&level
-    foreach vt 0.4
-     alter vtune dc = $vt
-     ac lin 71 1.9g 3.1g
-     let zi = mag(v(ip)-v(in))
-     let zq = mag(v(qp)-v(qn))
-     let ri = -1
-     let rq = -1
-     meas ac ri max zi
-     meas ac rq max zq
-     echo tank band $&band vtune $vt r_i_ohm $&ri r_q_ohm $&rq
-     if ri < rmin_i
-      let rmin_i = ri
-      let rmin_band = band
-     end
-     if rq < rmin_q
-      let rmin_q = rq
-     end
-     destroy all
+    alter vtune dc = 0.4
+    ac lin 71 1.9g 3.1g
+    let zi = mag(v(ip)-v(in))
+    let zq = mag(v(qp)-v(qn))
+    let ri = -1
+    let rq = -1
+    meas ac ri max zi
+    meas ac rq max zq
+    echo tank band $&band vtune 0.4 r_i_ohm $&ri r_q_ohm $&rq
+    if ri < rmin_i
+     let rmin_i = ri
+     let rmin_band = band
     end
+    if rq < rmin_q
+     let rmin_q = rq
+    end
+    destroy all
    end
   end
  end

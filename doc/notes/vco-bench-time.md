@@ -152,7 +152,7 @@ minutes on the CI times of the first cut. That is still over the 8 minutes of th
 | divide-by-16 | in the bench | left out |
 | tank resistance | 48 sweeps (16 bands at 0.4, 0.85 and 1.3 V) | 16 sweeps (16 bands at 0.4 V) |
 | bench supply (`supply_ma`) | one operating point with the dividers running | dropped |
-| gmin stepping | off from the third operating point | off from the first |
+| gmin stepping | off from the third operating point | off from the second |
 | operating points a run | 98 | 65 |
 | carrier a band | 36 ns | 32 ns |
 
@@ -204,7 +204,10 @@ divide-by-2, the divide-by-16 or the buffers brought source stepping back, while
 bias block and the top-level nodes were not needed. More Newton iterations (`itl1=400`) and a
 1 GΩ shunt on every node (`rshunt`) did not help, and neither did node sets on the buffers'
 duty loops alone. Node sets on some 300 nodes would have to follow every netlist change, so the
-bench still takes source stepping at −40 °C.
+bench still takes source stepping at −40 °C. Gmin stepping stays on for the first point: with it off
+from the start, source stepping failed on that point at tt, 125 °C, and ngspice's transient
+operating point ran for 10 minutes before we stopped it. The old bench's log of that run shows
+dynamic gmin stepping finding the point at once.
 
 On today's netlist, where the divide-by-16 has its own buffer for the logic, the bench-supply
 operating point (dividers out of reset) no longer converges at ff_cold, −40 °C. Gmin and source
