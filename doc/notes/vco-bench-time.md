@@ -142,7 +142,7 @@ minutes").
 
 The second cut starts with Q ahead from a release instead of kicks, drops the divide-by-16 from
 the bench, sweeps the tank resistance at 0.4 V only and drops the bench-supply operating point.
-One run now costs 0.66 to 0.73 of the first cut's CPU time, which puts it at about 12 to 14
+One run now costs 0.68 to 0.73 of the first cut's CPU time, which puts it at about 12 to 14.5
 minutes on the CI times of the first cut. That is still over the 8 minutes of the CI time table.
 
 | step | first cut | second cut |
@@ -248,8 +248,11 @@ or note uses `supply_ma`, so it is dropped.
 
 The runs of bands 0 to 3 ran side by side (at ff_cold only in part), so they saw about the same load, and each includes
 about 12 s of parsing. The ratio is 0.73 at ss_hot, 125 °C and 0.66 at ff_cold, −40 °C, where
-the 33 operating points saved take source stepping. On the first cut's 16 minutes at 125 °C and
-19 to 21 minutes at −40 °C in CI, that gives about 12 and 12.5 to 14 minutes a run. The whole runs
+the 33 operating points saved take source stepping. These runs, and the whole runs at ss_hot,
+125 °C, ff_cold, −40 °C and ss_cold, −40 °C, had gmin stepping off from the first point. That
+finds the same points, but at −40 °C the first point now spends about 11 s on failed gmin
+stepping, which makes the ratio there about 0.68. On the first cut's 16 minutes at 125 °C and
+19 to 21 minutes at −40 °C in CI, that gives about 12 and 13 to 14.5 minutes a run. The whole runs
 of the second cut took longer than the first cut's because the load had risen from about 5 to
 about 9, so they give no ratio. The CI time table's 8 minutes would need about half of the
 first cut's cost.
