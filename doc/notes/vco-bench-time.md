@@ -162,12 +162,13 @@ shared 8-core machine with other jobs running (load 5 to 9).
 
 ### Why the released Q-ahead start failed
 
-We released band 0, 11 and 15 at ss_hot, 125 °C from full swing with Q ahead by the lag of
+We released bands 0, 11 and 15 at ss_hot, 125 °C from full swing with Q ahead by the lag of
 the I-ahead mode, as the first cut had tried. That start sits on the wrong mode, which the
 coupling makes unstable but does not kill. The swing fell from 0.74 to 0.36 V in band 0 and the
 lag stayed within a few degrees of 270° (Q ahead by 90°) for 6 to 10 ns. It only left when the
-small asymmetry between the tanks had grown, so how long it waits depends on the band: band 11
-had I ahead after 12 ns, bands 0 and 15 not yet at 16 ns.
+small asymmetry between the tanks had grown, so how long it waits depends on the band. Band 11
+had turned round by 12 ns, bands 0 and 15 only by about 15 ns, and at 16 ns their lags were
+still 40 to 50° from the settled value.
 
 With Q only an eighth of a cycle ahead the start is far from the wrong mode. The lag passes
 through zero after 3 to 4.5 ns in every band we tried, and then settles with the same 2 ns time
