@@ -248,6 +248,7 @@ or note uses `supply_ma`, so it is dropped.
 | second cut, ff_cold, −40 °C, whole run | 1430 | 23.9 |
 | second cut, ss_cold, −40 °C, whole run | 1297 | 21.7 |
 | second cut, tt, 125 °C, whole run | 1190 | 19.8 |
+| second cut, tt, −40 °C, whole run | 1017 | 17.0 |
 
 The runs of bands 0 to 3 ran side by side (at ff_cold only in part), so they saw about the same load, and each includes
 about 12 s of parsing. The ratio is 0.73 at ss_hot, 125 °C and 0.66 at ff_cold, −40 °C, where
@@ -266,17 +267,17 @@ The old figures are those of the CI run on d26938c. The first cut on today's net
 at ss_hot, 125 °C) gave the same figures, except band 6's Q-ahead start, which moved by
 0.00002 GHz and 0.008°.
 
-| figure | ss_hot, 125 °C, old | new | ff_cold, −40 °C, old | new | ss_cold, −40 °C, old | new | tt, 125 °C, old | new |
-|---|---|---|---|---|---|---|---|---|
-| lowest frequency (GHz) | 2.15636 | 2.15636 | 2.40766 | 2.40766 | 2.14985 | 2.14985 | 2.27453 | 2.27453 |
-| highest frequency (GHz) | 2.60675 | 2.60675 | 2.8734 | 2.8734 | 2.61693 | 2.61693 | 2.71501 | 2.71500 |
-| smallest band overlap (% of a step) | 25.7727 | 25.8703 | 133.299 | 133.025 | 79.9186 | 80.2273 | 35.6091 | 35.6047 |
-| lag of Q, smallest to largest (deg) | 87.976 to 88.865 | 87.969 to 88.872 | 89.143 to 89.334 | 89.149 to 89.329 | 88.557 to 89.105 | 88.555 to 89.099 | 88.581 to 89.073 | 88.586 to 89.046 |
-| QVCO power at 0.85 V, largest band (mW) | 10.9385 | 10.9354 | 10.9186 | 10.9309 | 6.74451 | 6.73482 | 14.0319 | 14.0400 |
-| start-up gain | 2.15212 | 2.15211 | 3.0986 | 3.0986 | 2.11078 | 2.11063 | 2.40432 | 2.40432 |
-| lowest tank resistance (Ω) | 387.882 | 387.882 | 477.537 | 477.537 | 416.204 | 416.170 | 406.803 | 406.804 |
-| varactor span, smallest to largest (steps) | 1.2538 to 1.5965 | 1.2552 to 1.6000 | 2.3563 to 2.6032 | 2.3528 to 2.5985 | 1.8166 to 2.0583 | 1.8236 to 2.0525 | 1.3598 to 1.7676 | 1.3593 to 1.7706 |
-| Kvco at 2.5 GHz over the bands that reach it (MHz/V) | 33.15 to 70.41 | 32.84 to 70.83 | 44.01 to 87.78 | 44.82 to 87.47 | 56.87 to 83.60 | 56.79 to 83.73 | 35.93 to 52.08 | 35.93 to 51.97 |
+| figure | ss_hot, 125 °C, old | new | ff_cold, −40 °C, old | new | ss_cold, −40 °C, old | new | tt, 125 °C, old | new | tt, −40 °C, old | new |
+|---|---|---|---|---|---|---|---|---|---|---|
+| lowest frequency (GHz) | 2.15636 | 2.15636 | 2.40766 | 2.40766 | 2.14985 | 2.14985 | 2.27453 | 2.27453 | 2.27205 | 2.27205 |
+| highest frequency (GHz) | 2.60675 | 2.60675 | 2.8734 | 2.8734 | 2.61693 | 2.61693 | 2.71501 | 2.71500 | 2.74769 | 2.74769 |
+| smallest band overlap (% of a step) | 25.7727 | 25.8703 | 133.299 | 133.025 | 79.9186 | 80.2273 | 35.6091 | 35.6047 | 124.292 | 124.040 |
+| lag of Q, smallest to largest (deg) | 87.976 to 88.865 | 87.969 to 88.872 | 89.143 to 89.334 | 89.149 to 89.329 | 88.557 to 89.105 | 88.555 to 89.099 | 88.581 to 89.073 | 88.586 to 89.046 | 88.873 to 89.216 | 88.873 to 89.216 |
+| QVCO power at 0.85 V, largest band (mW) | 10.9385 | 10.9354 | 10.9186 | 10.9309 | 6.74451 | 6.73482 | 14.0319 | 14.0400 | 8.4493 | 8.4320 |
+| start-up gain | 2.15212 | 2.15211 | 3.0986 | 3.0986 | 2.11078 | 2.11063 | 2.40432 | 2.40432 | 2.47913 | 2.47914 |
+| lowest tank resistance (Ω) | 387.882 | 387.882 | 477.537 | 477.537 | 416.204 | 416.170 | 406.803 | 406.804 | 440.168 | 440.168 |
+| varactor span, smallest to largest (steps) | 1.2538 to 1.5965 | 1.2552 to 1.6000 | 2.3563 to 2.6032 | 2.3528 to 2.5985 | 1.8166 to 2.0583 | 1.8236 to 2.0525 | 1.3598 to 1.7676 | 1.3593 to 1.7706 | 2.2739 to 2.5318 | 2.2691 to 2.5296 |
+| Kvco at 2.5 GHz over the bands that reach it (MHz/V) | 33.15 to 70.41 | 32.84 to 70.83 | 44.01 to 87.78 | 44.82 to 87.47 | 56.87 to 83.60 | 56.79 to 83.73 | 35.93 to 52.08 | 35.93 to 51.97 | 70.87 to 73.51 | 70.87 to 73.48 |
 
 The Kvco figures move most because they come from the curvature through the three voltages of
 a band, in which 0.01 % of the 0.85 V frequency moves Kvco by up to about 1 MHz/V.
@@ -299,7 +300,12 @@ with Q ahead by −0.18 to +0.04°, the starts with I ahead by −0.0018 to +0.0
 moved by −0.034 Ω (−0.008 %) and the start-up gain by −0.00015, which we did not trace. At
 ss_hot, 125 °C and ff_cold, −40 °C both were unchanged. At tt, 125 °C the 0.85 V frequencies moved by −0.0026 to
 +0.0057 % and the Q-ahead lags by −0.06 to −0.01°, the starts with I ahead by −0.0012 to
-+0.0020 % and −0.014 to +0.014°, and single band pairs by −0.38 to +0.25 % of a step.
++0.0020 % and −0.014 to +0.014°, and single band pairs by −0.38 to +0.25 % of a step. At tt, −40 °C they moved by −0.0021 to +0.0026 % and −0.06 to
++0.01°, by −0.0020 to +0.0013 % and −0.026 to +0.016°, and by −0.25 to +0.37 % of a step.
+
+The second cut was not run at ff_cold, 125 °C, and ss_hot, −40 °C was not run apart from
+ss_cold, −40 °C, which has the same settings. None of these runs is a CI run, and the CI times
+above are estimates.
 
 ### What is left
 
