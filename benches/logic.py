@@ -18,6 +18,7 @@ sys.path.insert(0, str(ROOT))
 
 from model import logic_loop  # noqa: E402
 from model.logic_loop import Run, TYPICAL  # noqa: E402
+from model.lock_runs import tuning_curve  # noqa: E402
 from wolquad.measure import MeasureError, crossings, read_wrdata  # noqa: E402
 
 VDD = TYPICAL["vdd_v"]
@@ -29,7 +30,6 @@ RESET_START = 20e-9
 LOCK_HELD_CYCLES = 1000
 REFRESH_UNIT = 32 * TREF
 CP_LEAD = 16
-TABLE_VTUNE = (0.4, 0.85, 1.3)
 CORNERS = ROOT / "tests" / "cases" / "logic_slide_corners.toml"
 SLIDE_CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
 
@@ -52,20 +52,6 @@ def shifted(params, shift_hz=0.0, scale=1.0):
 def lockable(params, band):
     low, _, high = params["band_table_hz"][band]
     return low <= TARGET <= high
-
-
-def tuning_curve(row, vtune):
-    """Frequency of one band at vtune, read from its table row as the model's oscillator reads it."""
-    (v_low, v_mid, v_high), (f_low, f_mid, f_high) = TABLE_VTUNE, row
-    slope_low = (f_mid - f_low) / (v_mid - v_low)
-    slope_high = (f_high - f_mid) / (v_high - v_mid)
-    curve = (slope_high - slope_low) / (v_high - v_low)
-    slope = slope_low + curve * (v_mid - v_low)
-    if vtune < v_low:
-        return f_low + (slope - 2 * curve * (v_mid - v_low)) * (vtune - v_low)
-    if vtune > v_high:
-        return f_high + (slope + 2 * curve * (v_high - v_mid)) * (vtune - v_high)
-    return f_mid + slope * (vtune - v_mid) + curve * (vtune - v_mid) ** 2
 
 
 def search_band(params):

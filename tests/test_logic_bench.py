@@ -1,16 +1,11 @@
-import importlib.util
-from pathlib import Path
-
 import numpy as np
 import pytest
 
 from model.logic_loop import TYPICAL
+from tests.modules import load
 from tests.signals import square, step
 
-ROOT = Path(__file__).resolve().parent.parent
-spec = importlib.util.spec_from_file_location("logic_bench", ROOT / "benches" / "logic.py")
-logic_bench = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(logic_bench)
+logic_bench = load("benches/logic.py", "logic_bench")
 
 VDD = 1.8
 TREF = logic_bench.TREF

@@ -1,15 +1,10 @@
-import importlib.util
-from pathlib import Path
-
 import numpy as np
 import pytest
 
 from wolquad.measure import MeasureError
+from tests.modules import load
 
-ROOT = Path(__file__).resolve().parent.parent
-spec = importlib.util.spec_from_file_location("loop_bench", ROOT / "benches" / "loop.py")
-loop_bench = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(loop_bench)
+loop_bench = load("benches/loop.py", "loop_bench")
 
 VDD = 1.8
 TREF = loop_bench.TREF

@@ -1,4 +1,3 @@
-import importlib.util
 from pathlib import Path
 
 import numpy as np
@@ -7,11 +6,9 @@ import pytest
 from model import loop_deck
 from wolquad.loopsim import LockCurve, fit_tuning
 from wolquad.measure import MeasureError
+from tests.modules import load
 
-ROOT = Path(__file__).resolve().parent.parent
-spec = importlib.util.spec_from_file_location("loop_bench", ROOT / "benches" / "loop.py")
-loop_bench = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(loop_bench)
+loop_bench = load("benches/loop.py", "loop_bench")
 
 TREF = loop_bench.TREF
 

@@ -1,12 +1,8 @@
-import importlib.util
-from pathlib import Path
-
 import pytest
 
-SCRIPT = Path(__file__).resolve().parents[1] / "scripts" / "plot_tuning.py"
-spec = importlib.util.spec_from_file_location("plot_tuning", SCRIPT)
-plot_tuning = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(plot_tuning)
+from tests.modules import load
+
+plot_tuning = load("scripts/plot_tuning.py", "plot_tuning")
 
 
 def frequency(band, vtune):
