@@ -52,14 +52,13 @@ BAND_SPACING = 30e6            # the table's other bands, used only before the f
 # reference pulse's start to rst_div falling through the detector's retiming flop, which then
 # places the dividers' release in the settling run.
 
-# The transistor runs of the two-run form start the tanks with the strong kick, which puts them
-# near their settled swing within 2 ns. div_rst falls at LAUNCH, and the retiming flop releases
-# the dividers on the first reference edge. The release kicks the oscillator for about 12 ns and
-# then leaves it about 110 ppm lower, so the free-running frequency is read only after that. The
-# cycles start at the first divider edge after CYCLES_START, once vtune has stopped relaxing
-# from the start-up; 38.4 ns was too early at tt.
-LAUNCH = 2e-9
-FREE_RUN_FROM = 2 * TREF
+# The transistor runs of the two-run form release the dividers through the retiming flop on
+# reference edge EARLY_CYCLE and start the cycles at the first divider edge after CYCLES_START.
+# The oscillator's frequency still rises for about 25 ns after start-up, and the release kicks
+# it for about 12 ns and then leaves it about 110 ppm lower, so the free-running frequency is
+# read only after both have settled.
+EARLY_CYCLE = 1
+FREE_RUN_FROM = 3 * TREF
 CYCLES_START = 5 * TREF
 
 # The start vtune is a mean over the reference cycle that ends this long before the first edge,
@@ -131,15 +130,15 @@ def reference_source(vdd, edges, edge=50e-12):
 
 
 def transistor_deck(workdir, name, header, netlist, vdd, band, vtune, stop, shift=0.0,
-                    release_cycle=0, pfd_release=None, tank=False, pump=False, kick=FAST_START.kick,
-                    trim=TRIM_CODE, icode=ICODE):
+                    release_cycle=EARLY_CYCLE, pfd_release=None, tank=False, pump=False,
+                    kick=FAST_START.kick, trim=TRIM_CODE, icode=ICODE):
     """The whole loop on transistors. div_rst falls before the reference edge release_cycle, on
     which the detector's retiming flop releases the dividers, and the reference moves by shift
     after that edge. With pfd_release None the detector stays in reset. With tank the I tank's
     two sides are written too, and with pump vcp."""
     waves = WAVES + (TANK if tank else ()) + (PUMP if pump else ())
     names = NAMES + (TANK_NAMES if tank else []) + (PUMP_NAMES if pump else [])
-    launch = LAUNCH if release_cycle == 0 else release_cycle * TREF + RELEASE_OFFSET
+    launch = release_cycle * TREF + RELEASE_OFFSET
     edge = 50e-12
     stop = float(f"{stop:.6e}")
     lines = deck_head("* wolquad closed loop on transistors", header, netlist, vdd, kick)
@@ -251,11 +250,17 @@ def oscillator_card(curve, vtune_center, frequency, slope, curvature, first_edge
     return card, free
 
 
+# The stand-in detector's latches switch at a time point, not at their clock's crossing, so
+# the model alone runs with a fine step; at 20 ps its edge errors jumped by up to 1 ps a cycle.
+MODEL_MAX_STEP = 2e-12
+
+
 def phase_deck_run(workdir, name, transistors, supply, curve, card, start_vtune, stop, **blocks):
     pfd_release = release_edge(RELEASE_CYCLE) + TREF / 2
+    step = {} if transistors else {"max_step": MODEL_MAX_STEP}
     deck = phase_loop(transistors, supply=supply, band=curve.band, icode=ICODE, oscillator=card,
                       vtune=start_vtune, ref_delay=TREF / 2, pfd_release=pfd_release, stop=stop,
-                      output=workdir / f"{name}_wave.txt", **blocks)
+                      output=workdir / f"{name}_wave.txt", **blocks, **step)
     path = workdir / f"{name}.sp"
     path.write_text(deck)
     run_ngspice(path, workdir / f"{name}.log")
@@ -486,15 +491,15 @@ def free_run(data, start, stop=None):
 
 
 def divider_release(data, vdd):
-    """rst_div's fall, which the retiming flop gives on the first reference edge after LAUNCH."""
+    """rst_div's fall, which the retiming flop gives on reference edge EARLY_CYCLE."""
     try:
         falls = measure.crossings(data["time"], data["rst_div"], vdd / 2, "fall")
     except measure.MeasureError:
         raise measure.MeasureError("the retiming flop never releases the dividers") from None
-    falls = falls[falls > LAUNCH]
-    if len(falls) == 0 or not release_edge(0) < falls[0] < release_edge(0) + TREF / 2:
-        raise measure.MeasureError("the dividers are not released on the first reference edge "
-                                   "after div_rst falls")
+    falls = falls[falls > EARLY_CYCLE * TREF]
+    if len(falls) == 0 or not release_edge(EARLY_CYCLE) < falls[0] < release_edge(EARLY_CYCLE) + TREF / 2:
+        raise measure.MeasureError("the dividers are not released on the reference edge after "
+                                   "div_rst falls")
     return float(falls[0])
 
 
@@ -523,7 +528,7 @@ def release_run(workdir, name, header, netlist, vdd, band, vtune):
     edges = tank_edges(data)
     last = float(edges[-1])
     return {"first_edge": float(start[0]), "latency": float(div_edges[0] - release - TREF),
-            "release_delay": release - release_edge(0),
+            "release_delay": release - release_edge(EARLY_CYCLE),
             "ref_lag": float(ref_edges[0] - TREF / 2), "preset": vtune,
             "frequency": free_run(data, FREE_RUN_FROM),
             "free_vtune": window_mean(t, data["vtune"], FREE_RUN_FROM, last),

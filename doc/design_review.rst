@@ -282,12 +282,14 @@ named corner, and model figures come from the model fed by those block simulatio
        so only the transistor loop with the logic closing it showed the fault: at tt the first
        ten cycles grew a 794 ps step to 1243 ps. Relock from standby meets the same close.
      - High
-     - Not mended yet. Either the logic enables the pump well ahead of the detector, with
-       pfd_rst holding the detector until the close, or the pump's source gates reach their
-       bias faster on enable (``pump-enable``, open).
-     - A 0.4 us run of the whole loop at tt with the logic in ``d_cosim``
-       (``doc/notes/loop-pump-enable.md``, ``doc/notes/loop-logic-tt.md``). Bench ``loop``
-       does not run that deck yet (``loop-logic-tt``, open).
+     - Partly mended. The logic now raises ``cp_en`` 16 reference cycles before ``pfd_rst``
+       falls, with up and dn held low meanwhile, at every close. The pump is still short of
+       its static charge in the first cycles after the close (R4-5, ``pump-enable``, open).
+     - The settling run of bench ``loop`` at every corner, where the logic in ``d_cosim``
+       releases, enables the pump and closes: from a step of 813 to 819 ps the error has moved
+       by 3.6 ps after three cycles at ss_hot and 10.8 ps at ss_cold, against 91 ps at tt and
+       108 ps at ff_cold, and every corner still settles to a spread of 4.2 ps or less
+       (``doc/notes/loop-retimed-release.md``).
    * - R4-1
      - The replica in the detector starts at ``ref`` and copies only the dividers' release
        path. The logic's own flop, clock tree and route add about 0.5 to 0.65 ns to

@@ -358,23 +358,26 @@ def test_reference_source_times_only_increase():
 
 
 def retimed(release):
-    t = np.linspace(0, 40e-9, 4001)
-    return {"time": t, "rst_div": np.interp(t, [0, release, release + 50e-12, 40e-9], [1.8, 1.8, 0, 0])}
+    t = np.linspace(0, 60e-9, 6001)
+    return {"time": t, "rst_div": np.interp(t, [0, release, release + 50e-12, 60e-9], [1.8, 1.8, 0, 0])}
+
+
+EDGE = loop_bench.release_edge(loop_bench.EARLY_CYCLE)
 
 
 def test_divider_release_is_read_from_rst_div():
-    data = retimed(TREF / 2 + 130e-12)
-    assert loop_bench.divider_release(data, 1.8) == pytest.approx(TREF / 2 + 155e-12, abs=2e-12)
+    data = retimed(EDGE + 130e-12)
+    assert loop_bench.divider_release(data, 1.8) == pytest.approx(EDGE + 155e-12, abs=2e-12)
 
 
-@pytest.mark.parametrize("release", [1e-9, TREF / 2 - 50e-12, TREF + 0.1e-9, 1.5 * TREF])
-def test_release_off_the_first_reference_edge_fails(release):
+@pytest.mark.parametrize("release", [EDGE - TREF, EDGE - 50e-12, EDGE + TREF / 2 + 0.1e-9, EDGE + TREF])
+def test_release_off_the_reference_edge_after_div_rst_fails(release):
     with pytest.raises(MeasureError):
         loop_bench.divider_release(retimed(release), 1.8)
 
 
 def test_release_that_never_comes_fails():
-    data = retimed(TREF / 2 + 130e-12)
+    data = retimed(EDGE + 130e-12)
     data["rst_div"] = np.full_like(data["time"], 1.8)
     with pytest.raises(MeasureError, match="never releases"):
         loop_bench.divider_release(data, 1.8)
