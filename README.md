@@ -216,25 +216,27 @@ at tt and 125 °C.
 
 ### Logic
 
-Bench `logic` (`signoff sim signoff/wolquad.toml logic --corner tt`, 12 minutes in CI on d26938c) runs the
-Icarus reset test and 52 cases of the logic in `d_cosim` around the behavioural loop at its
-typical values. It gave no failure, 52 cases and no unknown output after reset (rows
-`logic_bench`, `logic_cases`, `logic_reset`). In that model the loop locks from reset in
-8.4 µs, every point of the band table slid across one step in 1 MHz steps locks inside 0.4 to
-1.3 V, and lock holds for over 1000 cycles with −50 to +50 ps of static offset and 5 ps rms of
-seeded edge jitter.
+Bench `logic` (`signoff sim signoff/wolquad.toml logic --corner tt`, run on commit 62f5fbc on a
+shared machine in 23 minutes) runs the Icarus reset test and 25 cases of the logic in `d_cosim`
+around the behavioural loop at its typical values, except the band-table slide, which runs as
+one case at each corner's values from bench `model` (`tests/cases/logic_slide_corners.toml`).
+It gave no failure, 25 cases and no unknown output after reset (rows `logic_bench`,
+`logic_cases`, `logic_reset`). In that model the loop locks from reset in 8.4 µs, lock holds for
+over 1000 cycles with −50 to +50 ps of static offset, relock takes 1.09 µs, and at every corner
+each point of the band table slid across one step in 1 MHz steps locks inside 0.4 to 1.3 V
+(lowest 0.447 V, at ss_hot; highest 1.022 V).
 
 ## Blocks
 
 | file | ports | contents |
 |---|---|---|
-| `spice/pfd.spice` | ref fdiv rst up upb dn dnb vdd vss | two TSPC flip-flops, delayed AND reset, extra reset input |
+| `spice/pfd.spice` | ref fdiv rst up upb dn dnb rst_logic rst_div ref_late vdd vss | two TSPC flip-flops, delayed AND reset, extra reset input, the TSPC flop on ref that retimes the logic's div_rst into rst_div, and the replica of that flop and the dividers' release path that delays ref into ref_late |
 | `spice/cp.spice` | up upb dn dnb en icode0..2 vpre vpsel vmid vend vcp nb ipump vdd vss | current-steering pump, 100 µA × (icode + 1), dummy node held by an amplifier, preset amplifier and gates |
 | `spice/lpf.spice` | vcp vtune vpre vdd vss | R1 14 kΩ, C1 36 pF, C2 1.2 pF, R3 2 kΩ, C3 0.1 pF, R1 bypass for the preset |
 | `spice/qvco_core.spice` | tp tn vtune en nb vb0 vb1 vb2 vdd vss | cross-coupled pair, tail, three varactor groups |
 | `spice/qvco_array.spice` | ip in qp qn b0..b3 t0..t4 vcas en nb vdd vss | 4-bit banks, 5-bit differential trim, cascoded coupling pairs (the block to be drawn) |
 | `spice/div2_cml.spice` | ip in qp qn en rst nb out vdd vss | CML master–slave ÷2 with a dummy input on the Q tank |
-| `spice/div16_tspc.spice` | in rst out win vdd vss | four TSPC toggle stages and the lock window |
+| `spice/div16_tspc.spice` | in rst out win out_logic vdd vss | four TSPC toggle stages, the lock window, and the output through a buffer of its own for the logic |
 | `spice/cml2cmos.spice` | inp inn en nb out vdd vss | AC-coupled pair and inverter chain with a duty loop |
 | `spice/iqsense.spice` | ip in qp qn clk en cmp vdd vss | XOR phase sensor, RC filter, clocked comparator |
 | `spice/bias.spice` | en nb pb ipump vcas vb0 vb1 vb2 vmid vend vdd vss | beta multiplier, vmid/R pump reference, resistor ladder (vmid 0.85 V, varactor taps 0.85, 1.15 and 1.45 V), vend 0.45 V from a PNP and one unit of the beta multiplier's current (0.442 to 0.472 V over process, supply and temperature) |
@@ -290,34 +292,36 @@ cycles before it (6.5 to 8 minutes a corner at 16 cycles).
 
 | bench | what it runs | rows | time of one run |
 |---|---|---|---|
-| `loop` (`benches/loop.py`) | the band search at vmid and the logic's vend race on the band above, then the two-run form at every corner: a release run, the settling run with the logic in `d_cosim` around the fitted phase-domain oscillator and transistor bias, PFD, pump and filter, two balance runs side by side, ten transistor cycles, and the behavioural loop on the same step | `lock_typical`, `lock`, `lock_step`, `lock_ratio`, `lock_correction`, `power`, `model_agreement` | 65 to 94 min a corner on a shared machine at a load of 8 to 10, with the balance runs one after the other |
-| `model` (`benches/model.py`) | block measurements at the calibration's lock point (12 ns open-loop points read from 5 ns, the lock band alone at the three table voltages), the fitted linear loop, a six-cycle spur run, and the logic in `d_cosim` around the fitted model from reset and from standby | `bandwidth`, `phase_margin`, `ref_spur`, `cold_lock`, `relock` (`jitter` not printed yet) | 9.3 to 12.9 min |
-| `vco` (`benches/vco.sp`) | the QVCO fed by the bias block and loaded by the four buffers and the divide-by-2 with its dummy, over 16 bands: a start with Q an eighth of a cycle ahead released from full swing at 0.85 V (16 ns, which also gives the 0.85 V frequency and the power), starts with I ahead at 0.4 and 1.3 V released near the settled swing (8 ns each) and the tank resistance at 0.4 V, with the divider held in reset for each operating point, at −40 and 125 °C | `range_low`, `range_high`, `band_overlap`, `iq_order`, and the gain `startup_gain`, whose goal signoff cannot judge (`signoff/pending`) | about 12 to 14.5 min (estimate from side-by-side runs, against 16 to 21 min in CI before the second cut) |
-| `logic` (`benches/logic.py`) | Icarus reset test, then 25 cases of the logic in `d_cosim` around the behavioural loop, the band-table slide as one case at each corner's values | `logic_bench`, `logic_cases`, `logic_reset` | 23 min on a shared machine at a load of 8 to 10 |
+| `loop` (`benches/loop.py`) | the band search at vmid and the logic's vend race on the band above, then the two-run form at every corner: a release run, the settling run with the logic in `d_cosim` around the fitted phase-domain oscillator and transistor bias, PFD, pump and filter, two balance runs side by side, ten transistor cycles, and the behavioural loop on the same step | `lock_typical`, `lock`, `lock_step`, `lock_ratio`, `lock_correction`, `power`, `model_agreement` | 69 to over 73 min |
+| `model` (`benches/model.py`) | block measurements at the calibration's lock point (12 ns open-loop points read from 5 ns, the lock band alone at the three table voltages), the fitted linear loop, a six-cycle spur run, and the logic in `d_cosim` around the fitted model from reset and from standby | `bandwidth`, `phase_margin`, `ref_spur`, `cold_lock`, `relock` (`jitter` not printed yet) | 16.9 to 21.4 min |
+| `vco` (`benches/vco.sp`) | the QVCO fed by the bias block and loaded by the four buffers and the divide-by-2 with its dummy, over 16 bands: a start with Q an eighth of a cycle ahead released from full swing at 0.85 V (16 ns, which also gives the 0.85 V frequency and the power), starts with I ahead at 0.4 and 1.3 V released near the settled swing (8 ns each) and the tank resistance at 0.4 V, with the divider held in reset for each operating point, at −40 and 125 °C | `range_low`, `range_high`, `band_overlap`, `iq_order`, and the gain `startup_gain`, whose goal signoff cannot judge (`signoff/pending`) | 18.0 to 26.2 min |
+| `logic` (`benches/logic.py`) | Icarus reset test, then 25 cases of the logic in `d_cosim` around the behavioural loop, the band-table slide as one case at each corner's values | `logic_bench`, `logic_cases`, `logic_reset` | 21.1 min |
 | `div` (`benches/div.sp`) | the bias block and both dividers from quadrature sines behind 50 Ω, with the detector and pump on their output and the reference behind 50 Ω with 50 ps edges on the release: ratio, lock window, power, latency, and the release through the detector's retiming flop with its error over the release phases (latency step found by bisection) and launches of 0, 0.75 and 1.5 ns | none (figures only; `signoff run` leaves it out because no row uses it, so it runs with `signoff sim` or `make release-error`) | 6 to 9 min |
 
-The times are from the CI run on a clean clone of commit d26938c, except bench `div`'s, which
-come from `signoff sim` runs on a shared machine, and bench `vco`'s, which is estimated
-(`doc/notes/vco-bench-time.md`). `signoff run` starts the runs in the order of
+The times are from the CI run on a clean clone of commit 864176a, except bench `div`'s, which
+come from `make release-error` on a shared machine. `signoff run` starts the runs in the order of
 the locked limits file's rows, which list the longest bench first, so the four `loop` runs and
 the four `model` runs take the eight cores at once, and `logic` and the eight `vco` runs take
 the cores that `model` frees. The planted faults run after every bench, and the circuit fault
-reruns bench `model` at the four corners. That CI run took 78 minutes on 8 cores (about
-1 minute of set-up and tests, 65 for the benches, in which the whole transistor loop at tt
-ended last, and 12.6 for the faults). That is inside the 120-minute limit but over the
-75 minutes of the CI time table, mostly because the tt loop still runs the whole transistor
-loop and the two-run form takes 40 to 49 minutes a corner against 30 (`ci-time` in
-`signoff/pending`). It ended
-`SIGNOFF OPEN` with every failed item on the pending list.
+reruns bench `model` at the four corners. When this was written that CI run had been going for
+73 minutes and the ff_cold loop and the faults had not ended, so it will end over the
+75 minutes of the CI time table (`ci-time` in `signoff/pending`). The same parts of bench
+`model` ran 1.3 to 1.8 times slower in it than in a development run the same day at a load of
+8 to 10, and bench `model` took 9.3 to 12.9 minutes a corner in the CI run on d26938c, so the
+machine was slower than then. Up to that point every row judged was met or on the pending
+list: `loop` gave an agreement of 10.9 % at ss_hot and 11.2 % at ss_cold, and `logic` no
+failure in 25 cases.
 Everything that is not met or not built yet is listed in `signoff/pending` with its reason.
 
 ## Registers
 
 The logic runs on the reference. After reset it starts the bias and the cores, races the
-divider against the reference once for each band bit with vtune preset to vmid, runs a fifth
-race at vend, trims the I/Q phase by successive approximation from the sensor, and closes the
-loop with a phase-aligned release (div_rst on a reference edge, pfd_rst and cp_en on the next
-falling edge). It then watches lock, and reruns the search when lock is lost or does not come
+divider against `ref_late` (the reference after the detector's replica) once for each band bit
+with vtune preset to vmid, runs a fifth race at vend, trims the I/Q phase by successive
+approximation from the sensor, and closes the loop. It raises cp_en 16 reference cycles before
+the close, with the detector held in reset, launches div_rst on a falling reference edge so that
+the detector's retiming flop releases the dividers on the next rising edge, and lets pfd_rst
+fall on the falling edge after that. It then watches lock, and reruns the search when lock is lost or does not come
 within 512 cycles of closing. The second timeout sets `cal_err` and holds the codes. In standby
 it keeps every code and wakes the loop for a short relock at the refresh interval.
 
