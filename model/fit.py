@@ -518,12 +518,14 @@ def table_points(band, full=False):
 
 # pump current
 
-def pump_current(corner, vcp):
-    """Up and down currents at icode 2 with vcp held at the lock vtune, DC, switch gates held.
+# At tt with vcp at 0.6468 V the up point's gmin stepping ended in a false solution with the
+# source bias at 127 V and no up current, while 10 mV either side gave 288 uA. A point that
+# gives a current of the wrong sign is taken again this far off, on each side in turn.
+PUMP_RETRY_V = 0.01
 
-    Each is an operating point of its own, since a DC sweep of vcp fell back on gmin stepping
-    at every point and took about 25 s for the one value that is used.
-    """
+
+def pump_point(corner, vcp):
+    """Up and down currents at one vcp, each from an operating point of its own."""
     lines = block_head("* wolquad pump current at the lock vtune, icode 2", corner)
     lines += bias_and_pump(corner, "up upb", "dn dnb")
     lines += static_switches(corner.vdd, 1, 0)
@@ -537,10 +539,25 @@ def pump_current(corner, vcp):
     values = echoed(run(corner, "pump", lines), [f"pump_{name}" for name in sweeps])
 
     # current into the source's + terminal: up pushes into it, down pulls out
-    currents = {"up": values["pump_up"], "down": -values["pump_down"]}
-    if not all(value > 0 for value in currents.values()):
-        raise FitError(f"pump currents have the wrong sign: {currents}")
-    return currents["up"], currents["down"]
+    return {"up": values["pump_up"], "down": -values["pump_down"]}
+
+
+def pump_current(corner, vcp):
+    """Up and down currents at icode 2 with vcp held at the lock vtune, DC, switch gates held.
+
+    Each is an operating point of its own, since a DC sweep of vcp fell back on gmin stepping
+    at every point and took about 25 s for the one value that is used.
+    """
+    tried = []
+    for at in (vcp, vcp - PUMP_RETRY_V, vcp + PUMP_RETRY_V):
+        currents = pump_point(corner, at)
+        tried.append((at, currents))
+        if all(value > 0 for value in currents.values()):
+            if at != vcp:
+                print(f"pump current taken at vcp {at:.4f} V, as the point at {vcp:.4f} V gave "
+                      f"{tried[0][1]}")
+            return currents["up"], currents["down"]
+    raise FitError(f"pump currents have the wrong sign: {tried}")
 
 
 # filter

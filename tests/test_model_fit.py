@@ -410,3 +410,30 @@ def test_droop_from_a_false_operating_point_or_no_value_fails(monkeypatch, tmp_p
     monkeypatch.setattr(fit, "run", lambda corner, name, lines: text)
     with pytest.raises(fit.FitError):
         fit.droop(LeakCorner(tmp_path), 13, 0.49, 37e-12)
+
+
+# pump current
+
+def pump_text(up, down):
+    return f"pump_up = {up}\npump_down = {down}\n"
+
+
+def test_pump_current_is_read_at_the_lock_vtune(monkeypatch, tmp_path):
+    decks = []
+    monkeypatch.setattr(fit, "run", lambda corner, name, lines: decks.append(lines) or pump_text(2.9e-4, -2.8e-4))
+    assert fit.pump_current(LeakCorner(tmp_path), 0.6468) == pytest.approx((2.9e-4, 2.8e-4))
+    assert len(decks) == 1 and "v_cp vcp 0 0.64680" in decks[0]
+
+
+def test_pump_point_of_the_wrong_sign_is_taken_again_beside_it(monkeypatch, tmp_path):
+    answers = iter([pump_text(-8.1e-12, -2.89e-4), pump_text(2.88e-4, -2.89e-4)])
+    decks = []
+    monkeypatch.setattr(fit, "run", lambda corner, name, lines: decks.append(lines) or next(answers))
+    assert fit.pump_current(LeakCorner(tmp_path), 0.6468) == pytest.approx((2.88e-4, 2.89e-4))
+    assert "v_cp vcp 0 0.63680" in decks[1]
+
+
+def test_pump_of_the_wrong_sign_everywhere_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(fit, "run", lambda corner, name, lines: pump_text(2.9e-4, 2.8e-4))
+    with pytest.raises(fit.FitError, match="wrong sign"):
+        fit.pump_current(LeakCorner(tmp_path), 0.6468)
