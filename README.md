@@ -292,7 +292,7 @@ cycles before it (6.5 to 8 minutes a corner at 16 cycles).
 
 | bench | what it runs | rows | time of one run |
 |---|---|---|---|
-| `loop` (`benches/loop.py`) | the band search at vmid and the logic's vend race on the band above, then the two-run form at every corner: a release run, the settling run with the logic in `d_cosim` around the fitted phase-domain oscillator and transistor bias, PFD, pump and filter, two balance runs side by side, ten transistor cycles, and the behavioural loop on the same step | `lock_typical`, `lock`, `lock_step`, `lock_ratio`, `lock_correction`, `power`, `model_agreement` | 69 to over 73 min |
+| `loop` (`benches/loop.py`) | the band search at vmid and the logic's vend race on the band above, then the two-run form at every corner: a release run, the settling run with the logic in `d_cosim` around the fitted phase-domain oscillator and transistor bias, PFD, pump and filter, two balance runs side by side, ten transistor cycles, and the behavioural loop on the same step | `lock_typical`, `lock`, `lock_step`, `lock_ratio`, `lock_correction`, `power`, `model_agreement` | 69 to 83 min (ff_cold 82.6) |
 | `model` (`benches/model.py`) | block measurements at the calibration's lock point (12 ns open-loop points read from 5 ns, the lock band alone at the three table voltages), the fitted linear loop, a six-cycle spur run, and the logic in `d_cosim` around the fitted model from reset and from standby | `bandwidth`, `phase_margin`, `ref_spur`, `cold_lock`, `relock` (`jitter` not printed yet) | 16.9 to 21.4 min |
 | `vco` (`benches/vco.sp`) | the QVCO fed by the bias block and loaded by the four buffers and the divide-by-2 with its dummy, over 16 bands: a start with Q an eighth of a cycle ahead released from full swing at 0.85 V (16 ns, which also gives the 0.85 V frequency and the power), starts with I ahead at 0.4 and 1.3 V released near the settled swing (8 ns each) and the tank resistance at 0.4 V, with the divider held in reset for each operating point, at −40 and 125 °C | `range_low`, `range_high`, `band_overlap`, `iq_order`, and the gain `startup_gain`, whose goal signoff cannot judge (`signoff/pending`) | 18.0 to 26.2 min |
 | `logic` (`benches/logic.py`) | Icarus reset test, then 25 cases of the logic in `d_cosim` around the behavioural loop, the band-table slide as one case at each corner's values | `logic_bench`, `logic_cases`, `logic_reset` | 21.1 min |
@@ -308,9 +308,13 @@ reruns bench `model` at the four corners. When this was written that CI run had 
 75 minutes of the CI time table (`ci-time` in `signoff/pending`). The same parts of bench
 `model` ran 1.3 to 1.8 times slower in it than in a development run the same day at a load of
 8 to 10, and bench `model` took 9.3 to 12.9 minutes a corner in the CI run on d26938c, so the
-machine was slower than then. Up to that point every row judged was met or on the pending
-list: `loop` gave an agreement of 10.9 % at ss_hot and 11.2 % at ss_cold, and `logic` no
-failure in 25 cases.
+machine was slower than then. The tt loop failed in that run: the operating point for its
+model's pump current fell into a false solution and the bench stopped after its ten transistor
+cycles (ratio 31.9948, correction 51.4 %, 26.27 mW), so its agreement and its rows were not
+judged. The bench now takes such a point again 10 mV aside (`doc/notes/model-pump-current-op.md`);
+the whole CI has not been rerun since. The other corners met every row they judge: agreement
+10.9 % at ss_hot, 11.2 % at ss_cold and 5.0 % at ff_cold, and `logic` gave no failure in 25
+cases.
 Everything that is not met or not built yet is listed in `signoff/pending` with its reason.
 
 ## Registers
