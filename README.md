@@ -304,7 +304,7 @@ the locked limits file's rows, which list the longest bench first, so the four `
 the four `model` runs take the eight cores at once, and `logic` and the eight `vco` runs take
 the cores that `model` frees. The planted faults run after every bench, and the circuit fault
 reruns bench `model` at the four corners. When this was written that CI run had been going for
-73 minutes and the faults had not ended, so it will end over the
+about 85 minutes and the faults had not ended, so it will end over the
 75 minutes of the CI time table (`ci-time` in `signoff/pending`). The same parts of bench
 `model` ran 1.3 to 1.8 times slower in it than in a development run the same day at a load of
 8 to 10, and bench `model` took 9.3 to 12.9 minutes a corner in the CI run on d26938c, so the
