@@ -29,7 +29,7 @@ OSDI = ROOT / "build" / "model"
 RESET_START = 20e-9
 LOCK_HELD_CYCLES = 1000
 REFRESH_UNIT = 32 * TREF
-CP_LEAD = 16
+CP_LEAD = 64
 CORNERS = ROOT / "tests" / "cases" / "logic_slide_corners.toml"
 SLIDE_CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
 

@@ -10,6 +10,14 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from model.lock_report import settling_time  # noqa: E402
 from wolquad.measure import MeasureError, crossings, edge_errors  # noqa: E402
 
+# The logic enables the pump this many reference cycles before the detector starts. The pump
+# then still gives about 7.7 % more charge than its static figure, which decays with about
+# 78 ns (benches/cp_enable.py at ss_hot, the worst of the four corners, fitted over the first
+# ten cycles), and every close of the model carries that transient.
+PUMP_LEAD_CYCLES = 64
+PUMP_ENABLE_EXCESS = 0.077
+PUMP_ENABLE_TAU_S = 78e-9
+
 # The oscillator and both dividers are one divided-phase integrator (wq_phase_vco), so the time
 # step follows the reference and not the carrier. A caller may pass fitted values at a corner
 # under the same keys, all in SI units.
@@ -249,10 +257,12 @@ def deck(params, run, library, osdi_dir, data):
         "n_retime_master div_rst ref_retime 0 0 retime_m retime_mb vdd 0 latch_low",
         "n_retime_slave retime_m ref_retime 0 0 rst_div rst_div_b vdd 0 latch_high",
         "",
-        "* pump with its preset; it gives its full current as soon as cp_en rises",
+        "* pump with its preset and its enable transient",
         "n_pump up dn cp_en icode0 icode1 icode2 vpre vpsel vmid vend vcp vdd 0 pump_model",
         f".model pump_model wq_pump iunit={params['icp_a'] / 3:.6e} "
-        f"rpre={params['preset_tau_s'] / (params['c1_f'] + params['c2_f']):.4g}",
+        f"rpre={params['preset_tau_s'] / (params['c1_f'] + params['c2_f']):.4g} "
+        f"enable_excess={PUMP_ENABLE_EXCESS} enable_at={PUMP_LEAD_CYCLES * period:.6e} "
+        f"enable_tau={PUMP_ENABLE_TAU_S:.3e}",
         "",
         "* filter, R1 shorted while vpre is high, C1 drooping",
         f"r_1 vcp c1top {params['r1_ohm']:.6g}",

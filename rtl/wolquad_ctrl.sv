@@ -37,13 +37,13 @@ module wolquad_ctrl (
 
     // sequence lengths in reference cycles
     localparam int START_CYCLES   = 64;
-    localparam int RESTART_CYCLES = 16;
+    localparam int RESTART_CYCLES = 64;
     localparam int RACE_SETTLE    = 4;
     localparam int VEND_SETTLE    = 16;
     localparam int RACE_CYCLES    = 64;
     localparam int SYNC_CYCLES    = 3;
     localparam int TRIM_CYCLES    = 16;
-    localparam int CP_LEAD        = 16;
+    localparam int CP_LEAD        = 64;
     localparam int LOCK_TIMEOUT   = 512;
     localparam int WIN_RUN        = 32;
     localparam int WIN_LOSS       = 4;
@@ -284,7 +284,7 @@ module wolquad_ctrl (
     logic       loop_on;
     logic       divider_hold;
     logic       pump_request;
-    logic [4:0] pump_lead;
+    logic [6:0] pump_lead;
     logic       standby_now;
 
     assign standby_now = standby_sync[1];
@@ -315,11 +315,11 @@ module wolquad_ctrl (
     // cycles since the pump request, saturating
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n)
-            pump_lead <= 5'd0;
+            pump_lead <= 7'd0;
         else if (!pump_request)
-            pump_lead <= 5'd0;
-        else if (pump_lead != 5'd31)
-            pump_lead <= pump_lead + 5'd1;
+            pump_lead <= 7'd0;
+        else if (pump_lead != 7'd127)
+            pump_lead <= pump_lead + 7'd1;
     end
 
     task automatic begin_race(input logic [2:0] index);
@@ -337,14 +337,15 @@ module wolquad_ctrl (
         count_clear  <= 1'b0;
     endtask
 
-    // The pump must be on CP_LEAD cycles before the detector starts, because its source legs
-    // take over 100 ns to reach their bias. A launch here gives the release at the next rising
+    // The pump must be on CP_LEAD cycles before the detector starts, because its legs pull the
+    // dummy node down while the source legs' gates settle, and the dummy buffer takes over
+    // 600 ns to return it at its tail current. A launch here gives the release at the next rising
     // edge and the detector half a period later, which is CP_LEAD cycles after cp_en rose once
     // the pump has been requested for CP_LEAD - 2 edges.
     task automatic begin_close;
         timer        <= 13'd0;
         pump_request <= 1'b1;
-        if (pump_request && pump_lead >= 5'(CP_LEAD - 2))
+        if (pump_request && pump_lead >= 7'(CP_LEAD - 2))
             launch_release();
         state <= S_CLOSE;
     endtask
@@ -423,8 +424,11 @@ module wolquad_ctrl (
 
             case (state)
 
-                // cores start with vtune preset to vmid
+                // Cores start with vtune preset to vmid. With both codes forced the close comes
+                // straight after, so the pump's lead starts here, once the codes are forced.
                 S_START: begin
+                    if (force_band_en && force_trim_en)
+                        pump_request <= 1'b1;
                     if (timer == 13'(START_CYCLES - 1)) begin
                         cal_err <= 1'b0;
                         if (!force_band_en) begin
@@ -474,6 +478,9 @@ module wolquad_ctrl (
                 // I/Q trim, one bit per 16 cycles, then a dither between the two final codes
                 S_TRIM: begin
                     if (!trim_dither) begin
+                        // the last three bits and the dither give the pump its lead
+                        if (trim_bit == 5'b00100 && timer == 13'd0)
+                            pump_request <= 1'b1;
                         if (timer == 13'(TRIM_CYCLES - 1)) begin
                             timer <= 13'd0;
                             if (trim_bit != 5'b00001) begin
@@ -491,11 +498,8 @@ module wolquad_ctrl (
                         end
                     end else begin
                         // The code alternates every cycle and the sensor's filter averages the
-                        // two. One reading after each code cancels the filter's ripple. The pump
-                        // is enabled here, so that the close needs no wait of its own.
+                        // two. One reading after each code cancels the filter's ripple.
                         trim_code <= trim_code == trim_base ? trim_base + 5'd1 : trim_base;
-                        if (timer == 13'(TRIM_CYCLES - CP_LEAD))
-                            pump_request <= 1'b1;
                         if (timer == 13'(TRIM_CYCLES - 2))
                             dither_reading <= iq_sample;
                         if (timer == 13'(TRIM_CYCLES - 1)) begin
@@ -510,7 +514,7 @@ module wolquad_ctrl (
                 // rising edge with the preset let go, and the detector on the falling edge after.
                 S_CLOSE: begin
                     if (divider_hold) begin
-                        if (pump_lead >= 5'(CP_LEAD - 2))
+                        if (pump_lead >= 7'(CP_LEAD - 2))
                             launch_release();
                     end else begin
                         vpre          <= 1'b0;

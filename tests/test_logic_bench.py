@@ -15,8 +15,8 @@ RETIME = TYPICAL["retime_delay_s"]
 
 # closes on synthetic records
 
-def close_record(launch_cycle=40, lead=16, launch_after_fall=0.15e-9, release_delay=RETIME,
-                 detector_delay=TREF / 2, dn_pulse=None, cycles=60):
+def close_record(launch_cycle=80, lead=logic_bench.CP_LEAD, launch_after_fall=0.15e-9,
+                 release_delay=RETIME, detector_delay=TREF / 2, dn_pulse=None, cycles=100):
     """Reference rising at whole periods; one close launched after the falling edge of `launch_cycle`."""
     time = np.arange(0, cycles * TREF, STEP)
     launch = (launch_cycle + 0.5) * TREF + launch_after_fall
@@ -47,7 +47,7 @@ def test_a_close_in_order_passes():
     assert failures_of(close_record()) == []
 
 
-@pytest.mark.parametrize("lead", [15, 17, 8])
+@pytest.mark.parametrize("lead", [63, 65, 16])
 def test_a_wrong_pump_lead_fails(lead):
     failures = failures_of(close_record(lead=lead))
     assert len(failures) == 1 and "cp_en" in failures[0]
