@@ -339,6 +339,18 @@ def check_closes(waves, failures, params, count, after=0.0):
             expect(failures, np.all(waves[name][window] < VDD / 2), f"{label}: {name} high during the pump's lead")
 
 
+def refresh_spans(wakes, sleeps, leave):
+    """Time from each refresh wake to the sleep after it, and whether the last relock was still
+    running when standby ended. That one carries on as the relock after standby and is judged
+    as such, so it has no span."""
+    spans = []
+    for wake in wakes:
+        back = sleeps[(sleeps > wake) & (sleeps < leave)]
+        spans.append(float(back[0] - wake) if len(back) else np.inf)
+    running = bool(spans) and spans[-1] == np.inf
+    return (spans[:-1] if running else spans), running
+
+
 def standby_relock(name, enter, leave, stop, refresh=None, writes=()):
     writes = list(writes)
     if refresh is not None:
@@ -352,6 +364,7 @@ def standby_relock(name, enter, leave, stop, refresh=None, writes=()):
                               else enter + 20 * TREF, band)
         wakes = edges(waves, "vco_en")
         wakes = wakes[(wakes > enter) & (wakes < leave)]
+        running = False
         if refresh:
             # each refresh relock restarts the interval, and takes at most 2 us
             interval = refresh * REFRESH_UNIT
@@ -363,11 +376,11 @@ def standby_relock(name, enter, leave, stop, refresh=None, writes=()):
                 late = wakes[0] - enter - interval
                 expect(failures, 0 <= late <= 5 * TREF,
                        f"first refresh wake {late * 1e9:+.0f} ns after the interval")
-            sleeps = edges(waves, "vco_en", "fall")
-            for wake in wakes:
-                back = sleeps[sleeps > wake]
-                span = back[0] - wake if len(back) else np.inf
+            spans, running = refresh_spans(wakes, edges(waves, "vco_en", "fall"), leave)
+            for wake, span in zip(wakes, spans):
                 expect(failures, span <= 2e-6, f"refresh relock at {wake * 1e6:.1f} us took {span * 1e6:.2f} us")
+            if running:
+                notes.append(f"the refresh relock at {wakes[-1] * 1e6:.1f} us runs on past the standby's end")
             rises = edges(waves, "lock")
             expect(failures, not np.any((rises > enter) & (rises < leave)), "lock flag high during a refresh")
             if len(wakes):
@@ -377,7 +390,7 @@ def standby_relock(name, enter, leave, stop, refresh=None, writes=()):
 
         expect(failures, len(edges(waves, "vpre")[edges(waves, "vpre") > enter]) == 0,
                "preset or recalibration after standby")
-        check_closes(waves, failures, TYPICAL, len(wakes) + 1, after=enter)
+        check_closes(waves, failures, TYPICAL, len(wakes) + (0 if running else 1), after=enter)
         expect(failures, code(waves, "band") == band, "band changed through standby")
         parts = lock_time(waves, failures, leave, 2e-6, "relock")
         drift = np.interp(leave, waves["time"], waves["vtune"]) - np.interp(enter, waves["time"], waves["vtune"])

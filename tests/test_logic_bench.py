@@ -191,3 +191,22 @@ def test_a_garbled_corner_fails(tmp_path, change):
     path.write_text(text)
     with pytest.raises(logic_bench.CaseFileError):
         logic_bench.load_corners(path)
+
+
+# refresh relocks in standby
+
+def test_refresh_spans_each_wake_to_its_sleep():
+    spans, running = logic_bench.refresh_spans(np.array([1.0, 5.0]), np.array([2.7, 6.5]), 10.0)
+    assert spans == pytest.approx([1.7, 1.5]) and not running
+
+
+def test_a_relock_running_at_the_standby_end_has_no_span():
+    spans, running = logic_bench.refresh_spans(np.array([1.0, 5.0, 9.0]), np.array([2.7, 6.5]), 10.0)
+    assert spans == pytest.approx([1.7, 1.5]) and running
+
+
+def test_a_refresh_that_never_sleeps_before_the_next_wake_is_endless():
+    spans, running = logic_bench.refresh_spans(np.array([1.0, 5.0]), np.array([6.5]), 10.0)
+    assert spans[0] == pytest.approx(5.5) and not running
+    spans, running = logic_bench.refresh_spans(np.array([1.0, 5.0]), np.array([]), 10.0)
+    assert spans == [np.inf] and running

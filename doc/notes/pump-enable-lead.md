@@ -92,3 +92,38 @@ before.
 What the pump needs is vdum held at vcp while the legs come up, not only faster gates. The
 dummy buffer's output is limited to its tail current in both directions, so a buffer with a
 class-AB output (or legs that come up together from one enable edge) is the next step.
+
+## Fix: a lead of 64 cycles
+
+The logic now raises `cp_en` 64 reference cycles (819.2 ns) before the detector starts. tt and
+ff_cold were run at 64 cycles too (`python3 benches/cp_enable.py CORNER --lead 64`, schematic,
+charge into vcp in fC), and with the slow corners above every corner keeps each of the first
+ten cycles within 10 % of its static charge:
+
+| corner | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | cycle 20 | worst (%) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 147.5 | 145.9 | 144.8 | 144.1 | 143.5 | 143.1 | 142.8 | 142.5 | 142.2 | 142.0 | 140.8 | 4.8 |
+| ss_hot | 112.7 | 111.3 | 110.2 | 109.4 | 108.8 | 108.3 | 107.8 | 107.5 | 107.2 | 106.9 | 105.2 | 7.1 |
+| ss_cold | 107.0 | 106.7 | 106.5 | 106.3 | 106.2 | 106.1 | 106.0 | 105.9 | 105.9 | 105.8 | 105.8 | 1.2 |
+| ff_cold | 180.0 | 178.0 | 176.8 | 175.9 | 175.2 | 174.6 | 174.1 | 173.7 | 173.4 | 173.1 | 171.9 | 4.7 |
+
+fdiv reached the detector 518.5 ps (tt) and 516.4 ps (ff_cold) after ref_late. What is left is
+a few per cent of excess charge that decays over some tens of nanoseconds, as vdum finishes its
+climb back to vcp.
+
+The lead comes where the sequence already waits, so only the wake pays for it:
+
+| close | where the 64 cycles come from | cost |
+|---|---|---|
+| cold start and rerun, trim searched | the trim's last three bits and its dither | none |
+| both codes forced | the start sequence, from the write that forces them | none once the codes are written in its first cycle |
+| wake from standby | the cores' restart, now 64 cycles instead of 16 | 48 cycles (614 ns) of relock |
+| trim forced with the band searched, or the search ending on code 31 | a wait in the close state | up to 63 cycles |
+
+The behavioural pump (`model/wq_pump.va`) carries the transient that is left. Its current is
+`enable_excess` high from `enable_at` after `en` rises, and the excess decays with
+`enable_tau` from there. Every close of the logic's model uses the ss_hot figures, the worst
+of the four corners: 7.7 % at the detector's start, decaying with 78 ns (fitted to the excess of
+cycles 1 to 10 above, 7.1 % to 1.6 %). A pump enabled from the operating point has no excess,
+so the phase-domain runs that hold `cp_en` high are unchanged. The excess scales up and down
+alike, which the bench cannot tell apart, since it reads only the net charge.
