@@ -35,7 +35,6 @@ POWER_CORNERS = ("tt",)
 # two-run form at the other corners
 SETTLE_TIME = 3.0e-6           # phase-domain settling run
 SETTLE_STEP = 800e-12          # its first edge error, as a whole transistor run starts
-SETTLE_MAX_STEP = 200e-12      # see doc/notes/loop-run-time.md, "Settling run at a 200 ps step"
 CYCLES = 10                    # transistor run, started in lock
 STEP = 30e-12                  # added to the static error; 40 ps of movement already fails lock_ratio
 
@@ -413,8 +412,7 @@ def logic_settle_run(workdir, header, netlist, vdd, curve, fit, start_vtune, ref
     output = workdir / "settle_wave.txt"
     deck = phase_loop(transistors, supply=vdd, band=curve.band, icode=ICODE, oscillator=card,
                       vtune=start_vtune, ref_delay=TREF / 2, pfd_release=None, stop=SETTLE_TIME,
-                      output=output, netlist=netlist, header=header, logic=logic,
-                      max_step=SETTLE_MAX_STEP)
+                      output=output, netlist=netlist, header=header, logic=logic)
     path = workdir / "settle.sp"
     path.write_text(deck)
     run_ngspice(path, workdir / "settle.log")

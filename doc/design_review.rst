@@ -282,14 +282,14 @@ named corner, and model figures come from the model fed by those block simulatio
        so only the transistor loop with the logic closing it showed the fault: at tt the first
        ten cycles grew a 794 ps step to 1243 ps. Relock from standby meets the same close.
      - High
-     - Partly mended. The logic now raises ``cp_en`` 16 reference cycles before ``pfd_rst``
-       falls, with up and dn held low meanwhile, at every close. The pump is still short of
-       its static charge in the first cycles after the close (R4-5, ``pump-enable``, open).
+     - Mended with R4-5. The logic raises ``cp_en`` 64 reference cycles before ``pfd_rst``
+       falls, with up and dn held low meanwhile, at every close.
      - The settling run of bench ``loop`` at every corner, where the logic in ``d_cosim``
-       releases, enables the pump and closes: from a step of 813 to 819 ps the error has moved
-       by 3.6 ps after three cycles at ss_hot and 10.8 ps at ss_cold, against 91 ps at tt and
-       108 ps at ff_cold, and every corner still settles to a spread of 4.2 ps or less
-       (``doc/notes/loop-retimed-release.md``).
+       releases, enables the pump and closes (``signoff sim`` on commit 59722f8): from a step of
+       807 to 819 ps the first three cycles after the close move the error by 140 ps at tt,
+       89 ps at ss_hot, 125 ps at ss_cold and 132 ps at ff_cold, where the 16-cycle lead gave
+       3.6 ps at ss_hot, and every corner settles to a spread of 4.3 ps or less
+       (``doc/notes/pump-enable-lead.md``).
    * - R4-1
      - The replica in the detector starts at ``ref`` and copies only the dividers' release
        path. The logic's own flop, clock tree and route add about 0.5 to 0.65 ns to
@@ -323,7 +323,7 @@ named corner, and model figures come from the model fed by those block simulatio
        divider with the reference that the detector will see. With each corner's values, every
        point of the band table slid across one step locks inside 0.4 to 1.3 V: lowest vtune
        0.453 V at tt, 0.447 V at ss_hot, 0.456 V at ss_cold and 0.471 V at ff_cold, highest
-       1.022 V (ss_hot).
+       1.021 V (ss_hot).
      - ``benches/bias_tt.sp`` at nine process, supply and temperature points
        (``doc/notes/bias-vend-supply.md``), and the four slide cases of bench ``logic`` at
        each corner's latency, replica, retiming delay, vend and band table from bench
@@ -359,10 +359,16 @@ named corner, and model figures come from the model fed by those block simulatio
        corners: the sink legs pull the dummy node down while the source legs are still off,
        and the dummy node's buffer brings it back at about 20 uA into 10 pF.
      - High
-     - Not mended yet. A lead of 64 reference cycles brings every one of the first ten cycles
-       within 10 % at ss_hot (7.1 %) and ss_cold (1.2 %). Three changes to the pump (a boost
-       of the source bias for 50 ns, larger dummy-buffer tails during the boost, kick
-       capacitors on the leg gates) left cycle 1 at about 110 to 125 fC against 130 fC in the
-       twentieth cycle at tt (``pump-enable``, open).
-     - ``benches/cp_enable.py`` at every corner, with the detector and pump on transistors and
-       fdiv 500 ps after ``ref_late`` (``doc/notes/pump-enable-lead.md``).
+     - The logic raises ``cp_en`` 64 reference cycles before the detector starts. The lead
+       runs inside the trim search and the start sequence, so only the wake from standby
+       waits for it (relock 1.71 us). Every one of the first ten cycles is within 10 % of the
+       static charge: worst 4.8 % at tt, 7.1 % at ss_hot, 1.2 % at ss_cold and 4.7 % at
+       ff_cold. Three changes to the pump itself (a boost of the source bias for 50 ns, larger
+       dummy-buffer tails during the boost, kick capacitors on the leg gates) did not get
+       there and are recorded. The behavioural pump carries the excess that is left (7.7 %
+       decaying with 78 ns, the ss_hot figures) at every close of the logic's model.
+     - ``benches/cp_enable.py --lead 64`` at every corner, with the detector and pump on
+       transistors and fdiv 500 ps after ``ref_late`` (``doc/notes/pump-enable-lead.md``); the
+       settling runs of bench ``loop`` (R3-13); rows ``cold_lock`` and ``relock`` of bench
+       ``model`` with the transient in the model, and bench ``logic``, which checks the 64-cycle
+       lead at every close (``tests/test_pump_model.py`` for the model's transient).

@@ -32,50 +32,43 @@ the logic's vend race on the band above, and at every corner the band above reac
 Bench `loop` runs the two-run form at every corner. A release run of the whole transistor loop,
 with the detector in reset, gives the oscillator's free-running frequency, the detector's
 retiming delay and the divider latency, and the tuning curve fitted to the open-loop transistor
-runs is moved onto it. A settling run follows, with the oscillator and dividers as one phase
+runs is moved onto it. The settling run follows, with the oscillator and dividers as one phase
 integrator, bias, PFD, pump and filter as transistors, and the logic in `d_cosim`. The logic
-holds band, trim and pump code through its forced-code registers, raises `cp_en` 16 reference
+holds band, trim and pump code through its forced-code registers, raises `cp_en` 64 reference
 cycles before the close, launches `div_rst` on a falling reference edge so that the detector's
 retiming flop releases the dividers on the next rising one, starts the detector half a period
 later and raises `lock`. The first divider edge meets a step of about 800 ps at the detector.
-Two short transistor runs with one active edge pair each then find the error at which the
-pump's charge is zero, which is the whole loop's own static error. Last, ten reference cycles
-of the whole loop on transistors, with the codes that the logic held, start from the settled
-vtune and that error plus 30 ps. Every edge error is taken at the detector's inputs, against
-`ref_late`, the reference after the detector's replica of the release path. The transistor runs
-release the dividers through the retiming flop too, and move the reference only after the
-releasing edge (`doc/notes/loop-retimed-release.md`).
+Beside the settling run, two short transistor runs with one active edge pair each find the
+error at which the pump's charge is zero, which is the whole loop's own static error. Last, ten
+reference cycles of the whole loop on transistors, with the codes that the logic holds, start
+from the fitted lock point and that error plus 30 ps. The bench then checks that they started
+within 5 mV of the vtune where the settling run settled. Every edge error is taken at the
+detector's inputs, against `ref_late`, the reference after the detector's replica of the
+release path. The transistor runs release the dividers through the retiming flop too, and move
+the reference only after the releasing edge (`doc/notes/loop-retimed-release.md`).
 
 Figures below come from `signoff sim signoff/wolquad.toml loop --corner C` runs of the bench on
-commit 952b347 (tt, ss_hot, ff_cold) and d8c0bc1 (ss_cold), schematic, on a machine at a load
-of 8 to 10 on 8 cores. Times are from rst_n's release. In these runs the transistor runs
-released the dividers on the first reference edge (6.4 ns), read the free-running frequency
-from 25.6 ns, and the behavioural model ran at a 20 ps step. The model's agreement at ss_cold,
-22.1 %, misses its row there, so the transistor runs now release on the second edge and read
-from 38.4 ns, as before the retiming, and the model runs at a 2 ps step. The release, balance
-and cycles runs and the model, rerun in that form from the settling runs above (a script around
-the bench's own functions, not committed, schematic), gave an agreement of 7.5 % at tt, 11.3 % at
-ss_cold and 4.7 % at ff_cold, with ratio and correction within 0.001 and 1 % of the table's;
-ss_hot was not rerun.
+commit 59722f8, schematic, the four corners side by side with bench `logic` and two runs of bench
+`model` on an otherwise idle 8-core machine. Times are from rst_n's release.
 
 | figure | tt | ss_hot | ss_cold | ff_cold | limit | row |
 |---|---|---|---|---|---|---|
-| lock spread, last ten cycles of the settling run (ps) | 1.01 | 4.20 | 1.33 | 2.77 | at most 10 | `lock_typical`, `lock` |
-| starting edge error (ps) | 816 | 813 | 816 | 819 | at least 500 | `lock_step` |
-| output cycles per reference cycle | 31.9945 | 31.9951 | 32.0046 | 31.9962 | 31.99 to 32.01 | `lock_ratio` |
-| error removed in ten cycles (%) | 54.4 | 68.9 | 54.7 | 32.0 | at least 10 | `lock_correction` |
-| model against transistors (% of the step) | 17.3 | 17.1 | 22.1 (missed) | 4.9 | at most 20 | `model_agreement` |
-| lock flag rises, settling run (µs) | 1.86 | 1.86 | 1.86 | 1.86 | | |
-| whole loop's own static error (ps) | −12.4 | −2.9 | +0.9 | −16.6 | | |
-| settled vtune (V) | 0.646 | 0.514 | 0.636 | 0.618 | | |
+| lock spread, last ten cycles of the settling run (ps) | 0.70 | 4.29 | 1.89 | 1.96 | at most 10 | `lock_typical`, `lock` |
+| starting edge error (ps) | 816 | 807 | 816 | 819 | at least 500 | `lock_step` |
+| output cycles per reference cycle | 31.9948 | 31.9961 | 32.0056 | 31.9960 | 31.99 to 32.01 | `lock_ratio` |
+| error removed in ten cycles (%) | 50.1 | 54.6 | 67.3 | 33.6 | at least 10 | `lock_correction` |
+| model against transistors (% of the step) | 8.8 | 6.9 | 10.4 | 4.7 | at most 20 | `model_agreement` |
+| error after the first three cycles of the settling run (ps) | 676 | 718 | 692 | 687 | | |
+| lock flag rises, settling run (µs) | 1.77 | 1.77 | 1.77 | 1.77 | | |
+| whole loop's own static error (ps) | −13.0 | −2.8 | +0.9 | −16.8 | | |
+| settled vtune (V) | 0.647 | 0.514 | 0.638 | 0.618 | | |
 | power, four phases into 100 fF (mW) | 26.3 | | | | at most 40 | `power` |
-| run time (min) | 84 | 65 | 65 | 94 | | |
+| run time (min) | 13.8 | 14.1 | 13.5 | 15.9 | | |
 
-The logic closes the loop 1.02 µs after reset, after its 64-cycle start sequence, and raises
-`lock` 0.84 µs later at its first window check that can pass. The spread at ss_hot is the slow
-tail of the filter's zero (about 0.6 µs), still moving the error by about 0.4 ps a cycle at the
-end of the 3 µs run, and the first three cycles after the close hardly move the error at
-ss_hot, because the pump is not yet at its static current (`pump-enable`).
+The logic closes the loop 0.93 µs after reset, at the end of its 64-cycle start sequence, in
+which the pump's 64-cycle lead runs once the codes are forced, and raises `lock` 0.84 µs later
+at its first window check that can pass. The spread at ss_hot is the slow tail of the filter's
+zero (about 0.6 µs), still moving the error by about 0.4 ps a cycle at the end of the 3 µs run.
 
 `make lock-transistor` runs the whole loop on transistors at tt for 1.6 µs instead, with the
 codes and the release from sources and the reference moved 0.8 ns earlier after the releasing
@@ -104,18 +97,19 @@ step, trim crossing and sensor offset of these runs are the logic model's typica
 trim search takes the same 96 cycles whatever it finds). In these runs the detector's replica
 is a second copy of the reference source, later by the measured replica delay, and the
 detector's retiming flop is a flop clocked by a copy of the reference later by the flop's
-measured delay, read from `rst_div` in the bench's oscillator runs. Figures come from
-`signoff sim signoff/wolquad.toml model --corner C` runs on commit 952b347 (tt, ff_cold) and
-62f5fbc (ss_hot, ss_cold), which differ only in the standby leak's operating point (schematic
-blocks, on a machine at a load of 8 to 10 on 8 cores).
+measured delay, read from `rst_div` in the bench's oscillator runs. Each close of these runs
+has the pump's enable transient that is left after its 64-cycle lead (7.7 % more current at
+the detector's start, decaying with 78 ns, the ss_hot figures of `benches/cp_enable.py`).
+Figures come from `signoff sim signoff/wolquad.toml model --corner C` runs on commit 59722f8
+(schematic blocks, two or four runs side by side with bench `loop` and `logic` on 8 cores).
 
 | figure | tt | ss_hot | ss_cold | ff_cold | limit | row |
 |---|---|---|---|---|---|---|
 | closed-loop bandwidth (MHz) | 2.06 | 1.75 | 2.53 | 1.38 | 1.5 to 3 | `bandwidth` |
 | phase margin (deg) | 60.4 | 61.8 | 59.9 | 55.2 | at least 55 | `phase_margin` |
 | reference spur (dBc) | −87.7 | −82.5 | −81.9 | −94.3 | at most −40 | `ref_spur` |
-| cold lock, logic in `d_cosim` (µs) | 8.61 | 9.70 | 9.68 | 8.59 | at most 15 | `cold_lock` |
-| relock after 52.3 µs of standby (µs) | 1.09 | 1.09 | 1.09 | 1.09 | at most 2 | `relock` |
+| cold lock, logic in `d_cosim` (µs) | 8.61 | 9.66 | 9.78 | 8.64 | at most 15 | `cold_lock` |
+| relock after 52.3 µs of standby (µs) | 1.71 | 1.71 | 1.71 | 1.71 | at most 2 | `relock` |
 | lock point (band, vtune) | 9, 0.603 V | 13, 0.491 V | 13, 0.605 V | 4, 0.564 V | | |
 | Kvco at lock, ±50 mV (MHz/V) | 67.1 | 61.0 | 85.3 | 42.1 | | |
 | pump current at icode 2 (µA) | 288 | 238 | 240 | 346 | | |
@@ -125,10 +119,11 @@ blocks, on a machine at a load of 8 to 10 on 8 cores).
 | divider latency from `rst_div` (ps) | 706 | 887 | 940 | 566 | | |
 | detector's replica, ref to ref_late (ps) | 813 | 1057 | 1138 | 638 | | |
 | release error at the bench's release phase (ps) | +18.7 | −6.2 | −48.0 | +27.9 | | |
-| run time (min) | 12.8 | 26.8 | 20.6 | 22.3 | | |
+| run time (min) | 9.6 | 9.9 | 5.4 | 7.1 | | |
 
-Relock is the same 1.09 µs at every corner, because the loop is settled by the time the
-logic's first lock window can pass. With the flop's delay at the head of the replica, the
+Relock is the same 1.71 µs at every corner, because the loop is settled by the time the
+logic's first lock window can pass. Of it, 0.82 µs is the cores' restart, which is as long as
+the pump's 64-cycle lead. With the flop's delay at the head of the replica, the
 release error no longer grows with the logic's clock-to-output, and the release error over every
 release phase and launch comes from `make release-error` (bench `div` at the four corners,
 schematic, on commit 62f5fbc):
@@ -216,15 +211,16 @@ at tt and 125 °C.
 
 ### Logic
 
-Bench `logic` (`signoff sim signoff/wolquad.toml logic --corner tt`, run on commit 62f5fbc on a
-shared machine in 23 minutes) runs the Icarus reset test and 25 cases of the logic in `d_cosim`
-around the behavioural loop at its typical values, except the band-table slide, which runs as
-one case at each corner's values from bench `model` (`tests/cases/logic_slide_corners.toml`).
-It gave no failure, 25 cases and no unknown output after reset (rows `logic_bench`,
-`logic_cases`, `logic_reset`). In that model the loop locks from reset in 8.4 µs, lock holds for
-over 1000 cycles with −50 to +50 ps of static offset, relock takes 1.09 µs, and at every corner
-each point of the band table slid across one step in 1 MHz steps locks inside 0.4 to 1.3 V
-(lowest 0.447 V, at ss_hot; highest 1.022 V).
+Bench `logic` (`signoff sim signoff/wolquad.toml logic --corner tt`, run on commit e6cfd28, in
+about 13 minutes beside two runs of bench `model`) runs the Icarus reset test and 25 cases of
+the logic in `d_cosim` around the behavioural loop at its typical values, except the band-table
+slide, which runs as one case at each corner's values from bench `model`
+(`tests/cases/logic_slide_corners.toml`). It gave no failure, 25 cases and no unknown output
+after reset (rows `logic_bench`, `logic_cases`, `logic_reset`). In that model the loop locks
+from reset in 8.4 µs, lock holds for over 1000 cycles with −50 to +50 ps of static offset,
+relock takes 1.71 µs, every close has `cp_en` 64 cycles ahead with up and dn low, and at every
+corner each point of the band table slid across one step in 1 MHz steps locks inside 0.4 to 1.3
+V (lowest 0.447 V, at ss_hot; highest 1.021 V).
 
 ## Blocks
 
@@ -286,13 +282,13 @@ signoff's. The pump's benches run at any corner with `python3 benches/cp_corner.
 5 minutes, `cp_preset_tt.sp` for the preset, 5 to 6 minutes, and `cp_droop_tt.sp` for C1's
 droop in standby, 10 seconds. `python3 benches/cp_enable.py CORNER [--lead N]` gives the pump's
 charge in each of the first cycles after the detector's release, with cp_en raised N reference
-cycles before it (6.5 to 8 minutes a corner at 16 cycles).
+cycles before it (8 to 15 minutes a corner at the logic's 64 cycles).
 
 ## Benches
 
 | bench | what it runs | rows | time of one run |
 |---|---|---|---|
-| `loop` (`benches/loop.py`) | the band search at vmid and the logic's vend race on the band above, then the two-run form at every corner: a release run, the settling run with the logic in `d_cosim` around the fitted phase-domain oscillator and transistor bias, PFD, pump and filter, two balance runs side by side, ten transistor cycles, and the behavioural loop on the same step | `lock_typical`, `lock`, `lock_step`, `lock_ratio`, `lock_correction`, `power`, `model_agreement` | 69 to 83 min (ff_cold 82.6) |
+| `loop` (`benches/loop.py`) | the band search at vmid and the logic's vend race on the band above, then the two-run form at every corner: a release run, then side by side the settling run with the logic in `d_cosim` around the fitted phase-domain oscillator and transistor bias, PFD, pump and filter and the transistor runs (two balance runs side by side, then ten cycles), and the behavioural loop on the same step | `lock_typical`, `lock`, `lock_step`, `lock_ratio`, `lock_correction`, `power`, `model_agreement` | 69 to 83 min (ff_cold 82.6) |
 | `model` (`benches/model.py`) | block measurements at the calibration's lock point (12 ns open-loop points read from 5 ns, the lock band alone at the three table voltages), the fitted linear loop, a six-cycle spur run, and the logic in `d_cosim` around the fitted model from reset and from standby | `bandwidth`, `phase_margin`, `ref_spur`, `cold_lock`, `relock` (`jitter` not printed yet) | 16.9 to 21.4 min |
 | `vco` (`benches/vco.sp`) | the QVCO fed by the bias block and loaded by the four buffers and the divide-by-2 with its dummy, over 16 bands: a start with Q an eighth of a cycle ahead released from full swing at 0.85 V (16 ns, which also gives the 0.85 V frequency and the power), starts with I ahead at 0.4 and 1.3 V released near the settled swing (8 ns each) and the tank resistance at 0.4 V, with the divider held in reset for each operating point, at −40 and 125 °C | `range_low`, `range_high`, `band_overlap`, `iq_order`, and the gain `startup_gain`, whose goal signoff cannot judge (`signoff/pending`) | 18.0 to 26.2 min |
 | `logic` (`benches/logic.py`) | Icarus reset test, then 25 cases of the logic in `d_cosim` around the behavioural loop, the band-table slide as one case at each corner's values | `logic_bench`, `logic_cases`, `logic_reset` | 21.1 min |
@@ -322,12 +318,14 @@ Everything that is not met or not built yet is listed in `signoff/pending` with 
 The logic runs on the reference. After reset it starts the bias and the cores, races the
 divider against `ref_late` (the reference after the detector's replica) once for each band bit
 with vtune preset to vmid, runs a fifth race at vend, trims the I/Q phase by successive
-approximation from the sensor, and closes the loop. It raises cp_en 16 reference cycles before
-the close, with the detector held in reset, launches div_rst on a falling reference edge so that
+approximation from the sensor, and closes the loop. It raises cp_en 64 reference cycles before
+the close, with the detector held in reset. That lead runs inside the trim search, so only a
+wake from standby waits for it. The logic launches div_rst on a falling reference edge so that
 the detector's retiming flop releases the dividers on the next rising edge, and lets pfd_rst
-fall on the falling edge after that. It then watches lock, and reruns the search when lock is lost or does not come
-within 512 cycles of closing. The second timeout sets `cal_err` and holds the codes. In standby
-it keeps every code and wakes the loop for a short relock at the refresh interval.
+fall on the falling edge after that. It then watches lock, and reruns the search when lock is
+lost or does not come within 512 cycles of closing. The second timeout sets `cal_err` and holds
+the codes. In standby it keeps every code and wakes the loop for a short relock at the
+refresh interval.
 
 Writes take effect on the next reference edge. `reg_rdata` follows `reg_addr`. Unused bits and
 addresses 9 to 15 read 0.

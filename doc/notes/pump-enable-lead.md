@@ -127,3 +127,18 @@ of the four corners: 7.7 % at the detector's start, decaying with 78 ns (fitted 
 cycles 1 to 10 above, 7.1 % to 1.6 %). A pump enabled from the operating point has no excess,
 so the phase-domain runs that hold `cp_en` high are unchanged. The excess scales up and down
 alike, which the bench cannot tell apart, since it reads only the net charge.
+
+## In the loop
+
+The settling runs of bench `loop` (`signoff sim signoff/wolquad.toml loop --corner C` on commit
+59722f8, schematic bias, detector, pump and filter, the logic in `d_cosim` with its codes
+forced) close 0.93 µs after reset, with the pump enabled 64 cycles before. The first three
+cycles after the close now take the error down at every corner, where with the 16-cycle lead
+they had moved an 813 ps error by 3.6 ps at ss_hot:
+
+| corner | step (ps) | error after three cycles (ps) | moved (ps) | spread, last ten cycles (ps) |
+|---|---|---|---|---|
+| tt | 815.9 | 675.7 | 140.2 | 0.70 |
+| ss_hot | 807.3 | 718.1 | 89.2 | 4.29 |
+| ss_cold | 816.4 | 691.7 | 124.7 | 1.89 |
+| ff_cold | 818.6 | 686.7 | 131.9 | 1.96 |
