@@ -285,10 +285,10 @@ named corner, and model figures come from the model fed by those block simulatio
      - Mended with R4-5. The logic raises ``cp_en`` 64 reference cycles before ``pfd_rst``
        falls, with up and dn held low meanwhile, at every close.
      - The settling run of bench ``loop`` at every corner, where the logic in ``d_cosim``
-       releases, enables the pump and closes (``signoff sim`` on commit 59722f8): from a step of
-       807 to 819 ps the first three cycles after the close move the error by 140 ps at tt,
-       89 ps at ss_hot, 125 ps at ss_cold and 132 ps at ff_cold, where the 16-cycle lead gave
-       3.6 ps at ss_hot, and every corner settles to a spread of 4.3 ps or less
+       releases, enables the pump and closes (``signoff sim`` on commit 8761c5f): from a step of
+       813 to 818 ps the first three cycles after the close move the error by 140 ps at tt,
+       90 ps at ss_hot, 124 ps at ss_cold and 132 ps at ff_cold, where the 16-cycle lead gave
+       3.6 ps at ss_hot, and every corner settles to a spread of 3.2 ps or less
        (``doc/notes/pump-enable-lead.md``).
    * - R4-1
      - The replica in the detector starts at ``ref`` and copies only the dividers' release

@@ -48,22 +48,22 @@ release path. The transistor runs release the dividers through the retiming flop
 the reference only after the releasing edge (`doc/notes/loop-retimed-release.md`).
 
 Figures below come from `signoff sim signoff/wolquad.toml loop --corner C` runs of the bench on
-commit 59722f8, schematic, the four corners side by side with bench `logic` and two runs of bench
-`model` on an otherwise idle 8-core machine. Times are from rst_n's release.
+commit 8761c5f, schematic, the four corners side by side with one run of bench `vco` on an
+otherwise idle 8-core machine. Times are from rst_n's release.
 
 | figure | tt | ss_hot | ss_cold | ff_cold | limit | row |
 |---|---|---|---|---|---|---|
-| lock spread, last ten cycles of the settling run (ps) | 0.70 | 4.29 | 1.89 | 1.96 | at most 10 | `lock_typical`, `lock` |
-| starting edge error (ps) | 816 | 807 | 816 | 819 | at least 500 | `lock_step` |
+| lock spread, last ten cycles of the settling run (ps) | 0.60 | 3.16 | 1.71 | 2.73 | at most 10 | `lock_typical`, `lock` |
+| starting edge error (ps) | 816 | 813 | 815 | 818 | at least 500 | `lock_step` |
 | output cycles per reference cycle | 31.9948 | 31.9961 | 32.0056 | 31.9960 | 31.99 to 32.01 | `lock_ratio` |
 | error removed in ten cycles (%) | 50.1 | 54.6 | 67.3 | 33.6 | at least 10 | `lock_correction` |
 | model against transistors (% of the step) | 8.8 | 6.9 | 10.4 | 4.7 | at most 20 | `model_agreement` |
-| error after the first three cycles of the settling run (ps) | 676 | 718 | 692 | 687 | | |
+| error after the first three cycles of the settling run (ps) | 675 | 723 | 691 | 686 | | |
 | lock flag rises, settling run (µs) | 1.77 | 1.77 | 1.77 | 1.77 | | |
 | whole loop's own static error (ps) | −13.0 | −2.8 | +0.9 | −16.8 | | |
-| settled vtune (V) | 0.647 | 0.514 | 0.638 | 0.618 | | |
+| settled vtune (V) | 0.647 | 0.514 | 0.637 | 0.618 | | |
 | power, four phases into 100 fF (mW) | 26.3 | | | | at most 40 | `power` |
-| run time (min) | 13.8 | 14.1 | 13.5 | 15.9 | | |
+| run time (min) | 15.7 | 17.9 | 14.6 | 16.9 | | |
 
 The logic closes the loop 0.93 µs after reset, at the end of its 64-cycle start sequence, in
 which the pump's 64-cycle lead runs once the codes are forced, and raises `lock` 0.84 µs later

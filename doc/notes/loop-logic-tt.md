@@ -83,7 +83,8 @@ not found yet. At the wiring run's rate the 1.6 µs run would take about two hou
 
 In the wiring run the first ten cycles grew the error from 794 to 1243 ps, because the pump
 pulled vtune down for about 70 ns after the logic enabled it (loop-pump-enable.md). That is a
-design fault of the close, not of the bench, listed as `pump-enable` in the open items.
+design fault of the close, not of the bench. The logic now enables the pump 64 cycles ahead
+(pump-enable-lead.md).
 
 ## Final run
 

@@ -95,3 +95,52 @@ as without it. At ff_cold the second open-loop run (band 4 from the band-8 nodes
 `xpll.xvco.xcore_q.xv_v0n`, so the operating point reached from the nodeset was not a usable one.
 The nodeset was taken out. The tt run of the table below still had it, and its lock point matched
 the run without it.
+
+## Settling run beside the transistor runs
+
+In the CI run on a clean clone of commit 864176a the two-run form took 69 to 83 minutes a corner,
+against a share of 30, and its settling run with the logic was 30 to 34 minutes of it. The
+transistor runs waited for the settling run only for three things: the codes that the logic
+holds, the settled vtune to start from, and the static error to place the balance runs around.
+The codes are the ones that the bench writes into the forced-code registers, and the settling
+run still fails when the logic holds others. The transistor runs now start from the fitted lock
+point (moved onto the release run, less the vtune that the oscillator's start-up leaves behind),
+and the bench checks afterwards, as before, that the ten cycles started within 5 mV of the vtune
+where the settling run settled. The balance runs are placed at −10 and −40 ps, which lie around
+or near the transistor loop's own static error at every corner (−17 to +1 ps so far), and the
+balance point is interpolated or extrapolated from them as before. So the settling run runs in
+a thread beside the two balance runs and then the ten cycles, and the bench's time is the lock
+point, the release run and the longer of the two branches.
+
+The runs on commit 8761c5f (`signoff sim signoff/wolquad.toml loop --corner C`, schematic, the
+four corners side by side with one run of bench `vco` on an otherwise idle 8-core machine) met
+every row of the bench at every corner and started the ten cycles 0.2 to 0.8 mV from the
+settled vtune. Their times in seconds:
+
+| corner | lock point | release | balance runs | ten cycles | settling run | model | whole |
+|---|---|---|---|---|---|---|---|
+| tt | 197 | 93 | 145, 145 | 236 | 595 | 57 | 942 |
+| ss_hot | 240 | 103 | 134, 141 | 193 | 537 | 193 | 1075 |
+| ss_cold | 104 | 91 | 73, 77 | 281 | 589 | 88 | 873 |
+| ff_cold | 166 | 129 | 187, 188 | 268 | 621 | 95 | 1013 |
+
+The settling run is now the longer branch by two to five minutes.
+
+### Attempt: the settling run at a 200 ps step
+
+The settling run's step limit was raised from 20 to 200 ps. The phase-domain oscillator runs at
+the divided frequency, so the limit only matters between edges. The tt and ss_hot decks of the
+runs on commit 59722f8 were run again stand-alone with the 20 ps limit (`ngspice -b` on a copy of
+each deck, schematic):
+
+| corner | step limit (ps) | time points | CPU (s) | first error (ps) | spread (ps) | static error (ps) | settled vtune (V) |
+|---|---|---|---|---|---|---|---|
+| tt | 200 | 56,156 | 240 | 815.93 | 0.70 | −24.11 | 0.64690 |
+| tt | 20 | 160,948 | 506 | 815.68 | 0.60 | −24.21 | 0.64690 |
+| ss_hot | 200 | 54,351 | | 807.33 | 4.29 | −19.67 | 0.51425 |
+| ss_hot | 20 | 156,679 | 461 | 812.90 | 3.16 | −20.11 | 0.51435 |
+
+The ss_hot deck at 200 ps was not run stand-alone, so its CPU time is not given. The 200 ps
+limit halves the run's CPU time at tt, but at ss_hot it moves the first error by 5.6 ps and
+the spread, which row `lock` judges, by 1.1 ps. With the settling run now beside the transistor
+runs, it is no longer the longest branch by much, so the limit stays at 20 ps.

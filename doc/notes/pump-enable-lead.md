@@ -1,5 +1,7 @@
 # The pump is not settled 16 cycles after its enable
 
+Fixed by a lead of 64 cycles (last sections).
+
 The logic raises cp_en 16 reference cycles (204.8 ns) before pfd_rst falls, with up and dn held
 low by pfd_rst meanwhile, at every close. The pump must then give its static charge from the
 detector's first cycle: each of the first ten cycles within 10 % of the charge of a settled
@@ -131,14 +133,14 @@ alike, which the bench cannot tell apart, since it reads only the net charge.
 ## In the loop
 
 The settling runs of bench `loop` (`signoff sim signoff/wolquad.toml loop --corner C` on commit
-59722f8, schematic bias, detector, pump and filter, the logic in `d_cosim` with its codes
+8761c5f, schematic bias, detector, pump and filter, the logic in `d_cosim` with its codes
 forced) close 0.93 µs after reset, with the pump enabled 64 cycles before. The first three
 cycles after the close now take the error down at every corner, where with the 16-cycle lead
 they had moved an 813 ps error by 3.6 ps at ss_hot:
 
 | corner | step (ps) | error after three cycles (ps) | moved (ps) | spread, last ten cycles (ps) |
 |---|---|---|---|---|
-| tt | 815.9 | 675.7 | 140.2 | 0.70 |
-| ss_hot | 807.3 | 718.1 | 89.2 | 4.29 |
-| ss_cold | 816.4 | 691.7 | 124.7 | 1.89 |
-| ff_cold | 818.6 | 686.7 | 131.9 | 1.96 |
+| tt | 815.7 | 675.4 | 140.3 | 0.60 |
+| ss_hot | 812.9 | 723.3 | 89.6 | 3.16 |
+| ss_cold | 815.0 | 691.2 | 123.8 | 1.71 |
+| ff_cold | 818.4 | 686.2 | 132.2 | 2.73 |
