@@ -126,7 +126,7 @@ case stands in ``signoff/pending``.
      - High
      - The logic wakes the loop for a short relock at a register-set interval of up to
        104 us. C1 droops by at most 8.7 mV/ms, so that interval leaves under 1 mV.
-     - Bench ``logic``: relock after 103.9 us of standby in 1.09 us and refresh wakes each back
+     - Bench ``logic``: relock after 103.9 us of standby in 1.71 us and refresh wakes each back
        in standby within 2 us, in the model with a replica of the release path. Row
        ``relock`` is pending.
    * - R2-4
@@ -304,8 +304,8 @@ named corner, and model figures come from the model fed by those block simulatio
        the release error over release phases and launches of 0, 0.75 and 1.5 ns after the
        falling edge is -198.0 to +198.8 ps at tt, -207.9 to +188.9 ps at ss_hot, -198.5 to
        +197.7 ps at ss_cold and -188.4 to +208.4 ps at ff_cold; the launch moves it by less
-       than 0.2 ps. Relock
-       with the flop's measured delay in the model is 1.09 us at every corner.
+       than 0.2 ps. Relock with the flop's measured delay in the model is 1.71 us at every
+       corner, 0.82 us of it the cores' restart, which holds the pump's 64-cycle lead (R4-5).
      - ``make release-error`` (bench ``div`` at each corner through the flop,
        ``doc/notes/pfd-release-retiming.md``), and row ``relock`` of bench ``model``, which
        measures the flop's delay (``retime_delay_ps``: 125.6, 164.2, 149.6 and 99.5 ps) and
