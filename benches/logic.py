@@ -2,6 +2,7 @@
 """Self-checking bench of the logic: Icarus reset test, then its loops closed around the model."""
 
 import argparse
+import concurrent.futures
 import json
 import os
 import re
@@ -30,6 +31,9 @@ RESET_START = 20e-9
 LOCK_HELD_CYCLES = 1000
 REFRESH_UNIT = 32 * TREF
 CP_LEAD = 64
+
+# cases run two at a time, one ngspice process each, so that the bench fits its CI share
+CASE_WORKERS = 2
 CORNERS = ROOT / "tests" / "cases" / "logic_slide_corners.toml"
 SLIDE_CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
 
@@ -610,6 +614,27 @@ def simulate(folder, params, run, keep=False):
     return waves
 
 
+def run_case(case, workdir, keep):
+    """Every point of one case: its failures, notes, whether ngspice failed, and its time."""
+    started = clock.time()
+    messages, notes = [], []
+    crashed = bool(case.error)
+    if case.error:
+        messages.append(case.error)
+    for label, params, run, judge in case.points:
+        point_messages, point_notes = [], []
+        try:
+            waves = simulate(workdir / case.name / label, params, run, keep)
+            judge(waves, point_messages, point_notes)
+        except (SimulationError, MeasureError) as error:
+            point_messages.append(str(error))
+            crashed = crashed or isinstance(error, SimulationError)
+        prefix = f"{label}: " if label else ""
+        messages += [prefix + message for message in point_messages]
+        notes += [prefix + note for note in point_notes]
+    return messages, notes, crashed, clock.time() - started
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--short", action="store_true", help="a few cases, for development")
@@ -644,27 +669,14 @@ def main():
         unknowns = None
         crashed = True
     chosen = [case for case in cases(args.short) if not args.only or args.only in case.name]
-    for case in chosen:
-        started = clock.time()
-        messages, notes = [], []
-        if case.error:
-            messages.append(case.error)
-            crashed = True
-        for label, params, run, judge in case.points:
-            point_messages, point_notes = [], []
-            try:
-                waves = simulate(workdir / case.name / label, params, run, args.keep)
-                judge(waves, point_messages, point_notes)
-            except (SimulationError, MeasureError) as error:
-                point_messages.append(str(error))
-                crashed = crashed or isinstance(error, SimulationError)
-            prefix = f"{label}: " if label else ""
-            messages += [prefix + message for message in point_messages]
-            notes += [prefix + note for note in point_notes]
-        verdict = "pass" if not messages else "FAIL: " + "; ".join(messages)
-        detail = f" ({'; '.join(notes)})" if notes else ""
-        print(f"case {case.name}: {verdict}{detail} [{clock.time() - started:.0f} s]", flush=True)
-        failures += len(messages)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=CASE_WORKERS) as pool:
+        results = pool.map(lambda case: run_case(case, workdir, args.keep), chosen)
+        for case, (messages, notes, case_crashed, seconds) in zip(chosen, results):
+            verdict = "pass" if not messages else "FAIL: " + "; ".join(messages)
+            detail = f" ({'; '.join(notes)})" if notes else ""
+            print(f"case {case.name}: {verdict}{detail} [{seconds:.0f} s]", flush=True)
+            failures += len(messages)
+            crashed = crashed or case_crashed
 
     print(f"failures = {failures}")
     print(f"cases = {len(chosen)}")

@@ -664,7 +664,9 @@ def two_runs(workdir, header, netlist, vdd, curve, log):
     # the settled vtune and the held codes are checked against it when the settling run ends.
     codes = {"band": curve.band, "trim": TRIM_CODE, "icode": ICODE}
     preset = vtune_center - (free["start_vtune"] - free["preset"])
-    with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
+    # The transistor runs take one after another the time that the settling run takes, so the
+    # bench never runs more than two simulations at once.
+    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
         settling = pool.submit(timed, log, "settle", logic_settle_run, workdir, header, netlist,
                                vdd, curve, fit, vtune_center, free["ref_lag"], free["latency"],
                                free["release_delay"])
@@ -672,10 +674,9 @@ def two_runs(workdir, header, netlist, vdd, curve, log):
         # The whole loop balances at an error of its own, because the transistor dividers drive
         # the detector with slower edges. Two runs with one active edge pair each find it from
         # the pump's charge.
-        runs = [pool.submit(timed, log, f"balance_{index}", balance_run, workdir,
-                            f"balance_{index}", header, netlist, vdd, codes, preset, free, error)
-                for index, error in enumerate(BALANCE_ERRORS)]
-        balance = [run.result() for run in runs]
+        balance = [timed(log, f"balance_{index}", balance_run, workdir, f"balance_{index}", header,
+                         netlist, vdd, codes, preset, free, error)
+                   for index, error in enumerate(BALANCE_ERRORS)]
         static, gain = balance_point([(run["error"], run["kick"]) for run in balance])
 
         # ten cycles on transistors from the transistor loop's static error plus the step
