@@ -124,7 +124,10 @@ settled vtune. Their times in seconds:
 | ss_cold | 104 | 91 | 73, 77 | 281 | 589 | 88 | 873 |
 | ff_cold | 166 | 129 | 187, 188 | 268 | 621 | 95 | 1013 |
 
-The settling run is now the longer branch by two to five minutes.
+The settling run is now the longer branch by two to five minutes. So from commit c590977 on the
+two balance runs run one after the other, and each loop run has two simulations at most. Its
+runs at tt and ff_cold (`signoff sim`, side by side, schematic) gave the same figures as above in
+912 and 999 s, the balance runs taking 73 to 117 s each.
 
 ### Attempt: the settling run at a 200 ps step
 

@@ -1,0 +1,36 @@
+# CI time on 8 cores
+
+The CI time table (architecture, Budgets) gives the whole CI 75 minutes on 8 cores and each
+run a share. The CI runs on clean clones of commits 26a7f0d, d26938c and 864176a took 103, 90 to
+95 and about 89 minutes. Those runs, and the development runs that their times were compared
+with, shared the machine with other simulations, so their times are longer than the runs
+alone would be.
+
+## CI run on a clean clone of commit 0d1c438
+
+`.ci/run` with an empty HOME on an otherwise idle machine ended green in 2220 s (37.0 min):
+pytest in 13 s, the benches in 1657 s and the two faults in 530 s. Run times from the start of
+each run's command to its last log line:
+
+| bench | runs | share (min) | each run (min) |
+|---|---|---|---|
+| loop | 4 | 30 | 21.1 to 22.8 |
+| model | 4 | 12 | 8.8 (ss_cold), 9.7 (tt), 11.5 (ss_hot), 12.9 (ff_cold) |
+| logic | 1 | 15 | 16.8 |
+| vco | 8 | 8 | 5.4 to 8.7 (tt at −40 °C 8.7, tt at 125 °C 7.5, the rest 7.0 or less) |
+| faults | 2 | 15 in all | 8.8 wall (the circuit fault reruns bench model at four corners, 6.8 to 8.8 min each) |
+
+The whole CI fits its 75 minutes, but three runs were over their shares: bench model at
+ff_cold, bench logic, and bench vco at tt and −40 °C. In the first 20 minutes each of the four
+loop runs had up to three simulations going (the settling run and two balance runs side by
+side), so 16 simulations shared the 8 cores, and every run that started then was slowed.
+
+## Changes after it
+
+- Bench loop runs its two balance runs one after the other, beside the settling run, which is
+  the longer branch by two to five minutes anyway. Each loop run then has two simulations at
+  most.
+- Bench logic runs its 25 cases two at a time. Their times add up to 1008 s in that CI run.
+
+Bench logic with two workers (`signoff sim signoff/wolquad.toml logic --corner tt` on commit
+c590977, beside two loop runs) gave no failure in 25 cases in 7.3 minutes.
