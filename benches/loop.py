@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Closed loop: lock point, settling run, transistor cycles and the comparison with the model."""
 
-import concurrent.futures
 import os
 import sys
 import time
@@ -38,9 +37,9 @@ SETTLE_STEP = 800e-12          # its first edge error, as a whole transistor run
 CYCLES = 10                    # transistor run, started in lock
 STEP = 30e-12                  # added to the static error; 40 ps of movement already fails lock_ratio
 
-# The balance runs start at these edge errors, which bracket or lie close to the transistor
-# loop's own static error at every corner (-3 to -17 ps so far), so that they need not wait for
-# the settling run's.
+# The balance runs start at these edge errors, which lie around or close to the transistor
+# loop's own static error at every corner (-17 to +1 ps so far), so their decks do not depend
+# on the settling run.
 BALANCE_ERRORS = (-10e-12, -40e-12)
 VTUNE_WINDOW = 5e-3
 
@@ -658,32 +657,28 @@ def two_runs(workdir, header, netlist, vdd, curve, log):
                    "startup_vtune_offset_mv": (free["start_vtune"] - free["preset"]) * 1e3,
                    "shifted_fit_vtune_v": vtune_center})
 
-    # The settling run (transistor bias, detector, pump and filter, and the logic) runs beside
-    # the transistor runs, which start from the fitted lock point with the codes that the logic
-    # is given. The start takes off the vtune that the oscillator's start-up leaves behind, and
-    # the settled vtune and the held codes are checked against it when the settling run ends.
+    # The settling run: transistor bias, detector, pump and filter, and the logic. The
+    # transistor runs after it start from the fitted lock point with the codes that the logic is
+    # given, less the vtune that the oscillator's start-up leaves behind, and the settled vtune
+    # and the held codes are checked against that start.
     codes = {"band": curve.band, "trim": TRIM_CODE, "icode": ICODE}
     preset = vtune_center - (free["start_vtune"] - free["preset"])
-    # The transistor runs take one after another the time that the settling run takes, so the
-    # bench never runs more than two simulations at once.
-    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
-        settling = pool.submit(timed, log, "settle", logic_settle_run, workdir, header, netlist,
-                               vdd, curve, fit, vtune_center, free["ref_lag"], free["latency"],
-                               free["release_delay"])
+    data, errors, events = timed(log, "settle", logic_settle_run, workdir, header, netlist, vdd,
+                                 curve, fit, vtune_center, free["ref_lag"], free["latency"],
+                                 free["release_delay"])
 
-        # The whole loop balances at an error of its own, because the transistor dividers drive
-        # the detector with slower edges. Two runs with one active edge pair each find it from
-        # the pump's charge.
-        balance = [timed(log, f"balance_{index}", balance_run, workdir, f"balance_{index}", header,
-                         netlist, vdd, codes, preset, free, error)
-                   for index, error in enumerate(BALANCE_ERRORS)]
-        static, gain = balance_point([(run["error"], run["kick"]) for run in balance])
+    # The whole loop balances at an error of its own, because the transistor dividers drive the
+    # detector with slower edges. Two runs with one active edge pair each find it from the pump's
+    # charge.
+    balance = [timed(log, f"balance_{index}", balance_run, workdir, f"balance_{index}", header,
+                     netlist, vdd, codes, preset, free, error)
+               for index, error in enumerate(BALANCE_ERRORS)]
+    static, gain = balance_point([(run["error"], run["kick"]) for run in balance])
 
-        # ten cycles on transistors from the transistor loop's static error plus the step
-        first_error = static + step_sign(static) * STEP
-        cycles = timed(log, "cycles", cycles_run, workdir, header, netlist, vdd, codes, preset,
-                       balance[0], first_error)
-        data, errors, events = settling.result()
+    # ten cycles on transistors from the transistor loop's static error plus the step
+    first_error = static + step_sign(static) * STEP
+    cycles = timed(log, "cycles", cycles_run, workdir, header, netlist, vdd, codes, preset,
+                   balance[0], first_error)
 
     state = settled_state(errors)
     t = data["time"]

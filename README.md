@@ -38,8 +38,9 @@ holds band, trim and pump code through its forced-code registers, raises `cp_en`
 cycles before the close, launches `div_rst` on a falling reference edge so that the detector's
 retiming flop releases the dividers on the next rising one, starts the detector half a period
 later and raises `lock`. The first divider edge meets a step of about 800 ps at the detector.
-Beside the settling run, two short transistor runs with one active edge pair each find the
-error at which the pump's charge is zero, which is the whole loop's own static error. Last, ten
+Two short transistor runs with one active edge pair each, at fixed errors of −10 and −40 ps,
+then find the error at which the pump's charge is zero, which is the whole loop's own static
+error. Last, ten
 reference cycles of the whole loop on transistors, with the codes that the logic holds, start
 from the fitted lock point and that error plus 30 ps. The bench then checks that they started
 within 5 mV of the vtune where the settling run settled. Every edge error is taken at the
@@ -211,8 +212,8 @@ at tt and 125 °C.
 
 ### Logic
 
-Bench `logic` (`signoff sim signoff/wolquad.toml logic --corner tt`, run on commit e6cfd28, in
-about 13 minutes beside two runs of bench `model`) runs the Icarus reset test and 25 cases of
+Bench `logic` (`signoff sim signoff/wolquad.toml logic --corner tt`, run on commit e6cfd28 in
+about 13 minutes, and on c590977, with its cases two at a time, in 7.3 minutes) runs the Icarus reset test and 25 cases of
 the logic in `d_cosim` around the behavioural loop at its typical values, except the band-table
 slide, which runs as one case at each corner's values from bench `model`
 (`tests/cases/logic_slide_corners.toml`). It gave no failure, 25 cases and no unknown output
@@ -261,8 +262,8 @@ make test   # measurement and model tests, then signoff run on signoff/wolquad.t
 `make` takes about a minute after the build. It runs the logic in `d_cosim` around the
 phase-domain model with the parameters that bench `model` fitted at tt (`model/params_tt.json`),
 prints the cold lock time and its parts, and draws `doc/img/cold_lock_tt.png` and the loop's
-gain. `make loop` runs bench `loop` at tt as signoff runs it (the two-run form, 45 to 85 minutes
-on a shared machine), `make lock-transistor` runs the whole loop on transistors at tt for 1.6 µs
+gain. `make loop` runs bench `loop` at tt as signoff runs it (the two-run form, about 15 minutes
+on an idle machine), `make lock-transistor` runs the whole loop on transistors at tt for 1.6 µs
 (over an hour) and `make lock-plot` draws its lock transient. `make release-error` runs bench
 `div` at the four corners (about 9 minutes each) and keeps each corner's release error in
 `build/release_error_CORNER.txt`.
@@ -288,7 +289,7 @@ cycles before it (8 to 15 minutes a corner at the logic's 64 cycles).
 
 | bench | what it runs | rows | time of one run |
 |---|---|---|---|
-| `loop` (`benches/loop.py`) | the band search at vmid and the logic's vend race on the band above, then the two-run form at every corner: a release run, then side by side the settling run with the logic in `d_cosim` around the fitted phase-domain oscillator and transistor bias, PFD, pump and filter and the transistor runs (two balance runs side by side, then ten cycles), and the behavioural loop on the same step | `lock_typical`, `lock`, `lock_step`, `lock_ratio`, `lock_correction`, `power`, `model_agreement` | 69 to 83 min (ff_cold 82.6) |
+| `loop` (`benches/loop.py`) | the band search at vmid and the logic's vend race on the band above, then the two-run form at every corner: a release run, the settling run with the logic in `d_cosim` around the fitted phase-domain oscillator and transistor bias, PFD, pump and filter, two balance runs, ten transistor cycles, and the behavioural loop on the same step | `lock_typical`, `lock`, `lock_step`, `lock_ratio`, `lock_correction`, `power`, `model_agreement` | 69 to 83 min (ff_cold 82.6) |
 | `model` (`benches/model.py`) | block measurements at the calibration's lock point (12 ns open-loop points read from 5 ns, the lock band alone at the three table voltages), the fitted linear loop, a six-cycle spur run, and the logic in `d_cosim` around the fitted model from reset and from standby | `bandwidth`, `phase_margin`, `ref_spur`, `cold_lock`, `relock` (`jitter` not printed yet) | 16.9 to 21.4 min |
 | `vco` (`benches/vco.sp`) | the QVCO fed by the bias block and loaded by the four buffers and the divide-by-2 with its dummy, over 16 bands: a start with Q an eighth of a cycle ahead released from full swing at 0.85 V (16 ns, which also gives the 0.85 V frequency and the power), starts with I ahead at 0.4 and 1.3 V released near the settled swing (8 ns each) and the tank resistance at 0.4 V, with the divider held in reset for each operating point, at −40 and 125 °C | `range_low`, `range_high`, `band_overlap`, `iq_order`, and the gain `startup_gain`, whose goal signoff cannot judge (`signoff/pending`) | 18.0 to 26.2 min |
 | `logic` (`benches/logic.py`) | Icarus reset test, then 25 cases of the logic in `d_cosim` around the behavioural loop, the band-table slide as one case at each corner's values | `logic_bench`, `logic_cases`, `logic_reset` | 21.1 min |

@@ -34,3 +34,25 @@ side), so 16 simulations shared the 8 cores, and every run that started then was
 
 Bench logic with two workers (`signoff sim signoff/wolquad.toml logic --corner tt` on commit
 c590977, beside two loop runs) gave no failure in 25 cases in 7.3 minutes.
+
+## CI run on a clean clone of commit 9f42ddf
+
+Green in 2069 s (34.5 min): pytest in 11 s, the benches in 1587 s, the faults in 454 s.
+
+| bench | runs | share (min) | each run (min) |
+|---|---|---|---|
+| loop | 4 | 30 | 21.3 to 23.7 |
+| model | 4 | 12 | 6.4 (ss_cold), 9.0 (tt), 9.8 (ss_hot), 10.3 (ff_cold) |
+| logic | 1 | 15 | 11.4 |
+| vco | 8 | 8 | 5.1 to 6.4 for the five runs that started after 16:54, 8.8 (tt, 125 °C), 9.7 (ss_hot, −40 °C) and 10.0 (tt, −40 °C) for the three that started beside the loop runs |
+| faults | 2 | 15 in all | 7.6 wall |
+
+Bench model and bench logic now fit their shares, but the vco runs that started while the four
+loop runs each had two simulations going took 8.8 to 10 minutes, with 12 to 14 simulations on
+the 8 cores, where the later ones took 5 to 6.4. The loop's second simulation gained the loop
+nothing there, because its two branches each ran about 1.6 times slower than alone.
+
+## Loop runs in turn
+
+From the commit after 9f42ddf, bench loop runs its parts in turn again, one simulation at a time,
+so every run in CI has a core to itself except bench logic's second case.

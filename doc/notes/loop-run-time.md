@@ -96,7 +96,7 @@ as without it. At ff_cold the second open-loop run (band 4 from the band-8 nodes
 The nodeset was taken out. The tt run of the table below still had it, and its lock point matched
 the run without it.
 
-## Settling run beside the transistor runs
+## Transistor runs that do not wait for the settling run
 
 In the CI run on a clean clone of commit 864176a the two-run form took 69 to 83 minutes a corner,
 against a share of 30, and its settling run with the logic was 30 to 34 minutes of it. The
@@ -128,6 +128,14 @@ The settling run is now the longer branch by two to five minutes. So from commit
 two balance runs run one after the other, and each loop run has two simulations at most. Its
 runs at tt and ff_cold (`signoff sim`, side by side, schematic) gave the same figures as above in
 912 and 999 s, the balance runs taking 73 to 117 s each.
+
+In CI, though, the benches already take one core a run, so a second simulation in each loop run
+only slows the runs beside it (`doc/notes/ci-time.md`). In the CI run on 9f42ddf the settling
+run took 850 to 965 s and the transistor branch 760 to 950 s, against 510 to 620 s and 350 to
+450 s in the development runs. The bench therefore runs everything in turn again, keeping the
+fixed balance errors and the start from the fitted lock point, so its decks are the ones above
+and its figures the same. The whole run in turn took 1263 s at tt in the development run's
+parts (lock point, release, settling run, balance runs, cycles and model added up).
 
 ### Attempt: the settling run at a 200 ps step
 
