@@ -262,7 +262,7 @@ make test   # measurement and model tests, then signoff run on signoff/wolquad.t
 `make` takes about a minute after the build. It runs the logic in `d_cosim` around the
 phase-domain model with the parameters that bench `model` fitted at tt (`model/params_tt.json`),
 prints the cold lock time and its parts, and draws `doc/img/cold_lock_tt.png` and the loop's
-gain. `make loop` runs bench `loop` at tt as signoff runs it (the two-run form, about 15 minutes
+gain. `make loop` runs bench `loop` at tt as signoff runs it (the two-run form, about 20 minutes
 on an idle machine), `make lock-transistor` runs the whole loop on transistors at tt for 1.6 µs
 (over an hour) and `make lock-plot` draws its lock transient. `make release-error` runs bench
 `div` at the four corners (about 9 minutes each) and keeps each corner's release error in
@@ -289,29 +289,34 @@ cycles before it (8 to 15 minutes a corner at the logic's 64 cycles).
 
 | bench | what it runs | rows | time of one run |
 |---|---|---|---|
-| `loop` (`benches/loop.py`) | the band search at vmid and the logic's vend race on the band above, then the two-run form at every corner: a release run, the settling run with the logic in `d_cosim` around the fitted phase-domain oscillator and transistor bias, PFD, pump and filter, two balance runs, ten transistor cycles, and the behavioural loop on the same step | `lock_typical`, `lock`, `lock_step`, `lock_ratio`, `lock_correction`, `power`, `model_agreement` | 69 to 83 min (ff_cold 82.6) |
-| `model` (`benches/model.py`) | block measurements at the calibration's lock point (12 ns open-loop points read from 5 ns, the lock band alone at the three table voltages), the fitted linear loop, a six-cycle spur run, and the logic in `d_cosim` around the fitted model from reset and from standby | `bandwidth`, `phase_margin`, `ref_spur`, `cold_lock`, `relock` (`jitter` not printed yet) | 16.9 to 21.4 min |
-| `vco` (`benches/vco.sp`) | the QVCO fed by the bias block and loaded by the four buffers and the divide-by-2 with its dummy, over 16 bands: a start with Q an eighth of a cycle ahead released from full swing at 0.85 V (16 ns, which also gives the 0.85 V frequency and the power), starts with I ahead at 0.4 and 1.3 V released near the settled swing (8 ns each) and the tank resistance at 0.4 V, with the divider held in reset for each operating point, at −40 and 125 °C | `range_low`, `range_high`, `band_overlap`, `iq_order`, and the gain `startup_gain`, whose goal signoff cannot judge (`signoff/pending`) | 18.0 to 26.2 min |
-| `logic` (`benches/logic.py`) | Icarus reset test, then 25 cases of the logic in `d_cosim` around the behavioural loop, the band-table slide as one case at each corner's values | `logic_bench`, `logic_cases`, `logic_reset` | 21.1 min |
+| `loop` (`benches/loop.py`) | the band search at vmid and the logic's vend race on the band above, then the two-run form at every corner: a release run, the settling run with the logic in `d_cosim` around the fitted phase-domain oscillator and transistor bias, PFD, pump and filter, two balance runs, ten transistor cycles, and the behavioural loop on the same step | `lock_typical`, `lock`, `lock_step`, `lock_ratio`, `lock_correction`, `power`, `model_agreement` | 20.5 to 24.2 min |
+| `model` (`benches/model.py`) | block measurements at the calibration's lock point (12 ns open-loop points read from 5 ns, the lock band alone at the three table voltages), the fitted linear loop, a six-cycle spur run, and the logic in `d_cosim` around the fitted model from reset and from standby | `bandwidth`, `phase_margin`, `ref_spur`, `cold_lock`, `relock` (`jitter` not printed yet) | 5.8 to 8.0 min |
+| `vco` (`benches/vco.sp`) | the QVCO fed by the bias block and loaded by the four buffers and the divide-by-2 with its dummy, over 16 bands: a start with Q an eighth of a cycle ahead released from full swing at 0.85 V (16 ns, which also gives the 0.85 V frequency and the power), starts with I ahead at 0.4 and 1.3 V released near the settled swing (8 ns each) and the tank resistance at 0.4 V, with the divider held in reset for each operating point, at −40 and 125 °C | `range_low`, `range_high`, `band_overlap`, `iq_order`, and the gain `startup_gain`, whose goal signoff cannot judge (`signoff/pending`) | 4.5 to 5.9 min |
+| `logic` (`benches/logic.py`) | Icarus reset test, then 25 cases of the logic in `d_cosim` around the behavioural loop, two at a time, the band-table slide as one case at each corner's values | `logic_bench`, `logic_cases`, `logic_reset` | 6.9 min |
 | `div` (`benches/div.sp`) | the bias block and both dividers from quadrature sines behind 50 Ω, with the detector and pump on their output and the reference behind 50 Ω with 50 ps edges on the release: ratio, lock window, power, latency, and the release through the detector's retiming flop with its error over the release phases (latency step found by bisection) and launches of 0, 0.75 and 1.5 ns | none (figures only; `signoff run` leaves it out because no row uses it, so it runs with `signoff sim` or `make release-error`) | 6 to 9 min |
 
-The times are from the CI run on a clean clone of commit 864176a, except bench `div`'s, which
-come from `make release-error` on a shared machine. `signoff run` starts the runs in the order of
-the locked limits file's rows, which list the longest bench first, so the four `loop` runs and
-the four `model` runs take the eight cores at once, and `logic` and the eight `vco` runs take
-the cores that `model` frees. The planted faults run after every bench, and the circuit fault
-reruns bench `model` at the four corners. When this was written that CI run had been going for
-about 85 minutes and the faults had not ended, so it will end over the
-75 minutes of the CI time table (`ci-time` in `signoff/pending`). The same parts of bench
-`model` ran 1.3 to 1.8 times slower in it than in a development run the same day at a load of
-8 to 10, and bench `model` took 9.3 to 12.9 minutes a corner in the CI run on d26938c, so the
-machine was slower than then. The tt loop failed in that run: the operating point for its
-model's pump current fell into a false solution and the bench stopped after its ten transistor
-cycles (ratio 31.9948, correction 51.4 %, 26.27 mW), so its agreement and its rows were not
-judged. The bench now takes such a point again 10 mV aside (`doc/notes/model-pump-current-op.md`);
-the whole CI has not been rerun since. The other corners met every row they judge: agreement
-10.9 % at ss_hot, 11.2 % at ss_cold and 5.0 % at ff_cold, and `logic` gave no failure in 25
-cases.
+The times are from the CI run on a clean clone of commit b515111 (`.ci/run` with an empty HOME
+on an otherwise idle 8-core machine), except bench `div`'s, which come from `make release-error`
+on a shared machine. That run ended green in 31.5 minutes: pytest in 10 s, the benches in
+24.3 minutes and the faults in 6.9 minutes of wall time (the circuit fault reruns bench `model`
+at the four corners, 5.2 to 6.8 minutes each). Every run fits its share of the CI time table
+(architecture, Budgets), and every row gave the figures of the development runs above.
+`signoff run` starts the runs in the order of the locked limits file's rows, which list the
+longest bench first, so the four `loop` runs and the four `model` runs take the eight cores at
+once, and `logic` and the eight `vco` runs take the cores that `model` frees. Each bench runs
+one simulation at a time, except bench `logic`, which runs two cases at once. A second
+simulation in each loop run made the runs beside it up to 1.7 times slower in CI and gained the
+loop nothing (`doc/notes/ci-time.md`).
+
+| bench | runs | share (min) | each run in the CI run on b515111 (min) |
+|---|---|---|---|
+| `loop` | 4 | 30 | 21.1 (tt), 21.6 (ss_hot), 20.5 (ss_cold), 24.2 (ff_cold) |
+| `model` | 4 | 12 | 6.8 (tt), 7.2 (ss_hot), 5.8 (ss_cold), 8.0 (ff_cold) |
+| `logic` | 1 | 15 | 6.9 |
+| `vco` | 8 | 8 | 4.5 to 5.9 |
+| faults | 2 | 15 in all | 6.9 of wall time |
+| whole CI | | 75 | 31.5 |
+
 Everything that is not met or not built yet is listed in `signoff/pending` with its reason.
 
 ## Registers

@@ -56,3 +56,20 @@ nothing there, because its two branches each ran about 1.6 times slower than alo
 
 From the commit after 9f42ddf, bench loop runs its parts in turn again, one simulation at a time,
 so every run in CI has a core to itself except bench logic's second case.
+
+## CI run on a clean clone of commit b515111
+
+Green in 1890 s (31.5 min): pytest in 10 s, the benches in 1455 s, the faults in 412 s. Every
+run fits its share, and every row gave the same figure as in the runs on 9f42ddf.
+
+| bench | runs | share (min) | each run (min) |
+|---|---|---|---|
+| loop | 4 | 30 | 21.1 (tt), 21.6 (ss_hot), 20.5 (ss_cold), 24.2 (ff_cold) |
+| model | 4 | 12 | 6.8 (tt), 7.2 (ss_hot), 5.8 (ss_cold), 8.0 (ff_cold) |
+| logic | 1 | 15 | 6.9 |
+| vco | 8 | 8 | 4.5 to 5.9 |
+| faults | 2 | 15 in all | 6.9 wall (bench model reruns 5.2 to 6.8 each) |
+
+The loop runs in turn took no longer than with two simulations at once (20.5 to 24.2 minutes
+against 21.3 to 23.7), and the runs beside them took 0.6 to 0.8 of their times in the run on
+9f42ddf. The loop at ff_cold is the longest run and sets the benches' 24.3 minutes.

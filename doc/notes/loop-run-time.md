@@ -134,8 +134,9 @@ only slows the runs beside it (`doc/notes/ci-time.md`). In the CI run on 9f42ddf
 run took 850 to 965 s and the transistor branch 760 to 950 s, against 510 to 620 s and 350 to
 450 s in the development runs. The bench therefore runs everything in turn again, keeping the
 fixed balance errors and the start from the fitted lock point, so its decks are the ones above
-and its figures the same. The whole run in turn took 1263 s at tt in the development run's
-parts (lock point, release, settling run, balance runs, cycles and model added up).
+and its figures the same. In the CI run on a clean clone of commit b515111 the bench ran in
+turn in 1264 s at tt, 1296 s at ss_hot, 1227 s at ss_cold and 1454 s at ff_cold, against a share
+of 30 minutes, with every figure as in the runs above.
 
 ### Attempt: the settling run at a 200 ps step
 
