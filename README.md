@@ -50,7 +50,9 @@ the reference only after the releasing edge (`doc/notes/loop-retimed-release.md`
 
 Figures below come from `signoff sim signoff/wolquad.toml loop --corner C` runs of the bench on
 commit 8761c5f, schematic, the four corners side by side with one run of bench `vco` on an
-otherwise idle 8-core machine. Times are from rst_n's release.
+otherwise idle 8-core machine, with the settling run beside the transistor runs. The CI run on
+b515111, where the bench runs its parts in turn, gave the same figures in 20.5 to 24.2 minutes a
+corner. Times in the table are from rst_n's release.
 
 | figure | tt | ss_hot | ss_cold | ff_cold | limit | row |
 |---|---|---|---|---|---|---|
