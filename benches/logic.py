@@ -30,7 +30,7 @@ OSDI = ROOT / "build" / "model"
 RESET_START = 20e-9
 LOCK_HELD_CYCLES = 1000
 REFRESH_UNIT = 32 * TREF
-CP_LEAD = 64
+CP_LEAD = logic_loop.PUMP_LEAD_CYCLES
 
 # cases run two at a time, one ngspice process each, so that the bench fits its CI share
 CASE_WORKERS = 2

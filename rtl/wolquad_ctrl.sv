@@ -44,6 +44,9 @@ module wolquad_ctrl (
     localparam int SYNC_CYCLES    = 3;
     localparam int TRIM_CYCLES    = 16;
     localparam int CP_LEAD        = 64;
+
+    // the trim bit from which the remaining bits and the dither last CP_LEAD cycles
+    localparam logic [4:0] TRIM_LEAD_BIT = 5'(1 << (CP_LEAD / TRIM_CYCLES - 2));
     localparam int LOCK_TIMEOUT   = 512;
     localparam int WIN_RUN        = 32;
     localparam int WIN_LOSS       = 4;
@@ -478,8 +481,7 @@ module wolquad_ctrl (
                 // I/Q trim, one bit per 16 cycles, then a dither between the two final codes
                 S_TRIM: begin
                     if (!trim_dither) begin
-                        // the last three bits and the dither give the pump its lead
-                        if (trim_bit == 5'b00100 && timer == 13'd0)
+                        if (trim_bit == TRIM_LEAD_BIT && timer == 13'd0)
                             pump_request <= 1'b1;
                         if (timer == 13'(TRIM_CYCLES - 1)) begin
                             timer <= 13'd0;
