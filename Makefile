@@ -3,6 +3,7 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/wolquad.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LOOP_RUN := build/signoff/wolquad.sim.loop/spec/loop/tt
 VCO_RUN := build/signoff/wolquad.sim.vco/spec/vco/tt_temp_125
 
@@ -54,9 +55,10 @@ test: build pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q
 
+# every configuration runs even when an earlier one fails, and any failure fails the target
 signoff:
 	$(SIGNOFF) lock
-	$(SIGNOFF) run $(CONFIG)
+	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
 clean:
 	rm -rf build
