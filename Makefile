@@ -1,22 +1,29 @@
 # wolquad build, main loop run and tests
 
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/wolquad.toml
 LOOP_RUN := build/signoff/wolquad.sim.loop/spec/loop/tt
 VCO_RUN := build/signoff/wolquad.sim.vco/spec/vco/tt_temp_125
 
-.PHONY: all build model rtl cold-lock loop lock-transistor lock-plot release-error tuning test pytest signoff clean
+.PHONY: all build model rtl gds cold-lock loop lock-transistor lock-plot release-error tuning test pytest signoff clean
 
 all: build cold-lock
 
-build: model rtl
+build: model rtl gds
 
 model:
 	$(MAKE) -C model
 
 rtl:
 	$(MAKE) -C rtl
+
+# drawn qvco_array (klayout.db, needs PDK_ROOT)
+gds: build/gds/qvco_array.gds
+
+build/gds/qvco_array.gds: layout/qvco_array.py
+	$(PYTHON_EXE) layout/qvco_array.py
 
 # cold lock of the logic in d_cosim around the model at tt, and the loop's gain
 cold-lock: build
