@@ -285,15 +285,26 @@ BAND_PITCH, TRIM_PITCH = 6.5, 3.0
 TRIM_X0, BAND_X0 = 2.0, 98.0      # first column centres
 LAND = 3.35                       # where the switch stripes meet the plate paths
 LANES = (4.5, 6.7, 8.9)           # resistor lanes
-BIT_Y0 = 9.9                      # first bit line, 0.5 apart
+BIT_Y0 = 9.9                      # first bit line
 BUS_Y1 = 19.3                     # outer edge of the tank bus
+
+
+def bit_y(bank, bit):
+    """Bit line heights. The longest line sits beside the shortest, and band lines are
+    1 um apart, so a bit's plate load hardly depends on its neighbours' state."""
+    if bank == "band":
+        return BIT_Y0 + 1.0 * [1, 2, 3, 0][bit]
+    return BIT_Y0 + 0.5 * [1, 3, 0, 4, 2][bit]
+
 
 # channel lines over the switch row, met2 0.2 wide; c is tx on the I side and t on the Q side
 LINE = {"vdd_p": 2.75, "b3": 2.25, "b2": 1.75, "b1": 1.25, "b0": 0.75, "vss": 0.25,
         "c4": -0.25, "c3": -0.75, "c2": -1.25, "c1": -1.75, "c0": -2.25, "vdd_n": -2.75}
 
-BAND_BITS = [3 - ((i + 1) & -(i + 1)).bit_length() + 1 for i in range(15)]
-TRIM_BITS = [4 - ((i + 1) & -(i + 1)).bit_length() + 1 for i in range(31)]
+# Common-centroid unit order, each bit symmetric about the middle column. Every bit's units
+# lie close together, so the bit line that joins them is about as long per unit for all bits.
+BAND_BITS = [3, 3, 3, 3, 2, 1, 2, 0, 2, 1, 2, 3, 3, 3, 3]
+TRIM_BITS = [4] * 8 + [3] * 4 + [2, 2, 1, 0, 1, 2, 2] + [3] * 4 + [4] * 8
 
 # plate bias resistors: (bit, lane, body start, plate end on the left or right, control drop x)
 BAND_RES = [(0, 0, 98.0, "right", 95.95), (1, 0, 148.0, "left", 186.95),
@@ -363,7 +374,7 @@ def draw_tank(layout, d, x_end):
                 via1(d, sx, side * LAND)
             d.box("m2", min(xs) - 0.16, side * LAND - 0.16, max(xs) + 0.16, side * LAND + 0.16)
             via2(d, px, side * LAND)
-            via2(d, px, side * (BIT_Y0 + 0.5 * bit))
+            via2(d, px, side * bit_y("band", bit))
 
         # trim columns: unit, tab, shunt, plate path down to the switch
         for i, bit in enumerate(TRIM_BITS):
@@ -382,7 +393,7 @@ def draw_tank(layout, d, x_end):
             vline(d, "m1", sx, min(end, side * LAND), max(end, side * LAND))
             via1(d, sx, side * LAND)
             via2(d, px, side * LAND)
-            via2(d, px, side * (BIT_Y0 + 0.5 * bit))
+            via2(d, px, side * bit_y("trim", bit))
 
         # shunt bottom plates, one vss strip a side
         d.box("m3", trim_x1, side * (Y_TOP - 5.13), trim_x2, side * (Y_TOP - 3.1))
@@ -403,7 +414,7 @@ def draw_tank(layout, d, x_end):
                 plate_x = x0 + (heads[1] if plate_end == "right" else heads[0])
                 ctrl_x = x0 + (heads[0] if plate_end == "right" else heads[1])
                 y_lane = side * LANES[lane]
-                y_bit = side * (BIT_Y0 + 0.5 * bit)
+                y_bit = side * bit_y(bank, bit)
                 vline(d, "m1", plate_x, min(y_lane, y_bit), max(y_lane, y_bit))
                 via1(d, plate_x, y_bit)
                 ends[(bank, bit)].append(plate_x)
@@ -414,7 +425,7 @@ def draw_tank(layout, d, x_end):
                 vline(d, "m1", drop, min(y_lane, y_ctrl), max(y_lane, y_ctrl))
                 via1(d, drop, y_ctrl)
         for (bank, bit), xs in ends.items():
-            hline(d, "m2", side * (BIT_Y0 + 0.5 * bit), min(xs) - 0.19, max(xs) + 0.19)
+            hline(d, "m2", side * bit_y(bank, bit), min(xs) - 0.19, max(xs) + 0.19)
 
     # channel lines
     for name, y in LINE.items():
