@@ -12,11 +12,10 @@ LAYERS = {
     "licon": (66, 44), "polyres": (66, 13), "npc": (95, 20), "nsdm": (93, 44),
     "psdm": (94, 20), "rpm": (86, 20), "li": (67, 20), "mcon": (67, 44),
     "m1": (68, 20), "via1": (68, 44), "m2": (69, 20), "via2": (69, 44),
-    "m3": (70, 20), "via3": (70, 44), "m4": (71, 20), "via4": (71, 44),
-    "m5": (72, 20), "capm": (89, 44),
+    "m3": (70, 20), "via3": (70, 44), "m4": (71, 20),
+    "capm": (89, 44),
 }
-LABELS = {"m1": (68, 5), "m2": (69, 5), "m3": (70, 5), "m4": (71, 5), "m5": (72, 5)}
-PINS = {"m1": (68, 16), "m2": (69, 16), "m3": (70, 16), "m4": (71, 16), "m5": (72, 16)}
+LABELS = {"m1": (68, 5), "m2": (69, 5), "m3": (70, 5), "m4": (71, 5)}
 
 GRID = 0.005
 
@@ -56,9 +55,7 @@ class Drawing:
 
     def place(self, child, x, y, mirror_x=False, mirror_y=False):
         """Place a child cell; mirror_x flips x (about the y axis), mirror_y flips y."""
-        if mirror_x and mirror_y:
-            trans = db.Trans(db.Trans.R180, nm(x), nm(y))
-        elif mirror_x:
+        if mirror_x:
             trans = db.Trans(db.Trans.M90, nm(x), nm(y))
         elif mirror_y:
             trans = db.Trans(db.Trans.M0, nm(x), nm(y))
@@ -84,13 +81,6 @@ def cuts(start, stop, size, pitch, margin):
 
 # contacts and vias
 
-def mcon(d, x, y, li=True):
-    d.square("mcon", x, y, 0.17)
-    if li:
-        d.box("li", x - 0.085, y - 0.17, x + 0.085, y + 0.17)
-    d.square("m1", x, y, 0.3)
-
-
 def via1(d, x, y):
     d.square("via1", x, y, 0.15)
     d.square("m1", x, y, 0.32)
@@ -109,27 +99,10 @@ def via3(d, x, y):
     d.square("m4", x, y, 0.5)
 
 
-def via4(d, x, y):
-    d.square("via4", x, y, 0.8)
-    d.square("m4", x, y, 1.2)
-    d.square("m5", x, y, 1.6)
-
-
-def via_fill(d, cut, x1, y1, x2, y2):
-    """Fill a rectangle with cuts of one via layer; the metals are the caller's."""
-    size, pitch, margin = {
-        "via1": (0.15, 0.32, 0.085), "via2": (0.2, 0.4, 0.09),
-        "via3": (0.2, 0.4, 0.09), "via4": (0.8, 1.6, 0.19), "mcon": (0.17, 0.36, 0.06),
-    }[cut]
-    for x in cuts(x1, x2, size, pitch, margin):
-        for y in cuts(y1, y2, size, pitch, margin):
-            d.square(cut, x, y, size)
-
-
 def stack(d, x, y, low, high):
     """Via stack between two metals at one point, with landing pads."""
-    order = ["m1", "m2", "m3", "m4", "m5"]
-    steps = {"m1": via1, "m2": via2, "m3": via3, "m4": via4}
+    order = ["m1", "m2", "m3", "m4"]
+    steps = {"m1": via1, "m2": via2, "m3": via3}
     for metal in order[order.index(low):order.index(high)]:
         steps[metal](d, x, y)
 
@@ -737,10 +710,6 @@ def draw_divider(layout, d):
     hline(d, "m1", -lane, x0 + top_heads[1] - 0.13, drop + 0.13, 0.25)
     vline(d, "m1", drop, -lane, CORE_LINE["cbias_n"])
     via1(d, drop, CORE_LINE["cbias_n"])
-
-
-PORTS = ["ip", "in", "qp", "qn", "b0", "b1", "b2", "b3", "t0", "t1", "t2", "t3", "t4",
-         "vcas", "en", "nb", "vdd", "vss"]
 
 
 def draw_labels(d):
