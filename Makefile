@@ -7,7 +7,7 @@ CONFIG := signoff/wolquad.toml
 LOOP_RUN := build/signoff/wolquad.sim.loop/spec/loop/tt
 VCO_RUN := build/signoff/wolquad.sim.vco/spec/vco/tt_temp_125
 
-.PHONY: all build model rtl gds cold-lock loop lock-transistor lock-plot release-error tuning test pytest signoff clean
+.PHONY: all build model rtl gds layout-plot cold-lock loop lock-transistor lock-plot release-error tuning test pytest signoff clean
 
 all: build cold-lock
 
@@ -24,6 +24,10 @@ gds: build/gds/qvco_array.gds
 
 build/gds/qvco_array.gds: layout/qvco_array.py
 	$(PYTHON_EXE) layout/qvco_array.py
+
+# picture of the drawn array, from the GDS
+layout-plot: build/gds/qvco_array.gds
+	$(PYTHON_EXE) scripts/plot_layout.py build/gds/qvco_array.gds doc/img/layout_qvco_array.png
 
 # cold lock of the logic in d_cosim around the model at tt, and the loop's gain
 cold-lock: build
