@@ -12,11 +12,10 @@ LAYERS = {
     "licon": (66, 44), "polyres": (66, 13), "npc": (95, 20), "nsdm": (93, 44),
     "psdm": (94, 20), "rpm": (86, 20), "li": (67, 20), "mcon": (67, 44),
     "m1": (68, 20), "via1": (68, 44), "m2": (69, 20), "via2": (69, 44),
-    "m3": (70, 20), "via3": (70, 44), "m4": (71, 20), "via4": (71, 44),
-    "m5": (72, 20), "capm": (89, 44),
+    "m3": (70, 20), "via3": (70, 44), "m4": (71, 20),
+    "capm": (89, 44),
 }
-LABELS = {"m1": (68, 5), "m2": (69, 5), "m3": (70, 5), "m4": (71, 5), "m5": (72, 5)}
-PINS = {"m1": (68, 16), "m2": (69, 16), "m3": (70, 16), "m4": (71, 16), "m5": (72, 16)}
+LABELS = {"m1": (68, 5), "m2": (69, 5), "m3": (70, 5), "m4": (71, 5)}
 
 GRID = 0.005
 
@@ -56,9 +55,7 @@ class Drawing:
 
     def place(self, child, x, y, mirror_x=False, mirror_y=False):
         """Place a child cell; mirror_x flips x (about the y axis), mirror_y flips y."""
-        if mirror_x and mirror_y:
-            trans = db.Trans(db.Trans.R180, nm(x), nm(y))
-        elif mirror_x:
+        if mirror_x:
             trans = db.Trans(db.Trans.M90, nm(x), nm(y))
         elif mirror_y:
             trans = db.Trans(db.Trans.M0, nm(x), nm(y))
@@ -84,13 +81,6 @@ def cuts(start, stop, size, pitch, margin):
 
 # contacts and vias
 
-def mcon(d, x, y, li=True):
-    d.square("mcon", x, y, 0.17)
-    if li:
-        d.box("li", x - 0.085, y - 0.17, x + 0.085, y + 0.17)
-    d.square("m1", x, y, 0.3)
-
-
 def via1(d, x, y):
     d.square("via1", x, y, 0.15)
     d.square("m1", x, y, 0.32)
@@ -109,27 +99,10 @@ def via3(d, x, y):
     d.square("m4", x, y, 0.5)
 
 
-def via4(d, x, y):
-    d.square("via4", x, y, 0.8)
-    d.square("m4", x, y, 1.2)
-    d.square("m5", x, y, 1.6)
-
-
-def via_fill(d, cut, x1, y1, x2, y2):
-    """Fill a rectangle with cuts of one via layer; the metals are the caller's."""
-    size, pitch, margin = {
-        "via1": (0.15, 0.32, 0.085), "via2": (0.2, 0.4, 0.09),
-        "via3": (0.2, 0.4, 0.09), "via4": (0.8, 1.6, 0.19), "mcon": (0.17, 0.36, 0.06),
-    }[cut]
-    for x in cuts(x1, x2, size, pitch, margin):
-        for y in cuts(y1, y2, size, pitch, margin):
-            d.square(cut, x, y, size)
-
-
 def stack(d, x, y, low, high):
     """Via stack between two metals at one point, with landing pads."""
-    order = ["m1", "m2", "m3", "m4", "m5"]
-    steps = {"m1": via1, "m2": via2, "m3": via3, "m4": via4}
+    order = ["m1", "m2", "m3", "m4"]
+    steps = {"m1": via1, "m2": via2, "m3": via3}
     for metal in order[order.index(low):order.index(high)]:
         steps[metal](d, x, y)
 
@@ -285,15 +258,26 @@ BAND_PITCH, TRIM_PITCH = 6.5, 3.0
 TRIM_X0, BAND_X0 = 2.0, 98.0      # first column centres
 LAND = 3.35                       # where the switch stripes meet the plate paths
 LANES = (4.5, 6.7, 8.9)           # resistor lanes
-BIT_Y0 = 9.9                      # first bit line, 0.5 apart
+BIT_Y0 = 9.9                      # first bit line
 BUS_Y1 = 19.3                     # outer edge of the tank bus
+
+
+def bit_y(bank, bit):
+    """Bit line heights. The longest line sits beside the shortest, and band lines are
+    1 um apart, so a bit's plate load hardly depends on its neighbours' state."""
+    if bank == "band":
+        return BIT_Y0 + 1.0 * [1, 2, 3, 0][bit]
+    return BIT_Y0 + 0.5 * [1, 3, 0, 4, 2][bit]
+
 
 # channel lines over the switch row, met2 0.2 wide; c is tx on the I side and t on the Q side
 LINE = {"vdd_p": 2.75, "b3": 2.25, "b2": 1.75, "b1": 1.25, "b0": 0.75, "vss": 0.25,
         "c4": -0.25, "c3": -0.75, "c2": -1.25, "c1": -1.75, "c0": -2.25, "vdd_n": -2.75}
 
-BAND_BITS = [3 - ((i + 1) & -(i + 1)).bit_length() + 1 for i in range(15)]
-TRIM_BITS = [4 - ((i + 1) & -(i + 1)).bit_length() + 1 for i in range(31)]
+# Common-centroid unit order, each bit symmetric about the middle column. Every bit's units
+# lie close together, so the bit line that joins them is about as long per unit for all bits.
+BAND_BITS = [3, 3, 3, 3, 2, 1, 2, 0, 2, 1, 2, 3, 3, 3, 3]
+TRIM_BITS = [4] * 8 + [3] * 4 + [2, 2, 1, 0, 1, 2, 2] + [3] * 4 + [4] * 8
 
 # plate bias resistors: (bit, lane, body start, plate end on the left or right, control drop x)
 BAND_RES = [(0, 0, 98.0, "right", 95.95), (1, 0, 148.0, "left", 186.95),
@@ -363,7 +347,7 @@ def draw_tank(layout, d, x_end):
                 via1(d, sx, side * LAND)
             d.box("m2", min(xs) - 0.16, side * LAND - 0.16, max(xs) + 0.16, side * LAND + 0.16)
             via2(d, px, side * LAND)
-            via2(d, px, side * (BIT_Y0 + 0.5 * bit))
+            via2(d, px, side * bit_y("band", bit))
 
         # trim columns: unit, tab, shunt, plate path down to the switch
         for i, bit in enumerate(TRIM_BITS):
@@ -382,7 +366,7 @@ def draw_tank(layout, d, x_end):
             vline(d, "m1", sx, min(end, side * LAND), max(end, side * LAND))
             via1(d, sx, side * LAND)
             via2(d, px, side * LAND)
-            via2(d, px, side * (BIT_Y0 + 0.5 * bit))
+            via2(d, px, side * bit_y("trim", bit))
 
         # shunt bottom plates, one vss strip a side
         d.box("m3", trim_x1, side * (Y_TOP - 5.13), trim_x2, side * (Y_TOP - 3.1))
@@ -403,7 +387,7 @@ def draw_tank(layout, d, x_end):
                 plate_x = x0 + (heads[1] if plate_end == "right" else heads[0])
                 ctrl_x = x0 + (heads[0] if plate_end == "right" else heads[1])
                 y_lane = side * LANES[lane]
-                y_bit = side * (BIT_Y0 + 0.5 * bit)
+                y_bit = side * bit_y(bank, bit)
                 vline(d, "m1", plate_x, min(y_lane, y_bit), max(y_lane, y_bit))
                 via1(d, plate_x, y_bit)
                 ends[(bank, bit)].append(plate_x)
@@ -414,7 +398,7 @@ def draw_tank(layout, d, x_end):
                 vline(d, "m1", drop, min(y_lane, y_ctrl), max(y_lane, y_ctrl))
                 via1(d, drop, y_ctrl)
         for (bank, bit), xs in ends.items():
-            hline(d, "m2", side * (BIT_Y0 + 0.5 * bit), min(xs) - 0.19, max(xs) + 0.19)
+            hline(d, "m2", side * bit_y(bank, bit), min(xs) - 0.19, max(xs) + 0.19)
 
     # channel lines
     for name, y in LINE.items():
@@ -726,10 +710,6 @@ def draw_divider(layout, d):
     hline(d, "m1", -lane, x0 + top_heads[1] - 0.13, drop + 0.13, 0.25)
     vline(d, "m1", drop, -lane, CORE_LINE["cbias_n"])
     via1(d, drop, CORE_LINE["cbias_n"])
-
-
-PORTS = ["ip", "in", "qp", "qn", "b0", "b1", "b2", "b3", "t0", "t1", "t2", "t3", "t4",
-         "vcas", "en", "nb", "vdd", "vss"]
 
 
 def draw_labels(d):
