@@ -8,11 +8,11 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LOOP_RUN := build/signoff/wolquad.sim.loop/spec/loop/tt
 VCO_RUN := build/signoff/wolquad.sim.vco/spec/vco/tt_temp_125
 
-.PHONY: all build model rtl gds layout-plot cold-lock loop lock-transistor lock-plot release-error tuning test pytest signoff clean
+.PHONY: all build model rtl gds extracted layout-plot cold-lock loop lock-transistor lock-plot release-error tuning test pytest signoff clean
 
 all: build cold-lock
 
-build: model rtl gds
+build: model rtl gds extracted
 
 model:
 	$(MAKE) -C model
@@ -25,6 +25,13 @@ gds: build/gds/qvco_array.gds
 
 build/gds/qvco_array.gds: layout/qvco_array.py
 	$(PYTHON_EXE) layout/qvco_array.py
+
+# its Magic extraction with the transistor fingers folded, which the loop's benches simulate
+extracted: build/extracted/qvco_array_folded.spice
+
+build/extracted/qvco_array_folded.spice: build/gds/qvco_array.gds spice/qvco_array.spice scripts/fold_fingers.py
+	$(SIGNOFF) extract signoff/qvco_array.toml qvco_array
+	$(PYTHON) scripts/fold_fingers.py build/extracted/qvco_array.spice $@
 
 # picture of the drawn array, from the GDS
 layout-plot: build/gds/qvco_array.gds
