@@ -10,7 +10,7 @@ xm_en cs en tail vss sky130_fd_pr__nfet_01v8 L=0.15 W=40 nf=8 ad='int((nf+1)/2)*
 xm_tail tail nb vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=384 nf=96 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W' $ 96 units, 1.92 mA: more swing at 125 C pulls the tuning flat
 
 * fixed tank cap, across the tank so it counts twice per side
-xc_fix tp tn sky130_fd_pr__cap_mim_m3_1 W=16.57 L=16.57 $ places the 16 bands
+xc_fix tp tn sky130_fd_pr__cap_mim_m3_1 W=15.7 L=15.7 $ places the 16 bands, with the drawn array's wiring on the tank
 
 * Varactor groups. The gate side is held at vb0/vb1/vb2 and coupled to the tank through a
 * MIM, the n-well side is on vtune, so C falls and f rises as vtune goes up. The kit's C-V is
