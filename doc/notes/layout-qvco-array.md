@@ -51,3 +51,6 @@ the ss and ff runs give 104.4 % too.
 No schematic change was needed. The plate bias resistors extract as
 `sky130_fd_pr__res_high_po_0p35`, which netgen matches with the schematic's
 `sky130_fd_pr__res_high_po`.
+
+Bench `array` on the drawn array (`signoff run signoff/qvco_array.toml`, extracted, commit
+879e7b0) gives 104.4 % at tt, 103.9 % at ss_hot and 104.9 % at ff_cold.
