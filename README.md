@@ -168,47 +168,53 @@ the same model without the replica, relock took 2.37 µs at tt and 2.41 µs at s
 
 ### QVCO
 
-Frequencies at tt (GHz) from bench `vco` (cores fed by the bias block, tanks loaded by the four
-buffers into 100 fF and by the divider with its dummy), at vtune 0.4, 0.85 and 1.3 V:
+Frequencies at tt (GHz) from bench `vco` on commit 2d30713 (extracted array, cores fed by the
+bias block, tanks loaded by the four buffers into 100 fF and by the divider with its dummy), at
+vtune 0.4, 0.85 and 1.3 V:
 
 | band | 0.4 V, −40 °C | 0.85 V, −40 °C | 1.3 V, −40 °C | 0.4 V, 125 °C | 0.85 V, 125 °C | 1.3 V, 125 °C |
 |---|---|---|---|---|---|---|
-| 0 | 2.272 | 2.297 | 2.325 | 2.275 | 2.294 | 2.311 |
-| 1 | 2.293 | 2.319 | 2.346 | 2.295 | 2.315 | 2.332 |
-| 2 | 2.315 | 2.341 | 2.369 | 2.317 | 2.337 | 2.354 |
-| 3 | 2.336 | 2.363 | 2.393 | 2.339 | 2.359 | 2.377 |
-| 4 | 2.360 | 2.388 | 2.418 | 2.362 | 2.383 | 2.401 |
-| 5 | 2.383 | 2.412 | 2.442 | 2.385 | 2.407 | 2.425 |
-| 6 | 2.407 | 2.437 | 2.468 | 2.410 | 2.432 | 2.449 |
-| 7 | 2.432 | 2.462 | 2.495 | 2.434 | 2.457 | 2.475 |
-| 8 | 2.459 | 2.491 | 2.524 | 2.462 | 2.484 | 2.502 |
-| 9 | 2.486 | 2.518 | 2.552 | 2.488 | 2.511 | 2.529 |
-| 10 | 2.514 | 2.547 | 2.582 | 2.516 | 2.539 | 2.558 |
-| 11 | 2.541 | 2.576 | 2.612 | 2.544 | 2.568 | 2.586 |
-| 12 | 2.572 | 2.608 | 2.645 | 2.574 | 2.599 | 2.617 |
-| 13 | 2.602 | 2.639 | 2.678 | 2.605 | 2.630 | 2.648 |
-| 14 | 2.634 | 2.672 | 2.713 | 2.637 | 2.662 | 2.681 |
-| 15 | 2.667 | 2.706 | 2.748 | 2.669 | 2.695 | 2.714 |
+| 0 | 2.280 | 2.305 | 2.331 | 2.284 | 2.304 | 2.321 |
+| 1 | 2.299 | 2.324 | 2.351 | 2.303 | 2.323 | 2.340 |
+| 2 | 2.319 | 2.345 | 2.372 | 2.322 | 2.343 | 2.360 |
+| 3 | 2.339 | 2.365 | 2.394 | 2.342 | 2.363 | 2.381 |
+| 4 | 2.360 | 2.388 | 2.417 | 2.364 | 2.385 | 2.403 |
+| 5 | 2.382 | 2.410 | 2.440 | 2.386 | 2.408 | 2.426 |
+| 6 | 2.405 | 2.434 | 2.465 | 2.409 | 2.431 | 2.449 |
+| 7 | 2.428 | 2.458 | 2.490 | 2.432 | 2.455 | 2.473 |
+| 8 | 2.453 | 2.483 | 2.516 | 2.456 | 2.479 | 2.497 |
+| 9 | 2.476 | 2.508 | 2.542 | 2.480 | 2.503 | 2.522 |
+| 10 | 2.501 | 2.534 | 2.569 | 2.505 | 2.529 | 2.547 |
+| 11 | 2.527 | 2.561 | 2.596 | 2.530 | 2.555 | 2.573 |
+| 12 | 2.554 | 2.589 | 2.626 | 2.558 | 2.583 | 2.601 |
+| 13 | 2.582 | 2.619 | 2.657 | 2.586 | 2.611 | 2.630 |
+| 14 | 2.612 | 2.650 | 2.690 | 2.616 | 2.642 | 2.661 |
+| 15 | 2.643 | 2.682 | 2.723 | 2.646 | 2.673 | 2.692 |
 
 ![tuning curves at tt](doc/img/tuning_tt.png)
 
-Each figure below is the worse of the −40 °C and 125 °C runs of bench `vco` in the CI run on a
-clean clone of commit d26938c (schematic), except the Kvco row, which comes from the
-development runs of the bench before its starts were shortened
-(`signoff sim signoff/wolquad.toml vco --corner C --at temp=T`). ss_hot and ss_cold share those
-settings, so they give the same figures.
+Each figure below is the worse of the −40 °C and 125 °C runs of bench `vco`
+(`signoff sim signoff/wolquad.toml vco --corner C` on commit 2d30713, the array extracted, the
+other blocks schematic). ss_hot and ss_cold share those settings, so they give the same
+figures.
 
 | QVCO figure | tt | ss_hot | ss_cold | ff_cold | limit |
 |---|---|---|---|---|---|
-| lowest frequency (GHz) | 2.275 | 2.156 | 2.156 | 2.408 | at most 2.44 (`range_low`) |
-| highest frequency (GHz) | 2.715 | 2.607 | 2.607 | 2.815 | at least 2.56 (`range_high`) |
-| smallest band overlap (% of a step) | 35.6 | 25.8 | 25.8 | 75.7 | at least 20 (`band_overlap`) |
-| start-up loop gain, lowest-resistance band | 2.40 | 2.11 | 2.11 | 2.59 | at least 2 (our own goal) |
-| Kvco at 2.5 GHz in the band the search picks (MHz/V) | 51.2 to 71.1 | 70.6 to 84.5 | 70.6 to 84.5 | 42.6 to 43.9 | |
+| lowest frequency (GHz) | 2.284 | 2.169 | 2.169 | 2.412 | at most 2.44 (`range_low`) |
+| highest frequency (GHz) | 2.692 | 2.593 | 2.593 | 2.779 | at least 2.56 (`range_high`) |
+| smallest band overlap (% of a step) | 47.0 | 34.1 | 34.1 | 85.2 | at least 20 (`band_overlap`) |
+| start-up loop gain, lowest-resistance band | 2.41 | 2.13 | 2.13 | 2.59 | at least 2 (our own goal) |
+| Kvco at 2.5 GHz in the band the search picks (MHz/V) | 48.4 to 72.7 | 40.8 to 73.8 | 40.8 to 73.8 | 46.4 to 86.6 | |
 
-Q lags I by 88.0 to 89.3° in every band, from a start with I ahead and one with Q ahead, at
-every corner (row `iq_order`, 60 to 120°). The QVCO draws 8.4 mW at tt and −40 °C and 14.0 mW
+Q lags I by 86.8 to 89.0° in every band, from a start with I ahead and one with Q ahead, at
+every corner (row `iq_order`, 60 to 120°). The QVCO draws 8.5 mW at tt and −40 °C and 14.1 mW
 at tt and 125 °C.
+
+The drawn array's wiring adds about 89 fF to each tank net and keeps the open bank switches'
+plates loaded, so with the schematic's fixed tank MIM the bands ran 2 to 4 % low and
+`range_high` missed at ss_hot (2.514 GHz). The fixed MIM in each core is now 15.7 µm a side
+instead of 16.57 µm, which puts the top of the range at ss_hot and the bottom at ff_cold 33 and
+28 MHz inside their rows (`doc/notes/extracted-array-range.md`).
 
 ![open-loop gain of the linear model](doc/img/loop_gain.png)
 
