@@ -218,6 +218,41 @@ instead of 16.57 µm, which puts the top of the range at ss_hot and the bottom a
 
 ![open-loop gain of the linear model](doc/img/loop_gain.png)
 
+### Drawn array
+
+`qvco_array` is drawn by `layout/qvco_array.py`, a klayout.db script that `make` runs into
+`build/gds/qvco_array.gds`. The script draws one half (a tank's band and trim banks, their
+switches and plate resistors, and its core's coupling pair with cascodes, lag MIMs and tail) and
+places it twice, the Q half mirrored about the centre, where the gate crossings between the
+cores and the five trim inverters sit. Each bank's units are placed in a centroid order about
+the middle column, so that every bit's plate line is about as long per unit and no bit's plate
+load follows its neighbour's state. The tank buses run on met4 over the banks.
+
+Figures from `signoff run signoff/qvco_array.toml` on commit 879e7b0 (extracted, capacitance
+only):
+
+| figure | value |
+|---|---|
+| area | 21,973 µm² (525.7 × 41.8 µm) |
+| extracted wiring capacitance | 2,133 fF in all, 89.1 fF on each tank net |
+| DRC, KLayout deck and Magic's full rules | no violation |
+| LVS | 402 devices and 18 ports match |
+| largest band step, share of the mean step (`bank_step`, at most 125 %) | 104.4 % at tt, 103.9 % at ss_hot, 104.9 % at ff_cold (schematic 105.9, 106.1 and 105.5 %) |
+| run time, DRC, LVS, extraction, bench `array` at three corners and the layout fault | 17 s |
+
+Every bench of the loop simulates the array's extracted netlist. Magic writes each transistor
+finger as its own instance (350 against the schematic's 40), which doubled the QVCO's
+simulation time, so `make build` folds the fingers of each transistor back into one instance
+(`scripts/fold_fingers.py`) and the wolquad configuration names that netlist as the array's
+extraction. signoff matches it against the schematic before the benches run. The fold gives the
+same oscillation frequency to seven digits (`doc/notes/extracted-array-fingers.md`).
+
+The layout fault (`tests/faults/layout_bank_unit.patch`) leaves one unit MIM of bit 3 off one
+side of each tank, and LVS catches it.
+
+![drawn qvco_array](doc/img/layout_qvco_array.png)
+
+
 ### Logic
 
 Bench `logic` (`signoff sim signoff/wolquad.toml logic --corner tt`, run on commit e6cfd28 in
