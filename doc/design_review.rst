@@ -26,8 +26,9 @@ case stands in ``signoff/pending``.
      - ``tests/test_loop.py`` (hand values of zero, pole and crossover, and this case). Our
        model reproduces 1.17 MHz and 58.9 deg before the third pole, but gives 50 deg, not
        42 deg, with the third pole and delay. Either way the case fails the 55 deg row. Bench
-       ``model`` gives 60.4, 61.8, 59.9 and 55.4 deg at tt, ss_hot, ss_cold and ff_cold at the
-       calibration's lock point (row ``phase_margin``). The planted fault with R1 at half length took tt to 50.1 deg on the
+       ``model`` gives 60.3, 62.1, 60.9 and 57.5 deg at tt, ss_hot, ss_cold and ff_cold at the
+       calibration's lock point with the drawn array extracted (row ``phase_margin``, commit
+       2d30713). The planted fault with R1 at half length took tt to 50.1 deg on the
        2 nH QVCO, and the linear model puts it at 37.6 to 49.3 deg on today's fitted values.
    * - DR-2
      - A pump mirrored from the beta multiplier moves Icp*R1 by x1.74 at ss_hot and x0.65 at
@@ -36,7 +37,8 @@ case stands in ``signoff/pending``.
      - Icp = vmid/R with R of the same ``res_xhigh_po`` as R1, so Icp*R1 follows only the
        supply. A 3-bit pump code.
      - Bench ``model``: Icp*R1/vdd is 2.30, 2.33, 2.29 and 2.28 at tt, ss_hot, ss_cold and
-       ff_cold (within 1.2 %). Row ``bandwidth`` still misses at ff_cold, from Kvco (R3-7).
+       ff_cold (within 1.2 %). Row ``bandwidth`` is met at every corner with the drawn array
+       extracted, but Kvco at lock still spreads (R3-7).
    * - DR-3
      - MIM moves by about 13 % at the cap corners, so a narrow bank loses the range at ss_hot
        (top band 2.52 GHz) and ff_cold (bottom band 2.49 GHz).
@@ -44,7 +46,10 @@ case stands in ``signoff/pending``.
      - The bank spans about 2.28 to 2.72 GHz at tt in steps of about 29 MHz, and the varactor
        covers at least 1.5 steps.
      - Rows ``range_low``, ``range_high`` and ``band_overlap`` (bench ``vco``) at every corner
-       and both temperature ends.
+       and both temperature ends. With the drawn array extracted the bands first ran 2 to 4 %
+       low and ``range_high`` missed at ss_hot (2.514 GHz), so the cores' fixed MIM was cut
+       from 16.57 to 15.7 um a side: 2.161 to 2.600 GHz at ss_hot and 2.390 to 2.838 GHz at
+       ff_cold on commit 2d30713 (``doc/notes/extracted-array-range.md``).
    * - DR-4
      - The band search leaves the oscillator up to one step above target while the varactor
        reaches only part of it, so some targets never lock. An unreset divider adds a random
@@ -212,8 +217,11 @@ named corner, and model figures come from the model fed by those block simulatio
      - Varactor taps moved to 0.85, 1.15 and 1.45 V with equal groups. Not enough: Kvco at
        lock still runs from 43.7 MHz/V (ff_cold) to 85.4 MHz/V (ss_cold) at the calibration's
        lock point.
-     - Bench ``model``: bandwidth 1.40 MHz at ff_cold in the CI run on d26938c, missed (row
-       ``bandwidth``, open). Bench
+     - Bench ``model``: bandwidth 1.40 MHz at ff_cold in the CI run on d26938c, missed. With
+       the drawn array extracted and the fixed MIM cut, the calibration locks at ff_cold at
+       0.650 V, where Kvco is 53.9 MHz/V, and the row is met at every corner (1.745, 1.911,
+       2.426 and 2.482 MHz at ff_cold, ss_hot, tt and ss_cold, commit 2d30713); Kvco at lock
+       still runs from 53.9 to 83.0 MHz/V (``kvco-calibration``, open). Bench
        ``vco`` prints the span and Kvco at lock. Three attempts are recorded in
        ``doc/notes/qvco-varactor-centre.md``.
    * - R3-8
@@ -338,8 +346,8 @@ named corner, and model figures come from the model fed by those block simulatio
        band race, with the pump code set from the chord by a rule fitted to bench ``model``'s
        table of loop figures against pump code. It follows the specification's remaining
        parts.
-     - Not built yet: rows ``bandwidth`` and ``phase_margin`` at the logic's code at every
-       corner, a logic case a corner, ``cold_lock`` within 15 us and the fast, hot, 1.71 V
+     - Not built yet (``kvco-calibration``): rows ``bandwidth`` and ``phase_margin`` at the
+       logic's code at every corner, a logic case a corner, ``cold_lock`` within 15 us and the fast, hot, 1.71 V
        crossing.
    * - R4-4
      - The trim search lasts 96 reference cycles, 29 to 53 minutes a sample on transistors,
