@@ -49,24 +49,29 @@ release path. The transistor runs release the dividers through the retiming flop
 the reference only after the releasing edge (`doc/notes/loop-retimed-release.md`).
 
 Figures below come from `signoff sim signoff/wolquad.toml loop --corner C` runs of the bench on
-commit 8761c5f, schematic, the four corners side by side with one run of bench `vco` on an
-otherwise idle 8-core machine, with the settling run beside the transistor runs. The CI run on
-b515111, where the bench runs its parts in turn, gave the same figures in 20.5 to 24.2 minutes a
-corner. Times in the table are from rst_n's release.
+commit 2d30713 (the array extracted, the other blocks schematic), the four corners side by side
+with bench `model` and `make lock-transistor` on a shared 8-core machine at a load of about 7.
+Times in the table are from rst_n's release.
 
 | figure | tt | ss_hot | ss_cold | ff_cold | limit | row |
 |---|---|---|---|---|---|---|
-| lock spread, last ten cycles of the settling run (ps) | 0.60 | 3.16 | 1.71 | 2.73 | at most 10 | `lock_typical`, `lock` |
-| starting edge error (ps) | 816 | 813 | 815 | 818 | at least 500 | `lock_step` |
-| output cycles per reference cycle | 31.9948 | 31.9961 | 32.0056 | 31.9960 | 31.99 to 32.01 | `lock_ratio` |
-| error removed in ten cycles (%) | 50.1 | 54.6 | 67.3 | 33.6 | at least 10 | `lock_correction` |
-| model against transistors (% of the step) | 8.8 | 6.9 | 10.4 | 4.7 | at most 20 | `model_agreement` |
-| error after the first three cycles of the settling run (ps) | 675 | 723 | 691 | 686 | | |
+| lock spread, last ten cycles of the settling run (ps) | 0.84 | 2.06 | 2.13 | 2.16 | at most 10 | `lock_typical`, `lock` |
+| starting edge error (ps) | 816 | 813 | 815 | 819 | at least 500 | `lock_step` |
+| output cycles per reference cycle | 31.9941 | 31.9954 | 31.9946 | 31.9949 | 31.99 to 32.01 | `lock_ratio` |
+| error removed in ten cycles (%) | 55.3 | 53.7 | 66.9 | 43.7 | at least 10 | `lock_correction` |
+| model against transistors (% of the step) | 15.6 | 16.6 | 5.1 | 3.3 | at most 20 | `model_agreement` |
+| error after the first three cycles of the settling run (ps) | 658 | 717 | 683 | 660 | | |
 | lock flag rises, settling run (µs) | 1.77 | 1.77 | 1.77 | 1.77 | | |
-| whole loop's own static error (ps) | −13.0 | −2.8 | +0.9 | −16.8 | | |
-| settled vtune (V) | 0.647 | 0.514 | 0.637 | 0.618 | | |
+| whole loop's own static error (ps) | −14.6 | −8.3 | −4.5 | −16.8 | | |
+| settled vtune (V) | 0.762 | 0.681 | 0.775 | 0.695 | | |
 | power, four phases into 100 fF (mW) | 26.3 | | | | at most 40 | `power` |
-| run time (min) | 15.7 | 17.9 | 14.6 | 16.9 | | |
+| run time (min) | 24.4 | 23.6 | 23.6 | 24.8 | | |
+
+On the schematic array (commit 8761c5f) the model agreed within 8.8 % at tt and 6.9 % at
+ss_hot. With the array extracted, the ten transistor cycles remove 84.5 % of the step about
+their own static error at tt, where the model removes 68.9 %, and 70.8 against 54.2 % at
+ss_hot, so the agreement is 15.6 and 16.6 %. The transistor loop now corrects faster than the
+model fitted to it, and the cause has not been looked into yet.
 
 The logic closes the loop 0.93 µs after reset, at the end of its 64-cycle start sequence, in
 which the pump's 64-cycle lead runs once the codes are forced, and raises `lock` 0.84 µs later
