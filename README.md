@@ -20,9 +20,11 @@ hand-written SPICE on the kit's devices.
 
 ## Results
 
-Every figure below is from the schematic (kit devices with junction areas and estimated wire
-loads). Nothing is drawn or extracted yet. Model figures come from the linear or behavioural
-model fed by transistor block simulations at the same corner, and say so.
+The QVCO array is drawn, and every bench of the loop simulates its extracted netlist
+(capacitance only). The other blocks are schematic, with kit devices, junction areas and
+estimated wire loads. Each table says which of these its figures come from. Model figures come
+from the linear or behavioural model fed by transistor block simulations at the same corner,
+and say so.
 
 ### Loop on transistors
 
@@ -279,7 +281,7 @@ V (lowest 0.447 V, at ss_hot; highest 1.021 V).
 | `spice/cp.spice` | up upb dn dnb en icode0..2 vpre vpsel vmid vend vcp nb ipump vdd vss | current-steering pump, 100 µA × (icode + 1), dummy node held by an amplifier, preset amplifier and gates |
 | `spice/lpf.spice` | vcp vtune vpre vdd vss | R1 14 kΩ, C1 36 pF, C2 1.2 pF, R3 2 kΩ, C3 0.1 pF, R1 bypass for the preset |
 | `spice/qvco_core.spice` | tp tn vtune en nb vb0 vb1 vb2 vdd vss | cross-coupled pair, tail, three varactor groups |
-| `spice/qvco_array.spice` | ip in qp qn b0..b3 t0..t4 vcas en nb vdd vss | 4-bit banks, 5-bit differential trim, cascoded coupling pairs (the block to be drawn) |
+| `spice/qvco_array.spice` | ip in qp qn b0..b3 t0..t4 vcas en nb vdd vss | 4-bit banks, 5-bit differential trim, cascoded coupling pairs (drawn by `layout/qvco_array.py`) |
 | `spice/div2_cml.spice` | ip in qp qn en rst nb out vdd vss | CML master–slave ÷2 with a dummy input on the Q tank |
 | `spice/div16_tspc.spice` | in rst out win out_logic vdd vss | four TSPC toggle stages, the lock window, and the output through a buffer of its own for the logic |
 | `spice/cml2cmos.spice` | inp inn en nb out vdd vss | AC-coupled pair and inverter chain with a duty loop |
@@ -303,18 +305,21 @@ times the pump current (see `doc/design_review.rst`, case R2-2).
 Two commands set everything up on a fresh machine:
 
 ```
-make        # builds the Verilog-A models and the logic's Verilator library, runs the cold lock at tt and draws its plots
-make test   # measurement and model tests, then signoff run on signoff/wolquad.toml
+make        # builds the models, the logic's Verilator library, the drawn array and its extraction, runs the cold lock at tt and draws its plots
+make test   # measurement and model tests, then signoff run on each configuration in signoff/
 ```
 
-`make` takes about a minute after the build. It runs the logic in `d_cosim` around the
+`make` writes the array's GDS (`build/gds/qvco_array.gds`), extracts it through `signoff
+extract` and folds its transistor fingers into the netlist that the loop's benches simulate
+(`build/extracted/qvco_array_folded.spice`). It takes about a minute after the build. It runs the logic in `d_cosim` around the
 phase-domain model with the parameters that bench `model` fitted at tt (`model/params_tt.json`),
 prints the cold lock time and its parts, and draws `doc/img/cold_lock_tt.png` and the loop's
 gain. `make loop` runs bench `loop` at tt as signoff runs it (the two-run form, about 20 minutes
 on an idle machine), `make lock-transistor` runs the whole loop on transistors at tt for 1.6 µs
 (over an hour) and `make lock-plot` draws its lock transient. `make release-error` runs bench
 `div` at the four corners (about 9 minutes each) and keeps each corner's release error in
-`build/release_error_CORNER.txt`.
+`build/release_error_CORNER.txt`. `make layout-plot` draws the array from its GDS and `make
+noise-plot` draws the phase noise by source from a bench `model` run at tt.
 
 `make test` needs `signoff`, the project's sign-off tool, which is installed on the machine
 (`signoff help`). Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
