@@ -31,7 +31,7 @@ extracted: build/extracted/qvco_array_folded.spice
 
 build/extracted/qvco_array_folded.spice: build/gds/qvco_array.gds spice/qvco_array.spice scripts/fold_fingers.py
 	$(SIGNOFF) extract signoff/qvco_array.toml qvco_array
-	$(PYTHON) scripts/fold_fingers.py build/extracted/qvco_array.spice $@
+	$(PYTHON) scripts/fold_fingers.py build/extracted/qvco_array.spice spice/qvco_array.spice $@
 
 # picture of the drawn array, from the GDS
 layout-plot: build/gds/qvco_array.gds
