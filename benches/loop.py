@@ -624,8 +624,8 @@ def fitted(curve):
 def whole_loop(workdir, header, netlist, vdd, curve, log):
     data = timed(log, "settle", settle, workdir, header, netlist, vdd, curve.band, curve.vtune)
     values = figures(data, vdd)
-    print("run: every figure below comes from the whole loop on transistors (schematic), with the "
-          "codes and the release from sources")
+    print("run: every figure below comes from the whole loop on transistors (the array extracted, "
+          "the other blocks schematic), with the codes and the release from sources")
     print_figures(values)
     sys.stdout.flush()
     fit = fitted(curve)

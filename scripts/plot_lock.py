@@ -33,7 +33,7 @@ def main(run_dir, png):
     top.plot(div_edges[:len(errors)] * 1e6, errors * 1e12, ".-", markersize=3)
     top.axhline(0, color="grey", linewidth=0.5)
     top.set_ylabel("fdiv - ref (ps)")
-    top.set_title("wolquad loop on transistors, tt (schematic)")
+    top.set_title("wolquad loop on transistors, tt (array extracted)")
     bottom.plot(t * 1e6, data["vtune"], linewidth=0.8)
     bottom.set_ylabel("vtune (V)")
     bottom.set_xlabel("time (us)")

@@ -82,11 +82,13 @@ zero (about 0.6 µs), still moving the error by about 0.4 ps a cycle at the end 
 
 `make lock-transistor` runs the whole loop on transistors at tt for 1.6 µs instead, with the
 codes and the release from sources and the reference moved 0.8 ns earlier after the releasing
-edge. Its run on commit d8c0bc1 (`make lock-transistor`, schematic, 114 minutes on a machine at
-a load of 8 to 10) gave a step of 809 ps, a spread of 2.72 ps over the last ten cycles, 31.9992
-output cycles per reference cycle, 71.8 % of the error removed in its first ten cycles, 26.27 mW
-and an agreement of 8.1 % with the model on the same step, each inside its row. The plot below
-is drawn by `scripts/plot_lock.py` from that run.
+edge. Its run with the array extracted (commit 2d30713, 37 minutes on a machine at a load of
+about 7) gave a step of 803 ps, a spread of 2.68 ps over the last ten cycles, 31.9993 output
+cycles per reference cycle, 76.7 % of the error removed in its first ten cycles, 26.33 mW and an
+agreement of 7.9 % with the model on the same step, each inside its row. The same run on the
+schematic array (commit d8c0bc1, 114 minutes on a machine at a load of 8 to 10) gave 809 ps,
+2.72 ps, 31.9992, 71.8 %, 26.27 mW and 8.1 %. The plot below is drawn by `scripts/plot_lock.py`
+from the run with the array extracted.
 
 ![lock transient at tt](doc/img/lock_tt.png)
 
