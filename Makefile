@@ -5,8 +5,9 @@ SIGNOFF ?= signoff
 CONFIG := signoff/wolquad.toml
 LOOP_RUN := build/signoff/wolquad.sim.loop/spec/loop/tt
 VCO_RUN := build/signoff/wolquad.sim.vco/spec/vco/tt_temp_125
+MODEL_RUN := build/signoff/wolquad.sim.model/spec/model/tt
 
-.PHONY: all build model rtl cold-lock loop lock-transistor lock-plot release-error tuning test pytest signoff clean
+.PHONY: all build model rtl cold-lock loop lock-transistor lock-plot release-error tuning noise-plot test pytest signoff clean
 
 all: build cold-lock
 
@@ -48,6 +49,11 @@ release-error: build
 tuning: build
 	$(SIGNOFF) sim $(CONFIG) vco --corner tt
 	$(PYTHON) scripts/plot_tuning.py $(VCO_RUN)/run.log doc/img/tuning_tt.png "QVCO tuning, tt at 125 C (schematic, bench vco)"
+
+# bench model at tt, then the phase noise by source behind its random-jitter estimate
+noise-plot: build
+	$(SIGNOFF) sim $(CONFIG) model --corner tt
+	$(PYTHON) scripts/plot_phase_noise.py $(MODEL_RUN) doc/img/phase_noise_tt.png "Phase noise by source at tt: estimate from device noise (schematic, bench model)"
 
 test: build pytest signoff
 

@@ -5,10 +5,12 @@ import argparse
 import sys
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model import fit, lock_runs, trim_step  # noqa: E402
+from model import fit, lock_runs, noise, trim_step  # noqa: E402
 from wolquad import measure  # noqa: E402
 
 PUMP_CODES = range(8)
@@ -144,7 +146,7 @@ def measure_blocks(corner, timer, full_table, trim):
         "vdd_v": corner.vdd,
         "not_measured": not_measured,
     }
-    return params, spur, oscillator.get("ref_replica")
+    return params, spur, oscillator.get("ref_replica"), c_varactor
 
 
 def lock_figures(corner, params, ref_replica, timer):
@@ -197,6 +199,43 @@ def lock_figures(corner, params, ref_replica, timer):
     figure("relock_us", again["lock_s"] * 1e6, 3)
 
 
+def noise_figures(corner, params, spur, c_varactor, timer):
+    """Random jitter at the lock point from device noise and sensitivities, by source."""
+    with timer.part("noise"):
+        simulated = noise.simulate(corner, params, spur, c_varactor)
+    result = noise.budget(simulated, params, spur)
+    isf = result["isf"]
+    print(f"QVCO charge kicks: {noise.KICKS} pairs of {noise.KICK_CHARGE * 1e15:.0f} fC, "
+          f"{noise.KICK_SPACING} periods apart and read from {noise.KICK_SETTLE} periods after "
+          f"each; the swing returns with {isf['recovery'] * 1e9:.2f} ns, the fits leave "
+          f"{isf['residual'] * 1e3:.4f} mrad, the sensitivity is "
+          f"{np.sqrt(np.mean(isf['per_coulomb'] ** 2)) * 1e-15 * 1e3:.4f} mrad/fC rms and "
+          f"{np.mean(isf['per_coulomb']) * 1e-15 * 1e3:+.4f} mrad/fC mean")
+    steering = result["steering"]
+    print(f"QVCO frequency against its bias: {steering['nb'] / 1e6:+.1f} MHz/V on nb, "
+          f"{steering['vcas'] / 1e6:+.1f} MHz/V on vcas; the pump's legs steer into vcp for "
+          f"{100 * result['duty']:.2f} % of each reference cycle")
+    for group, level in sorted(result["groups_1mhz"].items(), key=lambda item: -item[1]):
+        print(f"QVCO phase noise at 1 MHz from its {group}: {level:.1f} dBc/Hz")
+    edges = result["edges"]
+    print(f"edge jitter: reference path of the detector {edges['reference'] * 1e15:.1f} fs, its "
+          f"fdiv path {edges['fdiv'] * 1e15:.1f} fs, dividers {edges['dividers'] * 1e15:.1f} fs")
+    for name, sigma in result["stages"].items():
+        print(f"  edge at {name}: {sigma * 1e15:.1f} fs")
+    for name, share in result["details"].items():
+        print(f"jitter from {name}: {share * 1e12:.4f} ps")
+    print(noise.ESTIMATE)
+    figure("p_vco_mw", result["power"] * 1e3, 2)
+    figure("pn_vco_1mhz_dbc", result["pn_1mhz"], 2)
+    figure("pn_vco_3mhz_dbc", result["pn_3mhz"], 2)
+    figure("fom_vco_dbc", result["fom"], 2)
+    for source in noise.SOURCES:
+        figure(f"rj_{source}_ps", result["shares"][source] * 1e12, 4)
+    figure("rj_ps", result["rj"] * 1e12, 4)
+    path = noise.write_spectra(result, corner.workdir / "noise_spectra.csv")
+    print(f"phase noise by source written to {path}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--full-table", action="store_true",
@@ -208,7 +247,8 @@ def main(argv=None):
     corner = fit.Corner()
     timer = fit.Timer()
     try:
-        params, spur, ref_replica = measure_blocks(corner, timer, args.full_table, args.trim_step)
+        params, spur, ref_replica, c_varactor = measure_blocks(corner, timer, args.full_table,
+                                                               args.trim_step)
         path = fit.write_params(params, corner.workdir / "model_params.json")
         fit.load_params(path)
         print(f"parameters written to {path}")
@@ -233,6 +273,7 @@ def main(argv=None):
         figure("rule_pm_deg", chosen["pm_deg"], 2)
 
         lock_figures(corner, params, ref_replica, timer)
+        noise_figures(corner, params, spur, c_varactor, timer)
     except (fit.FitError, measure.MeasureError, lock_runs.LockRunError, ValueError) as error:
         print(f"model: {error}", flush=True)
         return 1
