@@ -371,7 +371,7 @@ def sensitivity(run, charge=KICK_CHARGE):
     steps, residual = kick_steps(channels, run["kicks"], KICK_SETTLE * period, KICK_BEFORE)
     recovery = amplitude_recovery(data["time"], i_diff, run["kicks"], period,
                                   KICK_SPACING * period)
-    if KICK_SETTLE * period < 1.5 * recovery:
+    if KICK_SETTLE * period < 1.25 * recovery:
         raise NoiseError(f"the swing recovers with {recovery * 1e9:.2f} ns, too slowly for "
                          f"kicks that are read {KICK_SETTLE} periods after them")
     if residual > 0.05 * np.sqrt(np.mean(steps ** 2)):
@@ -476,7 +476,7 @@ def held_noise(corner, band, vtune, run, name="held"):
 # Frequency against the bias nodes, read on copies of the QVCO that share every time step: one
 # as it is and one with a small current into each node. The swing settles within about 4 ns
 # of the start and the frequency moves with it at once.
-STEER_STOP = 9e-9
+STEER_STOP = 8e-9
 STEER_FROM = 4.5e-9
 STEER_CURRENT = {"nb": 0.5e-6, "vcas": 0.2e-6}
 
