@@ -570,6 +570,9 @@ VCO_GROUPS = (
 
 def group_of(device, groups, prefix=""):
     name = device[len(prefix):] if prefix and device.startswith(prefix) else device
+    # the extracted array's resistors are the kit's fixed-width models, which wrap the plain
+    # resistor in an instance of their own
+    name = re.sub(r"\.x\d+$", "", name)
     for group, pattern in groups:
         if re.match(pattern, name):
             return group
