@@ -827,7 +827,7 @@ def holding(path, others, waves, edges, t):
     return holds, instants
 
 
-def divider_jitter(corner, band, vtune, run, name="divider_edges"):
+def divider_jitter(corner, run, name="divider_edges"):
     """rms edge jitter (s) that the dividers add to fdiv's rising edge, and each stage's."""
     waves = run["waves"]
     t = waves["time"]
@@ -842,12 +842,20 @@ def divider_jitter(corner, band, vtune, run, name="divider_edges"):
     others = [node for node in run["nodes"] if (".xdiv2." in node or ".xdiv16." in node)
               and node not in on_path]
     holds, instants = holding(path, others, waves, edges, t)
-    # the tanks stay on ideal sources: their noise is the QVCO's own
+    # the tanks stay on ideal sources, as their noise is the QVCO's own, so the QVCO itself is
+    # left out and the dividers keep their bias block
     holds.update({node: f"v_tank{index}" for index, node in enumerate(tank_names())})
     for values, (moment, _, _) in zip(instants, edges):
         values.update({node: float(np.interp(moment, t, waves[node])) for node in tank_names()})
-    lines = qvco_lines(corner, f"* wolquad divider edge noise ({name})", band, vtune)
-    lines.append("v_rst rst_div 0 0")
+    vdd = corner.vdd
+    lines = fit.block_head(f"* wolquad divider edge noise ({name})", corner)
+    lines += [f".subckt {LOADED}_dividers ip in qp qn en rst_div vdd vss",
+              "xbias en nb pb ipump vcas vb0 vb1 vb2 vmid vend vdd vss bias",
+              "xdiv2 ip in qp qn en rst_div nb div2_out vdd vss div2_cml",
+              "xdiv16 div2_out rst_div fdiv win fdiv_logic vdd vss div16_tspc",
+              f".ends {LOADED}_dividers",
+              f"{KICKED} {' '.join(tank_names())} en rst_div vdd 0 {LOADED}_dividers",
+              fit.bias_nodeset(vdd, prefix), f"v_en en 0 {vdd}", "v_rst rst_div 0 0"]
     lines += [f"v_tank{index} {node} 0 0" for index, node in enumerate(tank_names())]
     lines += probe_lines(path) + hold_lines(others)
     lines += [f"i_noise_in 0 {prefix}nb dc 0 ac 1", ".control", "set num_threads=1",
@@ -952,7 +960,7 @@ def simulate(corner, params, spur, c_varactor):
     held, bias_nodes = held_noise(corner, band, vtune, run)
     reference_sigma, fdiv_sigma, detector_stages = detector_jitter(corner, vtune,
                                                                    spur["port_offset"])
-    divider_sigma, divider_stages = divider_jitter(corner, band, vtune, run)
+    divider_sigma, divider_stages = divider_jitter(corner, run)
     return {"samples": run["samples"], "power": run["power"], "isf": isf, "held": held,
             "bias_nodes": bias_nodes, "steering": steering_run(corner, band, vtune),
             "pump": pump_noise(corner, vtune), "filter": filter_noise(corner, vtune, c_varactor),
