@@ -101,11 +101,30 @@ development run of the loop bench; the bench's own run is 1.6 µs). With pump co
 planned tt values (72 MHz/V) it settles from 823 ps to 2.75 ps of spread over the last ten
 cycles by 1.6 µs, against 2.7 ps from `model/loop.py`, which is why the loop bench runs code 2.
 
+## Noise budget
+
+`model/noise.py` estimates the loop's random jitter from simulated device noise and
+sensitivities, because ngspice's devices are silent in a transient. Bench `model` runs it at
+the calibration's lock point of every corner. We read the QVCO's impulse sensitivity from 20
+pairs of 10 fC charge kicks in one transient, six periods apart. Each kick into the I tank is
+followed a quarter period later by the same kick into the Q tank, at the same phase of its own
+swing, so that the exchange of phase between the cores cancels and the pair's own step is left. `.noise` then gives the current that each device drives into the held
+tanks at 16 bias points of the cycle, with every other node held at its voltage of that moment
+through an inductor. The two combine in the cyclostationary form (Γ·α), and flicker goes
+through the mean of Γ. The bias nodes reach the frequency through sensitivities read from
+copies of the QVCO with a small current into nb and vcas, and the varactor taps through Kvco.
+The pump's and the filter's noise comes from `.noise` in lock, the pump's weighted by the share
+of the cycle in which its legs steer into vcp (the reset pulse). The detector's and the
+dividers' edge jitter is their switching nodes' noise over their slew. Each source is shaped
+by the linear loop of `model/loop.py` (N·G/(1 + G) for the reference side, 1/(1 + G) for the
+QVCO) and integrated from 10 kHz to 39 MHz. The bench prints `rj_ps` and each source's share,
+and writes the spectra to `noise_spectra.csv`, which `make noise-plot` draws.
+
 ## Parameters at tt
 
 `params_tt.json` is a generated file: bench `model` writes it as `model_params.json` in its run
-folder, and the copy here comes from the tt run of bench `model` on commit 952b347
-(`signoff sim signoff/wolquad.toml model --corner tt`, schematic blocks, band 9 at 0.603 V,
-67.1 MHz/V). `make` feeds it to `scripts/cold_lock.py`,
+folder, and the copy here comes from the tt run of bench `model` on commit 2d30713
+(`signoff sim signoff/wolquad.toml model --corner tt`, the array extracted, the other blocks
+schematic, band 9 at 0.736 V, 77.4 MHz/V). `make` feeds it to `scripts/cold_lock.py`,
 which runs the cold lock of the logic in `d_cosim` around the phase-domain model, as bench
 `model` does, and plots it. Rerun the bench and copy the file again after a change to a block.
