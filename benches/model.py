@@ -15,6 +15,11 @@ from wolquad import measure  # noqa: E402
 
 PUMP_CODES = range(8)
 
+# The jitter rows are judged at the slow corners, and tt gives the phase-noise plot. At ff_cold
+# the kicked swing returns in about 1.8 ns, too slowly for kicks six periods apart, and its run
+# would add about 4 minutes to the longest run of this bench.
+NOISE_CORNERS = ("tt", "ss_hot", "ss_cold")
+
 
 def figure(name, value, digits=4):
     print(f"{name} = {value:.{digits}f}", flush=True)
@@ -273,7 +278,11 @@ def main(argv=None):
         figure("rule_pm_deg", chosen["pm_deg"], 2)
 
         lock_figures(corner, params, ref_replica, timer)
-        noise_figures(corner, params, spur, c_varactor, timer)
+        if corner.name in NOISE_CORNERS:
+            noise_figures(corner, params, spur, c_varactor, timer)
+        else:
+            print(f"noise budget not run at {corner.name}: the jitter rows are judged at ss_hot "
+                  "and ss_cold, and its charge kicks are spaced for the swing's recovery there")
     except (fit.FitError, measure.MeasureError, lock_runs.LockRunError, ValueError) as error:
         print(f"model: {error}", flush=True)
         return 1
