@@ -16,5 +16,5 @@ In the CI run on a clean clone of commit dc3ef4b the budget stopped at ff_cold w
 recovers with 1.84 ns, too slowly for kicks that are read 4 periods after them". The kicks are
 spaced six periods apart for the swing's recovery at the slow corners (about 0.7 ns at tt). The
 jitter rows are judged at ss_hot and ss_cold only, so bench `model` now runs the budget at tt,
-ss_hot and ss_cold and says at ff_cold that it does not. Reading ff_cold would need the kicks
-spaced about nine periods apart there.
+ss_hot and ss_cold and says at ff_cold that it does not. Reading ff_cold would need each kick read
+later and the kicks spaced wider, which lengthens the longest run of the bench.
