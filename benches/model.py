@@ -14,6 +14,10 @@ from model import fit, lock_runs, noise, trim_step  # noqa: E402
 from wolquad import measure  # noqa: E402
 
 PUMP_CODES = range(8)
+# The noise budget adds about 2.5 minutes a corner. At ff_cold, whose bench already runs
+# longest, that leaves well under a minute of the bench's share of CI, and the jitter rows are
+# held at the slow corners only.
+NOISE_CORNERS = ("tt", "ss_hot", "ss_cold")
 
 
 def figure(name, value, digits=4):
@@ -201,6 +205,10 @@ def lock_figures(corner, params, ref_replica, timer):
 
 def noise_figures(corner, params, spur, c_varactor, timer):
     """Random jitter at the lock point from device noise and sensitivities, by source."""
+    if corner.name not in NOISE_CORNERS:
+        print(f"random jitter not estimated at {corner.name}: the noise budget runs at "
+              f"{', '.join(NOISE_CORNERS)}, to keep this corner's bench inside its share of CI")
+        return
     with timer.part("noise"):
         simulated = noise.simulate(corner, params, spur, c_varactor)
     result = noise.budget(simulated, params, spur)

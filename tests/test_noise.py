@@ -347,3 +347,13 @@ def test_plot_needs_the_run_s_spectra(tmp_path):
     (tmp_path / "noise_spectra.csv").write_text("frequency_hz,total_dbc\n1e4,-100\n1e5,x\n")
     with pytest.raises(noise.NoiseError):
         plot_phase_noise.main(tmp_path, tmp_path / "pn3.png", "test")
+
+
+def test_the_bench_says_where_it_leaves_the_budget_out(capsys):
+    bench = load("benches/model.py", "model_bench")
+
+    class Corner:
+        name = "ff_cold"
+
+    bench.noise_figures(Corner(), None, None, None, None)
+    assert "random jitter not estimated at ff_cold" in capsys.readouterr().out

@@ -109,3 +109,105 @@ folder, and the copy here comes from the tt run of bench `model` on commit 952b3
 67.1 MHz/V). `make` feeds it to `scripts/cold_lock.py`,
 which runs the cold lock of the logic in `d_cosim` around the phase-domain model, as bench
 `model` does, and plots it. Rerun the bench and copy the file again after a change to a block.
+
+## Random jitter
+
+Bench `model` ends with an estimate of the random jitter at its corner's lock point
+(`model/noise.py`), from simulated device noise and sensitivities. ngspice has no periodic
+noise analysis and its devices are silent in transient, so every figure here is an estimate,
+and no noiseless transient is read as jitter. Each source is shaped by the linear loop of
+`model/loop.py` with that corner's fitted values and integrated from 10 kHz to 39 MHz at
+2.5 GHz:
+
+| source | noise | to the output phase |
+|---|---|---|
+| QVCO's own devices | charge-kick ISF and `.noise` at 16 bias points of the cycle | 1 / (1 + G) |
+| bias on nb and vcas | `.noise` on the node, frequency per volt from copies of the QVCO | 1 / (1 + G) |
+| bias on the varactor taps | `.noise` on vb0 to vb2, Kvco times the noisiest tap (a bound) | 1 / (1 + G) |
+| pump (and the bias through it) | `.noise` into vcp with both legs steering into it, thermal noise times the share of the cycle they do, flicker times its square | (2 pi / Icp) N G / (1 + G) |
+| R1 and R3 | `.noise` on vtune with the varactors' load, vcp open | (Kvco / j f) / (1 + G) |
+| detector, its replica and retiming copy, dividers | edge noise at every switching node of the path, new every cycle | N G / (1 + G) |
+
+The QVCO runs once with its bias block, both dividers and the four buffers into 100 fF, vtune
+forced to the lock vtune and the codes as the calibration leaves them. Twenty pairs of 10 fC
+kicks, six periods apart, walk once round the cycle. Each pair kicks the I tank and, a quarter
+period later, the Q tank at the same phase of its own swing, so the exchange of phase between
+the cores that a kick into one of them starts cancels. The pair's phase step comes from one
+quadratic fit to the crossings of both tanks on either side of it, read from four periods
+after the kick, because the swing returns with 0.9 to 1.0 ns. By the cores' symmetry each tank
+takes half of it. Against an unkicked twin run in the same deck, which needs twice the time,
+the steps agreed to 5 % rms at tt.
+
+At each bias point the tanks are held by ideal sources at their voltages of that moment, and
+every other node of the blocks on the tanks through a 1 MH inductor, which leaves it free at
+every noise frequency. `.noise` of the I tank's differential short-circuit current then gives
+each device's noise current. White noise folds through the mean square of the sensitivity
+times that current's density at 2.5 GHz (Hajimiri and Lee's cyclostationary form, with
+Gamma_eff = Gamma alpha). Flicker goes through the mean of the sensitivity times its signed
+amplitude at each offset. `.noise` gives no sign, so a device in series with one tank node
+keeps one sign over the cycle and a tail takes the sign of the voltage that steers its pair.
+The Q tank's devices add as much again.
+
+The bias nodes move the frequency through more than the current that they inject: nb and
+vcas also set the swing and the devices' capacitance, which the held bias points do not see.
+In development runs at tt the ISF with signed transfers from nb gave 720 MHz/V where a copy
+with a current into nb gave 294 MHz/V, so the bench takes these gains from copies of the QVCO
+that share every time step, one as it is, one with 0.5 uA into nb and one with 0.2 uA into
+vcas.
+
+A switching node that slews with a current I through its own capacitance is moved by the
+noise charge that reaches it during its edge, sigma_t^2 = S_i t_r / (2 I^2). The detector runs
+two reference cycles with fdiv at its lock offset, with the pump and bias block as its load,
+and the dividers run in the QVCO's run and are held on their own with their bias block and
+the tanks on ideal sources. At
+the crossing of each node on the path from the reference (or the tank) to the edge that turns
+a pump leg onto vcp, the node is held on an ideal source, whose operating point gives I and
+whose noise current at 1 GHz gives S_i, and t_r is the edge's swing over its slew. Holding
+every node of the path on its own source counts each node's noise at its own edge only.
+
+The bench prints `rj_ps`, each source's share (`rj_vco_ps`, `rj_pump_ps`, `rj_pfd_ps`,
+`rj_div_ps`, `rj_filter_ps`, `rj_bias_ps`), the QVCO's free-running phase noise at 1 and 3 MHz
+(`pn_vco_1mhz_dbc`, `pn_vco_3mhz_dbc`), its power and its figure of merit
+L(1 MHz) - 20 log10(f0 / 1 MHz) + 10 log10(P / 1 mW) (`fom_vco_dbc`), and writes the spectra
+to `noise_spectra.csv` in its run folder.
+
+### Random jitter at the corners
+
+`signoff sim signoff/wolquad.toml model --corner C` on commit 6ceb49a, schematic blocks, the
+loop model fed by them, two runs side by side on a shared 8-core machine. Every figure is an
+estimate from simulated sensitivities and device noise. The bench runs the budget at tt,
+ss_hot and ss_cold, where the jitter rows are held. At ff_cold it would leave the bench well
+under a minute of its CI share, so it is not run there, and the ff_cold column comes from the
+run on commit 6ceb49a, before that was set.
+
+| figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| random jitter, 10 kHz to 39 MHz (ps rms) | 1.467 | 1.291 | 3.237 | 1.695 |
+| from the QVCO's own devices | 0.206 | 0.181 | 0.222 | 0.287 |
+| from the pump's legs and switches | 0.684 | 1.010 | 2.705 | 0.416 |
+| from the detector, its replica and retiming copy | 0.110 | 0.146 | 0.148 | 0.095 |
+| from the dividers | 0.242 | 0.252 | 0.287 | 0.213 |
+| from R1 and R3 | 0.011 | 0.012 | 0.012 | 0.007 |
+| from the bias (nb, vcas, varactor taps, through the pump) | 1.253 | 0.728 | 1.734 | 1.601 |
+| QVCO free-running, 1 MHz (dBc/Hz) | -114.8 | -116.8 | -113.4 | -114.0 |
+| QVCO free-running, 3 MHz (dBc/Hz) | -126.2 | -126.9 | -124.9 | -126.1 |
+| QVCO power (mW) | 10.70 | 10.94 | 6.79 | 11.05 |
+| QVCO figure of merit at 1 MHz (dBc/Hz) | -172.4 | -174.4 | -173.0 | -171.6 |
+| QVCO frequency against nb (MHz/V) | +285 | +131 | +486 | +298 |
+| edge noise (fs rms: detector's reference path, its fdiv path, dividers) | 392, 120, 901 | 553, 220, 1027 | 499, 121, 1000 | 397, 86, 907 |
+| noise part of the bench (s) | 146 | 134 | 139 | 180 |
+
+The QVCO's own phase noise at 1 MHz comes mostly from its coupling pairs and their tails, whose
+flicker moves the coupling current and so the angle by which the pair runs off resonance. Two
+sources lie far above it. The pump's leg-gate pass switches are barely on at ss_cold and their
+channel noise reaches the legs' gates (`doc/notes/noise-pump-leg-gate-switches.md`), and the
+beta multiplier's flicker noise on nb moves the QVCO's frequency
+(`doc/notes/noise-bias-nb.md`). The comparator output of the divide-by-2 (`o1`, 0.77 to 0.83 ps)
+is the noisiest edge on the dividers' path.
+
+![phase noise by source at tt](../doc/img/phase_noise_tt.png)
+
+The plot is drawn by `make noise-plot` (`scripts/plot_phase_noise.py` on the run folder of
+bench `model` at tt), here from the tt run on commit 6ceb49a. It shows the output phase noise
+of each source after the loop, the total, and the QVCO's free-running phase noise from its own
+devices.
