@@ -12,11 +12,11 @@ largest one.
 Both cores' tails and both coupling tails take their gates from nb, so a change on nb moves
 the core and coupling currents together. The QVCO runs off its tanks' resonance by an angle
 that the coupling current sets against the core's, and the swing that the core current sets
-moves the varactors and the devices' capacitance, so the frequency follows nb: +284 MHz/V at
+moves the varactors and the devices' capacitance, so the frequency follows nb: +285 MHz/V at
 tt, +131 MHz/V at ss_hot, +486 MHz/V at ss_cold and +298 MHz/V at ff_cold, read from copies
-of the loaded QVCO with a small current into nb. nb itself carries the flicker noise of the beta multiplier's small
-devices (`xm1`, `xm2`, `xmnb_a/b`), 51 to 56 nV/rtHz at 1 MHz and about 130 nV/rtHz at 100 kHz,
-with only the 1.8 pF of `xcnb` on it. As frequency noise this is 10 to 15 dB above the QVCO's
+of the loaded QVCO with a small current into nb. nb itself carries the flicker noise of the
+beta multiplier's small devices (`xm1`, `xm2`, `xmnb_a/b`), 51 to 56 nV/rtHz at 1 MHz and about
+130 nV/rtHz at 100 kHz, with only the 1.8 pF of `xcnb` on it. As frequency noise this is 10 to 15 dB above the QVCO's
 own phase noise at 1 MHz, and the loop passes it above its bandwidth.
 
 ## Fix (not made)
