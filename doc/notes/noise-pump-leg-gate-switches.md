@@ -2,8 +2,8 @@
 
 Bench `model` puts 3.24 ps rms of random jitter at ss_cold (10 kHz to 39 MHz), against 1.5 ps
 in the specification, and 2.71 ps of it comes from the pump's own noise (runs below). The same
-source gives 0.68 ps at tt, 1.01 ps at ss_hot and 0.42 ps at ff_cold. These are estimates from simulated device
-noise and sensitivities, on the schematic.
+source gives 0.68 ps at tt, 1.01 ps at ss_hot and 0.42 ps at ff_cold. These are estimates from
+simulated device noise and sensitivities, on the schematic.
 
 ## Cause
 
