@@ -72,7 +72,7 @@ tuning: build
 # bench model at tt, then the phase noise by source behind its random-jitter estimate
 noise-plot: build
 	$(SIGNOFF) sim $(CONFIG) model --corner tt
-	$(PYTHON) scripts/plot_phase_noise.py $(MODEL_RUN) doc/img/phase_noise_tt.png "Phase noise by source at tt: estimate from device noise (array extracted, bench model)"
+	$(PYTHON) scripts/plot_phase_noise.py $(MODEL_RUN) doc/img/phase_noise_tt.png "Phase noise by source at tt (estimate, array extracted)"
 
 test: build pytest signoff
 

@@ -14,10 +14,6 @@ from model import fit, lock_runs, noise, trim_step  # noqa: E402
 from wolquad import measure  # noqa: E402
 
 PUMP_CODES = range(8)
-# The noise budget adds about 2.5 minutes a corner. At ff_cold, whose bench already runs
-# longest, that leaves well under a minute of the bench's share of CI, and the jitter rows are
-# held at the slow corners only.
-NOISE_CORNERS = ("tt", "ss_hot", "ss_cold")
 
 # The jitter rows are judged at the slow corners, and tt gives the phase-noise plot. At ff_cold
 # the kicked swing returns in about 1.8 ns, too slowly for kicks six periods apart, and its run
@@ -212,7 +208,8 @@ def noise_figures(corner, params, spur, c_varactor, timer):
     """Random jitter at the lock point from device noise and sensitivities, by source."""
     if corner.name not in NOISE_CORNERS:
         print(f"random jitter not estimated at {corner.name}: the noise budget runs at "
-              f"{', '.join(NOISE_CORNERS)}, to keep this corner's bench inside its share of CI")
+              f"{', '.join(NOISE_CORNERS)}, where the jitter rows are judged and its charge kicks "
+              "are spaced for the swing's recovery")
         return
     with timer.part("noise"):
         simulated = noise.simulate(corner, params, spur, c_varactor)
@@ -286,11 +283,7 @@ def main(argv=None):
         figure("rule_pm_deg", chosen["pm_deg"], 2)
 
         lock_figures(corner, params, ref_replica, timer)
-        if corner.name in NOISE_CORNERS:
-            noise_figures(corner, params, spur, c_varactor, timer)
-        else:
-            print(f"noise budget not run at {corner.name}: the jitter rows are judged at ss_hot "
-                  "and ss_cold, and its charge kicks are spaced for the swing's recovery there")
+        noise_figures(corner, params, spur, c_varactor, timer)
     except (fit.FitError, measure.MeasureError, lock_runs.LockRunError, ValueError) as error:
         print(f"model: {error}", flush=True)
         return 1

@@ -101,25 +101,6 @@ development run of the loop bench; the bench's own run is 1.6 µs). With pump co
 planned tt values (72 MHz/V) it settles from 823 ps to 2.75 ps of spread over the last ten
 cycles by 1.6 µs, against 2.7 ps from `model/loop.py`, which is why the loop bench runs code 2.
 
-## Noise budget
-
-`model/noise.py` estimates the loop's random jitter from simulated device noise and
-sensitivities, because ngspice's devices are silent in a transient. Bench `model` runs it at
-the calibration's lock point of every corner. We read the QVCO's impulse sensitivity from 20
-pairs of 10 fC charge kicks in one transient, six periods apart. Each kick into the I tank is
-followed a quarter period later by the same kick into the Q tank, at the same phase of its own
-swing, so that the exchange of phase between the cores cancels and the pair's own step is left. `.noise` then gives the current that each device drives into the held
-tanks at 16 bias points of the cycle, with every other node held at its voltage of that moment
-through an inductor. The two combine in the cyclostationary form (Γ·α), and flicker goes
-through the mean of Γ. The bias nodes reach the frequency through sensitivities read from
-copies of the QVCO with a small current into nb and vcas, and the varactor taps through Kvco.
-The pump's and the filter's noise comes from `.noise` in lock, the pump's weighted by the share
-of the cycle in which its legs steer into vcp (the reset pulse). The detector's and the
-dividers' edge jitter is their switching nodes' noise over their slew. Each source is shaped
-by the linear loop of `model/loop.py` (N·G/(1 + G) for the reference side, 1/(1 + G) for the
-QVCO) and integrated from 10 kHz to 39 MHz. The bench prints `rj_ps` and each source's share,
-and writes the spectra to `noise_spectra.csv`, which `make noise-plot` draws.
-
 ## Parameters at tt
 
 `params_tt.json` is a generated file: bench `model` writes it as `model_params.json` in its run
@@ -192,29 +173,35 @@ to `noise_spectra.csv` in its run folder.
 
 ### Random jitter at the corners
 
-`signoff sim signoff/wolquad.toml model --corner C` on commit 6ceb49a, schematic blocks, the
-loop model fed by them, two runs side by side on a shared 8-core machine. Every figure is an
-estimate from simulated sensitivities and device noise. The bench runs the budget at tt,
-ss_hot and ss_cold, where the jitter rows are held. At ff_cold it would leave the bench well
-under a minute of its CI share, so it is not run there, and the ff_cold column comes from the
-run on commit 6ceb49a, before that was set.
+Figures at tt, ss_hot and ss_cold come from bench `model` in the CI run on a clean clone of
+commit 8020790 (the array extracted, the other blocks schematic, the loop model fed by them).
+The bench runs the budget at tt, ss_hot and ss_cold, where the jitter rows are held. At ff_cold
+the kicked swing recovers in 1.84 ns on the extracted array, too slowly for the kicks' spacing,
+so the ff_cold column comes from `signoff sim signoff/wolquad.toml model --corner ff_cold` on
+commit 6ceb49a, with the schematic array. Every figure is an estimate from simulated
+sensitivities and device noise.
 
-| figure | tt | ss_hot | ss_cold | ff_cold |
+| figure | tt | ss_hot | ss_cold | ff_cold (schematic array) |
 |---|---|---|---|---|
-| random jitter, 10 kHz to 39 MHz (ps rms) | 1.467 | 1.291 | 3.237 | 1.695 |
-| from the QVCO's own devices | 0.206 | 0.181 | 0.222 | 0.287 |
-| from the pump's legs and switches | 0.684 | 1.010 | 2.705 | 0.416 |
-| from the detector, its replica and retiming copy | 0.110 | 0.146 | 0.148 | 0.095 |
-| from the dividers | 0.242 | 0.252 | 0.287 | 0.213 |
-| from R1 and R3 | 0.011 | 0.012 | 0.012 | 0.007 |
-| from the bias (nb, vcas, varactor taps, through the pump) | 1.253 | 0.728 | 1.734 | 1.601 |
-| QVCO free-running, 1 MHz (dBc/Hz) | -114.8 | -116.8 | -113.4 | -114.0 |
-| QVCO free-running, 3 MHz (dBc/Hz) | -126.2 | -126.9 | -124.9 | -126.1 |
-| QVCO power (mW) | 10.70 | 10.94 | 6.79 | 11.05 |
-| QVCO figure of merit at 1 MHz (dBc/Hz) | -172.4 | -174.4 | -173.0 | -171.6 |
-| QVCO frequency against nb (MHz/V) | +285 | +131 | +486 | +298 |
-| edge noise (fs rms: detector's reference path, its fdiv path, dividers) | 392, 120, 901 | 553, 220, 1027 | 499, 121, 1000 | 397, 86, 907 |
-| noise part of the bench (s) | 146 | 134 | 139 | 180 |
+| random jitter, 10 kHz to 39 MHz (ps rms) | 1.277 | 1.206 | 3.126 | 1.695 |
+| from the QVCO's own devices | 0.185 | 0.169 | 0.218 | 0.287 |
+| from the pump's legs and switches | 0.726 | 1.053 | 2.670 | 0.416 |
+| from the detector, its replica and retiming copy | 0.118 | 0.152 | 0.146 | 0.095 |
+| from the dividers | 0.257 | 0.262 | 0.284 | 0.213 |
+| from R1 and R3 | 0.011 | 0.012 | 0.011 | 0.007 |
+| from the bias (nb, vcas, varactor taps, through the pump) | 0.994 | 0.474 | 1.579 | 1.601 |
+| QVCO free-running, 1 MHz (dBc/Hz) | -114.9 | -117.0 | -113.5 | -114.0 |
+| QVCO free-running, 3 MHz (dBc/Hz) | -126.3 | -127.1 | -125.0 | -126.1 |
+| QVCO power (mW) | 10.75 | 10.97 | 6.75 | 11.05 |
+| QVCO figure of merit at 1 MHz (dBc/Hz) | -172.6 | -174.6 | -173.2 | -171.6 |
+| QVCO frequency against nb (MHz/V) | +250 | +82 | +443 | +298 |
+| edge noise (fs rms: detector's reference path, its fdiv path, dividers) | 392, 120, 894 | 553, 220, 1026 | 499, 121, 998 | 397, 86, 907 |
+| noise part of the bench, in CI (s) | 205 | 192 | 183 | 180 (development run) |
+
+The figure of merit is the review's (Review of cross-coupled LC quadrature VCO topologies,
+section 2.3) with its sign turned, so -173 dBc/Hz here is 173 dB there, where higher is better.
+Its Table 1 of measured QVCOs is not in our copy. The coil's Q of 10 and the 1.8 V headroom
+keep this QVCO below the figures that LC QVCOs in the literature commonly reach.
 
 The QVCO's own phase noise at 1 MHz comes mostly from its coupling pairs and their tails, whose
 flicker moves the coupling current and so the angle by which the pair runs off resonance. Two
@@ -227,6 +214,6 @@ is the noisiest edge on the dividers' path.
 ![phase noise by source at tt](../doc/img/phase_noise_tt.png)
 
 The plot is drawn by `make noise-plot` (`scripts/plot_phase_noise.py` on the run folder of
-bench `model` at tt), here from the tt run on commit 6ceb49a. It shows the output phase noise
-of each source after the loop, the total, and the QVCO's free-running phase noise from its own
-devices.
+bench `model` at tt), here from bench `model` at tt in the CI run on commit 8020790, the array
+extracted. It shows the output phase noise of each source after the loop, the total, and the
+QVCO's free-running phase noise from its own devices.
