@@ -112,26 +112,42 @@ detector's retiming flop is a flop clocked by a copy of the reference later by t
 measured delay, read from `rst_div` in the bench's oscillator runs. Each close of these runs
 has the pump's enable transient that is left after its 64-cycle lead (7.7 % more current at
 the detector's start, decaying with 78 ns, the ss_hot figures of `benches/cp_enable.py`).
-Figures come from `signoff sim signoff/wolquad.toml model --corner C` runs on commit 59722f8
-(schematic blocks, two or four runs side by side with bench `loop` and `logic` on 8 cores).
+The bench ends with the random-jitter budget of `model/noise.py` at tt, ss_hot and ss_cold,
+an estimate from simulated sensitivities and device noise (`model/README.md`, Random jitter).
+Figures come from bench `model` in the CI run on a clean clone of commit 8020790 (the array
+extracted, the other blocks schematic); the development runs on commit 2d30713 gave the same
+figures above the jitter rows.
 
 | figure | tt | ss_hot | ss_cold | ff_cold | limit | row |
 |---|---|---|---|---|---|---|
-| closed-loop bandwidth (MHz) | 2.06 | 1.75 | 2.53 | 1.38 | 1.5 to 3 | `bandwidth` |
-| phase margin (deg) | 60.4 | 61.8 | 59.9 | 55.2 | at least 55 | `phase_margin` |
-| reference spur (dBc) | −87.7 | −82.5 | −81.9 | −94.3 | at most −40 | `ref_spur` |
-| cold lock, logic in `d_cosim` (µs) | 8.61 | 9.66 | 9.78 | 8.64 | at most 15 | `cold_lock` |
+| closed-loop bandwidth (MHz) | 2.43 | 1.91 | 2.48 | 1.75 | 1.5 to 3 | `bandwidth` |
+| phase margin (deg) | 60.3 | 62.1 | 60.9 | 57.5 | at least 55 | `phase_margin` |
+| reference spur (dBc) | −91.0 | −85.4 | −83.1 | −94.3 | at most −40 | `ref_spur` |
+| cold lock, logic in `d_cosim` (µs) | 8.37 | 9.38 | 9.54 | 8.35 | at most 15 | `cold_lock` |
 | relock after 52.3 µs of standby (µs) | 1.71 | 1.71 | 1.71 | 1.71 | at most 2 | `relock` |
-| lock point (band, vtune) | 9, 0.603 V | 13, 0.491 V | 13, 0.605 V | 4, 0.564 V | | |
-| Kvco at lock, ±50 mV (MHz/V) | 67.1 | 61.0 | 85.3 | 42.1 | | |
-| pump current at icode 2 (µA) | 288 | 238 | 240 | 346 | | |
+| random jitter, 10 kHz to 39 MHz, estimate (ps rms) | 1.28 | 1.21 | 3.13 | not run | at most 1.5 at ss_hot and ss_cold | `jitter` (stretch 1.0) |
+| QVCO phase noise at 1 MHz and 3 MHz, estimate (dBc/Hz) | −114.9, −126.3 | −117.0, −127.1 | −113.5, −125.0 | | | |
+| lock point (band, vtune) | 9, 0.736 V | 13, 0.657 V | 13, 0.755 V | 4, 0.650 V | | |
+| Kvco at lock, ±50 mV (MHz/V) | 77.4 | 65.1 | 83.0 | 53.9 | | |
+| pump current at icode 2 (µA) | 291 | 243 | 242 | 351 | | |
 | R1 (kΩ) | 14.0 | 16.1 | 16.1 | 11.9 | | |
 | vend (V) | 0.454 | 0.443 | 0.449 | 0.463 | | |
 | retiming flop, ref to `rst_div` (ps) | 126 | 164 | 150 | 100 | | |
-| divider latency from `rst_div` (ps) | 706 | 887 | 940 | 566 | | |
+| divider latency from `rst_div` (ps) | 705 | 889 | 938 | 568 | | |
 | detector's replica, ref to ref_late (ps) | 813 | 1057 | 1138 | 638 | | |
-| release error at the bench's release phase (ps) | +18.7 | −6.2 | −48.0 | +27.9 | | |
-| run time (min) | 9.6 | 9.9 | 5.4 | 7.1 | | |
+| release error at the bench's release phase (ps) | +17.2 | −4.0 | −50.5 | +29.4 | | |
+| run time in CI (min) | 11.1 | 10.6 | 8.8 | 7.8 | | |
+
+The jitter misses at ss_cold, where the pump's leg-gate pass switches are barely on and pass
+their channel noise to the legs (2.67 ps), and the beta multiplier's flicker on nb moves the
+QVCO's frequency (1.58 ps). Copies of the netlist with wider pass switches and a low-pass on
+the QVCO's nb put the two at about 0.76 and 0.19 ps (`doc/notes/noise-pump-leg-gate-switches.md`,
+`doc/notes/noise-bias-nb.md`), but neither is in the blocks yet. The QVCO's own devices give
+0.17 to 0.22 ps. Its phase noise at 1 MHz gives a figure of merit of 172.6 to 174.6 dB in the
+definition of the Review of cross-coupled LC quadrature VCO topologies (section 2.3), with a
+coil Q of 10.
+
+![phase noise by source at tt, estimate](doc/img/phase_noise_tt.png)
 
 Relock is the same 1.71 µs at every corner, because the loop is settled by the time the
 logic's first lock window can pass. Of it, 0.82 µs is the cores' restart, which is as long as
@@ -149,13 +165,14 @@ The launch moved the flop's clock-to-output by less than 0.2 ps and the first di
 at all at every corner. At ss_cold a release within 3 ps after the latency step costs the
 divide-by-2's latch one more oscillator period, which the bench reports and takes off the range.
 
-The bandwidth misses at ff_cold, where the calibration's band locks low on the varactor's
-curve and Kvco there is 42.9 MHz/V. Kvco at lock runs from 42.9 to 85.4 MHz/V over the corners,
-so no single pump code holds the row (`doc/notes/model-kvco-at-lock.md`). The races give only
-the sign of a frequency difference, and a count of `fdiv` edges would need about 1190 reference
-cycles a point to read Kvco to 10 %. A gated count of the divide-by-2's output needs about 74
-cycles a point, so two presets read the chord in about 2.3 µs and the logic can set the pump
-code from it. That counter is not built yet.
+The bandwidth row is met at every corner with the array extracted, because the calibration now
+locks at ff_cold at 0.650 V, where Kvco is 53.9 MHz/V. With the schematic array it locked at
+0.56 V and 42.1 MHz/V and missed at 1.38 MHz. Kvco at lock still runs from 53.9 to 83.0 MHz/V
+over the corners, so the margin rests on where the band falls (`doc/notes/model-kvco-at-lock.md`).
+The races give only the sign of a frequency difference, and a count of `fdiv` edges would need
+about 1190 reference cycles a point to read Kvco to 10 %. A gated count of the divide-by-2's
+output needs about 74 cycles a point, so two presets read the chord in about 2.3 µs and the
+logic can set the pump code from it. That counter is not built yet (`kvco-calibration`).
 
 The tuning points of bench `model` now run 12 ns and are read from 5 ns, where the older 24 ns
 runs were read from 14 ns. Every band reads 0.15 to 0.22 MHz higher, which moves the lock vtune
@@ -164,8 +181,8 @@ runs were read from 14 ns. Every band reads 0.15 to 0.22 MHz higher, which moves
 
 The cold lock below is drawn by `make` (`scripts/cold_lock.py`) from the logic in `d_cosim`
 around the phase-domain model with the tt parameters of bench `model` in its run on commit
-952b347 (`model/params_tt.json`, schematic blocks). It shows the four band races at vmid, the race at
-vend, the trim search and the close, and the lock flag at 7.67 µs.
+2d30713 (`model/params_tt.json`, the array extracted). It shows the four band races at vmid,
+the race at vend, the trim search and the close, and the lock flag at 7.67 µs.
 
 ![cold lock at tt, model](doc/img/cold_lock_tt.png)
 
