@@ -90,8 +90,11 @@ case stands in ``signoff/pending``.
        weakest, so ss_hot is not the worst corner for matching.
      - High
      - Corner ``ss_cold`` added. Tails sized for a start-up loop gain of at least 2 there.
-     - Rows ``iq_order`` and the range rows at ``ss_cold`` (bench ``vco``). Rows ``iq_phase``,
-       ``duty`` and ``jitter`` are pending.
+     - Rows ``iq_order`` and the range rows at ``ss_cold`` (bench ``vco``). Rows ``iq_phase``
+       and ``duty`` are pending. Row ``jitter`` is estimated by bench ``model`` and misses at
+       ss_cold (3.13 ps against 1.21 ps at ss_hot, the array extracted, the CI run on
+       8020790): the pump's leg-gate pass switches are barely on there, and the bias's
+       flicker on nb reaches the QVCO (pending).
    * - DR-9
      - A control range of 0.3 to 1.5 V leaves 0.21 V of pump headroom at 1.71 V.
      - Medium
