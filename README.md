@@ -361,33 +361,40 @@ cycles before it (8 to 15 minutes a corner at the logic's 64 cycles).
 
 | bench | what it runs | rows | time of one run |
 |---|---|---|---|
-| `loop` (`benches/loop.py`) | the band search at vmid and the logic's vend race on the band above, then the two-run form at every corner: a release run, the settling run with the logic in `d_cosim` around the fitted phase-domain oscillator and transistor bias, PFD, pump and filter, two balance runs, ten transistor cycles, and the behavioural loop on the same step | `lock_typical`, `lock`, `lock_step`, `lock_ratio`, `lock_correction`, `power`, `model_agreement` | 20.5 to 24.2 min |
-| `model` (`benches/model.py`) | block measurements at the calibration's lock point (12 ns open-loop points read from 5 ns, the lock band alone at the three table voltages), the fitted linear loop, a six-cycle spur run, and the logic in `d_cosim` around the fitted model from reset and from standby | `bandwidth`, `phase_margin`, `ref_spur`, `cold_lock`, `relock` (`jitter` not printed yet) | 5.8 to 8.0 min |
-| `vco` (`benches/vco.sp`) | the QVCO fed by the bias block and loaded by the four buffers and the divide-by-2 with its dummy, over 16 bands: a start with Q an eighth of a cycle ahead released from full swing at 0.85 V (16 ns, which also gives the 0.85 V frequency and the power), starts with I ahead at 0.4 and 1.3 V released near the settled swing (8 ns each) and the tank resistance at 0.4 V, with the divider held in reset for each operating point, at −40 and 125 °C | `range_low`, `range_high`, `band_overlap`, `iq_order`, and the gain `startup_gain`, whose goal signoff cannot judge (`signoff/pending`) | 4.5 to 5.9 min |
-| `logic` (`benches/logic.py`) | Icarus reset test, then 25 cases of the logic in `d_cosim` around the behavioural loop, two at a time, the band-table slide as one case at each corner's values | `logic_bench`, `logic_cases`, `logic_reset` | 6.9 min |
+| `loop` (`benches/loop.py`) | the band search at vmid and the logic's vend race on the band above, then the two-run form at every corner: a release run, the settling run with the logic in `d_cosim` around the fitted phase-domain oscillator and transistor bias, PFD, pump and filter, two balance runs, ten transistor cycles, and the behavioural loop on the same step | `lock_typical`, `lock`, `lock_step`, `lock_ratio`, `lock_correction`, `power`, `model_agreement` | 25.4 to 28.3 min |
+| `model` (`benches/model.py`) | block measurements at the calibration's lock point (12 ns open-loop points read from 5 ns, the lock band alone at the three table voltages), the fitted linear loop, a six-cycle spur run, and the logic in `d_cosim` around the fitted model from reset and from standby, then the random-jitter budget at tt, ss_hot and ss_cold (charge kicks into the loaded QVCO, `.noise` at 16 bias points, the bias's frequency gains, pump, filter and edge noise) | `bandwidth`, `phase_margin`, `ref_spur`, `cold_lock`, `relock`, `jitter`, `jitter_stretch` | 7.9 to 11.1 min |
+| `vco` (`benches/vco.sp`) | the QVCO fed by the bias block and loaded by the four buffers and the divide-by-2 with its dummy, over 16 bands: a start with Q an eighth of a cycle ahead released from full swing at 0.85 V (16 ns, which also gives the 0.85 V frequency and the power), starts with I ahead at 0.4 and 1.3 V released near the settled swing (8 ns each) and the tank resistance at 0.4 V, with the divider held in reset for each operating point, at −40 and 125 °C | `range_low`, `range_high`, `band_overlap`, `iq_order`, and the gain `startup_gain`, whose goal signoff cannot judge (`signoff/pending`) | 5.4 to 7.2 min |
+| `logic` (`benches/logic.py`) | Icarus reset test, then 25 cases of the logic in `d_cosim` around the behavioural loop, two at a time, the band-table slide as one case at each corner's values | `logic_bench`, `logic_cases`, `logic_reset` | 7.4 min |
+| `array` (`benches/array.sp`, in `signoff/qvco_array.toml`) | the drawn array alone, extracted, both tanks driven in quadrature through the coils with their centre taps at vdd, AC at 2.5 GHz over the 16 band codes, trim at 16, coupling pairs biased from a 20 µA unit | `bank_step` (tt, ss_hot, ff_cold) | about 1 s |
 | `div` (`benches/div.sp`) | the bias block and both dividers from quadrature sines behind 50 Ω, with the detector and pump on their output and the reference behind 50 Ω with 50 ps edges on the release: ratio, lock window, power, latency, and the release through the detector's retiming flop with its error over the release phases (latency step found by bisection) and launches of 0, 0.75 and 1.5 ns | none (figures only; `signoff run` leaves it out because no row uses it, so it runs with `signoff sim` or `make release-error`) | 6 to 9 min |
 
-The times are from the CI run on a clean clone of commit b515111 (`.ci/run` with an empty HOME
-on an otherwise idle 8-core machine), except bench `div`'s, which come from `make release-error`
-on a shared machine. That run ended green in 31.5 minutes: pytest in 10 s, the benches in
-24.3 minutes and the faults in 6.9 minutes of wall time (the circuit fault reruns bench `model`
-at the four corners, 5.2 to 6.8 minutes each). Every run fits its share of the CI time table
-(architecture, Budgets), and every row gave the figures of the development runs above.
-`signoff run` starts the runs in the order of the locked limits file's rows, which list the
-longest bench first, so the four `loop` runs and the four `model` runs take the eight cores at
-once, and `logic` and the eight `vco` runs take the cores that `model` frees. Each bench runs
-one simulation at a time, except bench `logic`, which runs two cases at once. A second
-simulation in each loop run made the runs beside it up to 1.7 times slower in CI and gained the
-loop nothing (`doc/notes/ci-time.md`).
+The times are from the CI run on a clean clone of commit 8020790 (`.ci/run` with an empty HOME,
+the copy of the locked files beside it, on an 8-core machine that also ran the last
+development runs of the noise budget for its first 13 minutes), except bench `div`'s, which come from `make
+release-error` on a shared machine. That run ended green in 39.4 minutes: set-up, the build
+with the array's GDS and extraction and pytest in about 1 minute, the array's configuration in
+17 s, the wolquad benches in 28.4 minutes and the faults in 10.3 minutes of wall time (the
+circuit fault reruns bench `model` at the four corners). Every run fits its share of the CI
+time table (architecture, Budgets), and every row gave the figures of the development runs
+above. `signoff run` starts the runs in the order of the locked limits file's rows, which list
+the longest bench first, so the four `loop` runs and the four `model` runs take the eight cores
+at once, and `logic` and the eight `vco` runs take the cores that `model` frees. Each bench runs
+one simulation at a time, except bench `logic`, which runs two cases at once
+(`doc/notes/ci-time.md`). The extracted array costs little time because its transistor fingers
+are folded (`doc/notes/extracted-array-fingers.md`), and the noise budget adds about 3 minutes
+to bench `model` at tt, ss_hot and ss_cold.
 
-| bench | runs | share (min) | each run in the CI run on b515111 (min) |
+| bench | runs | share (min) | each run in the CI run on 8020790 (min) |
 |---|---|---|---|
-| `loop` | 4 | 30 | 21.1 (tt), 21.6 (ss_hot), 20.5 (ss_cold), 24.2 (ff_cold) |
-| `model` | 4 | 12 | 6.8 (tt), 7.2 (ss_hot), 5.8 (ss_cold), 8.0 (ff_cold) |
-| `logic` | 1 | 15 | 6.9 |
-| `vco` | 8 | 8 | 4.5 to 5.9 |
-| faults | 2 | 15 in all | 6.9 of wall time |
-| whole CI | | 75 | 31.5 |
+| `loop` | 4 | 30 | 26.5 (tt), 25.4 (ss_hot), 25.5 (ss_cold), 28.3 (ff_cold) |
+| `model` | 4 | 12 | 11.1 (tt), 10.7 (ss_hot), 8.9 (ss_cold), 7.9 (ff_cold) |
+| `logic` | 1 | 15 | 7.4 |
+| `vco` | 8 | 8 | 5.4 to 7.2 |
+| drawn array, DRC, LVS, extraction, `array` at three corners and its fault | 1 | 10 | 0.3 |
+| faults of the wolquad configuration | 2 | 15 in all | 10.3 of wall time |
+| whole CI | | 85 | 39.4 |
+
+`loop` at ff_cold and `model` at tt now sit within 2 minutes of their shares.
 
 Everything that is not met or not built yet is listed in `signoff/pending` with its reason.
 

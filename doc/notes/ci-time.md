@@ -73,3 +73,23 @@ run fits its share, and every row gave the same figure as in the runs on 9f42ddf
 The loop runs in turn took no longer than with two simulations at once (20.5 to 24.2 minutes
 against 21.3 to 23.7), and the runs beside them took 0.6 to 0.8 of their times in the run on
 9f42ddf. The loop at ff_cold is the longest run and sets the benches' 24.3 minutes.
+
+## CI run on a clean clone of commit 8020790, the array extracted
+
+Green in 2363 s (39.4 min): the build and pytest in about a minute, the drawn array's
+configuration in 17 s, the benches in 1701 s and the faults in 618 s. The last development
+runs of the noise budget shared the machine for the first 13 minutes. Every run fits its share.
+
+| bench | runs | share (min) | each run (min) |
+|---|---|---|---|
+| loop | 4 | 30 | 26.5 (tt), 25.4 (ss_hot), 25.5 (ss_cold), 28.3 (ff_cold) |
+| model | 4 | 12 | 11.1 (tt), 10.7 (ss_hot), 8.9 (ss_cold), 7.9 (ff_cold) |
+| logic | 1 | 15 | 7.4 |
+| vco | 8 | 8 | 5.4 to 7.2 |
+| faults | 2 | 15 in all | 10.3 wall |
+
+Against the run on b515111 the loop runs grew by 4 to 5 minutes and the vco runs by about 1.
+The folded extraction simulates about 10 % slower than the schematic array in a QVCO transient
+(`extracted-array-fingers.md`), and the noise budget adds 3 to 3.5 minutes to bench model at tt,
+ss_hot and ss_cold, which also lengthens the circuit fault's reruns. The loop at ff_cold and
+bench model at tt are within 2 minutes of their shares.
