@@ -1,5 +1,5 @@
 * wolquad bias testbench: start-up, enable, DC outputs and unit currents at tt
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8
 .include ../spice/bias.spice
 .option num_threads=1

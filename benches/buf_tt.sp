@@ -1,5 +1,5 @@
 wolquad cml2cmos: duty, edges, delay, current and tank load at tt
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8
 .include ../spice/cml2cmos.spice
 .option num_threads=1

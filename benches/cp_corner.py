@@ -3,12 +3,15 @@
 
 import argparse
 import math
+import os
 import re
 import subprocess
 import sys
 from pathlib import Path
 
-KIT = Path("/opt/pdk/sky130A/libs.tech/combined")
+if "PDK_ROOT" not in os.environ:
+    sys.exit("cp_corner: PDK_ROOT is not set")
+KIT = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "combined"
 
 # process, supply, temperature, resistor and capacitor corner
 CORNERS = {

@@ -1,5 +1,5 @@
 * wolquad C1 droop in standby: pump off, preset off, leakage out of the held control voltage, tt
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8
 .include ../spice/bias.spice
 .include ../spice/cp.spice

@@ -1,5 +1,5 @@
 * wolquad charge pump: charge into a held vcp in each cycle after the detector's release, pump enabled lead cycles before, tt
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8
 .include ../spice/bias.spice
 .include ../spice/pfd.spice

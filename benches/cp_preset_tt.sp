@@ -1,5 +1,5 @@
 * wolquad pump preset: vcp and C1 driven to vmid or vend through the filter, tt
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8
 .include ../spice/bias.spice
 .include ../spice/cp.spice

@@ -1,5 +1,5 @@
 * wolquad charge pump: up and down current over vcp, charge per cycle, power, tt
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8
 .include ../spice/bias.spice
 .include ../spice/pfd.spice

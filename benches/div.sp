@@ -1,5 +1,5 @@
 Dividers at the corner: ratio, window, current, and the retimed release with its error over release phases and launch times
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8
 .include spice/bias.spice
 .include spice/div2_cml.spice

@@ -1,5 +1,5 @@
 * wolquad dividers: ratio, release timing, lock window, current, input sensitivity
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8
 .include ../spice/div2_cml.spice
 .include ../spice/div16_tspc.spice

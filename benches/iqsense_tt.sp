@@ -1,5 +1,5 @@
 wolquad iqsense: comparator decision against I/Q phase at tt
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8
 .include ../spice/iqsense.spice
 .option num_threads=1

@@ -1,5 +1,5 @@
 * wolquad loop filter: impedance, preset and standby droop, tt
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8
 .include ../spice/lpf.spice
 .include ../spice/cp.spice

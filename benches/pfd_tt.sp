@@ -1,5 +1,5 @@
 * wolquad phase-frequency detector: pulse widths, dead zone and reset, tt
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8
 .include ../spice/pfd.spice
 .include ../spice/cp.spice

@@ -1,5 +1,5 @@
 QVCO sign-off: start-up gain, 16 bands at vtune 0.4, 0.85 and 1.3 V, starts with I ahead and with Q ahead
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8
 .include spice/coil.spice
 .include spice/qvco.spice

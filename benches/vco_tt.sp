@@ -1,5 +1,5 @@
 QVCO at tt: bands 0, 7, 8 and 15, both start orders, current, swing and vtune load
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8
 .include ../spice/coil.spice
 .include ../spice/qvco_core.spice

@@ -9,7 +9,7 @@ from pathlib import Path
 MODEL = Path(__file__).resolve().parent
 REPO = MODEL.parent
 TEMPLATE = MODEL / "loop_behavioural.sp"
-PDK_LIBRARY = "/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice"
+PDK_LIBRARY = "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice"
 
 BLOCKS = ("bias", "pfd", "cp", "lpf", "qvco", "div2_cml", "div16_tspc", "cml2cmos", "iqsense")
 

@@ -153,7 +153,7 @@ def test_phase_deck_takes_standins_or_transistors():
 
     text = phase_deck(["cp", "lpf"], corner="ss")
     assert "spice/cp.spice" in text and "standin/pfd.spice" in text
-    assert ".lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice ss" in text
+    assert ".lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice ss" in text
     assert "v(xlpf.nz)=0.95000" in text
 
 

@@ -10,7 +10,7 @@ import cp_corner  # noqa: E402
 from cp_corner import BenchError, corner_deck, corner_library, figures  # noqa: E402
 
 DECK = """* title
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8
 .include ../spice/cp.spice
 vdd vdd 0 {vdd}

@@ -11,7 +11,7 @@ from cp_corner import BenchError  # noqa: E402
 from cp_enable import check_late, cycle_charges, judge, set_params  # noqa: E402
 
 DECK = """* title
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8
 .param vlock=0.64
 .param lead=16
