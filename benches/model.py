@@ -16,8 +16,7 @@ from wolquad import measure  # noqa: E402
 PUMP_CODES = range(8)
 
 # The jitter rows are judged at the slow corners, and tt gives the phase-noise plot. At ff_cold
-# the kicked swing returns in about 1.8 ns, too slowly for kicks six periods apart, and its run
-# would add about 4 minutes to the longest run of this bench.
+# the kicked swing returns in about 1.8 ns, too slowly for kicks six periods apart.
 NOISE_CORNERS = ("tt", "ss_hot", "ss_cold")
 
 
