@@ -67,7 +67,7 @@ release-error: build
 # QVCO bands at tt, the committed tuning plot
 tuning: build
 	$(SIGNOFF) sim $(CONFIG) vco --corner tt
-	$(PYTHON) scripts/plot_tuning.py $(VCO_RUN)/run.log doc/img/tuning_tt.png "QVCO tuning, tt at 125 C (schematic, bench vco)"
+	$(PYTHON) scripts/plot_tuning.py $(VCO_RUN)/run.log doc/img/tuning_tt.png "QVCO tuning, tt at 125 C (extracted array, bench vco)"
 
 # bench model at tt, then the phase noise by source behind its random-jitter estimate
 noise-plot: build
