@@ -460,12 +460,7 @@ def held_noise(corner, band, vtune, run, name="held"):
                   f"write {corner.workdir / f'{name}_{node}.raw'}"]
     lines += [".endc", ".end"]
     fit.run(corner, name, lines)
-    spectra = []
-    for point in range(points):
-        raw = read_raw(corner.workdir / f"{name}_{point}.raw")
-        parts = contributions(raw)
-        parts["frequency"] = raw["frequency"]
-        spectra.append(parts)
+    spectra = [device_spectra(corner.workdir / f"{name}_{point}.raw") for point in range(points)]
     nodes_noise = {}
     for node in BIAS_NODES + VARACTOR_TAPS:
         raw = read_raw(corner.workdir / f"{name}_{node}.raw")
@@ -554,6 +549,14 @@ def contributions(spectrum):
     if not devices:
         raise NoiseError("the noise plot holds no device contribution")
     return devices
+
+
+def device_spectra(path):
+    """Each device's (flicker, other) spectra of one written .noise plot, with its "frequency"."""
+    raw = read_raw(path)
+    parts = contributions(raw)
+    parts["frequency"] = raw["frequency"]
+    return parts
 
 
 VCO_GROUPS = (
@@ -669,10 +672,7 @@ def pump_noise(corner, vtune, name="pump_noise"):
               f"noise v(iout) v_cp {PUMP_SWEEP} 1", "setplot previous",
               f"write {corner.workdir / (name + '.raw')}", ".endc", ".end"]
     fit.run(corner, name, lines)
-    raw = read_raw(corner.workdir / f"{name}.raw")
-    parts = contributions(raw)
-    parts["frequency"] = raw["frequency"]
-    return parts
+    return device_spectra(corner.workdir / f"{name}.raw")
 
 
 FILTER_SWEEP = "dec 10 1e4 1e8"
@@ -690,10 +690,7 @@ def filter_noise(corner, vtune, c_varactor, name="filter_noise"):
               f"noise v(vtune) i_in {FILTER_SWEEP} 1", "setplot previous",
               f"write {corner.workdir / (name + '.raw')}", ".endc", ".end"]
     fit.run(corner, name, lines)
-    raw = read_raw(corner.workdir / f"{name}.raw")
-    parts = contributions(raw)
-    parts["frequency"] = raw["frequency"]
-    return parts
+    return device_spectra(corner.workdir / f"{name}.raw")
 
 
 def device_sum(parts, pattern, f, flicker_weight=1.0, other_weight=1.0):

@@ -126,14 +126,15 @@ def fold(text, schematic):
         raise FoldError("the netlist has no transistor")
 
     start = next(index for index, line in enumerate(kept) if line.lower().startswith(".subckt"))
-    folded = []
+    folded, taken = [], set()
     for fingers in groups.values():
         first = fingers[0]
         key = transistor_key(first["drain"], first["gate"], first["source"], first["bulk"],
                              first["model"])
         first["name"] = schematic_name(names, key, f"transistor {first['name']}")
-        if any(line.split()[0] == first["name"] for line in folded):
+        if first["name"] in taken:
             raise FoldError(f"two folded transistors take the name {first['name']}")
+        taken.add(first["name"])
         folded.append(folded_line(fingers))
     count = sum(len(fingers) for fingers in groups.values())
     header = f"* {count} transistor fingers folded into {len(folded)} instances by scripts/fold_fingers.py"
