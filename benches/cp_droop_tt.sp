@@ -32,7 +32,7 @@ xlpf vcp vtune vpre vdd 0 lpf
 
 * the oscillator off, its varactors on vtune
 vcode code 0 0
-xvco ip in qp qn vtune code code code code code code code code code 0 nb vcas vb0 vb1 vb2 vdd 0 qvco
+xvco ip in qp qn vtune code code code code code code code code code 0 0 nb vcas vb0 vb1 vb2 vdd 0 qvco
 
 * the held voltage, forced here so the leakage shows as this source's current
 .param vhold=0.85

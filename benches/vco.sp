@@ -39,7 +39,7 @@ vtt4 t4 0 {vdd}
 xbias en nb pb ipump vcas vb0 vb1 vb2 vmid vend vdd vss bias
 
 * oscillator
-xvco ip in qp qn vtune b0 b1 b2 b3 t0 t1 t2 t3 t4 vco_en nb vcas vb0 vb1 vb2 vddq vss qvco
+xvco ip in qp qn vtune b0 b1 b2 b3 t0 t1 t2 t3 t4 vco_en vss nb vcas vb0 vb1 vb2 vddq vss qvco
 
 * Divide-by-2 on the I tank with its dummy on the Q tank. The divide-by-16 is left out: it
 * loads only div2_out, moved no frequency, lag or power of a 0.4 V start by more than 1e-7, and

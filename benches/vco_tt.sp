@@ -33,7 +33,7 @@ vtt2 t2 0 0
 vtt3 t3 0 0
 vtt4 t4 0 {vdd}
 
-xvco ip in qp qn vtune b0 b1 b2 b3 t0 t1 t2 t3 t4 en nb vcas vb0 vb1 vb2 vdd vss qvco
+xvco ip in qp qn vtune b0 b1 b2 b3 t0 t1 t2 t3 t4 en 0 nb vcas vb0 vb1 vb2 vdd vss qvco
 
 * stand-in loads: per input pair a 100 fF coupling MIM into 30 fF of gate; two buffers
 * and the divider (or its dummy) on every tank side

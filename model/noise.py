@@ -211,7 +211,7 @@ def qvco_lines(corner, title, band, vtune, copies=(KICKED,)):
              ".option method=trap", f"vdd vdd 0 {vdd}", f"v_vco vdd_vco 0 {vdd}",
              f".subckt {LOADED} vtune en rst_div b0 b1 b2 b3 t0 t1 t2 t3 t4 vdd vdd_vco vss",
              "xbias en nb pb ipump vcas vb0 vb1 vb2 vmid vend vdd vss bias",
-             "xvco ip in qp qn vtune b0 b1 b2 b3 t0 t1 t2 t3 t4 en nb vcas vb0 vb1 vb2 vdd_vco vss qvco",
+             "xvco ip in qp qn vtune b0 b1 b2 b3 t0 t1 t2 t3 t4 en vss nb vcas vb0 vb1 vb2 vdd_vco vss qvco",
              "xdiv2 ip in qp qn en rst_div nb div2_out vdd vss div2_cml",
              "xdiv16 div2_out rst_div fdiv win fdiv_logic vdd vss div16_tspc"]
     for name, (plus, minus) in {"ip": ("ip", "in"), "in": ("in", "ip"), "qp": ("qp", "qn"),
@@ -387,7 +387,8 @@ def sensitivity(run, charge=KICK_CHARGE):
 
 NOISE_SWEEP = "dec 2 1e4 1e10"
 HOLD_HENRY = 1e6
-BIAS_NODES = ("nb", "vcas")
+# the QVCO's bias nodes: its tails sit on nb behind the QVCO's own filter, its cascodes on vcas
+BIAS_NODES = {"nb": "xvco.nbf", "vcas": "vcas"}
 VARACTOR_TAPS = ("vb0", "vb1", "vb2")
 NODE_SWEEP = "dec 5 1e4 1e8"
 
@@ -455,25 +456,26 @@ def held_noise(corner, band, vtune, run, name="held"):
         # the spectra are the plot before the integrated noise
         lines += [f"noise v(iout) i_noise_in {NOISE_SWEEP} 1", "setplot previous",
                   f"write {corner.workdir / f'{name}_{point}.raw'}"]
-    for node in BIAS_NODES + VARACTOR_TAPS:
+    for label, node in {**BIAS_NODES, **{tap: tap for tap in VARACTOR_TAPS}}.items():
         lines += [f"noise v({KICKED}.{node}) i_noise_in {NODE_SWEEP}", "setplot previous",
-                  f"write {corner.workdir / f'{name}_{node}.raw'}"]
+                  f"write {corner.workdir / f'{name}_{label}.raw'}"]
     lines += [".endc", ".end"]
     fit.run(corner, name, lines)
     spectra = [device_spectra(corner.workdir / f"{name}_{point}.raw") for point in range(points)]
     nodes_noise = {}
-    for node in BIAS_NODES + VARACTOR_TAPS:
-        raw = read_raw(corner.workdir / f"{name}_{node}.raw")
-        nodes_noise[node] = (raw["frequency"], raw["onoise_spectrum"])
+    for label in tuple(BIAS_NODES) + VARACTOR_TAPS:
+        raw = read_raw(corner.workdir / f"{name}_{label}.raw")
+        nodes_noise[label] = (raw["frequency"], raw["onoise_spectrum"])
     return spectra, nodes_noise
 
 
 # Frequency against the bias nodes, read on copies of the QVCO that share every time step: one
 # as it is and one with a small current into each node. The swing settles within about 4 ns
-# of the start and the frequency moves with it at once.
+# of the start and the frequency moves with it at once. Each current moves its node by about
+# 1 mV at DC: nbf sits behind the QVCO's 200 kOhm filter resistor, vcas on the ladder.
 STEER_STOP = 8e-9
 STEER_FROM = 4.5e-9
-STEER_CURRENT = {"nb": 0.5e-6, "vcas": 0.2e-6}
+STEER_CURRENT = {"nb": 5e-9, "vcas": 0.2e-6}
 
 
 def steering_run(corner, band, vtune, name="steering"):
@@ -486,9 +488,10 @@ def steering_run(corner, band, vtune, name="steering"):
         ip, in_, qp, qn = tank_names(copy)
         lines += [f"i_start_i_{copy} {ip} {in_} pulse(0 {START_KICK:.4g} 20p 20p 20p 60p 1)",
                   f"i_start_q_{copy} {qp} {qn} pulse(0 {START_KICK:.4g} 120p 20p 20p 60p 1)"]
-        waves += [f"{copy}.ip", f"{copy}.in"] + [f"{copy}.{node}" for node in STEER_CURRENT]
-    for node, current in STEER_CURRENT.items():
-        lines.append(f"i_steer_{node} 0 x{node}.{node} dc {current:.4e}")
+        waves += [f"{copy}.ip", f"{copy}.in"] + [f"{copy}.{BIAS_NODES[label]}"
+                                                 for label in STEER_CURRENT]
+    for label, current in STEER_CURRENT.items():
+        lines.append(f"i_steer_{label} 0 x{label}.{BIAS_NODES[label]} dc {current:.4e}")
     lines += [f"v_rst rst_div 0 pwl(0 {corner.vdd} 2n {corner.vdd} 2.05n 0)",
               f".save {' '.join(f'v({wave})' for wave in waves)}",
               ".control", "set num_threads=1", "set wr_vecnames", "set wr_singlescale",
@@ -505,12 +508,13 @@ def steering_run(corner, band, vtune, name="steering"):
         return frequency, float(np.mean(data[f"{copy}.{node}"][keep]))
 
     gains = {}
-    for node in STEER_CURRENT:
-        base, moved = reading("xa", node), reading(f"x{node}", node)
+    for label in STEER_CURRENT:
+        node = BIAS_NODES[label]
+        base, moved = reading("xa", node), reading(f"x{label}", node)
         if not abs(moved[1] - base[1]) > 1e-5:
             raise NoiseError(f"the current into {node} moved it by "
                              f"{(moved[1] - base[1]) * 1e3:.4f} mV, too little to read")
-        gains[node] = (moved[0] - base[0]) / (moved[1] - base[1])
+        gains[label] = (moved[0] - base[0]) / (moved[1] - base[1])
     return gains
 
 
@@ -560,7 +564,7 @@ def device_spectra(path):
 
 
 VCO_GROUPS = (
-    ("bias", r"xbias\."),
+    ("bias", r"xbias\.|xvco\.x[rcm]_nbf$"),
     ("pair", r"xvco\.xcore_[iq]\.xm_[pn]$"),
     ("tail", r"xvco\.xcore_[iq]\.xm_(tail|en)$"),
     ("varactor feeds", r"xvco\.xcore_[iq]\.xr_v\d[pn]$"),

@@ -13,7 +13,7 @@ xcp up upb dn dnb cp_en icode0 icode1 icode2 vpre vpsel vmid vend vcp nb ipump v
 xlpf vcp vtune vpre vdd vss lpf
 
 * oscillator
-xvco ip in qp qn vtune b0 b1 b2 b3 t0 t1 t2 t3 t4 vco_en nb vcas vb0 vb1 vb2 vdd vss qvco
+xvco ip in qp qn vtune b0 b1 b2 b3 t0 t1 t2 t3 t4 vco_en vpre nb vcas vb0 vb1 vb2 vdd vss qvco
 
 * feedback divider
 xdiv2 ip in qp qn vco_en rst_div nb div2_out vdd vss div2_cml

@@ -297,7 +297,7 @@ V (lowest 0.447 V, at ss_hot; highest 1.021 V).
 | file | ports | contents |
 |---|---|---|
 | `spice/pfd.spice` | ref fdiv rst up upb dn dnb rst_logic rst_div ref_late vdd vss | two TSPC flip-flops, delayed AND reset, extra reset input, the TSPC flop on ref that retimes the logic's div_rst into rst_div, and the replica of that flop and the dividers' release path that delays ref into ref_late |
-| `spice/cp.spice` | up upb dn dnb en icode0..2 vpre vpsel vmid vend vcp nb ipump vdd vss | current-steering pump, 100 µA × (icode + 1), dummy node held by an amplifier, preset amplifier and gates |
+| `spice/cp.spice` | up upb dn dnb en icode0..2 vpre vpsel vmid vend vcp nb ipump vdd vss | current-steering pump, 100 µA × (icode + 1), legs' gates passed by lvt switches, replica at one fifth of 400 µA, dummy node held by an amplifier, preset amplifier and gates |
 | `spice/lpf.spice` | vcp vtune vpre vdd vss | R1 14 kΩ, C1 36 pF, C2 1.2 pF, R3 2 kΩ, C3 0.1 pF, R1 bypass for the preset |
 | `spice/qvco_core.spice` | tp tn vtune en nb vb0 vb1 vb2 vdd vss | cross-coupled pair, tail, three varactor groups |
 | `spice/qvco_array.spice` | ip in qp qn b0..b3 t0..t4 vcas en nb vdd vss | 4-bit banks, 5-bit differential trim, cascoded coupling pairs (drawn by `layout/qvco_array.py`) |
@@ -308,7 +308,8 @@ V (lowest 0.447 V, at ss_hot; highest 1.021 V).
 | `spice/bias.spice` | en nb pb ipump vcas vb0 vb1 vb2 vmid vend vdd vss | beta multiplier, vmid/R pump reference, resistor ladder (vmid 0.85 V, varactor taps 0.85, 1.15 and 1.45 V), vend 0.45 V from a PNP and one unit of the beta multiplier's current (0.442 to 0.472 V over process, supply and temperature) |
 | `spice/coil.spice` | a b ct | 4 nH differential π model, Q = 10 at 2.5 GHz (not a cell) |
 | `rtl/wolquad_ctrl.sv` | see the register map | sequencer, band race, trim search, lock detection, registers, standby |
-| `spice/qvco.spice`, `spice/pll.spice` | | the levels above the leaves |
+| `spice/qvco.spice` | ip in qp qn vtune b0..b3 t0..t4 en vpre nb vcas vb0 vb1 vb2 vdd vss | the level above the QVCO's leaves: two coils, two cores, the array, and nb's own low-pass for the tails (200 kΩ and 10 pF, bypassed while vpre presets the loop) |
+| `spice/pll.spice` | | the level above the leaves |
 
 Bias reaches the blocks as gate voltages of 20 µA unit devices (`nb`: nfet_01v8 W=4 L=0.5,
 `pb`: pfet_01v8 W=8 L=0.5). The pump current is vmid/R with R of the same `res_xhigh_po` as R1,

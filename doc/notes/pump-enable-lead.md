@@ -144,3 +144,20 @@ they had moved an 813 ps error by 3.6 ps at ss_hot:
 | ss_hot | 812.9 | 723.3 | 89.6 | 3.16 |
 | ss_cold | 815.0 | 691.2 | 123.8 | 1.71 |
 | ff_cold | 818.4 | 686.2 | 132.2 | 2.73 |
+
+## With the lvt pass devices and the larger replica
+
+After the pump's leg-gate pass devices became lvt nfets of W = 4.2 um and the replica went from
+two units to four (`doc/notes/noise-pump-leg-gate-switches.md`),
+`python3 benches/cp_enable.py ss_cold --lead 64` (schematic, charge into vcp in fC):
+
+| corner | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | cycle 20 | worst (%) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss_cold | 121.6 | 120.6 | 119.8 | 119.2 | 118.7 | 118.4 | 118.1 | 117.9 | 117.7 | 117.6 | 116.8 | 4.1 |
+
+At lead 16 the same pump gives 34.5 % at ss_cold and 10.7 % at ff_cold (it gave a run that had
+not settled and 24.0 % before). At ss_hot the lead-64 run stops at 482 ns, before the release,
+on 'timestep too small' at `xcp.prf` (the preset path's clamped node), and the pump of commit
+29d8e79, before the change, stops at the same time and node in the same deck, so the stop is
+older than the change; it is not found yet which change since the 7.1 % run above brought it.
+It stays open as `pump-enable-ss-hot`.
