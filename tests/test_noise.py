@@ -183,6 +183,19 @@ def test_a_device_in_no_group_stops_the_budget():
         noise.vco_phase_noise(np.ones(16), spectra, theta, theta, np.array([1e6]))
 
 
+def test_the_qvco_s_nb_filter_counts_with_the_bias_and_not_as_the_qvco_s_own_noise():
+    # its devices reach the tanks through nbf, which the budget takes as "bias on nb"
+    for device in ("xa.xvco.xr_nbf", "xa.xvco.xm_nbf", "xa.xvco.xr_nbf.x1"):
+        assert noise.group_of(device, noise.VCO_GROUPS, "xa.") == "bias"
+    assert noise.group_of("xa.xvco.xcore_i.xm_tail", noise.VCO_GROUPS, "xa.") == "tail"
+    theta = np.zeros(16)
+    spectra = bias_point_spectra({"xa.xvco.xr_nbf": (lambda k: 0.0, lambda k: 1e-22),
+                                  "xa.xvco.xcore_i.xm_p": (lambda k: 0.0, lambda k: 1e-22)})
+    groups = noise.vco_phase_noise(np.ones(16), spectra, theta, theta, np.array([1e6]))
+    assert set(groups) == {"pair"}
+    assert noise.BIAS_NODES["nb"] == "xvco.nbf"
+
+
 def test_frequency_noise_goes_through_its_gain_squared_over_f_squared():
     f = np.array([1e5, 1e6])
     density = noise.frequency_noise(2e8, f, np.array([1e4, 1e8]), np.array([1e-14, 1e-14]))
