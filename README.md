@@ -82,13 +82,15 @@ zero (about 0.6 µs), still moving the error by about 0.4 ps a cycle at the end 
 
 `make lock-transistor` runs the whole loop on transistors at tt for 1.6 µs instead, with the
 codes and the release from sources and the reference moved 0.8 ns earlier after the releasing
-edge. Its run with the array extracted (commit 2d30713, 37 minutes on a machine at a load of
-about 7) gave a step of 803 ps, a spread of 2.68 ps over the last ten cycles, 31.9993 output
-cycles per reference cycle, 76.7 % of the error removed in its first ten cycles, 26.33 mW and an
-agreement of 7.9 % with the model on the same step, each inside its row. The same run on the
-schematic array (commit d8c0bc1, 114 minutes on a machine at a load of 8 to 10) gave 809 ps,
-2.72 ps, 31.9992, 71.8 %, 26.27 mW and 8.1 %. The plot below is drawn by `scripts/plot_lock.py`
-from the run with the array extracted.
+edge. Its run with the array extracted, the pump's lvt pass devices and the QVCO's nb filter
+(commit 397557a, 35 minutes on a machine at a load of about 4) gave a step of 793 ps, a spread
+of 2.87 ps over the last ten cycles, 31.9992 output cycles per reference cycle, 79.7 % of the
+error removed in its first ten cycles, 26.47 mW and an agreement of 5.5 % with the model on the
+same step, each inside its row. Before those two changes (commit 2d30713, 37 minutes at a load
+of about 7) it gave 803 ps, 2.68 ps, 31.9993, 76.7 %, 26.33 mW and 7.9 %, and on the schematic
+array (commit d8c0bc1, 114 minutes at a load of 8 to 10) 809 ps, 2.72 ps, 31.9992, 71.8 %,
+26.27 mW and 8.1 %. The plot below is drawn by `scripts/plot_lock.py` from the run on commit
+397557a.
 
 ![lock transient at tt](doc/img/lock_tt.png)
 

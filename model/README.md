@@ -152,8 +152,10 @@ The bias nodes move the frequency through more than the current that they inject
 vcas also set the swing and the devices' capacitance, which the held bias points do not see.
 In development runs at tt the ISF with signed transfers from nb gave 720 MHz/V where a copy
 with a current into nb gave 294 MHz/V, so the bench takes these gains from copies of the QVCO
-that share every time step, one as it is, one with 0.5 uA into nb and one with 0.2 uA into
-vcas.
+that share every time step, one as it is, one with a current into nb and one with 0.2 uA into
+vcas. The QVCO's tails sit on nbf, behind the QVCO's own 200 kOhm and 10 pF low-pass of nb,
+so the budget reads the noise on nbf and puts 5 nA into it (about 1 mV, as 0.5 uA gave on nb
+before the filter).
 
 A switching node that slews with a current I through its own capacitance is moved by the
 noise charge that reaches it during its edge, sigma_t^2 = S_i t_r / (2 I^2). The detector runs
