@@ -91,10 +91,12 @@ case stands in ``signoff/pending``.
      - High
      - Corner ``ss_cold`` added. Tails sized for a start-up loop gain of at least 2 there.
      - Rows ``iq_order`` and the range rows at ``ss_cold`` (bench ``vco``). Rows ``iq_phase``
-       and ``duty`` are pending. Row ``jitter`` is estimated by bench ``model`` and misses at
-       ss_cold (3.13 ps against 1.21 ps at ss_hot, the array extracted, the CI run on
-       8020790): the pump's leg-gate pass switches are barely on there, and the bias's
-       flicker on nb reaches the QVCO (pending).
+       and ``duty`` are pending. Row ``jitter`` is estimated by bench ``model``: it missed at
+       ss_cold (3.13 ps, the CI run on 8020790), where the pump's leg-gate pass devices were
+       barely on and the bias's flicker on nb reached the QVCO; with lvt pass devices, a
+       replica twice as large and the QVCO's own low-pass on nb it gives 0.68 ps at ss_hot
+       and 0.77 ps at ss_cold (the CI run on 4b4d81a, the array extracted, an estimate from
+       simulated sensitivities and device noise).
    * - DR-9
      - A control range of 0.3 to 1.5 V leaves 0.21 V of pump headroom at 1.71 V.
      - Medium
@@ -382,4 +384,22 @@ named corner, and model figures come from the model fed by those block simulatio
        transistors and fdiv 500 ps after ``ref_late`` (``doc/notes/pump-enable-lead.md``); the
        settling runs of bench ``loop`` (R3-13); rows ``cold_lock`` and ``relock`` of bench
        ``model`` with the transient in the model, and bench ``logic``, which checks the 64-cycle
-       lead at every close (``tests/test_pump_model.py`` for the model's transient).
+       lead at every close (``tests/test_pump_model.py`` for the model's transient). Since the
+       pump's pass devices became lvt (row ``jitter``), ss_cold gives 4.1 %, and the ss_hot
+       run stops before the release on a time step too small, with the pump of before that
+       change too (``pump-enable-ss-hot`` in ``signoff/pending``).
+   * - R4, noise
+     - The fourth review held in-band pump noise near 0.08 ps. Bench ``model`` gave 2.67 ps
+       from the pump at ss_cold (0.73 ps at tt): each leg's gate is passed from ipump by a
+       minimum standard nfet that is barely on at ss, -40 C and 1.71 V, whose channel noise
+       reaches the gate in full, since the gate draws no current, and the leg turns it into
+       current. The beta multiplier's flicker on nb moved the QVCO's frequency by another
+       1.58 ps there.
+     - High
+     - The legs' pass devices are lvt nfets of 4.2 um, the pump's replica is one fifth of
+       400 uA instead of one tenth, and the QVCO's tails take nb through 200 kOhm and 10 pF,
+       bypassed while ``vpre`` presets the loop (``doc/notes/noise-pump-leg-gate-switches.md``,
+       ``doc/notes/noise-bias-nb.md``). The pump now gives 0.42 to 0.57 ps and the bias 0.23
+       to 0.33 ps at tt, ss_hot and ss_cold.
+     - Row ``jitter`` (bench ``model``, ss_hot and ss_cold): 0.68 and 0.77 ps in the CI run on
+       4b4d81a; ``tests/test_noise.py`` for the filter's devices counted with the bias.

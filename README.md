@@ -50,30 +50,29 @@ detector's inputs, against `ref_late`, the reference after the detector's replic
 release path. The transistor runs release the dividers through the retiming flop too, and move
 the reference only after the releasing edge (`doc/notes/loop-retimed-release.md`).
 
-Figures below come from `signoff sim signoff/wolquad.toml loop --corner C` runs of the bench on
-commit 2d30713 (the array extracted, the other blocks schematic), the four corners side by side
-with bench `model` and `make lock-transistor` on a shared 8-core machine at a load of about 7.
-Times in the table are from rst_n's release.
+Figures below come from bench `loop` in the CI run on a clean clone of commit 4b4d81a (the
+array extracted, the other blocks schematic, the pump's lvt pass devices and the QVCO's nb
+filter in). Times in the table are from rst_n's release.
 
 | figure | tt | ss_hot | ss_cold | ff_cold | limit | row |
 |---|---|---|---|---|---|---|
-| lock spread, last ten cycles of the settling run (ps) | 0.84 | 2.06 | 2.13 | 2.16 | at most 10 | `lock_typical`, `lock` |
+| lock spread, last ten cycles of the settling run (ps) | 1.28 | 2.15 | 1.34 | 1.90 | at most 10 | `lock_typical`, `lock` |
 | starting edge error (ps) | 816 | 813 | 815 | 819 | at least 500 | `lock_step` |
-| output cycles per reference cycle | 31.9941 | 31.9954 | 31.9946 | 31.9949 | 31.99 to 32.01 | `lock_ratio` |
-| error removed in ten cycles (%) | 55.3 | 53.7 | 66.9 | 43.7 | at least 10 | `lock_correction` |
-| model against transistors (% of the step) | 15.6 | 16.6 | 5.1 | 3.3 | at most 20 | `model_agreement` |
-| error after the first three cycles of the settling run (ps) | 658 | 717 | 683 | 660 | | |
+| output cycles per reference cycle | 31.9939 | 31.9952 | 31.9943 | 31.9944 | 31.99 to 32.01 | `lock_ratio` |
+| error removed in ten cycles (%) | 55.9 | 45.5 | 52.9 | 50.5 | at least 10 | `lock_correction` |
+| model against transistors (% of the step) | 16.7 | 18.5 | 9.6 | 7.3 | at most 20 | `model_agreement` |
+| error after the first three cycles of the settling run (ps) | 654 | 711 | 678 | 659 | | |
 | lock flag rises, settling run (µs) | 1.77 | 1.77 | 1.77 | 1.77 | | |
-| whole loop's own static error (ps) | −14.6 | −8.3 | −4.5 | −16.8 | | |
-| settled vtune (V) | 0.762 | 0.681 | 0.775 | 0.695 | | |
-| power, four phases into 100 fF (mW) | 26.3 | | | | at most 40 | `power` |
-| run time (min) | 24.4 | 23.6 | 23.6 | 24.8 | | |
+| whole loop's own static error (ps) | −15.3 | −16.4 | −15.1 | −13.0 | | |
+| settled vtune (V) | 0.759 | 0.680 | 0.772 | 0.689 | | |
+| power, four phases into 100 fF (mW) | 26.5 | | | | at most 40 | `power` |
+| run time in CI (min) | 23.7 | 22.9 | 23.4 | 25.8 | | |
 
 On the schematic array (commit 8761c5f) the model agreed within 8.8 % at tt and 6.9 % at
-ss_hot. With the array extracted, the ten transistor cycles remove 84.5 % of the step about
-their own static error at tt, where the model removes 68.9 %, and 70.8 against 54.2 % at
-ss_hot, so the agreement is 15.6 and 16.6 %. The transistor loop now corrects faster than the
-model fitted to it, and the cause has not been looked into yet.
+ss_hot. With the array extracted (commit 8020790) it agreed within 15.6 and 16.6 %, and with
+the pump's lvt pass devices and the QVCO's nb filter within 16.7 and 18.5 %, under the row's
+20 % but with little margin at ss_hot. The transistor loop corrects faster than the model fitted
+to it, and the cause has not been looked into yet.
 
 The logic closes the loop 0.93 µs after reset, at the end of its 64-cycle start sequence, in
 which the pump's 64-cycle lead runs once the codes are forced, and raises `lock` 0.84 µs later
@@ -116,37 +115,40 @@ has the pump's enable transient that is left after its 64-cycle lead (7.7 % more
 the detector's start, decaying with 78 ns, the ss_hot figures of `benches/cp_enable.py`).
 The bench ends with the random-jitter budget of `model/noise.py` at tt, ss_hot and ss_cold,
 an estimate from simulated sensitivities and device noise (`model/README.md`, Random jitter).
-Figures come from bench `model` in the CI run on a clean clone of commit 8020790 (the array
-extracted, the other blocks schematic); the development runs on commit 2d30713 gave the same
-figures above the jitter rows.
+Figures come from bench `model` in the CI run on a clean clone of commit 4b4d81a (the array
+extracted, the other blocks schematic, the pump's lvt pass devices and the QVCO's nb filter in).
 
 | figure | tt | ss_hot | ss_cold | ff_cold | limit | row |
 |---|---|---|---|---|---|---|
-| closed-loop bandwidth (MHz) | 2.43 | 1.91 | 2.48 | 1.75 | 1.5 to 3 | `bandwidth` |
-| phase margin (deg) | 60.3 | 62.1 | 60.9 | 57.5 | at least 55 | `phase_margin` |
-| reference spur (dBc) | −91.0 | −85.4 | −83.1 | −94.3 | at most −40 | `ref_spur` |
-| cold lock, logic in `d_cosim` (µs) | 8.37 | 9.38 | 9.54 | 8.35 | at most 15 | `cold_lock` |
+| closed-loop bandwidth (MHz) | 2.45 | 1.93 | 2.48 | 1.78 | 1.5 to 3 | `bandwidth` |
+| phase margin (deg) | 60.2 | 62.0 | 60.8 | 57.5 | at least 55 | `phase_margin` |
+| reference spur (dBc) | −91.6 | −86.9 | −85.6 | −92.6 | at most −40 | `ref_spur` |
+| cold lock, logic in `d_cosim` (µs) | 8.36 | 9.34 | 8.82 | 8.29 | at most 15 | `cold_lock` |
 | relock after 52.3 µs of standby (µs) | 1.71 | 1.71 | 1.71 | 1.71 | at most 2 | `relock` |
-| random jitter, 10 kHz to 39 MHz, estimate (ps rms) | 1.28 | 1.21 | 3.13 | not run | at most 1.5 at ss_hot and ss_cold | `jitter` (stretch 1.0) |
-| QVCO phase noise at 1 MHz and 3 MHz, estimate (dBc/Hz) | −114.9, −126.3 | −117.0, −127.1 | −113.5, −125.0 | | | |
-| lock point (band, vtune) | 9, 0.736 V | 13, 0.657 V | 13, 0.755 V | 4, 0.650 V | | |
-| Kvco at lock, ±50 mV (MHz/V) | 77.4 | 65.1 | 83.0 | 53.9 | | |
-| pump current at icode 2 (µA) | 291 | 243 | 242 | 351 | | |
+| random jitter, 10 kHz to 39 MHz, estimate (ps rms) | 0.58 | 0.68 | 0.77 | not run | at most 1.5 at ss_hot and ss_cold | `jitter` (stretch 1.0) |
+| QVCO phase noise at 1 MHz and 3 MHz, estimate (dBc/Hz) | −115.1, −126.4 | −117.0, −127.1 | −113.6, −124.9 | | | |
+| lock point (band, vtune) | 9, 0.741 V | 13, 0.659 V | 13, 0.761 V | 4, 0.657 V | | |
+| Kvco at lock, ±50 mV (MHz/V) | 77.9 | 65.4 | 82.7 | 55.0 | | |
+| pump current at icode 2 (µA) | 292 | 244 | 243 | 350 | | |
 | R1 (kΩ) | 14.0 | 16.1 | 16.1 | 11.9 | | |
 | vend (V) | 0.454 | 0.443 | 0.449 | 0.463 | | |
 | retiming flop, ref to `rst_div` (ps) | 126 | 164 | 150 | 100 | | |
-| divider latency from `rst_div` (ps) | 705 | 889 | 938 | 568 | | |
+| divider latency from `rst_div` (ps) | 705 | 890 | 938 | 568 | | |
 | detector's replica, ref to ref_late (ps) | 813 | 1057 | 1138 | 638 | | |
-| release error at the bench's release phase (ps) | +17.2 | −4.0 | −50.5 | +29.4 | | |
-| run time in CI (min) | 11.1 | 10.6 | 8.8 | 7.8 | | |
+| release error at the bench's release phase (ps) | +17.1 | −3.4 | −50.5 | +29.6 | | |
+| run time in CI (min) | 10.4 | 10.6 | 8.9 | 6.3 | | |
 
-The jitter misses at ss_cold, where the pump's leg-gate pass switches are barely on and pass
-their channel noise to the legs (2.67 ps), and the beta multiplier's flicker on nb moves the
-QVCO's frequency (1.58 ps). Copies of the netlist with wider pass switches and a low-pass on
-the QVCO's nb put the two at about 0.76 and 0.19 ps (`doc/notes/noise-pump-leg-gate-switches.md`,
-`doc/notes/noise-bias-nb.md`), but neither is in the blocks yet. The QVCO's own devices give
-0.17 to 0.22 ps. Its phase noise at 1 MHz gives a figure of merit of 172.6 to 174.6 dB in the
-definition of the Review of cross-coupled LC quadrature VCO topologies (section 2.3), with a
+The jitter meets its row at both slow corners, and its stretch row too. In the CI run on
+8020790 it missed at ss_cold (3.13 ps), where the pump's leg-gate pass devices were barely on
+and passed their channel noise to the legs (2.67 ps), and the beta multiplier's flicker on nb
+moved the QVCO's frequency (1.58 ps). The pass devices are now lvt nfets of 4.2 µm, the pump's
+replica is twice as large, and the QVCO's tails take nb through their own 200 kΩ and 10 pF
+low-pass, bypassed while vpre presets the loop (`doc/notes/noise-pump-leg-gate-switches.md`,
+`doc/notes/noise-bias-nb.md`): at ss_cold the pump now gives 0.57 ps and the bias 0.33 ps. The
+pump's own devices are still the largest source at the three corners (0.42 to 0.57 ps); at
+ss_cold the flicker of the replica's sink leads them (its split by device was read at ss_cold
+only). The QVCO's own devices give 0.17 to 0.22 ps. Its phase noise at 1 MHz gives a figure of
+merit of 172.8 to 174.6 dB in the definition of the Review of cross-coupled LC quadrature VCO topologies (section 2.3), with a
 coil Q of 10.
 
 ![phase noise by source at tt, estimate](doc/img/phase_noise_tt.png)
@@ -364,22 +366,20 @@ cycles before it (8 to 15 minutes a corner at the logic's 64 cycles).
 
 | bench | what it runs | rows | time of one run |
 |---|---|---|---|
-| `loop` (`benches/loop.py`) | the band search at vmid and the logic's vend race on the band above, then the two-run form at every corner: a release run, the settling run with the logic in `d_cosim` around the fitted phase-domain oscillator and transistor bias, PFD, pump and filter, two balance runs, ten transistor cycles, and the behavioural loop on the same step | `lock_typical`, `lock`, `lock_step`, `lock_ratio`, `lock_correction`, `power`, `model_agreement` | 25.4 to 28.3 min |
-| `model` (`benches/model.py`) | block measurements at the calibration's lock point (12 ns open-loop points read from 5 ns, the lock band alone at the three table voltages), the fitted linear loop, a six-cycle spur run, and the logic in `d_cosim` around the fitted model from reset and from standby, then the random-jitter budget at tt, ss_hot and ss_cold (charge kicks into the loaded QVCO, `.noise` at 16 bias points, the bias's frequency gains, pump, filter and edge noise) | `bandwidth`, `phase_margin`, `ref_spur`, `cold_lock`, `relock`, `jitter`, `jitter_stretch` | 7.9 to 11.1 min |
-| `vco` (`benches/vco.sp`) | the QVCO fed by the bias block and loaded by the four buffers and the divide-by-2 with its dummy, over 16 bands: a start with Q an eighth of a cycle ahead released from full swing at 0.85 V (16 ns, which also gives the 0.85 V frequency and the power), starts with I ahead at 0.4 and 1.3 V released near the settled swing (8 ns each) and the tank resistance at 0.4 V, with the divider held in reset for each operating point, at −40 and 125 °C | `range_low`, `range_high`, `band_overlap`, `iq_order`, and the gain `startup_gain`, whose goal signoff cannot judge (`signoff/pending`) | 5.4 to 7.2 min |
-| `logic` (`benches/logic.py`) | Icarus reset test, then 25 cases of the logic in `d_cosim` around the behavioural loop, two at a time, the band-table slide as one case at each corner's values | `logic_bench`, `logic_cases`, `logic_reset` | 7.4 min |
+| `loop` (`benches/loop.py`) | the band search at vmid and the logic's vend race on the band above, then the two-run form at every corner: a release run, the settling run with the logic in `d_cosim` around the fitted phase-domain oscillator and transistor bias, PFD, pump and filter, two balance runs, ten transistor cycles, and the behavioural loop on the same step | `lock_typical`, `lock`, `lock_step`, `lock_ratio`, `lock_correction`, `power`, `model_agreement` | 22.9 to 25.8 min |
+| `model` (`benches/model.py`) | block measurements at the calibration's lock point (12 ns open-loop points read from 5 ns, the lock band alone at the three table voltages), the fitted linear loop, a six-cycle spur run, and the logic in `d_cosim` around the fitted model from reset and from standby, then the random-jitter budget at tt, ss_hot and ss_cold (charge kicks into the loaded QVCO, `.noise` at 16 bias points, the bias's frequency gains, pump, filter and edge noise) | `bandwidth`, `phase_margin`, `ref_spur`, `cold_lock`, `relock`, `jitter`, `jitter_stretch` | 6.3 to 10.6 min |
+| `vco` (`benches/vco.sp`) | the QVCO fed by the bias block and loaded by the four buffers and the divide-by-2 with its dummy, over 16 bands: a start with Q an eighth of a cycle ahead released from full swing at 0.85 V (16 ns, which also gives the 0.85 V frequency and the power), starts with I ahead at 0.4 and 1.3 V released near the settled swing (8 ns each) and the tank resistance at 0.4 V, with the divider held in reset for each operating point, at −40 and 125 °C | `range_low`, `range_high`, `band_overlap`, `iq_order`, and the gain `startup_gain`, whose goal signoff cannot judge (`signoff/pending`) | 5.1 to 6.6 min |
+| `logic` (`benches/logic.py`) | Icarus reset test, then 25 cases of the logic in `d_cosim` around the behavioural loop, two at a time, the band-table slide as one case at each corner's values | `logic_bench`, `logic_cases`, `logic_reset` | 7.2 min |
 | `array` (`benches/array.sp`, in `signoff/qvco_array.toml`) | the drawn array alone, extracted, both tanks driven in quadrature through the coils with their centre taps at vdd, AC at 2.5 GHz over the 16 band codes, trim at 16, coupling pairs biased from a 20 µA unit | `bank_step` (tt, ss_hot, ff_cold) | about 1 s |
 | `div` (`benches/div.sp`) | the bias block and both dividers from quadrature sines behind 50 Ω, with the detector and pump on their output and the reference behind 50 Ω with 50 ps edges on the release: ratio, lock window, power, latency, and the release through the detector's retiming flop with its error over the release phases (latency step found by bisection) and launches of 0, 0.75 and 1.5 ns | none (figures only; `signoff run` leaves it out because no row uses it, so it runs with `signoff sim` or `make release-error`) | 6 to 9 min |
 
-The times are from the CI run on a clean clone of commit 8020790 (`.ci/run` with an empty HOME,
-the copy of the locked files beside it, on an 8-core machine that also ran the last
-development runs of the noise budget for its first 13 minutes), except bench `div`'s, which come from `make
-release-error` on a shared machine. That run ended green in 39.4 minutes: set-up, the build
-with the array's GDS and extraction and pytest in about 1 minute, the array's configuration in
-17 s, the wolquad benches in 28.4 minutes and the faults in 10.3 minutes of wall time (the
-circuit fault reruns bench `model` at the four corners). Every run fits its share of the CI
-time table (architecture, Budgets), and every row gave the figures of the development runs
-above. `signoff run` starts the runs in the order of the locked limits file's rows, which list
+The times are from the CI run on a clean clone of commit 4b4d81a (`.ci/run` with an empty HOME,
+the copy of the locked files beside it, on an otherwise idle 8-core machine), except bench
+`div`'s, which come from `make release-error` on a shared machine. That run ended green in 36.7
+minutes: set-up, the build with the array's GDS and extraction and pytest in about 1 minute,
+the array's configuration in 17 s, the wolquad benches in 25.9 minutes and the faults in 10.1
+minutes of wall time (the circuit fault reruns bench `model` at the four corners). Every run
+fits its share of the CI time table (architecture, Budgets). `signoff run` starts the runs in the order of the locked limits file's rows, which list
 the longest bench first, so the four `loop` runs and the four `model` runs take the eight cores
 at once, and `logic` and the eight `vco` runs take the cores that `model` frees. Each bench runs
 one simulation at a time, except bench `logic`, which runs two cases at once
@@ -387,17 +387,17 @@ one simulation at a time, except bench `logic`, which runs two cases at once
 are folded (`doc/notes/extracted-array-fingers.md`), and the noise budget adds about 3 minutes
 to bench `model` at tt, ss_hot and ss_cold.
 
-| bench | runs | share (min) | each run in the CI run on 8020790 (min) |
+| bench | runs | share (min) | each run in the CI run on 4b4d81a (min) |
 |---|---|---|---|
-| `loop` | 4 | 30 | 26.5 (tt), 25.4 (ss_hot), 25.5 (ss_cold), 28.3 (ff_cold) |
-| `model` | 4 | 12 | 11.1 (tt), 10.7 (ss_hot), 8.9 (ss_cold), 7.9 (ff_cold) |
-| `logic` | 1 | 15 | 7.4 |
-| `vco` | 8 | 8 | 5.4 to 7.2 |
+| `loop` | 4 | 30 | 23.7 (tt), 22.9 (ss_hot), 23.4 (ss_cold), 25.8 (ff_cold) |
+| `model` | 4 | 12 | 10.4 (tt), 10.6 (ss_hot), 8.9 (ss_cold), 6.3 (ff_cold) |
+| `logic` | 1 | 15 | 7.2 |
+| `vco` | 8 | 8 | 5.1 to 6.6 |
 | drawn array, DRC, LVS, extraction, `array` at three corners and its fault | 1 | 10 | 0.3 |
-| faults of the wolquad configuration | 2 | 15 in all | 10.3 of wall time |
-| whole CI | | 85 | 39.4 |
+| faults of the wolquad configuration | 2 | 15 in all | 10.1 of wall time |
+| whole CI | | 85 | 36.7 |
 
-`loop` at ff_cold and `model` at tt now sit within 2 minutes of their shares.
+`model` at ss_hot sits 1.4 minutes inside its share, and every other run has 4 minutes or more.
 
 Everything that is not met or not built yet is listed in `signoff/pending` with its reason.
 

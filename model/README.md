@@ -176,29 +176,31 @@ to `noise_spectra.csv` in its run folder.
 ### Random jitter at the corners
 
 Figures at tt, ss_hot and ss_cold come from bench `model` in the CI run on a clean clone of
-commit 8020790 (the array extracted, the other blocks schematic, the loop model fed by them).
+commit 4b4d81a (the array extracted, the other blocks schematic, the loop model fed by them,
+the pump's lvt pass devices and the QVCO's nb filter in).
 The bench runs the budget at tt, ss_hot and ss_cold, where the jitter rows are held. At ff_cold
 the kicked swing recovers in 1.84 ns on the extracted array, too slowly for the kicks' spacing,
 so the ff_cold column comes from `signoff sim signoff/wolquad.toml model --corner ff_cold` on
-commit 6ceb49a, with the schematic array. Every figure is an estimate from simulated
-sensitivities and device noise.
+commit 6ceb49a, with the schematic array and before the pump's and nb's changes, so it is not
+the design as it stands. Every figure is an estimate from simulated sensitivities and device
+noise.
 
-| figure | tt | ss_hot | ss_cold | ff_cold (schematic array) |
+| figure | tt | ss_hot | ss_cold | ff_cold (schematic array, before) |
 |---|---|---|---|---|
-| random jitter, 10 kHz to 39 MHz (ps rms) | 1.277 | 1.206 | 3.126 | 1.695 |
-| from the QVCO's own devices | 0.185 | 0.169 | 0.218 | 0.287 |
-| from the pump's legs and switches | 0.726 | 1.053 | 2.670 | 0.416 |
+| random jitter, 10 kHz to 39 MHz (ps rms) | 0.584 | 0.677 | 0.765 | 1.695 |
+| from the QVCO's own devices | 0.181 | 0.168 | 0.217 | 0.287 |
+| from the pump's legs and switches | 0.420 | 0.532 | 0.572 | 0.416 |
 | from the detector, its replica and retiming copy | 0.118 | 0.152 | 0.146 | 0.095 |
-| from the dividers | 0.257 | 0.262 | 0.284 | 0.213 |
-| from R1 and R3 | 0.011 | 0.012 | 0.011 | 0.007 |
-| from the bias (nb, vcas, varactor taps, through the pump) | 0.994 | 0.474 | 1.579 | 1.601 |
-| QVCO free-running, 1 MHz (dBc/Hz) | -114.9 | -117.0 | -113.5 | -114.0 |
-| QVCO free-running, 3 MHz (dBc/Hz) | -126.3 | -127.1 | -125.0 | -126.1 |
-| QVCO power (mW) | 10.75 | 10.97 | 6.75 | 11.05 |
-| QVCO figure of merit at 1 MHz (dBc/Hz) | -172.6 | -174.6 | -173.2 | -171.6 |
-| QVCO frequency against nb (MHz/V) | +250 | +82 | +443 | +298 |
-| edge noise (fs rms: detector's reference path, its fdiv path, dividers) | 392, 120, 894 | 553, 220, 1026 | 499, 121, 998 | 397, 86, 907 |
-| noise part of the bench, in CI (s) | 205 | 192 | 183 | 180 (development run) |
+| from the dividers | 0.258 | 0.264 | 0.284 | 0.213 |
+| from R1 and R3 | 0.012 | 0.012 | 0.011 | 0.007 |
+| from the bias (nb, vcas, varactor taps, through the pump) | 0.227 | 0.233 | 0.329 | 1.601 |
+| QVCO free-running, 1 MHz (dBc/Hz) | -115.1 | -117.0 | -113.6 | -114.0 |
+| QVCO free-running, 3 MHz (dBc/Hz) | -126.4 | -127.1 | -124.9 | -126.1 |
+| QVCO power (mW) | 10.63 | 10.85 | 6.65 | 11.05 |
+| QVCO figure of merit at 1 MHz (dBc/Hz) | -172.8 | -174.6 | -173.3 | -171.6 |
+| QVCO frequency against nb, on nbf (MHz/V) | +280 | +118 | +475 | +298 (on nb) |
+| edge noise (fs rms: detector's reference path, its fdiv path, dividers) | 392, 120, 895 | 553, 220, 1030 | 499, 121, 998 | 397, 86, 907 |
+| noise part of the bench, in CI (s) | 193 | 196 | 186 | 180 (development run) |
 
 The figure of merit is the review's (Review of cross-coupled LC quadrature VCO topologies,
 section 2.3) with its sign turned, so -173 dBc/Hz here is 173 dB there, where higher is better.
@@ -207,15 +209,17 @@ keep this QVCO below the figures that LC QVCOs in the literature commonly reach.
 
 The QVCO's own phase noise at 1 MHz comes mostly from its coupling pairs and their tails, whose
 flicker moves the coupling current and so the angle by which the pair runs off resonance. Two
-sources lie far above it. The pump's leg-gate pass switches are barely on at ss_cold and their
-channel noise reaches the legs' gates (`doc/notes/noise-pump-leg-gate-switches.md`), and the
-beta multiplier's flicker noise on nb moves the QVCO's frequency
-(`doc/notes/noise-bias-nb.md`). The comparator output of the divide-by-2 (`o1`, 0.77 to 0.83 ps)
+sources lay far above it in the CI run on 8020790 (3.13 ps at ss_cold): the pump's leg-gate
+pass devices were barely on at ss_cold and their channel noise reached the legs' gates
+(`doc/notes/noise-pump-leg-gate-switches.md`), and the beta multiplier's flicker noise on nb
+moved the QVCO's frequency (`doc/notes/noise-bias-nb.md`). With lvt pass devices, a replica
+twice as large and the QVCO's own low-pass on nb, the pump is still the largest source; at
+ss_cold the flicker of the replica's sink leads it (the split by device was read there only). The comparator output of the divide-by-2 (`o1`, 0.77 to 0.83 ps)
 is the noisiest edge on the dividers' path.
 
 ![phase noise by source at tt](../doc/img/phase_noise_tt.png)
 
 The plot is drawn by `make noise-plot` (`scripts/plot_phase_noise.py` on the run folder of
-bench `model` at tt), here from bench `model` at tt in the CI run on commit 8020790, the array
+bench `model` at tt), here from bench `model` at tt in the CI run on commit 4b4d81a, the array
 extracted. It shows the output phase noise of each source after the loop, the total, and the
 QVCO's free-running phase noise from its own devices.

@@ -93,3 +93,19 @@ The folded extraction simulates about 10 % slower than the schematic array in a 
 (`extracted-array-fingers.md`), and the noise budget adds 3 to 3.5 minutes to bench model at tt,
 ss_hot and ss_cold, which also lengthens the circuit fault's reruns. The loop at ff_cold and
 bench model at tt are within 2 minutes of their shares.
+
+## CI run on a clean clone of commit 4b4d81a, the pump's lvt pass devices and nb's filter in
+
+`.ci/run` with an empty HOME and CI=true on an otherwise idle machine ended green in 2201 s
+(36.7 min): set-up, build and pytest (484 tests) in about a minute, `signoff/qvco_array.toml`
+SIGNOFF PASS in 17 s, the wolquad benches in 1553 s and its two faults in 603 s (both caught).
+
+| bench | runs | share (min) | each run (min) |
+|---|---|---|---|
+| loop | 4 | 30 | 23.7 (tt), 22.9 (ss_hot), 23.4 (ss_cold), 25.8 (ff_cold) |
+| model | 4 | 12 | 10.4 (tt), 10.6 (ss_hot), 8.9 (ss_cold), 6.3 (ff_cold) |
+| logic | 1 | 15 | 7.2 |
+| vco | 8 | 8 | 5.1 to 6.6 |
+
+Loop runs are from their own `time_total_s`, model runs from `total_time_s`, logic and vco
+from their run folders' first and last file times.
