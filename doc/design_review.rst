@@ -108,8 +108,9 @@ case stands in ``signoff/pending``.
      - Low
      - Share raised to 1 mW. The pump now runs at 400 uA because of R2-2, which stays inside
        the 40 mW total.
-     - ``benches/cp_tt.sp``: PFD and pump 0.91 mW at tt, icode 2. Row ``power`` (bench
-       ``loop``): 26.3 mW for the whole loop at tt.
+     - ``benches/cp_tt.sp``: PFD and pump 0.95 mW at tt, icode 2, with the replica twice as
+       large (0.88 mW before). Row ``power`` (bench ``loop``): 26.5 mW for the whole loop at
+       tt (the CI run on 4b4d81a).
    * - R2-1
      - While ``div_rst`` holds the divider the reference keeps setting UP. A first divider edge
        0.2 ns early then reads as a lag of almost a full cycle, and relock exceeds 2 us.
