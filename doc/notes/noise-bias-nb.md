@@ -55,3 +55,24 @@ Bench `model` at ss_cold on the working tree with this filter and the pump of
 ss_cold`, estimate from simulated sensitivities and device noise, the array extracted): 475.1
 MHz/V on nbf, bias on nb 0.187 ps, random jitter 0.765 ps (3.126 ps in CI on 8020790). Bench
 `vco` at ss_cold gives the same range as before the filter (2.1613 to 2.5999 GHz at -40 C).
+
+## Start-up with the bypass
+
+No run of the loop on transistors opens the bypass: bench `loop`'s settling run leaves vpre
+unconnected with a behavioural oscillator, and its ten transistor cycles and `make
+lock-transistor` start from the operating point with vpre low. A short deck of the bias block
+and the QVCO (extracted array, cores off, vtune 0.85 V) with the bias's en rising at 10 ns, vpre
+high until 900 ns and then low (`ngspice`, one run a corner, not a bench of the project):
+
+| corner | nb at 300 ns, filter (V) | before the filter (V) | nb at 800 ns, filter (V) | nbf - nb at 1.1 us (mV) |
+|---|---|---|---|---|
+| tt | 0.7064 | 0.7469 | 0.7469 | -0.15 |
+| ss_hot | 0.6885 | 0.7389 | 0.7389 | -0.14 |
+| ss_cold | 0.5025 | 0.7713 | 0.7707 | -0.53 |
+| ff_cold | 0.7402 | 0.7586 | 0.7586 | -0.18 |
+
+With the bypass closed, the 10 pF of `xc_nbf` sits on nb, so nb comes up more slowly after the
+bias's en: at ss_cold it is 0.6 mV short of its final value at 800 ns, where it was settled by
+300 ns before, which is about 0.3 MHz at 475 MHz/V when the band race starts after the 64
+start cycles (819 ns). Opening the bypass moved nbf by less than 0.1 mV. With vpre low from the
+start instead, nbf would need several microseconds (0.22 V at 1.1 us at ss_cold).
