@@ -456,14 +456,15 @@ def held_noise(corner, band, vtune, run, name="held"):
         # the spectra are the plot before the integrated noise
         lines += [f"noise v(iout) i_noise_in {NOISE_SWEEP} 1", "setplot previous",
                   f"write {corner.workdir / f'{name}_{point}.raw'}"]
-    for label, node in {**BIAS_NODES, **{tap: tap for tap in VARACTOR_TAPS}}.items():
+    probed = {**BIAS_NODES, **{tap: tap for tap in VARACTOR_TAPS}}
+    for label, node in probed.items():
         lines += [f"noise v({KICKED}.{node}) i_noise_in {NODE_SWEEP}", "setplot previous",
                   f"write {corner.workdir / f'{name}_{label}.raw'}"]
     lines += [".endc", ".end"]
     fit.run(corner, name, lines)
     spectra = [device_spectra(corner.workdir / f"{name}_{point}.raw") for point in range(points)]
     nodes_noise = {}
-    for label in tuple(BIAS_NODES) + VARACTOR_TAPS:
+    for label in probed:
         raw = read_raw(corner.workdir / f"{name}_{label}.raw")
         nodes_noise[label] = (raw["frequency"], raw["onoise_spectrum"])
     return spectra, nodes_noise
