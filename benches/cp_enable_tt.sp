@@ -48,7 +48,9 @@ set num_threads=1
 save i(vcp) v(xcp.gpbase) v(xcp.vbpf) v(xcp.vdum) v(vend) v(vmid) v(ref_late) v(fdiv)
 let trel = ten + lead*tcycle
 let tstop = trel + 20*tcycle + 1n
-tran 5p $&tstop 0 10p
+* ss_hot stops on 'timestep too small' at the reference's fall at 482 ns with a 10 ps
+* ceiling, so the ceiling is 5 ps
+tran 5p $&tstop 0 5p
 
 * charge in cycles 1 to 10 after release and in cycle 20, each from a falling reference edge
 let k = 1

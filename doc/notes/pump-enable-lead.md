@@ -161,3 +161,27 @@ on 'timestep too small' at `xcp.prf` (the preset path's clamped node), and the p
 29d8e79, before the change, stops at the same time and node in the same deck, so the stop is
 older than the change; it is not found yet which change since the 7.1 % run above brought it.
 It stays open as `pump-enable-ss-hot`.
+
+## The stop at ss_hot was the time-step ceiling
+
+The stop at 482 ns falls on the reference's falling edge of cycle 37, with the detector still
+held in reset, and no node moves faster than a few mV in the 2 ns before it. It goes away when
+the deck's ceiling on the time step goes from 10 ps to 5 ps, with the same circuit, so it was
+ngspice's trap integration losing its step there, not the pump. Putting vcp's source behind
+1 Ohm did not help. The deck now runs with a 5 ps ceiling at every corner, which takes about
+7 to 8 minutes a corner.
+
+`python3 benches/cp_enable.py CORNER --lead 64` (schematic, charge into vcp in fC, lvt pass
+devices and four-unit replica):
+
+| corner | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | cycle 20 | worst (%) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 148.4 | 147.2 | 146.4 | 145.8 | 145.4 | 145.1 | 144.8 | 144.5 | 144.3 | 144.2 | 143.2 | 3.6 |
+| ss_hot | 121.8 | 120.6 | 119.6 | 118.8 | 118.2 | 117.8 | 117.4 | 117.0 | 116.7 | 116.4 | 114.7 | 6.2 |
+| ss_cold | 121.9 | 120.9 | 120.1 | 119.5 | 119.0 | 118.7 | 118.4 | 118.2 | 118.0 | 117.9 | 117.1 | 4.1 |
+| ff_cold | 178.4 | 176.8 | 175.8 | 175.0 | 174.4 | 174.0 | 173.6 | 173.2 | 172.9 | 172.7 | 171.7 | 3.9 |
+
+Every corner is inside 10 %. The model and the logic's bench still carry the enable transient
+of the pump before the lvt pass devices at ss_hot (7.7 % decaying with 78 ns). The new ss_hot
+run gives 6.2 % decaying with about 80 ns, so the carried transient is slightly larger than the
+pump's and was left as it is.
