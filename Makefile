@@ -9,7 +9,7 @@ LOOP_RUN := build/signoff/wolquad.sim.loop/spec/loop/tt
 VCO_RUN := build/signoff/wolquad.sim.vco/spec/vco/tt_temp_125
 MODEL_RUN := build/signoff/wolquad.sim.model/spec/model/tt
 
-.PHONY: all build model rtl gds extracted layout-plot cold-lock loop lock-transistor lock-plot release-error tuning noise-plot test pytest signoff clean
+.PHONY: all build model rtl gds extracted layout-plot cold-lock loop lock-transistor lock-plot release-error tuning noise-plot coupling-sweep datasheet test pytest signoff clean
 
 all: build cold-lock
 
@@ -73,6 +73,18 @@ tuning: build
 noise-plot: build
 	$(SIGNOFF) sim $(CONFIG) model --corner tt
 	$(PYTHON) scripts/plot_phase_noise.py $(MODEL_RUN) doc/img/phase_noise_tt.png "Phase noise by source at tt (estimate, array extracted)"
+
+# QVCO at tt with the coupling tails at 0.3 to 0.8 of the core's, on patched copies of the
+# extracted array in build/coupling_sweep (about 3 minutes a ratio); writes doc/coupling_sweep.md
+coupling-sweep: build
+	$(PYTHON) scripts/coupling_sweep.py --run-dir build/coupling_sweep --table doc/coupling_sweep.md
+
+# The datasheet's specification table from a signoff run's figures. RUN names that run in the
+# datasheet, so it must be given, for example RUN="the CI run on a clean clone of 4b4d81a".
+VALUES ?= build/signoff/wolquad/spec/values.csv
+datasheet:
+	@test -n "$(RUN)" || { echo 'make datasheet needs RUN="the run that made $(VALUES)"'; exit 1; }
+	$(PYTHON) scripts/datasheet_table.py $(VALUES) --run "$(RUN)"
 
 test: build pytest signoff
 
