@@ -2,6 +2,7 @@
 """Coupling-ratio sweep of the QVCO at tt: I/Q phase error against phase noise."""
 
 import argparse
+import json
 import math
 import os
 import re
@@ -43,11 +44,9 @@ PHASE_STEP = 5e-12
 SETTLED_DEG = 0.2
 OFFSETS = (1e6, 3e6)
 
-# Weak coupling hands phase back and forth between the cores slowly, so the kicks are spaced
-# and read twice as late as in bench model. At 6 and 4 periods the fits at ratios 0.3 and 0.4
-# left residuals of 10 % and 5.1 % of the steps, over the 5 % that model/noise.py accepts.
-KICK_SPACING = 12
-KICK_SETTLE = 8
+# bench model's kicks, so that the design point gives its figures
+KICK_SPACING = noise.KICK_SPACING
+KICK_SETTLE = noise.KICK_SETTLE
 
 CORNER_FILES = ("parameters_fet_tt.spice", "parameters_res_nom.spice", "parameters_cap_nom.spice",
                 "models_global.spice", "models_fet.spice", "models_bjt.spice",
@@ -277,11 +276,23 @@ def phase_noise(corner, band, vtune):
             "fom": fom, "power_kicked": run["power"], "recovery": isf["recovery"]}
 
 
+def plain(value):
+    """value with numpy scalars turned into floats, for JSON."""
+    if isinstance(value, dict):
+        return {key: plain(item) for key, item in value.items()}
+    if isinstance(value, (list, tuple)):
+        return [plain(item) for item in value]
+    if isinstance(value, np.generic):
+        return value.item()
+    return value
+
+
 def sweep_point(run_dir, ratio, band, vtune, side_um):
     workdir = run_dir / f"ratio_{ratio:.4f}"
     corner = write_corner(workdir, ratio)
     start = time.monotonic()
-    point = {"ratio": ratio, "units": coupling_units(ratio)}
+    point = {"ratio": ratio, "units": coupling_units(ratio), "band": band, "vtune": vtune,
+             "kicks": [noise.KICK_SPACING, noise.KICK_SETTLE]}
     try:
         point["phase"] = phase_run(corner, band, vtune, side_um)
     except (SweepError, fit.FitError, SystemExit) as error:
@@ -291,7 +302,24 @@ def sweep_point(run_dir, ratio, band, vtune, side_um):
     except (SweepError, fit.FitError, SystemExit) as error:
         point["noise_error"] = str(error)
     point["seconds"] = time.monotonic() - start
+    point = plain(point)
+    (workdir / "point.json").write_text(json.dumps(point, indent=1) + "\n")
     return point
+
+
+def kept_point(run_dir, ratio, band, vtune):
+    """A point that an earlier run of the same settings left in run_dir, or None."""
+    path = run_dir / f"ratio_{ratio:.4f}" / "point.json"
+    if not path.is_file():
+        return None
+    try:
+        point = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise SweepError(f"{path}: {error}") from error
+    same = (point.get("units") == coupling_units(ratio) and point.get("band") == band
+            and point.get("vtune") == vtune
+            and point.get("kicks") == [noise.KICK_SPACING, noise.KICK_SETTLE])
+    return point if same else None
 
 
 # table
@@ -319,9 +347,20 @@ def table_rows(points):
             cells += [f"{estimate['pn'][0]:.1f}", f"{estimate['pn'][1]:.1f}",
                       f"{estimate['pn_coupling']:.1f}", f"{-estimate['fom']:.1f}"]
         else:
-            cells += ["failed"] * 4
+            cells += ["not estimated"] * 4
         rows.append("| " + " | ".join([label] + cells) + " |")
     return rows
+
+
+def failure_notes(points):
+    notes = []
+    for point in sorted(points, key=lambda point: point["ratio"]):
+        if "phase_error" in point:
+            notes.append(f"At {point['ratio']:.2f} the phase run failed: {point['phase_error']}.")
+        if "noise_error" in point:
+            notes.append(f"At {point['ratio']:.2f} the phase-noise estimate failed: "
+                         f"{point['noise_error']}.")
+    return notes
 
 
 def write_table(points, path, commit, side_um, band, vtune, seconds):
@@ -357,13 +396,9 @@ def write_table(points, path, commit, side_um, band, vtune, seconds):
         "figure of merit at 1 MHz (dB) |",
         "|" + "---|" * 11,
     ]
-    notes = []
-    for point in points:
-        for key in ("phase_error", "noise_error"):
-            if key in point:
-                notes.append(f"At ratio {point['ratio']:.2f} the {key.split('_')[0]} run failed: "
-                             f"{point[key]}")
-    tail = ["", f"Run time {seconds / 60:.1f} minutes in all, one ngspice run at a time."]
+    notes = failure_notes(points)
+    tail = ["", f"The points took {seconds / 60:.1f} minutes of wall time in all, one ngspice run at "
+                "a time."]
     text = "\n".join(head + table_rows(points) + ([""] + notes if notes else []) + tail) + "\n"
     path.write_text(text)
 
@@ -388,6 +423,8 @@ def main(argv=None):
     parser.add_argument("--vtune", type=float, default=LOCK_VTUNE)
     parser.add_argument("--kick-spacing", type=int, default=KICK_SPACING)
     parser.add_argument("--kick-settle", type=int, default=KICK_SETTLE)
+    parser.add_argument("--resume", action="store_true",
+                        help="keep the points that an earlier run of the same settings finished")
     args = parser.parse_args(argv)
     if not 2 <= args.kick_settle < args.kick_spacing:
         parser.error("the kicks must be read at least two periods after them and before the next")
@@ -395,14 +432,16 @@ def main(argv=None):
 
     side_um = mismatch_mim_um(MISMATCH)
     commit = commit_of(ROOT)
-    start = time.monotonic()
+    run_dir = args.run_dir.resolve()
     points = []
     for ratio in args.ratios:
-        point = sweep_point(args.run_dir.resolve(), ratio, args.band, args.vtune, side_um)
+        point = kept_point(run_dir, ratio, args.band, args.vtune) if args.resume else None
+        if point is None:
+            point = sweep_point(run_dir, ratio, args.band, args.vtune, side_um)
         points.append(point)
-        print(point, flush=True)
+        print(json.dumps(point), flush=True)
     write_table(points, args.table, commit, side_um, args.band, args.vtune,
-                time.monotonic() - start)
+                sum(point["seconds"] for point in points))
     failed = [point["ratio"] for point in points if "phase_error" in point or "noise_error" in point]
     if failed:
         print(f"coupling sweep: runs failed at ratios {failed}", file=sys.stderr)

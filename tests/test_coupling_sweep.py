@@ -109,3 +109,20 @@ def test_patch_missing_device_fails():
         coupling_sweep.patch_array(text.replace("m=66", "m=64", 1), 0.5)
     with pytest.raises(coupling_sweep.SweepError):
         coupling_sweep.coupling_units(0.001)
+
+
+def test_table_marks_failed_points():
+    reading = {"lag": 84.0, "frequency": 2.5e9, "swing_i": 0.7, "swing_q": 0.7, "drift": 0.0}
+    detuned = {**reading, "lag": 96.5}
+    good = {"ratio": 66 / 96, "units": 66, "phase": {"xa": reading, "xb": detuned, "power": 0.0106},
+            "noise": {"pn": [-115.07, -126.4], "pn_coupling": -116.65, "fom": -172.76}}
+    bad = {"ratio": 0.3, "units": 29, "phase": {"xa": reading, "xb": detuned, "power": 0.0083},
+           "noise_error": "the phase fits leave 1.1 mrad against steps of 11 mrad rms"}
+    rows = coupling_sweep.table_rows([good, bad])
+    assert rows[0].startswith("| 0.30 (29 units) |") and rows[0].endswith(
+        "| not estimated | not estimated | not estimated | not estimated |")
+    assert rows[1] == ("| 0.69 (66 units), design | 2.5000 | 0.700 | -6.00 | +6.50 | +12.50 | 10.60 "
+                       "| -115.1 | -126.4 | -116.7 | 172.8 |")
+    assert coupling_sweep.failure_notes([good, bad]) == [
+        "At 0.30 the phase-noise estimate failed: the phase fits leave 1.1 mrad against steps of "
+        "11 mrad rms."]

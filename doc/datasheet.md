@@ -26,7 +26,6 @@ placed beside the IP.
 | reference | 78.125 MHz, CMOS levels at vdd |
 | output | 2.5 GHz, four phases, 100 fF on each |
 | coil | 4 nH differential with its centre tap at vdd, Q of at least 10 at 2.5 GHz |
-| power | 26.5 mW at tt with all four phases loaded (row `power`) |
 
 ## Pins
 
@@ -35,12 +34,12 @@ The host sees these pins. The logic and the macro are joined by the signals in t
 | pin | direction | block | function |
 |---|---|---|---|
 | `ref` | in | `pll`, `wolquad_ctrl` (`clk`) | 78.125 MHz reference, also the logic's clock |
-| `rst_n` | in | `wolquad_ctrl` | asynchronous reset, low active; calibration starts at its release |
+| `rst_n` | in | `wolquad_ctrl` | asynchronous reset, low active, and calibration starts at its release |
 | `en` | in | `pll` | bias block enable, held high while the IP is in use |
 | `standby` | in | `wolquad_ctrl` | high requests standby, low wakes the loop (synchronised to `ref`) |
 | `reg_addr[3:0]`, `reg_wdata[7:0]`, `reg_we` | in | `wolquad_ctrl` | register access, written on the rising edge of `ref` |
 | `reg_rdata[7:0]` | out | `wolquad_ctrl` | register read data, follows `reg_addr` |
-| `clk_ip`, `clk_qp`, `clk_in`, `clk_qn` | out | `pll` | the four 2.5 GHz phases at 0, 90, 180 and 270° |
+| `clk_ip`, `clk_qp`, `clk_in`, `clk_qn` | out | `pll` | the four 2.5 GHz phases (Q+ lags I+ by 90°, I− and Q− are their complements) |
 | `lock` | out | `wolquad_ctrl` | the loop is in lock |
 | `cal_err` | out | `wolquad_ctrl` | calibration failed and the codes are held |
 | `vtune` | out | `pll` | control voltage, for observation only |
@@ -60,7 +59,7 @@ The host sees these pins. The logic and the macro are joined by the signals in t
 | `fdiv_logic` (`fdiv`) | `pll` | logic | divider output through its own buffer |
 | `ref_late` | `pll` | logic | reference after the detector's replica of the release path |
 | `win` | `pll` | logic | high within a quarter reference period of the divider's edge |
-| `iq_cmp` | `pll` | logic | I/Q sensor comparator, high while I leads Q by more than 90° |
+| `iq_cmp` | `pll` | logic | I/Q sensor's comparator, read by the trim search |
 
 ## Operation
 
@@ -70,15 +69,17 @@ At the release of `rst_n` the logic turns on the cores with vtune preset to vmid
 reference cycles for them to start. It then finds the band with four races, one a band bit, from
 band 7. Each race releases the dividers against `ref_late` and asks whether 64 divider edges come
 before 64 reference edges. A fifth race at vend checks that the chosen band can reach down to
-2.5 GHz within the pump's range, and takes the band below when it cannot. At tt the search ends in
-band 9, at ss in band 13 and at ff_cold in band 4.
+2.5 GHz within the pump's range, and takes the band below when it cannot. In the CI run on a
+clean clone of commit 4b4d81a (bench `loop`) the loop locked in band 9 at tt, in band 13 at
+ss_hot and ss_cold and in band 4 at ff_cold.
 
 ### I/Q trim
 
-The sensor compares the XOR of the phases through an RC filter (τ of about 30 ns) and is strobed
-on the reference. The logic sets the five trim bits by successive approximation, 16 cycles a bit
-from code 16, and then dithers between the last two codes and keeps the one that the sensor
-favours. A trim code moves the I/Q phase by about 0.8° at tt in band 8.
+The sensor compares the XOR and XNOR of the phases through matched gates and an RC filter (τ of
+about 30 ns), and a clocked comparator strobes it on the reference. The logic sets the five trim
+bits by successive approximation, 16 cycles a bit from code 16, then dithers between the last two
+codes and keeps the one that the sensor favours. A code was sized by hand to move the I/Q phase
+by about 0.8° on the 4 nH tank, and that step has not been simulated yet.
 
 ### Lock
 
@@ -86,26 +87,27 @@ The pump is turned on 64 cycles before the loop closes, with the detector held i
 its dummy node needs that long to settle. This lead runs inside the trim search. The logic
 launches `div_rst` on a falling reference edge, the detector's flop releases the dividers on the
 next rising edge, and the detector starts half a period later. `lock` rises at a 64-cycle window
-check that counts exactly 64 divider edges after `win` has been high for 32 cycles in a row. The
-loop locks from reset in 8.3 to 9.3 µs (model, row `cold_lock`). Lock is lost when a window counts
-any other number of edges or `win` is low for 4 cycles in a row, and the logic then runs the
-whole calibration again.
+check that counts exactly 64 divider edges after `win` has been high for 32 cycles in a row
+(row `cold_lock` gives the time from reset). Lock is lost when a window counts any other number
+of edges or `win` is low for 4 cycles in a row, and the logic then runs the whole calibration
+again.
 
 ### Standby
 
 While `standby` is high the detector, pump and sensor stop, the dividers are held in reset and the
-cores are turned off, and every code is kept. The filter's C1 holds vtune, drooping by at most
-8.7 mV/ms (ff, 1.89 V, 125 °C). At the refresh interval (`refresh` register) the logic wakes the
-loop for a short relock and powers it down again. When `standby` falls, the cores restart with
-the pump's 64-cycle lead and the loop closes from the held vtune, which takes 1.71 µs (model,
-row `relock`).
+cores are turned off, and every code is kept. The filter's C1 holds vtune and droops by at most
+8.7 mV/ms (`benches/cp_droop_tt.sp` at ff, 1.89 V and 125 °C, schematic). At the refresh interval
+(`refresh` register) the logic wakes the loop for a short relock and powers it down again. When
+`standby` falls, the cores restart with the pump's 64-cycle lead and the loop closes from the
+held vtune (row `relock`).
 
 ### Calibration failure
 
 A loop that does not lock within 512 cycles of closing is calibrated once more. A second timeout,
-or band 0 still running above 2.5 GHz at the bottom of the pump's range, sets `cal_err`, and the
-logic holds its codes until reset. A refresh relock that fails keeps the codes, and the wake from
-standby then calibrates afresh. The forced-code registers replace any search for bring-up and test.
+or band 0 still running above 2.5 GHz at vend, sets `cal_err`, and the logic holds its codes.
+A reset or a pass through standby then calibrates afresh. A refresh relock that fails keeps the
+codes, and the wake from standby calibrates again. For bring-up and test the forced-code
+registers replace any of the searches.
 
 ## Registers
 
@@ -136,10 +138,10 @@ schematic with junction areas and estimated wire loads. Rows of bench `model` co
 behavioural and linear loop model, whose parameters are fitted to block simulations at the same
 corner. The random jitter rows are estimates from simulated sensitivities and device noise,
 because ngspice has no periodic noise analysis. The logic rows come from the RTL in Icarus and in
-`d_cosim`. A vco row at a corner is the worse of −40 and 125 °C. A corner at which the specification does
-not state a row shows as not held. The stretch row gates nothing.
-Rows that no bench measures yet show as not measured: the mismatch benches `iq` and `duty` and
-the logic's OpenROAD flow are not built.
+`d_cosim`. A vco row at a corner is the worse of −40 and 125 °C. A corner at which the
+specification does not state a row shows as not held, and the stretch row gates nothing. Rows
+that no bench measures yet show as not measured, because the mismatch benches `iq` and `duty`
+and the logic's OpenROAD flow are not built.
 
 <!-- specification table: generated, do not edit -->
 Generated by `scripts/datasheet_table.py` (`make datasheet`) from the `spec/values.csv` of the CI run on a clean clone of commit 4b4d81a, with the locked limits. Do not edit by hand.
@@ -177,8 +179,8 @@ Generated by `scripts/datasheet_table.py` (`make datasheet`) from the `spec/valu
 ## QVCO
 
 The tuning curves below come from bench `vco` at tt and 125 °C on commit 2d30713 (array
-extracted, cores fed by the bias block, tanks loaded by the four buffers and the divider). The
-16 bands span 2.28 to 2.69 GHz at tt in steps of about 29 MHz, and each band tunes over about 1.5
+extracted, cores fed by the bias block, tanks loaded by the four buffers and the divider). There
+the 16 bands span 2.28 to 2.69 GHz in steps of 19 to 31 MHz, and each band tunes over 1.5 to 2
 steps between vtune of 0.4 and 1.3 V.
 
 ![QVCO tuning at tt](img/tuning_tt.png)
@@ -210,31 +212,35 @@ topologies, section 3.6). Three things changed in carrying it to this kit.
 
 **Coil.** The kit has no inductor, so each tank's coil is a differential π model placed outside
 the block (`spice/coil.spice`): 4 nH, with a series loss and a 120 fF oxide and 250 Ω substrate
-path at each end set for Q = 10 at 2.5 GHz, the low end of the 10 to 12 that we expect of a
-drawn coil. The model is the same at every corner. With 2 nH the start-up loop gain in band 0
-was only 1.09 at ss, because the varactors and bank switches take most of the tank's
-resistance. At 4 nH the tank resistance in band 0 is about twice as high, and every tank
-capacitor was cut to suit, which brings the gain to 2.1 to 3.1 over the corners. The coil's Q
-also sets the phase noise, and the QVCO's figure of merit is 172.8 to 174.6 dB, an estimate
-(model, CI run on 4b4d81a).
+path at each end, set for Q = 10 at 2.5 GHz, the low end of the 10 to 12 that the specification
+allows. The model is the same at every corner. With 2 nH the start-up loop gain in band 0 was
+only 1.09 at ss (a development run of bench `vco` at ss_hot, schematic), because the varactors
+and bank switches take most of the tank's resistance. At 4 nH the tank resistance in band 0 is
+about twice as high and every tank capacitor was cut to suit, and the gain is now 2.13 to 2.59
+over the corners (bench `vco` on commit 2d30713, array extracted). The coil's Q also bounds the
+phase noise: the QVCO's figure of merit at 1 MHz is 172.8 to 174.6 dB (estimate, bench `model`
+in the CI run on 4b4d81a).
 
-**Headroom at 1.8 V.** The tank's common mode is vdd, and under it the stack holds the NMOS
-cross-coupled pair, an enable switch and the tail, or the coupling pair under its cascode at
-vcas (1.50 V) and its own tail. There is no room for a PMOS pair at 1.71 V, so the cores are
-NMOS only and the varactors and all loads are AC-coupled through MIMs. The tail was cut from 132
-to 96 units of 20 µA, because at 125 °C the beta multiplier's higher current swung the tank
-into the pair's triode region and flattened the upper bands' tuning (band overlap −12 % at
-ss_hot). The varactor groups' bias taps sit at 0.85, 1.15 and 1.45 V, so their steps fall inside
-the pump's 0.4 to 1.3 V at 1.71 V.
+**Headroom at 1.8 V.** The tank's common mode is vdd through the coil's centre tap, so the cores
+are NMOS cross-coupled pairs and every load on the tank (varactors, divider, buffers) is
+AC-coupled through a MIM. Below the tank the supply must hold the switching pair, its enable
+switch and its tail, or the coupling pair under its cascode at vcas (1.50 V) and its own tail,
+at 1.71 V. The coupling pairs' gates sit at about two thirds of vdd to keep them saturated under
+the cascode. The core tail was cut from 132 to 96 units of 20 µA, because at 125 °C the beta
+multiplier's larger current swung the tank into the pair's triode region and flattened the upper
+bands' tuning (band overlap −12 % at ss_hot and 125 °C, bench `vco` on the schematic). The
+varactor groups' bias taps sit at 0.85, 1.15 and 1.45 V, so that their steps fall inside the
+pump's 0.4 to 1.3 V at 1.71 V.
 
 **Coupling ratio.** The coupling tails carry 66 units against the core tails' 96, a ratio of
-0.69 in current. The coupling pairs are 30 µm against the switching pairs' 90 µm, so the
-coupling pairs run at about twice the current density. The ratio was set for start-up and mode
-selection: at 0.4 the Q-ahead mode stayed stable, and 0.5 with a 132-unit core tail turned it
-round. The core tail later fell to 96 units and the coupling tail stayed, which raised the ratio
-to 0.69. A larger ratio pulls the tanks harder into quadrature, so a tank mismatch costs less
-phase, but it runs each tank further from resonance and costs power and phase noise. The sweep
-below (`make coupling-sweep`, `doc/coupling_sweep.md`) patches copies of the extracted array
-at tt and records that trade.
+0.69 in current. The coupling pairs are 30 µm wide against the switching pairs' 90 µm, so they
+run at about twice the current density. The ratio was set for start-up and mode selection. With
+only the cascode's own lag, a ratio of 0.4 left the Q-ahead mode stable, and a 0.4 pF MIM on each
+cascode source, about 2 kΩ in each coupling gate and a ratio of 0.5 (66 against 132 units)
+removed it. The core tail later fell to 96 units for the headroom above and the coupling tail
+stayed, which raised the ratio to 0.69. A larger ratio pulls the tanks harder into quadrature,
+so a tank mismatch costs less phase, but it runs each tank further from its resonance and costs
+power and phase noise. The sweep below (`make coupling-sweep`, `doc/coupling_sweep.md`) patches
+copies of the extracted array at tt and records that trade.
 
 <!-- coupling sweep quote -->
