@@ -74,7 +74,7 @@ noise-plot: build
 	$(SIGNOFF) sim $(CONFIG) model --corner tt
 	$(PYTHON) scripts/plot_phase_noise.py $(MODEL_RUN) doc/img/phase_noise_tt.png "Phase noise by source at tt (estimate, array extracted)"
 
-# QVCO at tt with the coupling tails at 0.3 to 0.8 of the core's, on patched copies of the
+# QVCO at tt with the coupling tails at 0.3 to 0.9 of the core's, on patched copies of the
 # extracted array in build/coupling_sweep (about 3 minutes a ratio); writes doc/coupling_sweep.md
 coupling-sweep: build
 	$(PYTHON) scripts/coupling_sweep.py --run-dir build/coupling_sweep --table doc/coupling_sweep.md

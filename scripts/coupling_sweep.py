@@ -21,7 +21,7 @@ from wolquad import measure  # noqa: E402
 
 CORE_UNITS = 96
 DESIGN_UNITS = 66
-RATIOS = (0.3, 0.4, 0.5, 0.6, DESIGN_UNITS / CORE_UNITS, 0.8)
+RATIOS = (0.3, 0.4, 0.5, 0.6, DESIGN_UNITS / CORE_UNITS, 0.8, 0.9)
 
 # tt lock point of bench model in the CI run on a clean clone of 4b4d81a
 LOCK_BAND = 9
@@ -375,6 +375,7 @@ def write_table(points, path, commit, side_um, band, vtune, seconds):
         "Each point patches a copy of the extracted array (`build/extracted/qvco_array_folded.spice`) "
         "so that each coupling tail has the given share of the core tail's 96 units, with the "
         "coupling pairs, their cascodes and their enables scaled in width by the same factor. "
+        "The core tails stay at 96 units, so the QVCO's current grows with the ratio. "
         "The product's netlists are not changed. The cores, bias block, divide-by-2, "
         "divide-by-16 and the four buffers into 100 fF are schematic, and the QVCO is fed by the "
         "bias block as in bench `vco`.",

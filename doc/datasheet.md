@@ -240,7 +240,29 @@ cascode source, about 2 kΩ in each coupling gate and a ratio of 0.5 (66 against
 removed it. The core tail later fell to 96 units for the headroom above and the coupling tail
 stayed, which raised the ratio to 0.69. A larger ratio pulls the tanks harder into quadrature,
 so a tank mismatch costs less phase, but it runs each tank further from its resonance and costs
-power and phase noise. The sweep below (`make coupling-sweep`, `doc/coupling_sweep.md`) patches
-copies of the extracted array at tt and records that trade.
+power and phase noise. `make coupling-sweep` records that trade in `doc/coupling_sweep.md`. It
+patches copies of the extracted array with coupling tails of 0.3 to 0.9 of the core's 96 units,
+keeps the core tails, and runs the QVCO at tt in band 9 at 0.741 V, fed by the bias block and
+loaded by the divider and the four buffers (other blocks schematic). A copy with 1 % more
+capacitance on its Q tank gives the phase error, and the ISF of the noise budget gives the
+QVCO's own phase noise as an estimate. Its figures, from the run on commit b1b4c14:
 
-<!-- coupling sweep quote -->
+| coupling ratio | 0.3 | 0.5 | 0.69 (design) | 0.9 |
+|---|---|---|---|---|
+| I/Q phase moved by 1 % on the Q tank (deg) | 19.9 | 9.7 | 6.8 | 5.5 |
+| I/Q phase error with balanced tanks (deg) | −4.5 | −2.1 | −1.4 | −1.1 |
+| swing, peak differential (V) | 0.62 | 0.69 | 0.77 | 0.84 |
+| QVCO power (mW) | 8.3 | 9.5 | 10.6 | 11.9 |
+| phase noise at 1 MHz, estimate (dBc/Hz) | not estimated | −114.8 | −115.1 | −115.9 |
+| figure of merit at 1 MHz, estimate (dB) | not estimated | 173.0 | 172.8 | 173.1 |
+
+The phase error falls roughly as 1/ratio from 0.5 up and faster below, and so does the step of a
+trim code, which is a capacitance step of the same kind. The phase noise does not get worse with
+a larger ratio here, because the coupling current is added to the core's and raises the swing,
+and the figure of merit stays within 0.4 dB from 0.5 to 0.9. The cost of a larger ratio is
+power, about 0.6 mW for each 0.1, and swing, which is what pushed the pairs into triode at
+125 °C and flattened the upper bands' tuning (see the headroom above). The design's 0.69 is
+therefore a fair trade at tt, and the sweep gives no reason to move it. A sweep at a fixed total
+current, and the swing and band overlap at 125 °C of a larger ratio, have not been run. Below 0.5
+the ISF's kick fits leave residuals over the 5 % that the budget accepts, so those ratios have
+no phase-noise estimate (`doc/notes/coupling-sweep-weak-coupling-isf.md`).
