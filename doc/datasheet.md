@@ -186,7 +186,7 @@ steps between vtune of 0.4 and 1.3 V.
 ![QVCO tuning at tt](img/tuning_tt.png)
 
 The drawn `qvco_array` (`layout/qvco_array.py`) measures 525.7 × 41.8 µm and adds about 89 fF of
-wiring to each tank net. The picture is drawn by `make layout-plot` from the GDS on commit
+wiring to each tank net (`signoff run signoff/qvco_array.toml` on commit 879e7b0). The picture is drawn by `make layout-plot` from the GDS on commit
 48026b6.
 
 ![drawn qvco_array](img/layout_qvco_array.png)
@@ -217,13 +217,13 @@ allows. The model is the same at every corner. With 2 nH the start-up loop gain 
 only 1.09 at ss (a development run of bench `vco` at ss_hot, schematic), because the varactors
 and bank switches take most of the tank's resistance. At 4 nH the tank resistance in band 0 is
 about twice as high and every tank capacitor was cut to suit, and the gain is now 2.13 to 2.59
-over the corners (bench `vco` on commit 2d30713, array extracted). The coil's Q also bounds the
-phase noise: the QVCO's figure of merit at 1 MHz is 172.8 to 174.6 dB (estimate, bench `model`
-in the CI run on 4b4d81a).
+over the corners (bench `vco` on commit 2d30713, array extracted). The coil's Q and the 1.8 V
+headroom hold the QVCO's figure of merit at 1 MHz to 172.8 to 174.6 dB (estimate, bench `model`
+in the CI run on 4b4d81a), below what LC QVCOs commonly reach.
 
-**Headroom at 1.8 V.** The tank's common mode is vdd through the coil's centre tap, so the cores
-are NMOS cross-coupled pairs and every load on the tank (varactors, divider, buffers) is
-AC-coupled through a MIM. Below the tank the supply must hold the switching pair, its enable
+**Headroom at 1.8 V.** The coils' centre taps sit at vdd, so the tank's common mode is vdd and
+every load on the tank (varactors, divider, buffers) is AC-coupled through a MIM. The cores are
+NMOS cross-coupled pairs. Below each tank the supply must hold the switching pair, its enable
 switch and its tail, or the coupling pair under its cascode at vcas (1.50 V) and its own tail,
 at 1.71 V. The coupling pairs' gates sit at about two thirds of vdd to keep them saturated under
 the cascode. The core tail was cut from 132 to 96 units of 20 µA, because at 125 °C the beta
