@@ -250,16 +250,16 @@ QVCO's own phase noise as an estimate. Its figures, from the run on commit b1b4c
 | coupling ratio | 0.3 | 0.5 | 0.69 (design) | 0.9 |
 |---|---|---|---|---|
 | I/Q phase moved by 1 % on the Q tank (deg) | 19.9 | 9.7 | 6.8 | 5.5 |
-| I/Q phase error with balanced tanks (deg) | −4.5 | −2.1 | −1.4 | −1.1 |
+| I/Q phase error at trim code 16, no mismatch added (deg) | −4.5 | −2.1 | −1.4 | −1.1 |
 | swing, peak differential (V) | 0.62 | 0.69 | 0.77 | 0.84 |
 | QVCO power (mW) | 8.3 | 9.5 | 10.6 | 11.9 |
-| phase noise at 1 MHz, estimate (dBc/Hz) | not estimated | −114.8 | −115.1 | −115.9 |
+| QVCO's own phase noise at 1 MHz, estimate (dBc/Hz) | not estimated | −114.8 | −115.1 | −115.9 |
 | figure of merit at 1 MHz, estimate (dB) | not estimated | 173.0 | 172.8 | 173.1 |
 
 The phase error falls roughly as 1/ratio from 0.5 up and faster below, and so does the step of a
 trim code, which is a capacitance step of the same kind. The phase noise does not get worse with
 a larger ratio here, because the coupling current is added to the core's and raises the swing,
-and the figure of merit stays within 0.4 dB from 0.5 to 0.9. The cost of a larger ratio is
+and the figure of merit stays within about 0.4 dB from 0.5 to 0.9. The cost of a larger ratio is
 power, about 0.6 mW for each 0.1, and swing, which is what pushed the pairs into triode at
 125 °C and flattened the upper bands' tuning (see the headroom above). The design's 0.69 is
 therefore a fair trade at tt, and the sweep gives no reason to move it. A sweep at a fixed total
