@@ -49,9 +49,9 @@ xcl_qn clk_qn vss sky130_fd_pr__cap_mim_m3_1 W=7 L=7
 * I/Q sensor on the four outputs
 xiq clk_ip clk_in clk_qp clk_qn sense_clk sense_en iq_cmp vdd vss iqsense
 
-* Released start, bench sources only: each coil carries a current through the operating point
-* that is dropped at a zero crossing, I a quarter cycle ahead of Q. 11 mA is a swing of about
-* 0.7 V, between the slow corners' settled swings in band 13.
+* Kick start, bench sources only. ngspice solves the operating point with the sources' DC value
+* (zero), so each source drives 11 mA into its tank from time zero until it drops, Q 0.1 ns after
+* I. At ss, -40 C the first swing was about 0.7 V and the tanks had settled by 4 ns.
 istart_i ip in dc 0 pwl(0 11m 0.1n 11m 0.12n 0)
 istart_q qp qn dc 0 pwl(0 11m 0.2n 11m 0.22n 0)
 
