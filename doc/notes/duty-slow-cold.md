@@ -37,7 +37,8 @@ driver adds about 1.2 %, so the driver's share changes sign between the slow cor
 ## Attempts
 
 Single runs are ngspice on signoff's run deck of ss_cold sample 1 (the worst sample) with the
-buffer edited in the run's copy of the cells and the waveform kept from 0 to 40 ns.
+buffer edited in the run's copy of the cells and the waveform kept from 0 to 40 ns. The ten
+samples of the first row come from `signoff sim` on a copy of the project with that change.
 
 | attempt | sample 1 at ss_cold | result |
 |---|---|---|
@@ -48,6 +49,11 @@ buffer edited in the run's copy of the cells and the waveform kept from 0 to 40 
 | 2 MOhm, NAND pull-down doubled | drops edges | missed |
 | 2 MOhm, p/n 2.4, NAND pull-down doubled | outputs 46.5 to 47.5 % | worse |
 | 2 MOhm, driver pfet 54 um | drops edges | missed |
+| 2 MOhm from the output, one more inverter, x from the other drain | drops edges | missed |
+
+The last attempt puts the driver inside the loop (five inversions). At ss, 125 C without
+mismatch its output then drifted from 50.1 to 51.4 % between 20 and 40 ns, towards the 51.7 %
+that a loop holding the output's mean at the first inverter's trip point (0.884 V) gives.
 
 With 2 MOhm the loop also settles more slowly. At ss, 125 C without mismatch the output duty
 still moved from 50.8 to 50.3 % (clk_ip) and from 51.6 to 50.4 % (clk_in) between 20 and
@@ -57,7 +63,7 @@ still moved from 50.8 to 50.3 % (clk_ip) and from 51.6 to 50.4 % (clk_in) betwee
 
 Not fixed, and `spice/cml2cmos.spice` is unchanged. The 2 MOhm resistor removes the dropped
 edges but not the low duty. By our estimate the loop's gain is only about 3.6 (the supply over
-pi times the 0.15 V swing at x), so it removes little of any offset in front of it. Next we will try a loop that
-compares the mean of the output itself with half the supply in a small differential amplifier,
-so that the driver and the trip point are both inside it, and check that it settles within the
-bench's 20 ns.
+pi times the 0.15 V swing at x), so it removes little of any offset in front of it. Next we will
+try a loop that compares the mean of the output itself with half the supply in a small
+differential amplifier, so that both the driver and the trip point are inside it, and check that
+it settles within the bench's 20 ns.
