@@ -8,8 +8,9 @@ Output duty cycle: QVCO near 2.5 GHz with the trim at mid code, four buffers int
 vdd vdd 0 {vdd}
 vss vss 0 0
 
-* Band 13 at 0.68 V. The last CI run's vco bench put 2.5 GHz in band 13 at 0.627 V at ss, 125 C
-* and at 0.734 V at ss, -40 C, so 0.68 V lands within 0.3 % of it at both slow corners.
+* Band 13 at 0.68 V. Bench vco in the CI run on commit 4b4d81a put 2.5 GHz in band 13 at 0.627 V
+* at ss, 125 C and at 0.734 V at ss, -40 C. At 0.68 V this bench ran at 2.502 and 2.494 GHz
+* there without mismatch.
 vtune vtune 0 0.68
 ven en 0 {vdd}
 vbb0 b0 0 {vdd}
