@@ -56,10 +56,10 @@ xcl_in clk_in vss sky130_fd_pr__cap_mim_m3_1 W=7 L=7
 xcl_qp clk_qp vss sky130_fd_pr__cap_mim_m3_1 W=7 L=7
 xcl_qn clk_qn vss sky130_fd_pr__cap_mim_m3_1 W=7 L=7
 
-* Starts, bench sources only, set in .control for each run. A release holds a current
-* through the coil in the transient's operating point and drops it at a zero crossing, which
-* leaves the tank swinging at about its settled amplitude; the tank released first leads.
-* The sources are zero for op and AC, and their AC value drives the tanks for the resistance
+* Starts, bench sources only, set in .control for each run. ngspice takes a source's dc value
+* (zero) for the transient's operating point, so each start is a current pulse into the tank
+* from the first time point to its drop at a set time, and the tank kicked first leads. The
+* sources are zero for op and AC, and their AC value drives the tanks for the resistance
 * measurement.
 istart_i ip in dc 0 pwl(0 0 1n 0) ac 1
 istart_q qp qn dc 0 pwl(0 0 1n 0) ac 1
