@@ -9,7 +9,7 @@ LOOP_RUN := build/signoff/wolquad.sim.loop/spec/loop/tt
 VCO_RUN := build/signoff/wolquad.sim.vco/spec/vco/tt_temp_125
 MODEL_RUN := build/signoff/wolquad.sim.model/spec/model/tt
 
-.PHONY: all build model rtl gds extracted layout-plot cold-lock loop lock-transistor lock-plot release-error tuning noise-plot test pytest signoff clean
+.PHONY: all build model rtl gds extracted layout-plot cold-lock loop lock-transistor lock-plot release-error tuning noise-plot flow test pytest signoff clean
 
 all: build cold-lock
 
@@ -73,6 +73,10 @@ tuning: build
 noise-plot: build
 	$(SIGNOFF) sim $(CONFIG) model --corner tt
 	$(PYTHON) scripts/plot_phase_noise.py $(MODEL_RUN) doc/img/phase_noise_tt.png "Phase noise by source at tt (estimate, array extracted)"
+
+# the logic through the stock OpenROAD flow (needs FLOW_HOME), figures as bench flow prints them
+flow:
+	$(PYTHON) flow/run.py
 
 test: build pytest signoff
 
