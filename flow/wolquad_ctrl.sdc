@@ -13,7 +13,7 @@ set_clock_latency -source -early 0.4 [get_clocks ref_late]
 set_clock_latency -source -late 1.2 [get_clocks ref_late]
 
 # The divider output that clocks the race counter. It runs at whatever frequency the band under
-# test gives, so it gets the period of 3.2 GHz / 32, above the top of the bank at the fast corner.
+# test gives, up to 2.78 GHz / 32 (11.5 ns) at ff_cold in bench vco, so it gets 10 ns.
 create_clock -name fdiv -period 10.0 [get_ports fdiv]
 
 # The fdiv counter is read through the Gray-coded gray_meta pair and the arbiter through the
@@ -33,7 +33,7 @@ set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
 # port drive and load
-# The analog block drives every input through a small kit buffer (a stronger one for the two
+# The analog block drives every input through a small kit buffer (a stronger one for the
 # clocks) and loads each output with a gate or flop input plus about 15 fF of wire.
 set data_inputs [get_ports {rst_n standby win iq_cmp reg_addr* reg_wdata* reg_we}]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X $data_inputs
