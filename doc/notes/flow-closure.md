@@ -21,6 +21,8 @@ and the flow's own RC extraction.
 | 2 | 40 %, 0.60 | 2.0 ns | 0.23 (slow) | not read | 0 | 397 s | 8 min 36 s |
 | 3 | 30 %, 0.50 | 2.0 ns | 0.2084 (slow) | 0.1239 (fast) | 0 | 175 s | 5 min 01 s |
 | signoff sim, sim1 | as run 3 | 2.0 ns | 0.2084 (slow) | 0.1239 (fast) | 0 | | 5 min 05 s |
+| 4, setup margin 0.3 ns | 30 %, 0.50 | 2.0 ns | 0.5286 (slow) | 0.1239 (fast) | 0 | 171 s | 4 min 56 s |
+| signoff sim, sim2 | as run 4 | 2.0 ns | 0.5286 (slow) | 0.1239 (fast) | 0 | | 5 min 01 s |
 
 Run 1 is the flow's own final report (worst of both corners in one session), the others are our
 OpenSTA runs one corner at a time. All ran on one core.
@@ -38,17 +40,22 @@ utilization and a placement density of 0.5 the router converges in five iteratio
 our Tcl printed OpenSTA's worst slack in seconds, which rounded to zero, so its hold figure was
 not read and its setup figure is read from the path report. The script now prints nanoseconds.
 
+Run 3 met every row with 0.21 ns of setup slack, on the half-period path described below. With
+SETUP_SLACK_MARGIN at 0.3 ns the flow's repair after the tree and after global routing also
+works on paths that meet by less than that, and run 4 ends with 0.53 ns at no cost in run time.
+
 ## What the runs show about the logic
 
 The tightest setup path is the half-period path from the falling-edge Gray sample
 (`gray_sample`) through its decode and the window compare into the lock monitor's flops on the
-rising edge (0.21 ns at slow in sim1). A change in that logic or a longer tree can take it
-negative, and a rising-edge register after `gray_sample` would give it a whole period.
+rising edge (0.21 ns at slow in sim1, 0.53 ns in sim2 with the setup margin). A change in that
+logic or a longer tree can eat this, and a rising-edge register after `gray_sample` would give
+it a whole period.
 
 At the slow corner `div_rst` reaches its port 2.57 ns after the falling edge (1.35 ns with the
-typical Liberty at 25 °C and 1.80 V, 0.90 ns at fast, each with the 5 % derate, sim1). Bench
-`div` simulates the release error for launches of 0 to 1.5 ns after the falling edge, so the
-slow end is not covered by a run, though the retiming flop still has about 3.8 ns of setup there.
+typical Liberty at 25 °C and 1.80 V, 0.90 ns at fast, each with the 5 % derate, in sim1 and sim2
+alike). Bench `div` simulates the release error for launches of 0 to 1.5 ns after the falling
+edge, so the slow end is not covered by a run, though the next rising edge is still 3.8 ns away.
 
 `rst_n` enters every flop's asynchronous reset with no synchroniser in the logic. The SDC times
 its release like any other input, so it must come from a flop on the reference.
