@@ -101,3 +101,18 @@ def test_corner_slack_wrong_corner_fails():
 def test_corner_slack_bad_log_fails(name):
     with pytest.raises(flow.FlowError):
         flow.corner_slack(case(name), "slow")
+
+
+# tools and kit
+
+def test_environment_without_flow_home_fails(monkeypatch):
+    monkeypatch.delenv("FLOW_HOME", raising=False)
+    monkeypatch.setattr(flow.shutil, "which", lambda tool: f"/bin/{tool}")
+    with pytest.raises(flow.FlowError, match="FLOW_HOME"):
+        flow.environment_check()
+
+
+def test_environment_without_openroad_fails(monkeypatch):
+    monkeypatch.setattr(flow.shutil, "which", lambda tool: None if tool == "openroad" else f"/bin/{tool}")
+    with pytest.raises(flow.FlowError, match="openroad"):
+        flow.environment_check()
