@@ -1,5 +1,5 @@
 # wolquad_ctrl through the stock OpenROAD flow for sky130hd (make -C $FLOW_HOME DESIGN_CONFIG=...)
-# The flow's own make lvs fails as installed, so run.py stops at finish and signoff runs LVS elsewhere.
+# The flow's own make lvs fails as installed, so it is left out and run.py stops at finish.
 
 WOLQUAD_ROOT := $(abspath $(dir $(DESIGN_CONFIG))..)
 SKY130_HD_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
