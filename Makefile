@@ -9,7 +9,7 @@ LOOP_RUN := build/signoff/wolquad.sim.loop/spec/loop/tt
 VCO_RUN := build/signoff/wolquad.sim.vco/spec/vco/tt_temp_125
 MODEL_RUN := build/signoff/wolquad.sim.model/spec/model/tt
 
-.PHONY: all build model rtl gds extracted layout-plot cold-lock loop lock-transistor lock-plot release-error tuning noise-plot coupling-sweep datasheet test pytest signoff clean
+.PHONY: all build model rtl gds extracted layout-plot cold-lock loop lock-transistor lock-plot release-error tuning noise-plot coupling-sweep datasheet flow test pytest signoff clean
 
 all: build cold-lock
 
@@ -85,6 +85,10 @@ VALUES ?= build/signoff/wolquad/spec/values.csv
 datasheet:
 	@test -n "$(RUN)" || { echo 'make datasheet needs RUN="the run that made $(VALUES)"'; exit 1; }
 	$(PYTHON) scripts/datasheet_table.py $(VALUES) --run "$(RUN)"
+
+# the logic through the stock OpenROAD flow (needs FLOW_HOME), figures as bench flow prints them
+flow:
+	$(PYTHON) flow/run.py
 
 test: build pytest signoff
 
