@@ -295,3 +295,89 @@ def test_power_that_cannot_be_judged():
         measure.mean_power(t, i, 1.8, 6 * NS, 5 * NS)
     with pytest.raises(MeasureError):
         measure.mean_power(t, i[:-1], 1.8, 0, 5 * NS)
+
+
+# fundamentals and quadrature
+
+def quadrature_set(lag_p_deg, lag_n_deg, period=400 * PS, cycles=12, wave="square", swap=False):
+    t = np.arange(0, period * cycles, 0.5 * PS)
+
+    def signal(delay_deg):
+        phase = 2 * np.pi * (t / period - delay_deg / 360)
+        if wave == "sine":
+            return 0.9 + 0.8 * np.sin(phase)
+        return np.interp(np.sin(phase), [-0.05, 0.05], [0.0, 1.8])
+
+    ip, in_ = signal(0), signal(180)
+    qp, qn = signal(lag_p_deg), signal(180 + lag_n_deg)
+    if swap:
+        ip, qp, in_, qn = qp, ip, qn, in_
+    return t, ip, in_, qp, qn
+
+
+@pytest.mark.parametrize("wave", ["sine", "square"])
+def test_quadrature_of_exact_pairs_is_zero(wave):
+    result = measure.quadrature_error_deg(*quadrature_set(90, 90, wave=wave))
+    assert result["pairs"] == pytest.approx((0, 0), abs=0.01)
+    assert result["worst"] == pytest.approx(0, abs=0.01)
+
+
+@pytest.mark.parametrize("wave", ["sine", "square"])
+def test_quadrature_reads_three_degrees(wave):
+    result = measure.quadrature_error_deg(*quadrature_set(93, 90, wave=wave))
+    assert result["pairs"][0] == pytest.approx(3, abs=0.02)
+    assert result["worst"] == pytest.approx(3, abs=0.02)
+    assert measure.quadrature_error_deg(*quadrature_set(87, 90, wave=wave))["worst"] == pytest.approx(-3, abs=0.02)
+
+
+def test_quadrature_picks_the_worse_pair_in_both_orders():
+    first = measure.quadrature_error_deg(*quadrature_set(91, 88))
+    assert first["pairs"] == pytest.approx((1, -2), abs=0.02)
+    assert first["worst"] == pytest.approx(-2, abs=0.02)
+    second = measure.quadrature_error_deg(*quadrature_set(88, 91))
+    assert second["pairs"] == pytest.approx((-2, 1), abs=0.02)
+    assert second["worst"] == pytest.approx(-2, abs=0.02)
+    third = measure.quadrature_error_deg(*quadrature_set(92.5, 89))
+    assert third["worst"] == pytest.approx(2.5, abs=0.02)
+
+
+def test_quadrature_of_swapped_phases_is_large_and_negative():
+    result = measure.quadrature_error_deg(*quadrature_set(91, 91, swap=True))
+    assert result["worst"] == pytest.approx(-181, abs=0.05)
+
+
+def test_quadrature_takes_the_fundamental_not_the_edges():
+    # a duty error moves the rising edge but not the fundamental's phase
+    t, ip, in_, qp, qn = quadrature_set(90, 90)
+    late = np.interp(np.sin(2 * np.pi * (t / (400 * PS) - 0.25)), [0.05, 0.15], [0.0, 1.8])
+    result = measure.quadrature_error_deg(t, ip, in_, late, qn)
+    assert result["pairs"][0] == pytest.approx(0, abs=0.05)
+
+
+def test_quadrature_fails_on_a_flat_or_missing_output():
+    t, ip, in_, qp, qn = quadrature_set(90, 90)
+    with pytest.raises(MeasureError):
+        measure.quadrature_error_deg(t, ip, in_, np.full_like(t, 0.9), qn)
+    with pytest.raises(MeasureError):
+        measure.quadrature_error_deg(t, ip, in_, qp[:-5], qn)
+    with pytest.raises(MeasureError):
+        measure.quadrature_error_deg(t[:300], ip[:300], in_[:300], qp[:300], qn[:300])
+    garbled = qp.copy()
+    garbled[100] = np.nan
+    with pytest.raises(MeasureError):
+        measure.quadrature_error_deg(t, ip, in_, garbled, qn)
+
+
+def test_fundamental_lag_of_a_sine_pair():
+    t = np.arange(0, 4e-9, 1 * PS)
+    a = np.sin(2 * np.pi * t / (400 * PS))
+    b = np.sin(2 * np.pi * t / (400 * PS) - np.radians(87.5))
+    assert measure.fundamental_lag_deg(t, a, b) == pytest.approx(87.5, abs=0.01)
+    assert measure.fundamental_lag_deg(t, b, a) == pytest.approx(-87.5, abs=0.01)
+
+
+def test_window_mean_of_a_ramp():
+    t = np.linspace(0, 1, 11)
+    assert measure.window_mean(t, 2 * t, 0.25, 0.75) == pytest.approx(1.0)
+    with pytest.raises(MeasureError):
+        measure.window_mean(t, 2 * t, 0.5, 1.5)

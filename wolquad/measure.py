@@ -342,3 +342,74 @@ def mean_power(t, i_supply, vdd, t0, t1):
     power = np.concatenate(([np.interp(t0, t, delivered)], delivered[inside],
                             [np.interp(t1, t, delivered)]))
     return float(np.trapezoid(power, times) / (t1 - t0))
+
+
+# fundamentals
+
+def whole_periods(t, v, level=None):
+    """Start and end of the longest run of whole periods of v, from its first to its last
+    rising crossing (of its mean unless a level is given)."""
+    t, v = _waveform(t, v)
+    if level is None:
+        level = float(np.mean(v))
+    rises = crossings(t, v, level, "rise")
+    if len(rises) < 3:
+        raise MeasureError(f"{len(rises)} rising crossings, need at least 3 for whole periods")
+    return float(rises[0]), float(rises[-1])
+
+
+def window_mean(t, v, t0, t1):
+    """Time average of v over [t0, t1], v linear between samples."""
+    t, v = _waveform(t, v)
+    if not t[0] <= t0 < t1 <= t[-1]:
+        raise MeasureError(f"window [{t0:g}, {t1:g}] not inside [{t[0]:g}, {t[-1]:g}]")
+    grid = np.union1d(t[(t > t0) & (t < t1)], [t0, t1])
+    return float(np.trapezoid(np.interp(grid, t, v), grid) / (t1 - t0))
+
+
+def fundamental(t, v, t0, t1, cycles):
+    """Complex amplitude of v at cycles / (t1 - t0) over exactly [t0, t1]."""
+    t, v = _waveform(t, v)
+    if not t[0] <= t0 < t1 <= t[-1]:
+        raise MeasureError(f"window [{t0:g}, {t1:g}] not inside [{t[0]:g}, {t[-1]:g}]")
+    if np.ptp(v[(t >= t0) & (t <= t1)]) <= 0:
+        raise MeasureError("flat signal")
+    # a fine even grid, so the integral of the linear interpolation is exact to 1e-5
+    grid = np.linspace(t0, t1, 256 * cycles + 1)
+    omega = 2 * np.pi * cycles / (t1 - t0)
+    values = np.interp(grid, t, v) * np.exp(-1j * omega * (grid - t0))
+    return complex(np.trapezoid(values, grid) * 2 / (t1 - t0))
+
+
+def _lag(reference, other):
+    """Phase by which other lags reference, in (-180, 180]."""
+    if abs(reference) == 0 or abs(other) == 0:
+        raise MeasureError("no fundamental")
+    lag = math.degrees(np.angle(reference) - np.angle(other))
+    lag = (lag + 180) % 360 - 180
+    return 180.0 if lag == -180 else lag
+
+
+def fundamental_lag_deg(t, a, b):
+    """Phase by which b's fundamental lags a's, in (-180, 180], over a's whole periods."""
+    t0, t1 = whole_periods(t, a)
+    cycles = len(crossings(t, a, float(np.mean(a)), "rise")) - 1
+    return _lag(fundamental(t, a, t0, t1, cycles), fundamental(t, b, t0, t1, cycles))
+
+
+def quadrature_error_deg(t, ip, in_, qp, qn):
+    """Deviation from 90 deg of the lag of Q+ behind I+ and of Q- behind I-, and the larger.
+
+    The four fundamentals are taken over the same whole periods of I+. A deviation is positive
+    when Q lags by more than 90 deg, and Q ahead of I gives about -180.
+    """
+    t0, t1 = whole_periods(t, ip)
+    cycles = len(crossings(t, ip, float(np.mean(ip)), "rise")) - 1
+    phases = [fundamental(t, v, t0, t1, cycles) for v in (ip, in_, qp, qn)]
+    for v in (in_, qp, qn):
+        _, v = _waveform(t, v)
+        if np.ptp(v) < 0.5 * np.ptp(ip) or np.ptp(v) > 2 * np.ptp(ip):
+            raise MeasureError("the four outputs do not have comparable swings")
+    pairs = (_lag(phases[0], phases[2]) - 90, _lag(phases[1], phases[3]) - 90)
+    worst = pairs[0] if abs(pairs[0]) >= abs(pairs[1]) else pairs[1]
+    return {"pairs": pairs, "worst": worst, "window": (t0, t1), "cycles": cycles}
