@@ -50,7 +50,7 @@ SAVED = ["v(clk_ip)", "v(clk_in)", "v(clk_qp)", "v(clk_qn)", "v(ip)", "v(in)", "
          "v(iq_cmp)", "v(ref)"]
 
 # operating-point values that carry the mismatch and no code
-MONITORS = ["v(xbuf_ip.x)", "v(xbuf_qn.x)", "v(nb)", "v(xiq.dp)"]
+MONITORS = ["v(xbuf_ip.x)", "v(xbuf_in.x)", "v(xbuf_qp.x)", "v(xbuf_qn.x)", "v(nb)"]
 
 
 class BenchError(RuntimeError):
@@ -287,7 +287,10 @@ class Bench:
         data = measure.read_wrdata(path, SAVED)
         if data["time"][-1] < STOP * (1 - 1e-6):
             raise BenchError(f"{name} ends at {data['time'][-1]:.4e} s")
-        result = judge_run(data, self.vdd)
+        try:
+            result = judge_run(data, self.vdd)
+        except measure.MeasureError as error:
+            raise BenchError(f"{name} at code {code}: {error}") from None
         result.update(code=code, vtune=vtune, seconds=seconds, monitors=monitors, name=name,
                       label=label)
 

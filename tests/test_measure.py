@@ -381,3 +381,14 @@ def test_window_mean_of_a_ramp():
     assert measure.window_mean(t, 2 * t, 0.25, 0.75) == pytest.approx(1.0)
     with pytest.raises(MeasureError):
         measure.window_mean(t, 2 * t, 0.5, 1.5)
+
+
+def test_quadrature_fails_on_an_output_that_misses_edges():
+    t, ip, in_, qp, qn = quadrature_set(90, 90)
+    skipping = qp.copy()
+    cycle = (t > 2000 * PS) & (t < 2400 * PS)
+    skipping[cycle] = 0.0
+    with pytest.raises(MeasureError, match="Q\\+ does not toggle"):
+        measure.quadrature_error_deg(t, ip, in_, skipping, qn)
+    with pytest.raises(MeasureError, match="I- does not toggle"):
+        measure.quadrature_error_deg(t, ip, skipping, qp, qn)

@@ -405,11 +405,21 @@ def quadrature_error_deg(t, ip, in_, qp, qn):
     """
     t0, t1 = whole_periods(t, ip)
     cycles = len(crossings(t, ip, float(np.mean(ip)), "rise")) - 1
-    phases = [fundamental(t, v, t0, t1, cycles) for v in (ip, in_, qp, qn)]
-    for v in (in_, qp, qn):
+    reference = None
+    for name, v in zip(("I+", "I-", "Q+", "Q-"), (ip, in_, qp, qn)):
         _, v = _waveform(t, v)
         if np.ptp(v) < 0.5 * np.ptp(ip) or np.ptp(v) > 2 * np.ptp(ip):
             raise MeasureError("the four outputs do not have comparable swings")
+        periods = np.diff(crossings(t, v, float(np.mean(v)), "rise"))
+        if len(periods) < 2:
+            raise MeasureError(f"{name} has fewer than three rising edges")
+        typical = float(np.median(periods))
+        reference = typical if reference is None else reference
+        if periods.min() < 0.8 * typical or periods.max() > 1.2 * typical \
+                or abs(typical - reference) > 0.02 * reference:
+            raise MeasureError(f"{name} does not toggle once a cycle (periods {periods.min() * 1e12:.0f} "
+                               f"to {periods.max() * 1e12:.0f} ps, I+ {reference * 1e12:.0f} ps)")
+    phases = [fundamental(t, v, t0, t1, cycles) for v in (ip, in_, qp, qn)]
     pairs = (_lag(phases[0], phases[2]) - 90, _lag(phases[1], phases[3]) - 90)
     worst = pairs[0] if abs(pairs[0]) >= abs(pairs[1]) else pairs[1]
     return {"pairs": pairs, "worst": worst, "window": (t0, t1), "cycles": cycles}
