@@ -107,9 +107,9 @@ def deck(header, netlist, vdd):
         f"v_ref ref_source 0 pulse(0 {vdd} {STROBE - 25e-12:.5e} 50p 50p {TREF / 2 - 50e-12:.5e} {TREF:.5e})",
         "r_ref ref_source ref 50",
 
-        # Bench starts, zero after the first 120 ps. The coil currents leave each tank swinging
-        # at about its settled amplitude from its release, and the currents into the filter
-        # nodes put them at their settled values in the operating point.
+        # Bench starts, zero once released. The coil currents leave each tank swinging at about
+        # its settled amplitude from its release, and the currents into the filter nodes put
+        # them at the level that each run asks for in the operating point.
         "i_start_i ip in dc 0 pwl(0 0 1n 0)",
         "i_start_q qp qn dc 0 pwl(0 0 1n 0)",
         "i_start_a 0 xiq.sa dc 0 pwl(0 0 1n 0)",
