@@ -72,6 +72,10 @@ def deck(header, netlist, vdd):
         f".include {ROOT / 'spice' / 'coil.spice'}",
         f".include {ROOT / 'spice' / 'qvco.spice'}",
         ".option num_threads=1",
+
+        # At one ss_cold seed the first time point failed on the comparator's tail node, which
+        # floats while the clock is low. A shunt of 1 TOhm on every node gets past it.
+        ".option rshunt=1e12",
         f"vdd vdd 0 {vdd}",
         f"v_en en 0 {vdd}",
         f"v_vco_en vco_en 0 {vdd}",
