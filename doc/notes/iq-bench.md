@@ -58,24 +58,24 @@ real ripple slightly smaller.
   (ss_cold, the input pair's gate charge), with 0.5 to 2.8 mV between them, and in the
   logic's search the kicks of earlier cycles sit on the filter. They are not in the readings.
 - The buffers' duty loop (about 50 ns) starts from its DC point in every run.
-- At one seed at ss_cold the first time point failed on the comparator's tail node, which
-  floats while the clock is low (sample 7). A smaller first step did not help, so that sample
-  gives no figure.
+- At one seed at ss_cold (sample 7) the first time point failed on the comparator's tail node,
+  which floats while the clock is low. A smaller first step and gear integration did not help,
+  and a shunt of 1 TΩ on every node (`rshunt`) did, so every run now has it. It moved the
+  figures of two other samples by 0.022° and −0.007°, which is about the numerical repeatability
+  of a figure.
 
 ## Runs
 
 The runs were made with `signoff sim signoff/wolquad.toml iq --corner C -j 3` on the shared
 machine while other jobs ran, on the extracted array and the schematics of the other blocks.
 
-| corner | samples | runs a sample | wall time a sample (s) | wall time of the 10 (min) | CPU of the 10 (min) |
+| corner | samples with a figure | runs a sample | wall time a sample (s) | wall time of the 10 (min) | CPU of the 10 (min) |
 |---|---|---|---|---|---|
-| ss_hot | 10 | 11 to 15 | 112 to 224 | 10.3 | 27.0 |
-| ss_cold | 10 | 11 to 15 | 141 to 205 | 7.8 | 20.3 |
+| ss_hot | 10 | 11 to 15 | 111 to 190 | 9.6 | 25.9 |
+| ss_cold | 4 | 11 to 15 | 130 to 180 | 5.5 | 12.3 |
 
-A second run at ss_cold with the final bench took 3.2 minutes of wall time. Its seven broken
-samples stopped at their first run, and the three others gave the same figures as before in
-130 to 167 s each. The ss_cold line is the run before the quadrature measurement stopped samples whose buffers miss
-edges, so its broken samples ran the whole search. A run of 12 ns takes 7 to 20 s, depending
-mostly on the load. The CI time table allows 5 minutes a sample.
+The six ss_cold samples without a figure stop at their first run. A run of 12 ns takes 7 to 20 s,
+depending mostly on the load, and a whole sample that ran every code of the search took at most
+224 s in these runs and the ones before them. The CI time table allows 5 minutes a sample.
 
 The results and the failure at ss_cold are in "iq: buffers stop toggling at ss_cold".

@@ -3,27 +3,29 @@
 ## What failed
 
 Row `iq_phase` holds at ss_hot and fails at ss_cold. Bench `iq`
-(`signoff sim signoff/wolquad.toml iq --corner C -j 3`, extracted array, schematics of the other
-blocks) gave these figures. nb is the bias block's output in the sample's operating point.
+(`signoff sim signoff/wolquad.toml iq --corner C -j 3`, on commit "Bench iq: 1 TOhm shunt on
+every node", extracted array, schematics of the other blocks) gave these figures. nb is the bias
+block's output in the sample's operating point.
 
 | sample | ss_hot nb (V) | ss_hot code | ss_hot error (deg) | ss_cold nb (V) | ss_cold code | ss_cold error (deg) |
 |---|---|---|---|---|---|---|
-| 1 | 0.7318 | 16 | 0.028 | 0.7642 | 0 | 120.8 |
-| 2 | 0.7335 | 13 | 1.518 | 0.7659 | 0 | 98.5 |
-| 3 | 0.7453 | 11 | 1.406 | 0.7779 | 13 | 1.664 |
-| 4 | 0.7327 | 14 | 0.894 | 0.7655 | 0 | 58.5 |
-| 5 | 0.7369 | 14 | 1.021 | 0.7698 | | no figure (filter never settled) |
-| 6 | 0.7496 | 12 | 1.303 | 0.7816 | 13 | 1.784 |
-| 7 | 0.7411 | 13 | 0.987 | | | no figure (first time point failed) |
-| 8 | 0.7350 | 12 | 0.093 | 0.7677 | 0 | 83.4 |
-| 9 | 0.7368 | 15 | 1.274 | 0.7693 | | no figure (filter start out of range) |
-| 10 | 0.7493 | 11 | 0.909 | 0.7809 | 11 | 1.104 |
+| 1 | 0.7318 | 16 | 0.020 | 0.7642 | | no figure |
+| 2 | 0.7335 | 13 | 1.511 | 0.7659 | | no figure |
+| 3 | 0.7453 | 11 | 1.398 | 0.7779 | 13 | 1.674 |
+| 4 | 0.7327 | 14 | 0.879 | 0.7655 | | no figure |
+| 5 | 0.7369 | 14 | 1.014 | 0.7698 | | no figure |
+| 6 | 0.7496 | 12 | 1.293 | 0.7816 | 13 | 1.780 |
+| 7 | 0.7411 | 13 | 0.965 | 0.7743 | 14 | 1.809 |
+| 8 | 0.7350 | 12 | 0.077 | 0.7677 | | no figure |
+| 9 | 0.7368 | 15 | 1.263 | 0.7693 | | no figure |
+| 10 | 0.7493 | 11 | 0.904 | 0.7809 | 11 | 1.126 |
 
-At ss_hot the 3-sigma figure is 2.48° (mean 0.94°, sigma 0.51°) against 3°. At ss_cold the three
-samples with nb at 0.778 V or more read 1.1 to 1.8°. In the six with nb at 0.770 V or less the
-buffers toggled only 2 to 6 times in 5 ns instead of 12.5, so the sensor read garbage, the search
-ran to code 0 and the phase of the outputs meant nothing. The quadrature measurement now stops such
-a run with "does not toggle once a cycle".
+At ss_hot signoff gives 2.47° as the 3-sigma figure (mean 0.93°, sigma 0.51°) against 3°. At
+ss_cold the four samples with nb at 0.774 V or more read 1.1 to 1.8°. In the six with nb at
+0.770 V or less the buffers toggled only 2 to 6 times in 5 ns instead of 12.5, and the bench
+stops at the first run with "I+ does not toggle once a cycle". Before the quadrature measurement
+checked the edges, these samples ran the whole search on the sensor's garbage, ended at code 0
+and read 58 to 121°.
 
 ## Cause
 
