@@ -66,8 +66,9 @@ real ripple slightly smaller.
 
 ## Runs
 
-The runs were made with `signoff sim signoff/wolquad.toml iq --corner C -j 3` on the shared
-machine while other jobs ran, on the extracted array and the schematics of the other blocks.
+The runs were made with `signoff sim signoff/wolquad.toml iq --corner C -j 3` on commit 5e44894,
+on the shared machine while other jobs ran, with the extracted array and the schematics of the
+other blocks.
 
 | corner | samples with a figure | runs a sample | wall time a sample (s) | wall time of the 10 (min) | CPU of the 10 (min) |
 |---|---|---|---|---|---|

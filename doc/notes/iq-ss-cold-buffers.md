@@ -3,8 +3,8 @@
 ## What failed
 
 Row `iq_phase` holds at ss_hot and fails at ss_cold. Bench `iq`
-(`signoff sim signoff/wolquad.toml iq --corner C -j 3`, on commit "Bench iq: 1 TOhm shunt on
-every node", extracted array, schematics of the other blocks) gave these figures. nb is the bias
+(`signoff sim signoff/wolquad.toml iq --corner C -j 3` on commit 5e44894, extracted array,
+schematics of the other blocks) gave these figures. nb is the bias
 block's output in the sample's operating point.
 
 | sample | ss_hot nb (V) | ss_hot code | ss_hot error (deg) | ss_cold nb (V) | ss_cold code | ss_cold error (deg) |
