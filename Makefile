@@ -8,8 +8,10 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LOOP_RUN := build/signoff/wolquad.sim.loop/spec/loop/tt
 VCO_RUN := build/signoff/wolquad.sim.vco/spec/vco/tt_temp_125
 MODEL_RUN := build/signoff/wolquad.sim.model/spec/model/tt
+CROSSINGS_OUT ?= build/crossings
+CROSSINGS_WORKERS ?= 2
 
-.PHONY: all build model rtl gds extracted layout-plot cold-lock loop lock-transistor lock-plot release-error tuning noise-plot test pytest signoff clean
+.PHONY: all build model rtl gds extracted layout-plot cold-lock loop lock-transistor lock-plot release-error crossings tuning noise-plot test pytest signoff clean
 
 all: build cold-lock
 
@@ -63,6 +65,11 @@ release-error: build
 	  grep -h "retime_ps\|release_error" build/signoff/div_$$corner/spec/div/$$corner/run.log \
 	    > build/release_error_$$corner.txt || exit 1; \
 	done
+
+# Each block's shortest bench at the corner crossings that CI leaves out, and bench model at the
+# fast, hot, 1.71 V one (about an hour on 2 cores); writes doc/crossings.md, failures too.
+crossings: build
+	$(PYTHON) scripts/crossings.py --out $(CROSSINGS_OUT) --workers $(CROSSINGS_WORKERS)
 
 # QVCO bands at tt, the committed tuning plot
 tuning: build
