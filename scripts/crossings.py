@@ -3,6 +3,7 @@
 
 import argparse
 import concurrent.futures
+import json
 import math
 import os
 import re
@@ -102,6 +103,13 @@ class Run:
     reason: str = ""
     seconds: float = 0.0
     figures: list = field(default_factory=list)
+    log: str = ""
+    returncode: int = None
+
+    def record(self):
+        return {"bench": self.bench, "deck": self.deck, "crossing": self.crossing,
+                "status": self.status, "reason": self.reason, "seconds": round(self.seconds, 1),
+                "log": self.log, "returncode": self.returncode}
 
 
 # reading the logs
@@ -472,6 +480,7 @@ def run_deck(block, crossing, out):
                                 text=True, timeout=DECK_TIMEOUT_S)
         log = result.stdout + result.stderr
         (folder / "run.log").write_text(log)
+        run.log, run.returncode = str(folder / "run.log"), result.returncode
         cp_corner.check_startup(log)
         judge(run, log, result.returncode, crossing)
     except subprocess.TimeoutExpired:
@@ -497,17 +506,43 @@ def run_model(crossing, out):
         if not bench_log.is_file():
             run.status, run.reason = "stopped", f"exit {result.returncode}, no {bench_log.name}"
         else:
-            log = bench_log.read_text()
-            judge(run, log, result.returncode, crossing)
-            said = [text.strip() for text in log.splitlines() if text.startswith("model: ")]
-            if run.status == "stopped" and said:
-                run.reason += f": {said[-1]}"
+            run.log, run.returncode = str(bench_log), result.returncode
+            judge_model(run, bench_log.read_text(), result.returncode, crossing)
     except subprocess.TimeoutExpired:
         run.status, run.reason = "stopped", f"no end within {MODEL_TIMEOUT_S} s"
     except OSError as error:
         run.status, run.reason = "stopped", str(error)
     run.seconds = time.monotonic() - start
     return run
+
+
+def judge_model(run, log, returncode, crossing):
+    judge(run, log, returncode, crossing)
+    said = [text.strip() for text in log.splitlines() if text.startswith("model: ")]
+    if run.status == "stopped" and said:
+        run.reason += f": {said[-1]}"
+
+
+def rejudge(out):
+    """The runs of a finished run folder, judged again from their logs, and its header."""
+    records = [json.loads(text) for text in (out / "runs.jsonl").read_text().splitlines()]
+    header = next(record for record in records if "wall_s" in record)
+    runs = []
+    for record in records:
+        if "bench" not in record:
+            continue
+        run = Run(record["bench"], record["deck"], record["crossing"], record["status"],
+                  record["reason"], record["seconds"], log=record["log"],
+                  returncode=record["returncode"])
+        # a run with no log (time-out, no start) keeps what was recorded
+        if run.log and run.returncode is not None:
+            text = Path(run.log).read_text()
+            if run.bench == "model":
+                judge_model(run, text, run.returncode, BY_NAME[run.crossing])
+            else:
+                judge(run, text, run.returncode, BY_NAME[run.crossing])
+        runs.append(run)
+    return runs, header
 
 
 def commit():
@@ -543,8 +578,11 @@ def write_table(runs, head, wall_s, workers, path, done=True):
         "ranges that the CI corners (tt, ss_hot, ss_cold, ff_cold) leave out. The decks are "
         "the `benches/*_tt.sp` decks with the kit's combined library moved to the crossing's "
         "process and res/cap corner and their supply and temperature set, as "
-        "`benches/cp_corner.py` does. Bench `model` runs through `signoff sim` on "
-        "`scripts/crossings.toml`, which holds the same crossings as corners.",
+        "`benches/cp_corner.py` does, so their figures come from the schematic (the QVCO deck "
+        "simulates the array's schematic too). Bench `model` runs through `signoff sim` on "
+        "`scripts/crossings.toml`, which holds the same crossings as corners, so its figures "
+        "come from the model fed by block simulations with the drawn array extracted, as in CI. "
+        "Limits in parentheses name the specification's row, or say what the block needs to work.",
         "",
         "| crossing | process | vdd (V) | temp (C) | res/cap | why CI does not cover it |",
         "|---|---|---|---|---|---|",
@@ -594,10 +632,19 @@ def main(argv):
     parser.add_argument("--model", nargs="*", default=MODEL_DEFAULT, choices=list(BY_NAME),
                         help="crossings for bench model (10 to 20 minutes each)")
     parser.add_argument("--table", default=str(TABLE))
+    parser.add_argument("--rejudge", action="store_true",
+                        help="write the table again from the logs of the run in --out")
     args = parser.parse_args(argv[1:])
 
-    kit()
     out = Path(args.out).resolve()
+    order = {name: k for k, name in enumerate(["model"] + BLOCKS)}
+    if args.rejudge:
+        runs, header = rejudge(out)
+        runs.sort(key=lambda run: (order[run.bench], list(BY_NAME).index(run.crossing)))
+        write_table(runs, header["commit"], header["wall_s"], header["workers"], Path(args.table))
+        return 0 if all(run.status == "works" for run in runs) else 1
+
+    kit()
     head = commit()
     jobs = []
     for crossing in CROSSINGS:
@@ -607,7 +654,9 @@ def main(argv):
             jobs += [(block, crossing) for block in args.blocks]
 
     # the table is rewritten as each run ends, so a run cut short leaves the others recorded
-    order = {name: k for k, name in enumerate(["model"] + BLOCKS)}
+    out.mkdir(parents=True, exist_ok=True)
+    records = out / "runs.jsonl"
+    records.write_text("")
     runs = []
     start = time.monotonic()
     with concurrent.futures.ThreadPoolExecutor(max_workers=args.workers) as pool:
@@ -624,10 +673,15 @@ def main(argv):
             print(f"{run.bench} {run.crossing}: {run.status} {run.reason} ({run.seconds:.0f} s)",
                   flush=True)
             runs.append(run)
+            with records.open("a") as stream:
+                stream.write(json.dumps(run.record()) + "\n")
             runs.sort(key=lambda run: (order[run.bench], list(BY_NAME).index(run.crossing)))
             write_table(runs, head, time.monotonic() - start, args.workers, Path(args.table),
                         done=len(runs) == len(jobs))
     wall = time.monotonic() - start
+    with records.open("a") as stream:
+        stream.write(json.dumps({"wall_s": round(wall, 1), "workers": args.workers,
+                                 "commit": head}) + "\n")
 
     print(f"table written to {args.table} ({wall / 60:.1f} min)")
     return 0 if all(run.status == "works" for run in runs) else 1

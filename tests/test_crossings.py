@@ -1,3 +1,4 @@
+import json
 import math
 import re
 import sys
@@ -311,3 +312,21 @@ def test_table_keeps_every_run(tmp_path):
     assert "| `deck` | ss_cold_1v89 | abc1234 | fails |" in text
     assert re.search(r"\| ratio_out \|.*\| 32 \| 16 \*\*misses\*\* \|  \|", text)
     assert "| result | | | works | fails | stopped |" in text
+
+
+def test_rejudge_reads_the_logs_and_keeps_runs_without_one(tmp_path):
+    log = replace(case("div"), "ratio_out = 32", "ratio_out = 16")
+    (tmp_path / "div.log").write_text(replace(log, "TEMP = 27.000000", "TEMP = 125.000000"))
+    records = [
+        Run("div", "benches/div_tt.sp", "ff_hot_1v71", "works", "", 55.0,
+            log=str(tmp_path / "div.log"), returncode=0).record(),
+        Run("model", "benches/model.py", "ff_hot_1v71", "stopped", "no end within 2700 s",
+            2700.0).record(),
+        {"wall_s": 3000.0, "workers": 2, "commit": "abc1234"},
+    ]
+    (tmp_path / "runs.jsonl").write_text("".join(json.dumps(record) + "\n" for record in records))
+    runs, header = crossings.rejudge(tmp_path)
+    assert header["commit"] == "abc1234"
+    assert [(run.bench, run.status) for run in runs] == [("div", "fails"), ("model", "stopped")]
+    assert runs[1].reason == "no end within 2700 s"
+    assert runs[1].seconds == 2700.0
