@@ -59,7 +59,10 @@ STOPPED = re.compile(r"Timestep too small|simulation\(s\) aborted|no convergence
                      r"|could not find|Error on line|unknown subckt", re.IGNORECASE)
 ERROR = re.compile(r"^\s*Error\b", re.IGNORECASE)
 OVERFLOW = re.compile(r"^\s*Error: \S+(, \S+)? out of range for (cosh|\^)\s*$")
-NUMBER = r"(\S+)"
+
+# Measures that a deck's own search expects to fail: the divider's sweeps preset ta and tb, so a
+# point where the divider stops reads as not dividing and ends the sweep.
+MAY_FAIL = {"div": re.compile(r"^\s*Error: measure\s+(ta|tb)\s+when\(WHEN\) : out of interval\s*$")}
 
 
 @dataclass
@@ -216,8 +219,8 @@ def read_cp(log, vdd):
     down = worst(min, [log.number(row[3], f"dn at vcp {row[0]}") for row in rows])
     if len(rows) != 5:
         up = down = math.nan
-    figures = [Figure("pulse_up_min_ua", up, "uA", low=0, source="positive (deck)"),
-               Figure("pulse_dn_min_ua", down, "uA", low=0, source="positive (deck)")]
+    figures = [Figure("pulse_up_min_ua", up, "uA", low=0, source="deck: positive"),
+               Figure("pulse_dn_min_ua", down, "uA", low=0, source="deck: positive")]
     for name, unit, low in (("mismatch_max_pct", "%", None), ("charge_aligned_max_fc", "fC", None),
                             ("pump_pfd_power_mw", "mW", None), ("charge_gain_ua", "uA", 0),
                             ("static_mismatch_min_pct", "%", None),
@@ -225,7 +228,7 @@ def read_cp(log, vdd):
                             ("static_up_min_ua", "uA", 0), ("static_dn_min_ua", "uA", 0)):
         value, = log.values(rf"^{name} = (\S+)\s*$", [name], name)
         figures.append(Figure(name, value, unit, low=low,
-                              source="positive (deck)" if low is not None else ""))
+                              source="deck: positive" if low is not None else ""))
     return figures
 
 
@@ -290,14 +293,16 @@ def read_lpf(log, vdd):
                                    r"  10 MHz (\S+)\s*$", ["100k", "1m", "10m"], "impedance")
     zero, pole2, pole3 = log.values(r"^zero (\S+) Hz, second pole (\S+) Hz, third pole (\S+) Hz\s*$",
                                 ["zero", "pole2", "pole3"], "poles")
-    to_mid, to_end = log.values(r"^preset in reference cycles \(C1\): from 0 V to vmid (\S+),"
-                                 r" vmid to vend (\S+)\s*$", ["mid", "end"], "preset")
+    to_mid, = log.values(r"^preset in reference cycles \(C1\): from 0 V to vmid (\S+),",
+                         ["mid"], "preset to vmid")
+    to_end, = log.values(r"^preset in reference cycles \(C1\): .*, vmid to vend (\S+)\s*$",
+                         ["end"], "preset to vend")
     figures = [
         Figure("z_1mhz_ohm", z1m, "Ohm"), Figure("z_10mhz_ohm", z10m, "Ohm"),
         Figure("zero_khz", zero / 1e3, "kHz"), Figure("pole2_mhz", pole2 / 1e6, "MHz"),
         Figure("pole3_mhz", pole3 / 1e6, "MHz"),
-        Figure("preset_to_vmid_cycles", to_mid, "cycles", low=0),
-        Figure("preset_to_vend_cycles", to_end, "cycles", low=0),
+        Figure("preset_to_vmid_cycles", to_mid, "cycles", low=0, source="deck: within 5 mV"),
+        Figure("preset_to_vend_cycles", to_end, "cycles", low=0, source="deck: within 5 mV"),
     ]
     for start in ("0.4", "0.85", "1.3"):
         droop, = log.values(rf"^standby droop over 99 us from vcp = {re.escape(start)} V: (\S+) mV\s*$",
@@ -392,11 +397,13 @@ def deck_path(block):
     return f"benches/{block}_tt.sp"
 
 
-def scan(log, temp):
+def scan(log, temp, expected=None):
     """The line that shows the simulator stopped or ran the wrong corner, and the error lines."""
     stopped, errors = None, []
     for text in log.splitlines():
         if OVERFLOW.match(text) or text.lstrip().startswith("Warning:"):
+            continue
+        if expected and expected.match(text):
             continue
         if STOPPED.search(text) and stopped is None:
             stopped = text.strip()
@@ -410,7 +417,8 @@ def scan(log, temp):
 
 def judge(run, log, returncode, crossing):
     """Fill a run's status and figures from its log; a run is never passed by default."""
-    stopped, errors = scan(log, crossing.temp) if run.bench != "model" else (None, [])
+    stopped, errors = (scan(log, crossing.temp, MAY_FAIL.get(run.bench))
+                       if run.bench != "model" else (None, []))
     if returncode != 0 or stopped:
         run.status = "stopped"
         run.reason = "; ".join(text for text in (
@@ -565,8 +573,10 @@ def cell(figure):
     return text
 
 
-def write_table(runs, head, wall_s, workers, path, done=True):
+def write_table(runs, head, wall_s, workers, path, done=True, rejudged=False):
     progress = "" if done else " The run was still going when this was written."
+    if rejudged:
+        progress = " The table was written again from the runs' logs by `--rejudge`."
     lines = [
         "# Corner crossings",
         "",
@@ -641,7 +651,8 @@ def main(argv):
     if args.rejudge:
         runs, header = rejudge(out)
         runs.sort(key=lambda run: (order[run.bench], list(BY_NAME).index(run.crossing)))
-        write_table(runs, header["commit"], header["wall_s"], header["workers"], Path(args.table))
+        write_table(runs, header["commit"], header["wall_s"], header["workers"], Path(args.table),
+                    rejudged=True)
         return 0 if all(run.status == "works" for run in runs) else 1
 
     kit()

@@ -330,3 +330,17 @@ def test_rejudge_reads_the_logs_and_keeps_runs_without_one(tmp_path):
     assert [(run.bench, run.status) for run in runs] == [("div", "fails"), ("model", "stopped")]
     assert runs[1].reason == "no end within 2700 s"
     assert runs[1].seconds == 2700.0
+
+
+def test_divider_sweep_end_is_not_an_error():
+    log = replace(case("div"), "highest_fin_ghz = 7 ", "highest_fin_ghz = 6 ")
+    log += ("Error: measure  ta  when(WHEN) : out of interval\n"
+            "Error: measure  tb  when(WHEN) : out of interval\n")
+    assert judged("div", log).status == "works"
+    log += "Error: measure  tout3  when(WHEN) : out of interval\n"
+    assert judged("div", log).status == "fails"
+
+
+def test_only_the_divider_may_fail_a_sweep_measure():
+    log = case("buf") + "Error: measure  ta  when(WHEN) : out of interval\n"
+    assert judged("buf", log).status == "fails"
