@@ -1,0 +1,30 @@
+# Bench model at the fast, hot, 1.71 V crossing: the band table finds no operating point
+
+Bench `model` at ff_hot_1v71 (ff, 1.71 V, 125 °C, res and cap low) did not finish. The band
+search and the ladder ran (search_lock_band = 4, search band 4 at 2.4919 GHz and band 5 at
+2.5129 GHz at vtune 0.85 V), and then the band table's deck (`table.sp`) hung on its second
+point, band 5 at vtune 1.3 V. The first point (vtune 0.4 V) ended normally. For the second,
+ngspice's dynamic gmin stepping, true gmin stepping and source stepping all failed, and its
+transient operating point ran on with no end:
+
+| run | commit | table.sp CPU time | end |
+|---|---|---|---|
+| `signoff sim scripts/crossings.toml model --corner ff_hot_1v71`, alone, before `make crossings` | 03db210 with the crossings configuration | over 19 min | stopped by hand |
+| `make crossings`, the same bench and crossing | b163c2a | until the time-out | stopped by the 45-minute time-out |
+
+The same bench at ff_hot_1v71_rc_high (the same process, supply and temperature with res and
+cap high) ended normally in 9.3 minutes (model, `make crossings` on b163c2a). It locks in band 14
+at vtune 0.524 V with Kvco 54.4 MHz/V, and at icode 2 it gives a phase margin of 60.9°, where
+the design review's finding R4-3 had inferred about 54.4° from the linear model. The bandwidth
+is 1.514 MHz, only 0.9 % inside its 1.5 MHz row. The code that the bench's rule picks (icode 3)
+gives 2.05 MHz and 59.9°. With res and cap low we have no figure.
+
+## Cause and fix
+
+The cause is not found. The table's deck has no `.nodeset` or `.ic`, while the bench's decks of
+the bias block with the pump start from the ladder's taps (`bias_nodeset` in `model/fit.py`),
+because the bias block found a false operating point at ff_cold without them. At this crossing
+the solver can't find the table's second point from the first one. A fix belongs in
+`model/fit.py`, a `.nodeset` or `.ic` for the table's points like the ones the bias decks have.
+It was not made here, so bench model at ff_hot_1v71 stays a stopped row in the table. No circuit
+was changed.
