@@ -32,9 +32,9 @@ class Crossing:
 # The same names and values as the corners of scripts/crossings.toml, which bench model runs at.
 CROSSINGS = [
     Crossing("ss_cold_1v89", "ss", 1.89, -40, "high", "high",
-             "slow and cold at high supply; ss_cold has 1.71 V"),
+             "slow and cold at high supply, where ss_cold has 1.71 V"),
     Crossing("ff_hot_1v71", "ff", 1.71, 125, "low", "low",
-             "fast and hot at low supply; ff_cold has 1.89 V and -40 C"),
+             "fast and hot at low supply, where ff_cold has 1.89 V and -40 C"),
     Crossing("ff_hot_1v71_rc_high", "ff", 1.71, 125, "high", "high",
              "as ff_hot_1v71 with the passives against the transistors"),
     Crossing("ff_cold_rc_high", "ff", 1.89, -40, "high", "high",

@@ -6,8 +6,8 @@ Each block's shortest testbench runs once at the crossings of the specification'
 
 | crossing | process | vdd (V) | temp (C) | res/cap | why CI does not cover it |
 |---|---|---|---|---|---|
-| ss_cold_1v89 | ss | 1.89 | -40 | high | slow and cold at high supply; ss_cold has 1.71 V |
-| ff_hot_1v71 | ff | 1.71 | 125 | low | fast and hot at low supply; ff_cold has 1.89 V and -40 C |
+| ss_cold_1v89 | ss | 1.89 | -40 | high | slow and cold at high supply, where ss_cold has 1.71 V |
+| ff_hot_1v71 | ff | 1.71 | 125 | low | fast and hot at low supply, where ff_cold has 1.89 V and -40 C |
 | ff_hot_1v71_rc_high | ff | 1.71 | 125 | high | as ff_hot_1v71 with the passives against the transistors |
 | ff_cold_rc_high | ff | 1.89 | -40 | high | ff_cold with the passives against the transistors |
 | ss_hot_rc_low | ss | 1.71 | 125 | low | ss_hot with the passives against the transistors |
