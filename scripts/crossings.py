@@ -58,6 +58,7 @@ MODEL_TIMEOUT_S = 2700
 STOPPED = re.compile(r"Timestep too small|simulation\(s\) aborted|no convergence|singular matrix"
                      r"|could not find|Error on line|unknown subckt", re.IGNORECASE)
 ERROR = re.compile(r"^\s*Error\b", re.IGNORECASE)
+HSA_NOTE = re.compile(r"Compatibility modes selected:\s*hs\s+a\b")
 OVERFLOW = re.compile(r"^\s*Error: \S+(, \S+)? out of range for (cosh|\^)\s*$")
 
 # Measures that a deck's own search expects to fail: the divider's sweeps preset ta and tb, so a
@@ -410,6 +411,8 @@ def scan(log, temp, expected=None):
         elif ERROR.match(text):
             errors.append(text.strip())
     temperatures = {float(value) for value in re.findall(r"Doing analysis at TEMP = (\S+)", log)}
+    if stopped is None and not HSA_NOTE.search(log):
+        stopped = "ngspice did not take ngbehavior=hsa from the start-up file"
     if stopped is None and temperatures != {float(temp)}:
         stopped = f"ran at {sorted(temperatures)} C, expected {temp:g} C"
     return stopped, errors
@@ -468,7 +471,8 @@ def crossing_library(crossing, combined):
 
 
 def run_deck(block, crossing, out):
-    sys.path.insert(0, str(ROOT / "benches"))
+    if str(ROOT / "benches") not in sys.path:
+        sys.path.insert(0, str(ROOT / "benches"))
     import cp_corner
 
     deck = ROOT / deck_path(block)
@@ -489,7 +493,6 @@ def run_deck(block, crossing, out):
         log = result.stdout + result.stderr
         (folder / "run.log").write_text(log)
         run.log, run.returncode = str(folder / "run.log"), result.returncode
-        cp_corner.check_startup(log)
         judge(run, log, result.returncode, crossing)
     except subprocess.TimeoutExpired:
         run.status, run.reason = "stopped", f"no end within {DECK_TIMEOUT_S} s"

@@ -89,7 +89,7 @@ UNUSED = {
 def test_each_missing_line_leaves_the_run_unread(bench):
     lines = case(bench).splitlines()
     for k, text in enumerate(lines):
-        if text.startswith("Doing analysis") or text.startswith(UNUSED.get(bench, ())):
+        if text.startswith(("Doing analysis", "Note:")) or text.startswith(UNUSED.get(bench, ())):
             continue
         run = judged(bench, "\n".join(lines[:k] + lines[k + 1:]) + "\n")
         assert run.status == "unread", text
@@ -344,3 +344,10 @@ def test_divider_sweep_end_is_not_an_error():
 def test_only_the_divider_may_fail_a_sweep_measure():
     log = case("buf") + "Error: measure  ta  when(WHEN) : out of interval\n"
     assert judged("buf", log).status == "fails"
+
+
+def test_run_without_the_start_up_file_is_stopped():
+    log = replace(case("iqsense"), "Note: Compatibility modes selected: hs a\n", "")
+    run = judged("iqsense", log)
+    assert run.status == "stopped"
+    assert "hsa" in run.reason
