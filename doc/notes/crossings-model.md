@@ -1,4 +1,4 @@
-# Bench model at the fast, hot, 1.71 V crossing: the band table finds no operating point
+# Bench model at the crossings: the band table finds no operating point at ff_hot_1v71
 
 Bench `model` at ff_hot_1v71 (ff, 1.71 V, 125 °C, res and cap low) did not finish. The band
 search and the ladder ran (search_lock_band = 4, search band 4 at 2.4919 GHz and band 5 at
@@ -28,3 +28,26 @@ the solver can't find the table's second point from the first one. A fix belongs
 `model/fit.py`, a `.nodeset` or `.ic` for the table's points like the ones the bias decks have.
 It was not made here, so bench model at ff_hot_1v71 stays a stopped row in the table. No circuit
 was changed.
+
+## Two more crossings
+
+Bench model also ran at two crossings outside `make crossings`' default, through
+`scripts/crossings.py --blocks --crossings --model ss_hot_rc_low ff_cold_rc_high` on commit
+740fa06 (two runs side by side, 7.4 minutes):
+
+| figure | ss_hot_rc_low | limit |
+|---|---|---|
+| lock band, vtune (V) | 4, 0.526 | |
+| Kvco at lock (MHz/V) | 52.19 | |
+| bandwidth at icode 2 (MHz) | 1.553 | 1.5 to 3 (`bandwidth`) |
+| phase margin at icode 2 (deg) | 57.45 | at least 55 (`phase_margin`) |
+| reference spur (dBc) | −82.63 | at most −40 (`ref_spur`) |
+| cold lock (µs) | 8.434 | at most 15 (`cold_lock`) |
+| relock (µs) | 1.706 | at most 2 (`relock`) |
+
+At ff_cold_rc_high the bench stopped after 5.5 minutes in its spur search, with "mean pump
+current does not rise with the divider's lag". The search's last three points gave 39.5, 5.65
+and 11.5 nA at offsets of 637.60, 635.65 and 635.32 ps, so the current near the lock offset is
+a few nA and not monotonic there. The pump testbench fails at the same crossing with fdiv
+early (see the note on the pump testbench's edge pairing), but we did not check whether the two
+share a cause.
