@@ -22,11 +22,12 @@ every later cycle.
 
 The same run with the detector's `rst` held high until 1 ns, as the logic holds it until half a
 reference period before the first pair of edges, gave −380 fC in the integrated cycle, which is
-a down current of about 222 µA against −269 fC with the edges aligned.
+a down current of about 222 µA against −269 fC with the edges aligned. At ff_cold_rc_high the
+same pair of runs gave +3.03 pC, and −297 fC with `rst` held, which is about 261 µA against
+−166 fC with the edges aligned.
 
 ## Cause and fix
 
 This is the testbench's start, not the pump. The fix is in the testbench: hold `rst` for the
 first nanosecond, or start the detector's flops by `.ic`, as `benches/pfd_tt.sp` does for its
-retiming flop. We did not change the deck here, so the two rows stay failures in the table. The
-recheck with `rst` held ran at ss_cold_1v89 only.
+retiming flop. We did not change the deck here, so the two rows stay failures in the table.
