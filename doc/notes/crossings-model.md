@@ -29,21 +29,27 @@ the solver can't find the table's second point from the first one. A fix belongs
 It was not made here, so bench model at ff_hot_1v71 stays a stopped row in the table. No circuit
 was changed.
 
-## Two more crossings
+## Other crossings
 
-Bench model also ran at two crossings outside `make crossings`' default, through
-`scripts/crossings.py --blocks --crossings --model ss_hot_rc_low ff_cold_rc_high` on commit
-740fa06 (two runs side by side, 7.4 minutes):
+Bench model also ran at four crossings outside `make crossings`' default, through
+`scripts/crossings.py --blocks --crossings --model C1 C2`, two runs side by side: ss_hot_rc_low
+and ff_cold_rc_high on commit 740fa06 (7.4 minutes), ss_cold_1v89 and ss_cold_rc_low on commit
+8b4569e with one note not yet committed (6.8 minutes). Figures at icode 2:
 
-| figure | ss_hot_rc_low | limit |
-|---|---|---|
-| lock band, vtune (V) | 4, 0.526 | |
-| Kvco at lock (MHz/V) | 52.19 | |
-| bandwidth at icode 2 (MHz) | 1.553 | 1.5 to 3 (`bandwidth`) |
-| phase margin at icode 2 (deg) | 57.45 | at least 55 (`phase_margin`) |
-| reference spur (dBc) | −82.63 | at most −40 (`ref_spur`) |
-| cold lock (µs) | 8.434 | at most 15 (`cold_lock`) |
-| relock (µs) | 1.706 | at most 2 (`relock`) |
+| figure | ss_hot_rc_low | ss_cold_1v89 | ss_cold_rc_low | limit |
+|---|---|---|---|---|
+| lock band, vtune (V) | 4, 0.526 | 13, 0.834 | 2, 0.831 | |
+| Kvco at lock (MHz/V) | 52.19 | 76.68 | 73.68 | |
+| bandwidth (MHz) | 1.553 | 2.593 | 2.192 | 1.5 to 3 (`bandwidth`) |
+| phase margin (deg) | 57.45 | 60.29 | 60.36 | at least 55 (`phase_margin`) |
+| reference spur (dBc) | −82.63 | −92.59 | −84.60 | at most −40 (`ref_spur`) |
+| cold lock (µs) | 8.434 | 8.575 | stopped | at most 15 (`cold_lock`) |
+| relock (µs) | 1.706 | 1.706 | stopped | at most 2 (`relock`) |
+
+At ss_cold_rc_low the bench stopped in its lock runs with "the logic locked in band 3, whose
+tuning curve was filled and not measured": the bench measures the band that its own search
+picks (band 2) and fills the others, and the logic in `d_cosim` chose band 3. The loop figures
+above come from the same run, before it stopped.
 
 At ff_cold_rc_high the bench stopped after 5.5 minutes in its spur search, with "mean pump
 current does not rise with the divider's lag". The search's last three points gave 39.5, 5.65
