@@ -7,6 +7,7 @@ import json
 import math
 import os
 import re
+import signal
 import subprocess
 import sys
 import time
@@ -470,6 +471,23 @@ def crossing_library(crossing, combined):
     return "\n".join(lines) + "\n"
 
 
+def run_group(command, cwd, timeout):
+    """A command in its own process group, all of which is killed when it runs out of time.
+
+    signoff starts the bench, and the bench starts ngspice, so killing the first child alone
+    leaves the simulation running.
+    """
+    process = subprocess.Popen(command, cwd=cwd, stdout=subprocess.PIPE, stderr=subprocess.PIPE,
+                               text=True, start_new_session=True)
+    try:
+        stdout, stderr = process.communicate(timeout=timeout)
+    except subprocess.TimeoutExpired:
+        os.killpg(process.pid, signal.SIGKILL)
+        process.communicate()
+        raise
+    return subprocess.CompletedProcess(command, process.returncode, stdout, stderr)
+
+
 def run_deck(block, crossing, out):
     if str(ROOT / "benches") not in sys.path:
         sys.path.insert(0, str(ROOT / "benches"))
@@ -488,8 +506,7 @@ def run_deck(block, crossing, out):
         text = cp_corner.corner_deck(deck.read_text(), "tt", library, deck.parent,
                                      crossing.vdd, crossing.temp)
         (folder / deck.name).write_text(text)
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
-                                text=True, timeout=DECK_TIMEOUT_S)
+        result = run_group(["ngspice", "-b", deck.name], folder, DECK_TIMEOUT_S)
         log = result.stdout + result.stderr
         (folder / "run.log").write_text(log)
         run.log, run.returncode = str(folder / "run.log"), result.returncode
@@ -511,8 +528,7 @@ def run_model(crossing, out):
     bench_log = folder / "spec" / "model" / crossing.name / "command.log"
     start = time.monotonic()
     try:
-        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True,
-                                timeout=MODEL_TIMEOUT_S)
+        result = run_group(command, ROOT, MODEL_TIMEOUT_S)
         (folder.parent / "model_signoff.log").write_text(result.stdout + result.stderr)
         if not bench_log.is_file():
             run.status, run.reason = "stopped", f"exit {result.returncode}, no {bench_log.name}"

@@ -351,3 +351,17 @@ def test_run_without_the_start_up_file_is_stopped():
     run = judged("iqsense", log)
     assert run.status == "stopped"
     assert "hsa" in run.reason
+
+
+def test_time_out_kills_the_whole_process_group(tmp_path):
+    marker = tmp_path / "grandchild.pid"
+    command = ["bash", "-c", f"sleep 30 & echo $! > {marker}; wait"]
+    with pytest.raises(crossings.subprocess.TimeoutExpired):
+        crossings.run_group(command, tmp_path, timeout=1)
+    pid = int(marker.read_text())
+    for _ in range(50):
+        if not Path(f"/proc/{pid}").exists() or "Z" in Path(f"/proc/{pid}/stat").read_text().split()[2]:
+            break
+        crossings.time.sleep(0.1)
+    else:
+        pytest.fail("the grandchild outlived the time-out")
