@@ -78,8 +78,9 @@ ss_hot and ss_cold and in band 4 at ff_cold.
 The sensor compares the XOR and XNOR of the phases through matched gates and an RC filter (τ of
 about 30 ns), and a clocked comparator strobes it on the reference. The logic sets the five trim
 bits by successive approximation, 16 cycles a bit from code 16, then dithers between the last two
-codes and keeps the one that the sensor favours. A code was sized by hand to move the I/Q phase
-by about 0.8° on the 4 nH tank, and that step has not been simulated yet.
+codes and keeps the one that the sensor favours. A code moves the I/Q phase by about 0.7 to 0.8° at the
+slow corners and 0.27° at ff_cold (bench `model --trim-step` at the calibration's lock point and
+bench `iq`, array extracted, in `doc/notes/model-trim-step.md` and `doc/notes/iq-ss-cold-buffers.md`).
 
 ### Lock
 
