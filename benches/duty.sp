@@ -78,6 +78,11 @@ option numdgt=10
 * source stepping at once where the first Newton pass fails, as in the vco bench
 option gminsteps=0
 
+* 1 TOhm from every node to ground. Without it source stepping sometimes passed through a point
+* where a resistor of the I/Q sensor overflowed, and ngspice printed an error although it
+* went on to the right operating point.
+option rshunt=1e12
+
 * Only 20 to 32 ns is kept, 30 periods for the post script. Without mismatch at ss, -40 C the
 * duty loops had settled by 20 ns: each 5 ns from there to 40 ns read within 0.15 % of the others.
 save clk_ip clk_in clk_qp clk_qn vdd ip in

@@ -103,6 +103,10 @@ destroy all
 * first keeps gmin stepping, because at tt, 125 C it needs it and source stepping fails there.
 option gminsteps=0
 
+* 1 TOhm from every node to ground, as in the duty bench, where source stepping sometimes passed
+* through a point at which a resistor of the I/Q sensor overflowed and ngspice printed an error.
+option rshunt=1e12
+
 * Tank resistance with the cores off: the peak of the differential impedance in every band,
 * both tanks driven at once (their coupling pairs are off too). Only vtune 0.4 V is swept:
 * the coil's loss sets the tank resistance, which therefore rises with frequency, and in every

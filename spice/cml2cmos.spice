@@ -22,16 +22,17 @@ cw_dn dn vss 2f $ wire estimate
 cw_dp dp vss 2f $ wire estimate
 
 * duty loop: x sits at the average of w, three inversions down the chain, so the
-* chain biases itself at its own trip point. The resistor is large so that the
-* loop does not relax at low swing.
+* chain biases itself at its own trip point. Since the first two stages were
+* made faster, 150 kOhm no longer relaxes at low swing, and the loop is fast
+* enough to sit inside the trim loop at ss, 125 C.
 xcc dp x sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 100 fF
-xrf x w vss sky130_fd_pr__res_xhigh_po_0p35 l=70 $ about 500 kOhm
+xrf x w vss sky130_fd_pr__res_xhigh_po_0p35 l=21 $ about 150 kOhm
 
 * duty trim. The loop above holds the mean of w at the trip point, not at
 * mid-rail, and leaves the driver out, so an OTA compares the mean of out with
 * half the supply and pulls x through a resistor equal to the loop's. The mean
 * of w then moves as far as ctl does, the other way.
-xrc ctl x vss sky130_fd_pr__res_xhigh_po_0p35 l=70 $ about 500 kOhm, equal to xrf for a trim gain of one
+xrc ctl x vss sky130_fd_pr__res_xhigh_po_0p35 l=21 $ about 150 kOhm, equal to xrf for a trim gain of one
 xcc_ctl ctl vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ about 0.46 pF, dominant pole, settles in about 10 ns
 
 * mean of out, two sections of 0.4 ns
@@ -50,7 +51,8 @@ xma da ref ot vss sky130_fd_pr__nfet_01v8_lvt L=1 W=8 nf=2 ad='int((nf+1)/2)*W/n
 xmb ctl f2 ot vss sky130_fd_pr__nfet_01v8_lvt L=1 W=8 nf=2 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W' $ 8 um2 against offset
 xmla da da vdd vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=8 nf=2 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W' $ lvt, a standard pfet needs 1.2 V at ss, -40 C and starves the pair
 xmlb ctl da vdd vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=8 nf=2 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W' $ mirror
-xmot ot nb vss vss sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W' $ half a unit
+xmot ot nb os vss sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W' $ half a unit
+xmos os en vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W' $ off when disabled, also where nb stays up
 
 * first two stages are lvt: at ss, -40 C and 1.71 V standard devices have too
 * little overdrive at mid-rail to amplify a 2.5 GHz signal. Their nfets are at
