@@ -27,3 +27,7 @@ harmonic. Without mismatch the duty is now 49.7 % at tt and 49.9 to 50.2 % at ss
 The loop resistor must be large (about 500 kOhm). With 100 kOhm the loop relaxed at a few
 hundred MHz once the input swing fell, which happened at ss, -40 C with the bias at 0.4 of its
 nominal current.
+
+The resistor is now 150 kOhm. The first two stages were made faster and a trim loop on the
+output's mean was added around this loop, as described in the note on the output duty at ss,
+-40 C (section Duty trim).
