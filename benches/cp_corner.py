@@ -9,9 +9,6 @@ import subprocess
 import sys
 from pathlib import Path
 
-if "PDK_ROOT" not in os.environ:
-    sys.exit("cp_corner: PDK_ROOT is not set")
-KIT = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "combined"
 
 # process, supply, temperature, resistor and capacitor corner
 CORNERS = {
@@ -34,27 +31,40 @@ class BenchError(RuntimeError):
     """A deck that can't be set up or a run that can't be judged."""
 
 
-def corner_library(corner):
-    """The kit's own .lib section for the corner, with its resistor and capacitor files."""
-    if corner not in CORNERS:
-        raise BenchError(f"unknown corner {corner!r}")
-    process, _, _, res, cap = CORNERS[corner]
+def kit_library():
+    """The kit's combined library folder, under PDK_ROOT."""
+    if "PDK_ROOT" not in os.environ:
+        raise BenchError("PDK_ROOT is not set")
+    return Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "combined"
+
+
+def process_library(process, res, cap, kit=None):
+    """The kit's own .lib section for a process, with its resistor and capacitor files."""
+    kit = kit_library() if kit is None else kit
     parameter = {"typical": "nom"}
     lines = [
         ".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1",
-        f".include {KIT}/continuous/parameters_fet_{process}.spice",
-        f".include {KIT}/continuous/parameters_res_{parameter.get(res, res)}.spice",
-        f".include {KIT}/continuous/parameters_cap_{parameter.get(cap, cap)}.spice",
+        f".include {kit}/continuous/parameters_fet_{process}.spice",
+        f".include {kit}/continuous/parameters_res_{parameter.get(res, res)}.spice",
+        f".include {kit}/continuous/parameters_cap_{parameter.get(cap, cap)}.spice",
     ]
-    lines += [f".include {KIT}/continuous/models_{name}.spice"
+    lines += [f".include {kit}/continuous/models_{name}.spice"
               for name in ("global", "fet", "bjt", "diodes", "resistors", "capacitors")]
     lines += [
-        f".include {KIT}/corners/{process}.spice",
-        f".include {KIT}/corners/{process}/specialized_cells.spice",
-        f".include {KIT}/rescap/res_{res}__cap_{cap}.spice",
-        f".include {KIT}/rescap/res_{res}__cap_{cap}__lin.spice",
+        f".include {kit}/corners/{process}.spice",
+        f".include {kit}/corners/{process}/specialized_cells.spice",
+        f".include {kit}/rescap/res_{res}__cap_{cap}.spice",
+        f".include {kit}/rescap/res_{res}__cap_{cap}__lin.spice",
     ]
     return "\n".join(lines) + "\n"
+
+
+def corner_library(corner):
+    """The library of one of the corners above."""
+    if corner not in CORNERS:
+        raise BenchError(f"unknown corner {corner!r}")
+    process, _, _, res, cap = CORNERS[corner]
+    return process_library(process, res, cap)
 
 
 def startup_file(text, root):

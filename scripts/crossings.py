@@ -450,27 +450,6 @@ def kit():
     return Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "combined"
 
 
-def crossing_library(crossing, combined):
-    """The kit's combined library at a crossing's process and res/cap corner."""
-    parameter = {"typical": "nom"}
-    res, cap = crossing.res, crossing.cap
-    lines = [
-        ".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1",
-        f".include {combined}/continuous/parameters_fet_{crossing.process}.spice",
-        f".include {combined}/continuous/parameters_res_{parameter.get(res, res)}.spice",
-        f".include {combined}/continuous/parameters_cap_{parameter.get(cap, cap)}.spice",
-    ]
-    lines += [f".include {combined}/continuous/models_{name}.spice"
-              for name in ("global", "fet", "bjt", "diodes", "resistors", "capacitors")]
-    lines += [
-        f".include {combined}/corners/{crossing.process}.spice",
-        f".include {combined}/corners/{crossing.process}/specialized_cells.spice",
-        f".include {combined}/rescap/res_{res}__cap_{cap}.spice",
-        f".include {combined}/rescap/res_{res}__cap_{cap}__lin.spice",
-    ]
-    return "\n".join(lines) + "\n"
-
-
 def run_group(command, cwd, timeout):
     """A command in its own process group, all of which is killed when it runs out of time.
 
@@ -502,7 +481,7 @@ def run_deck(block, crossing, out):
         (folder / ".spiceinit").write_text(
             cp_corner.startup_file((ROOT / "benches" / ".spiceinit").read_text(), ROOT))
         library = folder / "crossing.lib"
-        library.write_text(crossing_library(crossing, kit()))
+        library.write_text(cp_corner.process_library(crossing.process, crossing.res, crossing.cap, kit()))
         text = cp_corner.corner_deck(deck.read_text(), "tt", library, deck.parent,
                                      crossing.vdd, crossing.temp)
         (folder / deck.name).write_text(text)

@@ -62,6 +62,18 @@ def test_library_takes_corner_resistor_and_capacitor_files():
     assert "parameters_res_nom.spice" in typical and "res_typical__cap_typical.spice" in typical
 
 
+def test_library_without_kit_fails(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(BenchError):
+        corner_library("tt")
+
+
+def test_process_library_names_the_given_kit():
+    text = cp_corner.process_library("ff", "high", "low", Path("/kit"))
+    assert ".include /kit/continuous/parameters_fet_ff.spice" in text
+    assert "parameters_res_high.spice" in text and "res_high__cap_low.spice" in text
+
+
 # figures from the log
 
 def test_figures_are_read_by_name():
