@@ -67,17 +67,6 @@ istart_q qp qn dc 0 pwl(0 0 1n 0) ac 1
 * guess for the bias block's amplifier, which the first Newton pass misses from zero
 .nodeset v(xbias.og)=0.65 v(xbias.da)=0.65 v(xbias.xr)=0.85 v(xbias.tail)=0.28
 
-* Buffers near their settled point. Without it the first Newton pass diverged in some samples
-* at ss, -40 C, and ngspice printed an error before source stepping found the operating point.
-.nodeset v(xbuf_ip.x)=0.86 v(xbuf_ip.y)=0.86 v(xbuf_ip.z)=0.86 v(xbuf_ip.w)=0.81 v(clk_ip)=0.855
-+ v(xbuf_ip.f1)=0.855 v(xbuf_ip.f2)=0.855 v(xbuf_ip.ref)=0.855 v(xbuf_ip.ctl)=0.93 v(xbuf_ip.da)=0.94 v(xbuf_ip.ot)=0.27
-.nodeset v(xbuf_in.x)=0.86 v(xbuf_in.y)=0.86 v(xbuf_in.z)=0.86 v(xbuf_in.w)=0.81 v(clk_in)=0.855
-+ v(xbuf_in.f1)=0.855 v(xbuf_in.f2)=0.855 v(xbuf_in.ref)=0.855 v(xbuf_in.ctl)=0.93 v(xbuf_in.da)=0.94 v(xbuf_in.ot)=0.27
-.nodeset v(xbuf_qp.x)=0.86 v(xbuf_qp.y)=0.86 v(xbuf_qp.z)=0.86 v(xbuf_qp.w)=0.81 v(clk_qp)=0.855
-+ v(xbuf_qp.f1)=0.855 v(xbuf_qp.f2)=0.855 v(xbuf_qp.ref)=0.855 v(xbuf_qp.ctl)=0.93 v(xbuf_qp.da)=0.94 v(xbuf_qp.ot)=0.27
-.nodeset v(xbuf_qn.x)=0.86 v(xbuf_qn.y)=0.86 v(xbuf_qn.z)=0.86 v(xbuf_qn.w)=0.81 v(clk_qn)=0.855
-+ v(xbuf_qn.f1)=0.855 v(xbuf_qn.f2)=0.855 v(xbuf_qn.ref)=0.855 v(xbuf_qn.ctl)=0.93 v(xbuf_qn.da)=0.94 v(xbuf_qn.ot)=0.27
-
 .control
 set num_threads=1
 

@@ -77,4 +77,10 @@ cw_w w vss 3f $ wire estimate
 xmp4 out w vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=36 nf=4 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W' $ driver
 xmn4 out w vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=12 nf=2 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29' pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)' nrd='0.29/W' nrs='0.29/W' $ driver
 
+* Operating point guess near the settled bias. x is held only by its two 150 kOhm poly
+* resistors, and without it ngspice found, in a bench iq run at ss and -40 C, a false
+* operating point with x at -239 V and the output stuck low.
+.nodeset v(x)=0.86 v(y)=0.86 v(z)=0.86 v(w)=0.81 v(out)=0.855 v(f1)=0.855 v(f2)=0.855
++ v(ref)=0.855 v(ctl)=0.93 v(da)=0.94 v(ot)=0.27
+
 .ends cml2cmos
