@@ -386,9 +386,9 @@ named corner, and model figures come from the model fed by those block simulatio
        settling runs of bench ``loop`` (R3-13); rows ``cold_lock`` and ``relock`` of bench
        ``model`` with the transient in the model, and bench ``logic``, which checks the 64-cycle
        lead at every close (``tests/test_pump_model.py`` for the model's transient). Since the
-       pump's pass devices became lvt (row ``jitter``), ss_cold gives 4.1 %, and the ss_hot
-       run stops before the release on a time step too small, with the pump of before that
-       change too (``pump-enable-ss-hot`` in ``signoff/pending``).
+       pump's pass devices became lvt (row ``jitter``), the bench gives 3.6, 6.2, 4.1 and 3.9 %
+       at tt, ss_hot, ss_cold and ff_cold with a 5 ps ceiling on the time step, which the
+       ss_hot run needs to pass the reference's fall at 482 ns.
    * - R4, noise
      - The fourth review held in-band pump noise near 0.08 ps. Bench ``model`` gave 2.67 ps
        from the pump at ss_cold (0.73 ps at tt): each leg's gate is passed from ipump by a
