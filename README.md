@@ -307,7 +307,7 @@ V (lowest 0.447 V, at ss_hot; highest 1.021 V).
 | `spice/qvco_array.spice` | ip in qp qn b0..b3 t0..t4 vcas en nb vdd vss | 4-bit banks, 5-bit differential trim, cascoded coupling pairs (drawn by `layout/qvco_array.py`) |
 | `spice/div2_cml.spice` | ip in qp qn en rst nb out vdd vss | CML master–slave ÷2 with a dummy input on the Q tank |
 | `spice/div16_tspc.spice` | in rst out win out_logic vdd vss | four TSPC toggle stages, the lock window, and the output through a buffer of its own for the logic |
-| `spice/cml2cmos.spice` | inp inn en nb out vdd vss | AC-coupled pair and inverter chain with a duty loop |
+| `spice/cml2cmos.spice` | inp inn en nb out vdd vss | AC-coupled pair and inverter chain with a duty loop, and an OTA that holds the output's mean at half the supply |
 | `spice/iqsense.spice` | ip in qp qn clk en cmp vdd vss | XOR phase sensor, RC filter, clocked comparator |
 | `spice/bias.spice` | en nb pb ipump vcas vb0 vb1 vb2 vmid vend vdd vss | beta multiplier, vmid/R pump reference, resistor ladder (vmid 0.85 V, varactor taps 0.85, 1.15 and 1.45 V), vend 0.45 V from a PNP and one unit of the beta multiplier's current (0.442 to 0.472 V over process, supply and temperature) |
 | `spice/coil.spice` | a b ct | 4 nH differential π model, Q = 10 at 2.5 GHz (not a cell) |
@@ -343,12 +343,20 @@ on an idle machine), `make lock-transistor` runs the whole loop on transistors a
 (over an hour) and `make lock-plot` draws its lock transient. `make release-error` runs bench
 `div` at the four corners (about 9 minutes each) and keeps each corner's release error in
 `build/release_error_CORNER.txt`. `make layout-plot` draws the array from its GDS and `make
-noise-plot` draws the phase noise by source from a bench `model` run at tt.
+noise-plot` draws the phase noise by source from a bench `model` run at tt. `make flow` runs the
+logic through the OpenROAD flow as bench `flow` does. `make crossings` runs each block's short
+bench (`benches/*_tt.sp`) once at the six corner crossings that the CI corners leave out, and
+bench `model` at the two fast, hot, 1.71 V ones, two runs at a time (about an hour), and writes
+`doc/crossings.md`, failures too. `make coupling-sweep` runs the QVCO at tt with coupling ratios
+of 0.3 to 0.9 (about 26 minutes) and writes `doc/coupling_sweep.md`; it ends with an error,
+because the noise budget cannot read the two weakest ratios. `make datasheet RUN="..."` writes
+the datasheet's specification table from a signoff run's `spec/values.csv`.
 
 `make test` needs `signoff`, the project's sign-off tool, which is installed on the machine
 (`signoff help`). Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
 everything that failed is on the list of open items, `signoff/pending`, which CI prints. The other
-tools used are ngspice, OpenVAF, Icarus Verilog, Verilator and Python 3 with numpy, scipy,
+tools used are ngspice, OpenVAF, Icarus Verilog, Verilator, Magic, Netgen, the kit's stock
+OpenROAD flow at `$FLOW_HOME` with OpenROAD and Yosys, and Python 3 with numpy, scipy,
 matplotlib and pytest (`.ci/run` installs the Python packages).
 
 While designing, one bench at one corner is run with
@@ -439,8 +447,12 @@ the longest interval leaves under 1 mV of droop.
 
 ## Documents
 
+- `doc/datasheet.md`: the datasheet, with every row of the specification at every corner.
 - `doc/design_review.rst`: the faults found in the plan, each with its fix and the test or run
   that covers it.
+- `doc/crossings.md`: each block's short bench at the corner crossings (`make crossings`).
+- `doc/coupling_sweep.md`: I/Q phase error, power and the QVCO's phase noise (estimate) against
+  the coupling ratio at tt (`make coupling-sweep`).
 - `doc/notes/`: one note per design failure met, with its cause and fix.
 - `model/`: the behavioural stand-ins, the phase-domain models, the block fit (`model/fit.py`) and
   the linear loop model (`python3 -m model.loop`).
