@@ -28,7 +28,11 @@ vref refs 0 pulse(0 {vdd} 2n 30p 30p 6.37n 12.8n)
 vdiv divs 0 pulse(0 {vdd} {2n+toff} 30p 30p 6.37n 12.8n)
 rref refs ref 50
 rdiv divs fdiv 50
-vrst rst 0 0
+
+* detector reset held from the operating point and released on the falling reference edge,
+* half a period before the pair at 14.8 ns, as the logic releases pfd_rst
+vrst rsts 0 pwl(0 {vdd} 8.4n {vdd} 8.43n 0)
+rrst rsts rst 50
 xpfd ref fdiv rst up upb dn dnb 0 rst_div ref_late vdd 0 pfd
 xcp up upb dn dnb en icode0 icode1 icode2 vpre vpsel vmid vend vcp nb ipump vdd 0 cp
 vcp vcp 0 {vc}
@@ -49,7 +53,7 @@ set worst = 0
 set qworst = 0
 
 * charge into vcp over the cycle of the third pulse pair (26 to 38.8 ns), fdiv late positive
-* the detector's state from the operating point can swallow the first fdiv edge (seen at ff_cold), so the second cycle is not used
+* the first pair after the reset's release (14.8 ns) is not used, so the cycle starts from a settled detector
 * up and down currents come from the charge at +500 ps and -500 ps against 0 ps
 echo "| vcp (V) | q0 (fC) | up (uA) | dn (uA) | mismatch (%) | vdum-vcp (mV) | supply (mW) |"
 foreach v 0.4 0.6 0.85 1.1 1.3
