@@ -110,11 +110,12 @@ class Run:
     figures: list = field(default_factory=list)
     log: str = ""
     returncode: int = None
+    commit: str = ""
 
     def record(self):
         return {"bench": self.bench, "deck": self.deck, "crossing": self.crossing,
                 "status": self.status, "reason": self.reason, "seconds": round(self.seconds, 1),
-                "log": self.log, "returncode": self.returncode}
+                "log": self.log, "returncode": self.returncode, "commit": self.commit}
 
 
 # reading the logs
@@ -551,16 +552,21 @@ def judge_model(run, log, returncode, crossing):
 
 
 def rejudge(out):
-    """The runs of a finished run folder, judged again from their logs, and its header."""
+    """The runs of a finished run folder, judged again from their logs, and its header.
+
+    A folder written by --only holds one bench's runs, and the rest come from its base folder.
+    """
     records = [json.loads(text) for text in (out / "runs.jsonl").read_text().splitlines()]
-    header = next(record for record in records if "wall_s" in record)
+    header = next((record for record in records if "wall_s" in record), None)
+    if header is None:
+        raise SystemExit(f"crossings: {out / 'runs.jsonl'} has no closing line, the run did not end")
     runs = []
     for record in records:
         if "bench" not in record:
             continue
         run = Run(record["bench"], record["deck"], record["crossing"], record["status"],
                   record["reason"], record["seconds"], log=record["log"],
-                  returncode=record["returncode"])
+                  returncode=record["returncode"], commit=record.get("commit") or header["commit"])
         # a run with no log (time-out, no start) keeps what was recorded
         if run.log and run.returncode is not None:
             text = Path(run.log).read_text()
@@ -569,7 +575,16 @@ def rejudge(out):
             else:
                 judge(run, text, run.returncode, BY_NAME[run.crossing])
         runs.append(run)
+    if "base" in header:
+        runs, header["base_header"] = merge(Path(header["base"]), runs)
     return runs, header
+
+
+def merge(base, runs):
+    """A base folder's runs, judged again from their logs, with the new runs in place of theirs."""
+    kept, base_header = rejudge(base)
+    rerun = {(run.bench, run.crossing) for run in runs}
+    return [run for run in kept if (run.bench, run.crossing) not in rerun] + runs, base_header
 
 
 def commit():
@@ -592,10 +607,17 @@ def cell(figure):
     return text
 
 
-def write_table(runs, head, wall_s, workers, path, done=True, rejudged=False):
+def write_table(runs, head, wall_s, workers, path, done=True, rejudged=False, rerun=None):
+    """rerun, when given, is the bench, commit, wall time and workers of an --only run."""
     progress = "" if done else " The run was still going when this was written."
     if rejudged:
         progress = " The table was written again from the runs' logs by `--rejudge`."
+    if rerun:
+        bench, rerun_head, rerun_wall_s, rerun_workers = rerun
+        progress += (f" The {bench} rows were run again by `--only {bench}` from commit "
+                     f"{rerun_head}, {rerun_workers} runs at a time, {rerun_wall_s / 60:.1f} "
+                     "minutes of wall time, and the other rows were judged again from the first "
+                     "run's logs.")
     lines = [
         "# Corner crossings",
         "",
@@ -629,13 +651,15 @@ def write_table(runs, head, wall_s, workers, path, done=True, rejudged=False):
               "counts as a pass.", "",
               "| bench | crossing | commit | result | wall (s) | detail |", "|---|---|---|---|---|---|"]
     for run in runs:
-        lines.append(f"| `{run.deck}` | {run.crossing} | {head} | {run.status} | {run.seconds:.0f} | "
+        lines.append(f"| `{run.deck}` | {run.crossing} | {run.commit or head} | {run.status} | "
+                     f"{run.seconds:.0f} | "
                      f"{run.reason.replace('|', '/')} |")
 
     for bench in dict.fromkeys(run.bench for run in runs):
         group = [run for run in runs if run.bench == bench]
         names = list(dict.fromkeys(figure.name for run in group for figure in run.figures))
-        lines += ["", f"## {bench}", "", f"Bench `{group[0].deck}`, commit {head}.", ""]
+        commits = ", ".join(dict.fromkeys(run.commit or head for run in group))
+        lines += ["", f"## {bench}", "", f"Bench `{group[0].deck}`, commit {commits}.", ""]
         lines.append("| figure | unit | limit | " + " | ".join(run.crossing for run in group) + " |")
         lines.append("|---|---|---|" + "---|" * len(group))
         for name in names:
@@ -663,25 +687,52 @@ def main(argv):
     parser.add_argument("--table", default=str(TABLE))
     parser.add_argument("--rejudge", action="store_true",
                         help="write the table again from the logs of the run in --out")
+    parser.add_argument("--only", choices=BLOCKS,
+                        help="run this bench alone at --crossings and take every other row "
+                             "from the finished run in --base")
+    parser.add_argument("--base", help="finished run folder that --only takes the other rows from")
     args = parser.parse_args(argv[1:])
 
     out = Path(args.out).resolve()
     order = {name: k for k, name in enumerate(["model"] + BLOCKS)}
+
+    def sort(runs):
+        runs.sort(key=lambda run: (order[run.bench], list(BY_NAME).index(run.crossing)))
+
+    def table(runs, header, **options):
+        """The table of a run, or of an --only run over its base's."""
+        base = header.get("base_header")
+        if base is None:
+            write_table(runs, header["commit"], header["wall_s"], header["workers"],
+                        Path(args.table), **options)
+            return
+        write_table(runs, base["commit"], base["wall_s"], base["workers"], Path(args.table),
+                    rerun=(header["only"], header["commit"], header["wall_s"], header["workers"]),
+                    **options)
+
     if args.rejudge:
         runs, header = rejudge(out)
-        runs.sort(key=lambda run: (order[run.bench], list(BY_NAME).index(run.crossing)))
-        write_table(runs, header["commit"], header["wall_s"], header["workers"], Path(args.table),
-                    rejudged=True)
+        sort(runs)
+        table(runs, header, rejudged=True)
         return 0 if all(run.status == "works" for run in runs) else 1
+
+    if (args.only is None) != (args.base is None):
+        parser.error("--only and --base go together")
+    base = None
+    if args.only:
+        base = Path(args.base).resolve()
+        if base == out:
+            parser.error("--base must be another run folder than --out")
+        _, base_header = rejudge(base)
 
     kit()
     head = commit()
     jobs = []
     for crossing in CROSSINGS:
-        if crossing.name in args.model:
+        if crossing.name in args.model and not args.only:
             jobs.append(("model", crossing))
         if crossing.name in args.crossings:
-            jobs += [(block, crossing) for block in args.blocks]
+            jobs += [(block, crossing) for block in ([args.only] if args.only else args.blocks)]
 
     # the table is rewritten as each run ends, so a run cut short leaves the others recorded
     out.mkdir(parents=True, exist_ok=True)
@@ -702,16 +753,24 @@ def main(argv):
                           crossing.name, "stopped", f"crossings.py: {error!r}")
             print(f"{run.bench} {run.crossing}: {run.status} {run.reason} ({run.seconds:.0f} s)",
                   flush=True)
+            run.commit = head
             runs.append(run)
             with records.open("a") as stream:
                 stream.write(json.dumps(run.record()) + "\n")
-            runs.sort(key=lambda run: (order[run.bench], list(BY_NAME).index(run.crossing)))
-            write_table(runs, head, time.monotonic() - start, args.workers, Path(args.table),
-                        done=len(runs) == len(jobs))
+            header = {"wall_s": time.monotonic() - start, "workers": args.workers, "commit": head}
+            shown = runs
+            if base:
+                shown, header["base_header"] = merge(base, runs)
+                header["only"] = args.only
+            sort(shown)
+            table(shown, header, done=len(runs) == len(jobs))
     wall = time.monotonic() - start
+    closing = {"wall_s": round(wall, 1), "workers": args.workers, "commit": head}
+    if base:
+        closing.update(only=args.only, base=str(base))
+        runs, _ = merge(base, runs)
     with records.open("a") as stream:
-        stream.write(json.dumps({"wall_s": round(wall, 1), "workers": args.workers,
-                                 "commit": head}) + "\n")
+        stream.write(json.dumps(closing) + "\n")
 
     print(f"table written to {args.table} ({wall / 60:.1f} min)")
     return 0 if all(run.status == "works" for run in runs) else 1

@@ -365,3 +365,62 @@ def test_time_out_kills_the_whole_process_group(tmp_path):
         crossings.time.sleep(0.1)
     else:
         pytest.fail("the grandchild outlived the time-out")
+
+
+def write_folder(folder, runs, header):
+    folder.mkdir(parents=True, exist_ok=True)
+    records = [run.record() for run in runs] + [header]
+    (folder / "runs.jsonl").write_text("".join(json.dumps(record) + "\n" for record in records))
+
+
+def test_only_replaces_one_bench_and_names_each_run(tmp_path):
+    (tmp_path / "div.log").write_text(case("div"))
+    (tmp_path / "cp_old.log").write_text(replace(case("cp"), "| 270.759 |", "| -6000 |"))
+    (tmp_path / "cp_new.log").write_text(case("cp"))
+    tt = Crossing("ss_cold_1v89", "tt", 1.8, 27, "typical", "typical", "")
+    crossings.BY_NAME["ss_cold_1v89"], saved = tt, crossings.BY_NAME["ss_cold_1v89"]
+    try:
+        write_folder(tmp_path / "base", [
+            Run("div", "benches/div_tt.sp", "ss_cold_1v89", log=str(tmp_path / "div.log"),
+                returncode=0),
+            Run("cp", "benches/cp_tt.sp", "ss_cold_1v89", log=str(tmp_path / "cp_old.log"),
+                returncode=0),
+            Run("vco", "benches/vco_tt.sp", "ss_cold_1v89", "stopped", "no end within 1800 s",
+                1800.0),
+        ], {"wall_s": 3000.0, "workers": 2, "commit": "abc1234"})
+        write_folder(tmp_path / "only", [
+            Run("cp", "benches/cp_tt.sp", "ss_cold_1v89", seconds=300.0,
+                log=str(tmp_path / "cp_new.log"), returncode=0, commit="def5678"),
+        ], {"wall_s": 600.0, "workers": 2, "commit": "def5678", "only": "cp",
+            "base": str(tmp_path / "base")})
+        runs, header = crossings.rejudge(tmp_path / "only")
+        assert header["base_header"]["commit"] == "abc1234"
+        assert {(run.bench, run.status, run.commit) for run in runs} == {
+            ("div", "works", "abc1234"), ("cp", "works", "def5678"),
+            ("vco", "stopped", "abc1234")}
+        assert crossings.rejudge(tmp_path / "base")[0][1].status == "fails"
+
+        table = tmp_path / "table.md"
+        assert crossings.main(["crossings.py", "--rejudge", "--out", str(tmp_path / "only"),
+                               "--table", str(table)]) == 1
+    finally:
+        crossings.BY_NAME["ss_cold_1v89"] = saved
+    text = table.read_text()
+    assert "from commit abc1234, 2 runs at a time, 50.0 minutes" in text
+    assert "The cp rows were run again by `--only cp` from commit def5678" in text
+    assert "| `benches/cp_tt.sp` | ss_cold_1v89 | def5678 | works | 300 |" in text
+    assert "| `benches/div_tt.sp` | ss_cold_1v89 | abc1234 | works |" in text
+    assert "| `benches/vco_tt.sp` | ss_cold_1v89 | abc1234 | stopped | 1800 |" in text
+    assert "Bench `benches/cp_tt.sp`, commit def5678." in text
+    assert "Bench `benches/div_tt.sp`, commit abc1234." in text
+
+
+def test_only_needs_a_finished_base(tmp_path):
+    with pytest.raises(SystemExit):
+        crossings.main(["crossings.py", "--only", "cp", "--out", str(tmp_path / "only")])
+    (tmp_path / "base").mkdir()
+    (tmp_path / "base" / "runs.jsonl").write_text(
+        json.dumps(Run("cp", "benches/cp_tt.sp", "ss_cold_1v89").record()) + "\n")
+    with pytest.raises(SystemExit, match="did not end"):
+        crossings.main(["crossings.py", "--only", "cp", "--base", str(tmp_path / "base"),
+                        "--out", str(tmp_path / "only"), "--table", str(tmp_path / "t.md")])
