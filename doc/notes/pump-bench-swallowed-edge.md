@@ -11,3 +11,8 @@ up 27.72 to 28.00 ns).
 The testbench now runs 39 ns and integrates the third cycle (26 to 38.8 ns) at every offset.
 This is a start-up state of the testbench, not a fault of the detector in a running loop, where
 its reset is held until half a reference period before the first pair of edges.
+
+The third cycle alone did not cure it at 1.89 V and -40 C with res and cap high, where the lost
+edge paired every later reference edge with the wrong fdiv edge (see the note on the pump
+testbench at the cold 1.89 V crossings). The testbench now holds `rst` from the operating point
+until the falling reference edge at 8.4 ns, so the detector starts cleared, as in the loop.
