@@ -727,7 +727,8 @@ def main(argv):
         base = Path(args.base).resolve()
         if base == out:
             parser.error("--base must be another run folder than --out")
-        _, base_header = rejudge(base)
+        # read the base before an hour of runs, so a base that did not end stops here
+        rejudge(base)
 
     kit()
     head = commit()
