@@ -28,6 +28,33 @@ same pair of runs gave +3.03 pC, and −297 fC with `rst` held, which is about 2
 
 ## Cause and fix
 
-This is the testbench's start, not the pump. The fix is in the testbench: hold `rst` for the
-first nanosecond, or start the detector's flops by `.ic`, as `benches/pfd_tt.sp` does for its
-retiming flop. We did not change the deck here, so the two rows stay failures in the table.
+This is the testbench's start, not the pump. The testbench now holds the detector's `rst` high
+from the operating point and releases it on the falling reference edge at 8.4 ns, half a
+reference period before the pair at 14.8 ns, as the logic releases pfd_rst. `rst` comes through
+50 Ohm with a 30 ps edge like the clocks. The integrated cycle is still the third pair of edges
+(26 to 38.8 ns), which is now the second pair after the release.
+
+With this testbench every pump row of the corner crossings works (`scripts/crossings.py --only
+cp` on commit 2824ae8, schematic, all six crossings, 14.3 minutes on two workers). At
+ss_cold_1v89 the down current reads 254.5 to 271.3 uA over vcp and the charge gain 302 uA. At
+ff_cold_rc_high the down current reads 243.5 to 262.3 uA and the charge gain 291 uA. Note that
+both of these figures, like the up current, come from the down switch alone, because the
+detector's replica makes dn lead at every offset of the testbench (see the note on the pump
+testbench's offsets and the replica).
+
+The four CI corners through `benches/cp_corner.py` on commit ee36a0a, against the runs before
+the change:
+
+| corner | mismatch before (%) | after (%) | vdum-vcp at 0.85 V before (mV) | after (mV) | charge gain before (uA) | after (uA) |
+|---|---|---|---|---|---|---|
+| tt | 0.32 | 0.25 | 40.6 | 31.5 | 297.2 | 299.1 |
+| ss_hot | 0.37 | 0.32 | 41.6 | 30.3 | 248.0 | 249.5 |
+| ss_cold | 0.13 | 0.10 | 33.8 | 30.1 | 241.3 | 241.3 |
+| ff_cold | no figure | 0.96 | | 31.6 | | 387.1 |
+
+ff_cold stopped on a negative current before and runs now. The static currents are the same
+figures as before to the last digit, since the held pump does not see the detector. What moved
+is the dummy node. vdum sits 3 to 27 mV closer to vcp in the integrated cycle, because the
+start-up pulse of the first pair (up to 1.4 ns one-sided) no longer charges its 10 pF, which
+has not settled again two cycles later. The pulse currents move with it by up to 1 % (tt up
+current at 0.4 V from 271.4 to 274.0 uA). The power moves by less than 0.5 %.
