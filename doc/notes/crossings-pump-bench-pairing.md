@@ -43,7 +43,7 @@ detector's replica makes dn lead at every offset of the testbench (see the note 
 testbench's offsets and the replica).
 
 The four CI corners through `benches/cp_corner.py` on commit ee36a0a, against the runs before
-the change:
+the change that the note on the pump's leg-gate switches quotes:
 
 | corner | mismatch before (%) | after (%) | vdum-vcp at 0.85 V before (mV) | after (mV) | charge gain before (uA) | after (uA) |
 |---|---|---|---|---|---|---|
@@ -54,7 +54,8 @@ the change:
 
 ff_cold stopped on a negative current before and runs now. The static currents are the same
 figures as before to the last digit, since the held pump does not see the detector. What moved
-is the dummy node. vdum sits 3 to 27 mV closer to vcp in the integrated cycle, because the
-start-up pulse of the first pair (up to 1.4 ns one-sided) no longer charges its 10 pF, which
-has not settled again two cycles later. The pulse currents move with it by up to 1 % (tt up
+is the dummy node. vdum sits 4 to 27 mV closer to vcp in the integrated cycle. This is most
+likely the first pair's pulse from the detector's operating-point state, which charged vdum's
+10 pF, and that had not settled two cycles later. We did not rerun the old start with vdum
+saved. The pulse currents move with it by up to 1 % (tt up
 current at 0.4 V from 271.4 to 274.0 uA). The power moves by less than 0.5 %.
