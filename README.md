@@ -365,7 +365,8 @@ run stand-alone from `benches/` with `ngspice -b NAME_tt.sp`. They take signoff'
 settings (`ngbehavior=hsa` among them) from `benches/.spiceinit`, so their figures are
 signoff's. The pump's benches run at any corner with `python3 benches/cp_corner.py DECK CORNER`
 (`--vdd` and `--temp` move the supply and temperature): `cp_tt.sp` for mismatch and power, about
-5 minutes, `cp_preset_tt.sp` for the preset, 5 to 6 minutes, and `cp_droop_tt.sp` for C1's
+5 minutes (its fdiv offsets are not yet centred on the detector's replica, so its mismatch is the
+down current's, `doc/notes/pump-bench-offsets-replica.md`), `cp_preset_tt.sp` for the preset, 5 to 6 minutes, and `cp_droop_tt.sp` for C1's
 droop in standby, 10 seconds. `python3 benches/cp_enable.py CORNER [--lead N]` gives the pump's
 charge in each of the first cycles after the detector's release, with cp_en raised N reference
 cycles before it (8 to 15 minutes a corner at the logic's 64 cycles).
