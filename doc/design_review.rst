@@ -404,3 +404,42 @@ named corner, and model figures come from the model fed by those block simulatio
        to 0.33 ps at tt, ss_hot and ss_cold.
      - Row ``jitter`` (bench ``model``, ss_hot and ss_cold): 0.68 and 0.77 ps in the CI run on
        4b4d81a; ``tests/test_noise.py`` for the filter's devices counted with the bias.
+   * - R6-1
+     - The mismatch benches found the output buffers at ss, -40 C and 1.71 V dropping edges:
+       3 of 10 samples in bench ``duty`` and 6 of 10 in bench ``iq``, every sample whose nb
+       fell about 1 mV below its nominal level. The chain's gain at 2.5 GHz had fallen to about
+       one a stage behind its lvt first stages at 0.35 um, and the duty loop held the mean of
+       the NAND's output at the first inverter's trip point (0.82 V cold, 0.885 V hot), with
+       the driver outside it.
+     - High
+     - The first two stages' nfets are at 0.15 um, the chain's own loop has 150 kOhm, and an
+       OTA compares the output's filtered mean with half the supply from two matched
+       resistors and pulls x through a second 150 kOhm (``doc/notes/duty-slow-cold.md``, which
+       records the eight changes that did not get there).
+     - Row ``duty`` (bench ``duty``, ten samples at ss_hot and ss_cold); bench ``iq``; the
+       planted fault ``tests/faults/buf_trim_inputs_crossed.patch`` (the OTA's inputs crossed).
+   * - R6-2
+     - The review held the sensor comparator's kickback near 1 mV. Bench ``iq`` sees each
+       strobe move both filter nodes by about 48 mV, with 0.5 to 2.8 mV between them at
+       ss_cold, and the filter holds about three strobes' worth.
+     - Medium
+     - None yet. Bench ``iq`` strobes once a run and leaves the earlier kicks out.
+     - ``iq-kickback`` in ``signoff/pending``.
+   * - R6-3
+     - The logic's ``div_rst`` leaves it 2.57 ns after the falling reference edge at the
+       slow Liberty (bench ``flow``), against the 0.9 to 1.25 ns that R4-1 estimated and the
+       0 to 1.5 ns launches that bench ``div`` simulates.
+     - Low
+     - None needed, because the retiming flop still has 3.8 ns before the next rising edge.
+       The launch is not simulated yet.
+     - ``div-rst-launch`` in ``signoff/pending``.
+   * - R6-4
+     - The corner crossings that CI leaves out (``make crossings``): the filter bench's preset
+       misses vend by 7.4 mV at 1.71 V and 125 C, the buffer bench stops following 0.3 V a
+       side at ss, 125 C with the passives low, the short QVCO bench misses ``range_low`` with
+       the passives low (bench ``vco`` on the extracted array meets, 8 MHz inside), and bench
+       ``model`` stops at three crossings.
+     - Medium
+     - Listed, not mended yet (``doc/crossings.md`` and ``doc/notes/crossings-*.md``). The
+       buffer bench's case predates the duty trim.
+     - The ``crossings-*`` rows of ``signoff/pending``.
