@@ -33,7 +33,7 @@ CORNERS = {
 # lag of Q and the filter's sb - sa against code before a sample has its own readings
 LAG_STEP_GUESS = -0.77
 FILTER_STEP_GUESS = -7.4e-3
-FILTER_OHM_GUESS = 30e3
+FILTER_OHM_GUESS = 90e3          # about 95 kOhm in the first started run at ss_cold
 MAX_START_CURRENT = 100e-6
 
 # run plan
@@ -45,9 +45,22 @@ MAX_STEP = 8e-12
 SETTLED_MV = 0.1               # filter's distance from its value, against the decision
 STROBE_RUNS = 4
 
+# The buffers' duty trim (ctl, about 0.46 pF) takes some 45 ns to settle from its DC level, so
+# the first run is long enough to read its settled level, and every later run starts ctl there.
+DUTY_STROBE = 48e-9
+DUTY_STOP = DUTY_STROBE + 2e-9
+DUTY_READ = 4e-9               # ctl's settled level: its mean over this long before the end
+# ctl's largest move from its start within a run. Started at its settled level, ctl still
+# moves by up to 17 mV in 12 ns while x settles (x is held at the chain's trip point until the
+# release), against 35 to 60 mV from its DC level.
+DUTY_TOLERANCE = 20e-3
+DUTY_OHM_GUESS = RELEASE / 0.46e-12  # ctl's step at the release per ampere into it
+MAX_DUTY_CURRENT = 1e-3
+BUFFERS = ("ip", "in", "qp", "qn")
+
 SAVED = ["v(clk_ip)", "v(clk_in)", "v(clk_qp)", "v(clk_qn)", "v(ip)", "v(in)", "v(qp)", "v(qn)",
          "v(xiq.sa)", "v(xiq.sb)", "v(xiq.na1)", "v(xiq.na2)", "v(xiq.nb1)", "v(xiq.nb2)",
-         "v(iq_cmp)", "v(ref)"]
+         "v(iq_cmp)", "v(ref)"] + [f"v(xbuf_{name}.ctl)" for name in BUFFERS]
 
 # operating-point values that carry the mismatch and no code
 MONITORS = ["v(xbuf_ip.x)", "v(xbuf_in.x)", "v(xbuf_qp.x)", "v(xbuf_qn.x)", "v(nb)"]
@@ -108,7 +121,7 @@ def deck(header, netlist, vdd):
 
         # sensor, strobed once by a reference edge through 50 Ohm
         "xiq clk_ip clk_in clk_qp clk_qn ref sense_en iq_cmp vdd 0 iqsense",
-        f"v_ref ref_source 0 pulse(0 {vdd} {STROBE - 25e-12:.5e} 50p 50p {TREF / 2 - 50e-12:.5e} {TREF:.5e})",
+        f"v_ref ref_source 0 pulse({' '.join(f'{v:.5e}' for v in reference(vdd, STROBE))})",
         "r_ref ref_source ref 50",
 
         # Bench starts, zero once released. The coil currents leave each tank swinging at about
@@ -119,10 +132,23 @@ def deck(header, netlist, vdd):
         "i_start_a 0 xiq.sa dc 0 pwl(0 0 1n 0)",
         "i_start_b 0 xiq.sb dc 0 pwl(0 0 1n 0)",
 
+        # Bench starts into each buffer's ctl, zero in the operating point and once released.
+        # The trim loop holds ctl in the operating point against a current into ctl, and a
+        # current into x left ngspice on false operating points (an output below ground), so
+        # ctl is charged to its start by a pulse between the two.
+    ]
+    lines += [f"i_duty_{name} 0 xbuf_{name}.ctl dc 0 pwl(0 0 1n 0)" for name in BUFFERS]
+    lines += [
+
         ".nodeset v(xbias.og)=0.65 v(xbias.da)=0.65 v(xbias.xr)=0.85 v(xbias.tail)=0.28",
         ".end",
     ]
     return "\n".join(lines) + "\n"
+
+
+def reference(vdd, strobe):
+    """Pulse values of the reference, whose first rising edge is centred on the strobe."""
+    return [0, vdd, strobe - 25e-12, 50e-12, 50e-12, TREF / 2 - 50e-12, TREF]
 
 
 class Session:
@@ -197,6 +223,8 @@ class Bench:
         self.tau = FILTER_TAU
         self.disturbance = np.zeros(2)  # what the start-up leaves on the filter at the strobe
         self.starts = [[], []]         # per filter node: (start current, start voltage)
+        self.duty_level = None         # settled ctl of each buffer, from the first run
+        self.duty_starts = [[] for _ in BUFFERS]  # per buffer: (current into x, ctl at the start)
 
     # predictions from the sample's own runs
 
@@ -255,11 +283,33 @@ class Bench:
             raise BenchError(f"filter start {start} needs {currents} A")
         return np.array(currents)
 
+    def duty_current(self):
+        """Pulse currents into each buffer's ctl that leave it at the settled level at the
+        release, by a secant through the two nearest starts so far."""
+        currents = []
+        for buffer, known in enumerate(self.duty_starts):
+            target = self.duty_level[buffer]
+            known = sorted(known, key=lambda p: abs(p[1] - target))
+            (i0, v0) = known[0]
+            pair = [p for p in known[1:] if abs(p[1] - v0) > 1e-4]
+            ohm = (pair[0][1] - v0) / (pair[0][0] - i0) if pair else DUTY_OHM_GUESS
+            ohm = min(max(ohm, 0.3 * DUTY_OHM_GUESS), 3 * DUTY_OHM_GUESS)
+            currents.append(i0 + (target - v0) / ohm)
+        if np.any(np.abs(currents) > MAX_DUTY_CURRENT):
+            raise BenchError(f"ctl start {self.duty_level} needs {currents} A")
+        return np.array(currents)
+
     def run(self, code, vtune, start=None, label="", vpre=True):
         """One short run at a code: tank and output phases, filter and the decision.
-        start is the filter's (sa, sb) in the operating point, None for no start current."""
+        start is the filter's (sa, sb) in the operating point, None for no start current.
+        The sample's first run is the long one that reads the buffers' settled ctl."""
         self.runs += 1
         name = f"run{self.runs:02d}"
+        duty_run = self.duty_level is None
+        if duty_run and start is not None:
+            raise BenchError("the first run of a sample can't have a filter start")
+        strobe, stop = (DUTY_STROBE, DUTY_STOP) if duty_run else (STROBE, STOP)
+        duty = np.zeros(len(BUFFERS)) if duty_run else self.duty_current()
         freq, amp = self.corner["freq"], self.corner["amp"]
         period = 1 / freq
         coil = amp / (2 * math.pi * freq * COIL_H)
@@ -276,7 +326,12 @@ class Bench:
             f"alter @i_start_q[pwl] = {pwl([(0, coil), (RELEASE + lead, coil), (RELEASE + lead + 20e-12, 0), (1e-9, 0)])}",
             f"alter @i_start_a[pwl] = {pwl([(0, current[0]), (RELEASE, current[0]), (RELEASE + 20e-12, 0), (1e-9, 0)])}",
             f"alter @i_start_b[pwl] = {pwl([(0, current[1]), (RELEASE, current[1]), (RELEASE + 20e-12, 0), (1e-9, 0)])}",
-            f"tran 5p {STOP:.5e} 0 {MAX_STEP:.3e}",
+        ]
+        commands += [f"alter @i_duty_{buffer}[pwl] = {pwl([(0, 0), (20e-12, i), (RELEASE, i), (RELEASE + 20e-12, 0), (1e-9, 0)])}"
+                     for buffer, i in zip(BUFFERS, duty)]
+        commands += [
+            f"alter @v_ref[pulse] = [ {' '.join(f'{v:.5e}' for v in reference(self.vdd, strobe))} ]",
+            f"tran 5p {stop:.5e} 0 {MAX_STEP:.3e}",
         ]
         started = time.time()
         output = self.session.command(*commands)
@@ -289,14 +344,34 @@ class Bench:
         seconds = time.time() - started
         monitors = read_monitors(output)
         data = measure.read_wrdata(path, SAVED)
-        if data["time"][-1] < STOP * (1 - 1e-6):
+        if data["time"][-1] < stop * (1 - 1e-6):
             raise BenchError(f"{name} ends at {data['time'][-1]:.4e} s")
+        false = false_point(data, self.vdd)
+        if false is not None:
+            raise BenchError(f"{name} at code {code}: false operating point ({false})")
+
         try:
-            result = judge_run(data, self.vdd)
+            result = judge_run(data, self.vdd, strobe, stop)
+            ctl = judge_duty(data, self.vdd, strobe)
         except measure.MeasureError as error:
             raise BenchError(f"{name} at code {code}: {error}") from None
         result.update(code=code, vtune=vtune, seconds=seconds, monitors=monitors, name=name,
-                      label=label)
+                      label=label, ctl_start=ctl["start"])
+        for buffer in range(len(BUFFERS)):
+            self.duty_starts[buffer].append((duty[buffer], ctl["start"][buffer]))
+
+        # ctl settled in the first run, and held at its start in every later one
+        if duty_run:
+            self.duty_level = settled_duty(data, stop)
+            result["ctl_settled"] = self.duty_level
+        else:
+            result["ctl_move"] = ctl["move"]
+            worst = int(np.argmax(np.abs(ctl["move"])))
+            if abs(ctl["move"][worst]) > DUTY_TOLERANCE:
+                raise BenchError(f"{name} at code {code}: ctl of buffer {BUFFERS[worst]} moved by "
+                                 f"{1e3 * ctl['move'][worst]:+.2f} mV from its start at "
+                                 f"{ctl['start'][worst]:.4f} V (settled {self.duty_level[worst]:.4f} V "
+                                 f"in the first run)")
 
         # mismatch: the same operating point in every run of the sample
         if self.monitors is None:
@@ -316,7 +391,7 @@ class Bench:
         result["settled"] = result["nand_average"] if start is None \
             else result["at_strobe"] + self.tau * result["drift"]
         if vtune == TRIM_VTUNE and vpre and start is not None:
-            decay = math.exp(-STROBE / self.tau)
+            decay = math.exp(-strobe / self.tau)
             self.disturbance = (result["at_strobe"] - result["settled"]
                                 - (result["filter_start"] - result["settled"]) * decay)
         if vtune == TRIM_VTUNE and vpre:
@@ -363,9 +438,42 @@ def read_monitors(lines):
     return np.array(values)
 
 
-def judge_run(data, vdd):
+def judge_duty(data, vdd, strobe):
+    """Each buffer's ctl at the release, and its largest move from there up to the strobe."""
     t = data["time"]
-    window = (t >= READ_FROM) & (t <= STROBE)
+    released = RELEASE + 20e-12
+    after = (t >= released) & (t <= strobe)
+    start, move = [], []
+    for name in BUFFERS:
+        ctl = data[f"v(xbuf_{name}.ctl)"]
+        level = float(np.interp(released, t, ctl))
+        if not 0 < ctl[0] < vdd or not 0 < level < vdd:
+            raise BenchError(f"ctl of buffer {name} at {ctl[0]:.4g} V in the operating point "
+                             f"and {level:.4g} V at the release")
+        deviation = ctl[after] - level
+        start.append(level)
+        move.append(deviation[np.argmax(np.abs(deviation))])
+    return {"start": np.array(start), "move": np.array(move)}
+
+
+def false_point(data, vdd):
+    """What marks the operating point as false, or None."""
+    for name in BUFFERS:
+        out = data[f"v(clk_{name})"][0]
+        if not -0.1 < out < vdd + 0.1:
+            return f"clk_{name} at {out:.3g} V"
+    return None
+
+
+def settled_duty(data, stop):
+    """Each buffer's ctl, averaged over the end of a long run."""
+    return np.array([measure.window_mean(data["time"], data[f"v(xbuf_{name}.ctl)"], stop - DUTY_READ, stop)
+                     for name in BUFFERS])
+
+
+def judge_run(data, vdd, strobe=STROBE, stop=STOP):
+    t = data["time"]
+    window = (t >= strobe - (STROBE - READ_FROM)) & (t <= strobe)
     tw = t[window]
     outputs = {name: data[f"v(clk_{name})"][window] for name in ("ip", "in", "qp", "qn")}
     quadrature = measure.quadrature_error_deg(tw, outputs["ip"], outputs["in"], outputs["qp"],
@@ -388,12 +496,12 @@ def judge_run(data, vdd):
     drift, level = [], []
     for node in ("sa", "sb"):
         means = [measure.window_mean(t, data[f"v(xiq.{node})"], a, b) for a, b in zip(edges[:-1], edges[1:])]
-        slope, offset = np.polyfit(middles - STROBE, means, 1)
+        slope, offset = np.polyfit(middles - strobe, means, 1)
         drift.append(slope)
         level.append(offset)
 
     # decision latched after the strobe
-    after = t > STOP - 0.3e-9
+    after = t > stop - 0.3e-9
     cmp = data["v(iq_cmp)"][after]
     if np.all(cmp > 0.9 * vdd):
         decision = True
@@ -415,6 +523,11 @@ def report(result):
                  f" wanted {1e3 * (result['target'][1] - result['target'][0]):.3f} mV"
                  f" off by {1e3 * result['miss']:+.3f} mV at the strobe, decision {int(result['decision'])}")
         line += f", filter tau {1e9 * result['tau']:.1f} ns"
+    line += f", ctl start {' '.join(f'{v:.4f}' for v in result['ctl_start'])} V"
+    if "ctl_settled" in result:
+        line += f" settled {' '.join(f'{v:.4f}' for v in result['ctl_settled'])} V"
+    if "ctl_move" in result:
+        line += f" moved {' '.join(f'{1e3 * v:+.2f}' for v in result['ctl_move'])} mV"
     line += f", op {' '.join(f'{m:.7f}' for m in result['monitors'])}, {result['seconds']:.0f} s"
     print(line, flush=True)
 
