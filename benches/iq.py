@@ -462,6 +462,11 @@ def false_point(data, vdd):
         out = data[f"v(clk_{name})"][0]
         if not -0.1 < out < vdd + 0.1:
             return f"clk_{name} at {out:.3g} V"
+
+    # the filter nodes can be started above the supply, but not by volts
+    for name in SAVED:
+        if abs(data[name][0]) > 2 * vdd:
+            return f"{name} at {data[name][0]:.3g} V"
     return None
 
 
@@ -483,10 +488,10 @@ def judge_run(data, vdd, strobe=STROBE, stop=STOP):
     tank_lag = measure.fundamental_lag_deg(tw, vi, vq)
 
     # settled filter from whole-cycle averages of the NAND outputs
-    start, stop = measure.whole_periods(tw, vi)
+    first, last = measure.whole_periods(tw, vi)
     averages = {}
     for node in ("na1", "na2", "nb1", "nb2"):
-        averages[node] = measure.window_mean(t, data[f"v(xiq.{node})"], start, stop)
+        averages[node] = measure.window_mean(t, data[f"v(xiq.{node})"], first, last)
     nand_average = np.array([(averages["na1"] + averages["na2"]) / 2,
                              (averages["nb1"] + averages["nb2"]) / 2])
 

@@ -111,11 +111,16 @@ def test_duty_current_beyond_its_limit_fails():
 
 def test_false_operating_point_is_named():
     data = duty_data([0.0] * 4)
-    for name in iq.BUFFERS:
-        data[f"v(clk_{name})"] = np.full_like(data["time"], 0.85)
+    for name in iq.SAVED:
+        data.setdefault(name, np.full_like(data["time"], 0.85))
     assert iq.false_point(data, 1.71) is None
     data["v(clk_qn)"] = data["v(clk_qn)"] - 1.29
     assert "clk_qn" in iq.false_point(data, 1.71)
     data["v(clk_qn)"] = data["v(clk_qn)"] * 0 + 4.4e8
     assert "clk_qn" in iq.false_point(data, 1.71)
+    data["v(clk_qn)"] = data["v(clk_qn)"] * 0 + 0.85
+    data["v(xiq.sa)"] = data["v(xiq.sa)"] * 0 + 2.6
+    assert iq.false_point(data, 1.71) is None
+    data["v(xiq.sb)"] = data["v(xiq.sb)"] * 0 - 9.5e8
+    assert "xiq.sb" in iq.false_point(data, 1.71)
 
