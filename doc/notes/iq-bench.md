@@ -21,7 +21,7 @@ start with Q ahead at 0.85 V).
 One sample is one ngspice process in pipe mode. The script parses the circuit once and changes
 only sources between runs (trim bits, vtune, the start currents), so the mismatch is the same in
 every run of a sample. Each run prints the buffers' duty-loop nodes and nb from its operating
-point, and the script stops if they differ from the first run's by more than 1 µV. They were equal in
+point (and each ctl at the release), and the script stops if they differ from the first run's by more than 1 µV. They were equal in
 every run of every sample, and they differ between seeds by several mV.
 
 ## One reading
@@ -32,6 +32,18 @@ phase is read from 6 to 10 ns, and the reference edge strobes the comparator at 
 nodes are started in the operating point by bench currents into `sa` and `sb`, which drop to zero
 at 100 ps. The filter's time constant is about 41 ns at ss_cold (read from the runs), so it can't
 settle within a run and has to start where it would have settled.
+
+The buffers' duty trim (ctl, 0.46 pF) needs some 45 ns to settle from its DC level, and while it
+settles the outputs' duty and delay drift, and with them the NAND averages that the filter
+integrates. The sample's first run is therefore 50 ns long at code 16, with the strobe at 48 ns,
+and it gives each buffer's settled ctl as its mean over the last 4 ns. Every later run charges
+each ctl to that level by a bench current pulse into ctl in the 100 ps before the release (zero
+in the operating point, where the trim loop holds ctl, and zero once released). The pulse is
+found by a secant through the sample's earlier starts, as for the filter. A run fails if any ctl
+moves by more than 20 mV from its level at the release before the strobe. Started there, ctl
+still moves by up to 17 mV, because x sits at the chain's trip point until the release. Without
+the start it moved by 30 to 50 mV. The cause and the first readings are in "iq: the buffers'
+duty trim settles through every short run".
 
 The settled level isn't known before the run. The script predicts it from the codes already run,
 and after the run it compares the filter's level at the strobe with its settled value, which is
@@ -57,7 +69,10 @@ real ripple slightly smaller.
 - The comparator is strobed once. Each strobe pulls both filter nodes down by about 48 mV
   (ss_cold, the input pair's gate charge), with 0.5 to 2.8 mV between them, and in the
   logic's search the kicks of earlier cycles sit on the filter. They are not in the readings.
-- The buffers' duty loop (about 50 ns) starts from its DC point in every run.
+- ctl is started at the level of the first run at code 16 and at vtune 0.85 V in every run,
+  including the one at the lock vtune. The 20 mV check bounds what that leaves.
+- A run whose operating point is false (a buffer output off the rails, or a saved node volts off
+  them) fails by name. ngspice finds such points for some samples with this buffer.
 - At one seed at ss_cold (sample 7) the first time point failed on the comparator's tail node,
   which floats while the clock is low. A smaller first step and gear integration did not help,
   and a shunt of 1 TΩ on every node (`rshunt`) did, so every run now has it. It moved the
