@@ -43,7 +43,7 @@ STROBE = 10e-9
 STOP = STROBE + 2e-9
 MAX_STEP = 8e-12
 SETTLED_MV = 0.1               # filter's distance from its value, against the decision
-STROBE_RUNS = 4
+STROBE_RUNS = 6
 
 # The buffers' duty trim (ctl, about 0.46 pF) takes some 45 ns to settle from its DC level, so
 # the first run is long enough to read its settled level, and every later run starts ctl there.
@@ -54,7 +54,7 @@ DUTY_READ = 4e-9               # ctl's settled level: its mean over this long be
 # moves by up to 17 mV in 12 ns while x settles (x is held at the chain's trip point until the
 # release), against 35 to 60 mV from its DC level.
 DUTY_TOLERANCE = 20e-3
-DUTY_OHM_GUESS = RELEASE / 0.46e-12  # ctl's step at the release per ampere into it
+DUTY_OHM_GUESS = RELEASE / 0.52e-12  # ctl's step at the release per ampere (0.52 pF in ss_cold sample 1)
 MAX_DUTY_CURRENT = 1e-3
 BUFFERS = ("ip", "in", "qp", "qn")
 

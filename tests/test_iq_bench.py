@@ -124,3 +124,17 @@ def test_false_operating_point_is_named():
     data["v(xiq.sb)"] = data["v(xiq.sb)"] * 0 - 9.5e8
     assert "xiq.sb" in iq.false_point(data, 1.71)
 
+
+
+def filter_bench(starts):
+    bench = object.__new__(iq.Bench)
+    bench.starts = [list(points) for points in starts]
+    return bench
+
+
+
+def test_filter_start_follows_a_secant():
+    bench = filter_bench([[(0.0, 0.5), (4e-6, 1.3)]] * 2)
+    assert bench.start_current(np.array([0.9, 1.1])) == pytest.approx([2e-6, 3e-6])
+    bench = filter_bench([[(0.0, 0.5)]] * 2)
+    assert bench.start_current(np.array([0.5 + 0.9, 0.5 - 0.45])) == pytest.approx([1e-5, -5e-6])
