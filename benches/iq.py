@@ -132,17 +132,17 @@ def deck(header, netlist, vdd):
         "i_start_a 0 xiq.sa dc 0 pwl(0 0 1n 0)",
         "i_start_b 0 xiq.sb dc 0 pwl(0 0 1n 0)",
 
-        # Bench starts into each buffer's ctl, zero in the operating point and once released.
-        # The trim loop holds ctl in the operating point against a current into ctl, and a
-        # current into x left ngspice on false operating points (an output below ground), so
-        # ctl is charged to its start by a pulse between the two.
-    ]
-    lines += [f"i_duty_{name} 0 xbuf_{name}.ctl dc 0 pwl(0 0 1n 0)" for name in BUFFERS]
-    lines += [
-
         ".nodeset v(xbias.og)=0.65 v(xbias.da)=0.65 v(xbias.xr)=0.85 v(xbias.tail)=0.28",
-        ".end",
     ]
+
+    # Bench starts into each buffer's ctl, zero in the operating point and once released. The
+    # trim loop holds ctl in the operating point against a current into ctl, and a current
+    # into x left ngspice on false operating points (an output below ground), so ctl is charged
+    # to its start by a pulse between the two. The sources go last because, placed above the
+    # nodeset, they moved ngspice onto a false operating point at ss_cold sample 4 (clk_in at
+    # -0.18 V) that the deck without them doesn't have.
+    lines += [f"i_duty_{name} 0 xbuf_{name}.ctl dc 0 pwl(0 0 1n 0)" for name in BUFFERS]
+    lines.append(".end")
     return "\n".join(lines) + "\n"
 
 

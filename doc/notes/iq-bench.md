@@ -51,7 +51,10 @@ the level plus the time constant times its drift over the last ten cycles. The c
 monotonic in sb − sa and the filter relaxes monotonically, so a decision still holds if the
 settled value lies on the side that the decision took. Otherwise, and whenever the settled value
 is more than 0.1 mV (about 0.01°) away on the other side, the code is run again with the start
-corrected by the miss. The first code needs two to four runs and the others one or two.
+corrected by the miss, at most six times. With the new buffer the first code at ss_cold needs
+five or more runs, because the operating point puts the filter nodes far from the wanted start
+(the NAND outputs hold them at about 230 kΩ near 1 V and 100 kΩ near 1.8 V), and the others
+need one or two.
 
 ## The dither
 
