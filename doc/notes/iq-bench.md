@@ -98,3 +98,8 @@ depending mostly on the load, and a whole sample that ran every code of the sear
 224 s in these runs and the ones before them. The CI time table allows 5 minutes a sample.
 
 The results and the failure at ss_cold are in "iq: buffers stop toggling at ss_cold".
+
+Those runs were made with the old buffer. With the duty trim and the ctl start, the first
+runs and their failures are in "iq: the buffers' duty trim settles through every short run".
+A sample that ran the whole search took 163 to 195 s at ss_hot and 291 s at ss_cold, where the
+50 ns first run alone takes about 60 s.

@@ -40,12 +40,46 @@ runs that we tried.
 Started at its settled level, ctl still moves by up to 17 mV within 12 ns, because x can't be
 started. The chain holds x at its trip point until the tanks are released.
 
-## Other findings in these runs
+## Results and what is left
 
-- Sample 2 at ss_cold fails at its first time point ("trouble with node
-  m.xbuf_in.xmn1...source"), with and without the duty start. The bench reports it.
-- The buffer has false operating points in ngspice. In the same deck of ss_cold sample 1, an
-  `op` command gave `xbuf_in.f2` at 4.4e8 V, ctl at 0.33 V and nb at 0.785 V, where the
-  transient's operating point in the bench gave nb 0.764 V and a working buffer. ss_cold sample 3
-  and sample 4 met such points in their first run (a filter node at −9.5e8 V, `clk_in` at −0.18 V).
-  The bench now fails such a run by name instead of judging it.
+With the start, ctl moved by 6 to 13 mV within a run at ss_cold sample 1, and by 11 to 19 mV at
+ss_hot, in both cases from a start within 0.6 mV of the first run's level. It can't be held
+closer, because x sits at the chain's trip point until the tanks are released and then settles
+with the trim loop. Two ss_hot samples (3 and 6) failed the 20 mV check at their second run (22.5
+and 23.4 mV).
+
+The filter's start converges more slowly than with the old buffer. At ss_cold sample 1 the miss
+at code 16 went −85, −56, +43, +7.8 mV and then under 0.1 mV in the sixth run, and sample 5 was
+still 5 mV off after six runs. The operating point puts the filter nodes far from the wanted
+start (about 2.0 V for a wanted 1.23 V in the first started run), because the NAND outputs hold
+them at about 230 kΩ near 1 V and 100 kΩ near 1.8 V, so the secant needs several steps.
+
+| run | corner, commit | sample | code | error (deg) | runs | time (s) |
+|---|---|---|---|---|---|---|
+| cold10 | ss_cold, bfee403 | 1 | 17 | 4.444 | 15 | 291 |
+| hot10 | ss_hot, bfee403 | 1 | 17 | 2.952 | 11 | 195 |
+| hot10 | ss_hot, bfee403 | 4 | 13 | 0.338 | 11 | 163 |
+| hot10 | ss_hot, bfee403 | 5 | 14 | 0.282 | 12 | 173 |
+
+Every other sample of those runs stopped without a figure (see below). The runs used the
+extracted array and the schematics of the other blocks (`signoff sim signoff/wolquad.toml iq
+--corner C -j 2` and `-j 1` side by side).
+
+## False operating points
+
+The buffer and the sensor have false operating points in ngspice, with an output off the rails
+or a node next to an xhigh_po resistor at about 1e9 V (the kit's xhigh_po model turns negative at
+large voltages, as in "Short xhigh_po resistors can converge to a false state").
+
+- In the same deck of ss_cold sample 1, an `op` command gave `xbuf_in.f2` at 4.4e8 V and nb at
+  0.785 V, where the transient's operating point gave nb 0.764 V and a working buffer.
+- With the four ctl start sources placed above the bench's nodeset, the first run of ss_cold
+  samples 3, 4, 6, 7, 8 and 9 stopped on false points (`clk_in` at −0.18 V, `xiq.sb` at −9.5e8 V
+  and others). For sample 4 the deck without the sources and the deck with them at its end both
+  gave a sane point, so they now go last. Sample 3 still stops with them last (`xiq.sb` at
+  −9.5e8 V), and with the old deck it had `clk_qp` at 0 V in the operating point.
+- ss_cold sample 2 fails at its first time point on `xbuf_in.xmn1`'s source, with and without
+  the start, and ss_hot sample 2 on `v_ref#branch`.
+
+The bench now fails a run with an output off the rails or a saved node more than twice the
+supply away from ground, instead of judging it.
