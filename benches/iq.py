@@ -139,8 +139,8 @@ def deck(header, netlist, vdd):
     # trim loop holds ctl in the operating point against a current into ctl, and a current
     # into x left ngspice on false operating points (an output below ground), so ctl is charged
     # to its start by a pulse between the two. The sources go last because, placed above the
-    # nodeset, they moved ngspice onto a false operating point at ss_cold sample 4 (clk_in at
-    # -0.18 V) that the deck without them doesn't have.
+    # nodeset, they moved a short transient of ss_cold sample 4 onto a false operating point
+    # (clk_in at -0.18 V) that the deck without them doesn't have.
     lines += [f"i_duty_{name} 0 xbuf_{name}.ctl dc 0 pwl(0 0 1n 0)" for name in BUFFERS]
     lines.append(".end")
     return "\n".join(lines) + "\n"

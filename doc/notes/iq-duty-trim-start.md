@@ -57,6 +57,7 @@ them at about 230 kΩ near 1 V and 100 kΩ near 1.8 V, so the secant needs sever
 | run | corner, commit | sample | code | error (deg) | runs | time (s) |
 |---|---|---|---|---|---|---|
 | cold10 | ss_cold, bfee403 | 1 | 17 | 4.444 | 15 | 291 |
+| cold4 | ss_cold, 58a152d | 1 | 17 | 4.444 | 15 | 242 |
 | hot10 | ss_hot, bfee403 | 1 | 17 | 2.952 | 11 | 195 |
 | hot10 | ss_hot, bfee403 | 4 | 13 | 0.338 | 11 | 163 |
 | hot10 | ss_hot, bfee403 | 5 | 14 | 0.282 | 12 | 173 |
@@ -73,11 +74,13 @@ large voltages, as in "Short xhigh_po resistors can converge to a false state").
 
 - In the same deck of ss_cold sample 1, an `op` command gave `xbuf_in.f2` at 4.4e8 V and nb at
   0.785 V, where the transient's operating point gave nb 0.764 V and a working buffer.
-- With the four ctl start sources placed above the bench's nodeset, the first run of ss_cold
-  samples 3, 4, 6, 7, 8 and 9 stopped on false points (`clk_in` at −0.18 V, `xiq.sb` at −9.5e8 V
-  and others). For sample 4 the deck without the sources and the deck with them at its end both
-  gave a sane point, so they now go last. Sample 3 still stops with them last (`xiq.sb` at
-  −9.5e8 V), and with the old deck it had `clk_qp` at 0 V in the operating point.
+- ss_cold samples 3, 4, 6, 7, 8 and 9 stopped on false points in their first run (`clk_in` at
+  −0.18 V, `xiq.sb` at −9.5e8 V and others). In a 0.2 ns transient without any alter, sample 4's
+  deck gave a sane point without the ctl start sources and with them at its end, and a false one
+  with them above the nodeset, so they now go last. The bench's own first run of sample 4 still
+  stopped with them last (`clk_in` at −0.18 V, run cold4), and so did sample 3 (`xiq.sb`), which
+  had `clk_qp` at 0 V with the old deck. The point that ngspice finds depends on the deck's order
+  and on the sources' values before the run, not only on the circuit.
 - ss_cold sample 2 fails at its first time point on `xbuf_in.xmn1`'s source, with and without
   the start, and ss_hot sample 2 on `v_ref#branch`.
 
