@@ -45,8 +45,9 @@ started. The chain holds x at its trip point until the tanks are released.
 With the start, ctl moved by 6 to 13 mV within a run at ss_cold sample 1, and by 11 to 19 mV at
 ss_hot, in both cases from a start within 0.6 mV of the first run's level. It can't be held
 closer, because x sits at the chain's trip point until the tanks are released and then settles
-with the trim loop. Two ss_hot samples (3 and 6) failed the 20 mV check at their second run (22.5
-and 23.4 mV).
+with the trim loop. Five of the ten ss_hot samples (3, 6, 8, 9 and 10) failed the 20 mV check at
+their second run, with 20.6 to 23.4 mV. A limit that holds at ss_hot needs x started as well, or
+a window that begins later.
 
 The filter's start converges more slowly than with the old buffer. At ss_cold sample 1 the miss
 at code 16 went −85, −56, +43, +7.8 mV and then under 0.1 mV in the sixth run, and sample 5 was
@@ -61,8 +62,12 @@ them at about 230 kΩ near 1 V and 100 kΩ near 1.8 V, so the secant needs sever
 | hot10 | ss_hot, bfee403 | 1 | 17 | 2.952 | 11 | 195 |
 | hot10 | ss_hot, bfee403 | 4 | 13 | 0.338 | 11 | 163 |
 | hot10 | ss_hot, bfee403 | 5 | 14 | 0.282 | 12 | 173 |
+| hot10 | ss_hot, 58a152d | 7 | 14 | 1.135 | 11 | 149 |
 
-Every other sample of those runs stopped without a figure (see below). The runs used the
+Every other sample of those runs stopped without a figure. At ss_cold, sample 5 missed its
+filter value in six runs, sample 10 failed a later run's first time point (on the bias block's
+pnp), and the others stopped on the operating point (see below). Samples 1 to 6 of hot10 ran on
+the first commit and 7 to 10 on the second, which only moves the start sources in the deck. The runs used the
 extracted array and the schematics of the other blocks (`signoff sim signoff/wolquad.toml iq
 --corner C -j 2` and `-j 1` side by side).
 
