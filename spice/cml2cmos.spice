@@ -35,10 +35,12 @@ xrf x w vss sky130_fd_pr__res_xhigh_po_0p35 l=21 $ about 150 kOhm
 xrc ctl x vss sky130_fd_pr__res_xhigh_po_0p35 l=21 $ about 150 kOhm, equal to xrf for a trim gain of one
 xcc_ctl ctl vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ about 0.46 pF, dominant pole, settles in about 10 ns
 
-* mean of out, two sections of 0.4 ns
-xrf1 out f1 vss sky130_fd_pr__res_xhigh_po_0p35 l=2.8 $ about 20 kOhm
+* mean of out, two sections of 0.4 ns. The resistors are wide and long for their value, because
+* at w=0.35 l=2.8 the kit's voltage coefficient let ngspice find false operating points with f2
+* far outside the rails.
+xrf1 out f1 vss sky130_fd_pr__res_xhigh_po_1p41 l=13.8 $ about 20 kOhm
 xcf1 f1 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ about 20 fF
-xrf2 f1 f2 vss sky130_fd_pr__res_xhigh_po_0p35 l=2.8 $ about 20 kOhm
+xrf2 f1 f2 vss sky130_fd_pr__res_xhigh_po_1p41 l=13.8 $ about 20 kOhm
 xcf2 f2 vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ about 20 fF
 
 * half supply
