@@ -90,8 +90,9 @@ case stands in ``signoff/pending``.
        weakest, so ss_hot is not the worst corner for matching.
      - High
      - Corner ``ss_cold`` added. Tails sized for a start-up loop gain of at least 2 there.
-     - Rows ``iq_order`` and the range rows at ``ss_cold`` (bench ``vco``). Rows ``iq_phase``
-       and ``duty`` are pending. Row ``jitter`` is estimated by bench ``model``: it missed at
+     - Rows ``iq_order`` and the range rows at ``ss_cold`` (bench ``vco``). Row ``duty`` meets
+       at both slow corners (0.76 and 0.62 % at 3 sigma, the CI run on fc7d1a5); row
+       ``iq_phase`` is pending. Row ``jitter`` is estimated by bench ``model``: it missed at
        ss_cold (3.13 ps, the CI run on 8020790), where the pump's leg-gate pass devices were
        barely on and the bias's flicker on nb reached the QVCO; with lvt pass devices, a
        replica twice as large and the QVCO's own low-pass on nb it gives 0.68 ps at ss_hot
@@ -359,12 +360,14 @@ named corner, and model figures come from the model fed by those block simulatio
      - The trim search lasts 96 reference cycles, 29 to 53 minutes a sample on transistors,
        so twenty samples of bench ``iq`` would take 580 to 1070 core-minutes.
      - High
-     - Not built yet. Bench ``iq`` will read the phase and the sensor's decision at each code
-       that the search visits from short runs with the sensor's filter started settled, take
-       the search's end from the logic's rule over those decisions, and measure the phase error
-       there. The limits file now lists the longest bench first.
-     - Not built yet: bench ``iq`` (``iq_phase`` in ``signoff/pending``). The README gives the
-       measured CI time bench by bench.
+     - Bench ``iq`` reads the phase and the sensor's decision at each code that the search
+       visits from short runs with the sensor's filter and the buffers' duty trim started
+       settled, takes the search's end from the logic's rule over those decisions, and measures
+       the phase error there. The limits file now lists the longest bench first.
+     - Bench ``iq``, 1 to 4.5 minutes a sample in the CI run on fc7d1a5, and
+       ``tests/test_trim_search.py`` for the rule against the RTL. Row ``iq_phase`` is pending,
+       because 13 of its 20 samples stop. The README gives the measured CI time bench by
+       bench.
    * - R4-5
      - The pump's source legs take about 130 ns to reach their bias after ``cp_en`` rises, and
        every close (cold start, rerun, wake) goes through it. With ``cp_en`` raised 16

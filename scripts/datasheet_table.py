@@ -117,8 +117,13 @@ def margin(value, row):
 
 
 def places(row, corner):
-    """The places a corner's figure must come from: the corner, or each point of its 'at'."""
+    """The places a corner's figure must come from: the corner, each point of its 'at', or the
+    corner's mismatch statistic, which signoff writes as its two ends about the mean."""
     at = row.get("at", {})
+    if "samples" in row:
+        if at:
+            raise TableError(f"row {row['name']}: 'at' with samples is not known here")
+        return [f"{corner}, {row.get('statistic', 'every sample')} of {row['samples']} samples"]
     if not at:
         return [corner]
     if list(at) != ["temp"]:

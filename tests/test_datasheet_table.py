@@ -125,3 +125,11 @@ def test_missing_file_fails(tmp_path):
                                    "--doc", str(document), "--limits", str(LIMITS)])
     assert status == 1
     assert "an old table" in document.read_text()
+
+
+def test_mismatch_row_takes_the_worse_end_at_each_corner():
+    _, cells = cells_of("mismatch.csv")
+    assert cells["duty"]["ss_hot"] == "2.9, met"
+    assert cells["duty"]["ss_cold"] == "3.1, not met"
+    assert cells["duty"]["tt"] == "not held"
+    assert cells["iq_phase"]["ss_hot"] == "not measured"

@@ -248,6 +248,31 @@ instead of 16.57 µm, which puts the top of the range at ss_hot and the bottom a
 
 ![open-loop gain of the linear model](doc/img/loop_gain.png)
 
+### Matching
+
+Bench `duty` runs the QVCO in band 13 at 0.68 V with the trim at mid code, the bias block, the
+divide-by-2 with its dummy, the four buffers into 100 fF and the I/Q sensor on them, and reads
+each output's duty at half the supply over 30 periods from 20 ns (`benches/duty.sp`,
+`benches/duty_post.py`). Each buffer holds its output's mean at half the supply with an OTA that
+steers the chain's input, because the chain's own loop held only the first inverter's trip point
+and dropped edges at ss, -40 C with mismatch (`doc/notes/duty-slow-cold.md`). Bench `iq` runs
+the trim search on transistors from short runs at each code that the search visits, with the
+sensor's filter and the buffers' duty trim started at their settled levels and the comparator
+strobed once, takes the code from the logic's rule (`wolquad/trim.py`, checked against the RTL
+in Icarus by `tests/test_trim_search.py`), and reads the phase between the fundamentals of the
+loaded outputs there (`doc/notes/iq-bench.md`). Figures from the CI run on a clean clone of
+commit fc7d1a5 (ten fixed-seed mismatch samples a corner, the array extracted, the other blocks
+schematic):
+
+| figure | ss_hot | ss_cold | limit | row |
+|---|---|---|---|---|
+| worst duty error over the four outputs, 3 sigma (%) | 0.76 | 0.62 | at most 3 | `duty` |
+| I/Q phase error after the trim search (deg), samples that ran | 1.14 to 2.91 (3 of 10) | 0.63 to 2.44 (4 of 10) | 3 sigma at most 3 | `iq_phase`, not measured |
+
+Bench `iq` gives no 3-sigma figure yet, because 13 of its 20 samples stop: the buffers' duty
+trim moves by more than the bench's 20 mV in a short run at ss_hot, and ngspice stops at the first
+time point or finds a false operating point in others (`signoff/pending`).
+
 ### Drawn array
 
 `qvco_array` is drawn by `layout/qvco_array.py`, a klayout.db script that `make` runs into
@@ -295,6 +320,16 @@ from reset in 8.4 µs, lock holds for over 1000 cycles with −50 to +50 ps of s
 relock takes 1.71 µs, every close has `cp_en` 64 cycles ahead with up and dn low, and at every
 corner each point of the band table slid across one step in 1 MHz steps locks inside 0.4 to 1.3
 V (lowest 0.447 V, at ss_hot; highest 1.021 V).
+
+Bench `flow` (`flow/run.py`, `make flow`) takes the logic through the kit's stock OpenROAD flow
+for sky130hd to detailed routing in `build/flow`, with our `flow/config.mk` and SDC (reference
+12.8 ns, `fdiv` as its own clock asynchronous to it, the synchronisers' first stages as
+exceptions, 5 % derate), and times the routed layout in OpenSTA at the slow (ss, 100 °C,
+1.60 V) and fast (ff, −40 °C, 1.95 V) Liberty, one at a time. In the CI run on fc7d1a5 it gave
+0.529 ns of setup slack (slow), 0.124 ns of hold slack (fast) and no routing or antenna
+violation (rows `setup_slack`, `hold_slack`, `route_violations`). The flow's own `make lvs` fails
+as installed and is left out. The kit has no 125 °C or 1.71 V Liberty, so the slow corner is the
+nearest slower one (`doc/notes/flow-closure.md`).
 
 ## Blocks
 
@@ -381,6 +416,9 @@ cycles before it (8 to 15 minutes a corner at the logic's 64 cycles).
 | `logic` (`benches/logic.py`) | Icarus reset test, then 25 cases of the logic in `d_cosim` around the behavioural loop, two at a time, the band-table slide as one case at each corner's values | `logic_bench`, `logic_cases`, `logic_reset` | 7.2 min |
 | `array` (`benches/array.sp`, in `signoff/qvco_array.toml`) | the drawn array alone, extracted, both tanks driven in quadrature through the coils with their centre taps at vdd, AC at 2.5 GHz over the 16 band codes, trim at 16, coupling pairs biased from a 20 µA unit | `bank_step` (tt, ss_hot, ff_cold) | about 1 s |
 | `div` (`benches/div.sp`) | the bias block and both dividers from quadrature sines behind 50 Ω, with the detector and pump on their output and the reference behind 50 Ω with 50 ps edges on the release: ratio, lock window, power, latency, and the release through the detector's retiming flop with its error over the release phases (latency step found by bisection) and launches of 0, 0.75 and 1.5 ns | none (figures only; `signoff run` leaves it out because no row uses it, so it runs with `signoff sim` or `make release-error`) | 6 to 9 min |
+| `iq` (`benches/iq.py`) | the QVCO with the bias block, loads, the four buffers and the sensor, one mismatch sample a run: a 50 ns first run that reads the buffers' settled duty trim, then 12 ns runs at each code that the trim search visits and at the chosen code | `iq_phase` | 1 to 4.5 min |
+| `duty` (`benches/duty.sp`) | the same circuit at trim code 16, 32 ns, duty of the four outputs | `duty` | 0.5 to 0.6 min |
+| `flow` (`flow/run.py`) | the stock OpenROAD flow on the logic to detailed routing, OpenSTA at the slow and fast Liberty | `setup_slack`, `hold_slack`, `route_violations` | 4.1 min |
 
 The times are from the CI run on a clean clone of commit 4b4d81a (`.ci/run` with an empty HOME,
 the copy of the locked files beside it, on an otherwise idle 8-core machine), except bench
