@@ -420,7 +420,10 @@ named corner, and model figures come from the model fed by those block simulatio
        resistors and pulls x through a second 150 kOhm (``doc/notes/duty-slow-cold.md``, which
        records the eight changes that did not get there).
      - Row ``duty`` (bench ``duty``, ten samples at ss_hot and ss_cold); bench ``iq``; the
-       planted fault ``tests/faults/buf_trim_inputs_crossed.patch`` (the OTA's inputs crossed).
+       planted fault ``tests/faults/buf_trim_divider_short.patch`` (the half-supply divider's
+       lower resistor drawn short: 4.8 to 5.9 % in every sample on a patched copy). The fault
+       with the OTA's inputs crossed stops the outputs and gives no figure, and stays in as a
+       listed miss.
    * - R6-2
      - The review held the sensor comparator's kickback near 1 mV. Bench ``iq`` sees each
        strobe move both filter nodes by about 48 mV, with 0.5 to 2.8 mV between them at
