@@ -166,8 +166,8 @@ def lock_figures(corner, params, ref_replica, timer):
 
     droop = lock_runs.standby_droop(params["droop_v_per_s"])
     print(f"droop in the logic's runs: {droop:.3f} V/s, the larger of this corner's "
-          f"{abs(params['droop_v_per_s']):.3f} V/s and the worst at 125 C "
-          f"({lock_runs.WORST_DROOP_V_PER_S} V/s, benches/cp_droop_tt.sp at ff and 1.89 V), "
+          f"{abs(params['droop_v_per_s']):.3f} V/s and {lock_runs.FF_HOT_DROOP_V_PER_S} V/s "
+          "(benches/cp_droop_tt.sp at ff, 1.89 V and 125 C), "
           "as a loss from C1 in both runs, so the relock run repeats the cold lock exactly")
     deck, notes = lock_runs.deck_params(params, ref_replica, droop)
     for note in notes:

@@ -449,3 +449,9 @@ named corner, and model figures come from the model fed by those block simulatio
      - Listed, not mended yet (``doc/crossings.md`` and ``doc/notes/crossings-*.md``). The
        buffer bench's case predates the duty trim.
      - The ``crossings-*`` rows of ``signoff/pending``.
+   * - R6-5
+     - Codes are not tracked in lock: cooling 125 to -40 C at ff can lose lock. Standby
+       droop at ff, 125 C, 1.71 V is 11.1 mV/ms, not 8.7.
+     - Low
+     - Datasheet states both.
+     - ``benches/cp_droop_tt.sp`` at 1.71 V; cooling not run.

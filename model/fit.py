@@ -732,7 +732,7 @@ def preset(corner, c_varactor):
     return {"vmid": vmid, "vend": vend, "tau": tau}
 
 
-# far above the worst standby leak at 125 C (about 0.3 nA)
+# far above the standby leak at ff and 125 C (0.29 to 0.37 nA)
 MAX_LEAK = 100e-9
 
 

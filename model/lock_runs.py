@@ -18,8 +18,8 @@ LIBRARY = ROOT / "build" / "rtl" / "wolquad_ctrl_cosim.so"
 OSDI = ROOT / "build" / "model"
 OSDI_MODELS = ("wq_latch", "wq_gate", "wq_pump", "wq_switch", "wq_phase_vco", "wq_iq_sensor")
 
-# C1's droop at 125 C, the worst case of benches/cp_droop_tt.sp (ff, 1.89 V): 8.7 mV/ms
-WORST_DROOP_V_PER_S = 8.7
+# C1's droop in standby at ff, 1.89 V and 125 C (benches/cp_droop_tt.sp): 8.7 mV/ms
+FF_HOT_DROOP_V_PER_S = 8.7
 
 # reset value of the refresh register, in units of 32 reference cycles
 REFRESH_DEFAULT = 128
@@ -225,14 +225,14 @@ def deck_params(params, ref_replica_s, droop_v_per_s):
 
 
 def standby_droop(measured_v_per_s):
-    """Droop rate for the relock: the larger of this corner's and the worst at 125 C.
+    """Droop rate for the relock: the larger of this corner's and that at ff, 1.89 V, 125 C.
 
     It is applied as a loss from C1, which lowers vtune and so adds to a late first divider
     edge after release.
     """
     if measured_v_per_s is None or not math.isfinite(measured_v_per_s):
         raise LockRunError(f"measured droop {measured_v_per_s!r} is not a number")
-    return max(abs(measured_v_per_s), WORST_DROOP_V_PER_S)
+    return max(abs(measured_v_per_s), FF_HOT_DROOP_V_PER_S)
 
 
 # runs

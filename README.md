@@ -105,7 +105,7 @@ detector's replica delay, the preset and the droop, and feeds the linear loop in
 lock, with the ripple on vtune at 78.125 MHz times that corner's Kvco. The bench then runs the
 logic in `d_cosim` around the phase-domain model built from the same values, once from reset
 and once from standby. The standby lasts the refresh register's reset value (52.3 µs), with C1
-losing 8.7 V/s, the worst droop at 125 °C, and the latency and replica of that corner. The trim
+losing 8.7 V/s (ff, 1.89 V, 125 °C), and the latency and replica of that corner. The trim
 step, trim crossing and sensor offset of these runs are the logic model's typical values (the
 trim search takes the same 96 cycles whatever it finds). In these runs the detector's replica
 is a second copy of the reference source, later by the measured replica delay, and the
@@ -489,8 +489,9 @@ addresses 9 to 15 read 0.
 | 0x7 | 2:0 | force_icode | RW | 2 | forced pump code |
 | 0x8 | 7:0 | refresh | RW | 128 | standby refresh interval in units of 32 reference cycles (409.6 ns); 0 turns refresh off, 255 gives 104.4 µs |
 
-C1 droops by at most 8.7 mV/ms in standby (ff, 1.89 V, 125 °C, `benches/cp_droop_tt.sp`), so
-the longest interval leaves under 1 mV of droop.
+C1 droops by 8.7 mV/ms in standby at ff, 1.89 V and 125 °C, and by 11.1 mV/ms at ff, 1.71 V and
+125 °C with vtune at 1.3 V (`benches/cp_droop_tt.sp` through `benches/cp_corner.py` on commit
+26a0083, schematic), so the longest interval leaves up to 1.2 mV of droop.
 
 ## Documents
 

@@ -91,16 +91,19 @@ next rising edge, and the detector starts half a period later. `lock` rises at a
 check that counts exactly 64 divider edges after `win` has been high for 32 cycles in a row
 (row `cold_lock` gives the time from reset). Lock is lost when a window counts any other number
 of edges or `win` is low for 4 cycles in a row, and the logic then runs the whole calibration
-again.
+again. The band, trim and pump codes are held in lock and do not track temperature, so a large
+temperature change after calibration, such as cooling from 125 °C to −40 °C at ff, can take the
+lock point out of the pump's range; lock is then lost and the logic calibrates again.
 
 ### Standby
 
 While `standby` is high the detector, pump and sensor stop, the dividers are held in reset and the
-cores are turned off, and every code is kept. The filter's C1 holds vtune and droops by at most
-8.7 mV/ms (`benches/cp_droop_tt.sp` at ff, 1.89 V and 125 °C, schematic). At the refresh interval
-(`refresh` register) the logic wakes the loop for a short relock and powers it down again. When
-`standby` falls, the cores restart with the pump's 64-cycle lead and the loop closes from the
-held vtune (row `relock`).
+cores are turned off, and every code is kept. The filter's C1 holds vtune and droops by 8.7 mV/ms
+at ff, 1.89 V and 125 °C, and by 11.1 mV/ms at ff, 1.71 V and 125 °C with vtune at 1.3 V
+(`benches/cp_droop_tt.sp` through `benches/cp_corner.py` on commit 26a0083, schematic). At the
+refresh interval (`refresh` register) the logic wakes the loop for a short relock and powers it
+down again. When `standby` falls, the cores restart with the pump's 64-cycle lead and the loop
+closes from the held vtune (row `relock`).
 
 ### Calibration failure
 
