@@ -420,11 +420,16 @@ cycles before it (8 to 15 minutes a corner at the logic's 64 cycles).
 | `duty` (`benches/duty.sp`) | the same circuit at trim code 16, 32 ns, duty of the four outputs | `duty` | 0.5 to 0.6 min |
 | `flow` (`flow/run.py`) | the stock OpenROAD flow on the logic to detailed routing, OpenSTA at the slow and fast Liberty | `setup_slack`, `hold_slack`, `route_violations` | 4.1 min |
 
-The times are from the CI run on a clean clone of commit fc7d1a5 (`.ci/run` with an empty HOME,
-the copy of the locked files beside it, on an otherwise idle 8-core machine), except bench
-`div`'s, which come from `make release-error` on a shared machine. That run took 60.0 minutes:
-set-up, the build and pytest in about 1 minute, the array's configuration in 17 s, the wolquad
-benches in 36.1 minutes and the faults in 22.9 minutes of wall time. `signoff run` starts the runs in the order of the locked limits file's rows, which list
+The times are from the CI run on a clean clone of commit 6e6b1a6 (`.ci/run` with an empty HOME,
+the copy of the locked files beside it, on an otherwise idle 8-core machine), each run's time
+read from its folder's first and last log, except bench `div`'s, which come from
+`make release-error` on a shared machine. That run took 81.4 minutes: set-up, the build and
+pytest in under half a minute, the array's configuration in 0.7 minutes, the wolquad benches in
+53.8 minutes and the faults in 26.6 minutes of wall time. It passed (SIGNOFF OPEN, every open
+item listed in `signoff/pending`), but every wolquad bench ran 1.2 to 1.8 times as long as in the CI
+run on fc7d1a5 (60.0 minutes), whose benches and circuits are the same (the cause was not
+found), and `loop`, `model`, `vco`, `iq` and the faults went over their shares (`ci-time` in
+`signoff/pending`). `signoff run` starts the runs in the order of the locked limits file's rows, which list
 the longest bench first, so the four `loop` runs and the four `model` runs take the eight cores
 at once, and `logic` and the eight `vco` runs take the cores that `model` frees. Each bench runs
 one simulation at a time, except bench `logic`, which runs two cases at once
@@ -432,24 +437,24 @@ one simulation at a time, except bench `logic`, which runs two cases at once
 are folded (`doc/notes/extracted-array-fingers.md`), and the noise budget adds about 3 minutes
 to bench `model` at tt, ss_hot and ss_cold.
 
-| bench | runs | share (min) | each run in the CI run on fc7d1a5 (min) |
+| bench | runs | share (min) | each run in the CI run on 6e6b1a6 (min) |
 |---|---|---|---|
-| `loop` | 4 | 30 | 23.5 (tt), 23.7 (ss_hot), 23.1 (ss_cold), 28.2 (ff_cold) |
-| `model` | 4 | 12 | 11.6 (tt), 11.8 (ss_hot), 10.6 (ss_cold), 8.5 (ff_cold) |
-| `logic` | 1 | 15 | 6.7 |
-| `vco` | 8 | 8 | 6.0 to 8.2 |
-| `iq` | 20 | 5 | 0.1 to 4.5 (13 samples stopped early) |
-| `duty` | 20 | 2 | 0.5 to 0.6 |
-| `flow` | 1 | 10 | 4.1 |
-| drawn array, DRC, LVS, extraction, `array` at three corners and its fault | 1 | 10 | 0.3 |
-| faults of the wolquad configuration | 3 | 15 in all | 22.9 of wall time |
-| whole CI | | 90 | 60.0 |
+| `loop` | 4 | 30 | 39.4 (tt), 38.1 (ss_hot), 35.0 (ss_cold), 43.4 (ff_cold) |
+| `model` | 4 | 12 | 20.9 (tt), 21.6 (ss_hot), 17.6 (ss_cold), 15.1 (ff_cold) |
+| `logic` | 1 | 15 | 8.2 |
+| `vco` | 8 | 8 | 7.3 to 11.7 |
+| `iq` | 20 | 5 | 0.1 to 5.7 (13 samples stopped early) |
+| `duty` | 20 | 2 | 0.5 to 1.0 |
+| `flow` | 1 | 10 | 5.3 |
+| drawn array, DRC, LVS, extraction, `array` at three corners and its fault | 1 | 10 | 0.7 |
+| faults of the wolquad configuration | 4 | 15 in all | 26.6 of wall time |
+| whole CI | | 90 | 81.4 |
 
-That run failed on one planted fault (the duty trim's OTA inputs crossed, which stops the outputs,
-so bench duty gives no figure and signoff sees no pass turn to a fail). That fault is now a listed
-miss in `signoff/pending`, and a second buffer fault, the trim's half-supply divider drawn short,
-was added, which bench duty catches with a figure (4.8 to 5.9 % in every sample at ss_hot and
-ss_cold on a patched copy, 3 sigma 6.0 and 5.6 %).
+Of the four planted faults, the duty trim's OTA with its inputs crossed stops the outputs, so
+bench duty gives no figure and signoff sees no pass turn to a fail; it is a listed miss in
+`signoff/pending`. The trim's half-supply divider drawn short is caught by bench duty with a
+figure (4.8 to 5.9 % in every sample at ss_hot and ss_cold on a patched copy, 3 sigma 6.0 and
+5.6 %).
 No whole CI run has been made since. Bench `vco` ran up to 0.2 minutes over its share and the
 faults 7.9 minutes over theirs, because signoff reran bench `model` for the filter fault two
 corners at a time (`ci-time` in `signoff/pending`).
